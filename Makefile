@@ -1,0 +1,21 @@
+# AGATE: broadband 2.4-5.9 GHz LNA on IHP SG13G2. Targets follow the brief's build order.
+#   make        characterise the LNA and write the datasheet (runs what exists so far)
+#   make test   the CI set: checker tests, short benches, planted faults
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+SHELL := /bin/bash
+BUILD := build
+
+.PHONY: all analysis test test-checker
+all: analysis
+	@echo "make: done (see docs/ for the reports)"
+
+# 1. hand analysis as code
+analysis:
+	@echo "== hand analysis"
+
+# the spec checker's own tests
+include tests/checker.mk
+
+test: test-checker
+	@echo "make test: all tests passed"

@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# Hold measured figures against the specification table.
+# usage: tclsh flow/check_spec.tcl ?-spec FILE? ?-corners {c1 c2 ..}? ?-rows {id ..}|all? RESULTS ...
+#   RESULTS: plain text, one figure per line "ROW_ID CORNER VALUE"; '#' starts a comment.
+#   CORNER "any" marks a corner-independent figure (core area): it stands for every corner.
+#   -corners: corners this run requires (default: every corner found in the files).
+#   -rows:    rows this run requires (default: all). Rows left out are printed as NOT IN SCOPE.
+# Exit 0 only if every required row is present at every required corner and meets its limit.
+set spec_file [file join [file dirname [file normalize [info script]]] .. blocks lna spec.tcl]
+set req_corners {}
+set req_rows all
+set files {}
+proc die {msg} { puts stderr "check_spec: ERROR: $msg"; exit 2 }
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        -spec    { set spec_file   [lindex $argv [incr i]] }
+        -corners { set req_corners [lindex $argv [incr i]] }
+        -rows    { set req_rows    [lindex $argv [incr i]] }
+        default  {
+            if {[string match -* $a]} { die "unknown option '$a'" }
+            lappend files $a
+        }
+    }
+}
+if {![llength $files]} { die "no results file given (usage: check_spec.tcl ?-spec F? ?-corners L? ?-rows L? RESULTS...)" }
+if {![file readable $spec_file]} { die "cannot read spec table '$spec_file'" }
+source $spec_file
+if {![info exists SPEC]} { die "$spec_file does not define SPEC" }
+
+# --- the table ---
+set ids {}
+foreach r $SPEC {
+    if {[llength $r] % 2} { die "$spec_file: row is not a key/value list: $r" }
+    set d [dict create {*}$r]
+    foreach k {id name brief op limit unit cond bench rev} {
+        if {![dict exists $d $k]} { die "$spec_file: row '[dict get $d id]' lacks field '$k'" }
+    }
+    set id [dict get $d id]
+    if {[dict get $d op] ni {>= <= >}} { die "$spec_file: row $id: op must be >=, <= or >" }
+    set lim [dict get $d limit]
+    set rev [dict get $d rev]
+    if {[llength $rev]} {
+        if {[llength $rev] != 2 || [string length [string trim [lindex $rev 1]]] < 20} {
+            die "$spec_file: row $id: rev must be {new-limit \"written engineering reason\"}"
+        }
+        set lim [lindex $rev 0]
+    }
+    if {![string is double -strict $lim]} { die "$spec_file: row $id: limit '$lim' is not a number" }
+    dict set d inforce $lim
+    set row($id) $d
+    lappend ids $id
+}
+if {$req_rows eq "all"} { set req_rows $ids }
+foreach id $req_rows { if {$id ni $ids} { die "-rows names unknown row '$id'" } }
+
+# --- the results ---
+array set val {}
+array set where {}
+set seen_corners {}
+foreach f $files {
+    if {![file readable $f]} { die "cannot read results file '$f'" }
+    set fh [open $f]; set n 0
+    while {[gets $fh line] >= 0} {
+        incr n
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[catch {llength $line} nf] || $nf != 3} { die "$f:$n: malformed line (want 'ROW_ID CORNER VALUE'): '$line'" }
+        lassign $line id corner v
+        if {$id ni $ids} { die "$f:$n: unknown row '$id'" }
+        if {![regexp {^[A-Za-z0-9_.+-]+$} $corner]} { die "$f:$n: bad corner name '$corner'" }
+        if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+            die "$f:$n: value '$v' of $id at $corner is not a finite number"
+        }
+        if {[info exists val($id,$corner)] || ($corner eq "any" && [llength [array names val $id,*]])
+            || [info exists val($id,any)]} {
+            if {![info exists where($id,$corner)]} { set where($id,$corner) "another corner of the same row (an 'any' figure stands alone)" }
+            die "$f:$n: duplicate $id at $corner (first at $where($id,$corner))"
+        }
+        set val($id,$corner) $v
+        set where($id,$corner) $f:$n
+        if {$corner ni $seen_corners && $corner ne "any"} { lappend seen_corners $corner }
+    }
+    close $fh
+}
+if {![llength $req_corners]} { set req_corners $seen_corners }
+if {![llength $req_corners]} { die "no figures found in [join $files {, }]" }
+
+# --- the verdict ---
+proc holds {op v lim} { expr "\$v $op \$lim" }
+proc margin {op v lim} { expr {$op eq "<=" ? $lim - $v : $v - $lim} }
+set fails 0
+puts [format "%-19s %-36s %-12s %-4s %s" row "brief's figure" limit unit "corner values | worst (corner) margin verdict"]
+foreach id $ids {
+    set d $row($id); set op [dict get $d op]; set lim [dict get $d inforce]
+    set lims "$op[dict get $d limit]"
+    if {[llength [dict get $d rev]]} { set lims "$op$lim (rev)" }
+    set head [format "%-19s %-36s %-12s %-4s" $id [dict get $d brief] $lims [dict get $d unit]]
+    if {$id ni $req_rows} { puts "$head NOT IN SCOPE of this run"; continue }
+    set parts {}; set worst {}; set wc {}; set missing {}
+    foreach c $req_corners {
+        if {[info exists val($id,any)]} { set val($id,$c) $val($id,any) }
+        if {![info exists val($id,$c)]} { lappend missing $c; continue }
+        set v $val($id,$c)
+        lappend parts "$c=[format %.4g $v]"
+        if {$worst eq "" || [margin $op $v $lim] < [margin $op $worst $lim]} { set worst $v; set wc $c }
+    }
+    if {[llength $missing]} {
+        puts "$head [join $parts { }] | MISSING at [join $missing ,] FAIL"; incr fails; continue
+    }
+    set ok 1
+    foreach c $req_corners { if {![holds $op $val($id,$c) $lim]} { set ok 0 } }
+    set m [margin $op $worst $lim]
+    puts "$head [join $parts { }] | worst [format %.4g $worst] ($wc) margin [format %+.3g $m] [expr {$ok ? {PASS} : {FAIL}}]"
+    if {!$ok} { incr fails }
+}
+puts "check_spec: [llength $req_rows] rows required at corners [join $req_corners ,]: [expr {$fails ? "$fails FAIL" : "all PASS"}]"
+exit [expr {$fails ? 1 : 0}]

@@ -1,0 +1,17 @@
+# The spec checker itself: passes a good results set, fails each planted fault with a named error.
+CHK = tclsh flow/check_spec.tcl -corners "tt ss_hot ff_cold"
+EXP = tclsh flow/expect.tcl
+C = tests/cases
+test-checker:
+	@echo "== spec checker: good case and planted faults"
+	@$(EXP) pass 'all PASS'                                   -- $(CHK) $(C)/spec_good.txt
+	@$(EXP) fail 's21_peak_db .*margin -0.8 FAIL'             -- $(CHK) $(C)/spec_bad_fail.txt
+	@$(EXP) fail 'spec_bad_malformed.txt:9: malformed'        -- $(CHK) $(C)/spec_bad_malformed.txt
+	@$(EXP) fail "spec_bad_unknown.txt:20: unknown row 'pwr_mw'" -- $(CHK) $(C)/spec_bad_unknown.txt
+	@$(EXP) fail 'spec_bad_nan.txt:14: value .nan. .*not a finite' -- $(CHK) $(C)/spec_bad_nan.txt
+	@$(EXP) fail 'spec_bad_duplicate.txt:33: duplicate s11_max_db at tt' -- $(CHK) $(C)/spec_bad_duplicate.txt
+	@$(EXP) fail 'clock_spur_dbm .*MISSING at ff_cold FAIL'  -- $(CHK) $(C)/spec_bad_missing_corner.txt
+	@$(EXP) fail 'core_area_mm2 .*MISSING at tt'              -- $(CHK) $(C)/spec_bad_missing_row.txt
+	@$(EXP) fail 'stability_min .*margin \+0 FAIL'            -- $(CHK) $(C)/spec_bad_boundary.txt
+	@$(EXP) fail 'rev must be'                                -- tclsh flow/check_spec.tcl -spec $(C)/spec_table_bad_rev.tcl $(C)/spec_good.txt
+	@$(EXP) fail 'expect pass'                                -- $(EXP) pass 'all PASS' -- $(CHK) $(C)/spec_bad_fail.txt

@@ -1,0 +1,27 @@
+# flow/: shared flow code
+
+| file | what it does |
+|---|---|
+| `run_ngspice.tcl DECK RUNDIR` | runs one deck in batch with the kit's `.spiceinit` beside it; non-zero exit on a simulator error found in the log |
+| `check_spec.tcl [-spec F] [-corners L] [-rows L] RESULTS...` | holds measured figures against `blocks/lna/spec.tcl`; prints brief figure, limit, value per corner, worst corner, margin, PASS/FAIL |
+| `expect.tcl pass|fail REGEX -- CMD...` | runs a command and holds its exit status and output; used for every planted-fault test |
+
+## Results file format (what every bench writes)
+
+Plain text, one figure per line, whitespace separated:
+
+```
+ROW_ID CORNER VALUE      # comment
+s21_peak_db tt 17.42
+nf_max_db ss_wcs_wcs_125C_1.08V 3.61
+core_area_mm2 any 0.91   # 'any': corner-independent figure (layout)
+```
+
+- `ROW_ID` is an `id` of `blocks/lna/spec.tcl`; `VALUE` is in that row's unit, a finite number.
+- `CORNER` is a name made of letters, digits and `_ . + -`; `tt` is typical (mos_tt, res_typ, cap_typ, 27 C, 1.2 V).
+- One value per row and corner across all files given to one check; a duplicate is an error.
+
+The checker exits 2 on bad input (malformed line, unknown row, NaN or Inf, duplicate: the message names
+file and line), 1 when a required row is missing at a required corner or misses its limit, 0 otherwise.
+`-corners` names the corners a run must hold; `-rows` narrows the run to the rows whose benches exist, and
+rows outside it are printed as NOT IN SCOPE (never as PASS).
