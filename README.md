@@ -1,0 +1,47 @@
+# AGATE: a broadband 2.4-5.9 GHz LNA on IHP SG13G2
+
+AGATE (Amplifier, Gain-compensated, Across Two stagEs) is an open port of a published two-stage
+cascode-cascode mm-wave LNA (`../shared/reference/000_97c04516f8a885f6.txt`) to a 2.4-5.9 GHz receiver on
+IHP SG13G2 1.2 V CMOS, beside the digital logic of a microcontroller radio. Kept from the original: the
+dual-resonance first-stage load, Rf/Cf feedback for a wide input match, a second-stage L-section output
+match that peaks in the first stage's gain trough, and a large output shunt resistor for low-frequency
+stability. The brief is `../shared/reference/brief.md`.
+
+## Two commands
+
+```
+make         # characterise the LNA and write the datasheet (runs every stage that exists)
+make test    # the CI set: checker tests, short benches at typical and extremes, planted faults
+```
+
+Both install what they need (a Python venv for scikit-rf under `build/`). Everything generated goes
+under `build/`. Needs the machine's tools: ngspice 45, tclsh 8.6, Magic, KLayout, xschem, Icarus,
+Verilator, Yosys, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
+
+## Specification
+
+The single source is `blocks/lna/spec.tcl`; `flow/check_spec.tcl` holds every bench's figures against it
+(format in `flow/README.md`). The decision record is `docs/spec-decision.md`.
+
+| row | brief's figure | limit in force | condition |
+|---|---|---|---|
+| flatness_db | S21 within 3 dB across 2.4-5.9 GHz | <= 3.0 dB | max-min of \|S21\| in band |
+| s21_peak_db | >= 15 dB | >= 15.0 dB | max \|S21\| in band |
+| nf_max_db | <= 4 dB in band | <= 4.0 dB | sp noise, in band |
+| s11_max_db | <= -10 dB in band | <= -10.0 dB | in band |
+| iip3_dbm | >= -10 dBm at 5.5 GHz | >= -10.0 dBm | two tones 5.50/5.51 GHz |
+| ip1db_dbm | >= -20 dBm | >= -20.0 dBm | min of 2.4 and 5.5 GHz |
+| power_mw | <= 12 mW | <= 12.0 mW | bias on |
+| stability_min | K and mu > 1, 10 MHz-20 GHz | > 1 | min over f of min(K, mu) |
+| supply_transfer_db | <= -30 dB in band | <= -30.0 dB | supply through bondwire to 50 Ohm output |
+| clock_spur_dbm | <= -60 dBm | <= -60.0 dBm | control clock on a shared rail |
+| core_area_mm2 | <= 1.2 mm2 | <= 1.2 mm2 | core, no pads |
+
+## Layout of the repository
+
+- `blocks/lna/` the LNA: `sch/`, `bench/`, `layout/`, `spec.tcl`, `README.md`
+- `blocks/spiral/` the project's own top-metal spirals: layout generator and pi model
+- `blocks/ctrl/` the gain-step and bias-enable register (Verilog, synthesis, co-simulation)
+- `flow/` shared flow code (ngspice runner, spec checker, corner runner)
+- `analysis/` hand analysis and studies; `docs/` reports, porting note, datasheet
+- `tests/cases/` test inputs the project writes itself
