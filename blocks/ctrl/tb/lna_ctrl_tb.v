@@ -21,7 +21,7 @@ module lna_ctrl_tb;
         begin
             nchk = nchk + 1;
             if ({bias_en, gain} !== exp) begin
-                $display("FAIL at %0t ns (%0s): {bias_en,gain} = %b, expected %b",
+                $display("FAIL at %t (%0s): {bias_en,gain} = %b, expected %b",
                          $time, what, {bias_en, gain}, exp);
                 $fatal(1, "lna_ctrl_tb: mismatch");
             end
@@ -49,6 +49,7 @@ module lna_ctrl_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 1, " ns", 10);
         if ($test$plusargs("vcd")) begin $dumpfile("lna_ctrl_tb.vcd"); $dumpvars(0, lna_ctrl_tb); end
         // 1. reset state: bias on, full gain
         #0.5 rst_n = 0;
@@ -74,8 +75,10 @@ module lna_ctrl_tb;
             @(posedge clk); #5 check(3'b010, "latch held high");
         end
         @(negedge clk); latch = 0; cur = 3'b010;
-        // a repeated latch without new bits gives the same word (register was frozen)
-        do_latch(cur);
+        // a latch after exactly one more shifted bit: 0110 -> 1101 gives 101 (frozen, not lost)
+        sdata = 1;
+        @(posedge clk); #5 check(cur, "one bit shifted");
+        do_latch(3'b101); cur = 3'b101;
         // 5. sdata and latch glitches without a clock edge change nothing
         @(negedge clk); #2 sdata = 1; #2 latch = 1; #2 latch = 0; #2 sdata = 0; #1 check(cur, "glitch");
         // 6. asynchronous reset in the middle of a word
