@@ -16,6 +16,7 @@ analysis:
 
 # the spec checker's own tests
 include tests/checker.mk
+include tests/corners.mk
 
-test: test-checker
+test: test-checker test-corners
 	@echo "make test: all tests passed"

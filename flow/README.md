@@ -25,3 +25,23 @@ The checker exits 2 on bad input (malformed line, unknown row, NaN or Inf, dupli
 file and line), 1 when a required row is missing at a required corner or misses its limit, 0 otherwise.
 `-corners` names the corners a run must hold; `-rows` narrows the run to the rows whose benches exist, and
 rows outside it are printed as NOT IN SCOPE (never as PASS).
+
+## Corner runner: `corners.tcl -set typ|ci|full|LIST -out DIR DECK...`
+
+A bench deck is written once, for typical, and carries these exact lines, which the runner rewrites per corner:
+
+```
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+```
+
+It writes its figures as `ROW tt VALUE` to `results.txt` in its working folder; the runner sets the corner
+field. Corner names: `tt` (typical) or `MOS_rRES_cCAP_TEMPC_VDDV`, e.g. `ss_rwcs_cwcs_125C_1.08V`
+(`m40C` is -40 C). Sets: `typ`; `ci` = tt, ss/wcs/wcs/125 C/1.08 V, ff/bcs/bcs/-40 C/1.32 V; `full` = the
+five MOS corners x three temperatures x three supplies at typical R and C (45), plus R and C at bcs/wcs
+in all four pairings at the typical, slow-hot-low and fast-cold-high points (12): 57 corners.
+The runs go through a generated Makefile in `DIR` with `make -j$(nproc)`; `DIR/results.txt` gathers
+every figure for the checker.
