@@ -18,5 +18,5 @@ analysis:
 include tests/checker.mk
 include tests/corners.mk
 
-test: test-checker test-corners
+test: test-checker test-corners test-mc-runner
 	@echo "make test: all tests passed"

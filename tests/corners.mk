@@ -6,3 +6,11 @@ test-corners:
 	@tclsh flow/expect.tcl pass 'ordered' -- tclsh tests/corner_order.tcl $(BUILD)/test/corners/results.txt
 	@tclsh flow/expect.tcl fail "lacks the typical line for 'temp'" -- tclsh flow/corners.tcl -set tt -out $(BUILD)/test/corners_bad tests/cases/corner_toy_no_temp.spice
 	@tclsh flow/expect.tcl fail "bad corner name 'tt_hot'" -- tclsh flow/corners.tcl -set tt_hot -out $(BUILD)/test/corners_bad tests/cases/corner_toy.spice
+
+# Monte Carlo through the same runner: same seed, same numbers; different seeds, different numbers.
+test-mc-runner:
+	@echo "== Monte Carlo runner (process + mismatch wrapper)"
+	@tclsh flow/corners.tcl -set mc1x3 -out $(BUILD)/test/mc_a tests/cases/corner_toy.spice
+	@tclsh flow/corners.tcl -set mc1x3 -out $(BUILD)/test/mc_b tests/cases/corner_toy.spice
+	@tclsh flow/expect.tcl pass 'same' -- tclsh tests/mc_repeat.tcl $(BUILD)/test/mc_a/results.txt $(BUILD)/test/mc_b/results.txt
+	@tclsh flow/expect.tcl fail 'not a number' -- tclsh flow/mc_stats.tcl tests/cases/mc_bad_value.txt
