@@ -45,3 +45,13 @@ five MOS corners x three temperatures x three supplies at typical R and C (45), 
 in all four pairings at the typical, slow-hot-low and fast-cold-high points (12): 57 corners.
 The runs go through a generated Makefile in `DIR` with `make -j$(nproc)`; `DIR/results.txt` gathers
 every figure for the checker.
+
+### Monte Carlo: `corners.tcl -set mcSEEDxN ...`, then `mc_stats.tcl`
+
+Corner `mcN` runs the typical deck with `.options seed=N`, resistors `res_typ_stat`, capacitors
+`cap_typ_stat` and MOS devices from `DIR/mos_stat_mm.lib`: a wrapper the runner writes at run time that
+takes the `*_norm` centre values from the kit's `cornerMOSlv.lib` (section `mos_tt_stat`) and includes
+the kit's `sg13g2_moslv_stat.lib` (process), `sg13g2_moslv_mismatch.lib` and
+`sg13g2_moslv_mod_mismatch.lib` (instance mismatch) where they lie. Nothing of the kit is copied into the
+repository. The same seed gives the same numbers (tested). `mc_stats.tcl RESULTS` prints mean, sigma,
+min, max, yield against the spec table, and a histogram.
