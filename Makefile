@@ -12,11 +12,12 @@ all: analysis
 
 # 1. hand analysis as code
 analysis:
-	@echo "== hand analysis"
+	@echo "== hand analysis: docs/hand-analysis.md"
+	tclsh analysis/hand/hand_analysis.tcl
 
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk
 
-test: test-checker test-corners test-mc-runner
+test: test-checker test-corners test-mc-runner analysis
 	@echo "make test: all tests passed"
