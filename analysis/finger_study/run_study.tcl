@@ -6,8 +6,12 @@
 source [file join [file dirname [file normalize [info script]]] fs_lib.tcl]
 set out [expr {[llength $argv] ? [lindex $argv 0] : "build/finger_study/full"}]
 file mkdir $out
-set totals {20 40 80 160}
-set wfs {0.5 1 2 4 5 10}
+# optional: OUTDIR JD(uA/um) VDS TOTALS WFS (e.g. the hand-analysis bias: 6.84 0.683 {220 730} {0.5 1 2 5 10})
+lassign [lrange $argv 1 end] jd vds totals wfs
+if {$jd eq ""} {set jd 62.5}
+if {$vds eq ""} {set vds 0.6}
+if {$totals eq ""} {set totals {20 40 80 160}}
+if {$wfs eq ""} {set wfs {0.5 1 2 4 5 10}}
 set modes {rf0 rf1 lay}
 set fref 2e9
 set worst 0.0
@@ -21,7 +25,7 @@ set pd [open $out/nfmin_vs_f.dat w]
 foreach W $totals {
     foreach wf $wfs {
         foreach mode $modes {
-            set rd [fs_run $out $W $wf $mode]
+            set rd [fs_run $out $W $wf $mode 91 1 $jd $vds]
             set b [fs_bias $rd]
             set sp [fs_read $rd/sp.dat]
             set a [fs_sp_at $sp 2.4e9]; set c [fs_sp_at $sp 5.9e9]; set r [fs_sp_at $sp $fref]
@@ -51,6 +55,10 @@ close $tab; close $pd
 puts $xc "\nWorst |NFmin(sp) - Fmin(.noise fit)| over all [expr {[llength $totals]*[llength $wfs]*[llength $modes]}] devices x 4 frequencies: [format %.4f $worst] dB"
 close $xc
 # parallel RF cells (instance m) of the 80 um device, rfmode=1: the RGO term divides by m
+if {$jd != 62.5} {
+    puts "\nfinger study: worst sp/.noise NFmin difference [format %.4f $worst] dB; tables in $out"
+    exit [expr {$worst > 0.05}]
+}
 set ms [open $out/msplit.md w]
 puts $ms "| Wtot | Wf | cells m | fingers/cell | Rg model (ohm) | NFmin 5.9 GHz rf1 (dB) | fmax (GHz) |"
 puts $ms "|---|---|---|---|---|---|---|"

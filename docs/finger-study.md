@@ -27,6 +27,75 @@ Method after Figure 1 and Table 1 of `../shared/reference/000_97c04516f8a885f6.t
   fit of F = Fmin + Rn/Gs·|Ys−Yopt|² at 2.3, 3.5, 4.7 and 5.9 GHz gives Fmin, Rn and Yopt.
   NFmin is at 27 C and is not converted to the IEEE 290 K reference.
 
+
+## At the hand-analysis bias (this section decides; it supersedes "Choice" below)
+`docs/hand-analysis.md` landed while this study ran. It sets M1 = 730 um as 73 cells of
+w=10u, with 5 mA (6.84 uA/um) and Vds 0.683 V.
+
+The sweep was rerun at that bias:
+`tclsh analysis/finger_study/run_study.tcl build/finger_study/hand 6.84 0.683 "220 730" "0.5 1 2 5 10"`.
+The worst sp/.noise difference was 0.0066 dB.
+
+**Single instance.** Drawn as one instance (m=1), the rfmode=1 model puts one 40 ohm RGO on a
+730 um gate. NFmin at 5.9 GHz is then 5.4 to 7.8 dB, which **fails the 4 dB NF row by
+itself**:
+
+| Wtot | Wf | ng | mode | Vgs | Rg model | Rg layout add | NFmin 2.4 | NFmin 5.9 | Rn 5.9 | fT | fmax |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 730 | 0.5 | 1460 | rf0 | 0.5242 | 0.14 | 0.00 | 0.163 | 0.379 | 11.4 | 13.5 | 107.5 |
+| 730 | 0.5 | 1460 | rf1 | 0.5242 | 40.14 | 0.00 | 4.141 | 7.822 | 91.8 | 8.1 | 3.5 |
+| 730 | 0.5 | 1460 | lay | 0.5242 | 0.14 | 0.01 | 0.166 | 0.386 | 11.4 | 13.5 | 104.3 |
+| 730 | 1 | 730 | rf0 | 0.5130 | 0.14 | 0.00 | 0.158 | 0.368 | 11.8 | 13.7 | 108.8 |
+| 730 | 1 | 730 | rf1 | 0.5130 | 40.14 | 0.00 | 3.819 | 6.715 | 80.4 | 10.6 | 4.5 |
+| 730 | 1 | 730 | lay | 0.5130 | 0.14 | 0.02 | 0.165 | 0.386 | 11.8 | 13.7 | 101.6 |
+| 730 | 2 | 365 | rf0 | 0.5006 | 0.14 | 0.00 | 0.153 | 0.357 | 11.7 | 14.1 | 110.6 |
+| 730 | 2 | 365 | rf1 | 0.5006 | 40.15 | 0.00 | 3.467 | 6.333 | 78.6 | 12.5 | 5.2 |
+| 730 | 2 | 365 | lay | 0.5006 | 0.14 | 0.05 | 0.172 | 0.403 | 11.8 | 14.1 | 94.0 |
+| 730 | 5 | 146 | rf0 | 0.4829 | 0.14 | 0.00 | 0.148 | 0.347 | 11.4 | 14.5 | 112.7 |
+| 730 | 5 | 146 | rf1 | 0.4829 | 40.21 | 0.00 | 2.809 | 5.891 | 75.5 | 14.3 | 6.0 |
+| 730 | 5 | 146 | lay | 0.4829 | 0.14 | 0.22 | 0.217 | 0.513 | 11.6 | 14.5 | 69.5 |
+| 730 | 10 | 73 | rf0 | 0.4675 | 0.14 | 0.00 | 0.145 | 0.341 | 11.1 | 14.8 | 114.1 |
+| 730 | 10 | 73 | rf1 | 0.4675 | 40.42 | 0.00 | 2.490 | 5.397 | 70.8 | 15.2 | 6.5 |
+| 730 | 10 | 73 | lay | 0.4675 | 0.14 | 0.75 | 0.321 | 0.766 | 11.8 | 14.8 | 44.8 |
+
+**Split into cells.** The same 730 um as 73 separately fed 10 um cells (instance m=73), at
+the same bias. Columns are Wtot, Wf, m, fingers/cell, mode, Rg model (ohm),
+NFmin 5.9 GHz (dB), fT (GHz) and fmax (GHz):
+
+| Wtot | Wf | m | fingers/cell | mode | Rg (ohm) | NFmin 5.9 (dB) | fT | fmax |
+|---|---|---|---|---|---|---|---|---|
+| 730 | 1 | 73 | 10 | rf1 | 0.69 | 1.085 | 9.8 | 41.4 |
+| 730 | 1 | 73 | 10 | rf0 | 0.14 | 0.376 | 13.3 | 104.5 |
+| 730 | 1 | 73 | 10 | lay | 0.14 | 0.395 | 13.3 | 97.6 |
+| 730 | 2 | 73 | 5 | rf1 | 0.70 | 0.881 | 11.9 | 45.8 |
+| 730 | 2 | 73 | 5 | rf0 | 0.14 | 0.374 | 13.2 | 102.0 |
+| 730 | 2 | 73 | 5 | lay | 0.14 | 0.424 | 13.2 | 86.8 |
+| 730 | 5 | 73 | 2 | rf1 | 0.76 | 0.956 | 11.6 | 41.7 |
+| 730 | 5 | 73 | 2 | rf0 | 0.14 | 0.389 | 12.3 | 93.0 |
+| 730 | 5 | 73 | 2 | lay | 0.14 | 0.592 | 12.3 | 57.4 |
+| 730 | 10 | 73 | 1 | rf1 | 0.96 | 1.006 | 12.0 | 37.2 |
+| 730 | 10 | 73 | 1 | rf0 | 0.14 | 0.425 | 10.9 | 80.2 |
+| 730 | 10 | 73 | 1 | lay | 0.14 | 1.024 | 10.9 | 31.5 |
+
+**Decision.**
+- **Wf = 2 um**, with every 10 um cell = 5 fingers (`w=10u ng=5`):
+  - M1 and M2: `m=73`, 365 fingers in all;
+  - M3 and M4: `m=22`, 110 fingers.
+- At this low current density, Wf = 2 um is the best rfmode=1 NFmin (0.881 dB, against 1.085
+  at 1 um and 0.956 at 5 um). It costs only +0.05 dB in the layout-Rg model (0.424 against
+  0.374 dB).
+- The hand analysis's Wf = 1 um (`ng=10`) should change to `ng=5`.
+- The LNA's NF row only holds if each cell's gate feed is separate, as the m=73 model assumes.
+  Extraction must confirm it.
+
+**Chosen M1 NFmin at 5.9 GHz** (`chosen.txt`, CI-checked):
+- rfmode=1: **0.881 dB**;
+- rfmode=0: **0.374 dB**;
+- layout Rg: 0.424 dB.
+
+The 80 um sections below are the first pass, at 62.5 uA/um as the brief suggested before the
+hand analysis existed. They show the same mechanisms.
+
 ## sp against .noise (Fmin, Rn, Yopt)
 The worst NFmin difference over all 72 devices × 4 frequencies was 0.0235 dB, against a
 0.05 dB limit. The 50 ohm NF agrees within 2e-6 dB. Rows for the 80 um device with Wf = 4 um
@@ -139,7 +208,7 @@ The full table, with Vgs, model Rg, Rn and NFmin at 2.4 GHz, is `build/finger_st
   only the RF card has. So the layout figure with rfmode=0 is a lower bound, and rfmode=1
   with m=1 (40 ohm RGO) an upper bound.
 
-## Choice of finger width and fingers
+## Choice of finger width and fingers (first pass at 80 um / 62.5 uA/um, superseded above)
 - **Finger width 4 um for M1-M4.** The table shows two opposite trends:
   - rfmode=1 (finger-end capacitance `dwq`) penalises narrow fingers: at 80 um, NFmin is
     2.65 dB at 0.5 um and 1.34 dB at 4 um.
@@ -159,8 +228,7 @@ The full table, with Vgs, model Rg, Rn and NFmin at 2.4 GHz, is `build/finger_st
 - **M3, M4** (stage 2): Wf = 4 um. The finger count is Wtot/4 from the hand analysis. Until
   then, use 80 um (20 fingers) at the same current density.
 
-**NFmin at 5.9 GHz of the chosen M1** (80 um, Wf = 4 um, m = 4, 5 mA, Vds 0.6 V, 27 C), also
-in `analysis/finger_study/chosen.txt`:
+**NFmin at 5.9 GHz of the first-pass M1** (80 um, Wf = 4 um, m = 4, 5 mA, Vds 0.6 V, 27 C):
 - rfmode=1: **0.616 dB**;
 - rfmode=0: **0.214 dB** (0.207 dB as one cell);
 - layout Rg: 0.288 dB.
