@@ -6,6 +6,7 @@ VENV := $(ROOT)/build/venv
 .PHONY: study plot check
 study:
 	cd $(ROOT) && tclsh analysis/finger_study/run_study.tcl build/finger_study/full
+	cd $(ROOT) && tclsh analysis/finger_study/run_study.tcl build/finger_study/hand 6.84 0.683 "220 730" "0.5 1 2 5 10"
 	$(MAKE) plot
 $(VENV)/bin/python:
 	python3 -m venv $(VENV) && $(VENV)/bin/pip install -q matplotlib
