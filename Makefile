@@ -6,8 +6,8 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: all analysis test test-checker
-all: analysis
+.PHONY: all analysis finger-study test test-checker test-finger
+all: analysis finger-study
 	@echo "make: done (see docs/ for the reports)"
 
 # 1. hand analysis as code
@@ -15,9 +15,16 @@ analysis:
 	@echo "== hand analysis: docs/hand-analysis.md"
 	tclsh analysis/hand/hand_analysis.tcl
 
+# 2. finger-width study on sg13_lv_nmos (docs/finger-study.md)
+finger-study:
+	$(MAKE) -C analysis/finger_study study
+test-finger:
+	@echo "== finger study short check"
+	$(MAKE) -C analysis/finger_study check
+
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk
 
-test: test-checker test-corners test-mc-runner analysis
+test: test-checker test-corners test-mc-runner analysis test-finger
 	@echo "make test: all tests passed"
