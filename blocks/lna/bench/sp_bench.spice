@@ -1,0 +1,109 @@
+* AGATE LNA S-parameter / noise / stability bench (issue 5).
+* sp 10 MHz-20 GHz (log, stability) and 2.4-5.9 GHz (lin, 50 MHz step, band rows) with donoise=1.
+* NF from sp noise uses the circuit temperature (27 C = 300.15 K), not 290 K; the .noise cross-check
+* uses the same temperature so the two agree.
+* Writes ../results/sp_tt.txt (rows flatness_db s21_peak_db nf_max_db s11_max_db stability_min power_mw),
+* ../results/sp_xcheck_tt.txt (ngspice K/mu/B1/peak for skrf_check.py), Touchstone lna_full.s2p and lna_band.s2p.
+.include ../../../blocks/lna/bench/lna_tb.inc
+* ideal 50 ohm ports
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 portnum 2 z0 50
+* second, separate copy for the .noise cross-check: ideal 50 ohm noisy source, noiseless 50 ohm load
+Vdd2_ideal vdd2 0 {vsup}
+Iref2_ideal vdd2 iref2 {iref_val}
+X2 rfin2 rfout2 vdd2 0 gain bias_en iref2 lna_core
+Vn_ideal nsrc 0 dc 0 ac 1
+Rs_ideal nsrc rfin2 50
+Rl_ideal rfout2 0 50 noisy=0
+.control
+set corner = tt
+set res = ../results/sp_tt.txt
+set xck = ../results/sp_xcheck_tt.txt
+op
+let pw = -i(vdd_ideal)*1.2e3
+let id1 = @n.x1.xm1.nsg13_lv_nmos[ids]*1e3
+let id3 = @n.x1.xm3.nsg13_lv_nmos[ids]*1e3
+set pw_s = "$&pw"
+echo "op: power $&pw mW, I(M1) $&id1 mA, I(M3) $&id3 mA"
+* ---- band: 2.4-5.9 GHz, 71 points
+sp lin 71 2.4G 5.9G 1
+let s21db = db(s_2_1)
+let s11db = db(s_1_1)
+let s22db = db(s_2_2)
+let nfdb = real(NF)
+let pk = vecmax(s21db)
+let mn = vecmin(s21db)
+let fl = pk - mn
+let s11m = vecmax(s11db)
+let s22m = vecmax(s22db)
+let nfm = vecmax(nfdb)
+let nfmin_band = vecmin(nfdb)
+let s12m = vecmax(db(s_1_2))
+echo "band: S21 $&mn to $&pk dB, flatness $&fl dB, S11max $&s11m, S22max $&s22m, NF $&nfmin_band to $&nfm dB, S12max $&s12m"
+print frequency s21db s11db s22db nfdb > sp_band.txt
+let Rbase = 50
+wrs2p lna_band.s2p
+let nfa = nfdb[0]
+let nfb = nfdb[35]
+let nfc = nfdb[70]
+set fl_s = "$&fl"
+set pk_s = "$&pk"
+set nfm_s = "$&nfm"
+set s11_s = "$&s11m"
+set nfa_s = "$&nfa"
+set nfb_s = "$&nfb"
+set nfc_s = "$&nfc"
+* ---- .noise cross-check at 2.4, 4.15, 5.9 GHz (same 300.15 K)
+noise v(rfout2) vn_ideal lin 3 2.4G 5.9G
+setplot noise1
+let nfn = 10*log10(inoise_spectrum^2/(4*1.380649e-23*300.15*50))
+let n0 = nfn[0]
+let n1 = nfn[1]
+let n2 = nfn[2]
+let d0 = n0 - $nfa_s
+let d1 = n1 - $nfb_s
+let d2 = n2 - $nfc_s
+echo "NF cross-check (300.15 K): 2.4G sp $nfa_s noise $&n0 | 4.15G sp $nfb_s noise $&n1 | 5.9G sp $nfc_s noise $&n2"
+let dmax = abs(d0)
+if abs(d1) > dmax
+  let dmax = abs(d1)
+end
+if abs(d2) > dmax
+  let dmax = abs(d2)
+end
+set dmax_s = "$&dmax"
+* ---- full: 10 MHz-20 GHz, 40 points/decade (Meg, not M: M is milli)
+sp dec 40 10Meg 20G 0
+let dlt = s_1_1*s_2_2 - s_1_2*s_2_1
+let kf = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(dlt)^2)/(2*mag(s_1_2*s_2_1))
+let cs11 = real(s_1_1) - j(imag(s_1_1))
+let muf = (1 - mag(s_1_1)^2)/(mag(s_2_2 - dlt*cs11) + mag(s_1_2*s_2_1))
+let b1f = 1 + mag(s_1_1)^2 - mag(s_2_2)^2 - mag(dlt)^2
+let kmin = vecmin(kf)
+let mumin = vecmin(muf)
+let b1min = vecmin(b1f)
+let stab = mumin
+if kmin < mumin
+  let stab = kmin
+end
+echo "stability 10MHz-20GHz: Kmin $&kmin mumin $&mumin B1min $&b1min"
+print frequency kf muf b1f > sp_stab.txt
+let Rbase = 50
+wrs2p lna_full.s2p
+* ---- results
+echo "# sp_bench.spice corner $corner, 27 C, NF at circuit temperature 300.15 K" > $res
+echo "flatness_db $corner $fl_s" >> $res
+echo "s21_peak_db $corner $pk_s" >> $res
+echo "nf_max_db $corner $nfm_s" >> $res
+echo "s11_max_db $corner $s11_s" >> $res
+echo "stability_min $corner $&stab" >> $res
+echo "power_mw $corner $pw_s" >> $res
+echo "# b1_min $corner $&b1min (B1 > 0 with K > 1: second check)" >> $res
+echo "# nf_xcheck $corner max|NF(sp)-NF(.noise)| $dmax_s dB at 2.4/4.15/5.9 GHz" >> $res
+echo "# k_min $corner $&kmin mu_min $corner $&mumin" >> $res
+echo "kmin $&kmin" > $xck
+echo "mumin $&mumin" >> $xck
+echo "b1min $&b1min" >> $xck
+echo "s21peak_db $pk_s" >> $xck
+.endc
+.end

@@ -1,0 +1,52 @@
+* AGATE LNA core (issue 5): two-stage cascode-cascode, 2.4-5.9 GHz, IHP SG13G2 1.2 V.
+* Kit devices only (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) plus the project's spirals
+* (subckts sp_* with ports la lb sub: pi models from blocks/lna/bench/gen_spirals.tcl for
+* simulation; the kit `inductor` device for LVS).
+* Pins: rfin rfout vdd vss gain (1 = low-gain step) bias_en (1 = on) iref (reference current in, ~200 uA).
+* Stage 1: M1 (rfmode=1, 4 um fingers) / M2 cascode, degeneration L2, gate L1, input shunt Lsh
+*   (also the input's DC path to vss), Cex gate-source; dual-resonance load L4 / C3 / L5(+Cgs3);
+*   Rf/Cf feedback x1 -> g1.
+* Stage 2: M3 / M4 cascode, L-section output match L6 (shunt) + Co (series), output shunt R2 (rppd).
+* Bias: MB1 diode mirror from iref; vb1 -> Rb1 -> M1 gate, vb1 -> Rb2/Cb2 -> L5 -> M3 gate;
+*   cascode gates at vdd through Rcas/Ccas. bias_en low: inverter pulls vb1 to vss, Men opens iref.
+* Gain step: gain=1 closes Msw, loading x1 with Cg + Rg.
+.subckt lna_core rfin rfout vdd vss gain bias_en iref
+XCin rfin g1a cap_cmim w=76u l=76u
+XLsh rfin vss vss sp_lsh
+XL1 g1a g1 vss sp_l1
+XCex g1 s1 cap_cmim w=23.5u l=23.5u
+XRb1 vb1 g1 vss rppd w=1e-6 l=20e-6 b=0
+XM1 n1 g1 s1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=10 rfmode=1
+XL2 s1 vss vss sp_l2
+XM2 x1 vcas n1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=10 rfmode=1
+XL4 vdd x1 vss sp_l4
+XRf x1 rf1 vss rppd w=1e-6 l=3u b=0
+XCf rf1 g1 cap_cmim w=12u l=12u
+XC3 x1 g3 cap_cmim w=15.5u l=15.5u
+XL5 g3 vb2 vss sp_l5
+XRb2 vb1 vb2 vss rppd w=1e-6 l=10e-6 b=0
+XCb2 vb2 vss cap_cmim w=30u l=30u
+XM3 n3 g3 vss vss sg13_lv_nmos w=20u l=0.13u ng=5 m=3 rfmode=1
+XM4 x3 vcas n3 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=3 rfmode=1
+XL6 vdd x3 vss sp_l6
+XCo x3 rfout cap_cmim w=26.5u l=26.5u
+XR2 rfout vss vss rppd w=1e-6 l=9u b=0
+* cascode gate bias: vdd through rppd, decoupled
+XRcas vdd vcas vss rppd w=1e-6 l=8e-6 b=0
+XCcas vcas vss cap_cmim w=30u l=30u
+* supply decaps
+XCd1 vdd vss cap_cmim w=50u l=50u
+XCd2 vdd vss cap_cmim w=50u l=50u
+* bias mirror
+XMB1 vb1 vb1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1
+XMen iref bias_en vb1 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+* bias kill: inverter en -> enb, pull vb1 low
+XMpi enb bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMni enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMoff vb1 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+* gain step: shunt R via switch at the interstage node
+XCg x1 gs1 cap_cmim w=20u l=20u
+XRg gs1 gs2 vss rppd w=1e-6 l=3u b=0
+XMsw gs2 gain vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+.ends lna_core
+
