@@ -159,7 +159,11 @@ set nv_side_u [expr {max(1, int(floor(($wu - 2*0.5 + 1.06)/(0.9+1.06))))}]
 set nv [expr {min($nv_side,$nv_side_u)*$nv_side}]
 set R_tm2 [expr {$rsh_tm2*$len/$w}]
 set R_u   [expr {$rsh_tm1*$len_u/$wu}]
-set R_v   [expr {2.0*$rpv_tv2/$nv}]
+# spiral.tcl cuts every turn but the innermost once (TopMetal1 bridge over a gap s+1 with two
+# via arrays of w x w), so that the kit's LVS counts nr_r; add those arrays and bridges
+set ncut [expr {$nr - 1}]
+set nvb [expr {$nv_side*$nv_side}]
+set R_v   [expr {2.0*$rpv_tv2/$nv + $ncut*2.0*$rpv_tv2/$nvb + $ncut*$rsh_tm1*($s+1.0+2.0*$w)/$w - $ncut*$rsh_tm2*($s+1.0)/$w}]
 set Rdc [expr {$R_tm2 + $R_u + $R_v}]
 set rho_tm2 [expr {$rsh_tm2*$t_tm2*1e-6}]  ;# ohm*m
 set rho_tm1 [expr {$rsh_tm1*$t_tm1*1e-6}]
@@ -284,7 +288,7 @@ if {$opt(-report)} {
 } elseif {!$opt(-quiet)} {
     puts [format "%s: %s nr=%d w=%.2f s=%.2f dout=%.2f um (din=%.2f um, kit d)" $name $shape $nr $w $s $dout $din]
     puts [format "  L = %.4f nH (current sheet)   Wheeler %.4f nH   monomial %.4f nH" [expr {$L0*1e9}] [expr {$Lwh*1e9}] [expr {$Lmo*1e9}]]
-    puts [format "  R_dc = %.4f ohm (TM2 %.4f, TM1 underpass %.4f, TV2 %.4f; %d vias/array)" $Rdc $R_tm2 $R_u $R_v $nv]
+    puts [format "  R_dc = %.4f ohm (TM2 %.4f, TM1 underpass %.4f, TV2+bridges %.4f; %d vias/array)" $Rdc $R_tm2 $R_u $R_v $nv]
     foreach f {2.4e9 4e9 5.9e9} {
         puts [format "  %4.1f GHz: Q = %5.2f  L_eff = %.4f nH  R_eff = %.4f ohm (Yue target %.4f)" [expr {$f/1e9}] [Qse $f] [expr {[Leff $f]*1e9}] [Reff $f] [Rtarget $f]]
     }
