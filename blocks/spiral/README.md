@@ -33,3 +33,14 @@ tclsh blocks/spiral/pi_model.tcl -name NAME -nr TURNS -w W_UM -s S_UM -L_nH TARG
 
 Example (3 nH, 3 turns, 8 um wide, 2.1 um space):
 `tclsh blocks/spiral/pi_model.tcl -name L3 -nr 3 -w 8 -s 2.1 -L_nH 3 -o build/spiral/L3.spice`
+
+## Layout, sign-off, tests
+- `spiral.tcl` (Magic Tcl, parameters via `SPIRAL_ARGS="-name N -nr T -w W -s S -d DOUT [-shape oct|square] -outdir DIR"`)
+  draws the spiral; `patch_markers.py` (klayout.db) adds IND 27/0, 27/2, 27/25 LA/LB, TEXT 63/0 inductor2.
+- `tclsh blocks/spiral/check.tcl -name N -nr T -w W -s S -d DOUT [-layout_nr T2] [-nodrc 1]`:
+  draw + patch + kit DRC (`--no_density`) + kit LVS against `LL1 LA LB sub inductor w s d=d_in nr_r`
+  + project turn count. Exit 0 only when all pass.
+- `make -C blocks/spiral test` (about 2 min, 2 cores is enough): every spiral of `spirals.tcl`
+  generated, DRC clean, LVS clean, pi-model L(10 MHz) in ngspice within 2 % of the formula,
+  and the planted one-turn-fewer spiral must fail LVS. `make -C blocks/spiral models` writes the subckts only.
+- Conventions and model limits: `docs/spirals.md`.
