@@ -6,8 +6,8 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: all analysis finger-study test test-checker test-finger
-all: analysis finger-study
+.PHONY: all analysis finger-study spirals test-spirals test test-checker test-finger
+all: analysis finger-study spirals
 	@echo "make: done (see docs/ for the reports)"
 
 # 1. hand analysis as code
@@ -22,9 +22,16 @@ test-finger:
 	@echo "== finger study short check"
 	$(MAKE) -C analysis/finger_study check
 
+# 3. the project's own spirals: pi models, Magic layout, DRC and LVS (docs/spirals.md)
+spirals:
+	$(MAKE) -C blocks/spiral models
+test-spirals:
+	@echo "== spirals: generate, DRC, LVS, pi model L, one-turn-fewer LVS fault"
+	$(MAKE) -C blocks/spiral test
+
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk
 
-test: test-checker test-corners test-mc-runner analysis test-finger
+test: test-checker test-corners test-mc-runner analysis test-finger test-spirals
 	@echo "make test: all tests passed"
