@@ -1,0 +1,168 @@
+# lib.tcl -- Magic Tcl building blocks for the AGATE LNA layout (IHP SG13G2).
+# Sourced by the generators in this folder (run inside magic -dnull with the kit magicrc).
+# All coordinates in microns, snapped to the 0.005 um grid. Kit devices come from the kit's
+# own generators (magic::gencell), never copied.
+#
+#   lay::rect LAYER x0 y0 x1 y1          paint a box
+#   lay::via  LO HI x0 y0 x1 y1          via stack metalLO..metalHI over the box (metals painted too)
+#   lay::pin  NAME LAYER x0 y0 x1 y1 IDX label + port on LAYER (paint is added under the label)
+#   lay::gen  TYPE PARAMS                kit gencell -> cell definition name (instance removed)
+#   lay::place CELLDEF x y ID            instance with its origin at (x,y)
+#   lay::mos_info CELLDEF                dict: sd (x of the source/drain strips), gy (gate bar y),
+#                                        ring {x0 y0 x1 y1} (outer edge of the device's p+ ring)
+#   lay::nmos_array NAME w ng m l        own cell: m kit cells of ng fingers (each with its own
+#                                        gate contact bars and p+ ring), drains/sources strapped on
+#                                        metal2, gates on metal2 bars; ports D G S B
+#   lay::ring x0 y0 x1 y1 ?w?            closed p+ substrate tap ring (psubdiff + contact + metal1)
+namespace eval lay {
+    variable g 0.005
+    variable top ""
+}
+proc lay::s {v} { return [expr {round($v/0.005)*0.005}] }
+proc lay::u {v} { return [format %.3fum [lay::s $v]] }
+proc lay::bx {x0 y0 x1 y1} {
+    set a [lay::s [expr {min($x0,$x1)}]]; set b [lay::s [expr {min($y0,$y1)}]]
+    set c [lay::s [expr {max($x0,$x1)}]]; set d [lay::s [expr {max($y0,$y1)}]]
+    box ${a}um ${b}um ${c}um ${d}um
+}
+proc lay::rect {layer x0 y0 x1 y1} { lay::bx $x0 $y0 $x1 $y1; paint $layer }
+proc lay::erase_box {layer x0 y0 x1 y1} { lay::bx $x0 $y0 $x1 $y1; erase $layer }
+
+# via stack between metal levels lo and hi (1..7). Box must fit the largest via's rules:
+# via1-4 >= 0.2 um, via5 (TopVia1) >= 0.62 um with metal6 0.32 um around, via6 (TopVia2) >= 1.9 um.
+proc lay::via {lo hi x0 y0 x1 y1} {
+    # metals: TopMetal1/2 get a margin for the TopVia enclosures
+    for {set k $lo} {$k <= $hi} {incr k} {
+        lay::rect metal$k $x0 $y0 $x1 $y1
+    }
+    # vias: a grid of single-cut via boxes (Magic writes one cut per box): box size, pitch, inset
+    array set sz {1 {0.2 0.5 0.1} 2 {0.2 0.5 0.1} 3 {0.2 0.5 0.1} 4 {0.2 0.5 0.1} 5 {0.62 1.3 0.45} 6 {1.9 2.6 0.5}}
+    for {set k $lo} {$k < $hi} {incr k} {
+        lassign $sz($k) a p in
+        set nx [expr {int(floor(($x1-$x0-2*$in-$a)/$p))+1}]
+        set ny [expr {int(floor(($y1-$y0-2*$in-$a)/$p))+1}]
+        if {$nx < 1 || $ny < 1} { error "lay::via: box too small for via$k" }
+        set ox [expr {($x0+$x1)/2.0 - (($nx-1)*$p + $a)/2.0}]
+        set oy [expr {($y0+$y1)/2.0 - (($ny-1)*$p + $a)/2.0}]
+        for {set i 0} {$i < $nx} {incr i} {
+            for {set j 0} {$j < $ny} {incr j} {
+                set xa [expr {$ox+$i*$p}]; set ya [expr {$oy+$j*$p}]
+                lay::rect via$k $xa $ya [expr {$xa+$a}] [expr {$ya+$a}]
+            }
+        }
+    }
+}
+proc lay::pin {name layer x0 y0 x1 y1 idx} {
+    lay::bx $x0 $y0 $x1 $y1
+    paint $layer
+    label $name c $layer
+    port make $idx
+}
+proc lay::gen {type params} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type LAYTMP {*}$params
+    set cd [instance list celldef LAYTMP]
+    select cell LAYTMP
+    delete
+    select clear
+    return $cd
+}
+proc lay::place {cd x y id} {
+    box 0 0 0 0
+    getcell $cd child 0 0 parent [lay::u $x] [lay::u $y]
+    identify $id
+    select clear
+}
+# geometry of a kit nmos cell read from its written .mag (labels D*/S*, G, psubdiff extent)
+proc lay::mos_info {cd} {
+    writeall force $cd
+    set fh [open $cd.mag]; set t [read $fh]; close $fh
+    set sd {}; set gy {}
+    foreach {- x y n} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ ([DSG]\d*)$} $t] {
+        if {[string index $n 0] eq "G"} { lappend gy [expr {$y*0.005}] } else { lappend sd [list [expr {$x*0.005}] [string index $n 0]] }
+    }
+    set sd [lsort -real -index 0 -unique $sd]
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    if {[regexp {<< psubdiff >>\n((?:rect[^\n]*\n)+)} $t -> rs]} {
+        foreach {- a b c d} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rs] {
+            set x0 [expr {min($x0,$a*0.005)}]; set y0 [expr {min($y0,$b*0.005)}]
+            set x1 [expr {max($x1,$c*0.005)}]; set y1 [expr {max($y1,$d*0.005)}]
+        }
+    }
+    return [dict create sd $sd gy [lsort -real -unique $gy] ring [list $x0 $y0 $x1 $y1]]
+}
+
+# closed p+ tap ring: outer box x0 y0 x1 y1, band width w (>= 0.36)
+proc lay::ring {x0 y0 x1 y1 {w 0.5}} {
+    set c [expr {($w - 0.16)/2.0}]
+    foreach {a b c2 d} [list $x0 $y0 $x1 [expr {$y0+$w}]  $x0 [expr {$y1-$w}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0+$w}] $y1  [expr {$x1-$w}] $y0 $x1 $y1] {
+        lay::rect psubdiff $a $b $c2 $d
+    }
+    # contacts and metal1 along the band centre
+    set i [expr {$w/2.0 - 0.08}]
+    foreach {a b c2 d} [list [expr {$x0+$i}] [expr {$y0+$i}] [expr {$x1-$i}] [expr {$y0+$i+0.16}] \
+                            [expr {$x0+$i}] [expr {$y1-$i-0.16}] [expr {$x1-$i}] [expr {$y1-$i}] \
+                            [expr {$x0+$i}] [expr {$y0+$i}] [expr {$x0+$i+0.16}] [expr {$y1-$i}] \
+                            [expr {$x1-$i-0.16}] [expr {$y0+$i}] [expr {$x1-$i}] [expr {$y1-$i}]] {
+        lay::rect metal1 [expr {$a-0.05}] [expr {$b-0.05}] [expr {$c2+0.05}] [expr {$d+0.05}]
+    }
+    foreach {a b c2 d} [list [expr {$x0+$i}] [expr {$y0+$i}] [expr {$x1-$i}] [expr {$y0+$i+0.16}] \
+                            [expr {$x0+$i}] [expr {$y1-$i-0.16}] [expr {$x1-$i}] [expr {$y1-$i}] \
+                            [expr {$x0+$i}] [expr {$y0+$i}] [expr {$x0+$i+0.16}] [expr {$y1-$i}] \
+                            [expr {$x1-$i-0.16}] [expr {$y0+$i}] [expr {$x1-$i}] [expr {$y1-$i}]] {
+        lay::rect psubdiffcont $a $b $c2 $d
+    }
+}
+
+# RF NMOS array: m kit cells (w total per cell = ng fingers of w/ng) side by side sharing ring edges.
+# Strap geometry (cell coordinates, origin = centre of the row):
+#   the kit cell carries metal1+via1+metal2 along every source/drain strip;
+#   drain strap metal3 at y = +w/4 (0.6 tall), source strap metal3 at y = -w/4,
+#   via2 on every drain/source strip under its strap; the gate bars (metal1+metal2 at the top
+#   and bottom of each kit cell) are joined by metal2 across the row.
+# Outputs (returned dict, cell coordinates): xl xr (row extent), yd ys yg ygb (strap centres),
+#   ring (outer p+ edge of the row).
+proc lay::nmos_array {name w ng m l {cur ""}} {
+    # w is the total width of one cell (CDL convention); the kit generator takes the finger width
+    set wf [lay::s [expr {double($w)/$ng}]]
+    set cd [lay::gen sg13_lv_nmos [list w $wf l $l nf $ng guard 1 conn_gates 1]]
+    set inf [lay::mos_info $cd]
+    lassign [dict get $inf ring] rx0 ry0 rx1 ry1
+    set sd [dict get $inf sd]
+    set gy [dict get $inf gy]
+    set pitch [expr {($rx1 - $rx0) - 0.30}]       ;# neighbours share the 0.3 um ring band
+    load $name
+    edit
+    set xc0 [expr {-($m-1)*$pitch/2.0}]
+    set yd [lay::s [expr {$wf/4.0}]]; set ys [lay::s [expr {-$wf/4.0}]]
+    set xs {}
+    for {set i 0} {$i < $m} {incr i} {
+        set xc [expr {$xc0 + $i*$pitch}]
+        lay::place $cd $xc 0 C$i
+        foreach e $sd {
+            lassign $e x t
+            set xx [expr {$xc + $x}]
+            lappend xs $xx
+            set yy [expr {$t eq "D" ? $yd : $ys}]
+            lay::rect via2 [expr {$xx-0.1}] [expr {$yy-0.1}] [expr {$xx+0.1}] [expr {$yy+0.1}]
+        }
+    }
+    set xl [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set xr [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    lay::rect metal3 $xl [expr {$yd-0.3}] $xr [expr {$yd+0.3}]
+    lay::rect metal3 $xl [expr {$ys-0.3}] $xr [expr {$ys+0.3}]
+    set ygt [lindex $gy end]; set ygb [expr {-$ygt}]
+    foreach y [list $ygt $ygb] {
+        lay::rect metal2 $xl [expr {$y-0.1}] $xr [expr {$y+0.1}]
+    }
+    set ring [list [expr {$xc0+$rx0}] $ry0 [expr {$xc0+($m-1)*$pitch+$rx1}] $ry1]
+    # ports (Magic port order D G S B)
+    lay::pin D metal3 $xl [expr {$yd-0.3}] [expr {$xl+0.4}] [expr {$yd+0.3}] 1
+    lay::pin G metal2 $xl [expr {$ygt-0.1}] [expr {$xl+0.4}] [expr {$ygt+0.1}] 2
+    lay::pin S metal3 $xl [expr {$ys-0.3}] [expr {$xl+0.4}] [expr {$ys+0.3}] 3
+    set b0 [expr {[lindex $ring 0]+0.1}]
+    lay::pin B metal1 [expr {[lindex $ring 0]+0.06}] -0.5 [expr {[lindex $ring 0]+0.24}] 0.5 4
+    save $name
+    if {$cur ne ""} { load $cur; edit }
+    return [dict create xl $xl xr $xr yd $yd ys $ys yg $ygt ygb $ygb ring $ring pitch $pitch cell $cd]
+}
