@@ -25,9 +25,11 @@ expect_fail = if $(3) > $(1) 2>&1; then echo "PLANTED FAULT NOT CAUGHT: $(1)"; e
 	grep -q '$(2)' $(1) || { echo "planted-fault run failed without the checker's message: $(1)"; exit 1; }; \
 	echo "  planted fault caught: $$(grep -m1 '$(2)' $(1))"
 
+COSIM_LNA := $(B)/cosim_lna
+.PHONY: cosim-lna cosim-lna-mutant
 .PHONY: all test rtl-test synth gl-test spice-test spice-good spice-mutant spice-idd subckt cosim cosim-good cosim-mutant clean
 all: test
-test: rtl-test gl-test spice-test cosim
+test: rtl-test gl-test spice-test cosim cosim-lna
 	@echo "ctrl: all tests passed"
 
 $(B):
@@ -104,3 +106,24 @@ cosim-mutant: $(B)/cosim_mutant/ctrl_mutant_nolatch.so
 
 clean:
 	rm -rf $(B)
+
+# ---- 6. d_cosim driving the LNA core: 4 GHz small-tone gain per gain state, supply current
+# with bias on/off (about 110 s). Needs blocks/lna/sch/lna_core.spice (pins ... gain bias_en iref).
+LNA_CORE := $(ROOT)/blocks/lna/sch/lna_core.spice
+$(COSIM_LNA)/lna_spirals.spice: $(ROOT)/blocks/lna/bench/gen_spirals.tcl
+	@mkdir -p $(COSIM_LNA)
+	cd $(ROOT) && tclsh blocks/lna/bench/gen_spirals.tcl $@
+cosim-lna: $(B)/cosim/lna_ctrl.so $(COSIM_LNA)/lna_spirals.spice $(LNA_CORE)
+	@echo "== ctrl cosim with the LNA core"
+	@tclsh $(BLK)/cosim/check_ports.tcl $(BLK)/cosim/cosim_lna.spice $(B)/cosim/lna_ctrl_obj_dir
+	cp $(BLK)/cosim/cosim_lna.spice $(COSIM_LNA)/
+	$(RUNSP) $(COSIM_LNA)/cosim_lna.spice $(COSIM_LNA)
+	@grep -h '^state\|PASS' $(COSIM_LNA)/cosim_lna.log; cat $(COSIM_LNA)/cosim_lna_results.txt
+# planted fault (not in CI, ~110 s): gain[1] wired to the LNA's gain pin instead of gain[0]
+cosim-lna-mutant: $(B)/cosim/lna_ctrl.so $(COSIM_LNA)/lna_spirals.spice $(LNA_CORE)
+	@mkdir -p $(B)/cosim_lna_mutant
+	cp $(COSIM_LNA)/lna_spirals.spice $(B)/cosim_lna_mutant/
+	sed 's|^Abr_out \[gain1_d gain0_d bias_en_d\] \[gain1 gain_lo bias_en\]|Abr_out [gain1_d gain0_d bias_en_d] [gain_lo gain1 bias_en]|' \
+	  $(BLK)/cosim/cosim_lna.spice > $(B)/cosim_lna_mutant/cosim_lna.spice
+	@grep -q '^Abr_out .*\[gain_lo gain1 bias_en\]' $(B)/cosim_lna_mutant/cosim_lna.spice || { echo "mutant not planted"; exit 1; }
+	@$(call expect_fail,$(B)/cosim_lna_mutant/run.log,Error: cosim_lna,$(RUNSP) $(B)/cosim_lna_mutant/cosim_lna.spice $(B)/cosim_lna_mutant)
