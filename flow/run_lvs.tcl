@@ -29,7 +29,7 @@ proc count_devs {file} {
     regsub -all {\n\+} $t { } t
     foreach line [split $t \n] {
         set line [string trim $line]
-        if {![regexp -nocase {^[MRCLDQ]} $line]} continue
+        if {$line eq "" || [regexp {^[.*+]} $line]} continue
         set model ""
         foreach tok [lrange $line 1 end] {
             if {[regexp {^\$\[(.*)\]$} $tok -> m]} { set model $m; break }

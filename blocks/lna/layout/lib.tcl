@@ -73,23 +73,37 @@ proc lay::place {cd x y id} {
     identify $id
     select clear
 }
-# geometry of a kit nmos cell read from its written .mag (labels D*/S*, G, psubdiff extent)
-proc lay::mos_info {cd} {
+# read a generated cell's .mag: dict labels -> list of {name x y}, bbox(LAYER) -> {x0 y0 x1 y1}
+# (microns; the file's magscale decides the unit: 0.01 um, or 0.01*a/b with "magscale a b")
+proc lay::mag_read {cd} {
     writeall force $cd
     set fh [open $cd.mag]; set t [read $fh]; close $fh
-    set sd {}; set gy {}
-    foreach {- x y n} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ ([DSG]\d*)$} $t] {
-        if {[string index $n 0] eq "G"} { lappend gy [expr {$y*0.005}] } else { lappend sd [list [expr {$x*0.005}] [string index $n 0]] }
+    set sc 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)} $t -> a b]} { set sc [expr {0.01*$a/$b}] }
+    set labs {}
+    foreach {- x y n} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)$} $t] {
+        lappend labs [list $n [expr {$x*$sc}] [expr {$y*$sc}]]
     }
-    set sd [lsort -real -index 0 -unique $sd]
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    if {[regexp {<< psubdiff >>\n((?:rect[^\n]*\n)+)} $t -> rs]} {
-        foreach {- a b c d} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rs] {
-            set x0 [expr {min($x0,$a*0.005)}]; set y0 [expr {min($y0,$b*0.005)}]
-            set x1 [expr {max($x1,$c*0.005)}]; set y1 [expr {max($y1,$d*0.005)}]
+    set d [dict create labels $labs]
+    foreach {- lay rs} [regexp -all -inline {<< (\w+) >>\n((?:rect[^\n]*\n)+)} $t] {
+        set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+        foreach {- a b c e} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $rs] {
+            set x0 [expr {min($x0,$a*$sc)}]; set y0 [expr {min($y0,$b*$sc)}]
+            set x1 [expr {max($x1,$c*$sc)}]; set y1 [expr {max($y1,$e*$sc)}]
         }
+        dict set d bbox $lay [list $x0 $y0 $x1 $y1]
     }
-    return [dict create sd $sd gy [lsort -real -unique $gy] ring [list $x0 $y0 $x1 $y1]]
+    return $d
+}
+# geometry of a kit nmos cell: sd (x and D/S of each strip), gy (gate bar y), ring (p+ extent)
+proc lay::mos_info {cd} {
+    set m [lay::mag_read $cd]
+    set sd {}; set gy {}
+    foreach l [dict get $m labels] {
+        lassign $l n x y
+        if {[regexp {^G} $n]} { lappend gy $y } elseif {[regexp {^[DS]\d*$} $n]} { lappend sd [list $x [string index $n 0]] }
+    }
+    return [dict create sd [lsort -real -index 0 -unique $sd] gy [lsort -real -unique $gy] ring [dict get $m bbox psubdiff]]
 }
 
 # closed p+ tap ring: outer box x0 y0 x1 y1, band width w (>= 0.36)
@@ -165,4 +179,61 @@ proc lay::nmos_array {name w ng m l {cur ""}} {
     save $name
     if {$cur ne ""} { load $cur; edit }
     return [dict create xl $xl xr $xr yd $yd ys $ys yg $ygt ygb $ygb ring $ring pitch $pitch cell $cd]
+}
+
+# kit rppd at (x,y), vertical body; returns the two head terminal boxes (metal2, parent coords)
+proc lay::rppd {w l x y id {align centre}} {
+    set cd [lay::gen rppd [list w $w l $l]]
+    set m [lay::mag_read $cd]
+    # align bottom: y is the lower edge of the resistor's own p+ ring
+    if {$align eq "bottom"} { set y [expr {$y - [lindex [dict get $m bbox psubdiff] 1]}] }
+    lay::place $cd $x $y $id
+    set out [dict create cell $cd ring [lay::shift [dict get $m bbox psubdiff] $x $y]]
+    foreach lb [dict get $m labels] {
+        lassign $lb n lx ly
+        if {$n in {R1 R2}} {
+            # head box: the generator's via1/metal2 pad is 0.86 um wide; take 0.86 x 0.6 around the label
+            dict set out $n [list [expr {$x+$lx-0.43}] [expr {$y+$ly-0.3}] [expr {$x+$lx+0.43}] [expr {$y+$ly+0.3}]]
+            # CntB.h1 (kit deck): metal1 must enclose the head's contact bar by 0.05 um; the kit
+            # generator leaves 0.025 at the outer end, so widen the head's metal1 here
+            lay::rect metal1 [expr {$x+$lx-0.48}] [expr {$y+$ly-0.18}] [expr {$x+$lx+0.48}] [expr {$y+$ly+0.18}]
+        }
+    }
+    return $out
+}
+# kit cap_cmim at (x,y); returns top (metal6 over the MIM) and bot (metal5 plate) boxes
+proc lay::cap {w l x y id} {
+    set cd [lay::gen cap_cmim [list w $w l $l]]
+    set m [lay::mag_read $cd]
+    lay::place $cd $x $y $id
+    return [dict create cell $cd top [lay::shift [dict get $m bbox mimcapcontact] $x $y] \
+                bot [lay::shift [dict get $m bbox metal5] $x $y]]
+}
+proc lay::shift {b x y} {
+    lassign $b a c d e
+    return [list [expr {$a+$x}] [expr {$c+$y}] [expr {$d+$x}] [expr {$e+$y}]]
+}
+# spiral drawn by blocks/spiral/spiral.tcl (cell NAME in DIR); origin at (x,y).
+# Returns xL (lead ends, left), yLA/yLB (lead centre lines), wLA/wLB (lead widths, TopMetal2)
+proc lay::spiral {dir name x y id} {
+    set fh [open [file join $dir $name.geom]]; set t [read $fh]; close $fh
+    regexp -line {^ind=(\S+) (\S+) (\S+) (\S+)} $t -> i0 i1 i2 i3
+    regexp -line {^pinLA=\S+ (\S+) \S+ (\S+)} $t -> a0 a1
+    regexp -line {^pinLB=\S+ (\S+) \S+ (\S+)} $t -> b0 b1
+    regexp {wu=(\S+)} $t -> wu
+    regexp {\sw=(\S+)} $t -> w
+    addpath $dir
+    lay::place $name $x $y $id
+    set xL [expr {$x + $i0 - 2.0 - $wu - 3.0}]
+    return [dict create xL $xL ind [list [expr {$x+$i0}] [expr {$y+$i1}] [expr {$x+$i2}] [expr {$y+$i3}]] \
+                yLA [expr {$y+($a0+$a1)/2.0}] yLB [expr {$y+($b0+$b1)/2.0}] wLA $wu wLB $w]
+}
+# Manhattan wire of width wd between two points (one segment, horizontal or vertical)
+proc lay::wire {layer x0 y0 x1 y1 wd} {
+    set h [expr {$wd/2.0}]
+    if {$y0 == $y1} {
+        lay::rect $layer [expr {min($x0,$x1)-$h}] [expr {$y0-$h}] [expr {max($x0,$x1)+$h}] [expr {$y0+$h}]
+    } else {
+        lay::rect $layer [expr {$x0-$h}] [expr {min($y0,$y1)-$h}] [expr {$x0+$h}] [expr {max($y0,$y1)+$h}]
+    }
 }

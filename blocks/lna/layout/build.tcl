@@ -1,0 +1,81 @@
+#!/usr/bin/env tclsh
+# build.tcl -- generate a layout and sign it off with the kit decks.
+# usage: tclsh blocks/lna/layout/build.tcl -cell testcell|lna_core [-out build/layout]
+#          [-name NAME] [-fault none|short|spacing|noguard] [-drc 1] [-lvs 1] [-guard 0]
+# Steps: spirals (blocks/spiral/spiral.tcl, sizes from blocks/lna/bench/gen_spirals.tcl via
+# blocks/spiral/pi_model.tcl) -> Magic generator (CELL.tcl) -> flow/gds_patch.tcl -> CDL ->
+# flow/run_drc.tcl, flow/run_lvs.tcl (and check_guard.tcl with -guard 1).
+# Everything is written to OUT/NAME/. Exit 0 only when every requested check passes.
+set here [file dirname [file normalize [info script]]]
+set root [file normalize $here/../../..]
+array set o [list -cell testcell -out $root/build/layout -name "" -fault none -drc 1 -lvs 1 -guard 0]
+foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "build: unknown option $k"; exit 2 }; set o($k) $v }
+if {$o(-name) eq ""} { set o(-name) $o(-cell) }
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+set rc $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+set od [file normalize $o(-out)/$o(-name)]
+file mkdir $od $od/spiral
+# stale .mag files would be read back by Magic in place of the new cells
+foreach f [glob -nocomplain -directory $od *.mag *.ext] { file delete $f }
+set t0 [clock seconds]
+
+# spiral sizes: the designer's list in gen_spirals.tcl (name turns w s L_nH)
+set fh [open $root/blocks/lna/bench/gen_spirals.tcl]; set gs [read $fh]; close $fh
+regexp {set SPIRALS \{(.*?)\n\}} $gs -> SP
+proc spiral {name} {
+    global SP root od rc
+    foreach s $SP {
+        lassign $s n nr w sp lnh
+        if {$n ne $name} continue
+        set rep [exec tclsh $root/blocks/spiral/pi_model.tcl -name $n -nr $nr -w $w -s $sp -L_nH $lnh -report]
+        regexp {dout=(\S+)} $rep -> d; regexp {din=(\S+)} $rep -> din
+        if {![file exists $od/spiral/$n.geom]} {
+            set ::env(SPIRAL_ARGS) [list -name $n -nr $nr -w $w -s $sp -d $d -outdir $od/spiral]
+            catch {exec magic -dnull -noconsole -rcfile $rc $root/blocks/spiral/spiral.tcl < /dev/null 2>@1} log
+            if {![file exists $od/spiral/${n}_magic.gds]} { puts "build: spiral $n failed\n$log"; exit 1 }
+        }
+        return [list $n $nr $w $sp $d $din]
+    }
+    puts "build: no spiral $name in gen_spirals.tcl"; exit 1
+}
+set spirals {}
+if {$o(-cell) eq "testcell"} {
+    lassign [spiral sp_l2] n nr w sp d din
+    lappend spirals $n
+    set cdl_l "LL1 la lb vss inductor w=${w}e-6 s=${sp}e-6 d=${din}e-6 nr_r=$nr"
+    set env(LAYOUT_ARGS) [list -outdir $od -spdir $od/spiral -spiral $n -sp_cdl $cdl_l -fault $o(-fault)]
+} else {
+    foreach s $SP { lappend spirals [lindex $s 0]; set spinfo([lindex $s 0]) [spiral [lindex $s 0]] }
+    set env(LAYOUT_ARGS) [list -outdir $od -spdir $od/spiral -fault $o(-fault) \
+        -sch $root/blocks/lna/sch/lna_core.spice -spinfo [array get spinfo]]
+}
+# Magic generator
+catch {exec magic -dnull -noconsole -rcfile $rc $here/$o(-cell).tcl < /dev/null > $od/magic.log 2>@1}
+set top $o(-cell)
+if {![file exists $od/${top}_magic.gds] || [file mtime $od/${top}_magic.gds] < $t0} {
+    puts "build $o(-name): Magic generation FAILED (see $od/magic.log)"
+    exec tail -20 $od/magic.log >@stdout
+    exit 1
+}
+set pargs {}
+foreach n $spirals { lappend pargs $od/spiral $n }
+if {[catch {exec tclsh $root/flow/gds_patch.tcl $od/${top}_magic.gds $od/$top.gds {*}$pargs} m]} { puts "build: $m"; exit 1 }
+puts "build $o(-name): layout $od/$top.gds ([expr {[clock seconds]-$t0}] s); $m"
+set ok 1
+if {$o(-drc)} {
+    set r [catch {exec tclsh $root/flow/run_drc.tcl $od/$top.gds $top $od/drc} m]
+    puts $m; if {$r} { set ok 0 }
+}
+if {$o(-lvs)} {
+    set r [catch {exec tclsh $root/flow/run_lvs.tcl $od/$top.gds $od/$top.cdl $top $od/lvs} m]
+    puts $m; if {$r} { set ok 0 }
+}
+if {$o(-guard)} {
+    set r [catch {exec magic -dnull -noconsole -rcfile $rc $here/check_guard.tcl $od/$top.mag < /dev/null 2>@1} m]
+    set line [lsearch -inline -regexp [split $m \n] {^check_guard}]
+    puts [join [lsearch -all -inline -regexp [split $m \n] {^check_guard}] \n]
+    if {![regexp {check_guard: PASS} $m]} { set ok 0 }
+}
+puts "build $o(-name): [expr {$ok ? {PASS} : {FAIL}}] ([expr {[clock seconds]-$t0}] s)"
+exit [expr {!$ok}]
