@@ -4,7 +4,7 @@
 * RUNDIR = build/ctrl/cosim_lna (needs ../cosim/lna_ctrl.so and lna_spirals.spice there; see Makefile).
 * Control clock 100 MHz (T = 10 ns), rising edges at k*10 ns, inputs change at (k-0.5)*10 ns:
 *   reset -> state A: bias_en=1 gain=00 (full gain). The DC point is taken with the bridge
-*     outputs low (LNA off), so the LNA starts up from t=0: about 400 ns to settle
+*     outputs low (LNA off), so the LNA starts up from t=0 and is settled by 480 ns
 *     (Cin x Rb1). Gain window 580-600 ns; settling checked against 480-500 ns.
 *   edges 61-64 shift 1001, edge 65 latch -> state B: bias_en=1 gain=01 (gain_lo)  window 700-720 ns
 *   edges 73-76 shift 0000, edge 77 latch -> state C: bias_en=0   supply current 880-900 ns

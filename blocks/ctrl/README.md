@@ -66,7 +66,7 @@ With the LNA core (d_cosim, 4 GHz tone of 1 mV from 50 ohm, 50 ohm load; gain = 
 
 The bench's ideal 200 uA reference current has its own supply and is not in these figures; it stays
 on in state C (a real reference must be gated too). The DC point is taken with the bridge outputs low,
-so the LNA starts up from t=0 and needs about 400 ns to settle (checked: Idd moves < 2 % between
+so the LNA starts up from t=0: 8.4 mA at 220 ns, settled by 480 ns (checked: Idd moves < 2 % between
 480-500 ns and 580-600 ns); bias off takes about 50 ns. The 0.84 dB step is the LNA core's
 (Msw + Cg + Rg), not set here: the bench only asserts a step above 0.3 dB.
 
