@@ -6,8 +6,8 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: all analysis finger-study spirals test-spirals test test-checker test-finger
-all: analysis finger-study spirals
+.PHONY: all analysis finger-study spirals test-spirals ctrl test-ctrl test test-checker test-finger
+all: analysis finger-study spirals ctrl
 	@echo "make: done (see docs/ for the reports)"
 
 # 1. hand analysis as code
@@ -29,9 +29,16 @@ test-spirals:
 	@echo "== spirals: generate, DRC, LVS, pi model L, one-turn-fewer LVS fault"
 	$(MAKE) -C blocks/spiral test
 
+# 5. digital control: register RTL, synthesis onto sg13g2_stdcell, gate level, transistor level, d_cosim
+ctrl:
+	$(MAKE) -C blocks/ctrl -j2 synth subckt
+test-ctrl:
+	@echo "== control register: RTL, gate level, transistor level, d_cosim (with the LNA)"
+	$(MAKE) -C blocks/ctrl -j2 test
+
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk
 
-test: test-checker test-corners test-mc-runner analysis test-finger test-spirals
+test: test-checker test-corners test-mc-runner analysis test-finger test-spirals test-ctrl
 	@echo "make test: all tests passed"
