@@ -72,10 +72,10 @@ if {$o(-lvs)} {
     puts $m; if {$r} { set ok 0 }
 }
 if {$o(-guard)} {
-    set r [catch {exec magic -dnull -noconsole -rcfile $rc $here/check_guard.tcl $od/$top.mag < /dev/null 2>@1} m]
-    set line [lsearch -inline -regexp [split $m \n] {^check_guard}]
-    puts [join [lsearch -all -inline -regexp [split $m \n] {^check_guard}] \n]
-    if {![regexp {check_guard: PASS} $m]} { set ok 0 }
+    set gi [expr {$o(-cell) eq "testcell" ? {MN} : {M1 M2}}]
+    set r [catch {exec tclsh $here/check_guard.tcl $od/$top.mag {*}$gi} m]
+    puts $m
+    if {$r || ![regexp {check_guard: PASS} $m]} { set ok 0 }
 }
 puts "build $o(-name): [expr {$ok ? {PASS} : {FAIL}}] ([expr {[clock seconds]-$t0}] s)"
 exit [expr {!$ok}]
