@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# run_pex.tcl LAYOUT.mag OUTDIR ?rc|r|both? -- Magic parasitic extraction (flow-facts recipe).
+#   rc: flatten, extract do resistance, extract all, ext2sim, extresist all,
+#       ext2spice extresist on, cthresh 0.01 rthresh 1          -> OUTDIR/TOP_rc.spice
+#   r : the same with the capacitance dropped (cthresh infinite) -> OUTDIR/TOP_r.spice
+# Each file holds `.subckt TOP_rc|TOP_r PORTS...`. The port order is Magic's port index order
+# (the `port make N` order of the generator), not the schematic's: this script prints it and
+# writes it as a comment line `* PORTS: ...` at the top; a bench must instantiate by that order.
+# Simulate with `.option rshunt=1e12` (rppd bodies come out floating in Magic's extraction).
+# Magic cannot extract inductors (and extresist stops on a spiral): instances of cells with a
+# NAME.geom in the layout's spiral/ folder are removed before extraction; their lead stubs stay, so the spiral terminals
+# remain ports/nets -- a post-layout bench connects the spiral's pi model there.
+# Prints one line per view: PEX TOP view: devices=N R=N C=N ports=... time=Ts ; exit 1 on failure.
+if {[llength $argv] < 2} { puts stderr "usage: run_pex.tcl LAYOUT.mag OUTDIR ?rc|r|both?"; exit 2 }
+lassign $argv mag od mode
+if {$mode eq ""} { set mode both }
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+set mag [file normalize $mag]; set od [file normalize $od]
+set top [file rootname [file tail $mag]]
+set views [expr {$mode eq "both" ? {rc r} : [list $mode]}]
+set fail 0
+foreach v $views {
+    set wd $od/$v
+    file delete -force $wd; file mkdir $wd
+    set ct [expr {$v eq "rc" ? "0.01" : "infinite"}]
+    set fh [open $wd/pex.tcl w]
+    puts $fh "addpath [file dirname $mag]
+foreach d \[glob -nocomplain -type d [file dirname $mag]/*\] { addpath \$d }
+load $top
+# spirals (cells with a NAME.geom in the layout's spiral/ folder) are left out: Magic cannot extract inductors and
+# its resistance extraction fails on them; a post-layout bench uses their pi models instead
+select top cell
+foreach i \[instance list children\] {
+    set cd \[instance list celldef \$i\]
+    if {\[file exists [file dirname $mag]/spiral/\$cd.geom\]} { select cell \$i; delete; puts \"pex: spiral \$i (\$cd) left out\" }
+}
+select top cell
+flatten ${top}_$v
+load ${top}_$v
+select top cell
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh $ct
+ext2spice rthresh 1
+ext2spice extresist on
+ext2spice -o $wd/${top}_$v.spice
+quit -noprompt"
+    close $fh
+    set t0 [clock milliseconds]
+    cd $wd
+    catch {exec magic -dnull -noconsole -rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $wd/pex.tcl < /dev/null > $wd/magic.log 2>@1}
+    set dt [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
+    set f $wd/${top}_$v.spice
+    if {![file exists $f]} { puts "PEX $top $v: FAIL no netlist (see $wd/magic.log) time=${dt}s"; set fail 1; continue }
+    set fh [open $f]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t { } tj
+    if {![regexp -line {^\.subckt (\S+)(.*)$} $tj -> nm ports]} { puts "PEX $top $v: FAIL no subckt in $f"; set fail 1; continue }
+    set ports [string trim $ports]
+    set nd 0; set nr 0; set nc 0
+    foreach line [split $tj \n] {
+        switch -regexp -- $line {
+            {^[Xx]} { incr nd }
+            {^[Mm]} { incr nd }
+            {^[Rr]} { incr nr }
+            {^[Cc]} { incr nc }
+        }
+    }
+    set fh [open $f w]; puts $fh "* PORTS: $ports\n* Magic extraction ($v) of $top by flow/run_pex.tcl; simulate with .option rshunt=1e12\n$t"; close $fh
+    puts "PEX $top $v: devices=$nd R=$nr C=$nc ports=($ports) time=${dt}s -> $f"
+    if {$nd == 0} { set fail 1 }
+}
+exit $fail
