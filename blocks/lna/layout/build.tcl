@@ -8,7 +8,7 @@
 # Everything is written to OUT/NAME/. Exit 0 only when every requested check passes.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../../..]
-array set o [list -cell testcell -out $root/build/layout -name "" -fault none -drc 1 -lvs 1 -guard 0]
+array set o [list -cell testcell -out $root/build/layout -name "" -fault none -drc 1 -lvs 1 -guard 0 -spiral_override {}]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "build: unknown option $k"; exit 2 }; set o($k) $v }
 if {$o(-name) eq ""} { set o(-name) $o(-cell) }
 set env(PDK) ihp-sg13g2
@@ -23,6 +23,14 @@ set t0 [clock seconds]
 # spiral sizes: the designer's list in gen_spirals.tcl (name turns w s L_nH)
 set fh [open $root/blocks/lna/bench/gen_spirals.tcl]; set gs [read $fh]; close $fh
 regexp {set SPIRALS \{(.*?)\n\}} $gs -> SP
+# -spiral_override {{name nr w s L_nH} ...}: a spiral the generator cannot draw at the designer's
+# values is replaced (the CDL then follows the override: reported, never silent)
+foreach ov $o(-spiral_override) {
+    set i [lsearch -index 0 $SP [lindex $ov 0]]
+    if {$i < 0} { puts "build: override for unknown spiral [lindex $ov 0]"; exit 2 }
+    puts "build: NOTE spiral [lindex $ov 0] overridden: [lrange [lindex $SP $i] 1 end] -> [lrange $ov 1 end] (nr w s L_nH)"
+    lset SP $i $ov
+}
 proc spiral {name} {
     global SP root od rc
     foreach s $SP {
@@ -33,7 +41,7 @@ proc spiral {name} {
         if {![file exists $od/spiral/$n.geom]} {
             set ::env(SPIRAL_ARGS) [list -name $n -nr $nr -w $w -s $sp -d $d -outdir $od/spiral]
             catch {exec magic -dnull -noconsole -rcfile $rc $root/blocks/spiral/spiral.tcl < /dev/null 2>@1} log
-            if {![file exists $od/spiral/${n}_magic.gds]} { puts "build: spiral $n failed\n$log"; exit 1 }
+            if {![file exists $od/spiral/${n}_magic.gds]} { puts "build: spiral $n ($nr turns, w $w, s $sp, $lnh nH, d $d) cannot be drawn: [lindex [split [string trim $log] \n] end-1]"; exit 1 }
         }
         return [list $n $nr $w $sp $d $din]
     }

@@ -103,7 +103,8 @@ proc lay::mos_info {cd} {
         lassign $l n x y
         if {[regexp {^G} $n]} { lappend gy $y } elseif {[regexp {^[DS]\d*$} $n]} { lappend sd [list $x [string index $n 0]] }
     }
-    return [dict create sd [lsort -real -index 0 -unique $sd] gy [lsort -real -unique $gy] ring [dict get $m bbox psubdiff]]
+    set rl [expr {[dict exists $m bbox psubdiff] ? "psubdiff" : "nsubdiff"}]
+    return [dict create sd [lsort -real -index 0 -unique $sd] gy [lsort -real -unique $gy] ring [dict get $m bbox $rl]]
 }
 
 # closed p+ tap ring: outer box x0 y0 x1 y1, band width w (>= 0.36)
@@ -137,10 +138,10 @@ proc lay::ring {x0 y0 x1 y1 {w 0.5}} {
 #   and bottom of each kit cell) are joined by metal2 across the row.
 # Outputs (returned dict, cell coordinates): xl xr (row extent), yd ys yg ygb (strap centres),
 #   ring (outer p+ edge of the row).
-proc lay::nmos_array {name w ng m l {cur ""}} {
+proc lay::nmos_array {name w ng m l {cur ""} {type sg13_lv_nmos}} {
     # w is the total width of one cell (CDL convention); the kit generator takes the finger width
     set wf [lay::s [expr {double($w)/$ng}]]
-    set cd [lay::gen sg13_lv_nmos [list w $wf l $l nf $ng guard 1 conn_gates 1]]
+    set cd [lay::gen $type [list w $wf l $l nf $ng guard 1 conn_gates 1]]
     set inf [lay::mos_info $cd]
     lassign [dict get $inf ring] rx0 ry0 rx1 ry1
     set sd [dict get $inf sd]
@@ -236,4 +237,73 @@ proc lay::wire {layer x0 y0 x1 y1 wd} {
     } else {
         lay::rect $layer [expr {$x0-$h}] [expr {min($y0,$y1)-$h}] [expr {$x0+$h}] [expr {max($y0,$y1)+$h}]
     }
+}
+
+# MOS cell for the routed LNA (own cell NAME): m kit cells of ng fingers (finger w/ng), drains on
+# a metal3 strap leaving to the left, sources on a metal3 strap leaving to the right, the top gate
+# bar (metal2) extended to the left. Returns (cell coordinates) pads: D G S [B for pmos], each a
+# metal3 0.6 x 0.6 pad centre {x y} where the parent drops a via3 and a metal4 riser going up;
+# ring {x0 y0 x1 y1}: outer edge of the kit p+/n+ rings; top: highest shape.
+proc lay::mos_cell {name type w ng m l} {
+    set wf [lay::s [expr {double($w)/$ng}]]
+    set cd [lay::gen $type [list w $wf l $l nf $ng guard 1 conn_gates 1]]
+    set inf [lay::mos_info $cd]
+    lassign [dict get $inf ring] rx0 ry0 rx1 ry1
+    set sd [dict get $inf sd]
+    set ygt [lindex [dict get $inf gy] end]
+    set pitch [expr {($rx1 - $rx0) - 0.30}]
+    load $name
+    edit
+    set xc0 [expr {-($m-1)*$pitch/2.0}]
+    set nD 0; set nS 0
+    foreach e $sd { if {[lindex $e 1] eq "D"} { incr nD } else { incr nS } }
+    if {$ng == 1 && $wf < 1.2} {
+        set yd 0.0; set ys 0.0; set h 0.2
+    } else {
+        if {$wf < 1.2} { error "mos_cell $name: finger $wf um too short for two straps" }
+        set yd [lay::s [expr {$wf/4.0}]]; set ys [expr {-$yd}]
+        set h [expr {$wf >= 2.4 ? 0.6 : 0.2}]
+    }
+    set xsD {}; set xsS {}
+    for {set i 0} {$i < $m} {incr i} {
+        set xc [expr {$xc0 + $i*$pitch}]
+        lay::place $cd $xc 0 C$i
+        foreach e $sd {
+            lassign $e x t
+            set xx [expr {$xc + $x}]
+            set yy [expr {$t eq "D" ? $yd : $ys}]
+            if {$t eq "D"} { lappend xsD $xx } else { lappend xsS $xx }
+            lay::rect via2 [expr {$xx-0.1}] [expr {$yy-0.1}] [expr {$xx+0.1}] [expr {$yy+0.1}]
+        }
+    }
+    set xl [expr {min([tcl::mathfunc::min {*}$xsD],[tcl::mathfunc::min {*}$xsS]) - 0.2}]
+    set xr [expr {max([tcl::mathfunc::max {*}$xsD],[tcl::mathfunc::max {*}$xsS]) + 0.2}]
+    set hh [expr {$h/2.0}]
+    # drain strap: from the rightmost drain strip to the left pad
+    lay::rect metal3 [expr {$xl-1.2}] [expr {$yd-$hh}] [expr {[tcl::mathfunc::max {*}$xsD]+0.1}] [expr {$yd+$hh}]
+    lay::rect metal3 [expr {$xl-1.2}] [expr {$yd-0.3}] [expr {$xl-0.6}] [expr {$yd+0.3}]
+    # source strap: from the leftmost source strip to the right pad
+    lay::rect metal3 [expr {[tcl::mathfunc::min {*}$xsS]-0.1}] [expr {$ys-$hh}] [expr {$xr+1.2}] [expr {$ys+$hh}]
+    lay::rect metal3 [expr {$xr+0.6}] [expr {$ys-0.3}] [expr {$xr+1.2}] [expr {$ys+0.3}]
+    # gate bars joined, top bar extended to the left pad
+    foreach y [list $ygt [expr {-$ygt}]] { lay::rect metal2 $xl [expr {$y-0.1}] $xr [expr {$y+0.1}] }
+    lay::rect metal2 [expr {$xl-2.4}] [expr {$ygt-0.1}] $xl [expr {$ygt+0.1}]
+    lay::via 2 3 [expr {$xl-2.4}] [expr {$ygt-0.3}] [expr {$xl-1.8}] [expr {$ygt+0.3}]
+    set ring [list [expr {$xc0+$rx0}] $ry0 [expr {$xc0+($m-1)*$pitch+$rx1}] $ry1]
+    set pads [dict create D [list [expr {$xl-0.9}] $yd] G [list [expr {$xl-2.1}] $ygt] S [list [expr {$xr+0.9}] $ys]]
+    set top [expr {$ry1}]
+    if {[string match *pmos* $type]} {
+        # bulk: metal1 pad on the top band of the n+ ring, stacked to metal3
+        set bx [expr {($xl+$xr)/2.0}]
+        set by0 [expr {$ry1 - 0.23}]
+        lay::via 1 3 [expr {$bx-0.3}] $by0 [expr {$bx+0.3}] [expr {$by0+0.6}]
+        dict set pads B [list $bx [expr {$by0+0.3}]]
+        set top [expr {$by0+0.6}]
+    }
+    lay::pin D metal3 [expr {$xl-1.2}] [expr {$yd-0.3}] [expr {$xl-0.6}] [expr {$yd+0.3}] 1
+    lay::pin G metal3 [expr {$xl-2.4}] [expr {$ygt-0.3}] [expr {$xl-1.8}] [expr {$ygt+0.3}] 2
+    lay::pin S metal3 [expr {$xr+0.6}] [expr {$ys-0.3}] [expr {$xr+1.2}] [expr {$ys+0.3}] 3
+    save $name
+    set x0 [expr {min([lindex $ring 0], $xl-2.4)}]; set x1 [expr {max([lindex $ring 2], $xr+1.2)}]
+    return [dict create pads $pads ring $ring bbox [list $x0 [lindex $ring 1] $x1 $top]]
 }

@@ -1,0 +1,319 @@
+# lna_core.tcl -- Magic Tcl generator of the whole LNA core (cell lna_core) from the schematic
+# netlist blocks/lna/sch/lna_core.spice: every device size is read from it (no sizes here).
+# Run by build.tcl inside Magic; parameters through env(LAYOUT_ARGS):
+#   -outdir DIR -spdir DIR -sch lna_core.spice -spinfo {name {name nr w s dout din} ...} -fault F
+# Floorplan (one routing channel):
+#   bottom row  : the devices in netlist order, bottoms at y = 0; M1 and M2 side by side inside
+#                 one closed p+ guard ring (metal1 on it, tied to vss)
+#   channel     : one metal3 track per net (1.0 um wide, 2.2 um pitch)
+#   top row     : the spirals (blocks/spiral/spiral.tcl), leads facing down-left
+# Every device terminal is a metal3 pad; a metal4 riser goes up from it to its net's track
+# (via3 at both ends). Spiral leads drop through TopVia2/TopVia1/Via4 to a metal5 riser down to
+# the track. Crossings are always between different metals, so a wrong connection can only
+# come from a via: the LVS checks them. External pins: the tracks of the subckt ports run to the
+# channel's left end and carry the port labels on metal3 (port order = subckt order).
+# Large MIM caps (side > 30 um, the generator's limit) are k x k tiles of side w/k, joined by
+# metal5 (bottom) and metal6 (top) bars; the CDL lists the tiles as parallel devices.
+# Writes DIR/lna_core.mag, DIR/lna_core_magic.gds, DIR/lna_core.cdl.
+set here [file dirname [file normalize [info script]]]
+source $here/lib.tcl
+array set P {-outdir . -spdir . -sch "" -spinfo {} -fault none}
+array set P $env(LAYOUT_ARGS)
+array set SPI $P(-spinfo)
+cd $P(-outdir)
+units microns
+snap internal
+set top lna_core
+
+# ---------------- schematic
+proc num {v} {
+    set v [string tolower $v]
+    array set sfx {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {[regexp {^([-+0-9.e]+)(meg|[fpnumkg])?} $v -> a s]} {
+        if {$s ne ""} { return [expr {$a*$sfx($s)}] }
+        return [expr {double($a)}]
+    }
+    error "bad number $v"
+}
+set fh [open $P(-sch)]; set t [read $fh]; close $fh
+regsub -all {\n\+} $t { } t
+set devs {}; set ports {}
+set in 0
+foreach line [split $t \n] {
+    set line [string trim $line]
+    if {[regexp -nocase {^\.subckt\s+lna_core\s+(.*)$} $line -> ps]} { set ports $ps; set in 1; continue }
+    if {[regexp -nocase {^\.ends} $line]} { set in 0; continue }
+    if {!$in || ![regexp {^[Xx]} $line]} continue
+    set toks [regexp -all -inline {\S+} $line]
+    set pars {}; set nodes {}
+    foreach tk [lrange $toks 1 end] {
+        if {[regexp {^(\w+)=(\S+)$} $tk -> k v]} { dict set pars $k $v } else { lappend nodes $tk }
+    }
+    set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
+    lappend devs [list [string range [lindex $toks 0] 1 end] $model $nodes $pars]
+}
+if {![llength $devs]} { puts "lna_core: no devices read from $P(-sch)"; exit 1 }
+
+# ---------------- build device cells and the bottom row
+set gap 5.0
+set x 0.0
+set pads {}        ;# list of {net x y kind}: kind dev (riser up from a metal3 pad)
+set cdl {}
+set mos_top 0.0
+set ringM {}
+set row {}
+# order: M1 and M2 first (shared guard ring), then the netlist order
+set order {}
+foreach d $devs { if {[lindex $d 0] in {M1 M2}} { lappend order $d } }
+foreach d $devs { if {[lindex $d 0] ni {M1 M2}} { lappend order $d } }
+set ymax 0.0
+proc addpad {net x y} { global pads; lappend pads [list $net $x $y m3] }
+# pads already on metal4 (cap terminals): the riser starts there without via3
+proc addpad4 {net x y} { global pads; lappend pads [list $net $x $y m4] }
+set spl {}
+foreach d $order {
+    lassign $d name model nodes pars
+    switch -glob -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            set w [expr {[num [dict get $pars w]]*1e6}]; set l [expr {[num [dict get $pars l]]*1e6}]
+            set ng [expr {[dict exists $pars ng] ? [dict get $pars ng] : 1}]
+            set m [expr {[dict exists $pars m] ? [dict get $pars m] : 1}]
+            set info [lay::mos_cell ${top}_$name $model $w $ng $m $l]
+            set mos($name) $info
+            for {set i 0} {$i < $m} {incr i} {
+                lappend cdl "M${name}_$i [join $nodes { }] $model w=[format %g $w]u l=[format %g $l]u ng=$ng m=1"
+            }
+        }
+    }
+}
+load $top
+edit
+set x 0.0
+foreach d $order {
+    lassign $d name model nodes pars
+    switch -glob -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            set info $mos($name)
+            lassign [dict get $info bbox] b0 b1 b2 b3
+            if {$name eq "M1"} { set x [expr {$x + 4.0}] }
+            set cx [expr {$x - $b0}]; set cy [expr {-$b1}]
+            if {$model eq "sg13_lv_pmos"} { set cx [expr {$cx + 2.0}] }
+            lay::place ${top}_$name $cx $cy $name
+            lassign $nodes nd ng_ ns nb
+            foreach {k net} [list D $nd G $ng_ S $ns] {
+                lassign [dict get $info pads $k] px py
+                addpad $net [expr {$cx+$px}] [expr {$cy+$py}]
+                set apad($name,$k) [list [expr {$cx+$px}] [expr {$cy+$py}]]
+            }
+            if {[dict exists $info pads B]} {
+                lassign [dict get $info pads B] px py
+                addpad $nb [expr {$cx+$px}] [expr {$cy+$py}]
+            }
+            set ymax [expr {max($ymax, $cy+$b3)}]
+            if {$name in {M1 M2}} {
+                lassign [dict get $info ring] r0 r1 r2 r3
+                lappend ringM [list [expr {$cx+$b0}] [expr {$cy+$r1}] [expr {$cx+$b2}] [expr {$cy+$r3}]]
+            }
+            set x [expr {$cx + $b2 + $gap + ($model eq "sg13_lv_pmos" ? 2.0 : 0.0)}]
+            if {$name eq "M2"} {
+                # guard ring around M1 and M2 (3.5 um clear of the arrays and their pads)
+                set gx0 1e9; set gy0 1e9; set gx1 -1e9; set gy1 -1e9
+                foreach r $ringM { lassign $r a b c e; set gx0 [expr {min($gx0,$a)}]; set gy0 [expr {min($gy0,$b)}]; set gx1 [expr {max($gx1,$c)}]; set gy1 [expr {max($gy1,$e)}] }
+                set gx0 [expr {$gx0-3.5}]; set gy0 [expr {$gy0-3.5}]; set gx1 [expr {$gx1+3.5}]; set gy1 [expr {$gy1+3.5}]
+                if {$P(-fault) ne "noguard"} { lay::ring $gx0 $gy0 $gx1 $gy1 0.6 }
+                lay::rect metal1 $gx0 [expr {$gy1-0.6}] $gx1 $gy1
+                # vss tap of the ring: stack to metal3 on its top band
+                set vx [expr {$gx1-1.5}]
+                lay::via 1 3 [expr {$vx-0.3}] [expr {$gy1-0.6}] [expr {$vx+0.3}] $gy1
+                addpad vss $vx [expr {$gy1-0.3}]
+                set ymax [expr {max($ymax, $gy1)}]
+                set x [expr {$gx1 + $gap}]
+            }
+        }
+        rppd {
+            set w [expr {[num [dict get $pars w]]*1e6}]; set l [expr {[num [dict get $pars l]]*1e6}]
+            set Rx [expr {$x + 2.5}]
+            set R [lay::rppd $w $l $Rx 0.0 $name bottom]
+            lassign [dict get $R R1] a0 a1 a2 a3
+            lassign [dict get $R R2] c0 c1 c2 c3
+            lassign $nodes n1 n2
+            # R1 (upper head) -> stub right, R2 (lower head) -> stub left
+            foreach {hb net dx} [list [dict get $R R1] $n1 1.5 [dict get $R R2] $n2 -1.5] {
+                lassign $hb h0 h1 h2 h3
+                lay::via 2 3 $h0 $h1 $h2 $h3
+                set px [expr {$Rx + $dx}]
+                lay::rect metal3 [expr {min($px,($h0+$h2)/2.0)-0.3}] $h1 [expr {max($px,($h0+$h2)/2.0)+0.3}] $h3
+                addpad $net $px [expr {($h1+$h3)/2.0}]
+            }
+            lassign [dict get $R ring] r0 r1 r2 r3
+            set ymax [expr {max($ymax, $r3)}]
+            set x [expr {$Rx + 2.5 + $gap}]
+            lappend cdl "R$name $n1 $n2 [format %g [expr {260.0*$l/$w}]] \$SUB=vss \$\[rppd\] w=[format %g $w]e-6 l=[format %g $l]e-6 b=0 m=1"
+        }
+        cap_cmim {
+            set w [expr {[num [dict get $pars w]]*1e6}]; set l [expr {[num [dict get $pars l]]*1e6}]
+            lassign $nodes ntop nbot
+            set k 1
+            while {$w/$k > 30.0 || $l/$k > 30.0 || abs(round($w/$k/0.01)*0.01 - $w/$k) > 1e-9} { incr k; if {$k > 10} { error "cap $name: no tiling" } }
+            set tw [expr {$w/$k}]; set tl [expr {$l/$k}]
+            set tp [expr {$tw + 1.2 + 3.0}]         ;# tile pitch (plates + 3 um)
+            set tq [expr {$tl + 1.2 + 3.0}]
+            set x0 [expr {$x + 0.6}]
+            set tiles {}
+            for {set i 0} {$i < $k} {incr i} {
+                for {set j 0} {$j < $k} {incr j} {
+                    set cx [expr {$x0 + $tw/2.0 + 0.6 + $i*$tp}]
+                    set cy [expr {$tl/2.0 + 0.6 + $j*$tq}]
+                    set C [lay::cap $tw $tl $cx $cy ${name}_$i$j]
+                    set tile($i,$j) $C
+                    lappend cdl "C${name}_$i$j $ntop $nbot cap_cmim w=[format %g $tw]e-6 l=[format %g $tl]e-6 m=1"
+                }
+            }
+            # join tiles: metal5 bars (bottom plates) and metal6 bars (top plates)
+            for {set i 0} {$i < $k} {incr i} {
+                for {set j 0} {$j < $k} {incr j} {
+                    lassign [dict get $tile($i,$j) bot] p0 p1 p2 p3
+                    lassign [dict get $tile($i,$j) top] q0 q1 q2 q3
+                    set my [expr {($p1+$p3)/2.0}]; set mx [expr {($p0+$p2)/2.0}]
+                    if {$i < $k-1} {
+                        lassign [dict get $tile([expr {$i+1}],$j) bot] n0 n1 n2 n3
+                        lay::rect metal5 [expr {$p2-0.1}] [expr {$my-1.0}] [expr {$n0+0.1}] [expr {$my+1.0}]
+                        lassign [dict get $tile([expr {$i+1}],$j) top] n0 n1 n2 n3
+                        lay::rect metal6 [expr {$q2-0.2}] [expr {$q3-2.2}] [expr {$n0+0.2}] [expr {$q3-0.2}]
+                    }
+                    if {$j < $k-1} {
+                        lassign [dict get $tile($i,[expr {$j+1}]) bot] n0 n1 n2 n3
+                        lay::rect metal5 [expr {$q0+0.5}] [expr {$p3-0.1}] [expr {$q0+2.5}] [expr {$n1+0.1}]
+                        lassign [dict get $tile($i,[expr {$j+1}]) top] n0 n1 n2 n3
+                        lay::rect metal6 [expr {$q2-2.2}] [expr {$q3-0.2}] [expr {$q2-0.2}] [expr {$n1+0.2}]
+                    }
+                }
+            }
+            # terminals from the top-left tile: top plate by a metal6 tab + stack to metal4,
+            # bottom plate by a metal5 tab + via4 (on the top-right tile)
+            set jt [expr {$k-1}]
+            lassign [dict get $tile(0,$jt) top] q0 q1 q2 q3
+            lassign [dict get $tile(0,$jt) bot] p0 p1 p2 p3
+            set ty0 [expr {$p3 + 2.0}]
+            lay::rect metal6 [expr {$q0+0.5}] [expr {$q3-0.5}] [expr {$q0+2.5}] [expr {$ty0+2.0}]
+            lay::via 4 6 [expr {$q0+0.5}] $ty0 [expr {$q0+2.5}] [expr {$ty0+2.0}]
+            addpad4 $ntop [expr {$q0+1.5}] [expr {$ty0+1.0}]
+            lassign [dict get $tile([expr {$k-1}],$jt) bot] p0 p1 p2 p3
+            lay::rect metal5 [expr {$p2-2.5}] [expr {$p3-0.5}] [expr {$p2-0.5}] [expr {$ty0+2.0}]
+            lay::via 4 5 [expr {$p2-2.5}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]
+            addpad4 $nbot [expr {$p2-1.5}] [expr {$ty0+1.0}]
+            set ymax [expr {max($ymax, $ty0+2.0)}]
+            set x [expr {$x0 + $k*$tp - 3.0 + $gap}]
+        }
+        sp_* {
+            lappend spl [list $name $model $nodes]
+        }
+        default { error "lna_core: unknown model $model ($name)" }
+    }
+}
+
+# ---------------- channel tracks
+set nets {}
+foreach p $ports { lappend nets $p }
+foreach pd $pads { if {[lindex $pd 0] ni $nets} { lappend nets [lindex $pd 0] } }
+foreach sp $spl { foreach n [lrange [lindex $sp 2] 0 1] { if {$n ni $nets} { lappend nets $n } } }
+set ch0 [expr {$ymax + 4.0}]
+set tpitch 2.2
+set i 0
+foreach n $nets { set ty($n) [expr {$ch0 + $i*$tpitch}]; incr i }
+set chtop [expr {$ch0 + ($i-1)*$tpitch + 0.5}]
+set xspan(min) 1e9
+foreach n $nets { set tx0($n) 1e9; set tx1($n) -1e9 }
+set risers {}
+foreach pd $pads {
+    lassign $pd n px py kind
+    if {$kind eq "m3"} { lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}] }
+    lay::rect metal4 [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}]
+    lay::via 3 4 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}]
+    set tx0($n) [expr {min($tx0($n),$px)}]; set tx1($n) [expr {max($tx1($n),$px)}]
+    lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+0.5}] $n 0.3]
+}
+
+# ---------------- spirals, top row
+set yb [expr {$chtop + 10.0}]
+set xc 0.0
+foreach sp $spl {
+    lassign $sp name model nodes
+    lassign $nodes nla nlb nsub
+    set fh [open [file join $P(-spdir) $model.geom]]; set gt [read $fh]; close $fh
+    regexp -line {^ind=(\S+) (\S+) (\S+) (\S+)} $gt -> i0 i1 i2 i3
+    regexp {wu=(\S+)} $gt -> wu
+    set xLrel [expr {$i0 - 2.0 - $wu - 3.0}]
+    set Sx [expr {$xc + 10.0 - $xLrel}]
+    set Sy [expr {$yb - $i1}]
+    set S [lay::spiral $P(-spdir) $model $Sx $Sy $name]
+    set xL [dict get $S xL]
+    # LA: lead extended 8 um to the left, stack at its end; LB: stack at the lead end
+    set ya [dict get $S yLA]; set ha [expr {[dict get $S wLA]/2.0}]
+    set yl [dict get $S yLB]; set hl [expr {[dict get $S wLB]/2.0}]
+    lay::rect metal7 [expr {$xL-7.5}] [expr {$ya-$ha}] [expr {$xL+0.5}] [expr {$ya+$ha}]
+    foreach {net sx sy} [list $nla [expr {$xL-7.0}] $ya $nlb [expr {$xL+0.2}] $yl] {
+        lay::via 5 7 $sx [expr {$sy-1.5}] [expr {$sx+3.0}] [expr {$sy+1.5}]
+        set rx [expr {$sx+1.5}]
+        lay::rect metal5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] $sy
+        lay::via 3 5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] [expr {$ty($net)+0.5}]
+        set tx0($net) [expr {min($tx0($net),$rx)}]; set tx1($net) [expr {max($tx1($net),$rx)}]
+        lappend risers [list $rx [expr {$ty($net)-0.5}] [expr {$ty($net)+0.5}] $net 0.5]
+    }
+    set xc [expr {$Sx + $i2 + 5.0}]
+    regexp {nr=(\S+) w=(\S+) s=(\S+)} $gt -> nr sw ss
+    regexp -line {^din=(\S+)} $gt -> din
+    lappend cdl "L$name $nla $nlb vss inductor w=${sw}e-6 s=${ss}e-6 d=[format %.4f $din]e-6 nr_r=$nr"
+}
+# riser clearance check (metal4 pads and risers of different nets)
+set bad 0
+for {set a 0} {$a < [llength $risers]} {incr a} {
+    lassign [lindex $risers $a] xa ya0 ya1 na wa
+    for {set b [expr {$a+1}]} {$b < [llength $risers]} {incr b} {
+        lassign [lindex $risers $b] xb yb0 yb1 nb wb
+        if {$na eq $nb} continue
+        if {abs($xa-$xb) < 0.5+0.5+0.22 && $ya0 < $yb1 && $yb0 < $ya1} {
+            puts "lna_core: WARNING risers too close: $na at $xa and $nb at $xb"; incr bad
+        }
+    }
+}
+# tracks; ports run to the left end of the channel and carry the labels
+set xleft -10.0
+set pi 1
+foreach n $nets {
+    if {$tx0($n) > $tx1($n)} continue
+    set a [expr {$n in $ports ? $xleft : $tx0($n)-0.5}]
+    lay::rect metal3 $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
+}
+foreach n $ports {
+    lay::pin $n metal3 $xleft [expr {$ty($n)-0.5}] [expr {$xleft+1.0}] [expr {$ty($n)+0.5}] $pi
+    incr pi
+}
+# planted faults
+if {$P(-fault) eq "short"} {
+    # a drawn short: M2 drain riser to M2 gate riser, a metal4 bar just above both pads
+    lassign $apad(M2,D) dx dy; lassign $apad(M2,G) gx gy
+    set y [expr {max($dy,$gy) + 1.0}]
+    lay::rect metal4 [expr {min($dx,$gx)-0.3}] [expr {$y-0.3}] [expr {max($dx,$gx)+0.3}] [expr {$y+0.3}]
+}
+if {$P(-fault) eq "spacing"} {
+    # a spacing cut: a metal3 bar 0.15 um below the first track (M3.b 0.21)
+    set n [lindex $nets 0]
+    lay::rect metal3 $tx0($n) [expr {$ty($n)-0.5-0.15-0.6}] [expr {$tx0($n)+5.0}] [expr {$ty($n)-0.5-0.15}]
+}
+select top cell
+drc check; drc catchup
+puts "lna_core: magic drc count [drc list count total] (informative); riser warnings $bad"
+select top cell
+lassign [box values] a b c e
+puts "lna_core: bbox [format %.1f [expr {$c-$a}]] x [format %.1f [expr {$e-$b}]] um = [format %.4f [expr {($c-$a)*($e-$b)*1e-6}]] mm2"
+writeall force
+gds write ${top}_magic
+set fh [open $top.cdl w]
+puts $fh "* lna_core: schematic view for the kit LVS, written by blocks/lna/layout/lna_core.tcl from $P(-sch)"
+puts $fh "* (instance multipliers expanded, MIM caps over 30 um as parallel tiles, spirals as the kit inductor)"
+puts $fh ".SUBCKT $top [join $ports { }]"
+foreach c $cdl { puts $fh $c }
+puts $fh ".ENDS"
+close $fh
+quit -noprompt
