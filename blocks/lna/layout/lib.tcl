@@ -104,7 +104,18 @@ proc lay::mos_info {cd} {
         if {[regexp {^G} $n]} { lappend gy $y } elseif {[regexp {^[DS]\d*$} $n]} { lappend sd [list $x [string index $n 0]] }
     }
     set rl [expr {[dict exists $m bbox psubdiff] ? "psubdiff" : "nsubdiff"}]
-    return [dict create sd [lsort -real -index 0 -unique $sd] gy [lsort -real -unique $gy] ring [dict get $m bbox $rl]]
+    # the kit generator leaves the last strip unlabelled for an even finger count: add it
+    set sd [lsort -real -index 0 -unique $sd]
+    if {[llength $sd] >= 2} {
+        set p [expr {[lindex $sd 1 0] - [lindex $sd 0 0]}]
+        set nfp [regexp -all -inline {\mnf (\d+)} [cellname property $cd parameters]]
+        set nf [lindex $nfp 1]
+        if {$nf ne "" && [llength $sd] == $nf} {
+            set lt [lindex $sd end 1]
+            lappend sd [list [expr {[lindex $sd end 0] + $p}] [expr {$lt eq "D" ? "S" : "D"}]]
+        }
+    }
+    return [dict create sd $sd gy [lsort -real -unique $gy] ring [dict get $m bbox $rl]]
 }
 
 # closed p+ tap ring: outer box x0 y0 x1 y1, band width w (>= 0.36)
@@ -246,7 +257,11 @@ proc lay::wire {layer x0 y0 x1 y1 wd} {
 # ring {x0 y0 x1 y1}: outer edge of the kit p+/n+ rings; top: highest shape.
 proc lay::mos_cell {name type w ng m l} {
     set wf [lay::s [expr {double($w)/$ng}]]
-    set cd [lay::gen $type [list w $wf l $l nf $ng guard 1 conn_gates 1]]
+    # short fingers (<= 1.2 um, single finger): the kit's full-length strip vias come within
+    # 0.15 um of the gate bar's metal2 (M2.b); draw them without and add side pads instead
+    set small [expr {$wf <= 1.2 && $ng == 1}]
+    set extra [expr {$small ? {viasrc 0 viadrn 0} : {}}]
+    set cd [lay::gen $type [concat [list w $wf l $l nf $ng guard 1 conn_gates 1] $extra]]
     set inf [lay::mos_info $cd]
     lassign [dict get $inf ring] rx0 ry0 rx1 ry1
     set sd [dict get $inf sd]
@@ -273,6 +288,16 @@ proc lay::mos_cell {name type w ng m l} {
             set xx [expr {$xc + $x}]
             set yy [expr {$t eq "D" ? $yd : $ys}]
             if {$t eq "D"} { lappend xsD $xx } else { lappend xsS $xx }
+            if {$small} {
+                # via1 on the strip, metal2 pad reaching outwards (area >= 0.144), via2 at its end
+                set o [expr {$t eq "D" ? -1 : 1}]
+                lay::rect via1 [expr {$xx-0.1}] [expr {$yy-0.1}] [expr {$xx+0.1}] [expr {$yy+0.1}]
+                lay::rect metal2 [expr {min($xx-0.15*$o,$xx+0.75*$o)}] [expr {$yy-0.15}] [expr {max($xx-0.15*$o,$xx+0.75*$o)}] [expr {$yy+0.15}]
+                set xv [expr {$xx+0.5*$o}]
+                lay::rect via2 [expr {$xv-0.1}] [expr {$yy-0.1}] [expr {$xv+0.1}] [expr {$yy+0.1}]
+                if {$t eq "D"} { set xsD [lreplace $xsD end end $xv] } else { set xsS [lreplace $xsS end end $xv] }
+                continue
+            }
             lay::rect via2 [expr {$xx-0.1}] [expr {$yy-0.1}] [expr {$xx+0.1}] [expr {$yy+0.1}]
         }
     }
@@ -280,10 +305,10 @@ proc lay::mos_cell {name type w ng m l} {
     set xr [expr {max([tcl::mathfunc::max {*}$xsD],[tcl::mathfunc::max {*}$xsS]) + 0.2}]
     set hh [expr {$h/2.0}]
     # drain strap: from the rightmost drain strip to the left pad
-    lay::rect metal3 [expr {$xl-1.2}] [expr {$yd-$hh}] [expr {[tcl::mathfunc::max {*}$xsD]+0.1}] [expr {$yd+$hh}]
+    lay::rect metal3 [expr {$xl-1.2}] [expr {$yd-$hh}] [expr {[tcl::mathfunc::max {*}$xsD]+0.15}] [expr {$yd+$hh}]
     lay::rect metal3 [expr {$xl-1.2}] [expr {$yd-0.3}] [expr {$xl-0.6}] [expr {$yd+0.3}]
     # source strap: from the leftmost source strip to the right pad
-    lay::rect metal3 [expr {[tcl::mathfunc::min {*}$xsS]-0.1}] [expr {$ys-$hh}] [expr {$xr+1.2}] [expr {$ys+$hh}]
+    lay::rect metal3 [expr {[tcl::mathfunc::min {*}$xsS]-0.15}] [expr {$ys-$hh}] [expr {$xr+1.2}] [expr {$ys+$hh}]
     lay::rect metal3 [expr {$xr+0.6}] [expr {$ys-0.3}] [expr {$xr+1.2}] [expr {$ys+0.3}]
     # gate bars joined, top bar extended to the left pad
     foreach y [list $ygt [expr {-$ygt}]] { lay::rect metal2 $xl [expr {$y-0.1}] $xr [expr {$y+0.1}] }

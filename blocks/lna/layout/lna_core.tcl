@@ -235,6 +235,19 @@ foreach pd $pads {
 }
 
 # ---------------- spirals, top row
+# a riser x in the stack box [sx, sx+3] whose track pad is clear of other nets' metal4 risers
+proc freex {net sx} {
+    global risers ty
+    foreach off {1.5 1.0 2.0 0.5 2.5} {
+        set rx [expr {$sx + $off}]; set ok 1
+        foreach r $risers {
+            lassign $r x y0 y1 n hw
+            if {$n ne $net && abs($x-$rx) < 0.5+$hw+0.25 && $y0 < $ty($net)+0.5 && $y1 > $ty($net)-0.5} { set ok 0; break }
+        }
+        if {$ok} { return $rx }
+    }
+    return ""
+}
 set yb [expr {$chtop + 10.0}]
 set xc 0.0
 foreach sp $spl {
@@ -248,13 +261,26 @@ foreach sp $spl {
     set Sy [expr {$yb - $i1}]
     set S [lay::spiral $P(-spdir) $model $Sx $Sy $name]
     set xL [dict get $S xL]
-    # LA: lead extended 8 um to the left, stack at its end; LB: stack at the lead end
+    # LA: lead extended to the left, stack (TopVia2/TopVia1) at its end; LB: stack at or left of
+    # the lead end. Each stack drops a metal5 riser to its net's track; the riser x is chosen
+    # clear of the devices' metal4 risers that cross that track.
     set ya [dict get $S yLA]; set ha [expr {[dict get $S wLA]/2.0}]
     set yl [dict get $S yLB]; set hl [expr {[dict get $S wLB]/2.0}]
-    lay::rect metal7 [expr {$xL-7.5}] [expr {$ya-$ha}] [expr {$xL+0.5}] [expr {$ya+$ha}]
-    foreach {net sx sy} [list $nla [expr {$xL-7.0}] $ya $nlb [expr {$xL+0.2}] $yl] {
+    set pick {}
+    for {set sA [expr {$xL-7.0}]} {$sA > $xL-40.0 && ![llength $pick]} {set sA [expr {$sA-1.0}]} {
+        set rA [freex $nla $sA]
+        if {$rA eq ""} continue
+        for {set sB [expr {$xL+0.2}]} {$sB >= $sA+4.5} {set sB [expr {$sB-1.0}]} {
+            set rB [freex $nlb $sB]
+            if {$rB ne ""} { set pick [list $sA $rA $sB $rB]; break }
+        }
+    }
+    if {![llength $pick]} { error "lna_core: no free riser position for spiral $name" }
+    lassign $pick sA rA sB rB
+    lay::rect metal7 [expr {$sA-0.5}] [expr {$ya-$ha}] [expr {$xL+0.5}] [expr {$ya+$ha}]
+    if {$sB < $xL} { lay::rect metal7 [expr {$sB-0.5}] [expr {$yl-$hl}] [expr {$xL+0.5}] [expr {$yl+$hl}] }
+    foreach {net sx sy rx} [list $nla $sA $ya $rA $nlb $sB $yl $rB] {
         lay::via 5 7 $sx [expr {$sy-1.5}] [expr {$sx+3.0}] [expr {$sy+1.5}]
-        set rx [expr {$sx+1.5}]
         lay::rect metal5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] $sy
         lay::via 3 5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] [expr {$ty($net)+0.5}]
         set tx0($net) [expr {min($tx0($net),$rx)}]; set tx1($net) [expr {max($tx1($net),$rx)}]
@@ -272,7 +298,7 @@ for {set a 0} {$a < [llength $risers]} {incr a} {
     for {set b [expr {$a+1}]} {$b < [llength $risers]} {incr b} {
         lassign [lindex $risers $b] xb yb0 yb1 nb wb
         if {$na eq $nb} continue
-        if {abs($xa-$xb) < 0.5+0.5+0.22 && $ya0 < $yb1 && $yb0 < $ya1} {
+        if {abs($xa-$xb) < 0.5+min($wa,$wb)+0.22 && $ya0 < $yb1 && $yb0 < $ya1} {
             puts "lna_core: WARNING risers too close: $na at $xa and $nb at $xb"; incr bad
         }
     }
