@@ -5,7 +5,7 @@
 # Method (inside Magic): the top cell is flattened into a scratch cell; the p+ tap shapes
 # (psubdiff, psubdiffcont, ptap, ptapc) that lie wholly outside the instance's bounding box are
 # taken from the flattened cell (the device's own kit rings, inside the box, do not count); on a
-# coordinate-compressed grid of a window 30 um larger than the box, a flood fill from the window
+# coordinate-compressed grid of a window holding the box and all tap shapes, a flood fill from the window
 # edge through non-tap area must not reach the box: only a closed ring stops it. The ring's
 # innermost contact on the left is then compared by `getnode` with the node of the `vss` label.
 if {[info commands magic::gencell] eq "" && [info commands getnode] eq ""} {
@@ -67,9 +67,15 @@ proc overlaps {r b} { lassign $r a c d e; lassign $b p q s u; return [expr {$a <
 set allok 1
 foreach i $insts {
     lassign $bb($i) bx0 by0 bx1 by1
-    set W [list [expr {$bx0-30}] [expr {$by0-30}] [expr {$bx1+30}] [expr {$by1+30}]]
+    # window: the device box and every tap shape, 1 um larger (the flood starts outside all rings)
+    set W [list [expr {$bx0-1}] [expr {$by0-1}] [expr {$bx1+1}] [expr {$by1+1}]]
     set rs {}
-    foreach r $taps { if {![overlaps $r $bb($i)] && [overlaps $r $W]} { lappend rs $r } }
+    foreach r $taps {
+        if {[overlaps $r $bb($i)]} continue
+        lappend rs $r
+        lassign $r a c d e
+        set W [list [expr {min([lindex $W 0],$a-1)}] [expr {min([lindex $W 1],$c-1)}] [expr {max([lindex $W 2],$d+1)}] [expr {max([lindex $W 3],$e+1)}]]
+    }
     set xs [list [lindex $W 0] [lindex $W 2] $bx0 $bx1]; set ys [list [lindex $W 1] [lindex $W 3] $by0 $by1]
     foreach r $rs {
         foreach k {0 2} { lappend xs [expr {min(max([lindex $r $k],[lindex $W 0]),[lindex $W 2])}] }
@@ -112,11 +118,14 @@ foreach i $insts {
         puts "check_guard: $i: no closed p+ tap ring around the device box ($bx0 $by0 $bx1 $by1); [llength $rs] tap shapes near it"
         set allok 0; continue
     }
-    # innermost tap contact on the left at the box's mid height
+    # innermost tap contact on the left at the box's mid height, not part of a checked device
     set cy [expr {($by0+$by1)/2.0}]; set best ""
     foreach r $conts {
+        set own 0
+        foreach j $insts { if {[overlaps $r $bb($j)]} { set own 1 } }
+        if {$own} continue
         lassign $r a c d e
-        if {$d <= $bx0 && $c <= $cy && $e >= $cy && $d > $bx0 - 30} {
+        if {$d <= $bx0 && $c <= $cy && $e >= $cy} {
             if {$best eq "" || $d > [lindex $best 2]} { set best $r }
         }
     }
