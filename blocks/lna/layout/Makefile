@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: test testcell fault-short fault-spacing fault-guard lna pex clean
+.PHONY: test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard pex clean
 test: testcell fault-short fault-spacing fault-guard
 	@echo "layout tests: all passed"
 
@@ -28,8 +28,16 @@ fault-spacing:
 fault-guard:
 	$(EXPECT) fail 'check_guard: FAIL' -- $(B) -cell testcell -name fault_noguard -fault noguard -drc 0 -lvs 0 -guard 1
 
+# sp_l1 (2 turns, 8 um, 0.447 nH) cannot be drawn by blocks/spiral/spiral.tcl (leads too
+# close); until the designer changes it, the layout uses 2 turns of 4 um (same L, d 72.66 um)
+# and the LVS schematic view follows that override (printed as a NOTE by build.tcl)
+SPIRAL_OVERRIDE ?= {sp_l1 2 4 2.1 0.447}
 lna:
-	$(B) -cell lna_core -guard 1
+	$(B) -cell lna_core -guard 1 -spiral_override '$(SPIRAL_OVERRIDE)'
+lna-fault-short:
+	$(EXPECT) fail 'LVS lna_core: FAIL' -- $(B) -cell lna_core -name lna_fault_short -fault short -drc 0 -spiral_override '$(SPIRAL_OVERRIDE)'
+lna-fault-guard:
+	$(EXPECT) fail 'check_guard: FAIL' -- $(B) -cell lna_core -name lna_fault_noguard -fault noguard -drc 0 -lvs 0 -guard 1 -spiral_override '$(SPIRAL_OVERRIDE)'
 
 pex:
 	tclsh $(ROOT)/flow/run_pex.tcl $(OUT)/testcell/testcell.mag $(OUT)/testcell/pex
