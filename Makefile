@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: all analysis finger-study spirals test-spirals ctrl test-ctrl test test-checker test-finger
+.PHONY: all analysis finger-study spirals test-spirals ctrl test-ctrl layout test-layout test test-checker test-finger
 all: analysis finger-study spirals ctrl
 	@echo "make: done (see docs/ for the reports)"
 
@@ -36,9 +36,16 @@ test-ctrl:
 	@echo "== control register: RTL, gate level, transistor level, d_cosim (with the LNA)"
 	$(MAKE) -C blocks/ctrl -j2 test
 
+# 7. layout: Magic generators, kit KLayout DRC and LVS, Magic RC extraction
+layout:
+	$(MAKE) -C blocks/lna/layout lna
+test-layout:
+	@echo "== layout: test cell DRC/LVS clean; planted short, spacing cut and removed guard ring caught"
+	$(MAKE) -C blocks/lna/layout -j2 test lna-fault-short lna-fault-guard
+
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk
 
-test: test-checker test-corners test-mc-runner analysis test-finger test-spirals test-ctrl
+test: test-checker test-corners test-mc-runner analysis test-finger test-spirals test-ctrl test-layout
 	@echo "make test: all tests passed"
