@@ -66,6 +66,12 @@ if {![file exists $od/${top}_magic.gds] || [file mtime $od/${top}_magic.gds] < $
     exec tail -20 $od/magic.log >@stdout
     exit 1
 }
+# generator errors (the router's metal4 spacing check) fail the build before sign-off
+set fh [open $od/magic.log]; set mlog [read $fh]; close $fh
+if {[regexp -line {^\S+: ERROR .*$} $mlog line]} {
+    puts "build $o(-name): generator FAILED: $line"
+    exit 1
+}
 set pargs {}
 foreach n $spirals { lappend pargs $od/spiral $n }
 if {[catch {exec tclsh $root/flow/gds_patch.tcl $od/${top}_magic.gds $od/$top.gds {*}$pargs} m]} { puts "build: $m"; exit 1 }

@@ -292,7 +292,9 @@ proc lay::mos_cell {name type w ng m l} {
                 # via1 on the strip, metal2 pad reaching outwards (area >= 0.144), via2 at its end
                 set o [expr {$t eq "D" ? -1 : 1}]
                 lay::rect via1 [expr {$xx-0.1}] [expr {$yy-0.1}] [expr {$xx+0.1}] [expr {$yy+0.1}]
-                lay::rect metal2 [expr {min($xx-0.15*$o,$xx+0.75*$o)}] [expr {$yy-0.15}] [expr {max($xx-0.15*$o,$xx+0.75*$o)}] [expr {$yy+0.15}]
+                # pad 0.22 tall: the kit's gate-contact metal2 starts 0.325 um from the strip centre
+                # for a 0.5 um finger, so +-0.11 keeps M2.b (0.21) with 0.005 um margin
+                lay::rect metal2 [expr {min($xx-0.15*$o,$xx+0.75*$o)}] [expr {$yy-0.11}] [expr {max($xx-0.15*$o,$xx+0.75*$o)}] [expr {$yy+0.11}]
                 set xv [expr {$xx+0.5*$o}]
                 lay::rect via2 [expr {$xv-0.1}] [expr {$yy-0.1}] [expr {$xv+0.1}] [expr {$yy+0.1}]
                 if {$t eq "D"} { set xsD [lreplace $xsD end end $xv] } else { set xsS [lreplace $xsS end end $xv] }
@@ -320,7 +322,10 @@ proc lay::mos_cell {name type w ng m l} {
     if {[string match *pmos* $type]} {
         # bulk: metal1 pad on the top band of the n+ ring, stacked to metal3
         set bx [expr {($xl+$xr)/2.0}]
-        set by0 [expr {$ry1 - 0.23}]
+        # the stack sits above the ring on a metal1 stub: on the ring band its metal2 came
+        # within 0.15-0.19 um of the gate bars' metal2 (M2.b)
+        set by0 [expr {$ry1 + 0.3}]
+        lay::rect metal1 [expr {$bx-0.3}] [expr {$ry1 - 0.23}] [expr {$bx+0.3}] [expr {$by0+0.6}]
         lay::via 1 3 [expr {$bx-0.3}] $by0 [expr {$bx+0.3}] [expr {$by0+0.6}]
         dict set pads B [list $bx [expr {$by0+0.3}]]
         set top [expr {$by0+0.6}]

@@ -225,6 +225,7 @@ set chtop [expr {$ch0 + ($i-1)*$tpitch + 0.5}]
 set xspan(min) 1e9
 foreach n $nets { set tx0($n) 1e9; set tx1($n) -1e9 }
 set risers {}
+set m4 {}
 foreach pd $pads {
     lassign $pd n px py kind
     if {$kind eq "m3"} { lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}] }
@@ -232,19 +233,33 @@ foreach pd $pads {
     lay::via 3 4 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}]
     set tx0($n) [expr {min($tx0($n),$px)}]; set tx1($n) [expr {max($tx1($n),$px)}]
     lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+0.5}] $n 0.3]
+    lappend m4 [list [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}] $n "riser $n x=$px"]
+    lappend m4 [list [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}] $n "track pad $n x=$px"]
+}
+# metal4 spacing (kit M4.b 0.21 um) between shapes of different nets: edge-to-edge gap of two
+# boxes (negative on both axes = overlap = short); spacing margin 0.01 um for the grid
+proc m4gap {a b} {
+    lassign $a a0 a1 a2 a3; lassign $b b0 b1 b2 b3
+    set gx [expr {max($b0-$a2, $a0-$b2)}]; set gy [expr {max($b1-$a3, $a1-$b3)}]
+    if {$gx < 0 && $gy < 0} { return -1 }
+    if {$gx >= 0 && $gy >= 0} { return [expr {hypot($gx,$gy)}] }
+    return [expr {max($gx,$gy)}]
+}
+proc m4free {box net} {
+    global m4
+    foreach r $m4 {
+        if {[lindex $r 4] ne $net && [m4gap $box $r] < 0.22} { return 0 }
+    }
+    return 1
 }
 
 # ---------------- spirals, top row
 # a riser x in the stack box [sx, sx+3] whose track pad is clear of other nets' metal4 risers
 proc freex {net sx} {
-    global risers ty
+    global risers ty m4
     foreach off {1.5 1.0 2.0 0.5 2.5} {
-        set rx [expr {$sx + $off}]; set ok 1
-        foreach r $risers {
-            lassign $r x y0 y1 n hw
-            if {$n ne $net && abs($x-$rx) < 0.5+$hw+0.25 && $y0 < $ty($net)+0.5 && $y1 > $ty($net)-0.5} { set ok 0; break }
-        }
-        if {$ok} { return $rx }
+        set rx [expr {$sx + $off}]
+        if {[m4free [list [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] [expr {$ty($net)+0.5}]] $net]} { return $rx }
     }
     return ""
 }
@@ -285,6 +300,7 @@ foreach sp $spl {
         lay::via 3 5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] [expr {$ty($net)+0.5}]
         set tx0($net) [expr {min($tx0($net),$rx)}]; set tx1($net) [expr {max($tx1($net),$rx)}]
         lappend risers [list $rx [expr {$ty($net)-0.5}] [expr {$ty($net)+0.5}] $net 0.5]
+        lappend m4 [list [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] [expr {$ty($net)+0.5}] $net "spiral $name pad $net x=$rx"]
     }
     set xc [expr {$Sx + $i2 + 5.0}]
     regexp {nr=(\S+) w=(\S+) s=(\S+)} $gt -> nr sw ss
@@ -292,14 +308,36 @@ foreach sp $spl {
     lappend cdl "L$name $nla $nlb vss inductor w=${sw}e-6 s=${ss}e-6 d=[format %.4f $din]e-6 nr_r=$nr"
 }
 # riser clearance check (metal4 pads and risers of different nets)
+# planted fault for this check: a metal4 stub of another net 0.15 um right of the first riser
+if {$P(-fault) eq "m4gap"} {
+    lassign [lindex $m4 0] a0 a1 a2 a3
+    lay::rect metal4 [expr {$a2+0.15}] $a1 [expr {$a2+0.75}] [expr {$a1+1.0}]
+    lappend m4 [list [expr {$a2+0.15}] $a1 [expr {$a2+0.75}] [expr {$a1+1.0}] fault_net "planted stub"]
+}
+# every metal4 box (device risers, their track pads, spiral track pads) against every other of
+# a different net: the boxes are exactly what is painted on metal4 in the top cell
 set bad 0
-for {set a 0} {$a < [llength $risers]} {incr a} {
-    lassign [lindex $risers $a] xa ya0 ya1 na wa
-    for {set b [expr {$a+1}]} {$b < [llength $risers]} {incr b} {
-        lassign [lindex $risers $b] xb yb0 yb1 nb wb
-        if {$na eq $nb} continue
-        if {abs($xa-$xb) < 0.5+min($wa,$wb)+0.22 && $ya0 < $yb1 && $yb0 < $ya1} {
-            puts "lna_core: WARNING risers too close: $na at $xa and $nb at $xb"; incr bad
+for {set a 0} {$a < [llength $m4]} {incr a} {
+    set ra [lindex $m4 $a]
+    for {set b [expr {$a+1}]} {$b < [llength $m4]} {incr b} {
+        set rb [lindex $m4 $b]
+        set g [m4gap $ra $rb]
+        if {[lindex $ra 4] eq [lindex $rb 4]} {
+            # same net: a gap under 0.21 um is still an M4.b error (the deck is geometric); two
+            # pads on one track are merged by a metal4 bridge, anything else is reported
+            if {$g >= 0 && $g < 0.21 - 1e-6} {
+                lassign $ra a0 a1 a2 a3; lassign $rb b0 b1 b2 b3
+                if {abs($a1-$b1) < 1e-6 && abs($a3-$b3) < 1e-6} {
+                    lay::rect metal4 [expr {min($a0,$b0)}] $a1 [expr {max($a2,$b2)}] $a3
+                    puts "lna_core: note metal4 bridge (same net, gap [format %.3f $g] um): [lindex $ra 5] / [lindex $rb 5]"
+                } else {
+                    puts "lna_core: ERROR metal4 gap [format %.3f $g] um (same net): [lindex $ra 5] / [lindex $rb 5]"; incr bad
+                }
+            }
+            continue
+        }
+        if {$g < 0.21 - 1e-6} {
+            puts "lna_core: ERROR metal4 [expr {$g < 0 ? {short} : [format {gap %.3f um} $g]}]: [lindex $ra 5] / [lindex $rb 5]"; incr bad
         }
     }
 }
@@ -329,7 +367,7 @@ if {$P(-fault) eq "spacing"} {
 }
 select top cell
 drc check; drc catchup
-puts "lna_core: magic drc count [drc list count total] (informative); riser warnings $bad"
+puts "lna_core: magic drc count [drc list count total] (informative); metal4 spacing errors $bad"
 select top cell
 lassign [box values] a b c e
 puts "lna_core: bbox [format %.1f [expr {$c-$a}]] x [format %.1f [expr {$e-$b}]] um = [format %.4f [expr {($c-$a)*($e-$b)*1e-6}]] mm2"
