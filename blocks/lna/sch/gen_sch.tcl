@@ -6,10 +6,10 @@
 #   sg13_lv_nmos/pmos     -> sg13_lv_nmos.sym / sg13_lv_pmos.sym
 #   rppd (a b body)       -> rppd.sym (body=<net>, value= number for the LVS netlist)
 #   cap_cmim              -> cap_cmim.sym
-#   sp_<x> spiral         -> two kit inductor.sym instances on the same nets:
-#        simulation view  device=sp_<x> (the project's pi model), lvs_ignore=open
-#        LVS view         device=inductor, spice_ignore=true
-#   Netlist for simulation: plain; for LVS: --tcl "set lvs_netlist 1; set lvs_ignore 1".
+#   sp_<x> spiral         -> kit inductor.sym with device="tcleval([lindex \"sp_<x> inductor\" $lvs_netlist])":
+#        simulation netlist  X<name> la lb sub sp_<x> w= s= d= nr_r=   (the project's pi model)
+#        LVS netlist         L<name> la lb sub inductor w= s= d= nr_r=  (the kit device)
+#   Netlist for simulation: plain; for LVS: --tcl "set lvs_netlist 1".
 set in  [expr {[llength $argv] > 0 ? [lindex $argv 0] : "blocks/lna/sch/lna_core.spice"}]
 set out [expr {[llength $argv] > 1 ? [lindex $argv 1] : "blocks/lna/sch/lna_core.sch"}]
 set fh [open $in]; set txt [read $fh]; close $fh
@@ -75,11 +75,10 @@ foreach d $devs {
         sp_* {
             lassign [lrange $toks 1 3] na nb ns
             set g "w=[dict get $pv w] s=[dict get $pv s] d=[dict get $pv d] nr_r=[dict get $pv nr_r] m=1"
-            append o "C {sg13g2_pr/inductor.sym} $x $y 0 0 {name=$iname device=$model $g spiceprefix=X lvs_ignore=open value=model}\n"
+            # one instance: the device name switches on xschem's lvs_netlist variable
+            set dev [string map [list @M@ $model] {device="tcleval([lindex \\"@M@ inductor\\" $lvs_netlist])"}]
+            append o "C {sg13g2_pr/inductor.sym} $x $y 0 0 {name=$iname $dev $g spiceprefix=X value=spiral}\n"
             append o [lab $x [expr {$y-30}] $na] [lab $x [expr {$y+30}] $nb] [lab [expr {$x+30}] [expr {$y+30}] $ns]
-            set x2 [expr {$x+100}]
-            append o "C {sg13g2_pr/inductor.sym} $x2 $y 0 0 {name=${iname}_lvs device=inductor $g spiceprefix=X spice_ignore=true value=lvs}\n"
-            append o [lab $x2 [expr {$y-30}] $na] [lab $x2 [expr {$y+30}] $nb] [lab [expr {$x2+30}] [expr {$y+30}] $ns]
         }
         default { puts stderr "gen_sch: unknown device in: $d"; exit 1 }
     }
