@@ -32,7 +32,15 @@ proc H {k} { global oct; if {$oct} { return [gsnap [expr {tan(3.141592653589793/
 
 set Rin [R [expr {$n-1}]]
 if {$w < 2.0 || $s < 2.0} { puts stderr "spiral: w and s must be >= 2.0 um (TM2.a/TM2.b)"; exit 1 }
-if {$Rin - [H [expr {$n-1}]] < 2.0*$w + $s} { puts stderr "spiral: inner turn too small for the underpass via"; exit 1 }
+if {$n < 2 || !$oct} {
+    if {$Rin - [H [expr {$n-1}]] < 2.0*$w + $s} { puts stderr "spiral: inner turn too small for the underpass via"; exit 1 }
+} else {
+    # octagon: the inner end pad (x from -H+1, bottom edge -Rin-w/2) must keep s from the arm
+    # that steps into the inner turn (centre line x + y = -R(n-2) - H(n-2))
+    set k2 [expr {$n-2}]
+    set cg [expr {((-[H [expr {$n-1}]] + 1.0) + (-$Rin - $hw) + [R $k2] + [H $k2])/sqrt(2.0) - $hw}]
+    if {$cg < $s} { puts stderr "spiral: inner turn too small for the underpass via (pad to arm [format %.2f $cg] um)"; exit 1 }
+}
 
 # ---- centre line
 set indx0 [expr {-$R0 - $hw - $P(-margin)}]                 ;# left IND edge
@@ -41,6 +49,8 @@ set y_s [gsnap [expr {-[H 0] * 1.0 + 0.0}]]
 # LA leaves the outer turn a little below the lower-left vertex of turn 0
 set y_s [gsnap [expr {-[H 0] - $p}]]
 if {!$oct} { set y_s [gsnap [expr {-$Rin + $wu/2.0 + $hw + 3.0}]] }
+# few turns: the underpass (at -Rin) comes within 2 um of that lead; join the left flat higher
+if {$oct && $y_s < -$Rin + $wu/2.0 + $hw + 2.0} { set y_s [expr {ceil((-$Rin + $wu/2.0 + $hw + 2.1)/$g)*$g}] }
 set pts [list [list $xL $y_s] [list [expr {-$R0}] $y_s]]
 for {set k 0} {$k < $n} {incr k} {
     set r [R $k]; set h [H $k]
@@ -155,7 +165,12 @@ set ncut 0
 for {set k 0} {$k < $n-1} {incr k} {
     set r [R $k]; set h [H $k]
     set yc [gsnap [expr {$h/2.0}]]
-    if {$yc - $gap/2.0 - $w < 1.0 || $yc + $gap/2.0 + $w > $h} { puts stderr "spiral: right flat of turn $k too short for the cut"; exit 1 }
+    # short flats (few turns, small d): the bridge reaches the top of the flat; the gap stays
+    # above y = 1 (count_turns.py reads the turns on the ray at y = 0)
+    set top_al 0
+    if {$yc - $gap/2.0 - $w < 1.0} { set yc [gsnap [expr {$h - $gap/2.0 - $w}]]; set top_al 1 }
+    if {$top_al && $yc - $gap/2.0 < 1.0} { puts stderr "spiral: right flat of turn $k too short for the cut"; exit 1 }
+    if {!$top_al && ($yc - $gap/2.0 - $w < 1.0 || $yc + $gap/2.0 + $w > $h)} { puts stderr "spiral: right flat of turn $k too short for the cut"; exit 1 }
     rect metal6 [expr {$r-$hw}] [expr {$yc-$gap/2.0-$w}] [expr {$r+$hw}] [expr {$yc+$gap/2.0+$w}]
     box [format %.3fum [expr {$r-$hw}]] [format %.3fum [expr {$yc-$gap/2.0}]] [format %.3fum [expr {$r+$hw}]] [format %.3fum [expr {$yc+$gap/2.0}]]
     erase metal7

@@ -36,12 +36,21 @@ proc spiral {name} {
     foreach s $SP {
         lassign $s n nr w sp lnh
         if {$n ne $name} continue
-        set rep [exec tclsh $root/blocks/spiral/pi_model.tcl -name $n -nr $nr -w $w -s $sp -L_nH $lnh -report]
+        # gen_spirals.tcl gives the outer diameter (um); older lists gave the target L (nH, < 20)
+        set size [expr {$lnh > 20.0 ? [list -d $lnh] : [list -L_nH $lnh]}]
+        set rep [exec tclsh $root/blocks/spiral/pi_model.tcl -name $n -nr $nr -w $w -s $sp {*}$size -report]
         regexp {dout=(\S+)} $rep -> d; regexp {din=(\S+)} $rep -> din
-        if {![file exists $od/spiral/$n.geom]} {
+        # a spiral drawn earlier is reused only when its recorded geometry is the one asked for
+        set fresh 0
+        if {[file exists $od/spiral/$n.geom]} {
+            set fh [open $od/spiral/$n.geom]; set gt [read $fh]; close $fh
+            set fresh [regexp -line "^nr=$nr w=$w s=$sp d=$d " $gt]
+        }
+        if {!$fresh} {
+            file delete {*}[glob -nocomplain $od/spiral/$n.* $od/spiral/${n}_*]
             set ::env(SPIRAL_ARGS) [list -name $n -nr $nr -w $w -s $sp -d $d -outdir $od/spiral]
             catch {exec magic -dnull -noconsole -rcfile $rc $root/blocks/spiral/spiral.tcl < /dev/null 2>@1} log
-            if {![file exists $od/spiral/${n}_magic.gds]} { puts "build: spiral $n ($nr turns, w $w, s $sp, $lnh nH, d $d) cannot be drawn: [lindex [split [string trim $log] \n] end-1]"; exit 1 }
+            if {![file exists $od/spiral/${n}_magic.gds]} { puts "build: spiral $n ($nr turns, w $w, s $sp, $size, d $d) cannot be drawn: [lindex [split [string trim $log] \n] end-1]"; exit 1 }
         }
         return [list $n $nr $w $sp $d $din]
     }

@@ -275,7 +275,8 @@ proc lay::mos_cell {name type w ng m l} {
     if {$ng == 1 && $wf < 1.2} {
         set yd 0.0; set ys 0.0; set h 0.2
     } else {
-        if {$wf < 1.2} { error "mos_cell $name: finger $wf um too short for two straps" }
+        # two metal3 straps (0.2 tall) at +-wf/4 keep 0.21 um apart down to 0.92 um fingers
+        if {$wf < 0.92} { error "mos_cell $name: finger $wf um too short for two straps" }
         set yd [lay::s [expr {$wf/4.0}]]; set ys [expr {-$yd}]
         set h [expr {$wf >= 2.4 ? 0.6 : 0.2}]
     }

@@ -305,6 +305,14 @@ foreach sp $spl {
     set xc [expr {$Sx + $i2 + 5.0}]
     regexp {nr=(\S+) w=(\S+) s=(\S+)} $gt -> nr sw ss
     regexp -line {^din=(\S+)} $gt -> din
+    # the schematic instance carries the kit inductor's w s d(inner) nr_r: the drawn spiral must be it
+    set ipars [lindex [lsearch -inline -index 0 $devs $name] 3]
+    foreach {k v} [list w $sw s $ss d $din nr_r $nr] {
+        if {[dict exists $ipars $k]} {
+            set sv [dict get $ipars $k]; if {$k ne "nr_r"} { set sv [expr {[num $sv]*1e6}] }
+            if {abs($sv - $v) > 0.006} { puts "lna_core: ERROR spiral $name drawn $k=$v, schematic $k=$sv"; set spbad 1 }
+        }
+    }
     lappend cdl "L$name $nla $nlb vss inductor w=${sw}e-6 s=${ss}e-6 d=[format %.4f $din]e-6 nr_r=$nr"
 }
 # riser clearance check (metal4 pads and risers of different nets)
