@@ -51,10 +51,12 @@ set res = results.txt
 set fclk = 40e6
 set tset = 100e-9
 set nwin = 1
+* time step (maximum step and linearize grid)
+set tstep = 10p
 let tw = $nwin*2/$fclk
 let tstop = $tset + tw
 set tstop_s = "$&tstop"
-tran 10p $tstop_s $tset 10p
+tran $tstep $tstop_s $tset $tstep
 linearize v(rfout) v(vddc) i(vctrl_ideal) v(bias_en) v(gain)
 * drop the last point: the window is [tset, tstop)
 let np = length(time) - 1

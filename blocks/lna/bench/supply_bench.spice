@@ -88,7 +88,7 @@ let h10m = hdbf[0]
 let r10m = rdb[0]
 echo "out of band: below 2.4 GHz peak $&plo dB at $&flo Hz; above 5.9 GHz peak $&phi dB at $&fhi Hz; 10 MHz $&h10m dB"
 echo "rail resonance: |v(vddc)/v(src)| peak $&prail dB at $&frail Hz (10 MHz: $&r10m dB)"
-print frequency hdbf rdb > supply_transfer.txt
+wrdata supply_transfer.dat hdbf rdb
 * ---- results
 echo "# supply_bench.spice corner $corner: bondwire L=1.2 nH R=0.1 ohm, core decap as in lna_core; power $pw_s mW" > $res
 echo "supply_transfer_db $corner $hmax_s" >> $res

@@ -1,0 +1,64 @@
+# Supply benches (issue 8): supply-to-output AC transfer and the control clock's spur on a shared rail.
+# Include from the top Makefile (run from the repo root; uses BUILD):
+#   include blocks/lna/bench/supply.mk
+#   make supply        full form at tt: design, proposed fix, planted faults, separate rails; docs/supply-ac.png
+#   make test-supply   CI: design decks at the ci corners (tt, ss_rwcs_cwcs_125C_1.08V, ff_rbcs_cbcs_m40C_1.32V)
+#                      through flow/corners.tcl; the bench-local fix must pass at tt; the planted fault
+#                      'second-stage decap deleted' must fail both rows; last, the checker gate on the design.
+# Generated files: $(BUILD)/supply/.
+SUP      := $(BUILD)/supply
+SUPB     := blocks/lna/bench
+SUPG     := $(SUP)/gen
+SUP_ROWS := supply_transfer_db clock_spur_dbm
+SUP_CI   := tt ss_rwcs_cwcs_125C_1.08V ff_rbcs_cbcs_m40C_1.32V
+SUP_CHK  := tclsh flow/check_spec.tcl -rows "$(SUP_ROWS)"
+SUP_EXP  := tclsh flow/expect.tcl
+
+.PHONY: supply test-supply supply-deps supply-variants supply-fault supply-fix supply-gate
+# the spirals' pi models and the register's transistor-level subckt (made only when missing)
+supply-deps:
+	@test -f $(BUILD)/lna/spirals/lna_spirals.spice || tclsh $(SUPB)/gen_spirals.tcl $(BUILD)/lna/spirals/lna_spirals.spice
+	@test -f $(BUILD)/ctrl/lna_ctrl_subckt.spice || $(MAKE) -C blocks/ctrl subckt
+
+# bench-local core copies (fault, fix) and their decks, under build/ only
+supply-variants: supply-deps
+	@mkdir -p $(SUP)
+	@tclsh $(SUPB)/supply_variants.tcl $(SUPG) > $(SUP)/variants.log || { cat $(SUP)/variants.log; exit 1; }
+
+supply: supply-variants
+	@echo "== supply benches, full form at tt (design, fix, planted faults, separate rails)"
+	tclsh flow/corners.tcl -set typ -out $(SUP)/full $(SUPB)/supply_bench.spice $(SUPB)/spur_bench.spice \
+	  $(SUPG)/supply_bench_fix.spice $(SUPG)/spur_bench_fix.spice \
+	  $(SUPG)/supply_bench_nodecap.spice $(SUPG)/spur_bench_nodecap.spice \
+	  $(SUPG)/supply_bench_fix_nodecap.spice $(SUPG)/spur_bench_fix_nodecap.spice $(SUPG)/spur_bench_seprail.spice
+	@grep -h -E '^(in band|out of band|rail resonance|window|clock harmonics)' $(SUP)/full/tt/*/*.log
+	-$(SUP_CHK) $(SUP)/full/tt/supply_bench/results.txt $(SUP)/full/tt/spur_bench/results.txt
+	build/venv/bin/python $(SUPB)/supply_plot.py docs/supply-ac.png \
+	  "lna_core as is=$(SUP)/full/tt/supply_bench/supply_transfer.dat" \
+	  "Cd1/Cd2 deleted=$(SUP)/full/tt/supply_bench_nodecap/supply_transfer.dat" \
+	  "fix: Rfeed 2 ohm + 405 pF=$(SUP)/full/tt/supply_bench_fix/supply_transfer.dat"
+
+# bench-local fix at tt: the benches and the checker can pass
+supply-fix: supply-variants
+	@echo "== supply: proposed fix (bench-local core copy) must pass both rows at tt"
+	@tclsh flow/corners.tcl -set typ -out $(SUP)/ci_fix $(SUPG)/supply_bench_fix.spice $(SUPG)/spur_bench_fix.spice
+	@$(SUP_EXP) pass 'clock_spur_dbm .*PASS' -- $(SUP_CHK) -corners tt $(SUP)/ci_fix/results.txt
+
+# planted fault 'second-stage decap deleted' (Cd1/Cd2, the decaps on stage 2's supply), on the fixed core
+# (so the fault is caught against a passing core) and on lna_core as it is; each must FAIL both rows
+# at one of the ci corners at least (the checker takes the worst corner).
+supply-fault: supply-variants
+	@echo "== supply: planted fault 'second-stage decap deleted' must fail both rows"
+	@for v in fix_nodecap nodecap; do \
+	  tclsh flow/corners.tcl -set ci -out $(SUP)/ci_fault_$$v $(SUPG)/supply_bench_$$v.spice $(SUPG)/spur_bench_$$v.spice || exit 1; \
+	  for r in $(SUP_ROWS); do \
+	    $(SUP_EXP) fail "^$$r .*FAIL" -- $(SUP_CHK) -corners "$(SUP_CI)" $(SUP)/ci_fault_$$v/results.txt || exit 1; done; done
+
+# the gate: the design's own figures at the ci corners (fails while lna_core misses a row)
+supply-gate: supply-deps
+	@echo "== supply: lna_core at the ci corners, rows $(SUP_ROWS)"
+	@tclsh flow/corners.tcl -set ci -out $(SUP)/ci $(SUPB)/supply_bench.spice $(SUPB)/spur_bench.spice
+	$(SUP_CHK) -corners "$(SUP_CI)" $(SUP)/ci/results.txt
+
+test-supply: supply-fix supply-fault supply-gate
+	@echo "test-supply: passed"
