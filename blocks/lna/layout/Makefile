@@ -3,6 +3,8 @@
 #   make -C blocks/lna/layout test      test cell DRC/LVS/guard clean + the three planted faults (~1 min, 2 cores)
 #   make -C blocks/lna/layout testcell  test cell only
 #   make -C blocks/lna/layout lna       the LNA top cell: generate, DRC, LVS, guard check
+#   make -C blocks/lna/layout lna-ci    LNA sign-off for CI: lna + planted LNA faults + lna-pex (~3 min, 2 cores)
+#   make -C blocks/lna/layout lna-pex   RC and R-only extraction of the LNA and the post-layout comparison
 #   make -C blocks/lna/layout pex       RC and R-only extraction of the test cell
 ROOT   := $(abspath ../../..)
 OUT    ?= $(ROOT)/build/layout
@@ -11,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard pex clean
+.PHONY: test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-ci lna-pex pex clean
 test: testcell fault-short fault-spacing fault-guard
 	@echo "layout tests: all passed"
 
@@ -28,16 +30,25 @@ fault-spacing:
 fault-guard:
 	$(EXPECT) fail 'check_guard: FAIL' -- $(B) -cell testcell -name fault_noguard -fault noguard -drc 0 -lvs 0 -guard 1
 
-# sp_l1 (2 turns, 8 um, 0.447 nH) cannot be drawn by blocks/spiral/spiral.tcl (leads too
-# close); until the designer changes it, the layout uses 2 turns of 4 um (same L, d 72.66 um)
-# and the LVS schematic view follows that override (printed as a NOTE by build.tcl)
-SPIRAL_OVERRIDE ?= {sp_l1 2 4 2.1 0.447}
+# spiral sizes come from blocks/lna/bench/gen_spirals.tcl; the generator stops when a drawn spiral
+# differs from the schematic instance's w/s/d/nr_r. SPIRAL_OVERRIDE='{name nr w s dout}' is a
+# debugging aid only (the LVS view then follows the override, printed as a NOTE); empty by default.
+SPIRAL_OVERRIDE ?=
+OV := $(if $(strip $(SPIRAL_OVERRIDE)),-spiral_override '$(SPIRAL_OVERRIDE)',)
 lna:
-	$(B) -cell lna_core -guard 1 -spiral_override '$(SPIRAL_OVERRIDE)'
+	$(EXPECT) pass 'build lna_core: PASS' -- $(B) -cell lna_core -guard 1 $(OV)
 lna-fault-short:
-	$(EXPECT) fail 'LVS lna_core: FAIL' -- $(B) -cell lna_core -name lna_fault_short -fault short -drc 0 -spiral_override '$(SPIRAL_OVERRIDE)'
+	$(EXPECT) fail 'LVS lna_core: FAIL' -- $(B) -cell lna_core -name lna_fault_short -fault short -drc 0 $(OV)
 lna-fault-guard:
-	$(EXPECT) fail 'check_guard: FAIL' -- $(B) -cell lna_core -name lna_fault_noguard -fault noguard -drc 0 -lvs 0 -guard 1 -spiral_override '$(SPIRAL_OVERRIDE)'
+	$(EXPECT) fail 'check_guard: FAIL' -- $(B) -cell lna_core -name lna_fault_noguard -fault noguard -drc 0 -lvs 0 -guard 1 $(OV)
+# a metal4 stub of another net 0.15 um from a riser -> the generator's metal4 spacing check must stop the build
+lna-fault-m4gap:
+	$(EXPECT) fail 'generator FAILED: lna_core: ERROR metal4 gap 0.150' -- $(B) -cell lna_core -name lna_fault_m4gap -fault m4gap -drc 0 -lvs 0 $(OV)
+
+# CI sign-off of the LNA (about 2 min on 2 cores): kit DRC clean + kit LVS match + guard ring,
+# the planted LNA faults, and the post-layout extraction check
+lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-pex
+	@echo "LNA layout sign-off: all passed"
 
 pex:
 	tclsh $(ROOT)/flow/run_pex.tcl $(OUT)/testcell/testcell.mag $(OUT)/testcell/pex

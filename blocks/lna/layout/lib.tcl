@@ -261,6 +261,9 @@ proc lay::mos_cell {name type w ng m l} {
     # 0.15 um of the gate bar's metal2 (M2.b); draw them without and add side pads instead
     set small [expr {$wf <= 1.2 && $ng == 1}]
     set extra [expr {$small ? {viasrc 0 viadrn 0} : {}}]
+    # long gates (l > 0.2): the kit's gate-contact metal2 widens over the strip ends, 0.15 um
+    # from full-length strip vias (M2.b inside the kit cell): shorten the strip via columns
+    if {!$small && $l > 0.2} { set extra {viasrc 80 viadrn 80} }
     set cd [lay::gen $type [concat [list w $wf l $l nf $ng guard 1 conn_gates 1] $extra]]
     set inf [lay::mos_info $cd]
     lassign [dict get $inf ring] rx0 ry0 rx1 ry1
@@ -275,9 +278,11 @@ proc lay::mos_cell {name type w ng m l} {
     if {$ng == 1 && $wf < 1.2} {
         set yd 0.0; set ys 0.0; set h 0.2
     } else {
-        # two metal3 straps (0.2 tall) at +-wf/4 keep 0.21 um apart down to 0.92 um fingers
-        if {$wf < 0.92} { error "mos_cell $name: finger $wf um too short for two straps" }
-        set yd [lay::s [expr {$wf/4.0}]]; set ys [expr {-$yd}]
+        # two metal3 straps (0.2 tall) at +-yd; via2 keeps 0.05 um metal2 endcap inside the kit
+        # strip (its metal2 ends wf/2 - 0.135 from the centre): yd <= wf/2 - 0.28; the straps
+        # keep 0.21 um apart down to 0.97 um fingers
+        if {$wf < 0.97} { error "mos_cell $name: finger $wf um too short for two straps" }
+        set yd [lay::s [expr {min($wf/4.0, $wf/2.0 - 0.28)}]]; set ys [expr {-$yd}]
         set h [expr {$wf >= 2.4 ? 0.6 : 0.2}]
     }
     set xsD {}; set xsS {}
