@@ -1,12 +1,15 @@
 #!/usr/bin/env tclsh
 # Corner runner: one deck per (bench, corner), run in parallel through a generated Makefile.
-# usage: tclsh flow/corners.tcl -set typ|ci|full|LIST -out DIR ?-j N? ?-results NAME? DECK...
+# usage: tclsh flow/corners.tcl -set typ|ci|full|LIST -out DIR ?-j N? ?-root DIR? ?-results NAME? DECK...
 #   -set   typ | ci | full | mcSEEDxN (N Monte Carlo runs, seeds SEED..SEED+N-1), or an explicit Tcl list of corner names (see corner_parse)
 #   -out   run folder; DIR/<corner>/<bench>/ holds each deck, log and results
 #   DECK   bench decks written for typical with these exact lines, which the runner rewrites:
 #            .lib cornerMOSlv.lib mos_tt   .lib cornerRES.lib res_typ   .lib cornerCAP.lib cap_typ
 #            .temp 27                      .param vdd=1.2
-#          and which write their figures ("ROW tt VALUE") to NAME (default results.txt) in their cwd.
+#          (in the deck or in project .inc files it includes, which are inlined; .temp may be absent,
+#          `.param vsup=1.2` is accepted for vdd) and which write their figures ("ROW tt VALUE") to
+#          NAME (default results.txt) in their cwd, or to the file named by `set res = ...`, which the
+#          runner points at results.txt; `set corner = tt` gets the corner's name.
 # Output: DIR/results.txt (every figure, corner field set to the corner's name), DIR/corners.txt.
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "corners: ERROR: $m"; exit 2 }
@@ -47,7 +50,7 @@ proc corner_set {set} {
     }
 }
 
-set cset typ; set out ""; set jobs [exec nproc]; set rname results.txt; set decks {}
+set root ""; set cset typ; set out ""; set jobs [exec nproc]; set rname results.txt; set decks {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
@@ -55,6 +58,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -out { set out [lindex $argv [incr i]] }
         -j   { set jobs [lindex $argv [incr i]] }
         -results { set rname [lindex $argv [incr i]] }
+        -root { set root [file normalize [lindex $argv [incr i]]] }
         default { if {[string match -* $a]} { die "unknown option $a" }; lappend decks $a }
     }
 }
@@ -62,38 +66,64 @@ if {$out eq "" || ![llength $decks]} { die "usage: corners.tcl -set typ|ci|full|
 set corners [corner_set $cset]
 file mkdir $out; set out [file normalize $out]; file delete -force $out/mos_stat_mm.lib
 
-# rewrite one deck for one corner; relative .include/.lib paths become absolute
-proc make_deck {src corner} {
+# Paths in a deck resolve against ROOT (-root; default the deck's folder), as ngspice resolves them
+# against its working folder. Project files it includes are inlined, so the corner lines they hold are
+# rewritten too; other paths are made absolute.
+set repo [file normalize [file join $here ..]]
+proc resolve {p root} {
+    if {[file pathtype $p] ne "relative"} { return $p }
+    return [file normalize [file join $root $p]]
+}
+proc inline {file root depth} {
+    global repo
+    if {$depth > 6} { die "$file: includes nested too deep" }
+    set fh [open $file]; set txt [read $fh]; close $fh
+    set lines {}
+    foreach l [split $txt \n] {
+        if {[regexp -nocase {^(\s*\.(?:include|inc|lib))\s+("?)([^"\s]+)("?)(.*)$} $l -> kw q1 p q2 rest]} {
+            set a [resolve $p $root]
+            if {[file exists $a]} {
+                set inrepo [string match $repo/* $a]
+                set built  [string match $repo/build/* $a]
+                if {[string match -nocase *.inc* $kw] && $inrepo && !$built && [string trim $rest] eq ""} {
+                    lappend lines "* ---- inlined by flow/corners.tcl: $a" [inline $a $root [expr {$depth+1}]] "* ---- end $a"
+                    continue
+                }
+                set l "$kw $q1$a$q2$rest"
+            }
+        }
+        lappend lines $l
+    }
+    return [join $lines \n]
+}
+proc make_deck {src corner root} {
     set d [corner_parse $corner]
-    set fh [open $src]; set txt [read $fh]; close $fh
-    set srcdir [file dirname [file normalize $src]]
+    set txt [inline $src $root 0]
+    if {![regexp {(?m)^\.temp\s} $txt]} {   ;# ngspice's default is 27 C: make it explicit
+        set txt "[lindex [split $txt \n] 0]\n.temp 27\n[join [lrange [split $txt \n] 1 end] \n]"
+    }
     foreach {re key} {
         {(?m)^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$} mos
         {(?m)^\.lib\s+cornerRES\.lib\s+res_typ\s*$}  res
         {(?m)^\.lib\s+cornerCAP\.lib\s+cap_typ\s*$}  cap
         {(?m)^\.temp\s+27\s*$}                       temp
-        {(?m)^\.param\s+vdd\s*=\s*1\.2\s*$}          vdd
+        {(?m)^(\.param\s(?:.*\s)?)(vdd|vsup)\s*=\s*1\.2(?=\s|$)}   vdd
     } {
         if {![regexp $re $txt]} { die "$src: lacks the typical line for '$key' the runner rewrites (see flow/corners.tcl)" }
         set v [dict get $d $key]
         set new [dict get {mos ".lib cornerMOSlv.lib mos_%s" res ".lib cornerRES.lib res_%s"
-            cap ".lib cornerCAP.lib cap_%s" temp ".temp %s" vdd ".param vdd=%s"} $key]
+            cap ".lib cornerCAP.lib cap_%s" temp ".temp %s" vdd "\\1\\2=%s"} $key]
         regsub -all $re $txt [format $new $v] txt
     }
+    # the bench's corner label and results file
+    regsub -all {(?m)^(\s*set\s+corner\s*=\s*)tt\s*$} $txt "\\1$corner" txt
+    regsub -all {(?m)^(\s*set\s+res\s*=\s*)\S+\s*$} $txt {\1results.txt} txt
     if {[dict exists $d seed]} {
         # process+mismatch MOS models: the project's wrapper around the kit's stat and mismatch files
         regsub {(?m)^\.lib cornerMOSlv\.lib mos_stat_mm$} $txt ".lib [mc_wrapper] mos_stat_mm" txt
         set txt "[lindex [split $txt \n] 0]\n.options seed=[dict get $d seed]\n[join [lrange [split $txt \n] 1 end] \n]"
     }
-    set lines {}
-    foreach l [split $txt \n] {
-        if {[regexp -nocase {^(\s*\.(?:include|inc|lib))\s+("?)([^"\s]+)("?)(.*)$} $l -> kw q1 p q2 rest]
-            && [file pathtype $p] eq "relative" && [file exists [file join $srcdir $p]]} {
-            set l "$kw $q1[file join $srcdir $p]$q2$rest"
-        }
-        lappend lines $l
-    }
-    return [join $lines \n]
+    return $txt
 }
 
 # The kit has no combined process+mismatch MOS section: write one that includes the kit's own
@@ -121,7 +151,8 @@ foreach c $corners {
         set b [file rootname [file tail $deck]]
         set dir $out/$c/$b
         file mkdir $dir
-        set fh [open $dir/$b.spice w]; puts $fh [make_deck $deck $c]; close $fh
+        set r [expr {$root eq "" ? [file dirname [file normalize $deck]] : $root}]
+        set fh [open $dir/$b.spice w]; puts $fh [make_deck $deck $c $r]; close $fh
         file delete -force $dir/$rname
         set t $dir/done
         lappend targets $t

@@ -36,6 +36,21 @@ foreach i \[instance list children\] {
     if {\[file exists [file dirname $mag]/spiral/\$cd.geom\]} { select cell \$i; delete; puts \"pex: spiral \$i (\$cd) left out\" }
 }
 select top cell
+# spiral terminals (TOP.pexpins beside the layout, written by the generator): ports at the lead
+# stubs, so the bench can connect each spiral's pi model where its lead meets the routing
+set pi 100
+if {\[file exists [file rootname $mag].pexpins\]} {
+    set fh \[open [file rootname $mag].pexpins\]
+    foreach l \[split \[string trim \[read \$fh\]\] \\n\] {
+        lassign \$l n ly a b c d
+        box \$\{a\}um \$\{b\}um \$\{c\}um \$\{d\}um
+        label \$n c \$ly
+        port make \$pi
+        incr pi
+    }
+    close \$fh
+}
+select top cell
 flatten ${top}_$v
 load ${top}_$v
 select top cell

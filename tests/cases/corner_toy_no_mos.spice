@@ -1,7 +1,7 @@
 * toy corner bench: one NMOS and one rppd, figures written to results.txt (tests the corner runner)
-.lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.temp 27
 .param vdd=1.2
 Vdd d 0 {vdd}
 Vg g 0 0.6

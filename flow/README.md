@@ -38,7 +38,10 @@ A bench deck is written once, for typical, and carries these exact lines, which 
 .param vdd=1.2
 ```
 
-It writes its figures as `ROW tt VALUE` to `results.txt` in its working folder; the runner sets the corner
+The lines may sit in project `.inc` files the deck includes (the runner inlines them); `.temp` may be absent
+(27 C made explicit); `.param vsup=1.2` counts as the supply. Relative paths resolve against `-root`
+(default: the deck's folder). It writes its figures as `ROW tt VALUE` to `results.txt` in its working
+folder, or to the file named by a `set res = ...` line, which the runner points at `results.txt`; the runner sets the corner
 field. Corner names: `tt` (typical) or `MOS_rRES_cCAP_TEMPC_VDDV`, e.g. `ss_rwcs_cwcs_125C_1.08V`
 (`m40C` is -40 C). Sets: `typ`; `ci` = tt, ss/wcs/wcs/125 C/1.08 V, ff/bcs/bcs/-40 C/1.32 V; `full` = the
 five MOS corners x three temperatures x three supplies at typical R and C (45), plus R and C at bcs/wcs
