@@ -47,8 +47,20 @@ lna-fault-m4gap:
 
 # CI sign-off of the LNA (about 2 min on 2 cores): kit DRC clean + kit LVS match + guard ring,
 # the planted LNA faults, and the post-layout extraction check
-lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-pex
+lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap
+	$(MAKE) lna-pex PEX_VIEWS='pre r rc'
 	@echo "LNA layout sign-off: all passed"
+
+# RC and R-only extraction of the LNA (flow/run_pex.tcl) and the post-layout bench
+# (blocks/lna/bench/pex_bench.tcl: pre-layout, R-only, RC; PEX_VIEWS adds `split`). Uses the lna build
+# when it is newer than the schematic, else regenerates the layout (no DRC/LVS) first.
+PEX_VIEWS ?= pre split r rc
+LNADIR := $(OUT)/lna_core
+lna-pex:
+	@if [ ! -f $(LNADIR)/lna_core.mag ] || [ $(ROOT)/blocks/lna/sch/lna_core.spice -nt $(LNADIR)/lna_core.mag ] || [ $(ROOT)/blocks/lna/bench/gen_spirals.tcl -nt $(LNADIR)/lna_core.mag ]; then \
+	  $(B) -cell lna_core -drc 0 -lvs 0 $(OV); fi
+	tclsh $(ROOT)/flow/run_pex.tcl $(LNADIR)/lna_core.mag $(LNADIR)/pex
+	$(EXPECT) pass 'pex_bench: PASS' -- tclsh $(ROOT)/blocks/lna/bench/pex_bench.tcl -layout $(LNADIR) -views '$(PEX_VIEWS)'
 
 pex:
 	tclsh $(ROOT)/flow/run_pex.tcl $(OUT)/testcell/testcell.mag $(OUT)/testcell/pex

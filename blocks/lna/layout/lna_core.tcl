@@ -71,6 +71,8 @@ proc addpad {net x y} { global pads; lappend pads [list $net $x $y m3] }
 # pads already on metal4 (cap terminals): the riser starts there without via3
 proc addpad4 {net x y} { global pads; lappend pads [list $net $x $y m4] }
 set spl {}
+set pexpins {}
+set pexnets {}
 foreach d $order {
     lassign $d name model nodes pars
     switch -glob -- $model {
@@ -296,6 +298,13 @@ foreach sp $spl {
     if {$sB < $xL} { lay::rect metal7 [expr {$sB-0.5}] [expr {$yl-$hl}] [expr {$xL+0.5}] [expr {$yl+$hl}] }
     foreach {net sx sy rx} [list $nla $sA $ya $rA $nlb $sB $yl $rB] {
         lay::via 5 7 $sx [expr {$sy-1.5}] [expr {$sx+3.0}] [expr {$sy+1.5}]
+        # where the spiral's lead meets the routing: flow/run_pex.tcl makes a port here
+        # (only on nets that are no subckt port and no other spiral's: Magic's resistance extraction
+        # stops on ports shorted together; those spirals attach at the port in the bench)
+        if {$net ni $ports && $net ni $pexnets} {
+            lappend pexnets $net
+            lappend pexpins [list "${name}_[expr {$net eq $nla ? {la} : {lb}}]" metal7 {*}[lmap v [list $sx [expr {$sy-1.5}] [expr {$sx+3.0}] [expr {$sy+1.5}]] {format %.3f $v}]]
+        }
         lay::rect metal5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] $sy
         lay::via 3 5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] [expr {$ty($net)+0.5}]
         set tx0($net) [expr {min($tx0($net),$rx)}]; set tx1($net) [expr {max($tx1($net),$rx)}]
@@ -357,6 +366,13 @@ foreach n $nets {
     set a [expr {$n in $ports ? $xleft : $tx0($n)-0.5}]
     lay::rect metal3 $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
 }
+# internal nets carry their schematic name on the track's left end (the extraction then names
+# its nodes after the schematic; LVS matches by topology either way)
+foreach n $nets {
+    if {$n in $ports || $tx0($n) > $tx1($n)} continue
+    lay::bx [expr {$tx0($n)-0.5}] [expr {$ty($n)-0.5}] [expr {$tx0($n)+0.5}] [expr {$ty($n)+0.5}]
+    label $n c metal3
+}
 foreach n $ports {
     lay::pin $n metal3 $xleft [expr {$ty($n)-0.5}] [expr {$xleft+1.0}] [expr {$ty($n)+0.5}] $pi
     incr pi
@@ -381,6 +397,10 @@ lassign [box values] a b c e
 puts "lna_core: bbox [format %.1f [expr {$c-$a}]] x [format %.1f [expr {$e-$b}]] um = [format %.4f [expr {($c-$a)*($e-$b)*1e-6}]] mm2"
 writeall force
 gds write ${top}_magic
+# spiral terminals for the post-layout bench: NAME LAYER x0 y0 x1 y1 (um), one a line
+set fh [open $top.pexpins w]
+foreach p $pexpins { puts $fh [join $p { }] }
+close $fh
 set fh [open $top.cdl w]
 puts $fh "* lna_core: schematic view for the kit LVS, written by blocks/lna/layout/lna_core.tcl from $P(-sch)"
 puts $fh "* (instance multipliers expanded, MIM caps over 30 um as parallel tiles, spirals as the kit inductor)"
