@@ -6,12 +6,12 @@
 # din = dout - 2*nr*w - 2*(nr-1)*s; the subckt declares those parameters (unused by the model)
 # so the same instance line serves simulation and, with device `inductor`, LVS.
 set SPIRALS {
-    {sp_lsh  5 6 2.1 232.28}
-    {sp_l1   2 8 2.1 98.94}
-    {sp_l2   2 8 2.1 152.28}
-    {sp_l4   5 6 2.1 229.06}
+    {sp_lsh  5 6 2.1 209.72}
+    {sp_l1   2 8 2.1 74.38}
+    {sp_l2   2 8 2.1 139.28}
+    {sp_l4   5 6 2.1 232.28}
     {sp_l5   5 6 2.1 232.28}
-    {sp_l6   3 8 2.1 243.10}
+    {sp_l6   3 8 2.1 254.88}
 }
 set out [expr {[llength $argv] ? [lindex $argv 0] : "build/lna/spirals/lna_spirals.spice"}]
 set here [file dirname [file normalize [info script]]]

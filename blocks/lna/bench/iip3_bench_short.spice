@@ -1,5 +1,6 @@
 * AGATE LNA two-tone IIP3 (short form for CI: 5.5 GHz only, two levels). Tones f1, f1+10 MHz: every tone and IM3 product is a
-* multiple of 10 MHz, so the last 100 ns of tran 2p 220n 120n is one whole common period and a
+* multiple of 10 MHz, so the last 100 ns of tran 4p 110n 10n is one whole common period (after 10 ns
+* of settling; the short form uses the same) and a
 * single-bin DFT (2*mean(v*cos), 2*mean(v*sin)) is exact; no fft (zero padding smears IM3).
 * IIP3 = Pin + (P(f1) - P(2f1-f2))/2 per level (pin per tone, available from 50 ohm);
 * IM3 slope dP(IM3)/dPin between the two levels must be 3 +- 0.3 dB/dB, else ERROR (deck fails).
@@ -24,7 +25,7 @@ foreach fa $freqs
   foreach p $levels
     alterparam pin = $p
     reset
-    tran 2p 220n 120n
+    tran 4p 110n 10n
     linearize v(rfout)
     let c1 = 2*mean(v(rfout)*cos(2*pi*$fa*time))
     let q1 = 2*mean(v(rfout)*sin(2*pi*$fa*time))

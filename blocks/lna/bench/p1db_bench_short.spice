@@ -1,5 +1,5 @@
 * AGATE LNA input 1 dB compression (short form for CI: coarse 4 dB steps): single tone at 5.5 and 2.4 GHz, transient
-* power sweep (alterparam + reset); gain from a single-bin DFT over the last 20 ns (a whole
+* power sweep (alterparam + reset); gain from a single-bin DFT over the last 20 ns after 10 ns of settling (a whole
 * number of periods of either tone). Small-signal gain G0 = the -40 dBm point; IP1dB by linear
 * interpolation of gain between the two points that straddle G0 - 1 dB.
 * Row ip1db_dbm = min(IP1dB at 5.5 GHz, IP1dB at 2.4 GHz). Scalars live in shell variables
@@ -24,7 +24,7 @@ foreach fa $freqs
     if $found = 0
       alterparam pin = $p
       reset
-      tran 2p 40n 20n
+      tran 4p 30n 10n
       linearize v(rfout)
       let c1 = 2*mean(v(rfout)*cos(2*pi*$fa*time))
       let q1 = 2*mean(v(rfout)*sin(2*pi*$fa*time))

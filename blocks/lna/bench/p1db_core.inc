@@ -5,4 +5,4 @@
 Vt_ideal s1 0 dc 0 sin(0 {sqrt(8*50*1e-3*10**(pin/10))} {f1})
 Rs_ideal s1 rfin 50
 Rl_ideal rfout 0 50
-.options reltol=1e-5
+.options reltol=1e-4

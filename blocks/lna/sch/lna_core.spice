@@ -11,28 +11,28 @@
 *   cascode gates at vdd through Rcas/Ccas. bias_en low: inverter pulls vb1 to vss, Men opens iref.
 * Gain step: gain=1 closes Msw, loading x1 with Cg + Rg.
 .subckt lna_core rfin rfout vdd vss gain bias_en iref
-XCin rfin g1a cap_cmim w=74u l=74u
-XLsh rfin vss vss sp_lsh w=6e-6 s=2.1e-6 d=155.48e-6 nr_r=5
-XL1 g1a g1 vss sp_l1 w=8e-6 s=2.1e-6 d=62.74e-6 nr_r=2
-XCex g1 s1 cap_cmim w=19.5u l=19.5u
+XCin rfin g1a cap_cmim w=73u l=73u
+XLsh rfin vss vss sp_lsh w=6e-6 s=2.1e-6 d=132.92e-6 nr_r=5
+XL1 g1a g1 vss sp_l1 w=8e-6 s=2.1e-6 d=38.18e-6 nr_r=2
+XCex g1 s1 cap_cmim w=18u l=18u
 XRb1 vb1 g1 vss rppd w=1e-6 l=20e-6 b=0
-XM1 n1 g1 s1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=7 rfmode=1
-XL2 s1 vss vss sp_l2 w=8e-6 s=2.1e-6 d=116.08e-6 nr_r=2
+XM1 n1 g1 s1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=9 rfmode=1
+XL2 s1 vss vss sp_l2 w=8e-6 s=2.1e-6 d=103.08e-6 nr_r=2
 XM2 x1 vcas n1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=2 rfmode=1
-XL4 vdd x1 vss sp_l4 w=6e-6 s=2.1e-6 d=152.26e-6 nr_r=5
-XRf x1 rf1 vss rppd w=1e-6 l=2.5u b=0
-XCf rf1 g1 cap_cmim w=7u l=7u
+XL4 vdd x1 vss sp_l4 w=6e-6 s=2.1e-6 d=155.48e-6 nr_r=5
+XRf x1 rf1 vss rppd w=1e-6 l=2u b=0
+XCf rf1 g1 cap_cmim w=8u l=8u
 XC3 x1 g3 cap_cmim w=13.5u l=13.5u
 XL5 g3 vb2 vss sp_l5 w=6e-6 s=2.1e-6 d=155.48e-6 nr_r=5
 XRb2 vb2x vb2 vss rppd w=1e-6 l=10e-6 b=0
 XCb2 vb2 vss cap_cmim w=30u l=30u
 XM3 n3 g3 vss vss sg13_lv_nmos w=20u l=0.13u ng=5 m=3 rfmode=1
 XM4 x3 vcas n3 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=3 rfmode=1
-XL6 vdd x3 vss sp_l6 w=8e-6 s=2.1e-6 d=186.70e-6 nr_r=3
+XL6 vdd x3 vss sp_l6 w=8e-6 s=2.1e-6 d=198.48e-6 nr_r=3
 XCo x3 rfout cap_cmim w=31u l=31u
-XR2 rfout vss vss rppd w=1e-6 l=5u b=0
+XR2 rfout vss vss rppd w=1e-6 l=4u b=0
 * cascode gate bias: vdd through rppd, decoupled
-XRcas vdd vcas vss rppd w=1e-6 l=8e-6 b=0
+XRcas vdd vcas vss rppd w=1e-6 l=8u b=0
 XCcas vcas vss cap_cmim w=30u l=30u
 * supply decaps
 XCd1 vdd vss cap_cmim w=50u l=50u
@@ -52,7 +52,7 @@ XMP2 vb2x pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
 XMB2 vb2x vb2x vss vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 * gain step: shunt R via switch at the interstage node
 XCg x1 gs1 cap_cmim w=20u l=20u
-XRg gs1 gs2 vss rppd w=1e-6 l=3u b=0
-XMsw gs2 gain vss vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+XRg gs1 gs2 vss rppd w=1e-6 l=1.5e-6 b=0
+XMsw gs2 gain vss vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 .ends lna_core
 
