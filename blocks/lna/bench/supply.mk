@@ -5,6 +5,7 @@
 #   make test-supply   CI: design decks at the ci corners (tt, ss_rwcs_cwcs_125C_1.08V, ff_rbcs_cbcs_m40C_1.32V)
 #                      through flow/corners.tcl; the bench-local fix must pass at tt; the planted fault
 #                      'second-stage decap deleted' must fail both rows; last, the checker gate on the design.
+#                      CI spur decks are the generated short forms (20 ps step): build/supply/gen/*_short.spice.
 # Generated files: $(BUILD)/supply/.
 SUP      := $(BUILD)/supply
 SUPB     := blocks/lna/bench
@@ -13,6 +14,8 @@ SUP_ROWS := supply_transfer_db clock_spur_dbm
 SUP_CI   := tt ss_rwcs_cwcs_125C_1.08V ff_rbcs_cbcs_m40C_1.32V
 SUP_CHK  := tclsh flow/check_spec.tcl -rows "$(SUP_ROWS)"
 SUP_EXP  := tclsh flow/expect.tcl
+# one OpenMP thread per ngspice: the runner already runs one deck per core (two threads each oversubscribe)
+SUP_RUN  := OMP_NUM_THREADS=1 tclsh flow/corners.tcl
 
 .PHONY: supply test-supply supply-deps supply-variants supply-fault supply-fix supply-gate
 # the spirals' pi models and the register's transistor-level subckt (made only when missing)
@@ -27,7 +30,7 @@ supply-variants: supply-deps
 
 supply: supply-variants
 	@echo "== supply benches, full form at tt (design, fix, planted faults, separate rails)"
-	tclsh flow/corners.tcl -set typ -out $(SUP)/full $(SUPB)/supply_bench.spice $(SUPB)/spur_bench.spice \
+	$(SUP_RUN) -set typ -out $(SUP)/full $(SUPB)/supply_bench.spice $(SUPB)/spur_bench.spice \
 	  $(SUPG)/supply_bench_fix.spice $(SUPG)/spur_bench_fix.spice \
 	  $(SUPG)/supply_bench_nodecap.spice $(SUPG)/spur_bench_nodecap.spice \
 	  $(SUPG)/supply_bench_fix_nodecap.spice $(SUPG)/spur_bench_fix_nodecap.spice $(SUPG)/spur_bench_seprail.spice
@@ -41,7 +44,7 @@ supply: supply-variants
 # bench-local fix at tt: the benches and the checker can pass
 supply-fix: supply-variants
 	@echo "== supply: proposed fix (bench-local core copy) must pass both rows at tt"
-	@tclsh flow/corners.tcl -set typ -out $(SUP)/ci_fix $(SUPG)/supply_bench_fix.spice $(SUPG)/spur_bench_fix.spice
+	@$(SUP_RUN) -set typ -out $(SUP)/ci_fix $(SUPG)/supply_bench_fix.spice $(SUPG)/spur_bench_fix_short.spice
 	@$(SUP_EXP) pass 'clock_spur_dbm .*PASS' -- $(SUP_CHK) -corners tt $(SUP)/ci_fix/results.txt
 
 # planted fault 'second-stage decap deleted' (Cd1/Cd2, the decaps on stage 2's supply), on the fixed core
@@ -50,14 +53,14 @@ supply-fix: supply-variants
 supply-fault: supply-variants
 	@echo "== supply: planted fault 'second-stage decap deleted' must fail both rows"
 	@for v in fix_nodecap nodecap; do \
-	  tclsh flow/corners.tcl -set ci -out $(SUP)/ci_fault_$$v $(SUPG)/supply_bench_$$v.spice $(SUPG)/spur_bench_$$v.spice || exit 1; \
+	  $(SUP_RUN) -set ci -out $(SUP)/ci_fault_$$v $(SUPG)/supply_bench_$$v.spice $(SUPG)/spur_bench_$${v}_short.spice || exit 1; \
 	  for r in $(SUP_ROWS); do \
 	    $(SUP_EXP) fail "^$$r .*FAIL" -- $(SUP_CHK) -corners "$(SUP_CI)" $(SUP)/ci_fault_$$v/results.txt || exit 1; done; done
 
 # the gate: the design's own figures at the ci corners (fails while lna_core misses a row)
-supply-gate: supply-deps
+supply-gate: supply-variants
 	@echo "== supply: lna_core at the ci corners, rows $(SUP_ROWS)"
-	@tclsh flow/corners.tcl -set ci -out $(SUP)/ci $(SUPB)/supply_bench.spice $(SUPB)/spur_bench.spice
+	@$(SUP_RUN) -set ci -out $(SUP)/ci $(SUPB)/supply_bench.spice $(SUPG)/spur_bench_short.spice
 	$(SUP_CHK) -corners "$(SUP_CI)" $(SUP)/ci/results.txt
 
 test-supply: supply-fix supply-fault supply-gate

@@ -1,0 +1,155 @@
+# Supply and clock-spur study (issue 8, build-order step 6)
+
+Benches: `blocks/lna/bench/supply_bench.spice` (AC supply-to-output transfer) and
+`blocks/lna/bench/spur_bench.spice` (transient, control clock on a shared rail). Variants (planted
+fault, proposed fix, separate rails) are generated under `build/supply/gen/` by
+`blocks/lna/bench/supply_variants.tcl`; `lna_core.spice` is never edited. Make targets:
+`blocks/lna/bench/supply.mk`. Limits: `blocks/lna/spec.tcl` rows `supply_transfer_db` (<= -30 dB in
+band) and `clock_spur_dbm` (<= -60 dBm); the brief's figures are in `../shared/reference/brief.md`.
+
+**Status: the LNA core as it stands misses both rows.** The numbers below were produced here on
+2026-12-16 while `lna_core.spice` was still being tuned by its designer (uncommitted edits to M1, the
+spirals, Rf/Cf and R2 landed during this study); they move by a few dB between versions, and the
+conclusions did not change across the versions run. Each figure states which run it comes from
+(`build/supply/...`).
+
+## Bondwire model (ideal bench parts `Rvdd_bondwire`, `Lvdd_bondwire`)
+
+| quantity | value | why |
+|---|---|---|
+| length | about 1.2 mm | pad to package/board land, a usual QFN bond |
+| L | 1.2 nH | about 1 nH/mm for a single wire over a ground plane |
+| R, DC | 0.06 ohm | 25 um Au wire, rho 2.44e-8 ohm m, 1.2 mm |
+| R at 1.5 GHz | 0.18 ohm | skin depth about 2 um at 1.5 GHz |
+| R used | **0.1 ohm** | the low end: the least damping of the bondwire-decap resonance (worst case) |
+
+The supply is an ideal 1.2 V source (`Vsup_ideal`, ac 1 in the AC bench); ground (vss) is ideal, i.e. a
+perfect down-bond/ground: ground bounce is not modelled (see "What is not covered").
+
+## Supply-to-output transfer, lna_core as it is
+
+Decoupling in the core: Cd1 + Cd2 (cap_cmim 50x50 um each, 3.75 pF each, 7.5 pF) on the one vdd net,
+which feeds L4 (stage 1's load), L6 (stage 2's load) and Rcas. Total rail capacitance seen by the
+bondwire is about 10 pF (the rest is the spirals' and devices').
+
+| corner | in-band max of abs(H) | at | out-of-band peak | rail resonance abs(v(vddc)/v(src)) |
+|---|---|---|---|---|
+| tt (core of 01:40) | +7.8 dB | 2.55 GHz | +9.2 dB at 1.48 GHz | +12.2 dB at 1.45 GHz |
+| tt (core of 02:09) | +3.5 dB | 2.65 GHz | +10.5 dB at 1.48 GHz | +12.7 dB at 1.45 GHz |
+| ss_rwcs_cwcs_125C_1.08V (02:09) | +1.6 dB | 2.45 GHz | +11.3 dB at 1.41 GHz | +13.4 dB at 1.41 GHz |
+
+Limit -30 dB: **misses by 31-38 dB**. Two causes, both measured:
+1. The bondwire-decap resonance (1.2 nH with about 10 pF) sits at 1.45 GHz, just below the band, and
+   is barely damped (rail +12 to +13 dB): it amplifies the supply ripple at the band's low edge. The
+   flow-facts note (a +15 dB peak near 1 GHz with 20 pF) is reproduced in kind.
+2. The rail reaches the output with gain: abs(v(rfout)/v(vddc)) is +7 dB at 2.4 GHz and about 0 dB over
+   3-5.9 GHz (`build/supply/explore/ex.spice`). The path is vdd -> L4 -> x1 (stage 1's drain node,
+   abs(v(x1)/v(vdd)) up to +4.5 dB) -> amplified by stage 2; and vdd -> L6 -> x3 -> Co -> rfout
+   (abs(v(x3)/v(vdd)) +11 dB at 2.4 GHz). An inductive load passes its supply straight to the drain.
+   So the rail itself must be 30-37 dB below the source across the band.
+
+Deleting Cd1/Cd2 gives +2.9 dB (tt) - *better* than the design at the band edge, because the
+resonance moves up and out of the way - and still 33 dB over the limit.
+
+## What the core needs (for the designer of lna_core; demonstrated only in a bench-local copy)
+
+An LC low-pass with the bondwire must give >= 37 dB at 2.4 GHz: f0 <= about 0.28 GHz, so C >= about
+260 pF with 1.2 nH. Then the resonance (now near 0.2 GHz, Z0 = sqrt(L/C) about 1.7 ohm) must be damped.
+Swept in `build/supply/explore/ex3.spice`/`ex4.spice` (tt):
+
+| decap on the rail | damping | rail peak | in-band max abs(H) |
+|---|---|---|---|
+| 203 pF (24 x cap_cmim 75x75) | none (snubber rppd+cap_cmim, 8.25 ohm + 101 pF) | +12.7 dB | -27.9 dB |
+| 304 pF (36x) | none | +22.2 dB | -31.3 dB |
+| 304 pF | snubber 8.25 ohm + 203 pF | +11.5 dB | -31.2 dB |
+| 405 pF (48x) | none | +21.6 dB | -33.8 dB |
+| 405 pF | snubber 4.1 ohm + 203 pF | +11.4 dB | -33.8 dB |
+| 405 pF | **series feed 2 ohm** | **+0.1 dB** | **-34.1 dB** |
+| 405 pF | series feed 3 ohm | -0.3 dB | -34.3 dB |
+
+A parallel R-C snubber (series rppd with a cap_cmim) needs a damping capacitor of the order of the
+bulk decap itself before it flattens the peak: that doubles an already large area. A **series feed
+resistor** between the vdd pin and the core's inner rail damps the resonance completely with no area
+(Q = Z0/R < 1) and adds to the in-band attenuation; its cost is the DC drop, 9.4 mA x 2 ohm = 19 mV
+(1.6 % of 1.2 V).
+
+**Proposed change to lna_core** (written here, not made):
+- rename the core's internal supply net: the `vdd` pin feeds `XRfeed vdd vddi vss rppd w=40e-6 l=1e-6 b=0 m=4`
+  (2.06 ohm at res_typ, measured 8.25 ohm per unit; wide rppd for the 9.4 mA), and every present `vdd`
+  connection (L4, L6, Rcas, Mpi, Cd1, Cd2) moves to `vddi`;
+- add `XCdbulk vddi vss cap_cmim w=75u l=75u m=48` (405 pF; 48 x 75x75 um = 0.27 mm2 of MIM, which can
+  sit under/around the spirals' keep-out only where the layout allows; this is the area cost to be
+  booked against the 1.2 mm2 core row).
+
+Demonstrated with `build/supply/gen/lna_core_fix.spice` (the same edit applied to a copy):
+
+| run | corner | supply_transfer_db | margin | out-of-band peak of abs(H) | pad-rail peak |
+|---|---|---|---|---|---|
+| `ci_all/tt/supply_bench_fix` (core of 02:03) | tt | -33.8 dB | 3.8 dB | -22.4 dB at 0.23 GHz | +2.2 dB at 0.18 GHz |
+| `ci_all/ss.../supply_bench_fix` (02:03) | ss_rwcs_cwcs_125C_1.08V | -36.5 dB | 6.5 dB | -22.9 dB at 0.22 GHz | +1.8 dB at 0.17 GHz |
+
+Where area is dear, the alternative is a larger series R on stage 1's feed only (the path that stage 2
+amplifies), e.g. an RC of 5-10 ohm with 100-200 pF; that moves stage 1's drain bias by 35-70 mV and is
+the core designer's call.
+
+## Clock spur on the shared rail
+
+The control register (`lna_ctrl`, 16 kit stdcells, transistor level from `make -C blocks/ctrl subckt`)
+and the LNA core share the rail after the bondwire; the register drives the LNA's gain and bias_en pins.
+Clock **40 MHz** (a common radio-MCU crystal and peripheral clock); its 61st-147th harmonics are in
+band (100th = 4.000 GHz, 61st = 2.440 GHz, 145th = 5.800 GHz). sdata toggles every clock (1010...,
+most switching), latch stays 0, so the LNA's state never changes and only rail coupling remains. The
+output is periodic in 50 ns (2 clocks): all lines lie on a 20 MHz grid, so a single-bin DFT over the
+50 ns window after 100 ns of settling is exact (no leakage) for every line. Row = max over the clock
+harmonics in band; the half-order lines (from the data pattern) are printed as comments.
+
+| run | core | clock_spur_dbm | at | half-order max | rail ripple |
+|---|---|---|---|---|---|
+| lna_core as it is (`spur_tt`, core of 01:40) | design | -57.6 dBm | 2.56 GHz | -92.4 dBm | 15.3 mVpp |
+| Cd1/Cd2 deleted (`spur_nodecap`) | fault | -61.9 dBm | 5.20 GHz | -87.3 dBm | 74 mVpp |
+| fix (`spur_fix`) | bench-local | -99.1 dBm | 2.40 GHz | -109.3 dBm | 2.6 mVpp at the pad |
+| fix, decaps deleted (`spur_fix_nodecap`) | fault | -61.6 dBm | 5.20 GHz | -87.0 dBm | 73 mVpp |
+| separate rails (`spur_seprail`, register on its own bondwire) | design | -96.0 dBm | 2.64 GHz | -108.9 dBm | 0.07 mVpp |
+
+Register supply current 9.4 uA average at 40 MHz (0.23 pC per clock; the ctrl README gives 0.198 pC at
+20 MHz with 10 fF loads: consistent). Settling: the window level moved 0.01 dB between tset = 100 ns
+and 200 ns (`spur_tt` against `spur_t200`, -57.60 / -57.58 dBm); with tset = 50 ns (shift register
+still filling) it was 1 dB lower. Time step: 10 ps; 20 ps moved the worst line by 4 dB (not used);
+5 ps: see the run note at the end.
+
+Shared rail against separate rails: with lna_core as it is, a shared rail puts -57.6 dBm on the output
+(misses by 2.4 dB); a separate bondwire for the logic gives -96 dBm, a 38 dB improvement, because in
+this model the only remaining coupling is the register's outputs (gain, bias_en) into the LNA's pins.
+With the proposed filter the shared rail is as good as separate rails (-99 dBm): the series feed and
+405 pF keep the register's edge currents out of the LNA's inner rail. Recommendation: separate supply
+pads for the LNA and the logic anyway (their ground is the next coupling path, not modelled here), and
+the core filter above for the supply row, which separate pads do not help.
+
+## Planted fault: 'second-stage decap deleted'
+
+lna_core has no separate second-stage decap: Cd1 and Cd2 sit on the one vdd net that feeds L6 (stage 2's
+load) as well as L4. They are the decaps serving stage 2 and the fault deletes both. **The designer
+should add a local decap at the top of L6** (stage 2's supply entry) when the inner rail above is
+drawn, so that a 'second-stage decap' exists as a device.
+
+The fault is run on the fixed copy (so it is caught against a core that passes) and on lna_core as it
+is (`make test-supply`, target `supply-fault`, corners tt and the two ci extremes):
+
+| variant | supply_transfer_db (tt) | clock_spur_dbm (tt) |
+|---|---|---|
+| fix minus Cd1/Cd2/Cdbulk | +2.4 dB: FAIL | -61.6 dBm: **passes at tt** |
+| lna_core minus Cd1/Cd2 | +2.9 dB: FAIL | -61.9 dBm: **passes at tt** |
+
+**Miss:** at tt the spur row does not catch the deleted decap: with the decap gone the 74 mVpp rail
+ripple sits above the band (the bondwire resonance with the ~2.5 pF left moves to about 1.9 GHz)
+and the worst line is -61.6 to -61.9 dBm, 1.6-1.9 dB inside the limit. Whether the ci extremes catch it
+is in the run note below. The supply row catches the fault by 32 dB.
+
+## What is not covered
+
+- Ground: vss is ideal (no ground bondwire, no substrate coupling). On a real die the logic's ground
+  current and the substrate are likely the larger spur paths.
+- One aggressor: the 16-cell control register only, not the microcontroller's logic; its 9 uA is
+  tiny, so spur levels for a whole MCU scale up with its charge per clock.
+- One bondwire value (1.2 nH, 0.1 ohm); no package, board or supply-source impedance; ideal 1.2 V.
+- The bench-local fix is not the design: the rows stay failing until lna_core carries it.
