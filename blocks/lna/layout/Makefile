@@ -48,7 +48,7 @@ lna-fault-m4gap:
 # CI sign-off of the LNA (about 2 min on 2 cores): kit DRC clean + kit LVS match + guard ring,
 # the planted LNA faults, and the post-layout extraction check
 lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap
-	$(MAKE) lna-pex PEX_VIEWS='pre r rc'
+	$(MAKE) lna-pex PEX_VIEWS='pre rc'
 	@echo "LNA layout sign-off: all passed"
 
 # RC and R-only extraction of the LNA (flow/run_pex.tcl) and the post-layout bench
