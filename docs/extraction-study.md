@@ -46,12 +46,12 @@ blocks/lna/sch/lna_core.spice md5 914f66c3, 72 devices; kit DRC 0 errors, kit LV
 - R-only is close to pre-layout (flatness +0.06 dB vs split, NF max -0.07 dB, S11 max +0.5 dB, power
   -0.03 mW from the supply/source resistance): interconnect resistance is not the problem.
 - **RC fails the LNA**: flatness 19.2 dB, NF max 5.5 dB, S11 max -7.9 dB, K min 0.85 and mu min 0.98
-  (not unconditionally stable), S12 max -37 dB (-47 dB pre-layout). The gain peaks near 3.4 GHz and
+  (not unconditionally stable), S12 max -37 dB (-49 dB pre-layout, -47 dB split). The gain peaks near 3.4 GHz and
   falls to about 2.6 dB at the upper band edge: the interstage and output resonators are detuned.
 - Cause: the floorplan. All devices sit in one row under one shared routing channel (one metal3
   track per net, up to 1.36 mm long; die 1364.8 x 419.3 um = 0.572 mm2). Largest extracted
   capacitances to vss: x3 127 fF, s1 126 fF, x1 123 fF, g1a 121 fF, n1 110 fF, g1 105 fF, g3 93 fF,
-  plus net-to-net coupling between neighbouring tracks (feedback: S12 up by 10 dB). At 5.9 GHz
+  plus net-to-net coupling between neighbouring tracks (feedback: S12 up by about 10-12 dB). At 5.9 GHz
   120 fF is about 225 ohm, comparable to the tank impedances of L4/C3/L5 and L6.
 - This is a miss, reported: the post-layout LNA does not meet the spec rows at tt. What is needed is
   a layout-aware floorplan (RF nets x1, x3, g1, g1a, s1, n1, g3 routed short and direct between their
