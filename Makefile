@@ -6,8 +6,8 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: all analysis finger-study spirals test-spirals ctrl test-ctrl layout test-layout test test-checker test-finger
-all: analysis finger-study spirals ctrl
+.PHONY: all analysis finger-study spirals test-spirals ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
+all: analysis finger-study spirals ctrl layout-pex
 	@echo "make: done (see docs/ for the reports)"
 
 # 1. hand analysis as code
@@ -39,9 +39,12 @@ test-ctrl:
 # 7. layout: Magic generators, kit KLayout DRC and LVS, Magic RC extraction
 layout:
 	$(MAKE) -C blocks/lna/layout lna
+layout-pex:
+	$(MAKE) -C blocks/lna/layout lna-pex
 test-layout:
-	@echo "== layout: test cell DRC/LVS clean; planted short, spacing cut and removed guard ring caught"
-	$(MAKE) -C blocks/lna/layout -j2 test lna-fault-short lna-fault-guard
+	@echo "== layout: test cell and LNA DRC/LVS clean, guard check; planted short, spacing cut, guard, m4 gap caught; PEX runs"
+	$(MAKE) -C blocks/lna/layout -j2 test
+	$(MAKE) -C blocks/lna/layout lna-ci
 
 # the spec checker's own tests
 include tests/checker.mk
