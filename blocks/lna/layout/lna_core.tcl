@@ -63,9 +63,37 @@ set mos_top 0.0
 set ringM {}
 set row {}
 # order: M1 and M2 first (shared guard ring), then the netlist order
+# signal-flow groups (second floorplan): each group is a column of the floorplan, its devices in
+# the bottom row and its spirals in the top row starting at the same x, so that an RF net's track
+# spans only its own group and the next one. Devices not named here go to the last group (bias,
+# decaps). M2 must follow M1 (shared guard ring).
+set groups {
+    {Cin Lsh L1}
+    {Rb1 Cex M1 M2 Cf Rf L2}
+    {Cg Rg Msw C3 L4}
+    {L5 M3 M4 Rb2 Cb2 Rcas Ccas}
+    {Co R2 L6}
+}
 set order {}
-foreach d $devs { if {[lindex $d 0] in {M1 M2}} { lappend order $d } }
-foreach d $devs { if {[lindex $d 0] ni {M1 M2}} { lappend order $d } }
+set ng_ [llength $groups]
+for {set gi 0} {$gi < $ng_} {incr gi} {
+    foreach n [lindex $groups $gi] {
+        set d [lsearch -inline -index 0 $devs $n]
+        if {$d eq ""} { puts "lna_core: ERROR group device $n not in the schematic"; continue }
+        lappend order $d; set grp($n) $gi
+    }
+}
+foreach d $devs { if {![info exists grp([lindex $d 0])]} { lappend order $d; set grp([lindex $d 0]) $ng_ } }
+# top-row width of each group's spirals (same advance as the spiral placement below)
+proc spadv {model} {
+    global P
+    set fh [open [file join $P(-spdir) $model.geom]]; set gt [read $fh]; close $fh
+    regexp -line {^ind=(\S+) (\S+) (\S+) (\S+)} $gt -> i0 i1 i2 i3
+    regexp {wu=(\S+)} $gt -> wu
+    return [expr {10.0 - ($i0 - 2.0 - $wu - 3.0) + $i2 + 5.0}]
+}
+for {set gi 0} {$gi <= $ng_} {incr gi} { set spw($gi) 0.0 }
+foreach d $order { if {[string match sp_* [lindex $d 1]]} { set spw($grp([lindex $d 0])) [expr {$spw($grp([lindex $d 0])) + [spadv [lindex $d 1]]}] } }
 set ymax 0.0
 proc addpad {net x y} { global pads; lappend pads [list $net $x $y m3] }
 # pads already on metal4 (cap terminals): the riser starts there without via3
@@ -91,8 +119,14 @@ foreach d $order {
 load $top
 edit
 set x 0.0
+set gcur -1
 foreach d $order {
     lassign $d name model nodes pars
+    if {$grp($name) != $gcur} {
+        # new group: start after the previous group's devices and spirals
+        if {$gcur >= 0} { set x [expr {max($x, $grx0($gcur) + $spw($gcur))}] }
+        set gcur $grp($name); set grx0($gcur) $x
+    }
     switch -glob -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             set info $mos($name)
@@ -158,12 +192,15 @@ foreach d $order {
             set k 1
             while {$w/$k > 30.0 || $l/$k > 30.0 || abs(round($w/$k/0.01)*0.01 - $w/$k) > 1e-9} { incr k; if {$k > 10} { error "cap $name: no tiling" } }
             set tw [expr {$w/$k}]; set tl [expr {$l/$k}]
+            # k*k tiles in one row (kx x ky = k*k x 1): a low device row keeps the risers to the
+            # channel short
+            set kx [expr {$k*$k}]; set ky 1
             set tp [expr {$tw + 1.2 + 3.0}]         ;# tile pitch (plates + 3 um)
             set tq [expr {$tl + 1.2 + 3.0}]
             set x0 [expr {$x + 0.6}]
             set tiles {}
-            for {set i 0} {$i < $k} {incr i} {
-                for {set j 0} {$j < $k} {incr j} {
+            for {set i 0} {$i < $kx} {incr i} {
+                for {set j 0} {$j < $ky} {incr j} {
                     set cx [expr {$x0 + $tw/2.0 + 0.6 + $i*$tp}]
                     set cy [expr {$tl/2.0 + 0.6 + $j*$tq}]
                     set C [lay::cap $tw $tl $cx $cy ${name}_$i$j]
@@ -172,18 +209,18 @@ foreach d $order {
                 }
             }
             # join tiles: metal5 bars (bottom plates) and metal6 bars (top plates)
-            for {set i 0} {$i < $k} {incr i} {
-                for {set j 0} {$j < $k} {incr j} {
+            for {set i 0} {$i < $kx} {incr i} {
+                for {set j 0} {$j < $ky} {incr j} {
                     lassign [dict get $tile($i,$j) bot] p0 p1 p2 p3
                     lassign [dict get $tile($i,$j) top] q0 q1 q2 q3
                     set my [expr {($p1+$p3)/2.0}]; set mx [expr {($p0+$p2)/2.0}]
-                    if {$i < $k-1} {
+                    if {$i < $kx-1} {
                         lassign [dict get $tile([expr {$i+1}],$j) bot] n0 n1 n2 n3
                         lay::rect metal5 [expr {$p2-0.1}] [expr {$my-1.0}] [expr {$n0+0.1}] [expr {$my+1.0}]
                         lassign [dict get $tile([expr {$i+1}],$j) top] n0 n1 n2 n3
                         lay::rect metal6 [expr {$q2-0.2}] [expr {$q3-2.2}] [expr {$n0+0.2}] [expr {$q3-0.2}]
                     }
-                    if {$j < $k-1} {
+                    if {$j < $ky-1} {
                         lassign [dict get $tile($i,[expr {$j+1}]) bot] n0 n1 n2 n3
                         lay::rect metal5 [expr {$q0+0.5}] [expr {$p3-0.1}] [expr {$q0+2.5}] [expr {$n1+0.1}]
                         lassign [dict get $tile($i,[expr {$j+1}]) top] n0 n1 n2 n3
@@ -193,30 +230,32 @@ foreach d $order {
             }
             # terminals from the top-left tile: top plate by a metal6 tab + stack to metal4,
             # bottom plate by a metal5 tab + via4 (on the top-right tile)
-            set jt [expr {$k-1}]
+            set jt [expr {$ky-1}]
             lassign [dict get $tile(0,$jt) top] q0 q1 q2 q3
             lassign [dict get $tile(0,$jt) bot] p0 p1 p2 p3
             set ty0 [expr {$p3 + 2.0}]
             lay::rect metal6 [expr {$q0+0.5}] [expr {$q3-0.5}] [expr {$q0+2.5}] [expr {$ty0+2.0}]
             lay::via 4 6 [expr {$q0+0.5}] $ty0 [expr {$q0+2.5}] [expr {$ty0+2.0}]
             addpad4 $ntop [expr {$q0+1.5}] [expr {$ty0+1.0}]
-            lassign [dict get $tile([expr {$k-1}],$jt) bot] p0 p1 p2 p3
+            lassign [dict get $tile([expr {$kx-1}],$jt) bot] p0 p1 p2 p3
             lay::rect metal5 [expr {$p2-2.5}] [expr {$p3-0.5}] [expr {$p2-0.5}] [expr {$ty0+2.0}]
             lay::via 4 5 [expr {$p2-2.5}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]
             addpad4 $nbot [expr {$p2-1.5}] [expr {$ty0+1.0}]
             set ymax [expr {max($ymax, $ty0+2.0)}]
-            set x [expr {$x0 + $k*$tp - 3.0 + $gap}]
+            set x [expr {$x0 + $kx*$tp - 3.0 + $gap}]
         }
         sp_* {
-            lappend spl [list $name $model $nodes]
+            lappend spl [list $name $model $nodes $grp($name)]
         }
         default { error "lna_core: unknown model $model ($name)" }
     }
 }
 
 # ---------------- channel tracks
+# RF nets take the lowest tracks (nearest the device row: shortest metal4 risers)
 set nets {}
-foreach p $ports { lappend nets $p }
+foreach n {g1 s1 n1 x1 g3 n3 x3 g1a rf1 gs1 rfout rfin} { if {[lsearch -index 0 $pads $n] >= 0} { lappend nets $n } }
+foreach p $ports { if {$p ni $nets} { lappend nets $p } }
 foreach pd $pads { if {[lindex $pd 0] ni $nets} { lappend nets [lindex $pd 0] } }
 foreach sp $spl { foreach n [lrange [lindex $sp 2] 0 1] { if {$n ni $nets} { lappend nets $n } } }
 set ch0 [expr {$ymax + 4.0}]
@@ -267,8 +306,10 @@ proc freex {net sx} {
 }
 set yb [expr {$chtop + 10.0}]
 set xc 0.0
+set gcur -1
 foreach sp $spl {
-    lassign $sp name model nodes
+    lassign $sp name model nodes g
+    if {$g != $gcur} { set gcur $g; set xc $grx0($g) }
     lassign $nodes nla nlb nsub
     set fh [open [file join $P(-spdir) $model.geom]]; set gt [read $fh]; close $fh
     regexp -line {^ind=(\S+) (\S+) (\S+) (\S+)} $gt -> i0 i1 i2 i3
@@ -360,10 +401,12 @@ for {set a 0} {$a < [llength $m4]} {incr a} {
 }
 # tracks; ports run to the left end of the channel and carry the labels
 set xleft -10.0
+# RF ports keep short tracks: their pin sits on the track's own left end
+set rfports {rfin rfout}
 set pi 1
 foreach n $nets {
     if {$tx0($n) > $tx1($n)} continue
-    set a [expr {$n in $ports ? $xleft : $tx0($n)-0.5}]
+    set a [expr {$n in $ports && $n ni $rfports ? $xleft : $tx0($n)-0.5}]
     lay::rect metal3 $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
 }
 # internal nets carry their schematic name on the track's left end (the extraction then names
@@ -374,7 +417,8 @@ foreach n $nets {
     label $n c metal3
 }
 foreach n $ports {
-    lay::pin $n metal3 $xleft [expr {$ty($n)-0.5}] [expr {$xleft+1.0}] [expr {$ty($n)+0.5}] $pi
+    set a [expr {$n in $rfports ? $tx0($n)-0.5 : $xleft}]
+    lay::pin $n metal3 $a [expr {$ty($n)-0.5}] [expr {$a+1.0}] [expr {$ty($n)+0.5}] $pi
     incr pi
 }
 # planted faults
