@@ -1,0 +1,98 @@
+# AGATE LNA core (blocks/lna) — schematic and RF benches (issue 5)
+
+Two-stage cascode-cascode LNA for 2.4-5.9 GHz on IHP SG13G2 1.2 V, the architecture of
+`../../../shared/reference/000_97c04516f8a885f6.txt` (dual-resonance first-stage load, Rf/Cf feedback, second-stage
+L-section output match, large output shunt resistor) moved to a lower band. Figures below are from the
+benches in `bench/` as run here at typical (mos_tt, res_typ, cap_typ, 27 C, 1.2 V).
+
+## Files
+| file | what |
+|---|---|
+| `sch/lna_core.spice` | `.subckt lna_core rfin rfout vdd vss gain bias_en iref` — kit devices (sg13_lv_nmos/pmos, rppd, cap_cmim) plus the spirals `sp_*` only |
+| `sch/lna_core.sch`, `sch/lna_core.sym` | xschem schematic/symbol generated from the netlist by `sch/gen_sch.tcl`; each spiral is the kit `inductor` symbol whose device switches on `lvs_netlist`: `X.. sp_<x>` (pi model) for simulation, `L.. inductor w s d nr_r` for LVS |
+| `sch/check_sch.tcl` | netlists the schematic (simulation and LVS views) and compares it device by device with `lna_core.spice`; `-plant` (M1 m=99) must fail |
+| `bench/gen_spirals.tcl` | spiral geometry table (turns, width, space, outer diameter) -> `build/lna/spirals/lna_spirals.spice` through `blocks/spiral/pi_model.tcl` |
+| `bench/lna_tb.inc` | shared bench circuit: model .libs, spirals, core, ideal supply / control levels / 200 uA reference (all named `*_ideal`) |
+| `bench/sp_bench.spice` | sp 10 MHz-20 GHz (40/dec, stability) and 2.4-5.9 GHz (71 points, band rows) with noise; `.noise` cross-check at 2.4/4.15/5.9 GHz; Touchstone `lna_full.s2p`, `lna_band.s2p` |
+| `bench/skrf_check.py` | scikit-rf recomputes K, mu (eqs (5), (6)), B1 and peak S21 from the Touchstone files; fails above 0.1 %; `--plant` must fail |
+| `bench/iip3_bench.spice` / `_short` | two-tone 5.50/5.51 GHz (+2.4, 4.0 GHz information in the full form), single-bin DFT over one whole 100 ns period, 2 levels, IM3 slope checked |
+| `bench/p1db_bench.spice` / `_short` | single-tone transient power sweep at 5.5 and 2.4 GHz |
+| `bench/ctrl_bench.spice` | gain-step and bias-enable check (information) |
+| `bench/fig_bench.spice`, `bench/figs.tcl`, `bench/plot_figs.py` | design plots (docs/lna_fig4_stages.png, docs/lna_fig6_rf.png) |
+| `bench/spirals_interim.spice` | the interim ideal spiral used before the pi models existed; no longer included |
+
+## Commands (repo root; RUNDIR must be build/lna/<name>: decks use ../../../ and ../results)
+```
+tclsh blocks/lna/bench/gen_spirals.tcl                      # first: spiral pi models
+tclsh flow/run_ngspice.tcl blocks/lna/bench/sp_bench.spice build/lna/sp
+build/venv/bin/python blocks/lna/bench/skrf_check.py build/lna/sp     # venv: python3 -m venv build/venv && build/venv/bin/pip install scikit-rf matplotlib
+tclsh flow/run_ngspice.tcl blocks/lna/bench/iip3_bench.spice build/lna/iip3          # full
+tclsh flow/run_ngspice.tcl blocks/lna/bench/p1db_bench.spice build/lna/p1db          # full
+tclsh flow/run_ngspice.tcl blocks/lna/bench/iip3_bench_short.spice build/lna/iip3s   # CI short
+tclsh flow/run_ngspice.tcl blocks/lna/bench/p1db_bench_short.spice build/lna/p1dbs   # CI short
+tclsh blocks/lna/sch/check_sch.tcl                          # schematic == netlist (and -plant must fail)
+tclsh blocks/lna/bench/figs.tcl                             # plots into docs/
+```
+Results: `build/lna/results/sp_tt.txt`, `iip3_tt.txt` (short: `iip3_short_tt.txt`), `p1db_tt.txt`
+(`p1db_short_tt.txt`), lines `ROW_ID tt VALUE`, details as `#` comments. Corner decks: replace the three
+`.lib` lines in `lna_tb.inc` and the `tt` in the result file names / `set corner`.
+
+## Topology and values (tt)
+- Input: Cin 73x73 um MIM (DC block) -> L1 0.30 nH -> M1 gate; shunt Lsh 6.7 nH at rfin (second input
+  resonance, DC path to vss); Cex 18x18 um MIM gate-source (lowers the input Q for the 2.46:1 band).
+- Stage 1: M1 9 x (20 um / 5 fingers of 4 um, L 0.13, rfmode=1) with degeneration L2 0.89 nH;
+  M2 cascode 2 x (20 um / 5 f); load L4 8.0 nH; Rf rppd 1x2 um (~0.6 kOhm) + Cf 8x8 um from x1 to g1.
+- Interstage (dual resonance): C3 13.5x13.5 um, L5 8.0 nH to the stage-2 bias node (Cgs3 closes the second resonance).
+- Stage 2: M3/M4 3 x (20 um / 5 f); output L-section L6 4.0 nH (shunt, to vdd) + Co 31x31 um (series);
+  R2 rppd 1x4 um (~1.1 kOhm) shunt at rfout (low-frequency mu, as the original's 8.2 kOhm).
+- Bias: iref (200 uA, bench) -> MB1 diode -> Rb1 5.2 kOhm -> M1 gate (5.6 mA); PMOS mirror copy into
+  MB2 diode -> Rb2/Cb2 -> L5 -> M3 gate (3.1 mA); cascode gates at vdd through Rcas/Ccas.
+  bias_en=0: inverter pulls both diode nodes to vss, Men opens the reference: 0.24 mW left (the reference itself).
+- Gain step: gain=1 closes Msw (40 um) loading x1 through Cg 20x20 um + Rg 1x1.5 um: S21 drops
+  3.4 / 1.4 / 4.1 dB at 2.4 / 4.15 / 5.9 GHz (weak and uneven; see misses).
+- Spirals (TopMetal2, octagonal, s 2.1 um): Lsh 5 turns w 6 dout 209.7; L1 2 t w 8 dout 74.4; L2 2 t w 8
+  dout 139.3; L4, L5 5 t w 6 dout 232.3; L6 3 t w 8 dout 254.9 um — about 0.2 mm2 of spiral footprint.
+
+## Results at tt (bench runs here)
+See the table in the session report / `build/lna/results/*_tt.txt`; summary:
+
+| row | limit | tt | margin |
+|---|---|---|---|
+| flatness_db | <= 3.0 | 2.07 | 0.93 dB |
+| s21_peak_db | >= 15.0 | 19.77 | 4.77 dB |
+| nf_max_db (sp noise, 300.15 K) | <= 4.0 | 3.31 | 0.69 dB |
+| s11_max_db | <= -10.0 | -10.74 | 0.74 dB |
+| stability_min (min K, mu, 10 MHz-20 GHz) | > 1.0 | 1.057 (mu at 10 MHz; K min 2.12) | 0.057 |
+| power_mw | <= 12.0 | 10.87 | 1.13 mW |
+| iip3_dbm (5.5 GHz) | >= -10.0 | -11.22 (full) / -10.87 (short) | **miss** by 1.22 / 0.87 dB |
+| ip1db_dbm (min 5.5/2.4 GHz) | >= -20.0 | -21.29 (full; 5.5 GHz; 2.4 GHz -19.14) / -21.56 (short) | **miss** by 1.29 / 1.56 dB |
+
+B1 min 0.19 (> 0). NF .noise vs sp: < 1e-5 dB at 2.4/4.15/5.9 GHz. scikit-rf agrees on K, mu, B1, peak S21 within 0.0001 %.
+
+![stage gains](../../docs/lna_fig4_stages.png) ![with and without Rf](../../docs/lna_fig6_rf.png)
+
+## Misses and why (numbers)
+- **IIP3 at 5.5 GHz: -11.2 dBm (limit -10).** Two-tone at -40/-30 dBm per tone: Pout(f1) -20.41/-10.75 dBm,
+  IM3 -77.97/-47.05 dBm, slope 3.09 dB/dB; OIP3 = -11.2 + 19.6 = +8.4 dBm.
+- **IP1dB: -21.3 dBm at 5.5 GHz (limit -20), -19.1 dBm at 2.4 GHz.** OP1dB about -2.7 dBm at 5.5 GHz.
+- Both are set by stage 1, not by the output stage: with stage 2 degenerated (its gain cut by 3-8 dB) the gain
+  still drops 1.6-1.9 dB between -40 and -20 dBm input, and x1 swings 0.3 V at -20 dBm. With the first stage
+  carrying ~20 dB of voltage gain (Figure 4), an input-referred +2 dB needs ~2-3 dB less stage-1 gain.
+  Searches that capped the stage-1 gain at 13-14 dB gave NF 4.1-4.4 dB at 5.9 GHz (limit 4) at the same
+  10-12 mW, and a smaller M1 at higher current density (100-120 um) gave NF 3.9-4.6 dB and still 1.2-1.3 dB
+  of compression at -20 dBm. At 12 mW this topology gives up either NF or IIP3/IP1dB. What is left to try:
+  M1 (and more of the power) moved to stage 2, a cascode gate below vdd (tried: vcas 0.95 V cut M1 current
+  20 % through the mirror and lost 3 dB of gain), or a revised limit at milestone 1.
+- Margins that are thin for corners: S11 0.74 dB, NF 0.69 dB, stability 0.057 (mu at 10 MHz, set by R2 = 1.1 kOhm;
+  a smaller R2 raises it at a cost in gain).
+- Gain step: only 1.4-4.1 dB and uneven across the band (a stronger Rg of ~0.3 kOhm gave 2.6-8.8 dB
+  but cost 0.5 dB of flatness in the high-gain state).
+
+## Notes
+- NF from sp noise is at the circuit temperature (27 C, 300.15 K), not 290 K.
+- Linearity is limited by stage 1: at -20 dBm the stage-1 output x1 swings about 0.32 V below vdd while
+  the cascode M2 source sits near 0.65 V, so M2 leaves saturation (stage 1 has ~20 dB of voltage gain
+  to x1, stage 2 ~0 dB into 50 ohm; Figure 4). Moving gain from stage 1 to stage 2 (x1 gain <= 14 dB)
+  was tried in the optimiser and costs NF: 4.1-4.2 dB at 5.9 GHz with the same power.
+- The design was sized with a Nelder-Mead search over 16-18 values (build/lna/explore, not committed) with
+  the pi-model spirals regenerated at each step; the committed netlist is rounded to 0.5 um.
