@@ -13,6 +13,16 @@ spirals, Rf/Cf and R2 landed during this study); they move by a few dB between v
 conclusions did not change across the versions run. Each figure states which run it comes from
 (`build/supply/...`).
 
+## How to run
+
+Top Makefile lines (not yet in it; the fragment is `blocks/lna/bench/supply.mk`):
+
+    include blocks/lna/bench/supply.mk
+    all: ... supply            # full form at tt, 10 ps spur step, redraws docs/supply-ac.png
+    test: ... test-supply      # CI: fix passes at tt, fault fails both rows (tt, ff), gate at the ci corners
+
+`test-supply` ends with the gate on lna_core itself, which fails today (both rows, see below).
+
 ## Bondwire model (ideal bench parts `Rvdd_bondwire`, `Lvdd_bondwire`)
 
 | quantity | value | why |
@@ -32,13 +42,17 @@ Decoupling in the core: Cd1 + Cd2 (cap_cmim 50x50 um each, 3.75 pF each, 7.5 pF)
 which feeds L4 (stage 1's load), L6 (stage 2's load) and Rcas. Total rail capacitance seen by the
 bondwire is about 10 pF (the rest is the spirals' and devices').
 
-| corner | in-band max of abs(H) | at | out-of-band peak | rail resonance abs(v(vddc)/v(src)) |
-|---|---|---|---|---|
-| tt (core of 01:40) | +7.8 dB | 2.55 GHz | +9.2 dB at 1.48 GHz | +12.2 dB at 1.45 GHz |
-| tt (core of 02:09) | +3.5 dB | 2.65 GHz | +10.5 dB at 1.48 GHz | +12.7 dB at 1.45 GHz |
-| ss_rwcs_cwcs_125C_1.08V (02:09) | +1.6 dB | 2.45 GHz | +11.3 dB at 1.41 GHz | +13.4 dB at 1.41 GHz |
+Run `build/supply/ac_now` (lna_core md5 914f66c3..., 02:27; `corners.tcl -set ci`):
 
-Limit -30 dB: **misses by 31-38 dB**. Two causes, both measured:
+| corner | in-band max abs(H) | at | out-of-band peak abs(H) | rail resonance abs(v(vddc)/v(src)) |
+|---|---|---|---|---|
+| tt | +3.4 dB | 2.65 GHz | +10.5 dB at 1.48 GHz | +12.7 dB at 1.45 GHz |
+| ss_rwcs_cwcs_125C_1.08V | +1.6 dB | 2.45 GHz | +11.3 dB at 1.41 GHz | +13.4 dB at 1.41 GHz |
+| ff_rbcs_cbcs_m40C_1.32V | +5.7 dB | 2.93 GHz | +9.5 dB at 1.55 GHz | +11.9 dB at 1.51 GHz |
+
+An earlier core version (01:40) gave +7.8 dB at tt (2.55 GHz). Plot: `docs/supply-ac.png`.
+
+Limit -30 dB: **misses by 32-36 dB** (worst ff, margin -35.7 dB). Two causes, both measured:
 1. The bondwire-decap resonance (1.2 nH with about 10 pF) sits at 1.45 GHz, just below the band, and
    is barely damped (rail +12 to +13 dB): it amplifies the supply ripple at the band's low edge. The
    flow-facts note (a +15 dB peak near 1 GHz with 20 pF) is reproduced in kind.
@@ -48,8 +62,8 @@ Limit -30 dB: **misses by 31-38 dB**. Two causes, both measured:
    (abs(v(x3)/v(vdd)) +11 dB at 2.4 GHz). An inductive load passes its supply straight to the drain.
    So the rail itself must be 30-37 dB below the source across the band.
 
-Deleting Cd1/Cd2 gives +2.9 dB (tt) - *better* than the design at the band edge, because the
-resonance moves up and out of the way - and still 33 dB over the limit.
+Deleting Cd1/Cd2 gives +2.0 dB (tt), -0.2 dB (ss), +3.6 dB (ff): no better than the design, because the
+resonance then moves up to 1.7-1.8 GHz and its skirt covers the band: still 30-34 dB over the limit.
 
 ## What the core needs (for the designer of lna_core; demonstrated only in a bench-local copy)
 
@@ -81,12 +95,16 @@ resistor** between the vdd pin and the core's inner rail damps the resonance com
   sit under/around the spirals' keep-out only where the layout allows; this is the area cost to be
   booked against the 1.2 mm2 core row).
 
-Demonstrated with `build/supply/gen/lna_core_fix.spice` (the same edit applied to a copy):
+Demonstrated with `build/supply/gen/lna_core_fix.spice` (the same edit applied to a copy), run
+`build/supply/ac_now` (same core version as above):
 
-| run | corner | supply_transfer_db | margin | out-of-band peak of abs(H) | pad-rail peak |
-|---|---|---|---|---|---|
-| `ci_all/tt/supply_bench_fix` (core of 02:03) | tt | -33.8 dB | 3.8 dB | -22.4 dB at 0.23 GHz | +2.2 dB at 0.18 GHz |
-| `ci_all/ss.../supply_bench_fix` (02:03) | ss_rwcs_cwcs_125C_1.08V | -36.5 dB | 6.5 dB | -22.9 dB at 0.22 GHz | +1.8 dB at 0.17 GHz |
+| corner | supply_transfer_db | margin | out-of-band peak of abs(H) | pad-rail peak |
+|---|---|---|---|---|
+| tt | -34.8 dB (at 2.40 GHz) | 4.8 dB | -22.5 dB at 0.23 GHz | +2.2 dB at 0.18 GHz |
+| ss_rwcs_cwcs_125C_1.08V | -37.5 dB | 7.5 dB | -22.9 dB at 0.22 GHz | +1.8 dB at 0.17 GHz |
+| ff_rbcs_cbcs_m40C_1.32V | -33.1 dB (at 2.50 GHz) | 3.1 dB | -22.0 dB at 0.24 GHz | +2.6 dB at 0.19 GHz |
+
+The fix leaves the DC point alone to within the 19 mV drop (tt power 10.70 mW against 10.83 mW).
 
 Where area is dear, the alternative is a larger series R on stage 1's feed only (the path that stage 2
 amplifies), e.g. an RC of 5-10 ohm with 100-200 pF; that moves stage 1's drain bias by 35-70 mV and is
@@ -103,24 +121,35 @@ output is periodic in 50 ns (2 clocks): all lines lie on a 20 MHz grid, so a sin
 50 ns window after 100 ns of settling is exact (no leakage) for every line. Row = max over the clock
 harmonics in band; the half-order lines (from the data pattern) are printed as comments.
 
-| run | core | clock_spur_dbm | at | half-order max | rail ripple |
-|---|---|---|---|---|---|
-| lna_core as it is (`spur_tt`, core of 01:40) | design | -57.6 dBm | 2.56 GHz | -92.4 dBm | 15.3 mVpp |
-| Cd1/Cd2 deleted (`spur_nodecap`) | fault | -61.9 dBm | 5.20 GHz | -87.3 dBm | 74 mVpp |
-| fix (`spur_fix`) | bench-local | -99.1 dBm | 2.40 GHz | -109.3 dBm | 2.6 mVpp at the pad |
-| fix, decaps deleted (`spur_fix_nodecap`) | fault | -61.6 dBm | 5.20 GHz | -87.0 dBm | 73 mVpp |
-| separate rails (`spur_seprail`, register on its own bondwire) | design | -96.0 dBm | 2.64 GHz | -108.9 dBm | 0.07 mVpp |
+Run `build/supply/ci_all` (10 ps step, lna_core of 02:09, `corners.tcl -set ci`), clock_spur_dbm:
+
+| core | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V |
+|---|---|---|---|
+| lna_core as it is | -61.9 dBm (2.64 GHz), margin 1.9 dB | -68.9 dBm, 8.9 dB | **-55.0 dBm (2.88 GHz), margin -5.0 dB: FAIL** |
+| Cd1/Cd2 deleted (fault) | -61.6 dBm | -69.9 dBm | -56.9 dBm (2.40 GHz) |
+| fix minus Cd1/Cd2/Cdbulk (fault) | -62.1 dBm | -70.3 dBm | -57.4 dBm (2.40 GHz) |
+
+Other runs (tt): the bench-local fix -99.9 dBm (`build/supply/ci_fix`, 20 ps short form; -99.1 dBm
+with 10 ps on the 01:55 core), margin 40 dB; separate rails (`spur_seprail`, 01:55 core) -96.0 dBm.
+Half-order lines (data pattern) stay below -88 dBm everywhere. Rail ripple at tt: 14.9 mVpp with the
+design's 7.5 pF, 73 mVpp with the decaps deleted, 2.4 mVpp at the pad with the fix. On the 01:40 core
+the design gave -57.6 dBm at tt (at 2.56 GHz, where its supply transfer then peaked at +7.8 dB): the
+spur tracks the supply transfer at the band's low edge.
 
 Register supply current 9.4 uA average at 40 MHz (0.23 pC per clock; the ctrl README gives 0.198 pC at
 20 MHz with 10 fF loads: consistent). Settling: the window level moved 0.01 dB between tset = 100 ns
-and 200 ns (`spur_tt` against `spur_t200`, -57.60 / -57.58 dBm); with tset = 50 ns (shift register
-still filling) it was 1 dB lower. Time step: 10 ps; 20 ps moved the worst line by 4 dB (not used);
-5 ps: see the run note at the end.
+and 200 ns (-57.60 / -57.58 dBm, 01:40 core); with tset = 50 ns (shift register still filling) it was
+1 dB lower. Time step (tt, worst line at 2.64 GHz): 5 ps -61.871, 10 ps -61.871 dBm (same core, run
+side by side); 20 ps -61.77 dBm (run ten minutes earlier, possibly on an earlier core edit). The 20 ps
+short form (`make test-supply`, 02:34 core) against the 10 ps full form (`ci_all`, 02:09 core) at the
+three ci corners: -61.92 / -69.0 / -54.95 against -61.87 / -68.9 / -55.0 dBm. Lines 20 dB below the
+worst differ by up to 1.3 dB. CI uses 20 ps.
 
-Shared rail against separate rails: with lna_core as it is, a shared rail puts -57.6 dBm on the output
-(misses by 2.4 dB); a separate bondwire for the logic gives -96 dBm, a 38 dB improvement, because in
+Shared rail against separate rails (tt, 01:40-01:55 core): with lna_core as it is, a shared rail puts
+-57.6 dBm on the output (then missing by 2.4 dB; -61.9 dBm at tt and -55.0 dBm at ff on the 02:09 core);
+a separate bondwire for the logic gives -96 dBm, a 38 dB improvement, because in
 this model the only remaining coupling is the register's outputs (gain, bias_en) into the LNA's pins.
-With the proposed filter the shared rail is as good as separate rails (-99 dBm): the series feed and
+With the proposed filter the shared rail is as good as separate rails (-99.9 dBm): the series feed and
 405 pF keep the register's edge currents out of the LNA's inner rail. Recommendation: separate supply
 pads for the LNA and the logic anyway (their ground is the next coupling path, not modelled here), and
 the core filter above for the supply row, which separate pads do not help.
@@ -132,18 +161,25 @@ load) as well as L4. They are the decaps serving stage 2 and the fault deletes b
 should add a local decap at the top of L6** (stage 2's supply entry) when the inner rail above is
 drawn, so that a 'second-stage decap' exists as a device.
 
-The fault is run on the fixed copy (so it is caught against a core that passes) and on lna_core as it
-is (`make test-supply`, target `supply-fault`, corners tt and the two ci extremes):
+The fault is run on the fixed copy (so it is caught against a core that passes: the fix gives -34.8 dB
+and -99.9 dBm at tt) and, in `make supply`, on lna_core as it is. Results (`build/supply/ci_all`,
+`build/supply/ac_now`, `build/supply/ci_fault`):
 
-| variant | supply_transfer_db (tt) | clock_spur_dbm (tt) |
+| variant | supply_transfer_db tt / ss / ff | clock_spur_dbm tt / ss / ff |
 |---|---|---|
-| fix minus Cd1/Cd2/Cdbulk | +2.4 dB: FAIL | -61.6 dBm: **passes at tt** |
-| lna_core minus Cd1/Cd2 | +2.9 dB: FAIL | -61.9 dBm: **passes at tt** |
+| fix minus Cd1/Cd2/Cdbulk | +1.6 / -0.6 / +3.1 dB: FAIL at all | -62.1 / -70.3 / **-57.4 dBm: FAIL at ff only** |
+| lna_core minus Cd1/Cd2 | +2.0 / -0.2 / +3.6 dB: FAIL at all | -61.6 / -69.9 / **-56.9 dBm: FAIL at ff only** |
 
-**Miss:** at tt the spur row does not catch the deleted decap: with the decap gone the 74 mVpp rail
-ripple sits above the band (the bondwire resonance with the ~2.5 pF left moves to about 1.9 GHz)
-and the worst line is -61.6 to -61.9 dBm, 1.6-1.9 dB inside the limit. Whether the ci extremes catch it
-is in the run note below. The supply row catches the fault by 32 dB.
+`make test-supply` (target `supply-fault`) runs the fixed copy minus its decaps at tt and
+ff_rbcs_cbcs_m40C_1.32V through `flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm"` and
+asserts with `flow/expect.tcl fail '^ROW .*FAIL'` that each of the two rows fails: both do.
+
+**Weakness, stated:** the spur row catches the deleted decap only at the fast-cold-high corner; at tt
+it lands 2 dB inside the limit (-62.1 dBm) and at ss 10 dB inside. With the decap gone the bondwire
+resonance moves to about 1.6-1.9 GHz and the 73 mVpp rail ripple sits mostly below the band; the
+16-cell register (9 uA) is a weak aggressor. The supply row catches the fault by 30-33 dB at every
+corner. A heavier, still honest aggressor (the MCU's own logic) would make the spur row a sharper
+detector.
 
 ## What is not covered
 
