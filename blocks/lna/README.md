@@ -71,6 +71,15 @@ B1 min 0.19 (> 0). NF .noise vs sp: < 1e-5 dB at 2.4/4.15/5.9 GHz. scikit-rf agr
 
 ![stage gains](../../docs/lna_fig4_stages.png) ![with and without Rf](../../docs/lna_fig6_rf.png)
 
+For information (full IIP3 bench, -40 dBm per tone): IIP3 -9.18 dBm at 2.40 GHz (slope 3.03), -8.60 dBm at
+4.00 GHz (slope 3.06). Control: bias_en=0 leaves 0.24 mW (the 200 uA reference); gain=1 lowers S21 by 3.4/1.4/4.1 dB
+at 2.4/4.15/5.9 GHz. Planted: Rf opened -> S11 -5.4 dB, flatness 8.5 dB, stability -0.05 (fails);
+M1 halved (m=4) -> NF 4.35, S11 -7.1 (fail) but peak S21 17.4 dB still passes (the brief expects S21 to fail too).
+
+Run times here, on a machine shared with other jobs (load average 12-24 on 8 cores): sp_bench 1.3-1.9 s;
+p1db short 43 s (alone) to 341 s (4 of these in parallel); iip3 short 113 s (alone) to 841 s; p1db full 543 s;
+iip3 full 1268 s; skrf_check ~2 s; check_sch ~2 s.
+
 ## Misses and why (numbers)
 - **IIP3 at 5.5 GHz: -11.2 dBm (limit -10).** Two-tone at -40/-30 dBm per tone: Pout(f1) -20.41/-10.75 dBm,
   IM3 -77.97/-47.05 dBm, slope 3.09 dB/dB; OIP3 = -11.2 + 19.6 = +8.4 dBm.
