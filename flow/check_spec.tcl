@@ -2,6 +2,10 @@
 # Hold measured figures against the specification table.
 # usage: tclsh flow/check_spec.tcl ?-spec FILE? ?-corners {c1 c2 ..}? ?-rows {id ..}|all? ?-md OUT -title T? RESULTS ...
 #   -md: also write the verdict as a markdown table (the datasheet is made of these)
+#   -known FILE: misses already recorded ("ROW CORNER reason", the reason at least 20 characters).
+#      A recorded miss is printed as KNOWN MISS and does not fail the run; a miss not recorded fails it,
+#      and so does a recorded miss that now passes (the record must be kept true).
+#   Rows whose id starts with x_ are informational figures (bias current, S21 at one frequency): skipped.
 #   RESULTS: plain text, one figure per line "ROW_ID CORNER VALUE"; '#' starts a comment.
 #   CORNER "any" marks a corner-independent figure (core area): it stands for every corner.
 #   -corners: corners this run requires (default: every corner found in the files).
@@ -13,6 +17,7 @@ set req_rows all
 set files {}
 set md ""
 set title ""
+set known_file ""
 proc die {msg} { puts stderr "check_spec: ERROR: $msg"; exit 2 }
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -22,6 +27,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -rows    { set req_rows    [lindex $argv [incr i]] }
         -md      { set md          [lindex $argv [incr i]] }
         -title   { set title       [lindex $argv [incr i]] }
+        -known   { set known_file  [lindex $argv [incr i]] }
         default  {
             if {[string match -* $a]} { die "unknown option '$a'" }
             lappend files $a
@@ -62,6 +68,23 @@ foreach id $req_rows { if {$id ni $ids} { die "-rows names unknown row '$id'" } 
 # --- the results ---
 array set val {}
 array set where {}
+set ninfo 0
+array set known {}
+if {$known_file ne ""} {
+    if {![file readable $known_file]} { die "cannot read known-miss file '$known_file'" }
+    set fh [open $known_file]; set n 0
+    while {[gets $fh line] >= 0} {
+        incr n
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {[regexp {^(\S+)\s+(\S+)\s+(.*)$} $line -> kid kc why] == 0 || [string length $why] < 20} {
+            die "$known_file:$n: want 'ROW CORNER reason' with a written reason: '$line'"
+        }
+        if {$kid ni $ids} { die "$known_file:$n: unknown row '$kid'" }
+        set known($kid,$kc) $why
+    }
+    close $fh
+}
 set seen_corners {}
 foreach f $files {
     if {![file readable $f]} { die "cannot read results file '$f'" }
@@ -72,6 +95,7 @@ foreach f $files {
         if {$line eq ""} continue
         if {[catch {llength $line} nf] || $nf != 3} { die "$f:$n: malformed line (want 'ROW_ID CORNER VALUE'): '$line'" }
         lassign $line id corner v
+        if {[string match x_* $id]} { incr ninfo; continue }
         if {$id ni $ids} { die "$f:$n: unknown row '$id'" }
         if {![regexp {^[A-Za-z0-9_.+-]+$} $corner]} { die "$f:$n: bad corner name '$corner'" }
         if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
@@ -95,6 +119,7 @@ if {![llength $req_corners]} { die "no figures found in [join $files {, }]" }
 proc holds {op v lim} { expr "\$v $op \$lim" }
 proc margin {op v lim} { expr {$op eq "<=" ? $lim - $v : $v - $lim} }
 set fails 0
+set nknown 0
 set mdrows {}
 puts [format "%-19s %-36s %-12s %-4s %s" row "brief's figure" limit unit "corner values | worst (corner) margin verdict"]
 foreach id $ids {
@@ -117,12 +142,19 @@ foreach id $ids {
         lappend mdrows "$mdh [join [lmap c $req_corners {expr {[info exists val($id,$c)] ? [format %.4g $val($id,$c)] : {missing}}}] { | }] | - | - | **FAIL** (missing) |"
         continue
     }
-    set ok 1
-    foreach c $req_corners { if {![holds $op $val($id,$c) $lim]} { set ok 0 } }
+    set ok 1; set unknown {}; set stale {}
+    foreach c $req_corners {
+        set h [holds $op $val($id,$c) $lim]
+        if {!$h} { set ok 0; if {![info exists known($id,$c)]} { lappend unknown $c } }
+        if {$h && [info exists known($id,$c)]} { lappend stale $c }
+    }
     set m [margin $op $worst $lim]
-    puts "$head [join $parts { }] | worst [format %.4g $worst] ($wc) margin [format %+.3g $m] [expr {$ok ? {PASS} : {FAIL}}]"
-    if {!$ok} { incr fails }
-    lappend mdrows "$mdh [join [lmap c $req_corners {format %.4g $val($id,$c)}] { | }] | [format %.4g $worst] ($wc) | [format %+.3g $m] | [expr {$ok ? {PASS} : {**FAIL**}}] |"
+    set verdict [expr {$ok ? {PASS} : {FAIL}}]
+    if {!$ok && ![llength $unknown]} { set verdict "KNOWN MISS" ; incr nknown }
+    if {[llength $stale]} { append verdict " (recorded miss now passes at [join $stale ,]: update the record)" }
+    puts "$head [join $parts { }] | worst [format %.4g $worst] ($wc) margin [format %+.3g $m] $verdict"
+    if {[llength $unknown] || [llength $stale]} { incr fails }
+    lappend mdrows "$mdh [join [lmap c $req_corners {format %.4g $val($id,$c)}] { | }] | [format %.4g $worst] ($wc) | [format %+.3g $m] | [expr {$ok ? {PASS} : "**$verdict**"}] |"
 }
 if {$md ne ""} {
     set o [open $md w]
@@ -133,5 +165,7 @@ if {$md ne ""} {
     puts $o "\nGenerated by flow/check_spec.tcl from [join [lmap f $files {file tail $f}] {, }]: [expr {$fails ? "$fails row(s) FAIL" : "all required rows PASS"}]."
     close $o
 }
-puts "check_spec: [llength $req_rows] rows required at corners [join $req_corners ,]: [expr {$fails ? "$fails FAIL" : "all PASS"}]"
+set kn [expr {$nknown ? ", $nknown known miss(es) recorded in [file tail $known_file]" : ""}]
+set inf [expr {$ninfo ? " ($ninfo informational x_ figures skipped)" : ""}]
+puts "check_spec: [llength $req_rows] rows required at corners [join $req_corners ,]: [expr {$fails ? "$fails FAIL" : ($nknown ? "no unrecorded miss" : "all PASS")}]$kn$inf"
 exit [expr {$fails ? 1 : 0}]

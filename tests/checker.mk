@@ -15,3 +15,8 @@ test-checker:
 	@$(EXP) fail 'stability_min .*margin \+0 FAIL'            -- $(CHK) $(C)/spec_bad_boundary.txt
 	@$(EXP) fail 'rev must be'                                -- tclsh flow/check_spec.tcl -spec $(C)/spec_table_bad_rev.tcl $(C)/spec_good.txt
 	@$(EXP) fail 'expect pass'                                -- $(EXP) pass 'all PASS' -- $(CHK) $(C)/spec_bad_fail.txt
+	@$(EXP) pass 'KNOWN MISS'                                 -- $(CHK) -known $(C)/spec_known_misses.txt $(C)/spec_bad_fail.txt
+	@$(EXP) fail 'now passes at tt: update the record'        -- $(CHK) -known $(C)/spec_known_stale.txt $(C)/spec_good.txt
+	@$(EXP) fail 'written reason'                             -- $(CHK) -known $(C)/spec_known_noreason.txt $(C)/spec_good.txt
+	@$(EXP) fail 'nf_max_db .*FAIL'                           -- $(CHK) -known $(C)/spec_known_misses.txt $(C)/spec_bad_two.txt
+	@$(EXP) pass '1 informational x_ figures skipped'         -- $(CHK) $(C)/spec_good_info.txt
