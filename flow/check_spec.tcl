@@ -81,7 +81,7 @@ if {$known_file ne ""} {
             die "$known_file:$n: want 'ROW CORNER reason' with a written reason: '$line'"
         }
         if {$kid ni $ids} { die "$known_file:$n: unknown row '$kid'" }
-        set known($kid,$kc) $why
+        set known($kid,$kc) $why   ;# CORNER may be a glob, e.g. mc* for every Monte Carlo run
     }
     close $fh
 }
@@ -116,6 +116,10 @@ if {![llength $req_corners]} { set req_corners $seen_corners }
 if {![llength $req_corners]} { die "no figures found in [join $files {, }]" }
 
 # --- the verdict ---
+proc is_known {id c} {
+    foreach k [array names ::known $id,*] { if {[string match [string range $k [string length $id,] end] $c]} { return 1 } }
+    return 0
+}
 proc holds {op v lim} { expr "\$v $op \$lim" }
 proc margin {op v lim} { expr {$op eq "<=" ? $lim - $v : $v - $lim} }
 set fails 0
@@ -145,7 +149,7 @@ foreach id $ids {
     set ok 1; set unknown {}; set stale {}
     foreach c $req_corners {
         set h [holds $op $val($id,$c) $lim]
-        if {!$h} { set ok 0; if {![info exists known($id,$c)]} { lappend unknown $c } }
+        if {!$h} { set ok 0; if {![is_known $id $c]} { lappend unknown $c } }
         if {$h && [info exists known($id,$c)]} { lappend stale $c }
     }
     set m [margin $op $worst $lim]
