@@ -46,6 +46,11 @@ test-layout:
 	$(MAKE) -C blocks/lna/layout -j2 test
 	$(MAKE) -C blocks/lna/layout lna-ci
 
+# 4. the LNA schematic's benches, corners and Monte Carlo (blocks/lna/bench/lna.mk)
+include blocks/lna/bench/lna.mk
+# 6. supply benches: supply-to-output transfer and the clock spur on a shared rail
+include blocks/lna/bench/supply.mk
+
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk

@@ -2,6 +2,7 @@
 # Corner runner: one deck per (bench, corner), run in parallel through a generated Makefile.
 # usage: tclsh flow/corners.tcl -set typ|ci|full|LIST -out DIR ?-j N? ?-root DIR? ?-results NAME? DECK...
 #   -set   typ | ci | full | mcSEEDxN (N Monte Carlo runs, seeds SEED..SEED+N-1), or an explicit Tcl list of corner names (see corner_parse)
+#   -sub   {FROM TO ...}: replace text in every generated deck (a fault copy of a netlist for the design)
 #   -out   run folder; DIR/<corner>/<bench>/ holds each deck, log and results
 #   DECK   bench decks written for typical with these exact lines, which the runner rewrites:
 #            .lib cornerMOSlv.lib mos_tt   .lib cornerRES.lib res_typ   .lib cornerCAP.lib cap_typ
@@ -50,7 +51,7 @@ proc corner_set {set} {
     }
 }
 
-set root ""; set cset typ; set out ""; set jobs [exec nproc]; set rname results.txt; set decks {}
+set subs {}; set root ""; set cset typ; set out ""; set jobs [exec nproc]; set rname results.txt; set decks {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
@@ -59,6 +60,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -j   { set jobs [lindex $argv [incr i]] }
         -results { set rname [lindex $argv [incr i]] }
         -root { set root [file normalize [lindex $argv [incr i]]] }
+        -sub  { lappend subs {*}[lindex $argv [incr i]] }
         default { if {[string match -* $a]} { die "unknown option $a" }; lappend decks $a }
     }
 }
@@ -152,7 +154,12 @@ foreach c $corners {
         set dir $out/$c/$b
         file mkdir $dir
         set r [expr {$root eq "" ? [file dirname [file normalize $deck]] : $root}]
-        set fh [open $dir/$b.spice w]; puts $fh [make_deck $deck $c $r]; close $fh
+        set txt [make_deck $deck $c $r]
+        foreach {from to} $subs {   ;# e.g. a planted-fault copy of a netlist in place of the design
+            if {[string first $from $txt] < 0} { die "$deck: -sub finds no '$from' to replace" }
+            set txt [string map [list $from $to] $txt]
+        }
+        set fh [open $dir/$b.spice w]; puts $fh $txt; close $fh
         file delete -force $dir/$rname
         set t $dir/done
         lappend targets $t

@@ -1,0 +1,69 @@
+# LNA benches through the corner runner (included by the top Makefile; run from the repo root).
+#   lna-typ     full benches at typical (sp, two-tone IIP3, P1dB), scikit-rf cross-check
+#   corners     every bench's short form at the full corner set (57 corners, docs/corners.md)
+#   mc          30-run fixed-seed Monte Carlo of the sp bench, docs/mc.md
+#   test-lna    CI: short forms at tt and the two ci extremes, scikit-rf check, 10-run MC, checker
+#   test-lna-faults  CI: planted schematic faults (M1 width halved, Rf opened) must be caught
+LNAB   := blocks/lna/bench
+LNAO   := $(BUILD)/lna
+LNA_J  := $(shell nproc)
+# the benches resolve their paths from build/lna/<name>; one OpenMP thread per ngspice
+LNA_RUN := OMP_NUM_THREADS=1 tclsh flow/corners.tcl -j $(LNA_J) -root $(LNAO)/sp
+LNA_CI  := tt ss_rwcs_cwcs_125C_1.08V ff_rbcs_cbcs_m40C_1.32V
+LNA_SHORT := $(LNAB)/sp_bench.spice $(LNAB)/iip3_bench_short.spice $(LNAB)/p1db_bench_short.spice
+LNA_KNOWN := blocks/lna/known-misses.txt
+CHECK   := tclsh flow/check_spec.tcl
+VENV    := $(BUILD)/venv
+
+.PHONY: venv lna-spirals lna-typ corners mc test-lna test-lna-faults
+$(VENV)/.ok:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q scikit-rf matplotlib
+	touch $@
+venv: $(VENV)/.ok
+
+lna-spirals:
+	@mkdir -p $(LNAO)/spirals
+	tclsh $(LNAB)/gen_spirals.tcl $(LNAO)/spirals/lna_spirals.spice
+
+lna-typ: lna-spirals venv
+	@echo "== LNA at typical: sp (S, NF, K, mu, B1, power), two-tone IIP3, P1dB (full forms; IIP3 takes ~20 min)"
+	$(LNA_RUN) -set typ -out $(LNAO)/typ $(LNAB)/sp_bench.spice $(LNAB)/iip3_bench.spice $(LNAB)/p1db_bench.spice
+	$(VENV)/bin/python $(LNAB)/skrf_check.py $(LNAO)/typ/tt/sp_bench --corner tt
+	-$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
+	  -corners tt -md $(LNAO)/typ/verdict.md -title "Schematic at typical (full benches)" $(LNAO)/typ/results.txt
+
+corners: lna-spirals
+	@echo "== LNA short benches at the full corner set"
+	-$(LNA_RUN) -set full -out $(LNAO)/corners $(LNA_SHORT)
+	-$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
+	  -md $(LNAO)/corners/verdict.md -title "Schematic over the full corner set (short benches)" $(LNAO)/corners/results.txt
+
+mc: lna-spirals
+	@echo "== LNA Monte Carlo: 30 runs, seeds 1-30, process and mismatch"
+	$(LNA_RUN) -set mc1x30 -out $(LNAO)/mc $(LNAB)/sp_bench.spice
+	tclsh flow/mc_stats.tcl -md docs/mc.md $(LNAO)/mc/results.txt
+
+test-lna: lna-spirals venv
+	@echo "== LNA short benches at $(LNA_CI)"
+	$(LNA_RUN) -set ci -out $(LNAO)/ci $(LNA_SHORT)
+	@echo "== scikit-rf recomputes K, mu, B1, peak S21 from the Touchstone file (0.1 %); a planted +1 % K must fail"
+	$(VENV)/bin/python $(LNAB)/skrf_check.py $(LNAO)/ci/tt/sp_bench --corner tt
+	tclsh flow/expect.tcl fail 'FAIL|differ' -- $(VENV)/bin/python $(LNAB)/skrf_check.py $(LNAO)/ci/tt/sp_bench --corner tt --plant
+	@echo "== LNA Monte Carlo, 10 runs (seeds 1-10)"
+	$(LNA_RUN) -set mc1x10 -out $(LNAO)/mc10 $(LNAB)/sp_bench.spice
+	tclsh flow/mc_stats.tcl $(LNAO)/mc10/results.txt
+	@echo "== checker: every schematic row at $(LNA_CI) and over the 10 MC runs (misses only as recorded in $(LNA_KNOWN))"
+	$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
+	  -corners "$(LNA_CI)" -known $(LNA_KNOWN) $(LNAO)/ci/results.txt
+	$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min" \
+	  -known $(LNA_KNOWN) $(LNAO)/mc10/results.txt
+
+test-lna-faults: lna-spirals
+	@echo "== planted schematic faults at tt: M1 width halved, Rf opened"
+	tclsh $(LNAB)/faults.tcl $(LNAO)/faults
+	$(LNA_RUN) -set typ -out $(LNAO)/faults/run_m1_half -sub "blocks/lna/sch/lna_core.spice build/lna/faults/m1_half/lna_core.spice" $(LNAB)/sp_bench.spice
+	$(LNA_RUN) -set typ -out $(LNAO)/faults/run_rf_open -sub "blocks/lna/sch/lna_core.spice build/lna/faults/rf_open/lna_core.spice" $(LNAB)/sp_bench.spice
+	tclsh flow/expect.tcl fail '^nf_max_db .*FAIL'  -- $(CHECK) -rows "s21_peak_db nf_max_db s11_max_db" -corners tt $(LNAO)/faults/run_m1_half/results.txt
+	tclsh flow/expect.tcl fail '^s11_max_db .*FAIL' -- $(CHECK) -rows "s21_peak_db nf_max_db s11_max_db" -corners tt $(LNAO)/faults/run_m1_half/results.txt
+	tclsh flow/expect.tcl fail '^s11_max_db .*FAIL' -- $(CHECK) -rows "s11_max_db" -corners tt $(LNAO)/faults/run_rf_open/results.txt
