@@ -2,7 +2,7 @@
 # netlist blocks/lna/sch/lna_core.spice: every device size is read from it (no sizes here).
 # Run by build.tcl inside Magic; parameters through env(LAYOUT_ARGS):
 #   -outdir DIR -spdir DIR -sch lna_core.spice -spinfo {name {name nr w s dout din} ...} -fault F
-# Floorplan (one routing channel):
+# Floorplan (one routing channel; second floorplan: signal-flow groups, see `set groups`):
 #   bottom row  : the devices in netlist order, bottoms at y = 0; M1 and M2 side by side inside
 #                 one closed p+ guard ring (metal1 on it, tied to vss)
 #   channel     : one metal3 track per net (1.0 um wide, 2.2 um pitch)
@@ -409,6 +409,8 @@ foreach n $nets {
     set a [expr {$n in $ports && $n ni $rfports ? $xleft : $tx0($n)-0.5}]
     lay::rect metal3 $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
 }
+# track report (each net's channel track: y, x span, length in um; informative)
+foreach n $nets { if {$tx0($n) <= $tx1($n)} { puts [format "lna_core: track %-8s y %6.1f x %7.1f .. %7.1f len %6.1f" $n $ty($n) $tx0($n) $tx1($n) [expr {$tx1($n)-$tx0($n)}]] } }
 # internal nets carry their schematic name on the track's left end (the extraction then names
 # its nodes after the schematic; LVS matches by topology either way)
 foreach n $nets {
