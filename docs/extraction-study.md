@@ -30,6 +30,38 @@ blocks/lna/sch/lna_core.spice md5 914f66c3, 72 devices; kit DRC 0 errors, kit LV
 
 ## Results (tt, 27 C, 1.2 V)
 
+### Second floorplan (current, `blocks/lna/layout/lna_core.tcl`, signal-flow groups)
+
+Kit DRC full deck 0 errors, kit LVS match, check_guard pass; planted faults (`make -C blocks/lna/layout
+test lna-fault-short lna-fault-guard lna-fault-m4gap`) still caught. Cell 1725.7 x 363.7 um = 0.628 mm2
+(first floorplan 1364.8 x 419.3 um = 0.572 mm2).
+
+| figure | prelayout | prelayout_split | postlayout_r | postlayout_rc |
+|---|---|---|---|---|
+| S21 peak (dB) | 19.773 | 20.072 | 19.633 | 20.393 |
+| S21 flatness 2.4-5.9 GHz (dB) | 2.069 | 2.213 | 1.930 | 10.342 |
+| NF max 2.4-5.9 GHz (dB, 300 K) | 3.311 | 3.124 | 3.113 | 3.898 |
+| S11 max 2.4-5.9 GHz (dB) | -10.737 | -10.243 | -11.528 | -8.754 |
+| S12 max 2.4-5.9 GHz (dB) | -49.06 | -47.07 | -46.41 | -44.29 |
+| K min 10 MHz-20 GHz | 2.122 | 2.149 | 2.275 | 2.600 |
+| mu min 10 MHz-20 GHz | 1.057 | 1.062 | 1.069 | 1.056 |
+| power (mW) | 10.868 | 10.868 | 10.838 | 10.838 |
+
+What changed (layout only; schematic, spirals, channel router, sign-off unchanged):
+- Devices and spirals are placed in signal-flow groups (`set groups` in lna_core.tcl), left to right
+  {Cin Lsh L1} {Rb1 Cex M1 M2 Cf Rf L2}
+  {Cg Rg Msw C3 L4} {L5 M3 M4 Rb2 Cb2 Rcas Ccas} {Co R2 L6} {bias mirror, inverter, decaps}; each group's
+  devices (bottom row) and spirals (top row) start at the same x, so an RF track spans its own group and
+  the next one only.
+- RF nets take the lowest channel tracks (shortest metal4 risers); rfin/rfout pins sit on their own
+  short tracks instead of running to the channel's left end.
+- MIM caps over 30 um are drawn as one row of k*k tiles (was k x k): the device row is lower, the
+  channel starts 56 um lower and every riser is that much shorter.
+- RF channel tracks now (generator log, `lna_core: track`): g1 210 um, s1 68, n1 48, x1 150, g3 209,
+  n3 31, x3 260, g1a 105, rf1 13, rfout 11 (first floorplan: up to 1.36 mm per track).
+
+### First floorplan (one device row in netlist order, commit 8841926; kept as history)
+
 | figure | prelayout | prelayout_split | postlayout_r | postlayout_rc |
 |---|---|---|---|---|
 | S21 peak (dB) | 19.773 | 20.072 | 19.932 | 21.825 |
@@ -40,27 +72,53 @@ blocks/lna/sch/lna_core.spice md5 914f66c3, 72 devices; kit DRC 0 errors, kit LV
 | mu min 10 MHz-20 GHz | 1.057 | 1.062 | 1.056 | 0.984 |
 | power (mW) | 10.868 | 10.868 | 10.838 | 10.838 |
 
+### Diagnostic: lumped C without extresist (not the flow; both floorplans, same bench)
+
+Magic's `extresist` adds every coupling capacitance to both nodes' substrate capacitance and keeps the
+coupling capacitor too (RTimothyEdwards/magic issue 550). Seen here: n1 has 14.3 fF to substrate in
+the `.ext` node record and 56.6 fF coupling to s1, and the RC netlist gives it 70 fF to vss plus the
+same 56.6 fF coupling. To bound that, flow/run_pex.tcl's script was rerun by hand without
+`extract do resistance`/`extresist` (lumped C incl. coupling, no interconnect R) and the netlist put
+through pex_bench view rc:
+
+| figure | first floorplan | second floorplan |
+|---|---|---|
+| S21 flatness (dB) | 13.73 | 7.17 |
+| NF max (dB) | 3.99 | 3.38 |
+| S11 max (dB) | -10.56 | -10.01 |
+| S12 max (dB) | -36.43 | -43.19 |
+| K min | 0.768 | 2.156 |
+| mu min | 0.973 | 1.062 |
+
+So part of the RC column's damage is this double count; the rest is real layout capacitance. The RC
+column above stays the flow's number (flow/run_pex.tcl unchanged).
+
 ## Reading
 - The finger split alone (prelayout -> prelayout_split) moves NF max by -0.19 dB and S21 peak by
   +0.3 dB: the rfmode bookkeeping, not the layout.
-- R-only is close to pre-layout (flatness +0.06 dB vs split, NF max -0.07 dB, S11 max +0.5 dB, power
-  -0.03 mW from the supply/source resistance): interconnect resistance is not the problem.
-- **RC fails the LNA**: flatness 19.2 dB, NF max 5.5 dB, S11 max -7.9 dB, K min 0.85 and mu min 0.98
-  (not unconditionally stable), S12 max -37 dB (-49 dB pre-layout, -47 dB split). The gain peaks near 3.4 GHz and
-  falls to about 2.6 dB at the upper band edge: the interstage and output resonators are detuned.
-- Cause: the floorplan. All devices sit in one row under one shared routing channel (one metal3
-  track per net, up to 1.36 mm long; die 1364.8 x 419.3 um = 0.572 mm2). Largest extracted
-  capacitances to vss: x3 127 fF, s1 126 fF, x1 123 fF, g1a 121 fF, n1 110 fF, g1 105 fF, g3 93 fF,
-  plus net-to-net coupling between neighbouring tracks (feedback: S12 up by about 10-12 dB). At 5.9 GHz
-  120 fF is about 225 ohm, comparable to the tank impedances of L4/C3/L5 and L6.
-- This is a miss, reported: the post-layout LNA does not meet the spec rows at tt. What is needed is
-  a layout-aware floorplan (RF nets x1, x3, g1, g1a, s1, n1, g3 routed short and direct between their
-  devices and spirals, wide bias/supply nets only in the channel), or the designer absorbing the
-  extracted node capacitances into C3/Co/Cex and the spirals. The bench reruns unchanged on either.
-
+- R-only stays close to pre-layout in both floorplans: interconnect resistance is not the problem.
+- Second floorplan RC: flatness 19.2 -> 10.3 dB, NF max 5.5 -> 3.9 dB, S11 max -7.9 -> -8.8 dB,
+  K min 0.85 -> 2.60, mu min 0.98 -> 1.056 (unconditionally stable again), S12 max -37 -> -44 dB. **Still a
+  miss**: flatness, NF and S11 do not meet the spec rows post-layout at tt.
+- What is left (lumped-C totals to vss, second floorplan): g1a 83 fF (almost all the 73 x 73 um Cin
+  bottom plate, metal5, 6200 um2 with 1400 um of edge), g1 51, x3 41, rfin 40, g3 39, x1 33, n3 29,
+  s1 23 fF, plus s1-n1 coupling 57 fF inside the M1 array. Much of it is device-intrinsic (MIM bottom
+  plates, the 45-finger M1 array), which no routing removes; the designer can absorb it (C3/Co/Cex,
+  spirals) or choose the plate orientation of Cin (schematic change, not done here).
+- Why not shorter still: every spiral has both leads on one side, the spirals sit in one row, and
+  the M1/M2 cluster needs three spirals (L1, L2, L4) and C3 two (L4, L5): in one row one of x1/g3/x3
+  must span a spiral's width (150-270 um). Moving L1 into the M1 group (tried) shortened g1/g1a
+  (-15 fF) but lengthened x1 (+9 fF) and made flatness worse (10.9 dB): the interstage/output tanks
+  (x1, g3, x3) set flatness. The next step is two spiral rows (above and below the device row) or
+  mirrored spirals, so that each device cluster sits where its spirals' leads meet.
+- Top metals: Magic's SG13G2 caps per um of a 1 um wide line are fringe-dominated (metal3 31, metal5
+  28, TopMetal1 37 aF/um perimeter vs 12/7/6 aF/um2 area), so moving the same tracks up to metal5 or
+  TopMetal1 would gain little; length is what counts. The RF tracks stay on metal3.
 ## Limits
 - No inductance of the interconnect, no EM of the spirals (pi models), Magic SG13G2 extraction
   defects listed in RTimothyEdwards/magic issue 557 apply.
 - Spirals attached at rfin/vdd/vss pins (see above) skip their own stub resistance and capacitance.
 - Run time: run_pex 1 s per view; the bench about 70 s per view (four views in parallel: 131 s on
-  a shared 8-core machine). `make -C blocks/lna/layout lna-ci` runs views pre and rc.
+  a shared 8-core machine; second floorplan: `make lna-pex` 124-193 s, `make lna` 40-95 s with DRC
+  about 35 s and LVS about 8 s, the layout test + three LNA faults 102 s). One kit DRC run crashed
+  (KLayout exit 11 on the maximal deck, reported by run_drc.tcl as FAIL errors=0); the rerun was clean. `make -C blocks/lna/layout lna-ci` runs views pre and rc.
