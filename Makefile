@@ -6,8 +6,8 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: all analysis finger-study spirals test-spirals ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
-all: analysis finger-study spirals ctrl layout-pex
+.PHONY: datasheet all analysis finger-study spirals test-spirals ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
+all: analysis finger-study spirals ctrl layout layout-pex lna-typ corners mc supply datasheet
 	@echo "make: done (see docs/ for the reports)"
 
 # 1. hand analysis as code
@@ -50,6 +50,24 @@ test-layout:
 include blocks/lna/bench/lna.mk
 # 6. supply benches: supply-to-output transfer and the clock spur on a shared rail
 include blocks/lna/bench/supply.mk
+
+# 8. datasheet: every verdict table the benches above produced
+LNA_ROWS := flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min
+datasheet:
+	@mkdir -p $(BUILD)/datasheet
+	-/opt/eda/bin/python flow/gds_area.py $(BUILD)/layout/lna_core/lna_core.gds lna_core > $(BUILD)/datasheet/area.txt
+	-tclsh flow/check_spec.tcl -rows core_area_mm2 -corners tt -md $(BUILD)/datasheet/area.md $(BUILD)/datasheet/area.txt
+	-tclsh flow/check_spec.tcl -rows "flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min" \
+	  -corners "prelayout postlayout_r postlayout_rc" -md $(BUILD)/datasheet/pex.md $(BUILD)/lna/results/pex.txt
+	-tclsh flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm" -corners tt -md $(BUILD)/datasheet/supply.md \
+	  $(BUILD)/supply/full/tt/supply_bench/results.txt $(BUILD)/supply/full/tt/spur_bench/results.txt
+	tclsh flow/datasheet.tcl docs/datasheet.md \
+	  "{Schematic at typical (tt, typ R/C, 27 C, 1.2 V), full benches} $(LNAO)/typ/verdict.md" \
+	  "{Schematic over the full corner set (57 corners, short benches)} $(LNAO)/corners/verdict.md" \
+	  "{Monte Carlo, 30 runs, process and mismatch} docs/mc.md" \
+	  "{Supply rows at typical} $(BUILD)/datasheet/supply.md" \
+	  "{After layout: pre-layout, R-only and RC extraction at typical} $(BUILD)/datasheet/pex.md" \
+	  "{Core area (laid-out bounding box)} $(BUILD)/datasheet/area.md"
 
 # the spec checker's own tests
 include tests/checker.mk
