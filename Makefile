@@ -45,6 +45,9 @@ test-layout:
 	@echo "== layout: test cell and LNA DRC/LVS clean, guard check; planted short, spacing cut, guard, m4 gap caught; PEX runs"
 	$(MAKE) -C blocks/lna/layout -j2 test
 	$(MAKE) -C blocks/lna/layout lna-ci
+	@mkdir -p $(BUILD)/datasheet
+	/opt/eda/bin/python flow/gds_area.py $(BUILD)/layout/lna_core/lna_core.gds lna_core > $(BUILD)/datasheet/area.txt
+	tclsh flow/check_spec.tcl -rows core_area_mm2 -corners tt $(BUILD)/datasheet/area.txt
 
 # 4. the LNA schematic's benches, corners and Monte Carlo (blocks/lna/bench/lna.mk)
 include blocks/lna/bench/lna.mk
