@@ -69,17 +69,22 @@ resonance then moves up to 1.7-1.8 GHz and its skirt covers the band: still 30-3
 
 An LC low-pass with the bondwire must give >= 37 dB at 2.4 GHz: f0 <= about 0.28 GHz, so C >= about
 260 pF with 1.2 nH. Then the resonance (now near 0.2 GHz, Z0 = sqrt(L/C) about 1.7 ohm) must be damped.
-Swept in `build/supply/explore/ex3.spice`/`ex4.spice` (tt):
+Swept with `blocks/lna/bench/supply_decap_sweep.spice` (tt, run `build/supply/decap_sweep`, core of
+02:48; rail = the core's vdd pin; bulk = n x cap_cmim 75x75 um, 8.45 pF each; snubber = cap_cmim in
+series with rppd w=40u l=1u, 8.25 ohm each; feed = series resistor pad -> core):
 
-| decap on the rail | damping | rail peak | in-band max abs(H) |
-|---|---|---|---|
-| 203 pF (24 x cap_cmim 75x75) | none (snubber rppd+cap_cmim, 8.25 ohm + 101 pF) | +12.7 dB | -27.9 dB |
-| 304 pF (36x) | none | +22.2 dB | -31.3 dB |
-| 304 pF | snubber 8.25 ohm + 203 pF | +11.5 dB | -31.2 dB |
-| 405 pF (48x) | none | +21.6 dB | -33.8 dB |
-| 405 pF | snubber 4.1 ohm + 203 pF | +11.4 dB | -33.8 dB |
-| 405 pF | **series feed 2 ohm** | **+0.1 dB** | **-34.1 dB** |
-| 405 pF | series feed 3 ohm | -0.3 dB | -34.3 dB |
+| bulk decap | snubber | feed R | rail peak | peak abs(H), 10 MHz-10 GHz | in-band max abs(H) |
+|---|---|---|---|---|---|
+| 304 pF (36x) | 8.45 pF + 8.25 ohm (token) | none | +22.5 dB | +3.3 dB | -33.5 dB |
+| 304 pF | 203 pF + 4.1 ohm | none | +10.2 dB | -10.0 dB | -33.4 dB |
+| 304 pF | token | 2 ohm | +0.7 dB | -19.9 dB | -33.6 dB |
+| 405 pF (48x) | token | none | +21.9 dB | +1.4 dB | -35.9 dB |
+| 405 pF | 203 pF + 4.1 ohm | none | +11.4 dB | -9.8 dB | -35.9 dB |
+| 405 pF | token | 1 ohm | +4.0 dB | -16.7 dB | -36.0 dB |
+| 405 pF | token | **2 ohm** | **+0.1 dB** | **-22.3 dB** | **-36.1 dB** |
+| 405 pF | token | 3 ohm | -0.2 dB | -25.6 dB | -36.2 dB |
+
+(An earlier pass on the 01:40 core, 203 pF bulk: -27.9 dB in band, a miss; hence >= 300 pF.)
 
 A parallel R-C snubber (series rppd with a cap_cmim) needs a damping capacitor of the order of the
 bulk decap itself before it flattens the peak: that doubles an already large area. A **series feed
