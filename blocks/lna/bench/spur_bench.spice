@@ -45,6 +45,8 @@ Xctrl clk sdata latch rst_n gain gain1 bias_en vddl 0 lna_ctrl
 X1 rfin rfout vddc 0 gain bias_en iref lna_core
 .options klu
 .control
+* one thread: the corner runner runs one deck per core; ngspice's default 2 OpenMP threads spin and oversubscribe
+set num_threads=1
 set corner = tt
 set res = results.txt
 * fclk in Hz, settling time before the window, number of 2-clock pattern periods in the window

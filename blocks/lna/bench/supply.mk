@@ -14,7 +14,7 @@ SUP_ROWS := supply_transfer_db clock_spur_dbm
 SUP_CI   := tt ss_rwcs_cwcs_125C_1.08V ff_rbcs_cbcs_m40C_1.32V
 SUP_CHK  := tclsh flow/check_spec.tcl -rows "$(SUP_ROWS)"
 SUP_EXP  := tclsh flow/expect.tcl
-# one OpenMP thread per ngspice: the runner already runs one deck per core (two threads each oversubscribe);
+# one thread per ngspice (the decks also set num_threads=1): the runner runs one deck per core;
 # -j is explicit because nproc itself obeys OMP_NUM_THREADS
 SUP_J    := $(shell nproc)
 SUP_RUN  := OMP_NUM_THREADS=1 tclsh flow/corners.tcl -j $(SUP_J)

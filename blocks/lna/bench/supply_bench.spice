@@ -28,6 +28,8 @@ Rin_ideal rfin 0 50
 Rout_ideal rfout 0 50
 X1 rfin rfout vddc 0 gain vddc iref lna_core
 .control
+* one thread: the corner runner runs one deck per core; ngspice's default 2 OpenMP threads spin and oversubscribe
+set num_threads=1
 set corner = tt
 set res = results.txt
 op

@@ -27,6 +27,8 @@ XRd dmp 0 0 rppd w=40e-6 l=1e-6 b=0 m={mr}
 Vr_ideal rt 0 dc 1
 XRt rt 0 0 rppd w=40e-6 l=1e-6 b=0 m=1
 .control
+* one thread: the corner runner runs one deck per core; ngspice's default 2 OpenMP threads spin and oversubscribe
+set num_threads=1
 op
 let rr = 1/(-i(vr_ideal))
 echo "rppd w=40u l=1u: $&rr ohm"
