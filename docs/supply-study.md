@@ -186,6 +186,25 @@ resonance moves to about 1.6-1.9 GHz and the 73 mVpp rail ripple sits mostly bel
 corner. A heavier, still honest aggressor (the MCU's own logic) would make the spur row a sharper
 detector.
 
+## Latest CI run (`make test-supply`, 2 cores pinned with taskset, 02:54-02:58, loaded machine)
+
+| step | result | wall time |
+|---|---|---|
+| supply-fix (fixed copy, tt) | PASS: -35.9 dB (margin 5.9), -101.5 dBm (margin 41.5) | 43 s |
+| supply-fault (fixed copy minus decaps, tt + ff) | supply row FAIL (-0.8 / +0.4 dB): caught; **spur row PASS (-65.2 / -60.09 dBm, margin +0.09 dB): NOT caught, test-supply fails here** | 46 s |
+| supply-gate (lna_core, ci corners; core edited again in between) | supply_transfer_db +2.8 / +1.8 / +3.7 dB (worst ff, margin -33.7): FAIL; clock_spur_dbm -62.4 / -69.0 / -57.1 dBm (worst ff, margin -2.9): FAIL | 73 s |
+
+Total about 2.7 min on 2 cores. The decks set `num_threads=1`: with ngspice's default of 2 OpenMP
+threads, runs sharing cores slowed by 10x or more here.
+
+**Miss, stated plainly:** on the latest core the planted fault 'second-stage decap deleted' fails the
+supply row at every corner but the spur row only by chance or not at all (ff: -57.4 dBm on the 02:09
+core, -60.09 dBm on the 02:54 core). `test-supply` therefore fails at `supply-fault`, which is the
+correct report: the clock-spur row with a 16-cell register as the only aggressor is not a reliable
+detector of a missing decap. The bench is not tuned to make it fail. Options for the team: (a) a
+heavier aggressor (a block of MCU logic with its real charge per clock) in the spur bench, (b) accept
+the supply row as the detector for this fault and revise the brief's fault wording at the milestone.
+
 ## What is not covered
 
 - Ground: vss is ideal (no ground bondwire, no substrate coupling). On a real die the logic's ground
