@@ -20,7 +20,7 @@ set corner = tt
 set res = ../results/sp_tt.txt
 set xck = ../results/sp_xcheck_tt.txt
 op
-let pw = -i(vdd_ideal)*1.2e3
+let pw = -i(vdd_ideal)*v(vdd)*1e3
 let id1 = @n.x1.xm1.nsg13_lv_nmos[ids]*1e3
 let id3 = @n.x1.xm3.nsg13_lv_nmos[ids]*1e3
 set pw_s = "$&pw"

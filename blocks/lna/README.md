@@ -38,6 +38,8 @@ Results: `build/lna/results/sp_tt.txt`, `iip3_tt.txt` (short: `iip3_short_tt.txt
 `.lib` lines in `lna_tb.inc` and the `tt` in the result file names / `set corner`.
 
 ## Topology and values (tt)
+Values as first designed; the corner redesign below changed M1 (11 cells), M2 (5), Cin (96 um), Cf (6.5 um), C3 (14 um),
+R2 (l 3.25 um) and the whole bias mirror (see "Corner redesign").
 - Input: Cin 73x73 um MIM (DC block) -> L1 0.30 nH -> M1 gate; shunt Lsh 6.7 nH at rfin (second input
   resonance, DC path to vss); Cex 18x18 um MIM gate-source (lowers the input Q for the 2.46:1 band).
 - Stage 1: M1 9 x (20 um / 5 fingers of 4 um, L 0.13, rfmode=1) with degeneration L2 0.89 nH;
@@ -45,7 +47,7 @@ Results: `build/lna/results/sp_tt.txt`, `iip3_tt.txt` (short: `iip3_short_tt.txt
 - Interstage (dual resonance): C3 13.5x13.5 um, L5 8.0 nH to the stage-2 bias node (Cgs3 closes the second resonance).
 - Stage 2: M3/M4 3 x (20 um / 5 f); output L-section L6 4.0 nH (shunt, to vdd) + Co 31x31 um (series);
   R2 rppd 1x4 um (~1.1 kOhm) shunt at rfout (low-frequency mu, as the original's 8.2 kOhm).
-- Bias: iref (200 uA, bench) -> MB1 diode -> Rb1 5.2 kOhm -> M1 gate (5.6 mA); PMOS mirror copy into
+- Bias (before the corner redesign; current values in "Corner redesign"): iref (200 uA, bench) -> MB1 diode -> Rb1 5.2 kOhm -> M1 gate (5.6 mA); PMOS mirror copy into
   MB2 diode -> Rb2/Cb2 -> L5 -> M3 gate (3.1 mA); cascode gates at vdd through Rcas/Ccas.
   bias_en=0: inverter pulls both diode nodes to vss, Men opens the reference: 0.24 mW left (the reference itself).
 - Gain step: gain=1 closes Msw (40 um) loading x1 through Cg 20x20 um + Rg 1x1.5 um: S21 drops
@@ -53,7 +55,58 @@ Results: `build/lna/results/sp_tt.txt`, `iip3_tt.txt` (short: `iip3_short_tt.txt
 - Spirals (TopMetal2, octagonal, s 2.1 um): Lsh 5 turns w 6 dout 209.7; L1 2 t w 8 dout 74.4; L2 2 t w 8
   dout 139.3; L4, L5 5 t w 6 dout 232.3; L6 3 t w 8 dout 254.9 um — about 0.2 mm2 of spiral footprint.
 
-## Results at tt (bench runs here)
+
+## Corner redesign (bias that holds, stability at ff/cold)
+Benches run here: `sp_bench.spice` through `flow/corners.tcl -set ci` (and `-set full` for information), `iip3_bench_short` /
+`p1db_bench_short` at the three ci corners. ci corners: tt; ss/rwcs/cwcs/125 C/1.08 V; ff/rbcs/cbcs/-40 C/1.32 V.
+"Before" is the previous commit's netlist with the corrected power line (the bench used to multiply by a fixed 1.2 V;
+it now uses `-i(vdd_ideal)*v(vdd)`, so ff at 1.32 V reads 20.1 mW, not 18.3). "Before" linearity at ss/ff: the
+generated corner decks with the old subckt swapped in.
+
+| row (limit) | tt before | tt after | ss/hot/1.08 before | after | ff/cold/1.32 before | after |
+|---|---|---|---|---|---|---|
+| flatness_db (<= 3) | 2.07 | 2.09 | 2.44 | 2.54 | **4.21** | 2.68 |
+| s21_peak_db (>= 15) | 19.77 | 18.67 | **13.00** | 15.32 | 24.86 | 21.16 |
+| nf_max_db (<= 4) | 3.31 | 3.10 | **4.60** | 3.73 | 2.66 | 2.75 |
+| s11_max_db (<= -10) | -10.74 | -10.76 | **-8.89** | -10.38 | **-9.13** | -10.35 |
+| stability_min (> 1) | 1.057 | 1.110 | 1.086 | 1.105 | **0.434** | 1.084 |
+| power_mw (<= 12) | 10.87 | 9.66 | 5.65 | 7.92 | **20.09** | 11.63 |
+| iip3_dbm short (>= -10) | **-10.87** | -7.51 | -9.02 | **-11.23** | **-12.59** | -7.35 |
+| ip1db_dbm short (>= -20) | **-21.56** | -17.87 | -19.40 | **-21.12** | **-22.95** | -17.27 |
+| I(M1) / I(M3) mA | 5.59 / 3.09 | 5.59 / 1.88 | 3.21 / 1.73 | 5.18 / 1.61 | 9.31 / 5.39 | 5.99 / 2.20 |
+
+IIP3 after, second level (-30 dBm per tone): tt -8.93, ss -11.65, ff -8.32 dBm; IM3 slopes 3.27 / 3.05 / 3.20.
+Full set (57 corners, sp rows only): before 43 corners fail at least one row, after 4: power 12.64 mW
+(ff/125 C/1.32 V), 12.02 (ff/27 C/1.32 V), 12.18 (fs/125 C/1.32 V); peak S21 14.98 dB (ss/rbcs/cwcs/125 C/1.08 V).
+Worst full-set margins after: flatness 0.07 dB, NF 0.25 dB, S11 0.17 dB, stability 0.053.
+
+What was wrong and what changed (values only; no device added or removed):
+- The reference never reached the mirror: `Men` (NMOS, 4 um, gate at bias_en = vdd, source at vb1) could not pass
+  200 uA at tt (iref node at 4.2 V, MB1 got 159 uA; 101 uA at ss/hot). Now `Men` is a PMOS (20 um, gate on `enb`,
+  n-well at vdd): MB1 gets 200 uA at every ci corner (still 198 uA at ss/-40 C/1.08 V). bias_en=0 still opens it
+  (enb = vdd) and Moff pulls vb1 down: 0.24 mW left at tt (ctrl_bench).
+- Diodes now match the RF devices: MB1, MB1b, MB2 rfmode=1 with 3.4/3.3/5.4 um fingers (M1/M3 4 um), L 0.13;
+  ratios M1 : MB1 = 220 : 6.8, M3 : MB2 = 60 : 5.4.
+- The PMOS copy (MP1/MP2 8 um -> 40 um, L 0.5) was in triode at ss (pg at 0.17 V): now pg 0.45-0.74 V, stage-2
+  reference 190-230 uA over the ci corners.
+- M1's Vds was 0.22 V at ss (cascode M2 of 40 um carrying 4+ mA): M2 2 -> 5 cells; M1 9 -> 11 cells (NF at ss/hot).
+- Stage-1 current now holds (5.18 / 5.59 / 5.99 mA at ss / tt / ff); stage 2 still moves -14 % / +17 %.
+- Stability at ff/cold was K 0.43, mu 0.94 at 6.3 GHz (just above the band) from the 9.3 mA / 24.9 dB state. With
+  the current held, min K is 2.45 and min mu 1.084 (5.3-5.6 GHz, in band; mu at 10 MHz 1.09, set by R2); no damping
+  element was needed.
+- Re-sized with a coordinate search over the ci corners (build/redesign/opt, not committed): Cin 73 -> 96 um,
+  Cf 8 -> 6.5 um, C3 13.5 -> 14 um, R2 l 4 -> 3.25 um, M4 3 cells (unchanged), Cex 18 um, Rf 2 um (unchanged).
+  Spirals unchanged.
+- Layout impact (blocks/lna/layout, not touched here): M1 +2 cells, M2 +3 cells, larger Cin, wider MP1/MP2/Men and
+  the diodes, Men now a PMOS on enb. Schematic regenerated (`gen_sch.tcl`), `check_sch.tcl` passes.
+
+Still missing (honest): IIP3 and IP1dB at ss/hot/1.08 V (-11.2 / -21.1 dBm; they passed before, -9.0 / -19.4, only because
+the gain there had fallen to 12.8 dB; stage-1 compression at the low supply);
+power at 1.32 V and 27-125 C (up to 12.64 mW: the mirror ratio of M1 rises with temperature and with vcas = vdd);
+peak S21 at ss/rbcs/cwcs/125 C by 0.02 dB; stability margin stays thin (0.05-0.11). The bias is a true current mirror,
+not constant-gm: gain at ss/hot is held by current and cascode headroom only (15.3 dB, 0.3 dB margin).
+
+## Results at tt before the corner redesign (previous netlist; kept for the record)
 See the table in the session report / `build/lna/results/*_tt.txt`; summary:
 
 | row | limit | tt | margin |
