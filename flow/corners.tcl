@@ -84,6 +84,9 @@ proc inline {file root depth} {
     foreach l [split $txt \n] {
         if {[regexp -nocase {^(\s*\.(?:include|inc|lib))\s+("?)([^"\s]+)("?)(.*)$} $l -> kw q1 p q2 rest]} {
             set a [resolve $p $root]
+            foreach {from to} $::subs {   ;# a planted-fault copy in place of a design file
+                if {[string first $from $a] >= 0} { set a [file normalize [string map [list $from $to] $a]]; set ::subused($from) 1 }
+            }
             if {[file exists $a]} {
                 set inrepo [string match $repo/* $a]
                 set built  [string match $repo/build/* $a]
@@ -156,8 +159,8 @@ foreach c $corners {
         set r [expr {$root eq "" ? [file dirname [file normalize $deck]] : $root}]
         set txt [make_deck $deck $c $r]
         foreach {from to} $subs {   ;# e.g. a planted-fault copy of a netlist in place of the design
-            if {[string first $from $txt] < 0} { die "$deck: -sub finds no '$from' to replace" }
-            set txt [string map [list $from $to] $txt]
+            if {[string first $from $txt] >= 0} { set txt [string map [list $from $to] $txt]; set ::subused($from) 1 }
+            if {![info exists ::subused($from)]} { die "$deck: -sub finds no '$from' to replace" }
         }
         set fh [open $dir/$b.spice w]; puts $fh $txt; close $fh
         file delete -force $dir/$rname

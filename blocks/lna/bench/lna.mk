@@ -28,6 +28,7 @@ lna-spirals:
 
 lna-typ: lna-spirals venv
 	@echo "== LNA at typical: sp (S, NF, K, mu, B1, power), two-tone IIP3, P1dB (full forms; IIP3 takes ~20 min)"
+	@mkdir -p $(LNAO)/typ/tt/results
 	$(LNA_RUN) -set typ -out $(LNAO)/typ $(LNAB)/sp_bench.spice $(LNAB)/iip3_bench.spice $(LNAB)/p1db_bench.spice
 	$(VENV)/bin/python $(LNAB)/skrf_check.py $(LNAO)/typ/tt/sp_bench --corner tt
 	-$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
@@ -46,6 +47,7 @@ mc: lna-spirals
 
 test-lna: lna-spirals venv
 	@echo "== LNA short benches at $(LNA_CI)"
+	@mkdir -p $(LNAO)/ci/tt/results   # sp_bench writes its ngspice K/mu/B1 figures to ../results/
 	$(LNA_RUN) -set ci -out $(LNAO)/ci $(LNA_SHORT)
 	@echo "== scikit-rf recomputes K, mu, B1, peak S21 from the Touchstone file (0.1 %); a planted +1 % K must fail"
 	$(VENV)/bin/python $(LNAB)/skrf_check.py $(LNAO)/ci/tt/sp_bench --corner tt
