@@ -14,7 +14,12 @@ make         # characterise the LNA and write the datasheet (runs every stage th
 make test    # the CI set: checker tests, short benches at typical and extremes, planted faults
 ```
 
-Both install what they need (a Python venv for scikit-rf under `build/`). Everything generated goes
+Both install what they need: a Python venv with scikit-rf and matplotlib under `build/venv`, made from
+PyPI on first use. `make` runs, in build order: `analysis` (hand analysis), `finger-study`, `spirals`,
+`ctrl` (register synthesis), `layout` and `layout-pex` (Magic layout, kit KLayout DRC and LVS, Magic
+extraction, post-layout benches), `lna-typ` (full benches at typical; the two-tone IIP3 takes about
+20 min), `corners` (57 corners, docs/corners.md), `mc` (30-run Monte Carlo, docs/mc.md), `supply`, and
+`datasheet` (docs/datasheet.md). Any single stage runs alone by its name. Everything generated goes
 under `build/`. Needs the machine's tools: ngspice 45, tclsh 8.6, Magic, KLayout, xschem, Icarus,
 Verilator, Yosys, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
 
@@ -36,6 +41,30 @@ The single source is `blocks/lna/spec.tcl`; `flow/check_spec.tcl` holds every be
 | supply_transfer_db | <= -30 dB in band | <= -30.0 dB | supply through bondwire to 50 Ohm output |
 | clock_spur_dbm | <= -60 dBm | <= -60.0 dBm | control clock on a shared rail |
 | core_area_mm2 | <= 1.2 mm2 | <= 1.2 mm2 | core, no pads |
+
+## Where the design stands
+
+See `docs/datasheet.md` (generated) and `blocks/lna/README.md`. Misses of the specification are
+recorded with their reasons in `blocks/lna/known-misses.txt`; CI fails on any miss not recorded there
+and on a recorded miss that has started to pass. In short: the schematic meets every S-parameter, noise,
+stability and power row at typical and at the two CI extremes; IIP3 and IP1dB miss at slow-hot-low;
+power (12.6 mW) and peak S21 (14.98 dB) miss at a few of the 57 corners; supply-to-output transfer
+misses by about 33 dB (the fix, a damped 405 pF rail, is proven only in a bench copy); the layout is
+DRC clean and LVS matched, but after RC extraction flatness and S11 miss (docs/extraction-study.md).
+
+## Benchmark (this machine kind, measured here while other jobs shared it)
+
+- `make mc`: 30 sp-bench runs in 27 s on 6 cores (about 66 runs per minute).
+- 57-corner sp bench (the sp part of `make corners`): 378 s on 3 loaded cores (9 runs per minute).
+  The short two-tone IIP3 bench takes about 2 min per corner on an idle core, so a full `make corners`
+  is about 2.5 CPU-hours: run it on all cores.
+- `make test` on 2 cores: see the CI log; budgeted under 60 min.
+
+## Packages
+
+Everything the brief names is served on this machine kind. scikit-rf and matplotlib come from PyPI into
+`build/venv`; the kit's KLayout decks run with `/opt/eda/bin/python` (it has klayout). No package is
+substituted.
 
 ## Layout of the repository
 
