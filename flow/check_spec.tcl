@@ -93,6 +93,7 @@ foreach f $files {
         incr n
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} continue
+        if {[string match x_* $line]} { incr ninfo; continue }   ;# informational, not held (may be empty)
         if {[catch {llength $line} nf] || $nf != 3} { die "$f:$n: malformed line (want 'ROW_ID CORNER VALUE'): '$line'" }
         lassign $line id corner v
         if {[string match x_* $id]} { incr ninfo; continue }

@@ -19,6 +19,7 @@ while {[gets $fh l] >= 0} {
     incr n
     set l [string trim [regsub {#.*$} $l ""]]; if {$l eq ""} continue
     lassign $l id c x
+    if {[string match x_* $id] && ![string is double -strict $x]} continue
     if {![regexp {^mc[0-9]+$} $c]} continue
     if {![string is double -strict $x]} { puts stderr "mc_stats: ERROR: $res:$n: value '$x' is not a number"; exit 2 }
     if {![info exists v($id)]} { lappend order $id }
