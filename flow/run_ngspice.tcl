@@ -13,6 +13,9 @@ set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 if {![file exists $init]} { puts stderr "run_ngspice: kit .spiceinit not found at $init"; exit 2 }
 file mkdir $rundir
 file copy -force $init [file join $rundir .spiceinit]
+# one thread per ngspice: runs go in parallel one per core, and ngspice's default two OpenMP threads
+# spin against each other on a shared core (seen here: ten times slower)
+set fh [open [file join $rundir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
 set deck [file normalize $deck]
 if {$logname eq ""} { set logname [file rootname [file tail $deck]].log }
 set log [file join [file normalize $rundir] $logname]
