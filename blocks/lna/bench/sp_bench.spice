@@ -25,8 +25,8 @@ let id1 = @n.x1.xm1.nsg13_lv_nmos[ids]*1e3
 let id3 = @n.x1.xm3.nsg13_lv_nmos[ids]*1e3
 set pw_s = "$&pw"
 echo "op: power $&pw mW, I(M1) $&id1 mA, I(M3) $&id3 mA"
-set id1_s = "$&id1"
-set id3_s = "$&id3"
+let idd_ma = -i(vdd_ideal)*1e3
+set idd_s = "$&idd_ma"
 * ---- band: 2.4-5.9 GHz, 71 points
 sp lin 71 2.4G 5.9G 1
 * S21 at 5.5 GHz: point 62 of the 50 MHz grid from 2.4 GHz
@@ -105,8 +105,7 @@ echo "s11_max_db $corner $s11_s" >> $res
 echo "stability_min $corner $&stab" >> $res
 echo "power_mw $corner $pw_s" >> $res
 * informational figures (x_: not spec rows; tracked by the Monte Carlo)
-echo "x_id_m1_ma $corner $id1_s" >> $res
-echo "x_id_m3_ma $corner $id3_s" >> $res
+echo "x_idd_ma $corner $idd_s" >> $res
 echo "x_s21_5g5_db $corner $s21_5g5_s" >> $res
 echo "# b1_min $corner $&b1min (B1 > 0 with K > 1: second check)" >> $res
 echo "# nf_xcheck $corner max|NF(sp)-NF(.noise)| $dmax_s dB at 2.4/4.15/5.9 GHz" >> $res
