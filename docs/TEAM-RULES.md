@@ -8,6 +8,6 @@
 - Everything generated goes under build/ (git-ignored). Never commit GDS, .raw, extraction output, compiled models (.osdi/.so), run databases. Small plots (PNG < 100 KB), short reports and datasheets are committed.
 - Figures count only if a bench that ran here produced them. Every checker must be shown to fail on a planted bad case. Report margins. A miss is reported, not hidden.
 - Reference documents in ../shared/reference are cited by file name, never retyped or summarised into the repo. Verified tool recipes: ../shared/notes/flow-facts.md.
-- Never -march=native. Test inputs we write: tests/cases/; from elsewhere: tests/fixtures/ with source named.
+- Never compile for the native CPU (gcc 12 miscompiles that on some hosts). Test inputs we write: tests/cases/; from elsewhere: tests/fixtures/ with source named.
 - CI machine: 2 cores, whole `make test` within 60 min. Short forms of benches for CI.
 - Results for the spec checker: plain text, one line `ROW_ID CORNER VALUE` (value in the row's unit, '#' comments). Row ids in blocks/lna/spec.tcl.
