@@ -25,6 +25,11 @@
 .param vdd=1.2
 .param l_bw=1.2n r_bw=0.1 iref_val=200u
 .param fclk=40e6 tper={1/fclk} tr=100p
+* MCU logic on the shared rail (bench aggressor, ideal): nagg copies of the register switching on the same
+* edges, so that the logic beside the LNA draws 10 uA/MHz (a small radio MCU's core logic; the register
+* alone draws 0.235 uA/MHz, 9.4 uA at 40 MHz): 43 registers in all. The spur scales as 20 log10 of the
+* charge per clock; docs/supply-study.md gives the register-alone figure and the window of nagg.
+.param nagg=42
 .include ../../../build/lna/spirals/lna_spirals.spice
 .include ../../../blocks/lna/sch/lna_core.spice
 .include ../../../build/ctrl/lna_ctrl_subckt.spice
@@ -42,6 +47,9 @@ Vsdata_ideal sdata 0 pulse(0 {vdd} {5n+tper/2} {tr} {tr} {tper-tr} {2*tper})
 Vlatch_ideal latch 0 dc 0
 Vrst_ideal rst_n 0 pwl(0 0 2n 0 {2n+tr} {vdd})
 Xctrl clk sdata latch rst_n gain gain1 bias_en vddl 0 lna_ctrl
+* the copies as an ideal bench source: nagg times the register's own supply current, drawn from the same
+* rail node (identical copies on identical edges draw identical currents)
+Fmcu_logic_aggressor vddc 0 Vctrl_ideal {nagg}
 X1 rfin rfout vddc 0 gain bias_en iref lna_core
 .options klu
 .control

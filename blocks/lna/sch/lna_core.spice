@@ -19,7 +19,7 @@ XRb1 vb1 g1 vss rppd w=1e-6 l=20e-6 b=0
 XM1 n1 g1 s1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=11 rfmode=1
 XL2 s1 vss vss sp_l2 w=8e-6 s=2.1e-6 d=103.08e-6 nr_r=2
 XM2 x1 vcas n1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=5 rfmode=1
-XL4 vdd x1 vss sp_l4 w=6e-6 s=2.1e-6 d=155.48e-6 nr_r=5
+XL4 vdd1 x1 vss sp_l4 w=6e-6 s=2.1e-6 d=155.48e-6 nr_r=5
 XRf x1 rf1 vss rppd w=1e-6 l=2u b=0
 XCf rf1 g1 cap_cmim w=6.5u l=6.5u
 XC3 x1 g3 cap_cmim w=14u l=14u
@@ -28,27 +28,30 @@ XRb2 vb2x vb2 vss rppd w=1e-6 l=10e-6 b=0
 XCb2 vb2 vss cap_cmim w=30u l=30u
 XM3 n3 g3 vss vss sg13_lv_nmos w=20u l=0.13u ng=5 m=3 rfmode=1
 XM4 x3 vcas n3 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=3 rfmode=1
-XL6 vdd x3 vss sp_l6 w=8e-6 s=2.1e-6 d=198.48e-6 nr_r=3
+XL6 vdd2 x3 vss sp_l6 w=8e-6 s=2.1e-6 d=198.48e-6 nr_r=3
 XCo x3 rfout cap_cmim w=31u l=31u
 XR2 rfout vss vss rppd w=1e-6 l=3.25u b=0
 * cascode gate bias: vdd through rppd, decoupled
-XRcas vdd vcas vss rppd w=1e-6 l=8u b=0
+XRcas vdd1 vcas vss rppd w=1e-6 l=8u b=0
 XCcas vcas vss cap_cmim w=30u l=30u
-* supply decaps
-XCd1 vdd vss cap_cmim w=50u l=50u
-XCd2 vdd vss cap_cmim w=50u l=50u
+* supply filter: the vdd pin feeds each stage through its own rppd feed resistor and decap. The feed R
+* damps the bondwire-decap resonance (Q = sqrt(L/C)/R < 1); the RC adds attenuation in band.
+XRfd1 vdd vdd1 vss rppd w=40e-6 l=1e-6 b=0 m=4
+XCd1 vdd1 vss cap_cmim w=30u l=30u m=128
+XRfd2 vdd vdd2 vss rppd w=40e-6 l=1e-6 b=0 m=4
+XCd2 vdd2 vss cap_cmim w=30u l=30u m=128
 * bias mirror
 XMB1 vb1 vb1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=2 m=1 rfmode=1
-XMen iref enb vb1 vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+XMen iref enb vb1 vdd1 sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 * bias kill: inverter en -> enb, pull vb1 low
-XMpi enb bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMpi enb bias_en vdd1 vdd1 sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMni enb bias_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMoff vb1 enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMoff2 vb2x enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * stage-2 bias: copy of iref through a PMOS mirror into diode MB2
 XMB1b pg vb1 vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2 m=1 rfmode=1
-XMP1 pg pg vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 m=1
-XMP2 vb2x pg vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 m=1
+XMP1 pg pg vdd1 vdd1 sg13_lv_pmos w=40u l=0.5u ng=8 m=1
+XMP2 vb2x pg vdd1 vdd1 sg13_lv_pmos w=40u l=0.5u ng=8 m=1
 XMB2 vb2x vb2x vss vss sg13_lv_nmos w=5.4u l=0.13u ng=1 m=1 rfmode=1
 * gain step: shunt R via switch at the interstage node
 XCg x1 gs1 cap_cmim w=20u l=20u
