@@ -21,4 +21,7 @@ proc plant {name txt re sub} {
 if {![regexp -line {^XM1 .*\mw=([0-9.]+)u} $txt -> w]} { puts stderr "faults: no XM1 w=..u in $src"; exit 1 }
 set half [expr {$w/2.0}]
 plant m1_half $txt "^(XM1 .*\\m)w=${w}u" "\\1w=${half}u"
-plant rf_open $txt {^XRf .*$} {* XRf removed (fault)}
+# Rf opened: Cf's inner node is left with no DC path; a 1 Tohm leak (ideal, fault copy only) stands in
+# for the junction leakage a real open node has, so that ngspice finds an operating point
+plant rf_open $txt {^XRf .*$} {* XRf removed (fault)
+Rleak_fault_dc rf1 vss 1e12}

@@ -62,10 +62,13 @@ test-lna: lna-spirals venv
 	  -known $(LNA_KNOWN) $(LNAO)/mc10/results.txt
 
 test-lna-faults: lna-spirals
-	@echo "== planted schematic faults at tt: M1 width halved, Rf opened"
+	@echo "== planted schematic faults: M1 width halved (tt and the ci extremes), Rf opened (tt)"
 	tclsh $(LNAB)/faults.tcl $(LNAO)/faults
-	$(LNA_RUN) -set typ -out $(LNAO)/faults/run_m1_half -sub "blocks/lna/sch/lna_core.spice build/lna/faults/m1_half/lna_core.spice" $(LNAB)/sp_bench.spice
+	$(LNA_RUN) -set ci -out $(LNAO)/faults/run_m1_half -sub "blocks/lna/sch/lna_core.spice build/lna/faults/m1_half/lna_core.spice" $(LNAB)/sp_bench.spice
 	$(LNA_RUN) -set typ -out $(LNAO)/faults/run_rf_open -sub "blocks/lna/sch/lna_core.spice build/lna/faults/rf_open/lna_core.spice" $(LNAB)/sp_bench.spice
+	@# M1 halved: NF and S11 fail at tt; S21 keeps 16.5 dB at tt (the mirror holds M1's current) and fails
+	@# at the slow-hot-low corner, where the design keeps only 0.2 dB: caught by the spec over the ci corners
 	tclsh flow/expect.tcl fail '^nf_max_db .*FAIL'  -- $(CHECK) -rows "s21_peak_db nf_max_db s11_max_db" -corners tt $(LNAO)/faults/run_m1_half/results.txt
 	tclsh flow/expect.tcl fail '^s11_max_db .*FAIL' -- $(CHECK) -rows "s21_peak_db nf_max_db s11_max_db" -corners tt $(LNAO)/faults/run_m1_half/results.txt
+	tclsh flow/expect.tcl fail '^s21_peak_db .*FAIL' -- $(CHECK) -rows "s21_peak_db" -corners "$(LNA_CI)" $(LNAO)/faults/run_m1_half/results.txt
 	tclsh flow/expect.tcl fail '^s11_max_db .*FAIL' -- $(CHECK) -rows "s11_max_db" -corners tt $(LNAO)/faults/run_rf_open/results.txt

@@ -1,12 +1,10 @@
 # Supply benches (issue 8): supply-to-output AC transfer and the control clock's spur on a shared rail.
 # Include from the top Makefile (run from the repo root; uses BUILD):
 #   include blocks/lna/bench/supply.mk
-#   make supply        full form at tt: design, proposed fix, planted faults, separate rails; docs/supply-ac.png
-#   make test-supply   CI: design decks at the ci corners (tt, ss_rwcs_cwcs_125C_1.08V, ff_rbcs_cbcs_m40C_1.32V)
-#                      through flow/corners.tcl; the bench-local fix must pass at tt; the planted fault
-#                      'second-stage decap deleted' must fail the supply row (the spur row is printed: it
-#                      does not catch it reliably); last, the checker gate on the design (recorded misses
-#                      only, blocks/lna/known-misses.txt).
+#   make supply        full form at tt: design, planted fault, register alone, separate rails; docs/supply-ac.png
+#   make test-supply   CI: the planted fault 'second-stage decap deleted' must fail both rows (tt, ff extreme);
+#                      then the checker gate on lna_core at the ci corners (tt, ss_rwcs_cwcs_125C_1.08V,
+#                      ff_rbcs_cbcs_m40C_1.32V; recorded misses only, blocks/lna/known-misses.txt).
 #                      CI spur decks are the generated short forms (20 ps step): build/supply/gen/*_short.spice.
 # Generated files: $(BUILD)/supply/.
 SUP      := $(BUILD)/supply
@@ -21,7 +19,7 @@ SUP_EXP  := tclsh flow/expect.tcl
 SUP_J    := $(shell nproc)
 SUP_RUN  := OMP_NUM_THREADS=1 tclsh flow/corners.tcl -j $(SUP_J)
 
-.PHONY: supply test-supply supply-deps supply-variants supply-fault supply-fix supply-gate
+.PHONY: supply test-supply supply-deps supply-variants supply-fault supply-gate
 # the spirals' pi models and the register's transistor-level subckt (made only when missing)
 supply-deps:
 	@test -f $(BUILD)/lna/spirals/lna_spirals.spice || tclsh $(SUPB)/gen_spirals.tcl $(BUILD)/lna/spirals/lna_spirals.spice
@@ -33,42 +31,30 @@ supply-variants: supply-deps
 	@tclsh $(SUPB)/supply_variants.tcl $(SUPG) > $(SUP)/variants.log || { cat $(SUP)/variants.log; exit 1; }
 
 supply: supply-variants
-	@echo "== supply benches, full form at tt (design, fix, planted faults, separate rails)"
+	@echo "== supply benches, full form at tt (design, planted fault, register alone, separate rails)"
 	$(SUP_RUN) -set typ -out $(SUP)/full $(SUPB)/supply_bench.spice $(SUPB)/spur_bench.spice \
-	  $(SUPG)/supply_bench_fix.spice $(SUPG)/spur_bench_fix.spice \
 	  $(SUPG)/supply_bench_nodecap.spice $(SUPG)/spur_bench_nodecap.spice \
-	  $(SUPG)/supply_bench_fix_nodecap.spice $(SUPG)/spur_bench_fix_nodecap.spice $(SUPG)/spur_bench_seprail.spice
+	  $(SUPG)/spur_bench_regonly.spice $(SUPG)/spur_bench_seprail.spice
 	@grep -h -E '^(in band|out of band|rail resonance|window|clock harmonics)' $(SUP)/full/tt/*/*.log
 	-$(SUP_CHK) $(SUP)/full/tt/supply_bench/results.txt $(SUP)/full/tt/spur_bench/results.txt
 	build/venv/bin/python $(SUPB)/supply_plot.py docs/supply-ac.png \
-	  "lna_core as is=$(SUP)/full/tt/supply_bench/supply_transfer.dat" \
-	  "Cd1/Cd2 deleted=$(SUP)/full/tt/supply_bench_nodecap/supply_transfer.dat" \
-	  "fix: Rfeed 2 ohm + 405 pF=$(SUP)/full/tt/supply_bench_fix/supply_transfer.dat"
+	  "lna_core=$(SUP)/full/tt/supply_bench/supply_transfer.dat" \
+	  "Cd2 deleted (fault)=$(SUP)/full/tt/supply_bench_nodecap/supply_transfer.dat"
 
-# bench-local fix at tt: the benches and the checker can pass
-supply-fix: supply-variants
-	@echo "== supply: proposed fix (bench-local core copy) must pass both rows at tt"
-	@$(SUP_RUN) -set typ -out $(SUP)/ci_fix $(SUPG)/supply_bench_fix.spice $(SUPG)/spur_bench_fix_short.spice
-	@$(SUP_EXP) pass 'clock_spur_dbm .*PASS' -- $(SUP_CHK) -corners tt $(SUP)/ci_fix/results.txt
-
-# planted fault 'second-stage decap deleted' (Cd1/Cd2, the decaps on stage 2's supply, plus the fix's Cdbulk),
-# on the fixed core copy, so that it is caught against a core that passes. It must FAIL both rows; the
-# spur row catches it only at the fast-cold-high corner (at tt it lands 2 dB inside the limit, see
-# docs/supply-study.md), so CI runs tt and ff. (lna_core minus Cd1/Cd2 runs in 'make supply'.)
+# planted fault 'second-stage decap deleted' (XCd2, stage 2's decap behind Rfd2): it must FAIL both rows
+# at tt and at the fast-cold-high corner (the spur row's worst)
 SUP_FAULT_C := tt ff_rbcs_cbcs_m40C_1.32V
 supply-fault: supply-variants
-	@echo "== supply: planted fault 'second-stage decap deleted': the supply row must fail; the spur row is reported"
-	@$(SUP_RUN) -set "$(SUP_FAULT_C)" -out $(SUP)/ci_fault $(SUPG)/supply_bench_fix_nodecap.spice $(SUPG)/spur_bench_fix_nodecap_short.spice
-	@$(SUP_EXP) fail "^supply_transfer_db .*FAIL" -- $(SUP_CHK) -corners "$(SUP_FAULT_C)" $(SUP)/ci_fault/results.txt
-	@# the 16-cell register is too weak an aggressor for the spur row to catch this fault reliably
-	@# (docs/supply-study.md): printed, not asserted
-	-@$(SUP_CHK) -rows clock_spur_dbm -corners "$(SUP_FAULT_C)" $(SUP)/ci_fault/results.txt | grep -E '^clock_spur_dbm'
+	@echo "== supply: planted fault 'second-stage decap deleted' must fail both rows at $(SUP_FAULT_C)"
+	@$(SUP_RUN) -set "$(SUP_FAULT_C)" -out $(SUP)/ci_fault $(SUPG)/supply_bench_nodecap.spice $(SUPG)/spur_bench_nodecap_short.spice
+	@$(SUP_EXP) fail "^supply_transfer_db .*FAIL" -- tclsh flow/check_spec.tcl -rows supply_transfer_db -corners "$(SUP_FAULT_C)" $(SUP)/ci_fault/results.txt
+	@$(SUP_EXP) fail "^clock_spur_dbm .*FAIL" -- tclsh flow/check_spec.tcl -rows clock_spur_dbm -corners "$(SUP_FAULT_C)" $(SUP)/ci_fault/results.txt
 
-# the gate: the design's own figures at the ci corners (fails while lna_core misses a row)
+# the gate: the design's own figures at the ci corners
 supply-gate: supply-variants
 	@echo "== supply: lna_core at the ci corners, rows $(SUP_ROWS)"
 	@$(SUP_RUN) -set ci -out $(SUP)/ci $(SUPB)/supply_bench.spice $(SUPG)/spur_bench_short.spice
 	$(SUP_CHK) -corners "$(SUP_CI)" -known blocks/lna/known-misses.txt $(SUP)/ci/results.txt
 
-test-supply: supply-fix supply-fault supply-gate
+test-supply: supply-fault supply-gate
 	@echo "test-supply: passed"
