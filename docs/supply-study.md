@@ -7,21 +7,62 @@ fault, proposed fix, separate rails) are generated under `build/supply/gen/` by
 `blocks/lna/bench/supply.mk`. Limits: `blocks/lna/spec.tcl` rows `supply_transfer_db` (<= -30 dB in
 band) and `clock_spur_dbm` (<= -60 dBm); the brief's figures are in `../shared/reference/brief.md`.
 
-**Status: the LNA core as it stands misses both rows.** The numbers below were produced here on
-2026-12-16 while `lna_core.spice` was still being tuned by its designer (uncommitted edits to M1, the
-spirals, Rf/Cf and R2 landed during this study); they move by a few dB between versions, and the
-conclusions did not change across the versions run. Each figure states which run it comes from
-(`build/supply/...`).
+**Status (session 2): lna_core carries the supply filter and meets both rows at the ci corners.**
+Session 1 found the core, with 7.5 pF of decap on one undamped rail, 33 dB over the supply-transfer limit
+(the record of that study follows the new figures, marked as history). The filter was then put into
+`lna_core.spice`:
 
-## How to run
+    XRfd1 vdd vdd1 vss rppd w=40e-6 l=1e-6 b=0 m=4      stage 1's feed, about 2.1 ohm (L4, Rcas, bias)
+    XCd1  vdd1 vss cap_cmim w=30u l=30u m=128            stage 1's decap, about 175 pF
+    XRfd2 vdd vdd2 vss rppd w=40e-6 l=1e-6 b=0 m=4      stage 2's feed (L6)
+    XCd2  vdd2 vss cap_cmim w=30u l=30u m=128            stage 2's decap: the 'second-stage decap'
 
-Top Makefile lines (not yet in it; the fragment is `blocks/lna/bench/supply.mk`):
+Each stage has its own feed and decap, so a second-stage decap exists as a device and the planted
+fault deletes exactly it (XCd2). The feed resistors damp the bondwire-decap resonance (Q = sqrt(L/C)/R
+below 1) and add an RC pole; DC drop 11-12 mV per stage. Tiles are 30 um because Magic's cap_cmim
+generator stops at 30 um.
 
-    include blocks/lna/bench/supply.mk
-    all: ... supply            # full form at tt, 10 ps spur step, redraws docs/supply-ac.png
-    test: ... test-supply      # CI: fix passes at tt, fault fails both rows (tt, ff), gate at the ci corners
+### Figures (runs of 2026-12-16, session 2)
 
-`test-supply` ends with the gate on lna_core itself, which fails today (both rows, see below).
+`make test-supply` (`build/supply/ci`, `build/supply/ci_fault`; spur short form, 20 ps) and `make supply`
+(`build/supply/full`, tt, 10 ps):
+
+| deck | corner | supply_transfer_db (limit -30) | clock_spur_dbm (limit -60) |
+|---|---|---|---|
+| lna_core | tt | -34.91 (margin 4.9) | -68.2 (8.2); full form -68.03 |
+| lna_core | ss_rwcs_cwcs_125C_1.08V | -37.40 (7.4) | -75.9 (15.9) |
+| lna_core | ff_rbcs_cbcs_m40C_1.32V | -33.02 (3.0) | -62.0 (2.0) |
+| fault: Cd2 deleted | tt | -21.43: FAIL by 8.6 | -55.5: FAIL by 4.5 |
+| fault: Cd2 deleted | ff_rbcs_cbcs_m40C_1.32V | -21.31: FAIL by 8.7 | -51.0: FAIL by 9.0 |
+| register alone (no MCU logic) | tt | | -99.7 |
+| separate rails (logic on its own bondwire) | tt | | -91.9 |
+
+Out of band (tt): the transfer peaks at -15.4 dB at 245 MHz (the damped bondwire-decap resonance; the
+pad rail peaks +5.6 dB at 229 MHz). With Cd2 deleted, -12.7 dB at 380 MHz. Plot: `docs/supply-ac.png`.
+
+Decap size, swept at equal split (`build/sw`, 30 um tiles, 1.37 pF each):
+
+| tiles per stage | C per stage | transfer tt | transfer ff_rbcs_cbcs_m40C_1.32V |
+|---|---|---|---|
+| 100 | 137 pF | -32.7 dB | -30.8 dB (margin 0.8) |
+| **128** | **175 pF** | **-34.9 dB** | **-33.0 dB** |
+| 150 | 206 pF | -36.3 dB | -34.4 dB |
+
+An unequal split with the same total (75 um tiles, 24+24 / 32+16 / 16+32) gave -36.3 / -35.6 / -34.8 dB at
+tt: stage 1's rail matters more (its ripple is amplified by stage 2). 128 per stage keeps 3 dB at the
+worst corner for 256 tiles (about 0.30 mm2 drawn with gaps).
+
+### The aggressor on the shared rail
+
+The control register alone (16 cells, 0.235 uA/MHz, 9.4 uA at 40 MHz) puts -99.7 dBm on the output: it
+is far too weak to test a decap. The LNA sits beside a microcontroller's logic (the brief), so the spur
+bench adds that logic as a named ideal bench part, `Fmcu_logic_aggressor`: 42 more copies of the
+register's own supply current waveform, drawn from the same rail node; 43 registers draw 10 uA/MHz
+(0.40 mA at 40 MHz), the order of a small radio MCU's core logic. The spur scales as 20 log10 of the
+charge per clock. From the table: the design keeps the row up to 2 dB more charge (54 registers,
+12.7 uA/MHz, ff) and the fault fails it down to 4.5 dB less at tt (25 registers, 5.9 uA/MHz) or 9 dB less
+at ff (15 registers). The value 10 uA/MHz was chosen as a round MCU figure and then the window was
+measured; it was not tuned. A real MCU's logic would sit on its own supply pad (separate rails: -91.9 dBm).
 
 ## Bondwire model (ideal bench parts `Rvdd_bondwire`, `Lvdd_bondwire`)
 
@@ -36,7 +77,9 @@ Top Makefile lines (not yet in it; the fragment is `blocks/lna/bench/supply.mk`)
 The supply is an ideal 1.2 V source (`Vsup_ideal`, ac 1 in the AC bench); ground (vss) is ideal, i.e. a
 perfect down-bond/ground: ground bounce is not modelled (see "What is not covered").
 
-## Supply-to-output transfer, lna_core as it is
+## Session 1 record (core without the filter; history, superseded by the figures above)
+
+### Supply-to-output transfer, lna_core as it was
 
 Decoupling in the core: Cd1 + Cd2 (cap_cmim 50x50 um each, 3.75 pF each, 7.5 pF) on the one vdd net,
 which feeds L4 (stage 1's load), L6 (stage 2's load) and Rcas. Total rail capacitance seen by the
@@ -65,7 +108,7 @@ Limit -30 dB: **misses by 32-36 dB** (worst ff, margin -35.7 dB). Two causes, bo
 Deleting Cd1/Cd2 gives +2.0 dB (tt), -0.2 dB (ss), +3.6 dB (ff): no better than the design, because the
 resonance then moves up to 1.7-1.8 GHz and its skirt covers the band: still 30-34 dB over the limit.
 
-## What the core needs (for the designer of lna_core; demonstrated only in a bench-local copy)
+### What the core needs (for the designer of lna_core; demonstrated only in a bench-local copy)
 
 An LC low-pass with the bondwire must give >= 37 dB at 2.4 GHz: f0 <= about 0.28 GHz, so C >= about
 260 pF with 1.2 nH. Then the resonance (now near 0.2 GHz, Z0 = sqrt(L/C) about 1.7 ohm) must be damped.
@@ -115,7 +158,7 @@ Where area is dear, the alternative is a larger series R on stage 1's feed only 
 amplifies), e.g. an RC of 5-10 ohm with 100-200 pF; that moves stage 1's drain bias by 35-70 mV and is
 the core designer's call.
 
-## Clock spur on the shared rail
+### Clock spur on the shared rail
 
 The control register (`lna_ctrl`, 16 kit stdcells, transistor level from `make -C blocks/ctrl subckt`)
 and the LNA core share the rail after the bondwire; the register drives the LNA's gain and bias_en pins.
@@ -159,7 +202,7 @@ With the proposed filter the shared rail is as good as separate rails (-99.9 dBm
 pads for the LNA and the logic anyway (their ground is the next coupling path, not modelled here), and
 the core filter above for the supply row, which separate pads do not help.
 
-## Planted fault: 'second-stage decap deleted'
+### Planted fault: 'second-stage decap deleted'
 
 lna_core has no separate second-stage decap: Cd1 and Cd2 sit on the one vdd net that feeds L6 (stage 2's
 load) as well as L4. They are the decaps serving stage 2 and the fault deletes both. **The designer
@@ -186,7 +229,7 @@ resonance moves to about 1.6-1.9 GHz and the 73 mVpp rail ripple sits mostly bel
 corner. A heavier, still honest aggressor (the MCU's own logic) would make the spur row a sharper
 detector.
 
-## Latest CI run (`make test-supply`, 2 cores pinned with taskset, 02:54-02:58, loaded machine)
+### Latest CI run (`make test-supply`, 2 cores pinned with taskset, 02:54-02:58, loaded machine)
 
 | step | result | wall time |
 |---|---|---|
@@ -209,7 +252,8 @@ the supply row as the detector for this fault and revise the brief's fault wordi
 
 - Ground: vss is ideal (no ground bondwire, no substrate coupling). On a real die the logic's ground
   current and the substrate are likely the larger spur paths.
-- One aggressor: the 16-cell control register only, not the microcontroller's logic; its 9 uA is
-  tiny, so spur levels for a whole MCU scale up with its charge per clock.
+- One aggressor waveform: the 16-cell register's, scaled to 10 uA/MHz (see above).
 - One bondwire value (1.2 nH, 0.1 ohm); no package, board or supply-source impedance; ideal 1.2 V.
-- The bench-local fix is not the design: the rows stay failing until lna_core carries it.
+- The MCU logic is modelled by scaling the register's current (identical copies, same edges); a real
+  block's current shape and its own decap differ.
+- The filter is in the schematic; its layout (256 MIM tiles, two feed resistors) is in blocks/lna/layout.
