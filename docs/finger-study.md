@@ -263,3 +263,19 @@ so the CPP mechanism cannot be simulated at all before extraction.
 - CI short form: `make -C analysis/finger_study check`. It runs `check_short.tcl` on
   `chosen.txt`, which must pass, and on `tests/cases/finger_study_bad_nfmin.txt`, which must
   fail.
+
+## Reconciliation with the final LNA (session 2)
+The study chose Wf = 2 um for a 730 um M1 at 6.84 uA/um. The LNA that met the corners has a 220 um M1
+as `w=20u ng=5 m=11` (Wf = 4 um, 11 separately fed cells), so the two differ. Run here on the final
+core (`corners.tcl -set typ -sub` with M1 as `w=10u ng=5 m=22`, same 220 um, everything else equal;
+`build/lna/wf2`), against the design (`make test-lna`, tt):
+
+| M1 | Wf | I(supply) | peak S21 | NF max | S11 max | flatness |
+|---|---|---|---|---|---|---|
+| w=20u ng=5 m=11 (design) | 4 um | 7.99 mA | 18.57 dB | 3.11 dB | -10.76 dB | 2.10 dB |
+| w=10u ng=5 m=22 | 2 um | 7.33 mA | 18.27 dB | 3.29 dB | -11.20 dB | 2.29 dB |
+
+With the bias mirror unchanged (MB1 has 3.4 um fingers), the 2 um device draws 8 % less current
+(narrow-width threshold shift), and the LNA's NF is 0.18 dB worse: in the LNA the current lost
+outweighs the 2 um cell's lower gate resistance. The design keeps 4 um fingers; a 2 um M1 would need
+MB1 resized to the same finger width, which was not done.
