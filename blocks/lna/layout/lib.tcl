@@ -208,7 +208,9 @@ proc lay::rppd {w l x y id {align centre}} {
             dict set out $n [list [expr {$x+$lx-0.43}] [expr {$y+$ly-0.3}] [expr {$x+$lx+0.43}] [expr {$y+$ly+0.3}]]
             # CntB.h1 (kit deck): metal1 must enclose the head's contact bar by 0.05 um; the kit
             # generator leaves 0.025 at the outer end, so widen the head's metal1 here
-            lay::rect metal1 [expr {$x+$lx-0.48}] [expr {$y+$ly-0.18}] [expr {$x+$lx+0.48}] [expr {$y+$ly+0.18}]
+            # (over the whole head: the bar is w - 0.14 wide)
+            set hm [expr {max(0.48, $w/2.0 - 0.02)}]
+            lay::rect metal1 [expr {$x+$lx-$hm}] [expr {$y+$ly-0.18}] [expr {$x+$lx+$hm}] [expr {$y+$ly+0.18}]
         }
     }
     return $out

@@ -95,6 +95,9 @@ proc spadv {model} {
 for {set gi 0} {$gi <= $ng_} {incr gi} { set spw($gi) 0.0 }
 foreach d $order { if {[string match sp_* [lindex $d 1]]} { set spw($grp([lindex $d 0])) [expr {$spw($grp([lindex $d 0])) + [spadv [lindex $d 1]]}] } }
 set ymax 0.0
+# a cap of more tiles than this goes to the decap block (Cin, 16 tiles, stays in the row)
+set decap_min 16
+set decaps {}
 proc addpad {net x y} { global pads; lappend pads [list $net $x $y m3] }
 # pads already on metal4 (cap terminals): the riser starts there without via3
 proc addpad4 {net x y} { global pads; lappend pads [list $net $x $y m4] }
@@ -168,23 +171,35 @@ foreach d $order {
         }
         rppd {
             set w [expr {[num [dict get $pars w]]*1e6}]; set l [expr {[num [dict get $pars l]]*1e6}]
-            set Rx [expr {$x + 2.5}]
-            set R [lay::rppd $w $l $Rx 0.0 $name bottom]
-            lassign [dict get $R R1] a0 a1 a2 a3
-            lassign [dict get $R R2] c0 c1 c2 c3
+            set m [expr {[dict exists $pars m] ? [dict get $pars m] : 1}]
             lassign $nodes n1 n2
-            # R1 (upper head) -> stub right, R2 (lower head) -> stub left
-            foreach {hb net dx} [list [dict get $R R1] $n1 1.5 [dict get $R R2] $n2 -1.5] {
-                lassign $hb h0 h1 h2 h3
-                lay::via 2 3 $h0 $h1 $h2 $h3
-                set px [expr {$Rx + $dx}]
-                lay::rect metal3 [expr {min($px,($h0+$h2)/2.0)-0.3}] $h1 [expr {max($px,($h0+$h2)/2.0)+0.3}] $h3
-                addpad $net $px [expr {($h1+$h3)/2.0}]
+            # m parallel resistors stacked in one column (rings share a band), each its own device
+            # (as MOS m): same pad x for all, so the risers of one net merge; a wide head gets
+            # via2 and a metal3 strap over its full width (low-ohm feeds)
+            set hw [expr {max(2.5, $w/2.0 + 1.0)}]
+            set Rx [expr {$x + $hw}]
+            set ry 0.0
+            for {set i 0} {$i < $m} {incr i} {
+                set id [expr {$m > 1 ? "${name}_$i" : $name}]
+                set R [lay::rppd $w $l $Rx $ry $id bottom]
+                # R1 (upper head) -> stub right, R2 (lower head) -> stub left
+                foreach {hb net dx} [list [dict get $R R1] $n1 1.5 [dict get $R R2] $n2 -1.5] {
+                    lassign $hb h0 h1 h2 h3
+                    if {$w > 2.0} {
+                        set hc [expr {($h0+$h2)/2.0}]
+                        set h0 [expr {$hc - $w/2.0 + 0.1}]; set h2 [expr {$hc + $w/2.0 - 0.1}]
+                    }
+                    lay::via 2 3 $h0 $h1 $h2 $h3
+                    set px [expr {$Rx + $dx}]
+                    lay::rect metal3 [expr {min($px,($h0+$h2)/2.0)-0.3}] $h1 [expr {max($px,($h0+$h2)/2.0)+0.3}] $h3
+                    addpad $net $px [expr {($h1+$h3)/2.0}]
+                }
+                lassign [dict get $R ring] r0 r1 r2 r3
+                set ymax [expr {max($ymax, $r3)}]
+                set ry [expr {$r3 - 0.3}]
+                lappend cdl "R$id $n1 $n2 [format %g [expr {260.0*$l/$w}]] \$SUB=vss \$\[rppd\] w=[format %g $w]e-6 l=[format %g $l]e-6 b=0 m=1"
             }
-            lassign [dict get $R ring] r0 r1 r2 r3
-            set ymax [expr {max($ymax, $r3)}]
-            set x [expr {$Rx + 2.5 + $gap}]
-            lappend cdl "R$name $n1 $n2 [format %g [expr {260.0*$l/$w}]] \$SUB=vss \$\[rppd\] w=[format %g $w]e-6 l=[format %g $l]e-6 b=0 m=1"
+            set x [expr {$Rx + $hw + $gap}]
         }
         cap_cmim {
             set w [expr {[num [dict get $pars w]]*1e6}]; set l [expr {[num [dict get $pars l]]*1e6}]
@@ -192,9 +207,15 @@ foreach d $order {
             set k 1
             while {$w/$k > 30.0 || $l/$k > 30.0 || abs(round($w/$k/0.01)*0.01 - $w/$k) > 1e-9} { incr k; if {$k > 10} { error "cap $name: no tiling" } }
             set tw [expr {$w/$k}]; set tl [expr {$l/$k}]
-            # k*k tiles in one row (kx x ky = k*k x 1): a low device row keeps the risers to the
+            set m [expr {[dict exists $pars m] ? [dict get $pars m] : 1}]
+            # many tiles (supply decaps): a 2-D array in the decap block under the device row
+            if {$k*$k*$m > $decap_min} {
+                lappend decaps [list $name $ntop $nbot $tw $tl [expr {$k*$k*$m}]]
+                continue
+            }
+            # k*k*m tiles in one row (kx x ky = k*k*m x 1): a low device row keeps the risers to the
             # channel short
-            set kx [expr {$k*$k}]; set ky 1
+            set kx [expr {$k*$k*$m}]; set ky 1
             set tp [expr {$tw + 1.2 + 3.0}]         ;# tile pitch (plates + 3 um)
             set tq [expr {$tl + 1.2 + 3.0}]
             set x0 [expr {$x + 0.6}]
@@ -276,6 +297,8 @@ foreach pd $pads {
     lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+0.5}] $n 0.3]
     lappend m4 [list [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}] $n "riser $n x=$px"]
     lappend m4 [list [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}] $n "track pad $n x=$px"]
+    # cap terminal stacks (via4-6, 2 x 2 um) are metal4 too
+    if {$kind eq "m4"} { lappend m4 [list [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] $n "cap stack $n x=$px"] }
 }
 # metal4 spacing (kit M4.b 0.21 um) between shapes of different nets: edge-to-edge gap of two
 # boxes (negative on both axes = overlap = short); spacing margin 0.01 um for the grid
@@ -292,6 +315,95 @@ proc m4free {box net} {
         if {[lindex $r 4] ne $net && [m4gap $box $r] < 0.22} { return 0 }
     }
     return 1
+}
+
+# ---------------- decap block under the device row
+# Each big decap is a 2-D array of tiles (rows x nc, the last row partial), side by side over the
+# row's width. Tiles are meshed: metal5 bars join bottom plates, metal6 bars join top plates, along
+# rows and columns. Terminals leave the top row upwards: metal6 tab + via4-6 stack (top plate),
+# metal5 tab + via4 (bottom plate), each onto a 2 um metal4 riser straight up to the net's track,
+# at x clear of every metal4 shape of the device row (the riser list `m4`, checked below).
+if {[llength $decaps]} {
+    set xrow $x
+    foreach g [array names grx0] { set xrow [expr {max($xrow, $grx0($g) + $spw($g))}] }
+    select top cell
+    set ymin [lindex [box values] 1]
+    set dgap 5.0
+    set nd [llength $decaps]
+    set dtop [expr {$ymin - 8.0}]     ;# top edge of the top row's bottom plates
+    set xd 0.0
+    foreach dc $decaps {
+        lassign $dc name ntop nbot tw tl nt
+        set tp [expr {$tw + 1.2 + 3.0}]; set tq [expr {$tl + 1.2 + 3.0}]
+        set ncmax [expr {max(1, int(floor((($xrow + $dgap)/$nd - $dgap + 3.0)/$tp)))}]
+        set rows [expr {int(ceil(double($nt)/$ncmax))}]
+        set nc [expr {int(ceil(double($nt)/$rows))}]
+        array unset tile
+        set t 0
+        for {set j 0} {$j < $rows} {incr j} {
+            for {set i 0} {$i < $nc && $t < $nt} {incr i; incr t} {
+                set cx [expr {$xd + 0.6 + $tw/2.0 + $i*$tp}]
+                set cy [expr {$dtop - 0.6 - $tl/2.0 - $j*$tq}]
+                set tile($i,$j) [lay::cap $tw $tl $cx $cy ${name}_${i}_$j]
+                lappend cdl "C${name}_${i}_$j $ntop $nbot cap_cmim w=[format %g $tw]e-6 l=[format %g $tl]e-6 m=1"
+            }
+        }
+        foreach key [array names tile] {
+            lassign [split $key ,] i j
+            lassign [dict get $tile($i,$j) bot] p0 p1 p2 p3
+            lassign [dict get $tile($i,$j) top] q0 q1 q2 q3
+            set my [expr {($p1+$p3)/2.0}]
+            set r [expr {$i+1}]
+            if {[info exists tile($r,$j)]} {
+                lassign [dict get $tile($r,$j) bot] n0 n1 n2 n3
+                lay::rect metal5 [expr {$p2-0.1}] [expr {$my-1.0}] [expr {$n0+0.1}] [expr {$my+1.0}]
+                lassign [dict get $tile($r,$j) top] n0 n1 n2 n3
+                lay::rect metal6 [expr {$q2-0.2}] [expr {$q3-2.2}] [expr {$n0+0.2}] [expr {$q3-0.2}]
+            }
+            set b [expr {$j+1}]
+            if {[info exists tile($i,$b)]} {
+                # tile (i,b) is the one below
+                lassign [dict get $tile($i,$b) bot] n0 n1 n2 n3
+                lay::rect metal5 [expr {$q0+0.5}] [expr {$n3-0.1}] [expr {$q0+2.5}] [expr {$p1+0.1}]
+                lassign [dict get $tile($i,$b) top] n0 n1 n2 n3
+                lay::rect metal6 [expr {$q2-2.2}] [expr {$n3-0.2}] [expr {$q2-0.2}] [expr {$q1+0.2}]
+            }
+        }
+        # risers: up to nrs per net, spread over the top row, each where its metal4 is clear
+        set nrs 6
+        foreach {net side} [list $ntop top $nbot bot] {
+            set got 0
+            for {set s 0} {$s < $nc && $got < $nrs} {incr s} {
+                # try tiles in a spread order: the nrs evenly spaced ones first
+                set i [expr {($s % $nrs) * $nc / $nrs + $s / $nrs}]
+                if {$i >= $nc || [info exists used($name,$i,$side)]} continue
+                lassign [dict get $tile($i,0) top] q0 q1 q2 q3
+                lassign [dict get $tile($i,0) bot] p0 p1 p2 p3
+                set rx [expr {$side eq "top" ? $q0+1.5 : $p2-1.5}]
+                set ty0 [expr {$p3 + 2.0}]
+                set rb [list [expr {$rx-1.0}] $ty0 [expr {$rx+1.0}] [expr {$ty($net)+0.5}]]
+                set clear 1
+                foreach r $m4 { if {[m4gap $rb $r] < 0.5} { set clear 0; break } }
+                if {!$clear} continue
+                set used($name,$i,$side) 1
+                if {$side eq "top"} {
+                    lay::rect metal6 [expr {$rx-1.0}] [expr {$q3-0.5}] [expr {$rx+1.0}] [expr {$ty0+2.0}]
+                    lay::via 4 6 [expr {$rx-1.0}] $ty0 [expr {$rx+1.0}] [expr {$ty0+2.0}]
+                } else {
+                    lay::rect metal5 [expr {$rx-1.0}] [expr {$p3-0.5}] [expr {$rx+1.0}] [expr {$ty0+2.0}]
+                    lay::via 4 5 [expr {$rx-1.0}] $ty0 [expr {$rx+1.0}] [expr {$ty0+2.0}]
+                }
+                lay::rect metal4 {*}$rb
+                lay::via 3 4 [expr {$rx-1.0}] [expr {$ty($net)-0.5}] [expr {$rx+1.0}] [expr {$ty($net)+0.5}]
+                set tx0($net) [expr {min($tx0($net),$rx)}]; set tx1($net) [expr {max($tx1($net),$rx)}]
+                lappend m4 [list {*}$rb $net "decap $name riser $net x=$rx"]
+                incr got
+            }
+            if {$got == 0} { puts "lna_core: ERROR decap $name: no clear riser for $net" }
+            puts "lna_core: decap $name: $rows x $nc tiles ($nt), $got risers on $net"
+        }
+        set xd [expr {$xd + $nc*$tp - 3.0 + $dgap}]
+    }
 }
 
 # ---------------- spirals, top row
