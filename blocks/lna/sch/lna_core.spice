@@ -36,10 +36,12 @@ XRcas vdd1 vcas vss rppd w=1e-6 l=8u b=0
 XCcas vcas vss cap_cmim w=30u l=30u
 * supply filter: the vdd pin feeds each stage through its own rppd feed resistor and decap. The feed R
 * damps the bondwire-decap resonance (Q = sqrt(L/C)/R < 1); the RC adds attenuation in band.
+* Decaps are thin-oxide NMOS (gate on the rail, 13600 um2 each, about 230 pF at 17 fF/um2): MIM at
+* 1.5 fF/um2 would need more than the kit's recommended MIM area per chip (MIM.gR, 174800 um2).
 XRfd1 vdd vdd1 vss rppd w=40e-6 l=1e-6 b=0 m=4
-XCd1 vdd1 vss cap_cmim w=30u l=30u m=128
+XCd1 vss vdd1 vss vss sg13_lv_nmos w=2720u l=5u ng=68 m=1
 XRfd2 vdd vdd2 vss rppd w=40e-6 l=1e-6 b=0 m=4
-XCd2 vdd2 vss cap_cmim w=30u l=30u m=128
+XCd2 vss vdd2 vss vss sg13_lv_nmos w=2720u l=5u ng=68 m=1
 * bias mirror
 XMB1 vb1 vb1 vss vss sg13_lv_nmos w=6.8u l=0.13u ng=2 m=1 rfmode=1
 XMen iref enb vb1 vdd1 sg13_lv_pmos w=20u l=0.13u ng=4 m=1
