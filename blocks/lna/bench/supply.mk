@@ -30,14 +30,14 @@ supply-variants: supply-deps
 	@mkdir -p $(SUP)
 	@tclsh $(SUPB)/supply_variants.tcl $(SUPG) > $(SUP)/variants.log || { cat $(SUP)/variants.log; exit 1; }
 
-supply: supply-variants
+supply: supply-variants venv
 	@echo "== supply benches, full form at tt (design, planted fault, register alone, separate rails)"
 	$(SUP_RUN) -set typ -out $(SUP)/full $(SUPB)/supply_bench.spice $(SUPB)/spur_bench.spice \
 	  $(SUPG)/supply_bench_nodecap.spice $(SUPG)/spur_bench_nodecap.spice \
 	  $(SUPG)/spur_bench_regonly.spice $(SUPG)/spur_bench_seprail.spice
 	@grep -h -E '^(in band|out of band|rail resonance|window|clock harmonics)' $(SUP)/full/tt/*/*.log
 	-$(SUP_CHK) $(SUP)/full/tt/supply_bench/results.txt $(SUP)/full/tt/spur_bench/results.txt
-	build/venv/bin/python $(SUPB)/supply_plot.py docs/supply-ac.png \
+	$(VENV)/bin/python $(SUPB)/supply_plot.py docs/supply-ac.png \
 	  "lna_core=$(SUP)/full/tt/supply_bench/supply_transfer.dat" \
 	  "Cd2 deleted (fault)=$(SUP)/full/tt/supply_bench_nodecap/supply_transfer.dat"
 

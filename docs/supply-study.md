@@ -7,6 +7,55 @@ fault, proposed fix, separate rails) are generated under `build/supply/gen/` by
 `blocks/lna/bench/supply.mk`. Limits: `blocks/lna/spec.tcl` rows `supply_transfer_db` (<= -30 dB in
 band) and `clock_spur_dbm` (<= -60 dBm); the brief's figures are in `../shared/reference/brief.md`.
 
+**Status (session 3): the decaps are thin-oxide NMOS; both rows pass at the ci corners.**
+
+The session-2 filter (below, kept as history) used 2 x 128 MIM tiles (230400 um2). The kit's full DRC deck
+flags that: rule MIM.gR, "max. recommended total MIM area per chip 174800 um2"; the core drew 243339 um2.
+The rule is not waived, so the decaps changed device:
+
+    XRfd1 vdd vdd1 vss rppd w=40e-6 l=1e-6 b=0 m=4                  stage 1's feed, about 2.1 ohm
+    XCd1  vss vdd1 vss vss sg13_lv_nmos w=2720u l=5u ng=68 m=1       stage 1's decap, gate on the rail
+    XRfd2 vdd vdd2 vss rppd w=40e-6 l=1e-6 b=0 m=4                  stage 2's feed
+    XCd2  vss vdd2 vss vss sg13_lv_nmos w=2720u l=5u ng=68 m=1       the 'second-stage decap'
+
+Why NMOS: measured here (ngspice, tt, 1.2 V on the gate, source/drain/bulk at 0) an sg13_lv_nmos
+10u/10u gives 1.69 pF (16.9 fF/um2, 11x cap_cmim) at 0.1-5 GHz with 40 nA of gate leakage per
+100 um2, so each 13600 um2 decap holds about 230 pF and leaks about 5 uA. 40 um fingers of 5 um length
+keep the channel's series resistance near 1 ohm, which adds to the rppd feed's damping.
+
+First tried: MIM within the budget (174800 um2 less the other caps' 12900 um2: at most 179 tiles).
+Splits of 179 tiles, supply_transfer_db (`build/split`, sp rows unchanged):
+
+| Cd1 / Cd2 tiles, feed R | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V |
+|---|---|---|---|
+| 50 / 128, 2 / 2 ohm | -29.2 | -31.9 | -27.5 |
+| 90 / 88, 8 / 2 ohm | -31.9 | -33.5 | -30.3 (margin 0.3) |
+| 100 / 78, 4 / 4 ohm | -31.8 | -34.1 | -29.9 |
+| NMOS 1360u/5u each (6800 um2) | -28.7 | -29.8 | -28.2 |
+| NMOS 2000u/5u each (10000 um2) | -32.1 | -33.2 | -31.6 |
+| **NMOS 2720u/5u each (13600 um2)** | **-34.8** | **-36.0** | **-34.3** |
+
+No MIM split keeps more than 0.3 dB at the fast corner; the NMOS pair keeps 4.3 dB in 2 x 13600 um2 of
+gate (two 390 x 45 um cells in the device row). Core area fell from 0.985 to 0.925 mm2.
+
+### Figures (runs of 2026-12-16, session 3, NMOS decaps)
+
+| deck | corner | supply_transfer_db (limit -30) | clock_spur_dbm (limit -60) |
+|---|---|---|---|
+| lna_core | tt | -34.82 (margin 4.8) | -68.1 (8.1); full form -67.94 |
+| lna_core | ss_rwcs_cwcs_125C_1.08V | -35.95 (6.0) | -74.5 (14.5) |
+| lna_core | ff_rbcs_cbcs_m40C_1.32V | -34.31 (4.3) | -63.3 (3.3) |
+| fault: Cd2 deleted | tt | -21.43: FAIL by 8.6 | -55.5: FAIL by 4.5 |
+| fault: Cd2 deleted | ff_rbcs_cbcs_m40C_1.32V | -21.41: FAIL by 8.6 | -51.1: FAIL by 8.9 |
+| register alone (no MCU logic) | tt | | -99.6 |
+| separate rails (logic on its own bondwire) | tt | | -91.9 |
+
+Out of band (tt): the transfer peaks at -15.3 dB at 245 MHz (the damped bondwire-decap resonance; the
+pad rail peaks +5.7 dB at 229 MHz); 10 MHz: -47.4 dB. Plot: `docs/supply-ac.png`. Spur rows: 
+`make test-supply` (short form, 20 ps) and `make supply` (full, tt, 10 ps).
+
+## Session 2 record (MIM decaps; history: fails kit rule MIM.gR)
+
 **Status (session 2): lna_core carries the supply filter and meets both rows at the ci corners.**
 Session 1 found the core, with 7.5 pF of decap on one undamped rail, 33 dB over the supply-transfer limit
 (the record of that study follows the new figures, marked as history). The filter was then put into
