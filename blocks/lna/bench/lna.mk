@@ -40,10 +40,12 @@ corners: lna-spirals
 	-$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
 	  -md $(LNAO)/corners/verdict.md -title "Schematic over the full corner set (short benches)" $(LNAO)/corners/results.txt
 
-mc: lna-spirals
+mc: lna-spirals venv
 	@echo "== LNA Monte Carlo: 30 runs, seeds 1-30, process and mismatch"
 	$(LNA_RUN) -set mc1x30 -out $(LNAO)/mc $(LNAB)/sp_bench.spice
 	tclsh flow/mc_stats.tcl -md docs/mc.md $(LNAO)/mc/results.txt
+	$(VENV)/bin/python $(LNAB)/mc_plot.py $(LNAO)/mc/results.txt docs/mc-hist.png
+	@printf '\nHistograms: docs/mc-hist.png (blocks/lna/bench/mc_plot.py).\n' >> docs/mc.md
 
 test-lna: lna-spirals venv
 	@echo "== LNA short benches at $(LNA_CI)"

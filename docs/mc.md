@@ -103,3 +103,5 @@ x_s21_5g5_db:
        19.11 | 
        19.44 | ##
 ```
+
+Histograms: docs/mc-hist.png (blocks/lna/bench/mc_plot.py).
