@@ -184,6 +184,8 @@ foreach c $corners {
         set b [file rootname [file tail $deck]]
         set f $out/$c/$b/$rname
         if {![file exists $f]} { puts "corners: $c/$b wrote no $rname"; continue }
+        # a failed run (its own validity check said ERROR) may have written figures first: drop them
+        if {![file exists $out/$c/$b/done]} { puts "corners: $c/$b FAILED: its figures are not gathered"; continue }
         set fh [open $f]
         while {[gets $fh l] >= 0} {
             set l [string trim [regsub {#.*$} $l ""]]

@@ -9,6 +9,7 @@ test-corners:
 	@tclsh flow/corners.tcl -set ci -out $(BUILD)/test/corners_inc tests/cases/corner_toy_inc.spice
 	@tclsh flow/expect.tcl pass 'ordered' -- tclsh tests/corner_order.tcl $(BUILD)/test/corners_inc/results.txt
 	@tclsh flow/expect.tcl fail "bad corner name 'tt_hot'" -- tclsh flow/corners.tcl -set tt_hot -out $(BUILD)/test/corners_bad tests/cases/corner_toy.spice
+	@$(MAKE) -s test-corners-invalid
 
 # Monte Carlo through the same runner: same seed, same numbers; different seeds, different numbers.
 test-mc-runner:
@@ -17,3 +18,9 @@ test-mc-runner:
 	@tclsh flow/corners.tcl -set mc1x3 -out $(BUILD)/test/mc_b tests/cases/corner_toy.spice
 	@tclsh flow/expect.tcl pass 'same' -- tclsh tests/mc_repeat.tcl $(BUILD)/test/mc_a/results.txt $(BUILD)/test/mc_b/results.txt
 	@tclsh flow/expect.tcl fail 'not a number' -- tclsh flow/mc_stats.tcl tests/cases/mc_bad_value.txt
+
+# a run that wrote a figure and then failed its own validity check: the runner exits non-zero, drops
+# that figure, and the checker then reports the row MISSING (FAIL) at that corner
+test-corners-invalid:
+	@tclsh flow/expect.tcl fail "corners: tt/corner_toy_invalid FAILED: its figures are not gathered" -- tclsh flow/corners.tcl -set tt -out $(BUILD)/test/corners_invalid tests/cases/corner_toy_invalid.spice
+	@tclsh flow/expect.tcl fail "^power_mw .*MISSING at tt" -- tclsh flow/check_spec.tcl -rows power_mw -corners tt $(BUILD)/test/corners_invalid/results.txt
