@@ -1,8 +1,14 @@
 #!/usr/bin/env tclsh
-# run_pex.tcl LAYOUT.mag OUTDIR ?rc|r|both? -- Magic parasitic extraction (flow-facts recipe).
+# run_pex.tcl LAYOUT.mag OUTDIR ?VIEWS? -- Magic parasitic extraction (flow-facts recipe).
+#   VIEWS: a list of rc r c, or `both` (= rc r, the default)
 #   rc: flatten, extract do resistance, extract all, ext2sim, extresist all,
-#       ext2spice extresist on, cthresh 0.01 rthresh 1          -> OUTDIR/TOP_rc.spice
+#       ext2spice extresist on, cthresh 0.01 rthresh 1          -> OUTDIR/rc/TOP_rc_raw.spice (Magic's)
+#       then flow/pex_fix_c.tcl removes extresist's capacitance double count (RTimothyEdwards/magic
+#       issue 550: every coupling cap also added to both ends' ground cap) -> OUTDIR/rc/TOP_rc.spice
+#       (before 2026-12 the raw file was the RC view: docs/extraction-study.md, history sections)
 #   r : the same with the capacitance dropped (cthresh infinite) -> OUTDIR/TOP_r.spice
+#   c : lumped C incl. coupling, no resistance extraction, no extresist -> OUTDIR/c/TOP_c.spice
+#       (the reference of flow/check_pex_c.tcl)
 # Each file holds `.subckt TOP_rc|TOP_r PORTS...`. The port order is Magic's port index order
 # (the `port make N` order of the generator), not the schematic's: this script prints it and
 # writes it as a comment line `* PORTS: ...` at the top; a bench must instantiate by that order.
@@ -11,19 +17,34 @@
 # NAME.geom in the layout's spiral/ folder are removed before extraction; their lead stubs stay, so the spiral terminals
 # remain ports/nets -- a post-layout bench connects the spiral's pi model there.
 # Prints one line per view: PEX TOP view: devices=N R=N C=N ports=... time=Ts ; exit 1 on failure.
-if {[llength $argv] < 2} { puts stderr "usage: run_pex.tcl LAYOUT.mag OUTDIR ?rc|r|both?"; exit 2 }
+if {[llength $argv] < 2} { puts stderr "usage: run_pex.tcl LAYOUT.mag OUTDIR ?VIEWS (rc r c | both)?"; exit 2 }
 lassign $argv mag od mode
 if {$mode eq ""} { set mode both }
 set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set mag [file normalize $mag]; set od [file normalize $od]
 set top [file rootname [file tail $mag]]
-set views [expr {$mode eq "both" ? {rc r} : [list $mode]}]
+set views [expr {$mode eq "both" ? {rc r} : $mode}]
 set fail 0
 foreach v $views {
     set wd $od/$v
     file delete -force $wd; file mkdir $wd
-    set ct [expr {$v eq "rc" ? "0.01" : "infinite"}]
+    set ct [expr {$v eq "r" ? "infinite" : "0.01"}]
+    # view c: lumped C (coupling included), no resistance extraction, no extresist
+    if {$v eq "c"} {
+        set rx "extract all\next2spice lvs\next2spice cthresh $ct"
+    } else {
+        set rx "extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh $ct
+ext2spice rthresh 1
+ext2spice extresist on"
+    }
     set fh [open $wd/pex.tcl w]
     puts $fh "addpath [file dirname $mag]
 foreach d \[glob -nocomplain -type d [file dirname $mag]/*\] { addpath \$d }
@@ -54,16 +75,7 @@ select top cell
 flatten ${top}_$v
 load ${top}_$v
 select top cell
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh $ct
-ext2spice rthresh 1
-ext2spice extresist on
+$rx
 ext2spice -o $wd/${top}_$v.spice
 quit -noprompt"
     close $fh
@@ -73,6 +85,15 @@ quit -noprompt"
     set dt [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
     set f $wd/${top}_$v.spice
     if {![file exists $f]} { puts "PEX $top $v: FAIL no netlist (see $wd/magic.log) time=${dt}s"; set fail 1; continue }
+    if {$v eq "rc"} {
+        # extresist double count (magic issue 550): Magic's raw RC netlist is kept as TOP_rc_raw.spice,
+        # the flow's RC view is the corrected one (flow/pex_fix_c.tcl); until 2026-12 the raw file was the view
+        file rename -force $f $wd/${top}_rc_raw.spice
+        if {[catch {exec tclsh [file dirname [file normalize [info script]]]/pex_fix_c.tcl $wd/${top}_rc_raw.spice $f} msg]} {
+            puts "PEX $top $v: FAIL capacitance correction: $msg"; set fail 1; continue
+        }
+        puts [lindex [split $msg \n] end]
+    }
     set fh [open $f]; set t [read $fh]; close $fh
     regsub -all {\n\+} $t { } tj
     if {![regexp -line {^\.subckt (\S+)(.*)$} $tj -> nm ports]} { puts "PEX $top $v: FAIL no subckt in $f"; set fail 1; continue }

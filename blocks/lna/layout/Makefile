@@ -51,7 +51,9 @@ lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap
 	$(MAKE) lna-pex PEX_VIEWS='pre rc'
 	@echo "LNA layout sign-off: all passed"
 
-# RC and R-only extraction of the LNA (flow/run_pex.tcl) and the post-layout bench
+# RC, R-only and lumped-C extraction of the LNA (flow/run_pex.tcl); flow/check_pex_c.tcl holds the RC
+# view's per-net total C to the lumped-C view (and must fail on Magic's raw, double-counted RC netlist);
+# then the post-layout bench
 # (blocks/lna/bench/pex_bench.tcl: pre-layout, R-only, RC; PEX_VIEWS adds `split`). Uses the lna build
 # when it is newer than the schematic, else regenerates the layout (no DRC/LVS) first.
 PEX_VIEWS ?= pre split r rc
@@ -59,7 +61,9 @@ LNADIR := $(OUT)/lna_core
 lna-pex:
 	@if [ ! -f $(LNADIR)/lna_core.mag ] || [ $(ROOT)/blocks/lna/sch/lna_core.spice -nt $(LNADIR)/lna_core.mag ] || [ $(ROOT)/blocks/lna/bench/gen_spirals.tcl -nt $(LNADIR)/lna_core.mag ]; then \
 	  $(B) -cell lna_core -drc 0 -lvs 0 $(OV); fi
-	tclsh $(ROOT)/flow/run_pex.tcl $(LNADIR)/lna_core.mag $(LNADIR)/pex
+	tclsh $(ROOT)/flow/run_pex.tcl $(LNADIR)/lna_core.mag $(LNADIR)/pex 'rc r c'
+	$(EXPECT) pass 'check_pex_c: PASS' -- tclsh $(ROOT)/flow/check_pex_c.tcl $(LNADIR)/pex/rc/lna_core_rc.spice $(LNADIR)/pex/c/lna_core_c.spice
+	$(EXPECT) fail 'check_pex_c: FAIL' -- tclsh $(ROOT)/flow/check_pex_c.tcl $(LNADIR)/pex/rc/lna_core_rc_raw.spice $(LNADIR)/pex/c/lna_core_c.spice
 	$(EXPECT) pass 'pex_bench: PASS' -- tclsh $(ROOT)/blocks/lna/bench/pex_bench.tcl -layout $(LNADIR) -views '$(PEX_VIEWS)'
 
 pex:
