@@ -12,7 +12,8 @@
 #   split the schematic with every rfmode=1 device split into its single fingers (m*ng devices of
 #         w/ng, ng=1, rfmode=1): the device view the extraction gives, without any parasitic
 #   r     Magic R-only extraction (flow/run_pex.tcl), spirals as their pi models at the lead stubs
-#   rc    Magic RC extraction, same
+#   rc    Magic RC extraction, same (the corrected netlist: flow/pex_fix_c.tcl removes extresist's
+#         capacitance double count; Magic's raw netlist is pex/rc/lna_core_rc_raw.spice)
 # Extracted transistors come out as single fingers without rfmode: every extracted finger whose gate
 # node is the gate net of a schematic rfmode=1 device and whose w/l is that device's finger gets
 # rfmode=1 appended (post-processing, counted and printed). `.option rshunt=1e12` in r/rc/split.

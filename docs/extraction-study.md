@@ -1,5 +1,104 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
+## Third floorplan, 2026-12-16: extraction corrected, retune attempted (current)
+
+Layout: the committed generator at 8e1055c (thin-oxide decaps), schematic md5 da669e57 (unchanged by this
+step). `make -C blocks/lna/layout lna`: build lna_core PASS (kit DRC clean, kit LVS match, guard ring).
+`make -C blocks/lna/layout lna-pex PEX_VIEWS='pre rc'`, tt, 27 C, 1.2 V, NF at 300.15 K.
+
+### 1. Each capacitance counted once (flow/pex_fix_c.tcl, flow/check_pex_c.tcl)
+
+The double count of the diagnostic section below (RTimothyEdwards/magic issue 550) exists in this Magic
+(8.3.629): for every net that `extresist` splits into subnodes, the written ground capacitance is the
+`.ext` node capacitance **plus** the sum of that net's coupling capacitors, and the coupling capacitors
+are written as well. Per-net totals (ground + coupling, subnodes merged; `flow/check_pex_c.tcl` output,
+fF) against the lumped-C extraction of the same layout (new view `c` of flow/run_pex.tcl: no
+`extract do resistance`, no `extresist`):
+
+| net | ground, raw RC | coupling | ground, lumped C | ground, corrected RC |
+|---|---|---|---|---|
+| x1 (L4_lb) | 83.58 | 47.03 | 35.92 | 36.56 |
+| g3 (L5_la) | 49.11 | 9.76 | 39.42 | 39.35 |
+| x3 (L6_lb) | 78.32 | 35.52 | 41.87 | 42.80 |
+| n1 | 136.53 | 116.98 | 18.63 | 19.55 |
+| s1 (L2_la) | 110.22 | 84.13 | 25.46 | 26.09 |
+| g1 (L1_lb) | 93.83 | 30.52 | 63.57 | 63.31 |
+| g1a (L1_la) | 172.61 | 46.27 | 126.34 | 126.34 |
+| rfin | 98.85 | 45.18 | 48.93 | 53.67 |
+| all nets (total incl. coupling) | 7997.9 | | 6607.1 | 6613.7 |
+
+Correction (`flow/pex_fix_c.tcl`, run by flow/run_pex.tcl on the rc view): for each net with resistors,
+every capacitor to ground is scaled by (Cg - Cc)/Cg, where Cg is the net's written ground C and Cc the sum
+of its coupling capacitors, both from the RC netlist alone (Magic's spread of C over the subnodes is
+kept). 25 nets, 1384.2 fF removed of 6583.2 fF. The corrected ground C equals Magic's own `.ext` node
+record of the rc run (rfin 53.6866 fF in both). Magic's raw netlist stays beside it as
+`pex/rc/lna_core_rc_raw.spice`.
+
+Check (`flow/check_pex_c.tcl RC LUMPED`, in `lna-pex`, so in `lna-ci`): per net, total and ground C of
+the RC view within max(5 %, 5 fF) of the lumped-C view. Corrected: 36 nets ok, PASS. Planted bad case,
+the raw netlist: 24 nets fail, FAIL (expected, held by flow/expect.tcl). The 5 fF floor is for rfin: with
+`extract do resistance` Magic gives rfin 53.7 fF of substrate C in its `.ext` node record against
+48.9 fF without (4.7 fF, 5.0 %), not an extresist effect; every other net agrees within 1 fF.
+
+| figure (tt) | prelayout | RC raw (before) | RC corrected (after) |
+|---|---|---|---|
+| S21 flatness 2.4-5.9 GHz (dB, <= 3) | 2.099 | 15.321 | 11.224 |
+| S21 peak (dB, >= 15) | 18.570 | 19.509 | 19.237 |
+| S21 at 5.5 GHz (dB) | 18.108 | 6.487 | 10.253 |
+| NF max (dB, <= 4) | 3.109 | 4.730 | 3.658 |
+| S11 max (dB, <= -10) | -10.761 | -6.800 | -9.400 |
+| min(K, mu) (> 1) | 1.111 | 1.063 | 1.079 |
+| power (mW) | 9.601 | 9.595 | 9.595 |
+
+So about a third of the RC flatness miss (15.3 -> 11.2 dB) and most of the NF miss (4.73 -> 3.66 dB,
+now a pass) were the double count. Flatness and S11 still miss post-layout.
+
+### 2. Post-layout retune: did not converge, schematic left unchanged
+
+Tuning proxy (build/tune, not committed): the schematic plus every lumped-C capacitor of the `c` view
+between schematic nets (spiral stub pins mapped to their nets), sp_bench at tt; about 0.6 s a run
+against about 5 min for the RC bench. On the committed values it gives flatness 9.80 dB, S21 at 5.5 GHz
+11.88, NF 3.70, S11 -8.86 (corrected RC: 11.22, 10.25, 3.66, -9.40): it tracks the RC view but is
+1.4 dB optimistic on flatness.
+
+Which parasitic sets the miss (proxy, each group's capacitors removed in turn; flatness / S21 at 5.5 GHz):
+none removed 9.80 / 11.88; without x1's 6.46 / 13.95; without g3's 6.57 / 15.10; without x3's 9.62 / 12.07;
+without n1's 9.36; without g1a+rfin's S11 -8.86 -> -10.36; without x1, g3 and x3 together 3.14 / 16.71.
+The interstage tank (x1 83 fF total, of which 31 fF is x1-n1 coupling inside the M2 array; g3 49 fF)
+sets flatness; g1a (126 fF to ground, Cin's bottom plate) and rfin set S11.
+
+Coordinate searches over Cin, Cex, Cf, C3, Co, the outer diameters of L1, Lsh, L4, L5, L6 and (one run)
+M1-M4 cell counts and Rf, each holding the pre-layout rows at tt and at ss_rwcs_cwcs_125C_1.08V (peak
+S21 >= 15.22 dB to keep the 0.19 dB margin) and, in the later runs, ff_rbcs_cbcs_m40C_1.32V:
+
+| search (best point) | pre tt flat / S11 | proxy flat / S11 / NF | pre ss peak / flat | pre ff flat / S11 |
+|---|---|---|---|---|
+| committed values | 2.10 / -10.76 | 9.80 / -8.86 / 3.70 | 15.19 / 2.56 | 2.74 / -10.39 |
+| proxy only, peak >= 15.8 (Cin 224, L4 168, L5 224, L1 152 um ...) | not held | 1.93 / -11.69 / 3.51 | not held | not held |
+| all corners + proxy flatness, 17 knobs incl. M1-M4, Rf | 3.59 / -10.48 | 5.11 / -11.24 / 3.42 | 15.28 / 3.94 | - |
+| pre tt/ss held hard, proxy flatness minimised | 2.70 / -11.40 | 10.02 / -9.78 / 3.71 | 15.22 / 2.11 | - |
+| proxy S11 only (Cin 112, Cf 6.0, C3 13.0, L1 86.38, Lsh 179.72, L6 244.88 um) | 2.27 / -10.41 | 10.31 / -11.21 / 3.71 | 15.35 / 2.06 | **4.08 / -9.66** |
+| same with ff held | 2.67 / -10.77 | 10.41 / -10.71 / 3.71 | 15.51 / 2.84 | **3.13** / -10.34 |
+| input knobs only (Cin, Cex, L1, Lsh), ff held | 2.11 / -10.70 | 9.80 / -8.81 / 3.70 | 15.19 / 2.57 | 2.74 / -10.42 |
+| x1/g3/x3 parasitics halved (what-if), tank + input knobs, all held | 1.74 / -11.54 | 6.42 / -9.46 / 3.50 | 15.21 / 2.21 | 2.86 / -10.31 |
+
+Reading: no set of drawn values meets the rows both pre-layout (at the ci corners) and post-layout. About
+130 fF on the interstage nodes lowers the high-band resonance; retuning L4/L5/C3 for it moves the
+pre-layout high peak out of band (pre flatness 4.3 dB with L5 at 210 um), and a lower-Q interstage costs
+the gain that the ss corner no longer has (0.19 dB). Even with those parasitics halved the proxy stays at
+6.4 dB. The input can be rematched for the extracted g1a/rfin (proxy S11 -11.2 dB) only by detuning the
+pre-layout match at ff (S11 -9.66 dB, flatness 4.08 dB). So no schematic change is committed; the
+post-layout flatness (11.2 dB) and S11 (-9.40 dB) misses stand. What would close them is layout, not
+values: the interstage cluster (M2 drain, C3, M3 gate, L4/L5 leads) drawn compact so that x1 and g3 carry
+well under half of today's 83 + 49 fF, and Cin with its bottom plate on rfin (not g1a) or a smaller Cin
+area at the same value, before another retune.
+
+Pre-layout at the ci corners (`make test-lna`, unchanged schematic): see the run recorded in the commit
+of this section.
+
+## Second and first floorplans (history; RC numbers there are Magic's raw, double-counted netlist)
+
+
 Like the original's PEX comparison (Figure 9 table of the paper in
 ../shared/reference/000_97c04516f8a885f6.txt), the same measurements are run on the schematic and on
 the extracted layout. Generated by `make -C blocks/lna/layout lna-pex` (layout from
@@ -30,7 +129,7 @@ blocks/lna/sch/lna_core.spice; first floorplan md5 914f66c3, second floorplan th
 
 ## Results (tt, 27 C, 1.2 V)
 
-### Second floorplan (current, `blocks/lna/layout/lna_core.tcl`, signal-flow groups)
+### Second floorplan (was current; `blocks/lna/layout/lna_core.tcl`, signal-flow groups)
 
 Kit DRC full deck 0 errors, kit LVS match, check_guard pass; planted faults (`make -C blocks/lna/layout
 test lna-fault-short lna-fault-guard lna-fault-m4gap`) still caught. Cell 1725.7 x 363.7 um = 0.628 mm2
