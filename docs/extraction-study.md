@@ -93,8 +93,11 @@ values: the interstage cluster (M2 drain, C3, M3 gate, L4/L5 leads) drawn compac
 well under half of today's 83 + 49 fF, and Cin with its bottom plate on rfin (not g1a) or a smaller Cin
 area at the same value, before another retune.
 
-Pre-layout at the ci corners (`make test-lna`, unchanged schematic): see the run recorded in the commit
-of this section.
+Pre-layout at the ci corners (`make test-lna LNA_J=3`, unchanged schematic, 2026-12-16, exit 0):
+flatness 2.099 / 2.555 / 2.74 dB, peak S21 18.57 / 15.19 / 21.08 dB, NF 3.109 / 3.741 / 2.752 dB,
+S11 -10.76 / -10.36 / -10.39 dB, power 9.601 / 7.858 / 11.62 mW, min(K, mu) 1.111 / 1.105 / 1.086 at
+tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V; IIP3 (-11.38 dBm) and IP1dB (-21.33 dBm) at ss are
+the recorded known misses; 10-run MC all rows pass (worst peak S21 16.8 dB).
 
 ## Second and first floorplans (history; RC numbers there are Magic's raw, double-counted netlist)
 
