@@ -46,11 +46,15 @@ The single source is `blocks/lna/spec.tcl`; `flow/check_spec.tcl` holds every be
 
 See `docs/datasheet.md` (generated) and `blocks/lna/README.md`. Misses of the specification are
 recorded with their reasons in `blocks/lna/known-misses.txt`; CI fails on any miss not recorded there
-and on a recorded miss that has started to pass. In short: the schematic meets every S-parameter, noise,
-stability and power row at typical and at the two CI extremes; IIP3 and IP1dB miss at slow-hot-low;
-power (12.6 mW) and peak S21 (14.98 dB) miss at a few of the 57 corners; supply-to-output transfer
-misses by about 33 dB (the fix, a damped 405 pF rail, is proven only in a bench copy); the layout is
-DRC clean and LVS matched, but after RC extraction flatness and S11 miss (docs/extraction-study.md).
+and on a recorded miss that has started to pass. In short:
+- Schematic: every S-parameter, noise, stability and power row passes at typical and at the two CI
+  extremes; IIP3 and IP1dB miss at slow-hot-low (recorded). Over the 57 corners see `docs/corners.md`.
+- Supply: `lna_core` carries its own filter (2 ohm rppd feed and a 230 pF thin-oxide NMOS decap per stage);
+  supply-to-output transfer and the clock spur pass at the CI corners (worst -34.3 dB and -63.3 dBm, both
+  at fast-cold-high; `docs/supply-study.md`).
+- Layout: 2438 x 379 um = 0.925 mm2, kit DRC clean (full deck, density left to the chip), kit LVS match.
+  After RC extraction (each capacitance counted once, `docs/extraction-study.md`) flatness (11.2 dB) and
+  S11 (-9.4 dB) miss at typical: the block is not signed off post-layout.
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 

@@ -5,6 +5,27 @@ Two-stage cascode-cascode LNA for 2.4-5.9 GHz on IHP SG13G2 1.2 V, the architect
 L-section output match, large output shunt resistor) moved to a lower band. Figures below are from the
 benches in `bench/` as run here at typical (mos_tt, res_typ, cap_typ, 27 C, 1.2 V).
 
+## Status (2026-12-16, session 3)
+
+| row (limit) | tt | worst of the CI corners | post-layout RC, tt |
+|---|---|---|---|
+| flatness (<= 3 dB) | 2.10 | 2.74 (ff_rbcs_cbcs_m40C_1.32V) | 11.22: miss |
+| peak S21 (>= 15 dB) | 18.57 | 15.19 (ss_rwcs_cwcs_125C_1.08V) | 19.24 |
+| NF max (<= 4 dB) | 3.11 | 3.74 (ss) | 3.66 |
+| S11 max (<= -10 dB) | -10.76 | -10.36 (ss) | -9.40: miss |
+| min(K, mu) (> 1) | 1.111 | 1.086 (ff) | 1.079 |
+| power (<= 12 mW) | 9.60 | 11.62 (ff) | 9.60 |
+| IIP3 (>= -10 dBm), short bench | -7.63 | -11.38 (ss): recorded miss | - |
+| IP1dB (>= -20 dBm), short bench | -18.07 | -21.33 (ss): recorded miss | - |
+| supply transfer (<= -30 dB) | -34.82 | -34.31 (ff) | - |
+| clock spur (<= -60 dBm) | -68.1 | -63.3 (ff) | - |
+
+Sources: `make test-lna`, `make test-supply`, `make -C blocks/lna/layout lna-ci` (docs/extraction-study.md).
+The supply filter is part of the core: per stage a 4 x rppd feed (about 2.1 ohm) and a thin-oxide NMOS
+decap (w 2720 um, l 5 um, 68 fingers, about 230 pF; docs/supply-study.md says why not MIM). Layout:
+0.925 mm2, kit DRC clean, kit LVS match. 57 corners: docs/corners.md; Monte Carlo: docs/mc.md. The
+sections below are the design record of earlier sessions.
+
 ## Files
 | file | what |
 |---|---|
