@@ -144,7 +144,11 @@ foreach id $ids {
     }
     if {[llength $missing]} {
         puts "$head [join $parts { }] | MISSING at [join $missing ,] FAIL"; incr fails
-        lappend mdrows "$mdh [join [lmap c $req_corners {expr {[info exists val($id,$c)] ? [format %.4g $val($id,$c)] : {missing}}}] { | }] | - | - | **FAIL** (missing) |"
+        # many corners: one cell (count and the missing ones) so the table keeps its columns
+        set cells [expr {[llength $req_corners] > 6 ? "[llength $parts] of [llength $req_corners] corners; missing at [join $missing {, }] |" : "[join [lmap c $req_corners {expr {[info exists val($id,$c)] ? [format %.4g $val($id,$c)] : {missing}}}] { | }] |"}]
+        set wtxt [expr {$worst eq "" ? "-" : "[format %.4g $worst] ($wc)"}]
+        set mtxt [expr {$worst eq "" ? "-" : [format %+.3g [margin $op $worst $lim]]}]
+        lappend mdrows "$mdh $cells $wtxt of those present | $mtxt | **FAIL** (missing) |"
         continue
     }
     set ok 1; set unknown {}; set stale {}
