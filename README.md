@@ -58,10 +58,10 @@ and on a recorded miss that has started to pass. In short:
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 
-- `make mc`: 30 sp-bench runs in 27 s on 6 cores (about 66 runs per minute).
-- 57-corner sp bench (the sp part of `make corners`): 378 s on 3 loaded cores (9 runs per minute).
-  The short two-tone IIP3 bench takes about 2 min per corner on an idle core, so a full `make corners`
-  is about 2.5 CPU-hours: run it on all cores.
+- `make corners`: 57 corners x 3 short benches = 171 ngspice runs in 35 min 34 s wall on 5 jobs
+  (4.8 runs per minute; the two-tone IIP3 runs are about 2 min each, the sp runs about 2 s).
+- `make mc`: 30 sp-bench runs in 7.8 s on 2 jobs (230 runs per minute).
+- `make lna-typ` (full sp, two-tone IIP3 and P1dB at tt): 10 min 14 s on 3 jobs.
 - `make test` on 2 cores: see the CI log; budgeted under 60 min.
 
 ## Packages
