@@ -65,12 +65,15 @@ datasheet:
 	-tclsh flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm" -corners tt -md $(BUILD)/datasheet/supply.md \
 	  $(BUILD)/supply/full/tt/supply_bench/results.txt $(BUILD)/supply/full/tt/spur_bench/results.txt
 	-tclsh flow/check_spec.tcl -rows "$(LNA_ROWS)" -corners "$(LNA_CI)" -known $(LNA_KNOWN) -md $(BUILD)/datasheet/ci.md $(LNAO)/ci/results.txt
+	-tclsh flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm" -corners "$(SUP_CI)" -md $(BUILD)/datasheet/supply_ci.md \
+	  $(BUILD)/supply/ci/results.txt
 	tclsh flow/datasheet.tcl docs/datasheet.md \
 	  "{Schematic at typical (tt, typ R/C, 27 C, 1.2 V), full benches} $(LNAO)/typ/verdict.md" \
 	  "{Schematic at tt and the two CI extremes, short benches (make test-lna)} $(BUILD)/datasheet/ci.md" \
 	  "{Schematic over the full corner set (57 corners, short benches)} $(LNAO)/corners/verdict.md" \
 	  "{Monte Carlo, 30 runs, process and mismatch} docs/mc.md" \
-	  "{Supply rows at typical} $(BUILD)/datasheet/supply.md" \
+	  "{Supply rows at typical, full forms (make supply)} $(BUILD)/datasheet/supply.md" \
+	  "{Supply rows at tt and the two CI extremes (spur bench short form; make test-supply)} $(BUILD)/datasheet/supply_ci.md" \
 	  "{After layout: pre-layout, R-only and RC extraction at typical} $(BUILD)/datasheet/pex.md" \
 	  "{Core area (laid-out bounding box)} $(BUILD)/datasheet/area.md"
 
