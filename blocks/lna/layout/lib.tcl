@@ -266,6 +266,11 @@ proc lay::mos_cell {name type w ng m l} {
     # long gates (l > 0.2): the kit's gate-contact metal2 widens over the strip ends, 0.15 um
     # from full-length strip vias (M2.b inside the kit cell): shorten the strip via columns
     if {!$small && $l > 0.2} { set extra {viasrc 80 viadrn 80} }
+    # short gates, fingers >= 2.4 um (the RF devices): drain via1/metal2 only on the upper part of
+    # each drain strip (under the drain strap at +yd), source via1/metal2 only on the lower part
+    # (under the source strap at -yd): drain and source metal2 no longer run side by side over the
+    # full finger (drain-source coupling, e.g. x1-n1 inside M2); the kit's "-" anchor is the top end
+    if {!$small && $l <= 0.2 && $wf >= 2.4} { set extra {viasrc +40 viadrn -40} }
     set cd [lay::gen $type [concat [list w $wf l $l nf $ng guard 1 conn_gates 1] $extra]]
     set inf [lay::mos_info $cd]
     lassign [dict get $inf ring] rx0 ry0 rx1 ry1
