@@ -283,6 +283,13 @@ set ch0 [expr {$ymax + 4.0}]
 set tpitch 2.2
 set i 0
 foreach n $nets { set ty($n) [expr {$ch0 + $i*$tpitch}]; incr i }
+# track layer: the interstage and output tank nets run on metal5 (higher above the substrate than
+# metal3: less capacitance to ground on the nodes that set the high-band gain); device risers
+# (metal4) join them through via3 + via4, spiral risers (metal5) directly. No other metal5 may
+# cross these tracks (checked below with the metal4 boxes).
+foreach n $nets { set trl($n) metal3 }
+foreach n {x1 g3 x3} { if {[info exists ty($n)]} { set trl($n) metal5 } }
+set m5 {}
 set chtop [expr {$ch0 + ($i-1)*$tpitch + 0.5}]
 set xspan(min) 1e9
 foreach n $nets { set tx0($n) 1e9; set tx1($n) -1e9 }
@@ -293,6 +300,7 @@ foreach pd $pads {
     if {$kind eq "m3"} { lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}] }
     lay::rect metal4 [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}]
     lay::via 3 4 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}]
+    if {$trl($n) eq "metal5"} { lay::via 4 5 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}] }
     set tx0($n) [expr {min($tx0($n),$px)}]; set tx1($n) [expr {max($tx1($n),$px)}]
     lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+0.5}] $n 0.3]
     lappend m4 [list [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}] $n "riser $n x=$px"]
@@ -459,6 +467,7 @@ foreach sp $spl {
             lappend pexpins [list "${name}_[expr {$net eq $nla ? {la} : {lb}}]" metal7 {*}[lmap v [list $sx [expr {$sy-1.5}] [expr {$sx+3.0}] [expr {$sy+1.5}]] {format %.3f $v}]]
         }
         lay::rect metal5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] $sy
+        lappend m5 [list [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] $sy $net "spiral $name riser $net x=$rx"]
         lay::via 3 5 [expr {$rx-0.5}] [expr {$ty($net)-0.5}] [expr {$rx+0.5}] [expr {$ty($net)+0.5}]
         set tx0($net) [expr {min($tx0($net),$rx)}]; set tx1($net) [expr {max($tx1($net),$rx)}]
         lappend risers [list $rx [expr {$ty($net)-0.5}] [expr {$ty($net)+0.5}] $net 0.5]
@@ -511,6 +520,16 @@ for {set a 0} {$a < [llength $m4]} {incr a} {
         }
     }
 }
+# metal5 tracks against every metal5 spiral riser of another net (kit M5.b 0.21 um)
+foreach n $nets {
+    if {$trl($n) ne "metal5" || $tx0($n) > $tx1($n)} continue
+    set tb [list [expr {$tx0($n)-0.5}] [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]]
+    foreach r $m5 {
+        if {[lindex $r 4] eq $n} continue
+        set g [m4gap $tb $r]
+        if {$g < 0.21 - 1e-6} { puts "lna_core: ERROR metal5 [expr {$g < 0 ? {short} : [format {gap %.3f um} $g]}]: track $n / [lindex $r 5]"; incr bad }
+    }
+}
 # tracks; ports run to the left end of the channel and carry the labels
 set xleft -10.0
 # RF ports keep short tracks: their pin sits on the track's own left end
@@ -519,7 +538,7 @@ set pi 1
 foreach n $nets {
     if {$tx0($n) > $tx1($n)} continue
     set a [expr {$n in $ports && $n ni $rfports ? $xleft : $tx0($n)-0.5}]
-    lay::rect metal3 $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
+    lay::rect $trl($n) $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
 }
 # track report (each net's channel track: y, x span, length in um; informative)
 foreach n $nets { if {$tx0($n) <= $tx1($n)} { puts [format "lna_core: track %-8s y %6.1f x %7.1f .. %7.1f len %6.1f" $n $ty($n) $tx0($n) $tx1($n) [expr {$tx1($n)-$tx0($n)}]] } }
@@ -528,7 +547,7 @@ foreach n $nets { if {$tx0($n) <= $tx1($n)} { puts [format "lna_core: track %-8s
 foreach n $nets {
     if {$n in $ports || $tx0($n) > $tx1($n)} continue
     lay::bx [expr {$tx0($n)-0.5}] [expr {$ty($n)-0.5}] [expr {$tx0($n)+0.5}] [expr {$ty($n)+0.5}]
-    label $n c metal3
+    label $n c $trl($n)
 }
 foreach n $ports {
     set a [expr {$n in $rfports ? $tx0($n)-0.5 : $xleft}]
