@@ -1,6 +1,53 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
-## Third floorplan, 2026-12-16: extraction corrected, retune attempted (current)
+## Fourth floorplan, 2026-12-16: layout-only parasitic cuts on the tank nets (current)
+
+Schematic unchanged (blocks/lna/sch, gen_spirals.tcl untouched). Each step: `make -C blocks/lna/layout lna`
+(build lna_core PASS: kit DRC clean, kit LVS match, guard ring), then `make -C blocks/lna/layout lna-pex
+PEX_VIEWS='pre rc'` (tt, 27 C, 1.2 V, corrected RC). Lumped-C figures (fF) from the `c` view netlist
+(nets named after the spiral stubs: x1 = L4_lb, g3 = L5_la, x3 = L6_lb, s1 = L2_la).
+
+1. RF MOS cells (lib.tcl `lay::mos_cell`, l <= 0.2 um, fingers >= 2.4 um: M1-M4, Msw, MB1...): the kit
+   cell is asked for drain via1/metal2 on the upper 40 % of each drain strip only (`viadrn -40`, under the
+   drain strap at +yd) and source via1/metal2 on the lower 40 % (`viasrc +40`, under the source strap).
+   Drain and source metal2 no longer run side by side over the whole finger, and the drain strap crosses
+   only metal1 of the source strips. Coupling x1-n1 31.4 -> 16.9, x3-n3 18.8 -> 10.2, s1-n1 69.2 -> 37.1.
+2. Channel tracks of x1, g3, x3 on metal5 instead of metal3 (device risers join through via3 + via4,
+   spiral risers directly; the generator stops on any metal5 spiral riser of another net within
+   0.21 um of these tracks). Ground C x1 35.8 -> 35.0, g3 39.1 -> 36.8, x3 41.8 -> 38.9.
+
+| figure (tt, postlayout_rc) | before (3rd floorplan, rerun) | after 1 | after 1+2 (HEAD) |
+|---|---|---|---|
+| S21 flatness 2.4-5.9 GHz (dB, <= 3) | 11.224 | 11.000 | 10.834 |
+| S21 peak (dB) | 19.237 | 19.240 | 19.222 |
+| S21 at 5.5 GHz (dB) | 10.253 | 10.499 | 10.655 |
+| NF max (dB, <= 4) | 3.658 | 3.599 | 3.582 |
+| S11 max (dB, <= -10) | -9.400 | -9.448 | -9.449 |
+| mu min (> 1) | 1.079 | 1.103 | 1.106 |
+| power (mW) | 9.595 | 9.595 | 9.595 |
+
+Pre-layout unchanged (flatness 2.099, S11 -10.761). `make -C blocks/lna/layout test lna-ci` at HEAD:
+all passed (test cell, planted faults, check_pex_c, pex_bench). Area (`flow/gds_area.py`): 2438.11 x
+379.39 um, 0.925 mm2 (limit 1.2); Magic bbox 2438.1 x 374.4 um before and after (no size change).
+
+Why so little: the remaining ground C of the tank nets is mostly edge (fringe) capacitance, set by
+wire length, not by layer or width. Per Magic's `.ext` node record of x1 (after 2): metal5 561 um of
+perimeter (track about 285, L4 lead riser about 140), metal4 344 um (device risers from the device row
+up to the channel, about 40 um each), metal6 597 um2 (C3 and Cg top plates); at about 27-37 aF/um of
+edge (kit extract tech) that is roughly 15, 10 and 9 fF. Narrowing a track saves only its area term
+(7 aF/um2 on metal5). g3 carries 690 um of metal5 edge (208 um track, C3 bottom plate, L5 riser).
+Not done, and why:
+- Cin with its bottom plate on rfin: the kit LVS MIM extractor clears equivalent terminals
+  (`libs.tech/klayout/tech/lvs/rule_decks/custom_mim_extractor.lvs`), so a flipped Cin no longer matches
+  the schematic's `XCin rfin g1a` with top = rfin; not done. g1a's 126 fF is the Cin bottom plates:
+  16 tiles of 24 um (kit cap_cmim limit 30 um a side), about 10300 um2 and 1800 um of metal5 edge.
+- Moving C3 next to M3 (short g3) lengthens x1 by the same amount (x1 and g3 are about equally
+  sensitive, proxy of the third floorplan); not tried.
+What still misses post-layout: flatness (10.83 dB, limit 3) and S11 (-9.45 dB, limit -10). Closing it
+needs a different floorplan (interstage cluster M2 / Rf / Cg / C3 / M3 with the L4 and L5 leads met at
+one point instead of a shared channel, device risers shortened), not layer choices.
+
+## Third floorplan, 2026-12-16: extraction corrected, retune attempted (history)
 
 Layout: the committed generator at 8e1055c (thin-oxide decaps), schematic md5 da669e57 (unchanged by this
 step). `make -C blocks/lna/layout lna`: build lna_core PASS (kit DRC clean, kit LVS match, guard ring).
