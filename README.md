@@ -53,8 +53,8 @@ and on a recorded miss that has started to pass. In short:
   supply-to-output transfer and the clock spur pass at the CI corners (worst -34.3 dB and -63.3 dBm, both
   at fast-cold-high; `docs/supply-study.md`).
 - Layout: 2438 x 379 um = 0.925 mm2, kit DRC clean (full deck, density left to the chip), kit LVS match.
-  After RC extraction (each capacitance counted once, `docs/extraction-study.md`) flatness (11.2 dB) and
-  S11 (-9.4 dB) miss at typical: the block is not signed off post-layout.
+  After RC extraction (each capacitance counted once, `docs/extraction-study.md`) flatness (10.8 dB) and
+  S11 (-9.45 dB) miss at typical (R-only: flatness 3.59 dB, also a miss): the block is not signed off post-layout.
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 

@@ -9,11 +9,11 @@ benches in `bench/` as run here at typical (mos_tt, res_typ, cap_typ, 27 C, 1.2 
 
 | row (limit) | tt | worst of the CI corners | post-layout RC, tt |
 |---|---|---|---|
-| flatness (<= 3 dB) | 2.10 | 2.74 (ff_rbcs_cbcs_m40C_1.32V) | 11.22: miss |
-| peak S21 (>= 15 dB) | 18.57 | 15.19 (ss_rwcs_cwcs_125C_1.08V) | 19.24 |
-| NF max (<= 4 dB) | 3.11 | 3.74 (ss) | 3.66 |
-| S11 max (<= -10 dB) | -10.76 | -10.36 (ss) | -9.40: miss |
-| min(K, mu) (> 1) | 1.111 | 1.086 (ff) | 1.079 |
+| flatness (<= 3 dB) | 2.10 | 2.74 (ff_rbcs_cbcs_m40C_1.32V) | 10.83: miss |
+| peak S21 (>= 15 dB) | 18.57 | 15.19 (ss_rwcs_cwcs_125C_1.08V) | 19.22 |
+| NF max (<= 4 dB) | 3.11 | 3.74 (ss) | 3.58 |
+| S11 max (<= -10 dB) | -10.76 | -10.36 (ss) | -9.45: miss |
+| min(K, mu) (> 1) | 1.111 | 1.086 (ff) | 1.106 |
 | power (<= 12 mW) | 9.60 | 11.62 (ff) | 9.60 |
 | IIP3 (>= -10 dBm), short bench | -7.63 | -11.38 (ss): recorded miss | - |
 | IP1dB (>= -20 dBm), short bench | -18.07 | -21.33 (ss): recorded miss | - |
