@@ -17,14 +17,7 @@ if {[llength $argv] < 2} { puts stderr "usage: pex_fix_c.tcl IN.spice OUT.spice 
 lassign $argv fin fout
 foreach {k v} [lrange $argv 2 end] { set o($k) $v }
 set gnd $o(-gnd)
-proc num {v} {
-    set v [string tolower $v]
-    array set sfx {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    if {[regexp {^([-+0-9.e]+)(meg|[afpnumkg])?} $v -> a s]} { return [expr {$s ne "" ? $a*$sfx($s) : double($a)}] }
-    error "bad number $v"
-}
-proc base {n} { regsub {\.[tn]\d+$} $n {} n; return $n }
-proc add {dv k c} { upvar $dv d; dict set d $k [expr {([dict exists $d $k] ? [dict get $d $k] : 0.0)+$c}] }
+source [file join [file dirname [file normalize [info script]]] pex_lib.tcl]
 set fh [open $fin]; set t [read $fh]; close $fh
 regsub -all {\n\+} $t { } t
 set lines [split $t \n]
