@@ -3,6 +3,7 @@
 #   corners     every bench's short form at the full corner set (57 corners, docs/corners.md)
 #   mc          30-run fixed-seed Monte Carlo of the sp bench, docs/mc.md
 #   test-lna    CI: short forms at tt and the two ci extremes, scikit-rf check, 10-run MC, checker
+#   test-lna-worst   CI: sp bench at the worst corners the 57-corner run found (S21, power, flatness)
 #   test-lna-faults  CI: planted schematic faults (M1 width halved, Rf opened) must be caught
 LNAB   := blocks/lna/bench
 LNAO   := $(BUILD)/lna
@@ -15,7 +16,7 @@ LNA_KNOWN := blocks/lna/known-misses.txt
 CHECK   := tclsh flow/check_spec.tcl
 VENV    := $(BUILD)/venv
 
-.PHONY: venv lna-spirals lna-typ corners mc test-lna test-lna-faults
+.PHONY: venv lna-spirals lna-typ corners mc test-lna test-lna-worst test-lna-faults
 $(VENV)/.ok:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q scikit-rf matplotlib
@@ -62,6 +63,15 @@ test-lna: lna-spirals venv
 	  -corners "$(LNA_CI)" -known $(LNA_KNOWN) $(LNAO)/ci/results.txt
 	$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min" \
 	  -known $(LNA_KNOWN) $(LNAO)/mc10/results.txt
+
+# the worst corners of the full run (docs/corners.md) per row, beyond the ci set: the sp bench is seconds a corner
+LNA_WORST := ss_rbcs_cwcs_125C_1.08V ff_rtyp_ctyp_125C_1.32V ff_rwcs_cbcs_m40C_1.32V
+test-lna-worst: lna-spirals
+	@echo "== LNA sp bench at the full run's worst corners: $(LNA_WORST)"
+	@mkdir -p $(LNAO)/worst
+	$(LNA_RUN) -set "$(LNA_WORST)" -out $(LNAO)/worst $(LNAB)/sp_bench.spice
+	$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min" \
+	  -corners "$(LNA_WORST)" -known $(LNA_KNOWN) $(LNAO)/worst/results.txt
 
 test-lna-faults: lna-spirals
 	@echo "== planted schematic faults: M1 width halved (tt and the ci extremes), Rf opened (tt)"

@@ -60,5 +60,6 @@ Reading:
 - Thin margins: flatness +0.011 dB (ff_rwcs_cbcs_m40C_1.32V), stability 1.055 (same corner), S11 +0.15 dB,
   NF +0.24 dB (both ss/125 C/1.08 V). The CI set (tt, ss_rwcs_cwcs_125C_1.08V, ff_rbcs_cbcs_m40C_1.32V) does
   not contain the worst corner of every row: ss_rbcs_cwcs_125C_1.08V (S21), ff_rtyp_ctyp_125C_1.32V (power)
-  and ff_rwcs_cbcs_m40C_1.32V (flatness) are worse; they stay out of CI because CI's 60-minute budget on 2
-  cores holds three corners of the short benches, and these three misses are reported here instead.
+  and ff_rwcs_cbcs_m40C_1.32V (flatness) are worse. CI runs the sp bench at these three as well
+  (`make test-lna-worst`, seconds); the S21 and power misses there are recorded in
+  blocks/lna/known-misses.txt, so CI fails if they grow into other rows or start passing unnoticed.
