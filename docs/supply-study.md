@@ -36,7 +36,7 @@ Splits of 179 tiles, supply_transfer_db (`build/split`, sp rows unchanged):
 | **NMOS 2720u/5u each (13600 um2)** | **-34.8** | **-36.0** | **-34.3** |
 
 No MIM split keeps more than 0.3 dB at the fast corner; the NMOS pair keeps 4.3 dB in 2 x 13600 um2 of
-gate (two 390 x 45 um cells in the device row). Core area fell from 0.985 to 0.925 mm2.
+gate (two cells of 369.8 x 41.5 um in the device row, measured in the GDS). Core area fell from 0.985 to 0.925 mm2.
 
 ### Figures (runs of 2026-12-16, session 3, NMOS decaps)
 
