@@ -57,6 +57,14 @@ foreach d $devs {
         set iso([lindex $nodes 0]) [list $name [expr {[num [dict get $pars l]]*1e6}] [expr {[num [dict get $pars w]]*1e6}] [lindex $nodes 1]]
     }
 }
+# nets that non-RF elements (bias resistors, control CMOS) reach through the channel
+set chnets {}
+foreach d $devs {
+    lassign $d name model nodes pars
+    if {$model in {isolbox rppd}} continue
+    if {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 20e-6} continue
+    foreach n [lrange $nodes 0 [expr {$model in {rhigh} ? 1 : 3}]] { if {$n ni $chnets} { lappend chnets $n } }
+}
 # ---------------- device cells
 set pads {}
 proc addpad {net x y} { global pads; lappend pads [list $net $x $y] }
@@ -70,6 +78,21 @@ foreach d $devs {
         while {$ng/$m > 20 && $ng % ($m*2) == 0} { set m [expr {$m*2}] }
         set mos($name) [lay::mos_cell ${top}_$name $model [expr {$w/$m}] [expr {$ng/$m}] $m $l]
     }
+}
+# x of every drain (D) and source (S) strip of a device cell: its strap via2 cuts (cell file, 0.01 um
+# units), drain straps at y > 0, source at y < 0; the gate pad's via2 (y beyond the strips) left out
+proc strap_x {cell} {
+    set fh [open $cell.mag]; set t [read $fh]; close $fh
+    set out [dict create D {} S {}]
+    set in 0
+    foreach l [split $t \n] {
+        if {[string match "<< *" $l]} { set in [expr {$l eq "<< via2 >>"}]; continue }
+        if {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            set xc [expr {($a+$c)/200.0}]; set yc [expr {($b+$d)/200.0}]
+            if {abs(abs($yc)-1.25) < 0.06} { dict lappend out [expr {$yc > 0 ? "D" : "S"}] $xc }
+        }
+    }
+    return $out
 }
 # kit resistor (rhigh/rppd) at (x, y = lower edge of its p+ ring); returns head boxes R1 R2 and ring
 proc res {type w l x y id} {
@@ -99,6 +122,7 @@ set x 0.0
 set ymax 0.0
 set isolog {}
 set bad 0
+set rfdevs {}
 foreach d $devs {
     lassign $d name model nodes pars
     switch -- $model {
@@ -131,8 +155,44 @@ foreach d $devs {
                 set ox1 [expr {$cx + $b2}]; set oy1 [expr {$cy+$r3+$extra_top}]
             }
             lay::place ${top}_$name $cx $cy $name
+            if {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 20e-6} {
+                # RF device: its drain and source straps (metal3, device cell) in top coordinates
+                # 5 um fingers (every RF device here): the cell's drain metal2 runs y = 0.32..2.265 um
+                # on each drain strip (source mirrored); the cell puts one via2 per strip at the strap
+                # (y = +-1.25). Two more via2 per strip (y 0.40-0.60 and 1.95-2.15) and the metal3 strap
+                # widened to 0.35..2.20 cut the per-finger via2 from 9 to 3 ohm (kit extract tech)
+                set wfin [expr {[num [dict get $pars w]]*1e6/[dict get $pars ng]}]
+                set xs [strap_x ${top}_$name]
+                foreach {k net bk} [list D $nd dbox S $ns sbox] {
+                    lassign [dict get $info $bk] q0 q1 q2 q3
+                    set sg [expr {$k eq "D" ? 1 : -1}]
+                    if {abs($wfin-5.0) < 1e-6 && [llength [dict get $xs $k]]} {
+                        foreach xx [dict get $xs $k] {
+                            foreach {ya yb} {0.40 0.60 1.95 2.15} {
+                                lay::rect via2 [expr {$cx+$xx-0.1}] [expr {$cy+$sg*$ya}] [expr {$cx+$xx+0.1}] [expr {$cy+$sg*$yb}]
+                            }
+                        }
+                        if {$k eq "D"} { set q1 0.35; set q3 2.20 } else { set q1 -2.20; set q3 -0.35 }
+                        lay::rect metal3 [expr {$cx+$q0}] [expr {$cy+$q1}] [expr {$cx+$q2}] [expr {$cy+$q3}]
+                    } else {
+                        puts "trsw: ERROR $name: finger [format %.2f $wfin] um, strap via2 not found"; incr bad
+                    }
+                    set rfterm($name,$k) [list $net [expr {$cx+$q0}] [expr {$cy+$q1}] [expr {$cx+$q2}] [expr {$cy+$q3}]]
+                }
+                lappend rfdevs $name
+            }
+            set isrf [expr {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 20e-6}]
             foreach {k net} [list D $nd G $ng_ S $ns] {
                 if {$P(-fault) eq "gate_vss" && $name eq "MSH" && $k eq "G"} { set net vss; puts "trsw: PLANTED FAULT MSH gate on vss" }
+                # RF drains and sources are joined by the RF routing below (metal5 / TopMetal1), not
+                # through the channel (its single-via risers and long tracks: resistance and coupling);
+                # only the shunt's ground (vss) also goes to the channel
+                # (a net that other devices reach through the channel, e.g. m and nb1 with their 20 kohm
+                # DC returns, keeps one riser from its first RF terminal: DC only)
+                if {$isrf && $k in {D S}} {
+                    if {$net ni $chnets || [info exists chanpad($net)]} continue
+                    set chanpad($net) 1
+                }
                 lassign [dict get $info pads $k] px py
                 addpad $net [expr {$cx+$px}] [expr {$cy+$py}]
             }
@@ -182,11 +242,14 @@ foreach d $devs {
             set hw [expr {max(2.5, $w/2.0 + 1.0)}]
             set Rx [expr {$x + $hw}]
             set R [res $model $w $l $Rx 0.0 $name]
+            if {$model eq "rppd"} { set rfres($name) [list $n1 [dict get $R R1] $n2 [dict get $R R2] $Rx] }
             foreach {hb net dx} [list [dict get $R R1] $n1 1.5 [dict get $R R2] $n2 -1.5] {
                 lassign $hb h0 h1 h2 h3
                 lay::via 2 3 $h0 $h1 $h2 $h3
                 set px [expr {$Rx + $dx}]
                 lay::rect metal3 [expr {min($px,($h0+$h2)/2.0)-0.3}] $h1 [expr {max($px,($h0+$h2)/2.0)+0.3}] $h3
+                # the rppd (bypass, RF): its heads join the RF routing (nb) and carry the lout pin
+                if {$model eq "rppd"} continue
                 addpad $net $px [expr {($h1+$h3)/2.0}]
             }
             set ymax [expr {max($ymax, [lindex [dict get $R ring] 3])}]
@@ -197,6 +260,126 @@ foreach d $devs {
     }
 }
 set fh [open isoboxes.txt w]; foreach i $isolog { puts $fh $i }; close $fh
+# ---------------- RF routing (issue 16 post-layout fix)
+# The channel alone (a single via3 at each terminal pad, a 0.6 um metal4 riser, a 1 um metal3 track)
+# put about 17 ohm in series with every RF terminal: 82 ohm on the RX path (antenna -> rx) after
+# extraction with wire R kept (docs/trsw.md, post-layout). Now every RF device strap (metal3) carries
+# a metal4 plate (via3 row along the strap) and a metal5 band (via4 row), the band widened away from
+# the device's other strap; neighbours in the row that share a net (source of one = drain of the
+# next) are bridged on metal5 across the gap; groups of one net that are not neighbours (the antenna
+# at MBY1) are joined by a TopMetal1 run (TopVia1 landings); a device's source feeding the next
+# rppd head (nb) gets a metal5 plate onto the head (via3/via4 over the head). The RF ports (tx ant
+# rx lout) are pinned at the device level (metal5 / metal3), no longer at the channel's left end.
+set rfports {tx ant rx lout}
+set m5box {}
+proc m5 {x0 y0 x1 y1 net} { global m5box; lay::rect metal5 $x0 $y0 $x1 $y1; lappend m5box [list $x0 $y0 $x1 $y1 $net] }
+set bandx 1.9
+foreach name $rfdevs {
+    foreach k {D S} {
+        lassign $rfterm($name,$k) net q0 q1 q2 q3
+        # via rows on the strap proper (the terminal pad's own via3 stays 0.4 um clear)
+        if {$k eq "D"} { set v0 [expr {$q0+0.7}]; set v1 $q2 } else { set v0 $q0; set v1 [expr {$q2-0.7}] }
+        lay::via 3 4 $v0 $q1 $v1 $q3
+        lay::via 4 5 $v0 $q1 $v1 $q3
+        lay::rect metal4 $q0 $q1 $q2 $q3
+        if {$k eq "D"} { m5 $q0 $q1 $q2 [expr {$q3+$bandx}] $net } else { m5 $q0 [expr {$q1-$bandx}] $q2 $q3 $net }
+        set band($name,$k) [lindex $m5box end]
+    }
+}
+set grp {}
+for {set i 0} {$i < [llength $rfdevs]} {incr i} {
+    set a [lindex $rfdevs $i]
+    set netS [lindex $rfterm($a,S) 0]
+    set b [lindex $rfdevs [expr {$i+1}]]
+    if {$b ne "" && [lindex $rfterm($b,D) 0] eq $netS} {
+        lassign $band($a,S) a0 a1 a2 a3; lassign $band($b,D) b0 b1 b2 b3
+        set x0 [expr {$a2+0.6}]; set x1 [expr {$b0-0.6}]
+        if {$x1 - $x0 < 3.0} { puts "trsw: ERROR bridge $a-$b: gap [format %.2f [expr {$x1-$x0}]] um"; incr bad }
+        m5 $a2 $a1 $x0 $a3 $netS; m5 $x1 $b1 $b0 $b3 $netS
+        m5 $x0 [expr {min($a1,$b1)}] $x1 [expr {max($a3,$b3)}] $netS
+        set lx [expr {($x0+$x1)/2.0}]; set ly [expr {(max($a1,$b1)+min($a3,$b3))/2.0}]
+        dict lappend grp $netS [list $lx $ly "$a.S-$b.D" [list $x0 [expr {min($a1,$b1)}] $x1 [expr {max($a3,$b3)}]]]
+        if {$netS ni $ports} { lay::bx [expr {$lx-0.5}] [expr {$ly-0.5}] [expr {$lx+0.5}] [expr {$ly+0.5}]; label $netS c metal5 }
+        set bridged($a,S) 1; set bridged($b,D) 1
+    }
+}
+foreach name $rfdevs {
+    foreach k {D S} {
+        if {[info exists bridged($name,$k)]} continue
+        lassign $band($name,$k) q0 q1 q2 q3 net
+        if {$net ni {ant tx rx}} continue
+        # a landing beside the band, outside the device: 3.2 um wide, 3.0 um tall
+        if {$k eq "D"} { set x1 $q0; set x0 [expr {$q0-3.2}] } else { set x0 $q2; set x1 [expr {$q2+3.2}] }
+        set y0 [expr {$k eq "D" ? $q1 : $q3-3.0}]; set y1 [expr {$y0+3.0}]
+        m5 $x0 $y0 $x1 $y1 $net
+        dict lappend grp $net [list [expr {($x0+$x1)/2.0}] [expr {($y0+$y1)/2.0}] "$name.$k" [list $x0 $y0 $x1 $y1]]
+    }
+}
+# groups of one net joined on TopMetal1 (3 um run at the first group's landing height)
+dict for {net gl} $grp {
+    if {[llength $gl] < 2} continue
+    set g0 [lindex $gl 0]
+    set ty0 [lindex $g0 1]
+    foreach g $gl {
+        lassign $g lx ly
+        lassign [lindex $g 3] p0 p1 p2 p3
+        # the landing's metal5 reaches the run's height (it lies outside every device band)
+        if {$ty0-1.5 < $p1 - 1e-6 || $ty0+1.5 > $p3 + 1e-6} { m5 $p0 [expr {min($p1,$ty0-1.5)}] $p2 [expr {max($p3,$ty0+1.5)}] $net }
+        lay::via 5 6 [expr {$lx-1.5}] [expr {$ty0-1.5}] [expr {$lx+1.5}] [expr {$ty0+1.5}]
+    }
+    set xs [lmap g $gl {lindex $g 0}]
+    lay::rect metal6 [expr {[tcl::mathfunc::min {*}$xs]-1.5}] [expr {$ty0-1.5}] [expr {[tcl::mathfunc::max {*}$xs]+1.5}] [expr {$ty0+1.5}]
+    puts "trsw: $net groups [lmap g $gl {lindex $g 2}] joined on TopMetal1"
+}
+# a device source feeding an rppd head (next in the row): metal5 plate from the band onto the head
+foreach r [array names rfres] {
+    if {[string match *,* $r]} continue
+    lassign $rfres($r) n1 h1 n2 h2 Rx
+    foreach name $rfdevs {
+        if {[lindex $rfterm($name,S) 0] ne $n1 || [info exists bridged($name,S)]} continue
+        lassign $h1 h0 hy0 hx1 hy1
+        # via3/via4 over the head, clear of the other head's metal4 riser (at Rx - 1.5, 0.6 wide)
+        lay::via 3 5 $h0 $hy0 [expr {$Rx-2.35}] $hy1
+        lay::via 3 5 [expr {$Rx-0.65}] $hy0 $hx1 $hy1
+        lassign $band($name,S) a0 a1 a2 a3
+        if {$h0 < $a2 + 1.0} { puts "trsw: ERROR $r head left of $name"; incr bad }
+        m5 $a2 [expr {min($a1,$hy0)}] $hx1 [expr {max($a3,$hy1)}] $n1
+        set bridged($name,S) 1
+        set rfres($r,joined) 1
+        lay::bx [expr {$a2-0.7}] [expr {($a1+$a3)/2.0-0.3}] [expr {$a2-0.1}] [expr {($a1+$a3)/2.0+0.3}]; label $n1 c metal5
+        puts "trsw: $name.S -> $r head ($n1) on metal5: head [lmap v $h1 {format %.2f $v}], other head [lmap v $h2 {format %.2f $v}], band [lmap v $band($name,S) {expr {[string is double $v] ? [format %.2f $v] : $v}}]"
+    }
+    if {$n2 eq "lout"} { set rfpin(lout) [list metal3 [expr {$Rx-1.5-0.3}] [expr {([lindex $h2 1]+[lindex $h2 3])/2.0-0.3}] [expr {$Rx-1.5+0.3}] [expr {([lindex $h2 1]+[lindex $h2 3])/2.0+0.3}]] }
+}
+foreach r [array names rfres] { if {![string match *,* $r] && ![info exists rfres($r,joined)]} { puts "trsw: ERROR rppd $r: its first head is not joined to a device source"; incr bad } }
+# every RF device terminal (drain/source) off the channel must be joined: bridged, or on a landing of
+# a TopMetal1 group, or a port landing (tx)
+foreach name $rfdevs {
+    foreach k {D S} {
+        set net [lindex $rfterm($name,$k) 0]
+        if {$net eq "vss" || [info exists bridged($name,$k)]} continue
+        set ok 0
+        if {[dict exists $grp $net]} { foreach g [dict get $grp $net] { if {[lindex $g 2] eq "$name.$k"} { set ok 1 } } }
+        if {!$ok} { puts "trsw: ERROR RF terminal $name.$k ($net) not routed"; incr bad }
+    }
+}
+# metal5 spacing among different nets (0.21 um, M5.b)
+for {set a 0} {$a < [llength $m5box]} {incr a} {
+    for {set b [expr {$a+1}]} {$b < [llength $m5box]} {incr b} {
+        set ra [lindex $m5box $a]; set rb [lindex $m5box $b]
+        if {[lindex $ra 4] eq [lindex $rb 4]} continue
+        lassign $ra a0 a1 a2 a3; lassign $rb b0 b1 b2 b3
+        set gx [expr {max($b0-$a2, $a0-$b2)}]; set gy [expr {max($b1-$a3, $a1-$b3)}]
+        if {max($gx,$gy) < 0.21 - 1e-6} { puts "trsw: ERROR metal5 [lindex $ra 4]/[lindex $rb 4] gap [format %.3f [expr {max($gx,$gy)}]]"; incr bad }
+    }
+}
+# RF port pins: tx on MTX's drain landing, ant and rx on their bridges, lout on the rppd's lout pad
+foreach p {tx ant rx} {
+    if {![dict exists $grp $p]} { puts "trsw: ERROR no RF landing for port $p"; incr bad; continue }
+    lassign [lindex [dict get $grp $p] 0] lx ly
+    set rfpin($p) [list metal5 [expr {$lx-0.5}] [expr {$ly-0.5}] [expr {$lx+0.5}] [expr {$ly+0.5}]]
+}
+if {![info exists rfpin(lout)] || $rfpin(lout) eq ""} { puts "trsw: ERROR no pad for port lout"; incr bad }
 # ---------------- channel: one metal3 track per net
 # Tried and dropped: RF nets on the lowest tracks and on metal5 (RX S11 -9.52 against -9.50 dB
 # post-layout: the RF nets' capacitance is mostly drain-source coupling inside the devices, not track
@@ -260,13 +443,17 @@ set tx1(vss) [expr {max($tx1(vss), $vx)}]
 set k 0
 foreach n $nets {
     set a $tx0($n); set b $tx1($n)
-    if {$n in $ports} { set a $xleft }
+    if {$n in $ports && $n ni $rfports} { set a $xleft }
     if {$a > $b} { continue }
     lay::rect $trl($n) [expr {$a-0.5}] [expr {$ty($n)-0.5}] [expr {$b+0.5}] [expr {$ty($n)+0.5}]
-    if {$n in $ports} {
+    if {$n in $ports && $n ni $rfports} {
         incr k
         lay::pin $n $trl($n) [expr {$a-0.5}] [expr {$ty($n)-0.5}] [expr {$a+0.5}] [expr {$ty($n)+0.5}] [expr {[lsearch $ports $n]+1}]
     }
+}
+foreach n $rfports {
+    lassign $rfpin($n) ly p0 p1 p2 p3
+    lay::pin $n $ly $p0 $p1 $p2 $p3 [expr {[lsearch $ports $n]+1}]
 }
 # internal nets named by a label on one of their pads (Magic's extraction then keeps the schematic's
 # names, which the post-layout netlist needs for the isolbox devices Magic cannot extract)
