@@ -16,7 +16,7 @@
 # DIR/isoboxes.txt (name l w of every drawn box).
 set root [file normalize [file dirname [info script]]/../../..]
 source $root/blocks/lna/layout/lib.tcl
-array set P {-outdir . -sch "" -fault none}
+array set P {-outdir . -sch "" -fault none -bandx 1.9 -dcl metal3 -dcw 1.0}
 array set P $env(LAYOUT_ARGS)
 cd $P(-outdir)
 units microns
@@ -259,6 +259,17 @@ foreach d $devs {
         default { puts "trsw: ERROR unknown model $model ($name)"; incr bad }
     }
 }
+# antenna protection (kit rules Ant.b): the control inputs txen and bypen run the full channel length
+# to their left-end pins and reach only the small gates of the control CMOS; an n+ diode on each
+# (lay::antdiode, the LNA's protection) -- without them the gate-divider tracks added in issue 16
+# (gd1..gd5) lengthened the channel enough for Ant.b on both (3 gates, every metal level)
+foreach n {txen bypen} {
+    set A [lay::antdiode [expr {$x + 2.2}] 2.2]
+    lassign [dict get $A pad] px py
+    addpad $n $px $py
+    set ymax [expr {max($ymax, 4.4)}]
+    set x [expr {$x + 4.4 + $gap}]
+}
 set fh [open isoboxes.txt w]; foreach i $isolog { puts $fh $i }; close $fh
 # ---------------- RF routing (issue 16 post-layout fix)
 # The channel alone (a single via3 at each terminal pad, a 0.6 um metal4 riser, a 1 um metal3 track)
@@ -270,10 +281,10 @@ set fh [open isoboxes.txt w]; foreach i $isolog { puts $fh $i }; close $fh
 # at MBY1) are joined by a TopMetal1 run (TopVia1 landings); a device's source feeding the next
 # rppd head (nb) gets a metal5 plate onto the head (via3/via4 over the head). The RF ports (tx ant
 # rx lout) are pinned at the device level (metal5 / metal3), no longer at the channel's left end.
-set rfports {tx ant rx lout}
+set rfports {tx ant rx lout vss}
 set m5box {}
 proc m5 {x0 y0 x1 y1 net} { global m5box; lay::rect metal5 $x0 $y0 $x1 $y1; lappend m5box [list $x0 $y0 $x1 $y1 $net] }
-set bandx 1.9
+set bandx $P(-bandx)
 foreach name $rfdevs {
     foreach k {D S} {
         lassign $rfterm($name,$k) net q0 q1 q2 q3
@@ -380,13 +391,25 @@ foreach p {tx ant rx} {
     set rfpin($p) [list metal5 [expr {$lx-0.5}] [expr {$ly-0.5}] [expr {$lx+0.5}] [expr {$ly+0.5}]]
 }
 if {![info exists rfpin(lout)] || $rfpin(lout) eq ""} { puts "trsw: ERROR no pad for port lout"; incr bad }
+# the ground pin at the shunt's source band (the RF ground of the isolation path; the substrate ring,
+# the bias resistors and the control reach it through the channel's vss track and that device's riser)
+foreach name $rfdevs {
+    if {[lindex $rfterm($name,S) 0] eq "vss" && ![info exists rfpin(vss)]} {
+        lassign $band($name,S) q0 q1 q2 q3
+        set rfpin(vss) [list metal5 [expr {($q0+$q2)/2.0-0.5}] [expr {($q1+$q3)/2.0-0.5}] [expr {($q0+$q2)/2.0+0.5}] [expr {($q1+$q3)/2.0+0.5}]]
+    }
+}
+if {![info exists rfpin(vss)]} { puts "trsw: ERROR no RF device source on vss for the ground pin"; incr bad }
 # ---------------- channel: one metal3 track per net
 # Tried and dropped: RF nets on the lowest tracks and on metal5 (RX S11 -9.52 against -9.50 dB
 # post-layout: the RF nets' capacitance is mostly drain-source coupling inside the devices, not track
 # capacitance; and the reordered tracks failed the kit's antenna rules Ant.b on the control nets)
 set nets $ports
 foreach pd $pads { if {[lindex $pd 0] ni $nets} { lappend nets [lindex $pd 0] } }
-foreach n $nets { set trl($n) metal3 }
+foreach n $nets { set trl($n) metal3; set tw($n) 1.0 }
+# RF nets that reach the channel for DC only (m, nb1: their 20 kohm returns): their track's
+# capacitance loads the RF node directly
+foreach n [array names chanpad] { if {$n ne "vss"} { set trl($n) $P(-dcl); set tw($n) $P(-dcw) } }
 set ch0 [expr {$ymax + 4.0}]
 set tpitch 2.2
 set i 0
@@ -445,7 +468,7 @@ foreach n $nets {
     set a $tx0($n); set b $tx1($n)
     if {$n in $ports && $n ni $rfports} { set a $xleft }
     if {$a > $b} { continue }
-    lay::rect $trl($n) [expr {$a-0.5}] [expr {$ty($n)-0.5}] [expr {$b+0.5}] [expr {$ty($n)+0.5}]
+    lay::rect $trl($n) [expr {$a-0.5}] [expr {$ty($n)-$tw($n)/2.0}] [expr {$b+0.5}] [expr {$ty($n)+$tw($n)/2.0}]
     if {$n in $ports && $n ni $rfports} {
         incr k
         lay::pin $n $trl($n) [expr {$a-0.5}] [expr {$ty($n)-0.5}] [expr {$a+0.5}] [expr {$ty($n)+0.5}] [expr {[lsearch $ports $n]+1}]
@@ -460,6 +483,9 @@ foreach n $rfports {
 foreach pd $pads {
     lassign $pd n px py
     if {$n in $ports || [info exists named($n)]} continue
+    # the gate divider's inner nodes (gd1..gd5) stay unnamed: KLayout LVS reduces the schematic's
+    # series chain of six rhigh into one device and matches only if the layout's chain is unnamed too
+    if {[regexp {^gd\d+$} $n]} continue
     set named($n) 1
     lay::bx [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$py+0.3}]
     label $n c metal3

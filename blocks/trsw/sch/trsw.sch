@@ -22,12 +22,12 @@ C {lab_pin.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=gtx}
 C {lab_pin.sym} 120 -120 0 0 {name=l3 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 120 -150 0 0 {name=l4 sig_type=std_logic lab=btx}
 T {RX series stack of two (isolated bodies)} 320 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=MRX1 l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=MRX1 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 0 {name=l5 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 380 -150 0 0 {name=l6 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 420 -120 0 0 {name=l7 sig_type=std_logic lab=m}
 C {lab_pin.sym} 420 -150 0 0 {name=l8 sig_type=std_logic lab=b1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MRX2 l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MRX2 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 0 {name=l9 sig_type=std_logic lab=m}
 C {lab_pin.sym} 580 -150 0 0 {name=l10 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 620 -120 0 0 {name=l11 sig_type=std_logic lab=rx}
@@ -157,3 +157,21 @@ C {lab_pin.sym} 2120 270 0 0 {name=l98 sig_type=std_logic lab=gsh_n}
 C {lab_pin.sym} 2080 300 0 0 {name=l99 sig_type=std_logic lab=grx}
 C {lab_pin.sym} 2120 330 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 300 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RGD1 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
+C {lab_pin.sym} 100 270 0 0 {name=lgd1a sig_type=std_logic lab=gtx}
+C {lab_pin.sym} 100 330 0 0 {name=lgd1b sig_type=std_logic lab=gd1}
+C {sg13g2_pr/rhigh.sym} 250 300 0 0 {name=RGD2 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
+C {lab_pin.sym} 250 270 0 0 {name=lgd2a sig_type=std_logic lab=gd1}
+C {lab_pin.sym} 250 330 0 0 {name=lgd2b sig_type=std_logic lab=gd2}
+C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RGD3 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
+C {lab_pin.sym} 400 270 0 0 {name=lgd3a sig_type=std_logic lab=gd2}
+C {lab_pin.sym} 400 330 0 0 {name=lgd3b sig_type=std_logic lab=gd3}
+C {sg13g2_pr/rhigh.sym} 550 300 0 0 {name=RGD4 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
+C {lab_pin.sym} 550 270 0 0 {name=lgd4a sig_type=std_logic lab=gd3}
+C {lab_pin.sym} 550 330 0 0 {name=lgd4b sig_type=std_logic lab=gd4}
+C {sg13g2_pr/rhigh.sym} 700 300 0 0 {name=RGD5 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
+C {lab_pin.sym} 700 270 0 0 {name=lgd5a sig_type=std_logic lab=gd4}
+C {lab_pin.sym} 700 330 0 0 {name=lgd5b sig_type=std_logic lab=gd5}
+C {sg13g2_pr/rhigh.sym} 850 300 0 0 {name=RGD6 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
+C {lab_pin.sym} 850 270 0 0 {name=lgd6a sig_type=std_logic lab=gd5}
+C {lab_pin.sym} 850 330 0 0 {name=lgd6b sig_type=std_logic lab=vss}
