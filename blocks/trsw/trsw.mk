@@ -45,7 +45,7 @@ trsw: trsw-analysis trsw-short trsw-layout-trial
 	$(TRSW_CHAIN_RUN) -set typ -out $(TRSWO)/typ_lna $(TRSW_LNA) $(TRSWB)/byp_iip3_bench.spice $(TRSWB)/chain_tx_bench.spice
 	$(TRSW_CHECK) -corners tt -md $(TRSWO)/typ/verdict.md -title "T/R switch at typical (full benches)" \
 	  $(TRSWO)/typ/results.txt $(TRSWO)/typ_lna/results.txt
-	$(MAKE) trsw-corners trsw-mc trsw-pex test-trsw-post
+	$(MAKE) trsw-corners trsw-mc trsw-pex test-trsw-post trsw-pex-corners
 	$(MAKE) trsw-datasheet
 
 # the T/R switch datasheet: every verdict table the trsw benches wrote (sections not run are marked so)
@@ -88,6 +88,7 @@ test-trsw: trsw-short
 	cat $(TRSWO)/mc10/results.txt $(TRSWO)/mc10_lna/results.txt > $(TRSWO)/mc10_all.txt
 	$(TRSW_CHECK) -rows "$(TRSW_ROWS_MC)" $(TRSWO)/mc10_all.txt
 	$(MAKE) test-trsw-faults
+	$(MAKE) test-trsw-vtest
 	$(MAKE) test-trsw-post
 
 # planted faults, each must be caught: RX stack gates on the supply (on in TX: isolation and TX loss
@@ -163,17 +164,24 @@ trsw-layout: trsw-netlist
 # Corner names get the view prefix (rc.tt, r.tt, rc.ss_...). make: every bench at tt for both views;
 # make test: sp and bypass sp benches at the ci corners on the RC view.
 TRSW_PEXD := $(TRSWO)/pex
-.PHONY: trsw-pex-views trsw-pex test-trsw-post
+.PHONY: trsw-pex-views trsw-pex test-trsw-post trsw-pex-corners
 trsw-pex-views: trsw-layout
 	tclsh $(abspath flow/run_pex.tcl) $(TRSW_LAYD)/trsw.mag $(TRSW_PEXD) "rc r"
 	for v in rc r; do tclsh blocks/trsw/layout/pex_post.tcl $(TRSW_PEXD)/$$v/trsw_$$v.spice $(TRSWO)/sch/trsw.spice $(TRSW_PEXD)/trsw_post_$$v.spice || exit 1; done
+	@# planted fault: one finger of MRX1 moved from its isolated body b1 to vss in the extracted netlist:
+	@# pex_post's body check must stop
+	awk '!d && / b1\.t[0-9]+ sg13_lv_nmos/ {sub(/ b1\.t[0-9]+ sg13_lv_nmos/, " vss sg13_lv_nmos"); d=1} {print}' $(TRSW_PEXD)/rc/trsw_rc.spice > $(TRSW_PEXD)/trsw_rc_badbody.spice
+	! cmp -s $(TRSW_PEXD)/rc/trsw_rc.spice $(TRSW_PEXD)/trsw_rc_badbody.spice
+	tclsh flow/expect.tcl fail 'body of a finger of MRX1 is vss' -- tclsh blocks/trsw/layout/pex_post.tcl $(TRSW_PEXD)/trsw_rc_badbody.spice $(TRSWO)/sch/trsw.spice $(TRSW_PEXD)/trsw_post_badbody.spice
 # $(call trsw_post,VIEW,SET,OUTNAME,ROOTRUN,DECKS): run DECKS on the VIEW netlist, prefix the corner names
 trsw_post = $(4) -set $(2) -out $(TRSW_PEXD)/run_$(3) -sub "build/trsw/sch/trsw.spice build/trsw/pex/trsw_post_$(1).spice" $(5) && \
 	awk '/^\#/ {print; next} NF>=3 {$$2="$(1)."$$2} {print}' $(TRSW_PEXD)/run_$(3)/results.txt > $(TRSW_PEXD)/run_$(3)/results_view.txt
 trsw-pex: trsw-pex-views trsw-short
 	@echo "== post-layout benches at tt, RC and R-only views"
 	$(call trsw_post,rc,typ,rc_tt,$(TRSW_RUN),$(TRSW_SW) $(TRSWO)/short/p1db_short.spice)
-	$(call trsw_post,r,typ,r_tt,$(TRSW_RUN),$(TRSWB)/sp_bench.spice)
+	$(call trsw_post,r,typ,r_tt,$(TRSW_RUN),$(TRSWB)/sp_bench.spice $(TRSWB)/ron_bench.spice)
+	$(TRSW_RUN) -set typ -out $(TRSW_PEXD)/run_sch_ron $(TRSWB)/ron_bench.spice
+	@grep ron $(TRSW_PEXD)/run_sch_ron/results.txt $(TRSW_PEXD)/run_r_tt/results_view.txt
 	$(call trsw_post,rc,typ,rc_tt_lna,$(TRSW_CHAIN_RUN),$(TRSW_LNA))
 	$(TRSW_CHECK) -rows "$(TRSW_ROWS_SW) trsw_byp_gain_min_db trsw_byp_gain_max_db trsw_byp_s11_db" -corners "rc.tt" -md $(TRSW_PEXD)/verdict_rc.md -title "T/R switch after layout, RC extraction at tt" \
 	  $(TRSW_PEXD)/run_rc_tt/results_view.txt $(TRSW_PEXD)/run_rc_tt_lna/results_view.txt
@@ -186,3 +194,27 @@ test-trsw-post: trsw-pex-views
 	$(TRSW_CHECK) -rows "trsw_rx_il_db trsw_tx_il_db trsw_iso_db trsw_s11_rx_db trsw_s11_tx_db trsw_byp_gain_min_db trsw_byp_gain_max_db trsw_byp_s11_db" \
 	  -corners "$(foreach c,$(TRSW_CI),rc.$(c))" -md $(TRSW_PEXD)/verdict_rc_ci.md -title "T/R switch after layout (RC) at the ci corners" \
 	  $(TRSW_PEXD)/run_rc_ci/results_view.txt $(TRSW_PEXD)/run_rc_ci_lna/results_view.txt
+
+# post-layout (RC) sp and bypass sp benches over the full corner set (make trsw; about 10 min on 2 jobs)
+trsw-pex-corners: trsw-pex-views
+	@echo "== post-layout (RC) sp and bypass benches at the full corner set"
+	$(call trsw_post,rc,full,rc_full,$(TRSW_RUN),$(TRSWB)/sp_bench.spice)
+	$(call trsw_post,rc,full,rc_full_lna,$(TRSW_CHAIN_RUN),$(TRSWB)/byp_sp_bench.spice)
+	$(TRSW_CHECK) -rows "trsw_rx_il_db trsw_tx_il_db trsw_iso_db trsw_s11_rx_db trsw_s11_tx_db trsw_byp_gain_min_db trsw_byp_gain_max_db trsw_byp_s11_db" \
+	  -md $(TRSW_PEXD)/verdict_rc_full.md -title "T/R switch after layout (RC) over the full corner set" \
+	  $(TRSW_PEXD)/run_rc_full/results_view.txt $(TRSW_PEXD)/run_rc_full_lna/results_view.txt
+
+# known case for the extraction flow on the switch's via structure (issue 16 diagnosis): a chain of 20
+# single via3 cuts between two device pads through flow/run_pex.tcl (R view) must give 20 x 9 ohm (kit
+# extract tech) + metal within 5 % (flow/check_rwire.tcl); planted: the chain drawn with 1 x 1 um
+# via boxes (abutting, the metal3 runs through) must fail
+.PHONY: test-trsw-vtest
+TRSW_VT := $(TRSWO)/vtest
+test-trsw-vtest:
+	@rm -rf $(TRSW_VT); mkdir -p $(TRSW_VT)/ok $(TRSW_VT)/bad
+	for c in ok bad; do cut=$$([ $$c = ok ] && echo 1 || echo 0); \
+	  ( cd $(TRSW_VT)/$$c && LAYOUT_ARGS="-outdir $(abspath $(TRSW_VT))/$$c -cut $$cut" magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(abspath blocks/trsw/layout/vtest.tcl) < /dev/null > magic.log 2>&1 ) || exit 1; \
+	  tclsh $(abspath flow/run_pex.tcl) $(TRSW_VT)/$$c/vtest.mag $(TRSW_VT)/$$c/pex r || exit 1; done
+	tclsh flow/check_rwire.tcl $(TRSW_VT)/ok/pex/r/vtest_r.spice $(TRSW_VT)/ok/pex/r/vtest_r.res.ext $(TRSW_VT)/ok/vtest.geom -rs 0.088
+	tclsh flow/expect.tcl fail 'CHECK_RWIRE: FAIL' -- tclsh flow/check_rwire.tcl $(TRSW_VT)/bad/pex/r/vtest_r.spice $(TRSW_VT)/bad/pex/r/vtest_r.res.ext $(TRSW_VT)/bad/vtest.geom -rs 0.088

@@ -262,7 +262,7 @@ foreach d $devs {
 # antenna protection (kit rules Ant.b): the control inputs txen and bypen run the full channel length
 # to their left-end pins and reach only the small gates of the control CMOS; an n+ diode on each
 # (lay::antdiode, the LNA's protection) -- without them the gate-divider tracks added in issue 16
-# (gd1..gd5) lengthened the channel enough for Ant.b on both (3 gates, every metal level)
+# (gx, gd1..gd5) lengthened the channel enough for Ant.b on both (3 gates, every metal level)
 foreach n {txen bypen} {
     set A [lay::antdiode [expr {$x + 2.2}] 2.2]
     lassign [dict get $A pad] px py

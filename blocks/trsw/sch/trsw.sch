@@ -53,7 +53,7 @@ C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=RBY w=20e-6 l=1e-6 model=rppd body=vs
 C {lab_pin.sym} 1500 -180 0 0 {name=l25 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1500 -120 0 0 {name=l26 sig_type=std_logic lab=lout}
 C {sg13g2_pr/rhigh.sym} 100 50 0 0 {name=RGTX w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 100 20 0 0 {name=l27 sig_type=std_logic lab=txen}
+C {lab_pin.sym} 100 20 0 0 {name=l27 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 100 80 0 0 {name=l28 sig_type=std_logic lab=gtx}
 C {sg13g2_pr/rhigh.sym} 400 50 0 0 {name=RG1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
 C {lab_pin.sym} 400 20 0 0 {name=l29 sig_type=std_logic lab=grx}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 2080 300 0 0 {name=l99 sig_type=std_logic lab=grx}
 C {lab_pin.sym} 2120 330 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 300 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 100 300 0 0 {name=RGD1 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
-C {lab_pin.sym} 100 270 0 0 {name=lgd1a sig_type=std_logic lab=gtx}
+C {lab_pin.sym} 100 270 0 0 {name=lgd1a sig_type=std_logic lab=gx}
 C {lab_pin.sym} 100 330 0 0 {name=lgd1b sig_type=std_logic lab=gd1}
 C {sg13g2_pr/rhigh.sym} 250 300 0 0 {name=RGD2 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
 C {lab_pin.sym} 250 270 0 0 {name=lgd2a sig_type=std_logic lab=gd1}
@@ -175,3 +175,6 @@ C {lab_pin.sym} 700 330 0 0 {name=lgd5b sig_type=std_logic lab=gd5}
 C {sg13g2_pr/rhigh.sym} 850 300 0 0 {name=RGD6 w=0.5e-6 l=24.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=73580}
 C {lab_pin.sym} 850 270 0 0 {name=lgd6a sig_type=std_logic lab=gd5}
 C {lab_pin.sym} 850 330 0 0 {name=lgd6b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1000 300 0 0 {name=RGA w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1000 270 0 0 {name=lga1 sig_type=std_logic lab=txen}
+C {lab_pin.sym} 1000 330 0 0 {name=lga2 sig_type=std_logic lab=gx}
