@@ -62,8 +62,8 @@ trsw-datasheet:
 
 trsw-corners: trsw-short
 	@echo "== T/R switch short benches at the full corner set (57)"
-	$(TRSW_RUN) -set full -out $(TRSWO)/corners $(TRSW_SW) $(TRSWO)/short/p1db_short.spice
-	$(TRSW_CHAIN_RUN) -set full -out $(TRSWO)/corners_lna $(TRSW_LNA) $(TRSWO)/short/byp_iip3_short.spice
+	$(TRSW_RUN) -set "$(TRSW_57)" -out $(TRSWO)/corners $(TRSW_SW) $(TRSWO)/short/p1db_short.spice
+	$(TRSW_CHAIN_RUN) -set "$(TRSW_57)" -out $(TRSWO)/corners_lna $(TRSW_LNA) $(TRSWO)/short/byp_iip3_short.spice
 	$(TRSW_CHECK) -md $(TRSWO)/corners/verdict.md -title "T/R switch over the full corner set (short benches)" \
 	  $(TRSWO)/corners/results.txt $(TRSWO)/corners_lna/results.txt
 
@@ -76,6 +76,10 @@ trsw-mc: trsw-netlist lna-spirals
 	$(TRSW_CHECK) -rows "$(TRSW_ROWS_MC)" $(TRSWO)/mc_all.txt
 
 TRSW_CI := tt ss_rwcs_cwcs_125C_1.08V ff_rbcs_cbcs_m40C_1.32V
+# the 57-corner set (flow/corners.tcl `full` without its 12 reference-current corners, which only the
+# LNA benches carry: the switch has no reference current)
+TRSW_57 := tt $(filter-out tt_rtyp_ctyp_27C_1.2V,$(foreach m,tt ss ff sf fs,$(foreach t,m40 27 125,$(foreach v,1.08 1.2 1.32,$(m)_rtyp_ctyp_$(t)C_$(v)V)))) \
+  $(foreach r,bcs wcs,$(foreach c,bcs wcs,tt_r$(r)_c$(c)_27C_1.2V ss_r$(r)_c$(c)_125C_1.08V ff_r$(r)_c$(c)_m40C_1.32V))
 test-trsw: trsw-short
 	@echo "== T/R switch: hand analysis, short benches at $(TRSW_CI), 10-run MC, checker"
 	tclsh analysis/trsw/trsw_analysis.tcl --out $(TRSWO)/trsw-analysis.md
@@ -174,7 +178,7 @@ trsw-pex-views: trsw-layout
 	! cmp -s $(TRSW_PEXD)/rc/trsw_rc.spice $(TRSW_PEXD)/trsw_rc_badbody.spice
 	tclsh flow/expect.tcl fail 'body of a finger of MRX1 is vss' -- tclsh blocks/trsw/layout/pex_post.tcl $(TRSW_PEXD)/trsw_rc_badbody.spice $(TRSWO)/sch/trsw.spice $(TRSW_PEXD)/trsw_post_badbody.spice
 # $(call trsw_post,VIEW,SET,OUTNAME,ROOTRUN,DECKS): run DECKS on the VIEW netlist, prefix the corner names
-trsw_post = $(4) -set $(2) -out $(TRSW_PEXD)/run_$(3) -sub "build/trsw/sch/trsw.spice build/trsw/pex/trsw_post_$(1).spice" $(5) && \
+trsw_post = $(4) -set "$(2)" -out $(TRSW_PEXD)/run_$(3) -sub "build/trsw/sch/trsw.spice build/trsw/pex/trsw_post_$(1).spice" $(5) && \
 	awk '/^\#/ {print; next} NF>=3 {$$2="$(1)."$$2} {print}' $(TRSW_PEXD)/run_$(3)/results.txt > $(TRSW_PEXD)/run_$(3)/results_view.txt
 trsw-pex: trsw-pex-views trsw-short
 	@echo "== post-layout benches at tt, RC and R-only views"
@@ -198,8 +202,8 @@ test-trsw-post: trsw-pex-views
 # post-layout (RC) sp and bypass sp benches over the full corner set (make trsw; about 10 min on 2 jobs)
 trsw-pex-corners: trsw-pex-views
 	@echo "== post-layout (RC) sp and bypass benches at the full corner set"
-	$(call trsw_post,rc,full,rc_full,$(TRSW_RUN),$(TRSWB)/sp_bench.spice)
-	$(call trsw_post,rc,full,rc_full_lna,$(TRSW_CHAIN_RUN),$(TRSWB)/byp_sp_bench.spice)
+	$(call trsw_post,rc,$(TRSW_57),rc_full,$(TRSW_RUN),$(TRSWB)/sp_bench.spice)
+	$(call trsw_post,rc,$(TRSW_57),rc_full_lna,$(TRSW_CHAIN_RUN),$(TRSWB)/byp_sp_bench.spice)
 	$(TRSW_CHECK) -rows "trsw_rx_il_db trsw_tx_il_db trsw_iso_db trsw_s11_rx_db trsw_s11_tx_db trsw_byp_gain_min_db trsw_byp_gain_max_db trsw_byp_s11_db" \
 	  -md $(TRSW_PEXD)/verdict_rc_full.md -title "T/R switch after layout (RC) over the full corner set" \
 	  $(TRSW_PEXD)/run_rc_full/results_view.txt $(TRSW_PEXD)/run_rc_full_lna/results_view.txt
@@ -218,3 +222,9 @@ test-trsw-vtest:
 	  tclsh $(abspath flow/run_pex.tcl) $(TRSW_VT)/$$c/vtest.mag $(TRSW_VT)/$$c/pex r || exit 1; done
 	tclsh flow/check_rwire.tcl $(TRSW_VT)/ok/pex/r/vtest_r.spice $(TRSW_VT)/ok/pex/r/vtest_r.res.ext $(TRSW_VT)/ok/vtest.geom -rs 0.088
 	tclsh flow/expect.tcl fail 'CHECK_RWIRE: FAIL' -- tclsh flow/check_rwire.tcl $(TRSW_VT)/bad/pex/r/vtest_r.spice $(TRSW_VT)/bad/pex/r/vtest_r.res.ext $(TRSW_VT)/bad/vtest.geom -rs 0.088
+
+# bypass plan study (issue 16 task 4; docs/trsw.md): series switch at the LNA output drawn in the bench
+.PHONY: trsw-byp-study
+trsw-byp-study: trsw-netlist lna-spirals
+	$(TRSW_CHAIN_RUN) -set typ -out $(TRSWO)/byp_study $(TRSWB)/byp_study_bench.spice
+	@grep x_bst $(TRSWO)/byp_study/results.txt

@@ -18,9 +18,10 @@ n-well on 20 kohm, so that junctions do not forward-bias and the body follows th
 | arm | hand analysis | schematic | reason |
 |---|---|---|---|
 | TX series | 150 um | 100 um | off in RX, its drain-source capacitance loads the antenna: post-layout RX S11 |
-| RX series | 2 x 300 um | 2 x 200 um | RX S11 at 5.9 GHz in the schematic (-10.4 dB with 2 x 300 and the first bypass arm) |
+| RX series | 2 x 300 um | 2 x 240 um | RX S11 at 5.9 GHz in the schematic (-10.4 dB with 2 x 300 and the first bypass arm); 2 x 200 um until the post-layout fix of this session: with the wiring resistance kept, rc.ss RX IL 1.56 dB (200) against 1.41 dB (240) |
 | RX shunt | 60 um | 40 um | isolation keeps > 13 dB of margin |
 | bypass | -- | 2 x 100 um + 16.5 ohm | first version 2 x 200 um: post-layout RX S11 -9.5 dB |
+| TX gate drive | txen through 20 kohm | txen - 20 kohm (RGA) - gx - 20 kohm (RGTX) - gate; gx - 6 x 73.6 kohm rhigh - vss | the on TX gate sits at 0.956 x vdd: device-voltage row at the 1.32 V corners (below) |
 The lumped model has no drain-source metal coupling; the extraction finds about 0.18 fF per um of
 device width between drain and source metal (35 fF on a 200 um device), the same order as the device's
 own Coff (0.32 fF/um with the body floated). After layout, the antenna node carries the off arms'
@@ -47,31 +48,48 @@ current at that bias is about -1e32 A in `show`). Every bench sets `.nodeset` of
 the deep n-wells to the supply; a corner where that was missing (ff, -40 C) aborted the transient at
 the first time point. The model's own header limits it to reverse bias and "initial model".
 
-## Measured, schematic (final sizes; 57-corner run of the short benches, `make trsw`)
+## Measured, schematic (final sizes: RX 2 x 240 um, TX gate divider; 57-corner run of the short benches, `make trsw-corners`, 34.5 min on 2 jobs)
 | row | limit | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V | worst of 57 (corner) | margin |
 |---|---|---|---|---|---|---|
-| RX IL (dB) | <= 1.5 | 0.680 | 0.936 | 0.581 | 0.976 (ss_rbcs_cbcs_125C_1.08V) | 0.52 |
-| TX IL (dB) | <= 1.5 | 0.602 | 0.857 | 0.505 | 0.883 (ss_rbcs_cbcs_125C_1.08V) | 0.62 |
-| isolation PA -> LNA in, TX (dB) | >= 25 | 41.1 | 38.45 | 42.25 | 38.45 (ss_rwcs_cbcs_125C_1.08V) | 13.4 |
-| antenna S11, RX (dB) | <= -10 | -16.98 | -16.34 | -17.59 | -16.34 | 6.3 |
-| antenna S11, TX (dB) | <= -10 | -19.39 | -18.11 | -20.17 | -18.11 | 8.1 |
+| RX IL (dB) | <= 1.5 | 0.599 | 0.815 | 0.515 | 0.855 (ss_rbcs_cwcs_125C_1.08V) | 0.65 |
+| TX IL (dB) | <= 1.5 | 0.641 | 0.923 | 0.529 | 0.946 (ss_rbcs_cwcs_125C_1.08V) | 0.55 |
+| isolation PA -> LNA in, TX (dB) | >= 25 | 39.15 | 36.53 | 40.32 | 36.53 (ss_rwcs_cbcs_125C_1.08V) | 11.5 |
+| antenna S11, RX (dB) | <= -10 | -16.98 | -16.54 | -17.54 | -16.54 (ss_rwcs_cwcs_125C_1.08V) | 6.5 |
+| antenna S11, TX (dB) | <= -10 | -18.73 | -17.43 | -19.52 | -17.43 (ss_rwcs_cwcs_125C_1.08V) | 7.4 |
 | TX P1dB (dBm) | >= 10 | > 16 | > 16 | > 16 | > 16 (lower bound: last swept power) | > 6 |
-| device voltage / 1.65 V at +10 dBm | <= 1 | 0.949 | 0.848 | **1.025** | **1.028 (ff_rtyp_ctyp_27C_1.32V): recorded miss at the 16 corners with a 1.32 V supply** | -0.028 |
-| bypass gain, lower edge (dB) | >= -6 | -9.56 | -8.88 | -11.45 | **-12.53 (ss_rwcs_cbcs_125C_1.08V): recorded miss** | -6.5 |
-| bypass gain, upper edge (dB) | <= -2 | -2.86 | -3.36 | -2.63 | -2.62 (ff_rbcs_cwcs_m40C_1.32V) | 0.62 |
-| bypass S11 (dB) | <= -10 | -14.09 | -12.25 | -13.40 | -12.25 | 2.25 |
-| bypass IIP3 (dBm, short: 5.50/5.60 GHz) | >= 5 | 38.4 | 28.8 | 38.1 | 23.96 (ff_rtyp_ctyp_125C_1.08V) | 19.0 |
-| switching time (ns) | <= 1000 | 7.3 | 7.8 | 7.5 | 12.1 (ff_rwcs_cbcs_m40C_1.32V) | 988 |
+| device voltage / 1.65 V at +10 dBm | <= 1 | 0.916 | 0.817 | 0.989 | 0.991 (ff_rtyp_ctyp_27C_1.32V) | 0.009 |
+| bypass gain, lower edge (dB) | >= -6 | -8.77 | -8.41 | -9.95 | **-10.98 (ss_rwcs_cbcs_125C_1.08V): recorded miss** | -4.98 |
+| bypass gain, upper edge (dB) | <= -2 | -2.98 | -3.48 | -2.76 | -2.74 (ff_rbcs_cwcs_m40C_1.32V) | 0.74 |
+| bypass S11 (dB) | <= -10 | -14.11 | -12.27 | -15.51 | -12.27 (ss_rwcs_cwcs_125C_1.08V) | 2.27 |
+| bypass IIP3 (dBm, short: 5.50/5.60 GHz) | >= 5 | 37.75 | 29.71 | 41.74 | 24.32 (ff_rtyp_ctyp_125C_1.2V) | 19.3 |
+| switching time (ns) | <= 1000 | 8.97 | 8.97 | 9.21 | 14.76 (ff_rwcs_cwcs_m40C_1.32V) | 985 |
+
+Before this session (RX 2 x 200 um, gate at vdd): RX IL tt 0.680, worst 0.976; TX IL tt 0.602; isolation
+tt 41.1; device voltage worst 1.028 (16 recorded misses); switching 7.3 ns at tt.
 
 Monte Carlo (30 runs, process and mismatch, tt, `docs/trsw-mc.md`): every row 30/30 except the bypass
 lower edge (0/30, the recorded miss); RX IL 0.71 +- 0.02 dB, isolation 41.1 +- 0.3 dB, bypass S11 -14.1 +- 0.3 dB.
 
-Device voltage: the worst pair is the on TX device's gate to its (floated) body: with the gate at the
-supply the body follows the channel only partly (its isolated well's capacitance to the substrate holds
-it back), so the pair reaches 1.69 V at 1.32 V supply. Tying the TX body to its source (the antenna)
-keeps that pair at Vgs: 0.83 at ff_rtyp_ctyp_27C_1.32V (run here), but it adds the junction and well
-capacitance to the antenna node: after layout RX IL becomes 1.51 dB and antenna S11 -10.02 dB at
-ss_rwcs_cwcs_125C_1.08V. Both fixes wait for less drain-source coupling in the device layout (below).
+Device voltage (issue 16 task 3): the worst pair is the on TX device's gate to its (floated) body: with
+the gate at the supply the body follows the channel only partly (its isolated well's capacitance to the
+substrate holds it back), so the pair reached 1.69 V at the 1.32 V supply (ratio 1.028 at
+ff_rtyp_ctyp_27C_1.32V, a recorded miss at the 16 corners with a 1.32 V supply). Options, measured
+(schematic, short P1dB bench, +10 dBm):
+
+| option | vmax ratio ff_rtyp_ctyp_27C_1.32V | vmax ratio tt | TX IL tt / ss (dB) | RX IL tt / ss (dB) | cost |
+|---|---|---|---|---|---|
+| gate at vdd through 20 kohm (before) | 1.028 | 0.949 | 0.610 / 0.865 | 0.599 / 0.815 | |
+| TX body tied to its source (earlier session) | 0.83 | | | post-layout RC 1.51 at ss (old layout) | junction and well C on the antenna: RX loss |
+| divider at the gate: rhigh 300 kohm gate-vss (l = 100 um) | 0.960 | 0.885 | 0.666 / 0.961 | 0.600 / 0.816 | the gate node runs to the divider at the row end: post-layout RX S11 -10.68 dB (against -10.95) and TX IL 1.114 dB at tt (against 1.037) |
+| same, 450 kohm (l = 150 um) | 0.969 | 0.892 | 0.651 / 0.931 | 0.600 / 0.816 | as above |
+| **divider ahead of the gate resistor (drawn)**: txen - RGA 20 kohm - gx - RGTX 20 kohm - gate; gx - 6 x 73.6 kohm rhigh - vss (gate at 0.956 vdd) | **0.991** | 0.916 | 0.641 / 0.923 | 0.599 / 0.815 | the gate keeps 20 kohm + 19.5 kohm to AC ground; 2.6 uA from txen in TX |
+
+The drawn option leaves the RX rows untouched (RX IL and S11 equal to 0.001 dB) and costs TX IL
+0.03-0.06 dB. Over the 57 corners the row now passes everywhere: worst 0.991 at ff_rtyp_ctyp_27C_1.32V
+(margin 0.009; ff_rbcs_cbcs_m40C_1.32V 0.989, tt 0.916), so the 16 recorded rows are removed. The margin is thin: a larger divider
+ratio buys more (0.960 with the gate tapped directly) at a TX IL cost at ss; stacking the TX arm (two
+devices, each seeing half the swing) would remove the issue at the price of four times the TX arm's
+width for the same on-resistance -- not tried here.
 
 Full forms at tt: bypass IIP3 with 5.50/5.51 GHz tones 35.5 dBm (IM3 81 dB below the tones at -5 dBm
 each; the DFT returns the source tone amplitude 0.3556 V against 0.3557 V on paper). The
@@ -112,44 +130,96 @@ In bypass the firmware writes bias_en = 0 as well (the register does not force i
 
 ## Layout (`make trsw-layout`, `blocks/trsw/layout/trsw.tcl`)
 Magic generator reading the xschem netlist (every size from it), the LNA generator's method: devices in
-a row in signal order, every terminal a metal3 pad with a metal4 riser to its net's metal3 track, a
-p+ substrate ring. Each isolated p-well is drawn as Magic dnwell under the device plus a 1.2 um n-well
-ring with an n+ tap, sized to the schematic's isolbox l x w (the generator stops if the device does not
-fit). `blocks/trsw/layout/gds_markers.py` adds what the kit's KLayout LVS needs and Magic does not write:
-the isolbox recognition (99/31 strip and text) and nSD on the rhigh cells. 453 x 88 um (0.040 mm2).
+a row in signal order, a p+ substrate ring. Each isolated p-well is drawn as Magic dnwell under the
+device plus a 1.2 um n-well ring with an n+ tap, sized to the schematic's isolbox l x w (the generator
+stops if the device does not fit). `blocks/trsw/layout/gds_markers.py` adds what the kit's KLayout LVS
+needs and Magic does not write: the isolbox recognition (99/31 strip and text) and nSD on the rhigh cells.
+
+Routing (issue 16 post-layout fix, this session):
+- RF devices (every sg13_lv_nmos of 20 um or more): each 5 um finger has three via2 on its drain (source)
+  metal2 instead of one (9 -> 3 ohm per finger, kit extract tech), the metal3 straps are widened to
+  y = 0.35..2.20 um (mirrored for the source), a metal4 plate with a via3 grid and a metal5 band with a
+  via4 grid sit on every strap (the band widened 1.9 um away from the device's other strap).
+- Neighbours in the row that share a net (MTX.S-MRX1.D ant, MRX1.S-MRX2.D m, MRX2.S-MSH.D rx,
+  MBY1.S-MBY2.D nb1) are bridged on metal5 across the gap; the antenna group at MBY1 joins on a 3 um
+  TopMetal1 run (2 x 2 TopVia1 landings); MBY2's source reaches the rppd head on a metal5 plate
+  (via3/via4 rows over the head, clear of the other head's riser).
+- RF drains and sources no longer go to the channel (a single via3, a 0.6 um metal4 riser and a 1 um
+  metal3 track each); m and nb1 keep one riser for their 20 kohm DC returns.
+- Pins: tx on MTX's drain landing, ant on the MTX-MRX1 bridge, rx on the MRX2-MSH bridge, lout on the
+  rppd's lout head, vss on the shunt's source band (the RF ground of the isolation path; the substrate
+  ring, bias resistors and control reach it through the channel). txen, bypen, vdd stay at the
+  channel's left end. n+ antenna diodes on txen and bypen (Ant.b, 3 gates, once the gate divider's
+  tracks lengthened the channel).
+542 x 113 um (0.061 mm2; 453 x 88 um before).
 
 | check | result |
 |---|---|
 | kit KLayout DRC (full deck, no density) | clean |
-| kit antenna rules (`--antenna_only`) | clean (a variant with reordered tracks failed Ant.b on the control nets: the check bites) |
-| KLayout LVS against the xschem LVS netlist | **fails**, on the five deep-n-well nets only: the installed kit deck never connects nBuLay to the n-well tap, so an isolbox's I terminal can never be named (IHP-Open-PDK issue 875; deck fix proposed in pull request 1059, not in this kit) |
+| kit antenna rules (`--antenna_only`) | clean (without the two n+ diodes: Ant.b on 3 control gates at every metal level: the check bites) |
+| KLayout LVS against the xschem LVS netlist | **fails**, on the five deep-n-well nets only: the installed kit deck never connects nBuLay to the n-well tap, so an isolbox's I terminal can never be named. Status today: IHP-Open-PDK issue 875 open, the deck fix (pull request 1059) open, not in this kit; `make trsw-layout` holds the failure (expect-fail), so a kit update that fixes it shows up |
 | KLayout LVS against the same netlist with each isolbox's I pin on its own internal net (`cdl_tubint.tcl`) | match (devices, parameters, isolbox area/perimeter, every other net) |
 | planted fault: RX shunt gate routed to vss | LVS fails (caught) |
 
 The switch is therefore not signed off: its LVS passes only modulo the deep-n-well nets, a kit deck defect.
-The isolated-NMOS trial (`make trsw-layout-trial`) shows the same on one device.
+The isolated-NMOS trial (`make trsw-layout-trial`) shows the same on one device. The gate divider's
+inner nodes gd1..gd5 are left unlabelled in the layout: KLayout reduces the schematic's series chain of
+six rhigh into one device and matched the layout only with the chain unnamed too.
+
+### Post-layout collapse after the merge with the issue-13 extraction: diagnosis (tt)
+After the merge, rc.tt RX IL read 6.43 dB (1.06 dB before). Views of the same (old) layout through
+`flow/run_pex.tcl` and the same sp bench, plus the DC series resistance of each on path
+(`bench/ron_bench.spice`: 1 mA into the input port, the output port at 0 V; the devices are the same
+in every view, so view minus schematic = wiring):
+
+| view | RX IL (dB) | TX IL (dB) | RX S11 (dB) | isolation (dB) | R ant->rx (ohm) | R tx->ant (ohm) | R ant->lout (ohm) |
+|---|---|---|---|---|---|---|---|
+| schematic | 0.680 | 0.602 | -16.98 | 41.1 | 6.24 | 6.24 | 29.3 |
+| n (connectivity only) | 0.716 | 0.623 | -16.03 | 38.0 | 6.24 | 6.24 | 29.3 |
+| c (C only) | 0.996 | 0.752 | -11.12 | 34.4 | | | |
+| r (R only, one name per net) | 5.923 | 3.128 | -6.76 | 33.4 | 88.5 | 39.5 | 180.9 |
+| rc (the view in the rows) | 6.430 | 3.335 | -6.29 | 29.5 | | | |
+| r with `-merged 1` (the pre-issue-13 labels) | 0.773 | 0.667 | -16.12 | 37.7 | 6.51 | 6.51 | 30.4 |
+
+The R-only view alone carries the collapse: it is wire resistance, which the merged labels hid (82 ohm
+on the RX path with one name per net, 0.3 ohm with the labels merged). Where it sat (node voltages of
+the 1 mA DC solution): antenna pin -> MRX1 drain terminals 18 ohm, MRX1 channel 4, the m net between
+the two RX devices 38, MRX2 4, MRX2 source -> rx pin 25. Every RF terminal went to the channel through
+one single-cut via3 (9 ohm in the kit's Magic extract tech, `contact via3 9000`), a 0.6 um wide metal4
+riser (about 5 ohm) and a 2 x 2 via3 (2.25 ohm) onto a 1 um metal3 track: about 17 ohm per terminal
+plus the track; the ports sat at the channel's left end.
+
+The other two suspects are cleared with numbers: every named net of the extracted netlist is one
+resistor-connected component (29 of 29: the isolbox nodes pex_post.tcl attaches to are the device
+bodies), `pex_post.tcl` now checks the body of every extracted MOS (170 fingers) against the schematic
+device with the same gate and drain/source nets (planted: one MRX1 finger moved to vss must stop it, in
+`make test-trsw`), the port order is checked, and the benches drive all eight pins.
+
+Known case through the same flow (`blocks/trsw/layout/vtest.tcl`, `make test-trsw-vtest`): a chain of
+20 single via3 cuts between two device pads reads 181.585 ohm against 181.584 ohm on paper
+(20 x 9 ohm + 21 squares of metal at 88 mohm), error 0.00 %; the planted chain drawn with abutting
+1 x 1 um via boxes (metal3 runs through) fails the check.
 
 ### After layout (Magic RC and R-only extraction; `make trsw-pex`, ci corners in `make test-trsw`)
 Magic extracts the MOS, resistors, wire R and C but not the isolbox devices: `pex_post.tcl` adds the
-schematic's isolbox instances on the labelled nets.
+schematic's isolbox instances on the labelled nets. Steps of the fix (rc view, sp bench):
 
-| row | limit | schematic tt | R-only tt | RC tt | RC ss_rwcs_cwcs_125C_1.08V | RC ff_rbcs_cbcs_m40C_1.32V |
-|---|---|---|---|---|---|---|
-| RX IL (dB) | <= 1.5 | 0.680 | 0.773 | 1.058 | 1.329 | 0.941 |
-| TX IL (dB) | <= 1.5 | 0.602 | 0.667 | 0.803 | 1.072 | 0.693 |
-| isolation (dB) | >= 25 | 41.1 | 37.7 | 34.1 | 31.8 | 35.3 |
-| antenna S11, RX (dB) | <= -10 | -16.98 | -16.12 | -11.19 | -11.03 | -11.39 |
-| antenna S11, TX (dB) | <= -10 | -19.39 | -18.36 | -13.65 | -13.13 | -13.95 |
-| bypass gain, lower edge (dB) | >= -6 | -9.56 | | -9.58 | -8.88 | -11.49 (recorded miss) |
-| bypass gain, upper edge (dB) | <= -2 | -2.86 | | -3.20 | -3.71 | -2.95 |
-| bypass S11 (dB) | <= -10 | -14.09 | | -10.25 | **-9.30 (recorded miss)** | -10.93 |
-| TX P1dB (dBm) | >= 10 | > 16 | | > 16 | | |
-| device voltage ratio | <= 1 | 0.949 | | 0.935 | | |
-| switching time (ns) | <= 1000 | 7.3 | | 10.4 | | |
-| chain NF, switch + LNA (290 K) | info | 3.87 | | 4.03 (switch adds 1.01 dB) | | |
+| step | R ant->rx (ohm, r view) | RX IL rc.tt | RX IL rc.ss_rwcs_cwcs_125C_1.08V | isolation rc.tt |
+|---|---|---|---|---|
+| layout before (channel routing) | 88.5 | 6.43 | 6.61 | 29.5 |
+| metal4/metal5 on the straps, metal5 bridges, TopMetal1 antenna run, RF pins at the devices | 11.9 | 1.555 | 1.818 | 28.3 |
+| RF terminals off the channel | 11.7 | 1.501 | 1.763 | 28.5 |
+| 3 via2 per finger, widened metal3 straps | 9.0 | 1.290 | 1.558 | 28.5 |
+| vss pin at the shunt's source band | 9.0 | 1.288 | 1.555 | 32.1 |
+| RX series 2 x 240 um | 7.6 | 1.182 | 1.406 | 30.4 |
+| TX gate divider (final) | 7.6 | 1.199 | 1.426 | 30.5 |
 
-The capacitance, not the wire resistance, costs the return loss (R-only: -16.1 dB, RC: -11.2 dB): the
-drain-source coupling of the off arms' metal (about 0.18 fF/um) sits on the antenna node. A layout with
-less drain-source overlap (fewer, longer fingers or source/drain metal taken off the fingers on
-alternate sides) is the next step, and it would also free the TX body-to-source tie that fixes the
-device-voltage row.
+What is left (final layout, tt): 1.4 ohm of wiring on the RX path (ron 7.64 ohm post-layout against
+6.24 for the 2 x 200 schematic; per side about 0.35 ohm in the fingers' contacts/via1/via2 and about
+0.4 ohm in the straps, bands and bridge), and the capacitance: the r view reads 0.28 dB less than rc.
+Of that, removing every capacitance to vss recovers 0.17 dB, the off TX and bypass arms' drain-source
+coupling on the antenna (ant-tx 18 fF, ant-nb1 18 fF) 0.085 dB, the gate/body nets' capacitance to vss
+0.09 dB. Widening the metal5 bands further (3 or 4 um) gives 0.01-0.02 dB; a 0.3 um or metal5 track for
+the DC-only m/nb1 returns changes nothing measurable.
+
+POSTLAYOUT_TABLE
