@@ -5,7 +5,7 @@
 * switch's lout and the output port sit. Baseline (no switch): rsh = 1 mohm ideal short across it.
 * Modes: bypass (LNA bias off, trsw bypen=1, series switch off) -> S21 ant->rfout, S11;
 *        receive (LNA on, trsw RX, series switch on) -> S21 ant->rfout (switch + LNA chain gain).
-* Writes x_ rows only (informational): x_bst_<w>_<figure>. Typical corner only (the control levels are
+* Writes x_ rows only (informational): x_bst_<mode>_<figure>_w<width in um> (w0: no switch). Typical corner only (the control levels are
 * written as 1.2 V). Run: flow/corners.tcl -set typ -root build/lna/sp (make trsw-byp-study).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -57,9 +57,9 @@ foreach w 0 100 200 400
   let gmax = vecmax(g)
   let s11m = vecmax(s11)
   echo "w $w bypass: S21 $&gmin to $&gmax dB, S11 <= $&s11m dB"
-  echo "x_bst_w$w_byp_gmin $corner $&gmin" >> $res
-  echo "x_bst_w$w_byp_gmax $corner $&gmax" >> $res
-  echo "x_bst_w$w_byp_s11 $corner $&s11m" >> $res
+  echo "x_bst_byp_gmin_w$w $corner $&gmin" >> $res
+  echo "x_bst_byp_gmax_w$w $corner $&gmax" >> $res
+  echo "x_bst_byp_s11_w$w $corner $&s11m" >> $res
   * receive mode
   alterparam ven = 1.2
   alterparam vg = 1.2
@@ -73,9 +73,9 @@ foreach w 0 100 200 400
   let gmax = vecmax(g)
   let s11m = vecmax(s11)
   echo "w $w receive: S21 $&gmin to $&gmax dB, S11 <= $&s11m dB"
-  echo "x_bst_w$w_rx_gmin $corner $&gmin" >> $res
-  echo "x_bst_w$w_rx_gmax $corner $&gmax" >> $res
-  echo "x_bst_w$w_rx_s11 $corner $&s11m" >> $res
+  echo "x_bst_rx_gmin_w$w $corner $&gmin" >> $res
+  echo "x_bst_rx_gmax_w$w $corner $&gmax" >> $res
+  echo "x_bst_rx_s11_w$w $corner $&s11m" >> $res
 end
 .endc
 .end
