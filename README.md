@@ -87,14 +87,17 @@ Series-shunt switch of thin-oxide NMOS in isolated p-wells (RX arm and bypass ar
 bypass arm from the antenna to the LNA output; its own rows in `blocks/trsw/spec.tcl` (ids `trsw_*`),
 reasons in `docs/spec-decision.md` (Phase 2), design and numbers in `docs/trsw.md`, tables in
 `docs/trsw-datasheet.md`. `make trsw` runs its full benches, 57 corners and 30-run Monte Carlo;
-`make test-trsw` (in `make test`) the CI set. At tt: RX IL 0.68 dB, TX IL 0.60 dB, isolation 41 dB,
-antenna return loss -17.0/-19.4 dB, TX P1dB above +16 dBm, switching 7.3 ns; switch + LNA NF 3.87 dB
-against 3.19 dB for the LNA alone (290 K). Misses recorded in `unmet-figures.txt`: the bypass
-gain's lower edge (-9.6 dB at 2.4 GHz: the LNA's own output network shunts the bypass with its bias off)
-and the device-voltage row at the 16 corners with a 1.32 V supply (worst 1.028 x the rating).
-Layout not signed off: the kit's LVS deck cannot name an isolbox's deep n-well (IHP-Open-PDK issue 875). After the
-merge with the extraction that keeps wire resistance (issue 13) the switch's post-layout rows fell (RX IL 6.43 dB
-at rc.tt, against 1.06 dB with the flow it was laid out with): recorded in `unmet-figures.txt`, not yet diagnosed.
+`make test-trsw` (in `make test`) the CI set. Schematic at tt (RX series 2 x 240 um, TX gate divider):
+RX IL 0.60 dB, TX IL 0.64 dB, isolation 39 dB, antenna return loss -17.0/-18.7 dB, TX P1dB above +16 dBm,
+device voltage 0.92 of the rating (worst of 57: 0.991), switching 9.0 ns. After layout (RC extraction with
+wire R, `make trsw-pex-corners`): RX IL 1.20 dB at rc.tt, worst of 57 corners 1.459 dB; TX IL 1.08 / 1.395;
+antenna S11 RX -10.75 / -10.61 dB; isolation 30.5 / 28.8 dB: all pass. Misses recorded in
+`unmet-figures.txt`: the bypass gain's lower edge (-8.8 dB at 2.4 GHz at tt: the LNA's own output network
+shunts the bypass with its bias off; plan: a series switch at the LNA output, docs/trsw.md) and, after
+layout, the bypass S11 (-9.0 dB at rc.tt). The post-layout collapse after the merge with the issue-13
+extraction (RX IL 6.43 dB at rc.tt) was real wire resistance that the merged-label extraction hid (82 ohm
+on the RX path), fixed in the layout (issue 16 session 3). Layout not signed off: the kit's LVS deck
+cannot name an isolbox's deep n-well (IHP-Open-PDK issue 875, still open; deck fix in pull request 1059).
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 

@@ -67,8 +67,11 @@ the first time point. The model's own header limits it to reverse bias and "init
 Before this session (RX 2 x 200 um, gate at vdd): RX IL tt 0.680, worst 0.976; TX IL tt 0.602; isolation
 tt 41.1; device voltage worst 1.028 (16 recorded misses); switching 7.3 ns at tt.
 
-Monte Carlo (30 runs, process and mismatch, tt, `docs/trsw-mc.md`): every row 30/30 except the bypass
-lower edge (0/30, the recorded miss); RX IL 0.71 +- 0.02 dB, isolation 41.1 +- 0.3 dB, bypass S11 -14.1 +- 0.3 dB.
+Monte Carlo, 10 runs (process and mismatch, tt, `make test-trsw`, this session's sizes): every row 10/10
+except the bypass lower edge (0/10, the recorded miss); RX IL 0.600 +- 0.020 dB (max 0.648), TX IL
+0.642 +- 0.028 dB, isolation 39.1 +- 0.3 dB, bypass S11 -14.1 +- 0.3 dB. The 30-run set
+(`make trsw-mc`, `docs/trsw-mc.md`) was not re-run with the 2 x 240 um RX arm and the gate divider: that
+file still holds the previous sizes (RX IL 0.71 +- 0.02 dB).
 
 Device voltage (issue 16 task 3): the worst pair is the on TX device's gate to its (floated) body: with
 the gate at the supply the body follows the channel only partly (its isolated well's capacitance to the
@@ -100,18 +103,23 @@ Method checks: the device bench returns an ideal 6.2 ohm and 18.7 fF exactly; th
 returns 23.19 ns for a known 1 - exp(-t/10 ns) envelope (paper: 23.03 ns, the difference is the crest
 sampling of one RF period).
 
-## Receive chain with the LNA (`chain_bench.spice`, `chain_tx_bench.spice`)
+## Receive chain with the LNA (`chain_bench.spice`, `chain_tx_bench.spice`; schematic, ci corners of `make test-trsw`, this session: RX 2 x 240 um and the LNA as it stands on this branch)
 | figure | tt | ss/125 C/1.08 V | ff/-40 C/1.32 V |
 |---|---|---|---|
-| LNA alone, max NF in band (290 K) | 3.19 dB | 4.59 dB | 2.33 dB |
-| switch (RX) + LNA, max NF (290 K) | 3.87 dB | 5.68 dB | 2.85 dB |
-| NF added by the switch, worst frequency | 0.77 dB | 1.21 dB | 0.56 dB |
-| chain gain, min in band | 15.83 dB | 11.72 dB | 17.73 dB |
-| gain lost to the switch, worst frequency | 0.79 dB | 1.10 dB | 0.68 dB |
+| LNA alone, max NF in band (290 K) | 3.82 dB | 5.32 dB | 2.87 dB |
+| switch (RX) + LNA, max NF (290 K) | 4.41 dB | 6.22 dB | 3.33 dB |
+| NF added by the switch, worst frequency | 0.65 dB | 1.01 dB | 0.49 dB |
+| chain gain, min in band | 14.78 dB | 11.06 dB | 16.49 dB |
+| gain lost to the switch, worst frequency | 0.69 dB | 0.94 dB | 0.60 dB |
+
+(Previous session, 2 x 200 um and the LNA before its issue-14 spiral model: LNA alone 3.19 dB, chain 3.87 dB
+at tt, switch adding 0.77 dB.) After layout the switch adds about its post-layout RX loss instead
+(1.20 dB at rc.tt): not re-run here.
 
 The switch adds its loss to the NF, as expected for a passive network at the circuit temperature.
-The chain's NF at tt (3.87 dB) keeps 0.13 dB to the LNA's own 4 dB row: the switch uses most of the LNA's
-NF margin, and at ss/125 C the LNA alone already misses (4.59 dB, an LNA figure).
+With the LNA as it stands (3.82 dB alone at tt) the chain is above the LNA's 4 dB NF row already in the
+schematic (4.41 dB): the switch's 0.65 dB on top of an LNA with 0.18 dB of NF margin; an LNA figure to
+re-centre (another helper), noted here for the system budget.
 LNA input during TX at +10 dBm (PA into the antenna, LNA biased, tt): peak 3.6 mV at 2.4 GHz and
 9.8 mV at 5.9 GHz at the LNA input (antenna at 0.93 V peak): 40 dB below the antenna.
 
@@ -120,9 +128,35 @@ The bypass arm runs from the antenna straight to the LNA output (RX stack off, R
 off). A first arm from the LNA input to its output gave -18.5 to -34 dB and S11 -3.2 dB: with its bias
 off the LNA's input network is near series resonance (4.5 ohm at 5.9 GHz) and its output network
 (L6 to the supply, Co in series) is a low inductive impedance (6.6 + j16 ohm at 2.4 GHz). From the
-antenna the arm avoids the input; the output still shunts the low band: -9.6 dB at 2.4 GHz against
--2.9 dB at 5.9 GHz (tt, 2 x 100 um arm). The lower edge is a recorded miss (`unmet-figures.txt`); meeting it needs
-the LNA's output network opened in bypass (a switch inside the LNA), not a change of the switch.
+antenna the arm avoids the input; the output still shunts the low band: -8.8 dB at 2.4 GHz against
+-3.0 dB at 5.9 GHz (tt, 2 x 100 um arm). The lower edge is a recorded miss (`unmet-figures.txt`).
+
+### Plan: a series switch at the LNA output (issue 16 task 4; study only, the LNA schematic is not edited)
+`bench/byp_study_bench.spice` (`make trsw-byp-study`, tt, 2 s) draws a kit sg13_lv_nmos (5 um fingers,
+body on ground) in series between the LNA core's rfout and the output node where the bypass arm lands
+and the 50 ohm port sits: gate at 0 in bypass (LNA bias off), at vdd in receive. Baseline "no switch":
+an ideal short across it.
+
+| series switch | bypass S21 (dB, 2.4-5.9 GHz) | bypass S11 (dB) | receive: switch + LNA S21 (dB, min / max) | receive S11 (dB) |
+|---|---|---|---|---|
+| none (today) | -8.75 to -2.97 | -13.94 | 14.74 / 17.56 | -10.27 |
+| 100 um | **-2.46 to -2.31** | -11.31 | 14.22 / 17.63 | -10.28 |
+| 200 um | -2.56 to -2.33 | -10.91 | 13.73 / 17.33 | -10.28 |
+| 400 um | -2.89 to -2.38 | -10.28 | 10.71 / 16.62 | -10.00 |
+
+Opening the LNA's output network in bypass removes the low-band shunt: the bypass gain becomes flat
+(0.15 dB across the band with 100 um). The cost in receive grows with the switch's own capacitance at
+the LNA output: 0.52 dB on the minimum in-band gain with 100 um, 1.0 dB with 200 um, 4.0 dB with
+400 um (the output match detunes). Plan, for the LNA helper and the tile:
+1. a 100 um series switch inside the LNA after Co (its gate from `bias_en`, so the register's bypass
+   word opens it; the LNA's own layout carries it: +0.5 dB on the LNA's worst-frequency gain, its NF
+   barely moves since it sits after the gain -- not measured here);
+2. the bypass then lands at -2.3 dB, 0.3 dB inside the -2 dB upper edge: the arm's rppd (16.5 ohm) would
+   be raised to centre the step at -4 dB. A hand estimate from the series-R arithmetic (S21 of a series
+   R between two 50 ohm ports; the present arm is equivalent to about 32 ohm) puts it near 43 ohm; to be
+   measured with the LNA change, not here;
+3. re-run the bypass S11 (today -14 dB schematic, -9 dB post-layout) with the switch: -11.3 dB in the
+   schematic study.
 
 ## Control
 `blocks/ctrl` register word `{bias_en, tx, gain[1], gain[0]}`: `txen` = tx, `bypen` = gain[1] & ~tx.
@@ -222,4 +256,23 @@ coupling on the antenna (ant-tx 18 fF, ant-nb1 18 fF) 0.085 dB, the gate/body ne
 0.09 dB. Widening the metal5 bands further (3 or 4 um) gives 0.01-0.02 dB; a 0.3 um or metal5 track for
 the DC-only m/nb1 returns changes nothing measurable.
 
-POSTLAYOUT_TABLE
+Final post-layout rows (RC view; ci corners in `make test-trsw`, all 57 in `make trsw-pex-corners`, 10 min on 2 jobs):
+
+| row | limit | schematic tt | RC tt, before (this session's start) | RC tt | RC ss_rwcs_cwcs_125C_1.08V | RC ff_rbcs_cbcs_m40C_1.32V | RC worst of 57 (corner) | margin |
+|---|---|---|---|---|---|---|---|---|
+| RX IL (dB) | <= 1.5 | 0.599 | 6.43 | 1.199 | 1.426 | 1.098 | 1.459 (rc.ss_rbcs_cwcs_125C_1.08V) | 0.041 |
+| TX IL (dB) | <= 1.5 | 0.641 | 3.34 | 1.079 | 1.376 | 0.953 | 1.395 (rc.ss_rbcs_cwcs_125C_1.08V) | 0.105 |
+| isolation (dB) | >= 25 | 39.15 | 29.48 | 30.53 | 28.76 | 31.36 | 28.76 (rc.ss_rwcs_cbcs_125C_1.08V) | 3.76 |
+| antenna S11, RX (dB) | <= -10 | -16.98 | -6.29 | -10.75 | -10.61 | -10.95 | -10.61 (rc.ss_rwcs_cwcs_125C_1.08V) | 0.61 |
+| antenna S11, TX (dB) | <= -10 | -18.73 | -9.70 | -12.33 | -11.82 | -12.62 | -11.82 (rc.ss_rwcs_cwcs_125C_1.08V) | 1.82 |
+| bypass gain, lower edge (dB) | >= -6 | -8.77 | -17.36 | -9.51 | -9.09 | -10.75 | **-11.71 (rc.ss_rwcs_cbcs_125C_1.08V): recorded miss** | -5.71 |
+| bypass gain, upper edge (dB) | <= -2 | -2.98 | | -3.97 | -4.47 | -3.74 | -3.71 (rc.ff_rbcs_cwcs_m40C_1.32V) | 1.71 |
+| bypass S11 (dB) | <= -10 | -14.11 | -4.11 | -8.99 | -8.23 | -9.52 | **-8.23 (rc.ss_rwcs_cwcs_125C_1.08V): recorded miss** | -1.77 |
+| DC series R ant->rx / tx->ant / ant->lout (ohm, R view) | info | 6.24 / 6.24 / 29.3 (2 x 200) | 88.5 / 39.5 / 180.9 | 7.64 / 8.92 / 37.9 | | | | |
+
+RX IL, TX IL and both antenna return losses now pass at all 57 corners after layout (their 12 recorded
+rc. rows are removed); the RX IL margin at the worst corner is 0.04 dB and the RX S11 margin 0.6 dB,
+both set by what is left above (the fingers' via stack and the capacitance to the substrate node).
+The bypass rows stay recorded (rc.* rows in `unmet-figures.txt`, worst value).
+TX P1dB, device voltage and switching time after layout at tt run in `make trsw-pex` (the full
+`make trsw`), not re-run in this session.

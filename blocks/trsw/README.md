@@ -13,10 +13,11 @@ RX stack -> LNA input (rx); antenna -> bypass stack -> rppd -> LNA output (lout)
 | part | devices | role |
 |---|---|---|
 | TX series | sg13_lv_nmos 100 um (20 x 5 um), isolated p-well | on in TX |
-| RX series | 2 x sg13_lv_nmos 200 um (40 x 5 um) stacked, isolated p-wells | on in RX; off in TX it holds the 1 V antenna swing (0.5 V per device) |
+| RX series | 2 x sg13_lv_nmos 240 um (48 x 5 um) stacked, isolated p-wells | on in RX; off in TX it holds the 1 V antenna swing (0.5 V per device); 200 um until issue 16's post-layout fix (post-layout RX IL margin) |
 | RX shunt | sg13_lv_nmos 40 um, body on the substrate | on in TX and bypass: isolation |
 | bypass | 2 x sg13_lv_nmos 100 um stacked (isolated) + rppd 20/1 um (16.5 ohm) | on in bypass |
 | bias | rhigh 20 kohm on every gate, body and deep n-well; 20 kohm DC returns on the stack mid-points | gates and bodies float at RF; n-wells float so the bodies follow the channel |
+| TX gate divider | rhigh: txen - RGA 20 kohm - gx - RGTX 20 kohm - gtx; gx - 6 x 73.6 kohm (RGD1..6) - vss | the on TX gate at 0.956 vdd: its gate-body pair stays within 1.65 V at the 1.32 V corners (worst 0.991 of the rating) |
 | control | NOR2 + inverter (kit lv CMOS): grx = NOR(txen, bypen), gsh = NOT grx | |
 
 Kit devices only; no DC blocks (the channels sit at 0 V: the antenna, PA and LNA input are DC-grounded).
@@ -32,10 +33,29 @@ Modes: txen = 1 TX; bypen = 1 bypass (the register never sets both: `blocks/ctrl
 | `byp_iip3_bench.spice` | bypass two-tone IIP3 at 5.50/5.51 GHz (short form 5.50/5.60 GHz) |
 | `chain_bench.spice` | switch (RX) + LNA against the LNA alone: NF at 290 K and gain (`.noise`, ac) |
 | `chain_tx_bench.spice` | LNA input voltage while the PA delivers +10 dBm |
+| `ron_bench.spice` | DC series resistance of each on path (1 mA in, output at 0 V): view minus schematic = wiring (post-layout diagnosis) |
+| `byp_study_bench.spice` | study: a series switch at the LNA output drawn in the bench (bypass plan, docs/trsw.md) |
 
 ## Make
     make test-trsw      # CI: ci corners, 10-run MC, checker, planted faults, layout sign-off, post-layout sp rows
     make trsw           # full benches at tt, 57 corners, 30-run MC, layout trial, docs/trsw-datasheet.md
     make trsw-layout    # Magic layout, kit DRC + antenna, KLayout LVS (see docs/trsw.md, layout), planted LVS fault
-    make trsw-pex       # RC and R-only extraction, post-layout benches at tt
+    make trsw-pex       # RC and R-only extraction, post-layout benches at tt (+ DC series R per path)
+    make trsw-pex-corners    # post-layout (RC) sp and bypass sp benches at the 57 corners (10 min, 2 jobs)
+    make test-trsw-vtest     # extraction known case: 20 single via3 cuts = 20 x 9 ohm (+ planted wrong chain)
+    make trsw-byp-study      # bypass plan study: series switch at the LNA output (bench-only)
     make trsw-layout-trial   # isolated-NMOS layout trial: kit DRC clean, LVS (see docs/trsw.md, layout)
+
+## Post-layout, before and after issue 16's fix (RC view, tt; all 57 corners in docs/trsw.md)
+| row | limit | before (channel routing, 2 x 200 um) | after | worst of 57 after |
+|---|---|---|---|---|
+| RX IL (dB) | <= 1.5 | 6.43 | 1.199 | 1.459 |
+| TX IL (dB) | <= 1.5 | 3.34 | 1.079 | 1.395 |
+| antenna S11 RX / TX (dB) | <= -10 | -6.29 / -9.70 | -10.75 / -12.33 | -10.61 / -11.82 |
+| isolation (dB) | >= 25 | 29.5 | 30.5 | 28.8 |
+| bypass gain lower edge / S11 (dB) | >= -6 / <= -10 | -17.36 / -4.11 | -9.51 / -8.99 | -11.71 / -8.23 (recorded) |
+
+Cause of the collapse: wire resistance (82 ohm on the RX path: single-cut via3 pads, 0.6 um risers and
+1 um tracks to left-end pins) that the merged-label extraction had hidden; fix: RF routing on
+metal4/metal5/TopMetal1 at the devices, three via2 per finger, RX series 2 x 240 um. Details:
+docs/trsw.md, "Post-layout collapse ... diagnosis" and "After layout".
