@@ -274,5 +274,6 @@ RX IL, TX IL and both antenna return losses now pass at all 57 corners after lay
 rc. rows are removed); the RX IL margin at the worst corner is 0.04 dB and the RX S11 margin 0.6 dB,
 both set by what is left above (the fingers' via stack and the capacitance to the substrate node).
 The bypass rows stay recorded (rc.* rows in `unmet-figures.txt`, worst value).
-TX P1dB, device voltage and switching time after layout at tt run in `make trsw-pex` (the full
-`make trsw`), not re-run in this session.
+After layout at tt (`make trsw-pex`, 27.6 min on a loaded machine, the RC transient dominates): TX P1dB
+above +16 dBm (lower bound, as in the schematic), device voltage 0.901 of the rating (schematic 0.916),
+switching time 13.8 ns (schematic 9.0); R-only view: RX IL 0.877 dB, TX IL 0.881 dB, RX S11 -15.84 dB.
