@@ -248,9 +248,11 @@ schematic's isolbox instances on the labelled nets. Steps of the fix (rc view, s
 | RX series 2 x 240 um | 7.6 | 1.182 | 1.406 | 30.4 |
 | TX gate divider (final) | 7.6 | 1.199 | 1.426 | 30.5 |
 
-What is left (final layout, tt): 1.4 ohm of wiring on the RX path (ron 7.64 ohm post-layout against
-6.24 for the 2 x 200 schematic; per side about 0.35 ohm in the fingers' contacts/via1/via2 and about
-0.4 ohm in the straps, bands and bridge), and the capacitance: the r view reads 0.28 dB less than rc.
+What is left (final layout, tt): 2.4 ohm of wiring on the RX path (DC 7.64 ohm post-layout against
+5.20 ohm for the final 2 x 240 um schematic; TX 8.92 against 6.66, bypass 37.9 against 29.3; with the
+2 x 200 um devices the node voltages split it as about 0.35 ohm per device side in the fingers'
+contacts/via1/via2 and 0.4 ohm per side in the straps, bands and bridge), and the capacitance: the r
+view reads 0.32 dB less than rc (0.877 against 1.199 dB).
 Of that, removing every capacitance to vss recovers 0.17 dB, the off TX and bypass arms' drain-source
 coupling on the antenna (ant-tx 18 fF, ant-nb1 18 fF) 0.085 dB, the gate/body nets' capacitance to vss
 0.09 dB. Widening the metal5 bands further (3 or 4 um) gives 0.01-0.02 dB; a 0.3 um or metal5 track for
@@ -268,7 +270,7 @@ Final post-layout rows (RC view; ci corners in `make test-trsw`, all 57 in `make
 | bypass gain, lower edge (dB) | >= -6 | -8.77 | -17.36 | -9.51 | -9.09 | -10.75 | **-11.71 (rc.ss_rwcs_cbcs_125C_1.08V): recorded miss** | -5.71 |
 | bypass gain, upper edge (dB) | <= -2 | -2.98 | | -3.97 | -4.47 | -3.74 | -3.71 (rc.ff_rbcs_cwcs_m40C_1.32V) | 1.71 |
 | bypass S11 (dB) | <= -10 | -14.11 | -4.11 | -8.99 | -8.23 | -9.52 | **-8.23 (rc.ss_rwcs_cwcs_125C_1.08V): recorded miss** | -1.77 |
-| DC series R ant->rx / tx->ant / ant->lout (ohm, R view) | info | 6.24 / 6.24 / 29.3 (2 x 200) | 88.5 / 39.5 / 180.9 | 7.64 / 8.92 / 37.9 | | | | |
+| DC series R ant->rx / tx->ant / ant->lout (ohm, R view) | info | 5.20 / 6.66 / 29.3 (2 x 200 before: 6.24 / 6.24 / 29.3) | 88.5 / 39.5 / 180.9 | 7.64 / 8.92 / 37.9 | | | | |
 
 RX IL, TX IL and both antenna return losses now pass at all 57 corners after layout (their 12 recorded
 rc. rows are removed); the RX IL margin at the worst corner is 0.04 dB and the RX S11 margin 0.6 dB,
