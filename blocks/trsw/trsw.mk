@@ -54,10 +54,11 @@ trsw-datasheet:
 	  "{T/R switch at typical (tt, typ R/C, 27 C, 1.2 V), full benches} $(TRSWO)/typ/verdict.md" \
 	  "{T/R switch at tt and the two CI extremes, short benches (make test-trsw)} $(TRSWO)/ci/verdict.md" \
 	  "{T/R switch over the full corner set (57 corners, short benches)} $(TRSWO)/corners/verdict.md" \
-	  "{T/R switch Monte Carlo, 30 runs, process and mismatch} docs/trsw-mc.md" \
+	  "{T/R switch Monte Carlo, 30 runs, process and mismatch (sizes before issue 16 session 3: RX 2 x 200 um, no gate divider)} docs/trsw-mc.md" \
 	  "{After layout: RC extraction at tt (Magic, isolbox devices added from the schematic)} $(TRSWO)/pex/verdict_rc.md" \
 	  "{After layout: R-only extraction at tt} $(TRSWO)/pex/verdict_r.md" \
-	  "{After layout: RC extraction at the ci corners (make test-trsw)} $(TRSWO)/pex/verdict_rc_ci.md"
+	  "{After layout: RC extraction at the ci corners (make test-trsw)} $(TRSWO)/pex/verdict_rc_ci.md" \
+	  "{After layout: RC extraction over the 57 corners (make trsw-pex-corners)} $(TRSWO)/pex/verdict_rc_full.md"
 	sed -i '1s/.*/# AGATE T\/R switch and bypass step datasheet (issue 16)/; s#come from$$#come from#; s#`blocks/lna/spec.tcl`#`blocks/trsw/spec.tcl`#; s#`unmet-figures.txt`#`unmet-figures.txt`#' docs/trsw-datasheet.md
 
 trsw-corners: trsw-short
