@@ -6,8 +6,8 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: datasheet release release-gate test-unmet all analysis finger-study spirals test-spirals ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
-all: analysis finger-study spirals ctrl layout layout-pex lna-typ corners mc supply trsw views datasheet
+.PHONY: datasheet release release-gate test-unmet all analysis finger-study spirals test-spirals spiral-peec noise-budget test-studies ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
+all: analysis finger-study spirals ctrl layout layout-pex lna-typ corners mc supply noise-budget trsw views datasheet
 	@echo "make: done (see docs/ for the reports)"
 
 # 1. hand analysis as code
@@ -28,6 +28,17 @@ spirals:
 test-spirals:
 	@echo "== spirals: generate, DRC, LVS, pi model L, one-turn-fewer LVS fault"
 	$(MAKE) -C blocks/spiral test
+
+# 3b. studies that check the models (docs/spiral-peec.md, docs/noise-budget.md): the spirals' series R against
+#     a filament (PEEC) solution (about 30 min on 5 jobs: not in `make`); the NF budget by element
+spiral-peec:
+	$(MAKE) -C analysis/spiral_peec -j5 study
+noise-budget:
+	$(MAKE) -C analysis/noise_budget study
+test-studies:
+	@echo "== studies: PEEC selftest (bar R/L, octagon L vs coupling.tcl; planted no-skin fails); noise budget adds up (planted double count fails)"
+	$(MAKE) -C analysis/spiral_peec check
+	$(MAKE) -C analysis/noise_budget check
 
 # 5. digital control: register RTL, synthesis onto sg13g2_stdcell, gate level, transistor level, d_cosim
 ctrl:
@@ -123,6 +134,6 @@ include tests/checker.mk
 include tests/corners.mk
 include tests/measure.mk
 
-test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-faults test-supply test-views test-trsw
+test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-faults test-supply test-views test-trsw
 	@echo "make test: all tests passed"
 	@tclsh flow/unmet.tcl print $(UNMET)

@@ -70,6 +70,11 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
   current-density check fails on the 12 feed-resistor head elements (441 %; judged an extraction artefact
   of the 40 um rppd heads, not yet proved).
 - T/R switch (`blocks/trsw/`): below.
+- Model checks (studies, `make spiral-peec`, `make noise-budget`): a filament (PEEC) solution of every spiral
+  winding finds the pi models' in-band series R 1.8-3.5 times too high (Yue's one-sided skin term times the
+  crowding term; `docs/spiral-peec.md`): the project's NF and gain err on the pessimistic side, its flatness on the
+  optimistic side. The NF budget by element (`docs/noise-budget.md`): at 5.9 GHz M1 48 %, the cascode M2 12-15 %,
+  Rf 8-10 %, the spirals together 20-25 % of the added noise.
 
 ## Hand-over views (`make views`, code and notes in `blocks/lna/views/`)
 
@@ -129,5 +134,6 @@ substituted.
 - `blocks/ctrl/` the gain-step, bias-enable, T/R and bypass register (Verilog, synthesis, co-simulation)
 - `blocks/trsw/` the T/R switch and bypass step (Phase 2): `sch/`, `bench/`, `layout/`, `spec.tcl`
 - `flow/` shared flow code (ngspice runner, spec checker, corner runner)
-- `analysis/` hand analysis and studies; `docs/` reports, porting note, datasheet
+- `analysis/` hand analysis and studies (finger study, spiral PEEC check, noise budget, T/R switch, vcas bias);
+  `docs/` reports, porting note, datasheet
 - `tests/cases/` test inputs the project writes itself

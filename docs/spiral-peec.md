@@ -1,0 +1,68 @@
+# Spiral series resistance: a filament (PEEC) check of the pi model's R(f)
+
+Study, not a gate. `make spiral-peec` (`analysis/spiral_peec/`, about 30 min on 5 jobs; Tcl, no field-solver
+package). Question: the LNA's spiral models (`blocks/spiral/pi_model.tcl`, docs/spirals.md) give the series R a
+frequency dependence from Yue's skin-effect expression times Kuhn and Ibrahim's current-crowding expression with
+the project's own skin-limited sheet resistance; docs/spirals.md says there was no field-solved R to check it
+against. This study solves the winding quasi-statically with the FastHenry method (Kamon, Tsuk and White, IEEE
+Trans. MTT 42(9), 1994): every side of every turn cut into parallel filaments across its width and thickness,
+each filament with its DC resistance and the full partial-inductance matrix (Grover's bar and parallel-filament
+forms, Neumann's double integral in 3-D for every other pair), the filaments of a side sharing its end nodes, the
+sides carrying one current; Z(f) = R + j w L of the winding follows from one dense complex solve per frequency.
+Skin effect (across thickness) and proximity/crowding (across width, between turns) come out of the current
+distribution, with no fitted factor.
+
+What it leaves out, so what it is a bound of: the substrate (eddy currents under the spiral add series R the
+pi model does not carry either), the TopMetal1 underpass, vias, leads and the turn-to-turn steps (the pi model
+keeps the underpass and vias at their own skin/DC values), and any capacitance (valid well below the
+self-resonance, 73 GHz for L2). Turns are closed octagons on the drawn centre lines, as `blocks/spiral/coupling.tcl`.
+
+## Checks (`make test`, `test-studies`)
+- Straight bar 100 x 8 x 3 um (TopMetal2): R at 10 MHz equals rho l / (w t) (0.000 %), L equals Grover's bar
+  within 0.3 %; R rises with skin effect at 5.9 GHz (x 1.31 with the 8 x 3 cut used for the spirals; x 1.358 with
+  16 x 6, x 1.368 with 24 x 9: the 8 x 3 cut is about 4 % low). A planted demand of no skin rise fails.
+- Two-turn octagon with one filament a side: L at 10 MHz against coupling.tcl's segment summation of the same
+  octagons (an independent code path): 0.8261 against 0.8264 nH (-0.03 %).
+- Mesh: L2 at 5.9 GHz 1.545 ohm with 4 x 2 filaments, 1.718 with 8 x 3; L4 9.82 ohm with 4 x 1, 9.84 with 6 x 2.
+
+## Result (winding only; pi model's winding part = R_tm2 x F_skin x prox, its own expressions)
+
+| spiral | f GHz | PEEC winding R ohm (x DC) | pi model winding R ohm (x DC) | model / PEEC | PEEC L nH |
+|---|---|---|---|---|---|
+| Lsh (5 t, w 6) | 2.4 | 6.547 (1.26) | 12.041 (2.31) | 1.84 | 6.345 |
+| Lsh | 4.15 | 7.852 (1.51) | 16.459 (3.16) | 2.10 | 6.297 |
+| Lsh | 5.9 | 8.859 (1.70) | 21.263 (4.09) | 2.40 | 6.266 |
+| L1 (2 t, w 8) | 2.4 | 0.676 (1.33) | 1.347 (2.63) | 1.99 | 0.261 |
+| L1 | 4.15 | 0.798 (1.57) | 2.024 (3.95) | 2.53 | 0.256 |
+| L1 | 5.9 | 0.895 (1.76) | 2.808 (5.47) | 3.14 | 0.253 |
+| L2 (2 t, w 8) | 2.4 | 1.360 (1.23) | 2.901 (2.63) | 2.13 | 0.808 |
+| L2 | 4.15 | 1.556 (1.41) | 4.358 (3.95) | 2.80 | 0.800 |
+| L2 | 5.9 | 1.718 (1.56) | 6.046 (5.47) | 3.52 | 0.796 |
+| L4 = L5 (5 t, w 6) | 2.4 | 7.346 (1.25) | 13.626 (2.31) | 1.86 | 7.566 |
+| L4 | 4.15 | 8.754 (1.49) | 18.627 (3.16) | 2.13 | 7.515 |
+| L4 | 5.9 | 9.841 (1.67) | 24.063 (4.09) | 2.45 | 7.481 |
+| L6 (3 t, w 8) | 2.4 | 3.950 (1.28) | 8.140 (2.63) | 2.06 | 3.735 |
+| L6 | 4.15 | 4.535 (1.46) | 12.228 (3.95) | 2.70 | 3.709 |
+| L6 | 5.9 | 4.972 (1.61) | 16.964 (5.47) | 3.41 | 3.694 |
+
+The pi model's winding R is 1.8 to 3.5 times the filament solution in band. Most of it is the skin term alone:
+Yue's expression t / (delta (1 - e^(-t/delta))) takes the current in one skin layer (a trace over a ground
+plane); the filament solution of the isolated 8 x 3 um bar gives x 1.37 at 5.9 GHz where that expression gives
+x 2.74. The crowding term (x 2.0 at 5.9 GHz for w = 8 um) multiplies it. The filament L hardly moves with
+frequency (L2 0.823 -> 0.796 nH from DC to 5.9 GHz), while the model's R||L ladder, fitted to the steep R(f),
+makes its L fall 1.135 -> 0.875 nH over the same range.
+
+## What it means for the LNA (measured: sp bench, `-rmodel yue` = the skin term alone, no crowding)
+
+| row | model as used (skin x crowding) tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V | skin only |
+|---|---|---|
+| NF max (290 K) | 3.82 / 5.32 / 2.87 | 3.34 / 4.77 / 2.46 |
+| S21 peak | 17.45 / 14.05 / 19.97 | 18.44 / 15.07 / 20.95 |
+| flatness | 2.19 / 2.29 / 3.002 | 2.48 / 2.73 / 3.28 |
+
+The spirals' loss also damps the staggered response: with less loss the gain rises about 1 dB and the flatness
+grows (3.28 dB at ff). The filament figures are lower still than the skin-only model. Not done in this session
+(the LNA is being re-centred against the present model on another branch): a model whose winding R(f) is fitted to
+the filament solution (plus the substrate's eddy loss, which neither carries), then the corner set re-run. Until
+then every figure of the project carries spiral losses that this check says are 2-3.5 times too high in band:
+NF and gain err on the pessimistic side, flatness on the optimistic side.
