@@ -328,7 +328,13 @@ proc lay::mos_cell {name type w ng m l} {
     # gate bars joined, top bar extended to the left pad
     foreach y [list $ygt [expr {-$ygt}]] { lay::rect metal2 $xl [expr {$y-0.1}] $xr [expr {$y+0.1}] }
     lay::rect metal2 [expr {$xl-2.4}] [expr {$ygt-0.1}] $xl [expr {$ygt+0.1}]
+    if {!$small && $l <= 0.2 && $wf >= 2.4} {
+        # RF devices (issue 14 re-centre): the gate pad is a 2 x 0.6 um metal2/metal3 plate with four via2
+        # cuts (one cut and a 0.2 um metal2 extension put 19 ohm in series with M1's gate: about 0.3 dB of NF)
+        lay::via 2 3 [expr {$xl-2.4}] [expr {$ygt-0.3}] [expr {$xl-0.4}] [expr {$ygt+0.3}]
+    } else {
     lay::via 2 3 [expr {$xl-2.4}] [expr {$ygt-0.3}] [expr {$xl-1.8}] [expr {$ygt+0.3}]
+    }
     set ring [list [expr {$xc0+$rx0}] $ry0 [expr {$xc0+($m-1)*$pitch+$rx1}] $ry1]
     set pads [dict create D [list [expr {$xl-0.9}] $yd] G [list [expr {$xl-2.1}] $ygt] S [list [expr {$xr+0.9}] $ys]]
     set top [expr {$ry1}]

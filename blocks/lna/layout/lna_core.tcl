@@ -455,7 +455,9 @@ set nets {}
 # track: their device pads stay on the plates (a 1100 um metal3 track in parallel added about 100 fF)
 set runnets [lmap r $plruns {lindex $r 2}]
 set pads [lsearch -all -inline -not -regexp $pads "^([join [concat $runnets __none__] |]) "]
-foreach n {g1 s1 n1 x1 g3 n3 x3 g1a rf1 gs1 rfout rfin} { if {[lsearch -index 0 $pads $n] >= 0} { lappend nets $n } }
+# issue 14 re-centre: vb2 (L5's cold end to Cb2, in the interstage tank's loop) and rfin (pin to Cin, in series
+# with the source) take the lowest tracks after g1/s1 (shortest 0.6 um metal4 risers from their caps)
+foreach n {g1 s1 vb2 rfin n1 x1 g3 n3 x3 g1a rf1 gs1 rfout} { if {[lsearch -index 0 $pads $n] >= 0} { lappend nets $n } }
 foreach p $ports { if {$p ni $nets && $p ni $sup} { lappend nets $p } }
 foreach pd $pads { if {[lindex $pd 0] ni $nets && [lindex $pd 0] ni $sup} { lappend nets [lindex $pd 0] } }
 foreach sp $spl { foreach n [lrange [lindex $sp 2] 0 1] { if {$n ni $nets && $n ni $sup} { lappend nets $n } } }
@@ -469,6 +471,12 @@ foreach n $nets { set ty($n) [expr {$ch0 + $i*$tpitch}]; incr i }
 # (metal4) join them through via3 + via4, spiral risers (metal5) directly. No other metal5 may
 # cross these tracks (checked below with the metal4 boxes).
 foreach n $nets { set trl($n) metal3 }
+# track half-width (issue 14 re-centre): 0.8 um (1.6 um tracks, 0.6 um apart at the 2.2 um pitch) on the nets
+# whose series resistance the post-layout attribution put in the signal path: g1 and s1 (Cex, Cf, Rb1 to M1),
+# vb2 (L5's AC ground through Cb2), rfin (pin to Cin); 0.5 um elsewhere. Cap terminals (metal4 pads) of these
+# nets rise on 2 um metal4 where clear of every other net's metal4
+set widenets {g1 s1 vb2 rfin}
+foreach n $nets { set thw($n) [expr {$n in $widenets ? 0.8 : 0.5}] }
 foreach n {g3 x3} { if {[info exists ty($n)]} { set trl($n) metal5 } }
 set m5 {}
 set chtop [expr {$ch0 + ($i-1)*$tpitch + 0.5}]
@@ -538,20 +546,6 @@ proc supstacks {} {
         foreach b $out { lassign $b a0 a1 a2 a3 hi; lay::via 4 $hi $a0 $a1 $a2 $a3; lay::rect metal4 $a0 $a1 $a2 $a3 }
     }
 }
-foreach pd $pads {
-    lassign $pd n px py kind box rw
-    if {$n in $sup} { if {$kind eq "wide"} { supdrop $n $px $py wide $box $rw } else { supdrop $n $px $py $kind {} [expr {$kind eq "m4" ? 2.0 : 0.6}] }; continue }
-    if {$kind eq "m3"} { lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}] }
-    lay::rect metal4 [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}]
-    lay::via 3 4 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}]
-    if {$trl($n) eq "metal5"} { lay::via 4 5 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}] }
-    set tx0($n) [expr {min($tx0($n),$px)}]; set tx1($n) [expr {max($tx1($n),$px)}]
-    lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+0.5}] $n 0.3]
-    lappend m4 [list [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}] $n "riser $n x=$px"]
-    lappend m4 [list [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}] $n "track pad $n x=$px"]
-    # cap terminal stacks (via4-6, 2 x 2 um) are metal4 too
-    if {$kind eq "m4"} { lappend m4 [list [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] $n "cap stack $n x=$px"] }
-}
 # metal4 spacing (kit M4.b 0.21 um) between shapes of different nets: edge-to-edge gap of two
 # boxes (negative on both axes = overlap = short); spacing margin 0.01 um for the grid
 proc m4gap {a b} {
@@ -569,6 +563,34 @@ proc m4free {box net} {
     return 1
 }
 
+foreach pd $pads {
+    lassign $pd n px py kind box rw
+    if {$n in $sup} { if {$kind eq "wide"} { supdrop $n $px $py wide $box $rw } else { supdrop $n $px $py $kind {} [expr {$kind eq "m4" ? 2.0 : 0.6}] }; continue }
+    if {$kind eq "m3"} { lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}] }
+    set h $thw($n)
+    # riser half-width: 1.0 um for a cap terminal of a wide net when clear of every other net's metal4
+    # (the narrow risers of all pads and what is drawn so far), else 0.3 um
+    set rh 0.3; set ph 0.5
+    if {$kind eq "m4" && $n in $widenets} {
+        set wb [list [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$ty($n)+$h}]]
+        set ok [m4free $wb $n]
+        foreach q $pads {
+            lassign $q qn qx qy
+            if {$qn eq $n || $qn in $sup} continue
+            if {[m4gap $wb [list [expr {$qx-0.5}] [expr {$qy-0.3}] [expr {$qx+0.5}] [expr {$ty($qn)+0.8}]]] < 0.25} { set ok 0; break }
+        }
+        if {$ok} { set rh 1.0; set ph 1.0 }
+    }
+    lay::rect metal4 [expr {$px-$rh}] [expr {$py-0.3}] [expr {$px+$rh}] [expr {$ty($n)+$h}]
+    lay::via 3 4 [expr {$px-$ph}] [expr {$ty($n)-$h}] [expr {$px+$ph}] [expr {$ty($n)+$h}]
+    if {$trl($n) eq "metal5"} { lay::via 4 5 [expr {$px-$ph}] [expr {$ty($n)-$h}] [expr {$px+$ph}] [expr {$ty($n)+$h}] }
+    set tx0($n) [expr {min($tx0($n),$px)}]; set tx1($n) [expr {max($tx1($n),$px)}]
+    lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+$h}] $n $rh]
+    lappend m4 [list [expr {$px-$rh}] [expr {$py-0.3}] [expr {$px+$rh}] [expr {$ty($n)+$h}] $n "riser $n x=$px"]
+    lappend m4 [list [expr {$px-$ph}] [expr {$ty($n)-$h}] [expr {$px+$ph}] [expr {$ty($n)+$h}] $n "track pad $n x=$px"]
+    # cap terminal stacks (via4-6, 2 x 2 um) are metal4 too
+    if {$kind eq "m4"} { lappend m4 [list [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] $n "cap stack $n x=$px"] }
+}
 # ---------------- decap block under the device row
 # Each big decap is a 2-D array of tiles (rows x nc, the last row partial), side by side over the
 # row's width. Tiles are meshed: metal5 bars join bottom plates, metal6 bars join top plates, along
@@ -994,7 +1016,7 @@ set pi 1
 foreach n $nets {
     if {$tx0($n) > $tx1($n)} continue
     set a [expr {$n in $ports && $n ni $rfports ? $xleft : $tx0($n)-0.5}]
-    lay::rect $trl($n) $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
+    lay::rect $trl($n) $a [expr {$ty($n)-$thw($n)}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+$thw($n)}]
 }
 # track report (each net's channel track: y, x span, length in um; informative)
 foreach n $nets { if {$tx0($n) <= $tx1($n)} { puts [format "lna_core: track %-8s y %6.1f x %7.1f .. %7.1f len %6.1f" $n $ty($n) $tx0($n) $tx1($n) [expr {$tx1($n)-$tx0($n)}]] } }
@@ -1040,7 +1062,7 @@ foreach n $ports {
         continue
     }
     set a [expr {$n eq "rfin" ? $xleft : ($n in $rfports ? $tx0($n)-0.5 : $xleft)}]
-    if {$n eq "rfin"} { lay::rect $trl($n) $xleft [expr {$ty($n)-0.5}] [expr {$tx0($n)+0.5}] [expr {$ty($n)+0.5}] }
+    if {$n eq "rfin"} { lay::rect $trl($n) $xleft [expr {$ty($n)-$thw($n)}] [expr {$tx0($n)+0.5}] [expr {$ty($n)+$thw($n)}] }
     lay::pin $n $trl($n) $a [expr {$ty($n)-0.5}] [expr {$a+1.0}] [expr {$ty($n)+0.5}] $pi
     incr pi
 }
@@ -1054,7 +1076,7 @@ if {$P(-fault) eq "short"} {
 if {$P(-fault) eq "spacing"} {
     # a spacing cut: a metal3 bar 0.15 um below the first track (M3.b 0.21)
     set n [lindex $nets 0]
-    lay::rect metal3 $tx0($n) [expr {$ty($n)-0.5-0.15-0.6}] [expr {$tx0($n)+5.0}] [expr {$ty($n)-0.5-0.15}]
+    lay::rect metal3 $tx0($n) [expr {$ty($n)-$thw($n)-0.15-0.6}] [expr {$tx0($n)+5.0}] [expr {$ty($n)-$thw($n)-0.15}]
 }
 select top cell
 drc check; drc catchup
