@@ -155,6 +155,10 @@ array set rfland2 {L1 {2 la {{capbot Cin}}}}
 # caps whose top plate is reached by a landing: no channel pad for the top plate (the tank net's
 # channel track then spans only what is not landed)
 foreach {sp_ v} [array get rfland] { foreach tg [lindex $v 2] { if {[lindex $tg 0] eq "cap"} { set captgt([lindex $tg 1]) 1 } } }
+# caps whose bottom plate is reached by a landing (Cin: g1a, in series with the input): an 8 um bottom-plate
+# tab with a row of TopVia1 cuts instead of 2 um and one cut (issue 14 re-centre: 3.9 ohm from the L1 stub
+# to Cin's tiles)
+foreach {sp_ v} [array get rfland2] { foreach tg [lindex $v 2] { if {[lindex $tg 0] eq "capbot"} { set capbtgt([lindex $tg 1]) 1 } } }
 foreach d $order {
     lassign $d name model nodes pars
     switch -glob -- $model {
@@ -369,10 +373,11 @@ foreach d $order {
                 lay::via 4 5 [expr {$p2-2.5}] $by0 [expr {$p2-0.5}] [expr {$by0+2.0}]
                 addpad4 $nbot [expr {$p2-1.5}] [expr {$by0+1.0}]
             } else {
-            lay::rect metal5 [expr {$p2-2.5}] [expr {$p3-0.5}] [expr {$p2-0.5}] [expr {$ty0+2.0}]
+            set tbw [expr {[info exists capbtgt($name)] ? 8.0 : 2.0}]
+            lay::rect metal5 [expr {$p2-0.5-$tbw}] [expr {$p3-0.5}] [expr {$p2-0.5}] [expr {$ty0+2.0}]
             lay::via 4 5 [expr {$p2-2.5}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]
             addpad4 $nbot [expr {$p2-1.5}] [expr {$ty0+1.0}]
-            set capbot($name) [list [expr {$p2-2.5}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]]
+            set capbot($name) [list [expr {$p2-0.5-$tbw}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]]
             }
             set ymax [expr {max($ymax, $ty0+2.0)}]
             set x [expr {$x0 + $kx*$tp - 3.0 + $gap}]
@@ -680,6 +685,30 @@ if {[llength $decaps]} {
     }
 }
 
+# a landing drop (TopMetal1, centre x, half-width hw) crosses its own net's channel track on its way down to
+# the device: a via stack 3-6 there joins the track to the landing (issue 14 re-centre: the devices on the
+# track, Cex/Cf/Rb1 on g1 and s1, C3's bottom plate on g3, were reached through the device pad's 0.6 um
+# metal4 riser and one via3 cut: 22.5 ohm from M1's source to Cex, 26 ohm from the L5 stub to C3)
+proc landtap {net x hw} {
+    global ty thw tx0 tx1 m4 nets
+    if {$net ni $nets || ![info exists ty($net)]} return
+    set h [expr {max($thw($net), 0.8)}]
+    set x0 [expr {$x-$hw+0.3}]; set x1 [expr {$x+$hw-0.3}]
+    set y0 [expr {$ty($net)-$h}]; set y1 [expr {$ty($net)+$h}]
+    # clear of the net's own via grids at the track (a device riser's track pad): two grids side by side
+    # would break the via spacing (V3.b, V4.b), so the tap is clipped 0.3 um short of them
+    foreach r $m4 {
+        lassign $r r0 r1 r2 r3 rn
+        if {$rn ne $net || $r3 < $y0 || $r1 > $y1 || $r2 < $x0-0.3 || $r0 > $x1+0.3} continue
+        if {($r0+$r2)/2.0 > $x} { set x1 [expr {min($x1, $r0-0.3)}] } else { set x0 [expr {max($x0, $r2+0.3)}] }
+    }
+    if {$x1 - $x0 < 1.6} { puts "lna_core: landing tap $net at x [format %.1f $x]: no room, not drawn"; return }
+    set b [list $x0 $y0 $x1 $y1]
+    lay::via 3 6 {*}$b
+    lappend m4 [list {*}$b $net "landing tap $net x=[format %.1f $x]"]
+    set tx0($net) [expr {min($tx0($net),$x)}]; set tx1($net) [expr {max($tx1($net),$x)}]
+    puts "lna_core: landing tap $net onto its track at x [format %.1f $x]"
+}
 # ---------------- spirals, top row
 # a riser x in the stack box [sx, sx+3] whose track pad is clear of other nets' metal4 risers
 proc freex {net sx} {
@@ -856,6 +885,7 @@ foreach sp $spl {
                     lay::rect metal6 [expr {$kc-$hw}] [lindex $sk 1] [expr {$kc+$hw}] [expr {$yj+$hw}]
                     lappend xs $kc
                     puts "lna_core: lead $name $on lands on $ldev G (TopMetal1 at y [format %.1f $yj], x [format %.1f $kc])"
+                    landtap $on $kc $hw
                     continue
                 }
                 lassign $plate($ldev,$lside) p0 p1 p2 p3
@@ -876,6 +906,7 @@ foreach sp $spl {
                 lay::rect metal6 [expr {$kc-$hw}] [lindex $sk 1] [expr {$kc+$hw}] [expr {$yj+$hw}]
                 lappend xs $kc
                 puts "lna_core: lead $name $on lands on $ldev $lside (TopMetal1 at y [format %.1f $yj], x [format %.1f $kc])"
+                if {$ldev in {M1 M3}} { landtap $on $kc $hw }
             }
             lay::rect metal6 [expr {[tcl::mathfunc::min {*}$xs]-$hw}] [expr {$yj-$hw}] [expr {[tcl::mathfunc::max {*}$xs]+$hw}] [expr {$yj+$hw}]
             puts [format "lna_core: landing %s %s: run x %.1f .. %.1f (%.1f um)" $name $on [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [expr {[tcl::mathfunc::max {*}$xs]-[tcl::mathfunc::min {*}$xs]}]]
