@@ -332,6 +332,14 @@ proc lay::mos_cell {name type w ng m l} {
         # RF devices (issue 14 re-centre): the gate pad is a 2 x 0.6 um metal2/metal3 plate with four via2
         # cuts (one cut and a 0.2 um metal2 extension put 19 ohm in series with M1's gate: about 0.3 dB of NF)
         lay::via 2 3 [expr {$xl-2.4}] [expr {$ygt-0.3}] [expr {$xl-0.4}] [expr {$ygt+0.3}]
+        # and a metal3 strap over the top gate bar, joined to it by a via2 cut every 1 um: the 0.2 um metal2
+        # bar alone (about 19 ohm end to end on M1's 43 um) left 6 ohm from the pad to the fingers. The bar's
+        # metal2 grows upwards only (0.3 um tall; the drain strips' metal2 ends 0.255 um below it)
+        lay::rect metal2 $xl [expr {$ygt-0.1}] $xr [expr {$ygt+0.2}]
+        lay::rect metal3 [expr {$xl-0.4}] [expr {$ygt-0.1}] $xr [expr {$ygt+0.2}]
+        for {set vx [expr {$xl+0.5}]} {$vx+0.3 < $xr} {set vx [expr {$vx+1.0}]} {
+            lay::rect via2 $vx [expr {$ygt-0.05}] [expr {$vx+0.2}] [expr {$ygt+0.15}]
+        }
     } else {
     lay::via 2 3 [expr {$xl-2.4}] [expr {$ygt-0.3}] [expr {$xl-1.8}] [expr {$ygt+0.3}]
     }

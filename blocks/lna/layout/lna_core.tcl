@@ -460,9 +460,9 @@ set nets {}
 # track: their device pads stay on the plates (a 1100 um metal3 track in parallel added about 100 fF)
 set runnets [lmap r $plruns {lindex $r 2}]
 set pads [lsearch -all -inline -not -regexp $pads "^([join [concat $runnets __none__] |]) "]
-# issue 14 re-centre: vb2 (L5's cold end to Cb2, in the interstage tank's loop) and rfin (pin to Cin, in series
-# with the source) take the lowest tracks after g1/s1 (shortest 0.6 um metal4 risers from their caps)
-foreach n {g1 s1 vb2 rfin n1 x1 g3 n3 x3 g1a rf1 gs1 rfout} { if {[lsearch -index 0 $pads $n] >= 0} { lappend nets $n } }
+# issue 14 re-centre: vb2 (L5's cold end to Cb2, in the interstage tank's loop), rfin (pin to Cin, in series
+# with the source) and rfout (Co to the pin, in series with the load: 13 ohm before) take the lowest tracks after g1/s1 (shortest 0.6 um metal4 risers from their caps)
+foreach n {g1 s1 vb2 rfin rfout n1 x1 g3 n3 x3 g1a rf1 gs1} { if {[lsearch -index 0 $pads $n] >= 0} { lappend nets $n } }
 foreach p $ports { if {$p ni $nets && $p ni $sup} { lappend nets $p } }
 foreach pd $pads { if {[lindex $pd 0] ni $nets && [lindex $pd 0] ni $sup} { lappend nets [lindex $pd 0] } }
 foreach sp $spl { foreach n [lrange [lindex $sp 2] 0 1] { if {$n ni $nets && $n ni $sup} { lappend nets $n } } }
@@ -478,9 +478,9 @@ foreach n $nets { set ty($n) [expr {$ch0 + $i*$tpitch}]; incr i }
 foreach n $nets { set trl($n) metal3 }
 # track half-width (issue 14 re-centre): 0.8 um (1.6 um tracks, 0.6 um apart at the 2.2 um pitch) on the nets
 # whose series resistance the post-layout attribution put in the signal path: g1 and s1 (Cex, Cf, Rb1 to M1),
-# vb2 (L5's AC ground through Cb2), rfin (pin to Cin); 0.5 um elsewhere. Cap terminals (metal4 pads) of these
+# vb2 (L5's AC ground through Cb2), rfin (pin to Cin), rfout (Co to the pin); 0.5 um elsewhere. Cap terminals (metal4 pads) of these
 # nets rise on 2 um metal4 where clear of every other net's metal4
-set widenets {g1 s1 vb2 rfin}
+set widenets {g1 s1 vb2 rfin rfout}
 foreach n $nets { set thw($n) [expr {$n in $widenets ? 0.8 : 0.5}] }
 foreach n {g3 x3} { if {[info exists ty($n)]} { set trl($n) metal5 } }
 set m5 {}
@@ -1087,7 +1087,7 @@ foreach n $ports {
     }
     if {$n eq "rfout"} {
         # rfout on the block's right edge (rfin on the left): the track runs on to the edge
-        lay::rect $trl($n) [expr {$tx1($n)-0.5}] [expr {$ty($n)-0.5}] $xright [expr {$ty($n)+0.5}]
+        lay::rect $trl($n) [expr {$tx1($n)-0.5}] [expr {$ty($n)-$thw($n)}] $xright [expr {$ty($n)+$thw($n)}]
         lay::pin $n $trl($n) [expr {$xright-1.0}] [expr {$ty($n)-0.5}] $xright [expr {$ty($n)+0.5}] $pi
         incr pi
         continue
