@@ -8,11 +8,11 @@
 # din = dout - 2*nr*w - 2*(nr-1)*s; the subckt declares those parameters (unused by the model)
 # so the same instance line serves simulation and, with device `inductor`, LVS.
 set SPIRALS {
-    {sp_lsh  5 6 2.1 209.72}
-    {sp_l1   2 8 2.1 74.38}
-    {sp_l2   2 8 2.1 139.28}
-    {sp_l4   5 6 2.1 232.28}
-    {sp_l5   5 6 2.1 232.28}
+    {sp_lsh  5 6 2.1 189.72}
+    {sp_l1   2 8 2.1 92.38}
+    {sp_l2   2 8 2.1 123.28}
+    {sp_l4   5 6 2.1 184.28}
+    {sp_l5   5 6 2.1 200.28}
     {sp_l6   3 8 2.1 254.88}
 }
 set out "build/lna/spirals/lna_spirals.spice"; set extra {}

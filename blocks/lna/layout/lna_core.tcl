@@ -108,7 +108,9 @@ foreach d $devs { if {![info exists grp([lindex $d 0])]} { lappend order $d; set
 # device, in its group (g3's after M4 since issue 14: outside the M3/M4 guard ring, whose tap check
 # takes the innermost p+ contact left of M4). Layout-only: no device in the CDL (the kit LVS extracts no device from a
 # plain n+ island), about 1.4 um2 of n+ junction on the net.
-set antd {g3 M3 bias_en Mni}
+# Issue 14 re-centre: g1 too (M1 at 10 cells with the larger L1 spiral on TopMetal2: Ant.b_TopMetal2 ratio 160
+# on M1's gates without it), right after M1, outside its guard ring.
+set antd {g3 M3 bias_en Mni g1 M1}
 foreach {net after} $antd {
     set i [lsearch -index 0 $order $after]
     if {$i < 0} { puts "lna_core: ERROR antenna diode: no device $after"; continue }

@@ -197,32 +197,32 @@ C {gnd.sym} 340 -490 0 0 {name=l5 lab=vss global=false}
 C {iopin.sym} 0 -480 0 1 {name=p6 lab=vss}
 C {gnd.sym} 40 -480 0 0 {name=l7 lab=vss global=false}
 C {iopin.sym} 0 0 0 1 {name=p8 lab=rfin}
-C {sg13g2_pr/inductor.sym} 60 60 0 0 {name=Lsh device="tcleval([lindex \\"sp_lsh inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=132.92e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
+C {sg13g2_pr/inductor.sym} 60 60 0 0 {name=Lsh device="tcleval([lindex \\"sp_lsh inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=112.92e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
 C {gnd.sym} 60 90 0 0 {name=l9 lab=vss global=false}
 C {gnd.sym} 90 90 0 0 {name=l10 lab=vss global=false}
 C {sg13g2_pr/cap_cmim.sym} 120 0 3 0 {name=Cin model=cap_cmim w=96e-6 l=96e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/inductor.sym} 220 0 3 1 {name=L1 device="tcleval([lindex \\"sp_l1 inductor\\" $lvs_netlist])" w=8e-6 s=2.1e-6 d=38.18e-6 nr_r=2 m=1 spiceprefix=X value=spiral}
+C {sg13g2_pr/inductor.sym} 220 0 3 1 {name=L1 device="tcleval([lindex \\"sp_l1 inductor\\" $lvs_netlist])" w=8e-6 s=2.1e-6 d=56.18e-6 nr_r=2 m=1 spiceprefix=X value=spiral}
 C {lab_wire.sym} 170 0 0 0 {name=l11 sig_type=std_logic lab=g1a}
 C {gnd.sym} 250 30 0 0 {name=l12 lab=vss global=false}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 0 0 0 {name=M1 l=0.13u w=20u ng=5 m=11 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 0 0 0 {name=M1 l=0.13u w=20u ng=5 m=10 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 290 0 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {sg13g2_pr/rppd.sym} 320 60 2 0 {name=Rb1 w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=5239}
 C {sg13g2_pr/cap_cmim.sym} 370 30 0 0 {name=Cex model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/inductor.sym} 520 110 0 0 {name=L2 device="tcleval([lindex \\"sp_l2 inductor\\" $lvs_netlist])" w=8e-6 s=2.1e-6 d=103.08e-6 nr_r=2 m=1 spiceprefix=X value=spiral}
+C {sg13g2_pr/inductor.sym} 520 110 0 0 {name=L2 device="tcleval([lindex \\"sp_l2 inductor\\" $lvs_netlist])" w=8e-6 s=2.1e-6 d=87.08e-6 nr_r=2 m=1 spiceprefix=X value=spiral}
 C {lab_wire.sym} 450 80 0 0 {name=l14 sig_type=std_logic lab=s1}
 C {gnd.sym} 520 140 0 0 {name=l15 lab=vss global=false}
 C {gnd.sym} 550 140 0 0 {name=l16 lab=vss global=false}
 C {lab_pin.sym} 550 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 -160 0 0 {name=M2 l=0.13u w=20u ng=5 m=5 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 500 -160 0 0 {name=M2 l=0.13u w=20u ng=5 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 520 -80 0 0 {name=l18 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 460 -160 0 0 {name=l19 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 550 -160 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/inductor.sym} 640 -260 0 0 {name=L4 device="tcleval([lindex \\"sp_l4 inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=155.48e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
+C {sg13g2_pr/inductor.sym} 640 -260 0 0 {name=L4 device="tcleval([lindex \\"sp_l4 inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=107.48e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
 C {vdd.sym} 640 -290 0 0 {name=l21 lab=vdd1 global=false}
 C {gnd.sym} 670 -230 0 0 {name=l22 lab=vss global=false}
 C {lab_wire.sym} 580 -190 0 0 {name=l23 sig_type=std_logic lab=x1}
-C {sg13g2_pr/cap_cmim.sym} 480 -380 1 0 {name=Cf model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 580 -380 1 0 {name=Rf w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=586.9}
+C {sg13g2_pr/cap_cmim.sym} 480 -380 1 0 {name=Cf model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 580 -380 1 0 {name=Rf w=1e-6 l=2.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=651.5}
 C {lab_wire.sym} 530 -380 0 0 {name=l24 sig_type=std_logic lab=rf1}
 C {sg13g2_pr/cap_cmim.sym} 760 -130 0 0 {name=Cg model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 760 -50 0 0 {name=Rg w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=457.7}
@@ -231,16 +231,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 740 40 0 0 {name=Msw l=0.13u w=40u ng=8 m=1 model
 C {lab_wire.sym} 760 -10 0 0 {name=l26 sig_type=std_logic lab=gs2}
 C {iopin.sym} 700 100 0 1 {name=p27 lab=gain}
 C {gnd.sym} 760 70 0 0 {name=l28 lab=vss global=false}
-C {sg13g2_pr/cap_cmim.sym} 900 -190 3 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 0 0 0 {name=M3 l=0.13u w=20u ng=5 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -190 3 0 {name=C3 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 0 0 0 {name=M3 l=0.13u w=20u ng=5 m=4 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 980 -100 0 0 {name=l29 sig_type=std_logic lab=g3}
-C {sg13g2_pr/inductor.sym} 1020 60 0 0 {name=L5 device="tcleval([lindex \\"sp_l5 inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=155.48e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
+C {sg13g2_pr/inductor.sym} 1020 60 0 0 {name=L5 device="tcleval([lindex \\"sp_l5 inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=123.48e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
 C {gnd.sym} 1050 90 0 0 {name=l30 lab=vss global=false}
 C {sg13g2_pr/cap_cmim.sym} 1020 160 0 0 {name=Cb2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {gnd.sym} 1020 190 0 0 {name=l31 lab=vss global=false}
 C {sg13g2_pr/rppd.sym} 960 160 2 0 {name=Rb2 w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2654}
 C {lab_wire.sym} 990 110 0 0 {name=l32 sig_type=std_logic lab=vb2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 -160 0 0 {name=M4 l=0.13u w=20u ng=5 m=3 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 -160 0 0 {name=M4 l=0.13u w=20u ng=5 m=4 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 1140 -80 0 0 {name=l33 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1080 -160 0 0 {name=l34 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1170 -160 0 1 {name=l35 sig_type=std_logic lab=vss}
