@@ -108,7 +108,9 @@ foreach d $devs { if {![info exists grp([lindex $d 0])]} { lappend order $d; set
 # device, in its group (g3's after M4 since issue 14: outside the M3/M4 guard ring, whose tap check
 # takes the innermost p+ contact left of M4). Layout-only: no device in the CDL (the kit LVS extracts no device from a
 # plain n+ island), about 1.4 um2 of n+ junction on the net.
-set antd {g3 M3 bias_en Mni}
+# Issue 14 re-centre: g1 too (M1 at 10 cells with the larger L1 spiral on TopMetal2: Ant.b_TopMetal2 ratio 160
+# on M1's gates without it), right after M1, outside its guard ring.
+set antd {g3 M3 bias_en Mni g1 M1}
 foreach {net after} $antd {
     set i [lsearch -index 0 $order $after]
     if {$i < 0} { puts "lna_core: ERROR antenna diode: no device $after"; continue }
@@ -155,6 +157,10 @@ array set rfland2 {L1 {2 la {{capbot Cin}}}}
 # caps whose top plate is reached by a landing: no channel pad for the top plate (the tank net's
 # channel track then spans only what is not landed)
 foreach {sp_ v} [array get rfland] { foreach tg [lindex $v 2] { if {[lindex $tg 0] eq "cap"} { set captgt([lindex $tg 1]) 1 } } }
+# caps whose bottom plate is reached by a landing (Cin: g1a, in series with the input): an 8 um bottom-plate
+# tab with a row of TopVia1 cuts instead of 2 um and one cut (issue 14 re-centre: 3.9 ohm from the L1 stub
+# to Cin's tiles)
+foreach {sp_ v} [array get rfland2] { foreach tg [lindex $v 2] { if {[lindex $tg 0] eq "capbot"} { set capbtgt([lindex $tg 1]) 1 } } }
 foreach d $order {
     lassign $d name model nodes pars
     switch -glob -- $model {
@@ -369,10 +375,11 @@ foreach d $order {
                 lay::via 4 5 [expr {$p2-2.5}] $by0 [expr {$p2-0.5}] [expr {$by0+2.0}]
                 addpad4 $nbot [expr {$p2-1.5}] [expr {$by0+1.0}]
             } else {
-            lay::rect metal5 [expr {$p2-2.5}] [expr {$p3-0.5}] [expr {$p2-0.5}] [expr {$ty0+2.0}]
+            set tbw [expr {[info exists capbtgt($name)] ? 8.0 : 2.0}]
+            lay::rect metal5 [expr {$p2-0.5-$tbw}] [expr {$p3-0.5}] [expr {$p2-0.5}] [expr {$ty0+2.0}]
             lay::via 4 5 [expr {$p2-2.5}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]
             addpad4 $nbot [expr {$p2-1.5}] [expr {$ty0+1.0}]
-            set capbot($name) [list [expr {$p2-2.5}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]]
+            set capbot($name) [list [expr {$p2-0.5-$tbw}] $ty0 [expr {$p2-0.5}] [expr {$ty0+2.0}]]
             }
             set ymax [expr {max($ymax, $ty0+2.0)}]
             set x [expr {$x0 + $kx*$tp - 3.0 + $gap}]
@@ -455,7 +462,9 @@ set nets {}
 # track: their device pads stay on the plates (a 1100 um metal3 track in parallel added about 100 fF)
 set runnets [lmap r $plruns {lindex $r 2}]
 set pads [lsearch -all -inline -not -regexp $pads "^([join [concat $runnets __none__] |]) "]
-foreach n {g1 s1 n1 x1 g3 n3 x3 g1a rf1 gs1 rfout rfin} { if {[lsearch -index 0 $pads $n] >= 0} { lappend nets $n } }
+# issue 14 re-centre: vb2 (L5's cold end to Cb2, in the interstage tank's loop), rfin (pin to Cin, in series
+# with the source) and rfout (Co to the pin, in series with the load: 13 ohm before) take the lowest tracks after g1/s1 (shortest 0.6 um metal4 risers from their caps)
+foreach n {g1 s1 vb2 rfin rfout n1 x1 g3 n3 x3 g1a rf1 gs1} { if {[lsearch -index 0 $pads $n] >= 0} { lappend nets $n } }
 foreach p $ports { if {$p ni $nets && $p ni $sup} { lappend nets $p } }
 foreach pd $pads { if {[lindex $pd 0] ni $nets && [lindex $pd 0] ni $sup} { lappend nets [lindex $pd 0] } }
 foreach sp $spl { foreach n [lrange [lindex $sp 2] 0 1] { if {$n ni $nets && $n ni $sup} { lappend nets $n } } }
@@ -469,6 +478,12 @@ foreach n $nets { set ty($n) [expr {$ch0 + $i*$tpitch}]; incr i }
 # (metal4) join them through via3 + via4, spiral risers (metal5) directly. No other metal5 may
 # cross these tracks (checked below with the metal4 boxes).
 foreach n $nets { set trl($n) metal3 }
+# track half-width (issue 14 re-centre): 0.8 um (1.6 um tracks, 0.6 um apart at the 2.2 um pitch) on the nets
+# whose series resistance the post-layout attribution put in the signal path: g1 and s1 (Cex, Cf, Rb1 to M1),
+# vb2 (L5's AC ground through Cb2), rfin (pin to Cin), rfout (Co to the pin); 0.5 um elsewhere. Cap terminals (metal4 pads) of these
+# nets rise on 2 um metal4 where clear of every other net's metal4
+set widenets {g1 s1 vb2 rfin rfout}
+foreach n $nets { set thw($n) [expr {$n in $widenets ? 0.8 : 0.5}] }
 foreach n {g3 x3} { if {[info exists ty($n)]} { set trl($n) metal5 } }
 set m5 {}
 set chtop [expr {$ch0 + ($i-1)*$tpitch + 0.5}]
@@ -538,20 +553,6 @@ proc supstacks {} {
         foreach b $out { lassign $b a0 a1 a2 a3 hi; lay::via 4 $hi $a0 $a1 $a2 $a3; lay::rect metal4 $a0 $a1 $a2 $a3 }
     }
 }
-foreach pd $pads {
-    lassign $pd n px py kind box rw
-    if {$n in $sup} { if {$kind eq "wide"} { supdrop $n $px $py wide $box $rw } else { supdrop $n $px $py $kind {} [expr {$kind eq "m4" ? 2.0 : 0.6}] }; continue }
-    if {$kind eq "m3"} { lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}] }
-    lay::rect metal4 [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}]
-    lay::via 3 4 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}]
-    if {$trl($n) eq "metal5"} { lay::via 4 5 [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}] }
-    set tx0($n) [expr {min($tx0($n),$px)}]; set tx1($n) [expr {max($tx1($n),$px)}]
-    lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+0.5}] $n 0.3]
-    lappend m4 [list [expr {$px-0.3}] [expr {$py-0.3}] [expr {$px+0.3}] [expr {$ty($n)+0.5}] $n "riser $n x=$px"]
-    lappend m4 [list [expr {$px-0.5}] [expr {$ty($n)-0.5}] [expr {$px+0.5}] [expr {$ty($n)+0.5}] $n "track pad $n x=$px"]
-    # cap terminal stacks (via4-6, 2 x 2 um) are metal4 too
-    if {$kind eq "m4"} { lappend m4 [list [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] $n "cap stack $n x=$px"] }
-}
 # metal4 spacing (kit M4.b 0.21 um) between shapes of different nets: edge-to-edge gap of two
 # boxes (negative on both axes = overlap = short); spacing margin 0.01 um for the grid
 proc m4gap {a b} {
@@ -569,6 +570,34 @@ proc m4free {box net} {
     return 1
 }
 
+foreach pd $pads {
+    lassign $pd n px py kind box rw
+    if {$n in $sup} { if {$kind eq "wide"} { supdrop $n $px $py wide $box $rw } else { supdrop $n $px $py $kind {} [expr {$kind eq "m4" ? 2.0 : 0.6}] }; continue }
+    if {$kind eq "m3"} { lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}] }
+    set h $thw($n)
+    # riser half-width: 1.0 um for a cap terminal of a wide net when clear of every other net's metal4
+    # (the narrow risers of all pads and what is drawn so far), else 0.3 um
+    set rh 0.3; set ph 0.5
+    if {$kind eq "m4" && $n in $widenets} {
+        set wb [list [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$ty($n)+$h}]]
+        set ok [m4free $wb $n]
+        foreach q $pads {
+            lassign $q qn qx qy
+            if {$qn eq $n || $qn in $sup} continue
+            if {[m4gap $wb [list [expr {$qx-0.5}] [expr {$qy-0.3}] [expr {$qx+0.5}] [expr {$ty($qn)+0.8}]]] < 0.25} { set ok 0; break }
+        }
+        if {$ok} { set rh 1.0; set ph 1.0 }
+    }
+    lay::rect metal4 [expr {$px-$rh}] [expr {$py-0.3}] [expr {$px+$rh}] [expr {$ty($n)+$h}]
+    lay::via 3 4 [expr {$px-$ph}] [expr {$ty($n)-$h}] [expr {$px+$ph}] [expr {$ty($n)+$h}]
+    if {$trl($n) eq "metal5"} { lay::via 4 5 [expr {$px-$ph}] [expr {$ty($n)-$h}] [expr {$px+$ph}] [expr {$ty($n)+$h}] }
+    set tx0($n) [expr {min($tx0($n),$px)}]; set tx1($n) [expr {max($tx1($n),$px)}]
+    lappend risers [list $px [expr {$py-0.3}] [expr {$ty($n)+$h}] $n $rh]
+    lappend m4 [list [expr {$px-$rh}] [expr {$py-0.3}] [expr {$px+$rh}] [expr {$ty($n)+$h}] $n "riser $n x=$px"]
+    lappend m4 [list [expr {$px-$ph}] [expr {$ty($n)-$h}] [expr {$px+$ph}] [expr {$ty($n)+$h}] $n "track pad $n x=$px"]
+    # cap terminal stacks (via4-6, 2 x 2 um) are metal4 too
+    if {$kind eq "m4"} { lappend m4 [list [expr {$px-1.0}] [expr {$py-1.0}] [expr {$px+1.0}] [expr {$py+1.0}] $n "cap stack $n x=$px"] }
+}
 # ---------------- decap block under the device row
 # Each big decap is a 2-D array of tiles (rows x nc, the last row partial), side by side over the
 # row's width. Tiles are meshed: metal5 bars join bottom plates, metal6 bars join top plates, along
@@ -658,6 +687,30 @@ if {[llength $decaps]} {
     }
 }
 
+# a landing drop (TopMetal1, centre x, half-width hw) crosses its own net's channel track on its way down to
+# the device: a via stack 3-6 there joins the track to the landing (issue 14 re-centre: the devices on the
+# track, Cex/Cf/Rb1 on g1 and s1, C3's bottom plate on g3, were reached through the device pad's 0.6 um
+# metal4 riser and one via3 cut: 22.5 ohm from M1's source to Cex, 26 ohm from the L5 stub to C3)
+proc landtap {net x hw} {
+    global ty thw tx0 tx1 m4 nets
+    if {$net ni $nets || ![info exists ty($net)]} return
+    set h [expr {max($thw($net), 0.8)}]
+    set x0 [expr {$x-$hw+0.3}]; set x1 [expr {$x+$hw-0.3}]
+    set y0 [expr {$ty($net)-$h}]; set y1 [expr {$ty($net)+$h}]
+    # clear of the net's own via grids at the track (a device riser's track pad): two grids side by side
+    # would break the via spacing (V3.b, V4.b), so the tap is clipped 0.3 um short of them
+    foreach r $m4 {
+        lassign $r r0 r1 r2 r3 rn
+        if {$rn ne $net || $r3 < $y0 || $r1 > $y1 || $r2 < $x0-0.3 || $r0 > $x1+0.3} continue
+        if {($r0+$r2)/2.0 > $x} { set x1 [expr {min($x1, $r0-0.3)}] } else { set x0 [expr {max($x0, $r2+0.3)}] }
+    }
+    if {$x1 - $x0 < 1.6} { puts "lna_core: landing tap $net at x [format %.1f $x]: no room, not drawn"; return }
+    set b [list $x0 $y0 $x1 $y1]
+    lay::via 3 6 {*}$b
+    lappend m4 [list {*}$b $net "landing tap $net x=[format %.1f $x]"]
+    set tx0($net) [expr {min($tx0($net),$x)}]; set tx1($net) [expr {max($tx1($net),$x)}]
+    puts "lna_core: landing tap $net onto its track at x [format %.1f $x]"
+}
 # ---------------- spirals, top row
 # a riser x in the stack box [sx, sx+3] whose track pad is clear of other nets' metal4 risers
 proc freex {net sx} {
@@ -834,6 +887,7 @@ foreach sp $spl {
                     lay::rect metal6 [expr {$kc-$hw}] [lindex $sk 1] [expr {$kc+$hw}] [expr {$yj+$hw}]
                     lappend xs $kc
                     puts "lna_core: lead $name $on lands on $ldev G (TopMetal1 at y [format %.1f $yj], x [format %.1f $kc])"
+                    landtap $on $kc $hw
                     continue
                 }
                 lassign $plate($ldev,$lside) p0 p1 p2 p3
@@ -854,6 +908,7 @@ foreach sp $spl {
                 lay::rect metal6 [expr {$kc-$hw}] [lindex $sk 1] [expr {$kc+$hw}] [expr {$yj+$hw}]
                 lappend xs $kc
                 puts "lna_core: lead $name $on lands on $ldev $lside (TopMetal1 at y [format %.1f $yj], x [format %.1f $kc])"
+                if {$ldev in {M1 M3}} { landtap $on $kc $hw }
             }
             lay::rect metal6 [expr {[tcl::mathfunc::min {*}$xs]-$hw}] [expr {$yj-$hw}] [expr {[tcl::mathfunc::max {*}$xs]+$hw}] [expr {$yj+$hw}]
             puts [format "lna_core: landing %s %s: run x %.1f .. %.1f (%.1f um)" $name $on [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [expr {[tcl::mathfunc::max {*}$xs]-[tcl::mathfunc::min {*}$xs]}]]
@@ -994,7 +1049,7 @@ set pi 1
 foreach n $nets {
     if {$tx0($n) > $tx1($n)} continue
     set a [expr {$n in $ports && $n ni $rfports ? $xleft : $tx0($n)-0.5}]
-    lay::rect $trl($n) $a [expr {$ty($n)-0.5}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+0.5}]
+    lay::rect $trl($n) $a [expr {$ty($n)-$thw($n)}] [expr {$tx1($n)+0.5}] [expr {$ty($n)+$thw($n)}]
 }
 # track report (each net's channel track: y, x span, length in um; informative)
 foreach n $nets { if {$tx0($n) <= $tx1($n)} { puts [format "lna_core: track %-8s y %6.1f x %7.1f .. %7.1f len %6.1f" $n $ty($n) $tx0($n) $tx1($n) [expr {$tx1($n)-$tx0($n)}]] } }
@@ -1034,13 +1089,13 @@ foreach n $ports {
     }
     if {$n eq "rfout"} {
         # rfout on the block's right edge (rfin on the left): the track runs on to the edge
-        lay::rect $trl($n) [expr {$tx1($n)-0.5}] [expr {$ty($n)-0.5}] $xright [expr {$ty($n)+0.5}]
+        lay::rect $trl($n) [expr {$tx1($n)-0.5}] [expr {$ty($n)-$thw($n)}] $xright [expr {$ty($n)+$thw($n)}]
         lay::pin $n $trl($n) [expr {$xright-1.0}] [expr {$ty($n)-0.5}] $xright [expr {$ty($n)+0.5}] $pi
         incr pi
         continue
     }
     set a [expr {$n eq "rfin" ? $xleft : ($n in $rfports ? $tx0($n)-0.5 : $xleft)}]
-    if {$n eq "rfin"} { lay::rect $trl($n) $xleft [expr {$ty($n)-0.5}] [expr {$tx0($n)+0.5}] [expr {$ty($n)+0.5}] }
+    if {$n eq "rfin"} { lay::rect $trl($n) $xleft [expr {$ty($n)-$thw($n)}] [expr {$tx0($n)+0.5}] [expr {$ty($n)+$thw($n)}] }
     lay::pin $n $trl($n) $a [expr {$ty($n)-0.5}] [expr {$a+1.0}] [expr {$ty($n)+0.5}] $pi
     incr pi
 }
@@ -1054,7 +1109,7 @@ if {$P(-fault) eq "short"} {
 if {$P(-fault) eq "spacing"} {
     # a spacing cut: a metal3 bar 0.15 um below the first track (M3.b 0.21)
     set n [lindex $nets 0]
-    lay::rect metal3 $tx0($n) [expr {$ty($n)-0.5-0.15-0.6}] [expr {$tx0($n)+5.0}] [expr {$ty($n)-0.5-0.15}]
+    lay::rect metal3 $tx0($n) [expr {$ty($n)-$thw($n)-0.15-0.6}] [expr {$tx0($n)+5.0}] [expr {$ty($n)-$thw($n)-0.15}]
 }
 select top cell
 drc check; drc catchup
