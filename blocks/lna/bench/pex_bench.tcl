@@ -24,6 +24,11 @@
 #   -out     results file (default build/lna/results/pex.txt); lines ROW VIEW.CORNER VALUE
 #            (e.g. s21_peak_db rc.tt 19.2), rows of blocks/lna/spec.tcl
 #   -tag     run folder prefix under build/lna (default pex)
+#   -cores   DIR: also write each extracted view's drop-in core to DIR/VIEW/lna_core.spice (the same
+#            text as the run folders' core.spice, headed by `.option rshunt=1e12`), for the benches that
+#            swap it in for build/lna/sch/lna_core.spice through flow/corners.tcl -sub
+#            (blocks/lna/bench/pex_nonlin.tcl: IIP3, IP1dB, supply transfer, clock spur)
+#   -sp      0: write the cores (-cores) and stop, no sp run (default 1)
 # Extracted views: the MOS fingers are grouped back into the schematic's devices (flow/pex_group.tcl:
 # the same w, l, ng, m, rfmode as the schematic line, so the gate-resistance model equals the
 # schematic's); the spirals are their pi models (build/lna/spirals) at the lead-stub ports.
@@ -34,7 +39,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../../..]
 array set o [list -layout $root/build/layout/lna_core -views {pre r rc} -corners tt -fast 0 -rmin 0.05 -group 1 -opdump 0 -j 2 \
-    -out $root/build/lna/results/pex.txt -doc "" -tag pex]
+    -out $root/build/lna/results/pex.txt -doc "" -tag pex -cores "" -sp 1]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "pex_bench: unknown option $k"; exit 2 }; set o($k) $v }
 set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
@@ -166,7 +171,13 @@ foreach v $o(-views) {
     if {$o(-fast)} { puts "pex_bench $v: [lindex [split $rep \n] end]" }
     if {$nbad} { puts $rep; puts "pex_bench $v: FAIL finger grouping ($nbad devices; layout older than the schematic?)"; set bad 1 }
     dict set cores $v $txt
+    if {$o(-cores) ne ""} {
+        file mkdir $o(-cores)/$v
+        spit $o(-cores)/$v/lna_core.spice "* drop-in lna_core, view $v ([expr {$o(-fast) ? "reduced, -rmin $o(-rmin)" : "full network"}]), written by blocks/lna/bench/pex_bench.tcl -cores\n* (rppd bodies float in Magic's extraction)\n.option rshunt=1e12\n$txt"
+        puts "pex_bench $v: core written to $o(-cores)/$v/lna_core.spice"
+    }
 }
+if {!$o(-sp)} { exit [expr {$bad ? 1 : 0}] }
 if {$o(-fast)} {
     set band "sp lin 36 2.4G 5.9G 1"; set stab "sp dec 10 10Meg 20G 0"
 } else {

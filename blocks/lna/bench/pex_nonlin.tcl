@@ -1,0 +1,167 @@
+#!/usr/bin/env tclsh
+# pex_nonlin.tcl -- post-layout IIP3, IP1dB, supply transfer and clock spur of the LNA (issue 14, deliver 6).
+# usage (from anywhere): tclsh blocks/lna/bench/pex_nonlin.tcl ?-layout DIR? ?-views LIST? ?-corners LIST?
+#          ?-benches LIST? ?-kron N? ?-opts DICT? ?-j N? ?-tag NAME? ?-out FILE?
+#   -layout  the LNA layout build folder (default build/layout/lna_core; flow/run_pex.tcl's pex/VIEW/ inside)
+#   -views   any of: pre n r rc (default: pre n rc)
+#              pre  the schematic core build/lna/sch/lna_core.spice, run exactly as the schematic benches run it
+#              n r rc  the extracted core of that view (blocks/lna/bench/pex_bench.tcl -cores: fingers grouped
+#                   into the schematic devices, spiral pi models at the lead stubs, `.option rshunt=1e12`),
+#                   swapped in for build/lna/sch/lna_core.spice by flow/corners.tcl -sub
+#   -corners corner names of flow/corners.tcl (default tt)
+#   -benches any of: iip3 p1db supply spur (default all four); the schematic benches' own decks, unchanged:
+#              iip3   blocks/lna/bench/iip3_bench_short.spice  (row iip3_dbm, two tones at 5.5 GHz)
+#              p1db   blocks/lna/bench/p1db_bench_short.spice  (row ip1db_dbm, 2.4 and 5.5 GHz)
+#              supply blocks/lna/bench/supply_bench.spice      (row supply_transfer_db, bondwire-fed rail)
+#              spur   build/supply/gen/spur_bench_short.spice  (row clock_spur_dbm; the 20 ps CI form that
+#                     blocks/lna/bench/supply_variants.tcl writes from spur_bench.spice)
+#   -kron    N > 0 (default 8): the extracted cores reduced exactly by blocks/lna/bench/pex_kron.tcl -dmax N
+#            (resistor-only nodes eliminated by the star-mesh transform; 5142 -> 1231 nodes on the rc view,
+#            the supply bench's figures equal to 6 digits, the transient runs about twice as fast);
+#            0: the full network as pex_bench.tcl writes it (kept as cores/VIEW/lna_core_full.spice)
+#   -opts    per-bench simulator options on the extracted views (default {iip3 {klu method=gear} p1db klu}),
+#            written into cores/VIEW/lna_core_BENCH.spice, which includes the view's core and is what that
+#            bench's deck gets. Why: the extracted network has RC modes far below the time step (milliohm
+#            wires on fF nodes); at the two-tone bench's reltol 1e-7 the trapezoidal rule stops at the
+#            first step (`timestep too small`, seen on the r and rc views, full, reduced at 0.02 ohm, Kron
+#            reduced, with KLU or Sparse, itl4 100, xmu 0.45, rshunt 1e9); Gear passes. KLU: the sparse LU of
+#            the network is several times faster than Sparse 1.3. The P1dB bench (reltol 1e-4) runs with the
+#            trapezoidal rule (Gear's damping at its coarser steps lowered the 5.5 GHz gain by 0.17 dB);
+#            the spur deck sets KLU itself. The n view gets the same options and is held to the schematic,
+#            which runs as its own benches do: the known answer covers the options.
+#   -j       parallel ngspice runs (default 2); the longest runs (iip3) start first
+#   -tag     run folder under build/lna (default pexnl): build/lna/TAG/cores/VIEW/*.spice and
+#            build/lna/TAG/VIEW/BENCH/CORNER/ (one corner-runner folder per run)
+#   -out     results file (default build/lna/results/pexnl.txt): lines ROW VIEW.CORNER VALUE (pre.tt, rc.tt...)
+# Checks made here (exit 1 on any): every generated deck includes the core meant for it and no other lna_core
+# (a substitution that did not happen would make the n view equal the schematic trivially); every run
+# produced its row. Figures are held by flow/check_spec.tcl and blocks/lna/bench/pex_nl_compare.tcl.
+# Prints the per-run times (one core each), the wall time and a table.
+set here [file dirname [file normalize [info script]]]
+set root [file normalize $here/../../..]
+array set o [list -layout $root/build/layout/lna_core -views {pre n rc} -corners tt -benches {iip3 p1db supply spur} \
+    -kron 8 -opts {iip3 {klu method=gear} p1db klu} -j 2 -tag pexnl -out $root/build/lna/results/pexnl.txt]
+foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "pex_nonlin: unknown option $k"; exit 2 }; set o($k) $v }
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+set env(OMP_NUM_THREADS) 1
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+proc die {m} { puts "pex_nonlin: FAIL $m"; exit 1 }
+proc rel {p} { global root; return [string range [file normalize $p] [string length $root]+1 end] }
+set t0 [clock seconds]
+set tagdir $root/build/lna/$o(-tag)
+set schcore $root/build/lna/sch/lna_core.spice
+array set deckof [list iip3 $root/blocks/lna/bench/iip3_bench_short.spice p1db $root/blocks/lna/bench/p1db_bench_short.spice \
+    supply $root/blocks/lna/bench/supply_bench.spice spur $root/build/supply/gen/spur_bench_short.spice]
+array set rowof {iip3 iip3_dbm p1db ip1db_dbm supply supply_transfer_db spur clock_spur_dbm}
+foreach b $o(-benches) { if {![info exists deckof($b)]} { die "unknown bench $b" } }
+foreach v $o(-views) { if {$v ni {pre n r rc}} { die "unknown view $v" } }
+
+# ---- what the decks need: the netlisted schematic, the spur bench's short form, the register's subckt
+file mkdir $tagdir
+if {![file exists $schcore]} { exec tclsh $root/blocks/lna/sch/netlist.tcl >@ stdout 2>@ stderr }
+if {"spur" in $o(-benches)} {
+    if {![file exists $deckof(spur)] || [file mtime $deckof(spur)] < [file mtime $root/blocks/lna/bench/spur_bench.spice]} {
+        exec tclsh $root/blocks/lna/bench/supply_variants.tcl $root/build/supply/gen > $tagdir/variants.log 2>@ stderr
+    }
+    if {![file exists $root/build/ctrl/lna_ctrl_subckt.spice]} { exec make -s -C $root/blocks/ctrl subckt >@ stdout 2>@ stderr }
+}
+# ---- the extracted cores (pex_bench.tcl -cores: the same text its sp runs use as core.spice)
+set pexviews {}
+foreach v $o(-views) { if {$v ne "pre"} { lappend pexviews $v } }
+set coredir $tagdir/cores
+file delete -force $coredir
+if {[llength $pexviews]} {
+    if {[catch {exec tclsh $here/pex_bench.tcl -layout $o(-layout) -views $pexviews -cores $coredir -sp 0 2>@1} msg]} { puts $msg; die "pex_bench.tcl -cores failed" }
+    puts $msg
+    foreach v $pexviews {
+        file rename $coredir/$v/lna_core.spice $coredir/$v/lna_core_full.spice
+        if {$o(-kron) > 0} {
+            puts [exec tclsh $here/pex_kron.tcl -dmax $o(-kron) $coredir/$v/lna_core_full.spice $coredir/$v/lna_core.spice]
+        } else {
+            file copy $coredir/$v/lna_core_full.spice $coredir/$v/lna_core.spice
+        }
+        dict for {b op} $o(-opts) {
+            spit $coredir/$v/lna_core_$b.spice "* the $v view's core for the $b bench (blocks/lna/bench/pex_nonlin.tcl -opts)\n.options $op\n.include [file normalize $coredir/$v/lna_core.spice]\n"
+        }
+    }
+}
+# the core file each (view, bench) gets
+proc corefor {v b} {
+    global o coredir schcore
+    if {$v eq "pre"} { return $schcore }
+    if {[dict exists $o(-opts) $b]} { return [file normalize $coredir/$v/lna_core_$b.spice] }
+    return [file normalize $coredir/$v/lna_core.spice]
+}
+# ---- runs: one corner-runner call per (view, bench, corner), all through one make -j (iip3 first)
+set runs {}
+foreach b [lsort -command {apply {{a b} { expr {[lsearch {iip3 p1db spur supply} $a] - [lsearch {iip3 p1db spur supply} $b]} }}} $o(-benches)] {
+    foreach c $o(-corners) { foreach v $o(-views) { lappend runs [list $v $b $c] } }
+}
+set mk [open $tagdir/Makefile w]
+puts $mk "# generated by blocks/lna/bench/pex_nonlin.tcl"
+set targets {}
+foreach r $runs {
+    lassign $r v b c
+    set d $tagdir/$v/$b/$c
+    file delete -force $d; file mkdir $d
+    set cmd "OMP_NUM_THREADS=1 tclsh $root/flow/corners.tcl -j 1 -set $c -root $root/build/lna/sp -out $d"
+    if {$v ne "pre"} { append cmd " -sub \"build/lna/sch/lna_core.spice [rel [corefor $v $b]]\"" }
+    append cmd " $deckof($b)"
+    puts $mk "$d/ok:\n\t@$cmd > $d/run.log 2>&1 && touch \$@ || { echo 'pex_nonlin: $v.$c $b FAILED (see $d)'; exit 1; }\n\t@echo 'pex_nonlin: $v.$c $b done'"
+    lappend targets $d/ok
+}
+puts $mk "all: [join $targets { }]\n.PHONY: all"
+close $mk
+set ts [clock milliseconds]
+set ok 1
+if {[catch {exec make -k -s -j $o(-j) -f $tagdir/Makefile all >@ stdout 2>@ stderr}]} { puts "pex_nonlin: a run FAILED (listed above): its rows are missing"; set ok 0 }
+set twall [expr {([clock milliseconds]-$ts)/1000.0}]
+# ---- the substitution: each deck includes the core meant for it, and no other lna_core; gather
+set res ""
+foreach r $runs {
+    lassign $r v b c
+    set d $tagdir/$v/$b/$c
+    set bn [file rootname [file tail $deckof($b)]]
+    set want [corefor $v $b]
+    set deck [slurp $d/$c/$bn/$bn.spice]
+    set inc [regexp -all -inline -line {^\.include\s+\S*lna_core[^/\s]*\.spice\s*$} $deck]
+    if {[llength $inc] != 1 || [lindex $inc 0 1] ne $want} { die "$v.$c $b: the deck's lna_core include is '[join $inc {; }]', not $want" }
+    if {[file exists $d/results.txt]} {
+        foreach line [split [slurp $d/results.txt] \n] {
+            if {[regexp {^(\w+)\s+(\S+)\s+(\S+)} $line -> row cc x]} { append res "$row $v.$cc $x\n" }
+        }
+    }
+    set t "-"
+    catch { regexp {done in ([0-9.]+)s} [slurp $d/$c/$bn/runner.log] -> t }
+    set T($v,$c,$b) [expr {$t eq "-" ? "-" : [format %.0f $t]}]
+}
+foreach v $o(-views) {
+    set l {}; foreach b $o(-benches) { lappend l "$b: [rel [corefor $v $b]]" }
+    puts "pex_nonlin $v: decks include [join $l {; }] (and no other lna_core)"
+}
+file mkdir [file dirname $o(-out)]
+spit $o(-out) "# blocks/lna/bench/pex_nonlin.tcl: views $o(-views), corners $o(-corners), [expr {$o(-kron) > 0 ? "Kron-reduced cores (dmax $o(-kron))" : "full networks"}], options $o(-opts), layout $o(-layout)\n$res"
+# ---- times and table
+array set V {}
+foreach line [split $res \n] { if {[regexp {^(\w+) (\S+) (\S+)} $line -> r c x]} { set V($r,$c) $x } }
+puts "pex_nonlin: run times (seconds, one core each; flow/run_ngspice.tcl), wall [format %.0f $twall] s on -j $o(-j):"
+foreach v $o(-views) {
+    foreach c $o(-corners) {
+        set l {}; set sum 0
+        foreach b $o(-benches) { lappend l "$b $T($v,$c,$b)"; if {$T($v,$c,$b) ne "-"} { incr sum $T($v,$c,$b) } }
+        puts [format "  %-34s %s (sum %d)" $v.$c [join $l {, }] $sum]
+        foreach b $o(-benches) { if {![info exists V($rowof($b),$v.$c)]} { puts "pex_nonlin $v.$c: FAIL no $rowof($b)"; set ok 0 } }
+    }
+}
+set cols {}; foreach c $o(-corners) { foreach v $o(-views) { lappend cols $v.$c } }
+set tab "| figure | [join $cols { | }] |\n|---|[string repeat ---| [llength $cols]]\n"
+foreach b $o(-benches) {
+    set cells {}
+    foreach c $cols { lappend cells [expr {[info exists V($rowof($b),$c)] ? [format %.2f $V($rowof($b),$c)] : "-"}] }
+    append tab "| $rowof($b) | [join $cells { | }] |\n"
+}
+puts $tab
+puts "pex_nonlin: [expr {$ok ? {PASS} : {FAIL}}] results $o(-out) ([expr {[clock seconds]-$t0}] s)"
+exit [expr {!$ok}]
