@@ -9,6 +9,7 @@ set dft_extra = 1
 set tt_lo = -45
 set tt_hi = -40
 set tt_reltol = 1e-7
+set tt_reltol_retry = 1e-8
 set tt_step = 4p
 set tt_stop = 110n
 set tt_start = 10n
@@ -16,5 +17,6 @@ set tt_f1 = 5.50e9
 .include ../../flow/ngspice/two_tone.inc
 echo "x_iip3_cubic $corner $iip3_s" > $res
 echo "x_iip3_cubic_slope $corner $slope_s" >> $res
+echo "x_iip3_cubic_reltol $corner $tt_used" >> $res
 .endc
 .end

@@ -4,9 +4,10 @@
 * period (flow/ngspice/dft_win.inc, dft_bin.inc; N+1 samples leak the fundamental into the IM3 bin).
 * IIP3 = Pin + (P(f1) - P(2f1-f2))/2 per level (pin per tone, available from 50 ohm). Levels -45 and -40 dBm
 * a tone, in the 3:1 region (at ff/-40 C the slope from -40 to -35 dBm is already 3.43); the IM3 slope between
-* them must be 3 +- 0.2 dB/dB, else ERROR (the run fails, its figure is not gathered). Row iip3_dbm = the 5.5 GHz
-* figure at -40 dBm: at reltol 1e-7 it moves 0.015 dB (tt) and 0.09 dB (ff/-40 C) with reltol 1e-8, where the
-* -45 dBm figure (IM3 near -105 dBm) still moves 0.47 dB (docs/iip3-convergence.md); 2.4 and 4.0 GHz are printed for information (their slopes are held too).
+* them must be 3 +- 0.2 dB/dB. reltol 1e-7; where the slope misses there (the -45 dBm IM3 near reltol 1e-7's
+* numerical floor) both levels run again at reltol 1e-8 (tt_reltol_retry) and that pass's figures stand; a slope
+* still outside is an ERROR (the run fails, its figure is not gathered). Row iip3_dbm = the 5.5 GHz figure at
+* -40 dBm (docs/iip3-convergence.md); 2.4 and 4.0 GHz are printed for information (their slopes are held too).
 * The control block inlines flow/ngspice/*.inc: run it through flow/corners.tcl.
 .include ../../../blocks/lna/bench/iip3_core.inc
 .control
@@ -15,20 +16,21 @@ set res = ../results/iip3_bench_tt.txt
 set tt_lo = -45
 set tt_hi = -40
 set tt_reltol = 1e-7
+set tt_reltol_retry = 1e-8
 set tt_step = 2p
 set tt_stop = 220n
 set tt_start = 120n
 echo "# iip3_bench.spice corner $corner (pin per tone, available; 50 ohm)" > $res
 set tt_f1 = 5.50e9
 .include ../../../flow/ngspice/two_tone.inc
-echo "# f1 5.50e9 iip3 $iip3_s (at $tt_lo dBm) iip3_hi $iip3hi_s (at $tt_hi dBm) im3_slope $slope_s" >> $res
+echo "# f1 5.50e9 iip3 $iip3_s (at $tt_lo dBm) iip3_hi $iip3hi_s (at $tt_hi dBm) im3_slope $slope_s reltol $tt_used" >> $res
 set row = "$iip3hi_s"
 set tt_f1 = 2.40e9
 .include ../../../flow/ngspice/two_tone.inc
-echo "# f1 2.40e9 iip3 $iip3_s (at $tt_lo dBm) iip3_hi $iip3hi_s (at $tt_hi dBm) im3_slope $slope_s" >> $res
+echo "# f1 2.40e9 iip3 $iip3_s (at $tt_lo dBm) iip3_hi $iip3hi_s (at $tt_hi dBm) im3_slope $slope_s reltol $tt_used" >> $res
 set tt_f1 = 4.00e9
 .include ../../../flow/ngspice/two_tone.inc
-echo "# f1 4.00e9 iip3 $iip3_s (at $tt_lo dBm) iip3_hi $iip3hi_s (at $tt_hi dBm) im3_slope $slope_s" >> $res
+echo "# f1 4.00e9 iip3 $iip3_s (at $tt_lo dBm) iip3_hi $iip3hi_s (at $tt_hi dBm) im3_slope $slope_s reltol $tt_used" >> $res
 echo "iip3_dbm $corner $row" >> $res
 .endc
 .end
