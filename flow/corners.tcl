@@ -197,15 +197,16 @@ set t0 [clock milliseconds]
 set rc [catch {exec make -k -s -j $jobs -C $out -f $out/Makefile all >@ stdout 2>@ stderr}]
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
 # gather the figures, corner field set to the corner name
+set failed {}
 set res [open $out/results.txt w]
 puts $res "# gathered by flow/corners.tcl"
 foreach c $corners {
     foreach deck $decks {
         set b [file rootname [file tail $deck]]
         set f $out/$c/$b/$rname
-        if {![file exists $f]} { puts "corners: $c/$b wrote no $rname"; continue }
+        if {![file exists $f]} { puts "corners: $c/$b wrote no $rname"; lappend failed $c/$b; continue }
         # a failed run (its own validity check said ERROR) may have written figures first: drop them
-        if {![file exists $out/$c/$b/done]} { puts "corners: $c/$b FAILED: its figures are not gathered"; continue }
+        if {![file exists $out/$c/$b/done]} { puts "corners: $c/$b FAILED: its figures are not gathered"; lappend failed $c/$b; continue }
         set fh [open $f]
         while {[gets $fh l] >= 0} {
             set l [string trim [regsub {#.*$} $l ""]]
@@ -218,5 +219,11 @@ foreach c $corners {
 close $res
 set fh [open $out/corners.txt w]; puts $fh [join $corners \n]; close $fh
 set n [expr {[llength $corners]*[llength $decks]}]
+# the run's record (docs generated from the run read it): size, jobs, wall time, failed runs
+set fh [open $out/run.txt w]
+puts $fh "corners [llength $corners] benches [llength $decks] runs $n jobs $jobs wall_s [format %.0f $dt] date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]"
+puts $fh "decks [join [lmap d $decks {file tail $d}] { }]"
+puts $fh "failed [llength $failed] [join $failed { }]"
+close $fh
 puts "corners: $n runs in [format %.1f $dt] s ([format %.1f [expr {$dt > 0 ? 60.0*$n/$dt : 0}]] runs/min)[expr {$rc ? { with FAILURES} : {}}]"
 exit [expr {$rc ? 1 : 0}]
