@@ -1,6 +1,6 @@
 # LNA benches through the corner runner (included by the top Makefile; run from the repo root).
 #   lna-typ     full benches at typical (sp, two-tone IIP3, P1dB), scikit-rf cross-check
-#   corners     every bench's short form at the full corner set (57 corners, docs/corners.md)
+#   corners     every bench's short form at the full corner set (69 corners; writes docs/corners.md's results)
 #   mc          30-run fixed-seed Monte Carlo of the sp bench, docs/mc.md
 #   test-lna    CI: short forms at tt and the two ci extremes, scikit-rf check, 10-run MC, checker
 #   test-lna-worst   CI: sp bench at the worst corners the 57-corner run found (S21, power, flatness)
@@ -73,7 +73,8 @@ corners: lna-spirals spiral-variants
 	$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
 	  -corners "$$(cat $(LNAO)/corners/corners.txt)" -known $(LNA_KNOWN) \
 	  -md $(LNAO)/corners/verdict.md -title "Schematic over the full corner set (short benches)" $(LNAO)/corners/results.txt; \
-	c=$$?; test $$rc = 0 || echo "corners: a run FAILED: its rows are missing and held by the checker"; test $$c = 0
+	c=$$?; tclsh flow/corners_doc.tcl -run $(LNAO)/corners -doc docs/corners.md; \
+	test $$rc = 0 || echo "corners: a run FAILED: its rows are missing and held by the checker"; test $$c = 0
 	@echo "== study, not a gate (verdict tables only; the design is held at nominal spirals above): spiral-model variants over the full corner set: every spiral's series R x 1.3; the spirals coupled (drawn positions)"
 	$(LNA_RUN) -set full -out $(LNAO)/corners_r130 -sub "build/lna/spirals/lna_spirals.spice build/lna/spirals/lna_spirals_r130.spice" $(LNA_SHORT)
 	$(CHECK) -study -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
