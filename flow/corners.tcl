@@ -1,8 +1,12 @@
 #!/usr/bin/env tclsh
 # Corner runner: one deck per (bench, corner), run in parallel through a generated Makefile.
-# usage: tclsh flow/corners.tcl -set typ|ci|full|LIST -out DIR ?-j N? ?-root DIR? ?-results NAME? DECK...
+# usage: tclsh flow/corners.tcl -set typ|ci|full|LIST -out DIR ?-j N? ?-root DIR? ?-results NAME? ?-resume? ?-first PATTERNS? DECK...
 #   -set   typ | ci | full (57 + 12 reference-current corners) | mcSEEDxN (N Monte Carlo runs, seeds SEED..SEED+N-1), or an explicit Tcl list of corner names (see corner_parse)
 #   -sub   {FROM TO ...}: replace text in every generated deck (a fault copy of a netlist for the design)
+#   -resume  keep a finished run (done marker) whose generated deck text is unchanged: only within one design
+#          state (the netlists a deck includes by path, e.g. build/lna/sch, are not compared)
+#   -first {PATTERN ...}: schedule the runs of corners matching these glob patterns first, in that order
+#          (the results and corners.txt keep the set's order)
 #   -out   run folder; DIR/<corner>/<bench>/ holds each deck, log and results
 #   DECK   bench decks written for typical with these exact lines, which the runner rewrites:
 #            .lib cornerMOSlv.lib mos_tt   .lib cornerRES.lib res_typ   .lib cornerCAP.lib cap_typ
@@ -63,6 +67,8 @@ proc corner_set {set} {
     }
 }
 
+set resume 0; set first {}; set nkept 0
+proc prio {c} { set k 0; foreach p $::first { if {[string match $p $c]} { return $k }; incr k }; return $k }
 set subs {}; set root ""; set cset typ; set out ""; set jobs [exec nproc]; set rname results.txt; set decks {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -73,6 +79,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -results { set rname [lindex $argv [incr i]] }
         -root { set root [file normalize [lindex $argv [incr i]]] }
         -sub  { lappend subs {*}[lindex $argv [incr i]] }
+        -resume { set resume 1 }
+        -first { set first [lindex $argv [incr i]] }
         default { if {[string match -* $a]} { die "unknown option $a" }; lappend decks $a }
     }
 }
@@ -182,17 +190,27 @@ foreach c $corners {
             if {[string first $from $txt] >= 0} { set txt [string map [list $from $to] $txt]; set ::subused($from) 1 }
             if {![info exists ::subused($from)]} { die "$deck: -sub finds no '$from' to replace" }
         }
-        set fh [open $dir/$b.spice w]; puts $fh $txt; close $fh
-        file delete -force $dir/$rname
         set t $dir/done
-        lappend targets $t
+        # -resume: a finished run of the very same deck text is kept (not re-run)
+        set same 0
+        if {$resume && [file exists $t] && [file exists $dir/$b.spice]} {
+            set fh [open $dir/$b.spice]; set old [read $fh]; close $fh
+            set same [expr {$old eq "$txt\n"}]
+        }
+        if {$same} { incr nkept } else {
+            set fh [open $dir/$b.spice w]; puts $fh $txt; close $fh
+            file delete -force $dir/$rname
+        }
+        lappend targets [list $t [prio $c]]
         puts $mk "$t:\n\t@tclsh $here/run_ngspice.tcl $dir/$b.spice $dir > $dir/runner.log 2>&1 && touch \$@ || { echo 'corners: $c/$b FAILED (see $dir)'; exit 1; }\n\t@echo 'corners: $c/$b done'"
-        file delete -force $t
+        if {!$same} { file delete -force $t }
     }
 }
+# -first: the runs of corners matching these patterns are scheduled first (in the patterns' order)
+set targets [lmap x [lsort -integer -index 1 $targets] {lindex $x 0}]
 puts $mk "all: [join $targets { }]\n.PHONY: all"
 close $mk
-puts "corners: [llength $corners] corners x [llength $decks] benches on $jobs jobs -> $out"
+puts "corners: [llength $corners] corners x [llength $decks] benches on $jobs jobs -> $out[expr {$nkept ? " ($nkept finished runs of the same deck kept: -resume)" : ""}]"
 set t0 [clock milliseconds]
 set rc [catch {exec make -k -s -j $jobs -C $out -f $out/Makefile all >@ stdout 2>@ stderr}]
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
