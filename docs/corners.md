@@ -4,7 +4,7 @@ The runner is `flow/corners.tcl` (format and names in `flow/README.md`). Kit cor
 `cornerMOSlv.lib` (mos_tt/ss/ff/sf/fs), `cornerRES.lib` (res_typ/bcs/wcs), `cornerCAP.lib`
 (cap_typ/bcs/wcs). Temperature -40/27/125 C, supply 1.08/1.2/1.32 V (+-10 %).
 
-The full factorial is 5 x 3 x 3 x 3 x 3 = 405 corners per bench. `make corners` runs 57:
+The full factorial is 5 x 3 x 3 x 3 x 3 = 405 corners per bench. `make corners` runs 69 (`flow/corners.tcl -set full`):
 
 1. **MOS x temperature x supply at typical R and C (45).** Gain, NF, IIP3, power and the input match of
    this LNA are set by the transistors' gm, fT and current, which move with MOS corner, temperature and
@@ -16,6 +16,17 @@ The full factorial is 5 x 3 x 3 x 3 x 3 = 405 corners per bench. `make corners` 
    slow-hot-low (ss, 125 C, 1.08 V: least gain, most noise) and fast-cold-high (ff, -40 C, 1.32 V: most
    gain and power, least stability margin). The sf and fs MOS corners matter little for an NMOS-only
    signal path; they are in group 1.
+3. **Reference current at its +-10 % tolerance (12).** The core's current is a fixed multiple of the off-block
+   reference (suffix `_i0.9` / `_i1.1` scales the bench's `iref_val`): both ends at typical, at the two ci
+   extremes and at the three corners that were worst in the 57 of groups 1-2 (peak S21 and NF at
+   ss_rbcs_cwcs_125C_1.08V, power at ff_rtyp_ctyp_125C_1.32V, flatness and stability at ff_rwcs_cbcs_m40C_1.32V).
+
+Every corner runs the three short benches: `sp_bench` (S-parameters, NF at 290 K with the `.noise` cross-check,
+K/mu, power), `iip3_bench_short` (two tones 5.50/5.51 GHz at -45/-40 dBm a tone, exact one-period DFT, IM3
+slope held to 3 +- 0.2 dB/dB, reltol 1e-7 with a retry of both levels at 1e-8 where the slope misses:
+docs/iip3-convergence.md) and `p1db_bench_short` (5.5 and 2.4 GHz, a sweep that never compresses fails).
+`make corners` ends by writing the results section below (`flow/corners_doc.tcl`: nothing in it is typed by hand),
+then runs two studies that are not gates (every spiral's series R x 1.3; the spirals coupled).
 
 CI runs the `ci` set: tt, `ss_rwcs_cwcs_125C_1.08V` and `ff_rbcs_cbcs_m40C_1.32V`, the two ends of
 group 2, unless the full run names other worst corners per row (then CI is changed to them).

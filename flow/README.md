@@ -67,13 +67,16 @@ to fail the cross-check.
 (`linearize` returns N + 1 points over it; the extra one leaks the fundamental into the IM3 bin) and
 `ngspice/dft_bin.inc` the single-bin DFT 2*mean(v cos), 2*mean(v sin) (no `fft`: it zero-pads and smears IM3).
 Levels -45 and -40 dBm a tone (3:1 region: at ff/-40 C the slope from -40 to -35 dBm is 3.43 already);
-IIP3 = Pin + (P(f1) - P(2f1 - f2))/2, reported at -40 dBm (at reltol 1e-7 it moves 0.015 dB at tt and 0.09 dB
-at ff/-40 C when reltol is tightened to 1e-8; the -45 dBm figure, IM3 near -105 dBm, still moves 0.47 dB there,
-so it serves the slope check only: the slope there reads 2.91 at 1e-7 against 3.06 at 1e-8);the IM3 slope between the levels must be 3 +- 0.2 dB/dB or the run fails
-(no figure gathered). Shown converged: docs/iip3-convergence.md. The CI short form (4 ps step,
+IIP3 = Pin + (P(f1) - P(2f1 - f2))/2, reported at -40 dBm; the IM3 slope between the levels must be 3 +- 0.2 dB/dB.
+Time step: reltol 1e-7; where the slope misses there (the fast cold corners, whose -45 dBm IM3 near -105 dBm sits at
+reltol 1e-7's numerical floor) both levels run again at reltol 1e-8 (`tt_reltol_retry`) and that pass's figures
+stand, recorded as `x_iip3_reltol`; a slope still outside fails the run (no figure gathered). Shown converged
+(tenfold tighter reltol moves the reported figure < 0.2 dB): docs/iip3-convergence.md. The CI short form (4 ps step,
 10 ns settling) and the full form (2 ps, 120 ns) use the same include. Known-answer test: `tests/cases/iip3_cubic.spice`
 (a matched 50 ohm input driving an ideal cubic y = a1 x + a3 x^3, IIP3 on paper from a1/a3) within 0.5 dB
-(`tests/iip3_cubic_check.tcl`); the same deck with an N+1-sample window (`iip3_cubic_nplus1.spice`) must fail.
+(`tests/iip3_cubic_check.tcl`); the same deck with an N+1-sample window (`iip3_cubic_nplus1.spice`) must fail,
+also after its retry; a first pass planted with N+1 samples (`iip3_cubic_retry.spice`) must be replaced by the
+retry's on-paper figure.
 
 ### P1dB
 
@@ -113,7 +116,10 @@ and the three worst corners of the 57 (ss_rbcs_cwcs_125C_1.08V, ff_rtyp_ctyp_125
 ff_rwcs_cbcs_m40C_1.32V); `test-lna-worst` runs four of them in CI. Tested in `make test-corners` (toy
 bench whose power is vdd x iref exactly: ratios 0.9 and 1.1 to 1e-6; a deck without iref_val must stop).
 The runs go through a generated Makefile in `DIR` with `make -j$(nproc)`; `DIR/results.txt` gathers
-every figure for the checker.
+every figure for the checker, `DIR/run.txt` records size, jobs, wall time and failed runs. `-resume` keeps a
+finished run whose generated deck text is unchanged (the netlists a deck includes by path are not compared: use it
+only within one design state); `-first {PATTERN ...}` schedules matching corners first (tested in
+`make test-corners`).
 
 ### Monte Carlo: `corners.tcl -set mcSEEDxN ...`, then `mc_stats.tcl`
 
