@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # Corner runner: one deck per (bench, corner), run in parallel through a generated Makefile.
-# usage: tclsh flow/corners.tcl -set typ|ci|full|LIST -out DIR ?-j N? ?-root DIR? ?-results NAME? ?-resume? ?-first PATTERNS? DECK...
+# usage: tclsh flow/corners.tcl -set typ|ci|full|LIST -out DIR ?-j N? ?-root DIR? ?-results NAME? ?-resume|-gather? ?-first PATTERNS? DECK...
 #   -set   typ | ci | full (57 + 12 reference-current corners) | mcSEEDxN (N Monte Carlo runs, seeds SEED..SEED+N-1), or an explicit Tcl list of corner names (see corner_parse)
 #   -sub   {FROM TO ...}: replace text in every generated deck (a fault copy of a netlist for the design)
 #   -resume  keep a finished run (done marker) whose generated deck text is unchanged: only within one design
 #          state (the netlists a deck includes by path, e.g. build/lna/sch, are not compared)
+#   -gather  run nothing: gather the finished runs of DIR (implies -resume); the others are listed as
+#          unfinished (or failed) in DIR/run.txt and the exit status is 1 if any is missing
 #   -first {PATTERN ...}: schedule the runs of corners matching these glob patterns first, in that order
 #          (the results and corners.txt keep the set's order)
 #   -out   run folder; DIR/<corner>/<bench>/ holds each deck, log and results
@@ -67,7 +69,7 @@ proc corner_set {set} {
     }
 }
 
-set resume 0; set first {}; set nkept 0
+set resume 0; set gather 0; set first {}; set nkept 0
 proc prio {c} { set k 0; foreach p $::first { if {[string match $p $c]} { return $k }; incr k }; return $k }
 set subs {}; set root ""; set cset typ; set out ""; set jobs [exec nproc]; set rname results.txt; set decks {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -80,6 +82,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -root { set root [file normalize [lindex $argv [incr i]]] }
         -sub  { lappend subs {*}[lindex $argv [incr i]] }
         -resume { set resume 1 }
+        -gather { set gather 1; set resume 1 }
         -first { set first [lindex $argv [incr i]] }
         default { if {[string match -* $a]} { die "unknown option $a" }; lappend decks $a }
     }
@@ -212,16 +215,28 @@ puts $mk "all: [join $targets { }]\n.PHONY: all"
 close $mk
 puts "corners: [llength $corners] corners x [llength $decks] benches on $jobs jobs -> $out[expr {$nkept ? " ($nkept finished runs of the same deck kept: -resume)" : ""}]"
 set t0 [clock milliseconds]
-set rc [catch {exec make -k -s -j $jobs -C $out -f $out/Makefile all >@ stdout 2>@ stderr}]
-set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+if {$gather} {   ;# gather only: nothing runs; runs without a done marker are unfinished (or failed)
+    set rc 0
+    set tms [lmap t [glob -nocomplain $out/*/*/done] {file mtime $t}]
+    set dt [expr {[llength $tms] ? [tcl::mathfunc::max {*}$tms] - [tcl::mathfunc::min {*}$tms] : 0}]
+} else {
+    set rc [catch {exec make -k -s -j $jobs -C $out -f $out/Makefile all >@ stdout 2>@ stderr}]
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+}
 # gather the figures, corner field set to the corner name
-set failed {}
+set failed {}; set unfinished {}
 set res [open $out/results.txt w]
 puts $res "# gathered by flow/corners.tcl"
 foreach c $corners {
     foreach deck $decks {
         set b [file rootname [file tail $deck]]
         set f $out/$c/$b/$rname
+        if {$gather && ![file exists $out/$c/$b/done]} {
+            set lg $out/$c/$b/runner.log; set t ""
+            if {[file exists $lg]} { set fh [open $lg]; set t [read $fh]; close $fh }
+            if {[string match *FAILED* $t]} { puts "corners: $c/$b FAILED"; lappend failed $c/$b } else { lappend unfinished $c/$b }
+            continue
+        }
         if {![file exists $f]} { puts "corners: $c/$b wrote no $rname"; lappend failed $c/$b; continue }
         # a failed run (its own validity check said ERROR) may have written figures first: drop them
         if {![file exists $out/$c/$b/done]} { puts "corners: $c/$b FAILED: its figures are not gathered"; lappend failed $c/$b; continue }
@@ -242,6 +257,8 @@ set fh [open $out/run.txt w]
 puts $fh "corners [llength $corners] benches [llength $decks] runs $n jobs $jobs wall_s [format %.0f $dt] date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1]"
 puts $fh "decks [join [lmap d $decks {file tail $d}] { }]"
 puts $fh "failed [llength $failed] [join $failed { }]"
+if {$gather} { puts $fh "unfinished [llength $unfinished] [join $unfinished { }]"; puts $fh "gathered only (-gather): wall_s spans the first to the last finished run" }
 close $fh
+if {[llength $unfinished]} { puts "corners: [llength $unfinished] runs not finished (-gather): [join $unfinished { }]"; set rc 1 }
 puts "corners: $n runs in [format %.1f $dt] s ([format %.1f [expr {$dt > 0 ? 60.0*$n/$dt : 0}]] runs/min)[expr {$rc ? { with FAILURES} : {}}]"
 exit [expr {$rc ? 1 : 0}]

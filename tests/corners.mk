@@ -27,3 +27,20 @@ test-corners-resume:
 	@tclsh flow/corners.tcl -set ci -first "ff*" -out $(BUILD)/test/corners_resume tests/cases/corner_toy.spice > /dev/null
 	@tclsh flow/expect.tcl pass '^all: \S+/ff_rbcs_cbcs_m40C_1.32V/\S+ \S+/tt/' -- cat $(BUILD)/test/corners_resume/Makefile
 	@tclsh flow/expect.tcl pass '^power_mw tt .*\n.*ss_rwcs.*\n.*ff_rbcs' -- cat $(BUILD)/test/corners_resume/results.txt
+	@# -gather: nothing runs; a run without its done marker is listed unfinished and the exit status says so
+	@rm -f $(BUILD)/test/corners_resume/tt/corner_toy/done
+	@tclsh flow/expect.tcl fail '1 runs not finished .-gather.: tt/corner_toy' -- tclsh flow/corners.tcl -set ci -gather -out $(BUILD)/test/corners_resume tests/cases/corner_toy.spice
+	@tclsh flow/expect.tcl pass '^unfinished 1 tt/corner_toy' -- cat $(BUILD)/test/corners_resume/run.txt
+# Monte Carlo through the same runner: same seed, same numbers; different seeds, different numbers.
+test-mc-runner:
+	@echo "== Monte Carlo runner (process + mismatch wrapper)"
+	@tclsh flow/corners.tcl -set mc1x3 -out $(BUILD)/test/mc_a tests/cases/corner_toy.spice
+	@tclsh flow/corners.tcl -set mc1x3 -out $(BUILD)/test/mc_b tests/cases/corner_toy.spice
+	@tclsh flow/expect.tcl pass 'same' -- tclsh tests/mc_repeat.tcl $(BUILD)/test/mc_a/results.txt $(BUILD)/test/mc_b/results.txt
+	@tclsh flow/expect.tcl fail 'not a number' -- tclsh flow/mc_stats.tcl tests/cases/mc_bad_value.txt
+
+# a run that wrote a figure and then failed its own validity check: the runner exits non-zero, drops
+# that figure, and the checker then reports the row MISSING (FAIL) at that corner
+test-corners-invalid:
+	@tclsh flow/expect.tcl fail "corners: tt/corner_toy_invalid FAILED: its figures are not gathered" -- tclsh flow/corners.tcl -set tt -out $(BUILD)/test/corners_invalid tests/cases/corner_toy_invalid.spice
+	@tclsh flow/expect.tcl fail "^power_mw .*MISSING at tt" -- tclsh flow/check_spec.tcl -rows power_mw -corners tt $(BUILD)/test/corners_invalid/results.txt
