@@ -14,7 +14,23 @@ test-corners:
 	@tclsh flow/expect.tcl pass '^scaled' -- tclsh tests/iref_scale.tcl $(BUILD)/test/corners_iref/results.txt
 	@tclsh flow/expect.tcl fail "scales iref but the deck has no" -- tclsh flow/corners.tcl -set tt_rtyp_ctyp_27C_1.2V_i0.9 -out $(BUILD)/test/corners_bad tests/cases/corner_toy.spice
 	@$(MAKE) -s test-corners-invalid
+	@$(MAKE) -s test-corners-resume
 
+# -resume keeps a finished run only when its generated deck is unchanged (a changed deck re-runs); -first
+# schedules the named corners first while results.txt keeps the set's order
+test-corners-resume:
+	@tclsh flow/corners.tcl -set ci -out $(BUILD)/test/corners_resume tests/cases/corner_toy.spice > /dev/null
+	@tclsh flow/expect.tcl pass '3 finished runs of the same deck kept' -- tclsh flow/corners.tcl -set ci -resume -out $(BUILD)/test/corners_resume tests/cases/corner_toy.spice
+	@tclsh flow/expect.tcl pass '^power_mw ss_rwcs_cwcs_125C_1.08V ' -- cat $(BUILD)/test/corners_resume/results.txt
+	@mkdir -p $(BUILD)/test/corners_resume_deck && { cat tests/cases/corner_toy.spice; echo '* changed'; } > $(BUILD)/test/corners_resume_deck/corner_toy.spice
+	@tclsh flow/expect.tcl pass 'benches on [0-9]+ jobs -> [^(]*$$' -- tclsh flow/corners.tcl -set ci -resume -root tests/cases -out $(BUILD)/test/corners_resume $(BUILD)/test/corners_resume_deck/corner_toy.spice
+	@tclsh flow/corners.tcl -set ci -first "ff*" -out $(BUILD)/test/corners_resume tests/cases/corner_toy.spice > /dev/null
+	@tclsh flow/expect.tcl pass '^all: \S+/ff_rbcs_cbcs_m40C_1.32V/\S+ \S+/tt/' -- cat $(BUILD)/test/corners_resume/Makefile
+	@tclsh flow/expect.tcl pass '^power_mw tt .*\n.*ss_rwcs.*\n.*ff_rbcs' -- cat $(BUILD)/test/corners_resume/results.txt
+	@# -gather: nothing runs; a run without its done marker is listed unfinished and the exit status says so
+	@rm -f $(BUILD)/test/corners_resume/tt/corner_toy/done
+	@tclsh flow/expect.tcl fail '1 runs not finished .-gather.: tt/corner_toy' -- tclsh flow/corners.tcl -set ci -gather -out $(BUILD)/test/corners_resume tests/cases/corner_toy.spice
+	@tclsh flow/expect.tcl pass '^unfinished 1 tt/corner_toy' -- cat $(BUILD)/test/corners_resume/run.txt
 # Monte Carlo through the same runner: same seed, same numbers; different seeds, different numbers.
 test-mc-runner:
 	@echo "== Monte Carlo runner (process + mismatch wrapper)"
