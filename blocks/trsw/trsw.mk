@@ -12,7 +12,7 @@ trsw-netlist:
 	@mkdir -p $(TRSWO)/sch $(TRSWO)/run
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" -o $(TRSWO)/sch -N trsw.spice blocks/trsw/sch/trsw.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set lvs_netlist 1" -o $(TRSWO)/sch -N trsw_lvs.spice blocks/trsw/sch/trsw.sch
-	@grep -q '^.subckt trsw tx ant rx lout vdd vss txen bypen' $(TRSWO)/sch/trsw.spice || { echo "trsw-netlist: unexpected port order"; exit 1; }
+	@grep -q '^.subckt trsw tx ant rx lout rxout vdd vss txen bypen' $(TRSWO)/sch/trsw.spice || { echo "trsw-netlist: unexpected port order"; exit 1; }
 #   trsw-analysis hand analysis (docs/trsw-analysis.md)
 #   trsw          make: full benches at typical, short benches at the full corner set (57), 30-run Monte Carlo
 #   test-trsw     CI: short benches at tt and the two ci extremes, 10-run MC, checker, planted faults,

@@ -1,12 +1,13 @@
-* AGATE bypass gain step (issue 16): antenna -> T/R switch (RX) -> bypass arm -> LNA output, LNA bias off.
-* Port 1 antenna, port 2 LNA output (rfout), PA port on 50 ohm. The LNA comes in through its own bench
+* AGATE bypass gain step (issue 16): antenna -> T/R switch (bypass) -> bypass arm -> receive-chain output
+* rxout, LNA bias off, the LNA's output (rfout) on the switch's lout behind the output switch (off).
+* Port 1 antenna, port 2 receive-chain output (rxout), PA port on 50 ohm. The LNA comes in through its own bench
 * include (blocks/lna/bench/lna_tb.inc: corner lines, supply, X1 = lna_core rfin rfout ...); run root build/lna/sp.
 * Rows: trsw_byp_gain_min_db, trsw_byp_gain_max_db (S21 over 2.4-5.9 GHz), trsw_byp_s11_db.
 .include ../../../blocks/lna/bench/lna_tb.inc
 .include ../../../blocks/trsw/bench/trsw_dut.inc
-XS tx ant rfin rfout vdd 0 lo hi trsw
+XS tx ant rfin rfout rxout vdd 0 lo hi trsw
 V1_ideal ant 0 dc 0 ac 1 portnum 1 z0 50
-V2_ideal rfout 0 dc 0 portnum 2 z0 50
+V2_ideal rxout 0 dc 0 portnum 2 z0 50
 Rtx_ideal tx 0 50
 * start the isolated p-wells at 0 V and their deep n-wells at the supply (the kit isolbox model's
 * second DC solution: docs/trsw.md)

@@ -10,14 +10,14 @@
 Vna_ideal na 0 dc 0 ac 1
 Rsa_ideal na rfin 50
 Rla_ideal rfout 0 50 noisy=0
-* chain: antenna -> switch (RX) -> second LNA copy
+* chain: antenna -> switch (RX) -> second LNA copy -> switch's output switch (lout -> rxout, on)
 Iref2_ideal vdd iref2 {iref_val}
 X2 rfin2 rfout2 vdd 0 gain bias_en iref2 lna_core
-XS tx2 ant2 rfin2 lout2 vdd 0 lo lo trsw
+XS tx2 ant2 rfin2 rfout2 rxout2 vdd 0 lo lo trsw
 Rtx_ideal tx2 0 50 noisy=0
 Vnb_ideal nb 0 dc 0 ac 1
 Rsb_ideal nb ant2 50
-Rlb_ideal rfout2 0 50 noisy=0
+Rlb_ideal rxout2 0 50 noisy=0
 * ideal helper: the circuit temperature as a node voltage (the corner runner rewrites .temp)
 Btemp_ideal tnode 0 V=temper
 .nodeset v(xs.b1)=0 v(xs.b2)=0 v(xs.btx)=0 v(xs.bb1)=0 v(xs.bb2)=0 v(xs.nw_btx)=1.2 v(xs.nw_b1)=1.2 v(xs.nw_b2)=1.2 v(xs.nw_bb1)=1.2 v(xs.nw_bb2)=1.2
@@ -32,7 +32,7 @@ noise v(rfout) vna_ideal lin 8 2.4G 5.9G
 setplot noise1
 let fa = 1 + (inoise_spectrum^2/(4*1.380649e-23*$tk_s*50) - 1)*$tk_s/290
 setplot
-noise v(rfout2) vnb_ideal lin 8 2.4G 5.9G
+noise v(rxout2) vnb_ideal lin 8 2.4G 5.9G
 setplot noise3
 let fb = 1 + (inoise_spectrum^2/(4*1.380649e-23*$tk_s*50) - 1)*$tk_s/290
 let nfa = 10*log10(noise1.fa)
@@ -49,7 +49,7 @@ set dnflo_s = "$&dnf_lo"
 print frequency nfa nfb > chain_nf.txt
 ac lin 8 2.4G 5.9G
 let ga = db(2*v(rfout)/v(na))
-let gb = db(2*v(rfout2)/v(nb))
+let gb = db(2*v(rxout2)/v(nb))
 let gb_m = vecmin(gb)
 let dg = vecmax(ga - gb)
 let dg_lo = vecmin(ga - gb)

@@ -1,16 +1,15 @@
 * AGATE receive chain during TX (issue 16): PA at +10 dBm available (ideal 50 ohm source) into the
 * T/R switch in TX mode, antenna 50 ohm, the LNA (X1 of lna_tb.inc, bias on: the worst case) on the
-* switch's RX port. Peak |v| at the LNA input (rfin) and at M1's gate (x1.g1), 20-30 ns, 2.4 and 5.9 GHz.
+* switch's RX port, its output (rfout) on the switch's lout, the chain output rxout on 50 ohm. Peak |v| at the LNA input (rfin) and at M1's gate (x1.g1), 20-30 ns, 2.4 and 5.9 GHz.
 * Rows (informational): x_lna_in_tx_vpk (rfin), x_lna_g1_tx_vpk (M1 gate), V.
 .include ../../../blocks/lna/bench/lna_tb.inc
 .include ../../../blocks/trsw/bench/trsw_dut.inc
 .param vamp=2 fin=2.4G
-XS tx ant rfin lout vdd 0 hi lo trsw
+XS tx ant rfin rfout rxout vdd 0 hi lo trsw
 Vpa_ideal src 0 dc 0 sin(0 {vamp} {fin})
 Rpa_ideal src tx 50
 Rant_ideal ant 0 50
-Rlo_ideal lout 0 50
-Rout_ideal rfout 0 50
+Rout_ideal rxout 0 50
 .nodeset v(xs.b1)=0 v(xs.b2)=0 v(xs.btx)=0 v(xs.bb1)=0 v(xs.bb2)=0 v(xs.nw_btx)=1.2 v(xs.nw_b1)=1.2 v(xs.nw_b2)=1.2 v(xs.nw_bb1)=1.2 v(xs.nw_bb2)=1.2
 .control
 set corner = tt

@@ -1,23 +1,24 @@
 * AGATE T/R switch TX-path P1dB and device voltages (issue 16). TX mode (txen=1, bypen=0).
 * PA port tx driven by an ideal source behind 50 ohm (available power pin_dbm), antenna 50 ohm,
-* LNA input (rx) and LNA output (lout) 50 ohm. Single-tone transient power sweep at 2.4 and 5.9 GHz;
+* LNA input (rx), LNA output (lout) and receive-chain output (rxout) 50 ohm. Single-tone transient power sweep at 2.4 and 5.9 GHz;
 * output amplitude at the antenna from a single-bin DFT over exactly 10 ns (24 / 59 periods) after 20 ns.
 * Gain G = P(ant)/P(available); P1dB is the available input power where G is 1 dB below its value at
 * the first (lowest) power, interpolated linearly in dB. If G stays within 1 dB up to the last power,
 * the row carries that last power (a lower bound, said in the comment). The sweep stops at +16 dBm:
 * at +18 dBm (2.5 V peak, 1.5 times the devices' rating) the transient does not converge at ss/125 C.
-* Device voltages: peak |V| over the window for every terminal pair (dg gs ds db sb gb) of the six RF
-* devices at pin_dbm = 10 (and the two frequencies); row trsw_vmax_ratio = worst peak / 1.65 V
+* Device voltages: peak |V| over the window for every terminal pair (dg gs ds db sb gb) of the eight RF
+* devices (MSO, MBS included) at pin_dbm = 10 (and the two frequencies); row trsw_vmax_ratio = worst peak / 1.65 V
 * (sg13_lv_nmos rating, docs/spec-decision.md Phase 2).
 .include ../../../blocks/trsw/bench/trsw_tb.inc
 .param vamp=0.1 fin=2.4G
-X1 tx ant rx lout vdd 0 hi lo trsw
+X1 tx ant rx lout rxout vdd 0 hi lo trsw
 * source ramped in over 2 ns (an abrupt +18 dBm start does not converge at slow corners)
 Bsrc_ideal src 0 V = {vamp}*sin(2*pi*{fin}*time)*min(time/2n, 1)
 Rs_ideal src tx 50
 Rant_ideal ant 0 50
 Rrx_ideal rx 0 50
 Rlo_ideal lout 0 50
+Rro_ideal rxout 0 50
 .nodeset v(x1.b1)=0 v(x1.b2)=0 v(x1.btx)=0 v(x1.bb1)=0 v(x1.bb2)=0 v(x1.nw_btx)=1.2 v(x1.nw_b1)=1.2 v(x1.nw_b2)=1.2 v(x1.nw_bb1)=1.2 v(x1.nw_bb2)=1.2
 .options reltol=1e-4
 .control
@@ -39,7 +40,7 @@ foreach f 2.4e9 5.9e9
     alterparam fin = $f
     reset
     tran 2p 30n 20n
-    linearize v(ant) v(tx) v(rx) v(x1.gtx) v(x1.btx) v(x1.g1) v(x1.b1) v(x1.m) v(x1.g2) v(x1.b2) v(x1.gsh) v(x1.gb1) v(x1.bb1) v(x1.nb1) v(x1.gb2) v(x1.bb2) v(x1.nb)
+    linearize v(ant) v(tx) v(rx) v(x1.gtx) v(x1.btx) v(x1.g1) v(x1.b1) v(x1.m) v(x1.g2) v(x1.b2) v(x1.gsh) v(x1.gb1) v(x1.bb1) v(x1.nb1) v(x1.gb2) v(x1.bb2) v(x1.nb) v(lout) v(rxout) v(x1.gso) v(x1.gbs) v(x1.nbs)
     let n = length(time) - 1
     let tt = time[0,n-1]
     let va = v(ant)[0,n-1]
@@ -63,7 +64,8 @@ foreach f 2.4e9 5.9e9
     let pprev = $p
     let gprev = gdb
     if $p = 10
-      * every terminal pair (dg gs ds db sb gb) of the six RF devices
+      * every terminal pair (dg gs ds db sb gb) of the eight RF devices (six, and the output switch MSO and
+      * the bypass shunt MBS at the receive-chain output)
       let pk_mtx = vecmax(abs(v(tx)-v(x1.gtx)))
       let q = vecmax(abs(v(x1.gtx)-(v(ant))))
       if q > pk_mtx
@@ -213,6 +215,56 @@ foreach f 2.4e9 5.9e9
       echo "f $f pin 10 dBm: mby2 worst terminal-pair peak $&pk_mby2 V"
       if pk_mby2 > vworst
         let vworst = pk_mby2
+      end
+      let pk_mso = vecmax(abs(v(lout)-(v(x1.gso))))
+      let q = vecmax(abs(v(x1.gso)-(v(rxout))))
+      if q > pk_mso
+        let pk_mso = q
+      end
+      let q = vecmax(abs(v(lout)-(v(rxout))))
+      if q > pk_mso
+        let pk_mso = q
+      end
+      let q = vecmax(abs(v(lout)-(0)))
+      if q > pk_mso
+        let pk_mso = q
+      end
+      let q = vecmax(abs(v(rxout)-(0)))
+      if q > pk_mso
+        let pk_mso = q
+      end
+      let q = vecmax(abs(v(x1.gso)-(0)))
+      if q > pk_mso
+        let pk_mso = q
+      end
+      echo "f $f pin 10 dBm: mso worst terminal-pair peak $&pk_mso V"
+      if pk_mso > vworst
+        let vworst = pk_mso
+      end
+      let pk_mbs = vecmax(abs(v(rxout)-(v(x1.gbs))))
+      let q = vecmax(abs(v(x1.gbs)-(v(x1.nbs))))
+      if q > pk_mbs
+        let pk_mbs = q
+      end
+      let q = vecmax(abs(v(rxout)-(v(x1.nbs))))
+      if q > pk_mbs
+        let pk_mbs = q
+      end
+      let q = vecmax(abs(v(rxout)-(0)))
+      if q > pk_mbs
+        let pk_mbs = q
+      end
+      let q = vecmax(abs(v(x1.nbs)-(0)))
+      if q > pk_mbs
+        let pk_mbs = q
+      end
+      let q = vecmax(abs(v(x1.gbs)-(0)))
+      if q > pk_mbs
+        let pk_mbs = q
+      end
+      echo "f $f pin 10 dBm: mbs worst terminal-pair peak $&pk_mbs V"
+      if pk_mbs > vworst
+        let vworst = pk_mbs
       end
     end
   end

@@ -9,18 +9,20 @@
 * ideal control edges, 100 ps
 Vtxr_ideal txr 0 pwl(0 {vsup} 20n {vsup} 20.1n 0)
 Vtxt_ideal txt 0 pwl(0 0 20n 0 20.1n {vsup})
-XR txa anta rxa louta vdd 0 txr lo trsw
+XR txa anta rxa louta rxouta vdd 0 txr lo trsw
 VsR_ideal srca 0 dc 0 sin(0 {vamp} {fin})
 RsR_ideal srca anta 50
 RtR_ideal txa 0 50
 RrR_ideal rxa 0 50
 RlR_ideal louta 0 50
-XT txb antb rxb loutb vdd 0 txt lo trsw
+RoR_ideal rxouta 0 50
+XT txb antb rxb loutb rxoutb vdd 0 txt lo trsw
 VsT_ideal srcb 0 dc 0 sin(0 {vamp} {fin})
 RsT_ideal srcb txb 50
 RaT_ideal antb 0 50
 RrT_ideal rxb 0 50
 RlT_ideal loutb 0 50
+RoT_ideal rxoutb 0 50
 * known-answer case for the method (ideal, bench only): envelope 1 - exp(-(t-20n)/10n) from 20 ns,
 * whose 90 % point is 10 ns x ln 10 = 23.03 ns after the edge
 Bk_ideal nk 0 V = 0.1*sin(2*pi*4.15e9*time)*(time > 20n ? 1 - exp(-(time-20n)/10n) : 0)

@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {AGATE T/R switch and bypass step (issue 16). Signal flow left to right: PA (tx) -> TX arm -> antenna -> RX stack -> LNA input (rx); antenna -> bypass stack -> LNA output (lout).} 0 -560 0 0 0.4 0.4 {}
+T {AGATE T/R switch and bypass step (issue 16). Signal flow left to right: PA (tx) -> TX arm -> antenna -> RX stack -> LNA input (rx); antenna -> bypass stack -> receive-chain output (rxout); LNA output (lout) -> output switch -> rxout.} 0 -560 0 0 0.4 0.4 {}
 T {Kit devices only: sg13_lv_nmos/pmos, rhigh (20 kohm gate/body/deep-n-well bias), rppd, isolbox (isolated p-wells of the arms that swing with the antenna). Sizes: docs/trsw-analysis.md, docs/trsw.md} 0 -520 0 0 0.4 0.4 {}
-T {Modes: txen=1 TX (TX arm on, RX stack off, RX shunt on); bypen=1 bypass (RX stack off, shunt on, bypass stack on); both 0: RX. The register never sets both (blocks/ctrl).} 0 -480 0 0 0.4 0.4 {}
+T {Modes: txen=1 TX (TX arm on, RX stack off, RX shunt on, output switch off); bypen=1 bypass (RX stack off, shunt on, bypass stack on, output switch off); both 0: RX (output switch on). The register never sets both (blocks/ctrl).} 0 -480 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -400 0 0 {name=p1 lab=tx}
 C {iopin.sym} 160 -400 0 0 {name=p2 lab=ant}
 C {iopin.sym} 320 -400 0 0 {name=p3 lab=rx}
 C {iopin.sym} 480 -400 0 0 {name=p4 lab=lout}
+C {iopin.sym} 560 -400 0 0 {name=p9 lab=rxout}
 C {iopin.sym} 640 -400 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 800 -400 0 0 {name=p6 lab=vss}
 C {ipin.sym} 960 -400 0 0 {name=p7 lab=txen}
@@ -49,9 +50,30 @@ C {lab_pin.sym} 1320 -180 0 0 {name=l21 sig_type=std_logic lab=nb1}
 C {lab_pin.sym} 1280 -150 0 0 {name=l22 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1320 -120 0 0 {name=l23 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1320 -150 0 0 {name=l24 sig_type=std_logic lab=bb2}
-C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=RBY w=20e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=16.5}
+C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=RBY w=20e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=12.6}
 C {lab_pin.sym} 1500 -180 0 0 {name=l25 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1500 -120 0 0 {name=l26 sig_type=std_logic lab=lout}
+C {lab_pin.sym} 1500 -120 0 0 {name=l26 sig_type=std_logic lab=rxout}
+T {output switch: LNA output (lout) -> receive-chain output (rxout); on in RX, off in TX and bypass (gate from grx)} 1600 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -150 0 0 {name=MSO l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -180 0 0 {name=l102 sig_type=std_logic lab=lout}
+C {lab_pin.sym} 1680 -150 0 0 {name=l103 sig_type=std_logic lab=gso}
+C {lab_pin.sym} 1720 -120 0 0 {name=l104 sig_type=std_logic lab=rxout}
+C {lab_pin.sym} 1720 -150 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {bypass shunt leg at rxout, switch then rppd to vss (on in bypass only, gate from bypen): with the bypass arm's series R an L-pad, so the step sits mid-window with the antenna matched} 1600 -340 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=MBS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -180 0 0 {name=l110 sig_type=std_logic lab=rxout}
+C {lab_pin.sym} 2080 -150 0 0 {name=l111 sig_type=std_logic lab=gbs}
+C {lab_pin.sym} 2120 -120 0 0 {name=l112 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 2120 -150 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1900 -150 0 0 {name=RBS w=4e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=101.7}
+C {lab_pin.sym} 1900 -180 0 0 {name=l108 sig_type=std_logic lab=nbs}
+C {lab_pin.sym} 1900 -120 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1700 50 0 0 {name=RGSO w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1700 20 0 0 {name=l106 sig_type=std_logic lab=grx}
+C {lab_pin.sym} 1700 80 0 0 {name=l107 sig_type=std_logic lab=gso}
+C {sg13g2_pr/rhigh.sym} 1900 50 0 0 {name=RGBS w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1900 20 0 0 {name=l114 sig_type=std_logic lab=bypen}
+C {lab_pin.sym} 1900 80 0 0 {name=l115 sig_type=std_logic lab=gbs}
 C {sg13g2_pr/rhigh.sym} 100 50 0 0 {name=RGTX w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
 C {lab_pin.sym} 100 20 0 0 {name=l27 sig_type=std_logic lab=gx}
 C {lab_pin.sym} 100 80 0 0 {name=l28 sig_type=std_logic lab=gtx}
