@@ -16,7 +16,7 @@
 # DIR/isoboxes.txt (name l w of every drawn box).
 set root [file normalize [file dirname [info script]]/../../..]
 source $root/blocks/lna/layout/lib.tcl
-array set P {-outdir . -sch "" -fault none -bandx 1.9 -dcl metal3 -dcw 1.0}
+array set P {-outdir . -sch "" -fault none -bandx 1.9 -dcl metal3 -dcw 1.0 -pb 0.0 -hzl metal3 -hzw 1.0}
 array set P $env(LAYOUT_ARGS)
 cd $P(-outdir)
 units microns
@@ -62,12 +62,12 @@ set chnets {}
 foreach d $devs {
     lassign $d name model nodes pars
     if {$model in {isolbox rppd}} continue
-    if {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 20e-6} continue
+    if {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 19e-6} continue
     foreach n [lrange $nodes 0 [expr {$model in {rhigh} ? 1 : 3}]] { if {$n ni $chnets} { lappend chnets $n } }
 }
 # ---------------- device cells
 set pads {}
-proc addpad {net x y} { global pads; lappend pads [list $net $x $y] }
+proc addpad {net x y} { global pads curmodel; lappend pads [list $net $x $y $curmodel] }
 foreach d $devs {
     lassign $d name model nodes pars
     if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
@@ -125,6 +125,7 @@ set bad 0
 set rfdevs {}
 foreach d $devs {
     lassign $d name model nodes pars
+    set curmodel $model
     switch -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
             set info $mos($name)
@@ -155,7 +156,7 @@ foreach d $devs {
                 set ox1 [expr {$cx + $b2}]; set oy1 [expr {$cy+$r3+$extra_top}]
             }
             lay::place ${top}_$name $cx $cy $name
-            if {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 20e-6} {
+            if {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 19e-6} {
                 # RF device: its drain and source straps (metal3, device cell) in top coordinates
                 # 5 um fingers (every RF device here): the cell's drain metal2 runs y = 0.32..2.265 um
                 # on each drain strip (source mirrored); the cell puts one via2 per strip at the strap
@@ -181,7 +182,7 @@ foreach d $devs {
                 }
                 lappend rfdevs $name
             }
-            set isrf [expr {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 20e-6}]
+            set isrf [expr {$model eq "sg13_lv_nmos" && [num [dict get $pars w]] >= 19e-6}]
             foreach {k net} [list D $nd G $ng_ S $ns] {
                 if {$P(-fault) eq "gate_vss" && $name eq "MSH" && $k eq "G"} { set net vss; puts "trsw: PLANTED FAULT MSH gate on vss" }
                 # RF drains and sources are joined by the RF routing below (metal5 / TopMetal1), not
@@ -248,8 +249,9 @@ foreach d $devs {
                 lay::via 2 3 $h0 $h1 $h2 $h3
                 set px [expr {$Rx + $dx}]
                 lay::rect metal3 [expr {min($px,($h0+$h2)/2.0)-0.3}] $h1 [expr {max($px,($h0+$h2)/2.0)+0.3}] $h3
-                # the rppd (bypass, RF): its heads join the RF routing (nb) and carry the lout pin
-                if {$model eq "rppd"} continue
+                # an rppd (RF: the bypass arm RBY, the bypass shunt leg RBS): its heads join the RF
+                # routing below; only a head on vss (RBS's ground end) goes to the channel
+                if {$model eq "rppd" && $net ne "vss"} continue
                 addpad $net $px [expr {($h1+$h3)/2.0}]
             }
             set ymax [expr {max($ymax, [lindex [dict get $R ring] 3])}]
@@ -281,8 +283,9 @@ set fh [open isoboxes.txt w]; foreach i $isolog { puts $fh $i }; close $fh
 # at MBY1) are joined by a TopMetal1 run (TopVia1 landings); a device's source feeding the next
 # rppd head (nb) gets a metal5 plate onto the head (via3/via4 over the head). The RF ports (tx ant
 # rx lout) are pinned at the device level (metal5 / metal3), no longer at the channel's left end.
-set rfports {tx ant rx lout vss}
+set rfports {tx ant rx lout rxout vss}
 set m5box {}
+set m4x {}
 proc m5 {x0 y0 x1 y1 net} { global m5box; lay::rect metal5 $x0 $y0 $x1 $y1; lappend m5box [list $x0 $y0 $x1 $y1 $net] }
 set bandx $P(-bandx)
 foreach name $rfdevs {
@@ -290,9 +293,13 @@ foreach name $rfdevs {
         lassign $rfterm($name,$k) net q0 q1 q2 q3
         # via rows on the strap proper (the terminal pad's own via3 stays 0.4 um clear)
         if {$k eq "D"} { set v0 [expr {$q0+0.7}]; set v1 $q2 } else { set v0 $q0; set v1 [expr {$q2-0.7}] }
+        # metal4 plate, metal5 band and their via rows pulled back by -pb from the edge facing the
+        # device's other strap (drain-source coupling on metal4/metal5, docs/trsw.md)
+        if {$k eq "D"} { set q1 [expr {$q1+$P(-pb)}] } else { set q3 [expr {$q3-$P(-pb)}] }
         lay::via 3 4 $v0 $q1 $v1 $q3
         lay::via 4 5 $v0 $q1 $v1 $q3
         lay::rect metal4 $q0 $q1 $q2 $q3
+        set rfplate($name,$k) [list $q0 $q1 $q2 $q3]
         if {$k eq "D"} { m5 $q0 $q1 $q2 [expr {$q3+$bandx}] $net } else { m5 $q0 [expr {$q1-$bandx}] $q2 $q3 $net }
         set band($name,$k) [lindex $m5box end]
     }
@@ -318,7 +325,7 @@ foreach name $rfdevs {
     foreach k {D S} {
         if {[info exists bridged($name,$k)]} continue
         lassign $band($name,$k) q0 q1 q2 q3 net
-        if {$net ni {ant tx rx}} continue
+        if {$net ni {ant tx rx lout}} continue
         # a landing beside the band, outside the device: 3.2 um wide, 3.0 um tall
         if {$k eq "D"} { set x1 $q0; set x0 [expr {$q0-3.2}] } else { set x0 $q2; set x1 [expr {$q2+3.2}] }
         set y0 [expr {$k eq "D" ? $q1 : $q3-3.0}]; set y1 [expr {$y0+3.0}]
@@ -350,7 +357,7 @@ foreach r [array names rfres] {
         if {[lindex $rfterm($name,S) 0] ne $n1 || [info exists bridged($name,S)]} continue
         lassign $h1 h0 hy0 hx1 hy1
         # via3/via4 over the head, clear of the other head's metal4 riser (at Rx - 1.5, 0.6 wide)
-        lay::via 3 5 $h0 $hy0 [expr {$Rx-2.35}] $hy1
+        if {$Rx-2.35 - $h0 >= 0.5} { lay::via 3 5 $h0 $hy0 [expr {$Rx-2.35}] $hy1 }
         lay::via 3 5 [expr {$Rx-0.65}] $hy0 $hx1 $hy1
         lassign $band($name,S) a0 a1 a2 a3
         if {$h0 < $a2 + 1.0} { puts "trsw: ERROR $r head left of $name"; incr bad }
@@ -360,9 +367,29 @@ foreach r [array names rfres] {
         lay::bx [expr {$a2-0.7}] [expr {($a1+$a3)/2.0-0.3}] [expr {$a2-0.1}] [expr {($a1+$a3)/2.0+0.3}]; label $n1 c metal5
         puts "trsw: $name.S -> $r head ($n1) on metal5: head [lmap v $h1 {format %.2f $v}], other head [lmap v $h2 {format %.2f $v}], band [lmap v $band($name,S) {expr {[string is double $v] ? [format %.2f $v] : $v}}]"
     }
-    if {$n2 eq "lout"} { set rfpin(lout) [list metal3 [expr {$Rx-1.5-0.3}] [expr {([lindex $h2 1]+[lindex $h2 3])/2.0-0.3}] [expr {$Rx-1.5+0.3}] [expr {([lindex $h2 1]+[lindex $h2 3])/2.0+0.3}]] }
+    # the second head feeding the next RF device's source (RBY -> the output switch MSO's rxout
+    # side): a metal4 bar along the head (via3 row over it) to the source strap's left end, with a
+    # riser inside the device onto the strap's metal4 plate (below its gate bar: clear of the gate riser)
+    foreach name $rfdevs {
+        if {[lindex $rfterm($name,S) 0] ne $n2 || $n2 eq "vss"} continue
+        lassign $h2 g0 gy0 gx1 gy1
+        lassign $rfplate($name,S) q0 q1 q2 q3
+        if {$q0 < $gx1 + 3.0} { puts "trsw: ERROR $r second head too close to $name"; incr bad }
+        lay::via 3 4 [expr {$g0+0.3}] $gy0 [expr {$gx1-0.3}] $gy1
+        set yb0 [expr {min($gy0,$q1)}]; set yb1 [expr {max($gy1,$q3)}]
+        lay::rect metal4 [expr {$g0+0.3}] $gy0 [expr {$q0+1.0}] $gy1
+        lay::rect metal4 $q0 $yb0 [expr {$q0+1.0}] $yb1
+        lappend m4x [list [expr {$g0+0.3}] $gy0 [expr {$q0+1.0}] $gy1 $n2 "$r head 2 -> $name.S bar"]
+        lappend m4x [list $q0 $yb0 [expr {$q0+1.0}] $yb1 $n2 "$r head 2 -> $name.S riser"]
+        set rfres($r,joined2) 1
+        puts "trsw: $r head 2 ($n2) -> $name.S on metal4: head [lmap v $h2 {format %.2f $v}], strap [lmap v [lrange $rfterm($name,S) 1 end] {format %.2f $v}]"
+    }
 }
 foreach r [array names rfres] { if {![string match *,* $r] && ![info exists rfres($r,joined)]} { puts "trsw: ERROR rppd $r: its first head is not joined to a device source"; incr bad } }
+foreach r [array names rfres] {
+    if {[string match *,* $r] || [lindex $rfres($r) 2] eq "vss" || [info exists rfres($r,joined2)]} continue
+    puts "trsw: ERROR rppd $r: its second head ([lindex $rfres($r) 2]) is not joined to a device source"; incr bad
+}
 # every RF device terminal (drain/source) off the channel must be joined: bridged, or on a landing of
 # a TopMetal1 group, or a port landing (tx)
 foreach name $rfdevs {
@@ -384,13 +411,12 @@ for {set a 0} {$a < [llength $m5box]} {incr a} {
         if {max($gx,$gy) < 0.21 - 1e-6} { puts "trsw: ERROR metal5 [lindex $ra 4]/[lindex $rb 4] gap [format %.3f [expr {max($gx,$gy)}]]"; incr bad }
     }
 }
-# RF port pins: tx on MTX's drain landing, ant and rx on their bridges, lout on the rppd's lout pad
-foreach p {tx ant rx} {
+# RF port pins: tx on MTX's drain landing, lout on MSO's drain landing, ant, rx and rxout on their bridges
+foreach p {tx ant rx lout rxout} {
     if {![dict exists $grp $p]} { puts "trsw: ERROR no RF landing for port $p"; incr bad; continue }
     lassign [lindex [dict get $grp $p] 0] lx ly
     set rfpin($p) [list metal5 [expr {$lx-0.5}] [expr {$ly-0.5}] [expr {$lx+0.5}] [expr {$ly+0.5}]]
 }
-if {![info exists rfpin(lout)] || $rfpin(lout) eq ""} { puts "trsw: ERROR no pad for port lout"; incr bad }
 # the ground pin at the shunt's source band (the RF ground of the isolation path; the substrate ring,
 # the bias resistors and the control reach it through the channel's vss track and that device's riser)
 foreach name $rfdevs {
@@ -410,12 +436,24 @@ foreach n $nets { set trl($n) metal3; set tw($n) 1.0 }
 # RF nets that reach the channel for DC only (m, nb1: their 20 kohm returns): their track's
 # capacitance loads the RF node directly
 foreach n [array names chanpad] { if {$n ne "vss"} { set trl($n) $P(-dcl); set tw($n) $P(-dcw) } }
+# high-impedance bias nets on the RF devices' side of their 20 kohm resistors (gates, isolated bodies,
+# deep n-wells): their track capacitance to the substrate loads the RF path through the devices' own
+# gate and junction capacitance (docs/trsw.md, bypass S11 after layout): layer -hzl, width -hzw
+foreach d $devs {
+    lassign $d name model nodes pars
+    if {$model ne "sg13_lv_nmos" || [num [dict get $pars w]] < 19e-6} continue
+    set hz [list [lindex $nodes 1]]
+    set b [lindex $nodes 3]
+    if {$b ne "vss"} { lappend hz $b }
+    if {[info exists iso($b)]} { lappend hz [lindex $iso($b) 3] }
+    foreach n $hz { if {[info exists trl($n)]} { set trl($n) $P(-hzl); set tw($n) $P(-hzw) } }
+}
 set ch0 [expr {$ymax + 4.0}]
 set tpitch 2.2
 set i 0
 foreach n $nets { set ty($n) [expr {$ch0 + $i*$tpitch}]; incr i }
 foreach n $nets { set tx0($n) 1e9; set tx1($n) -1e9 }
-set m4 {}
+set m4 $m4x
 foreach pd $pads {
     lassign $pd n px py
     lay::rect via3 [expr {$px-0.1}] [expr {$py-0.1}] [expr {$px+0.1}] [expr {$py+0.1}]
@@ -479,8 +517,11 @@ foreach n $rfports {
     lay::pin $n $ly $p0 $p1 $p2 $p3 [expr {[lsearch $ports $n]+1}]
 }
 # internal nets named by a label on one of their pads (Magic's extraction then keeps the schematic's
-# names, which the post-layout netlist needs for the isolbox devices Magic cannot extract)
-foreach pd $pads {
+# names, which the post-layout netlist needs for the isolbox devices Magic cannot extract). A MOS pad
+# first: pex_post.tcl attaches the isolbox (the isolated well's junctions) at the labelled node, which
+# must be the device's body / n-well pad, not the far end of a track at its bias resistor
+set mpads [concat [lsearch -all -inline -regexp $pads {sg13_lv_[np]mos$}] [lsearch -all -inline -not -regexp $pads {sg13_lv_[np]mos$}]]
+foreach pd $mpads {
     lassign $pd n px py
     if {$n in $ports || [info exists named($n)]} continue
     # the gate divider's inner nodes (gd1..gd5) stay unnamed: KLayout LVS reduces the schematic's

@@ -17,6 +17,39 @@ C {iopin.sym} 800 -400 0 0 {name=p6 lab=vss}
 C {ipin.sym} 960 -400 0 0 {name=p7 lab=txen}
 C {ipin.sym} 1120 -400 0 0 {name=p8 lab=bypen}
 T {TX series (isolated body)} -40 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 100 50 0 0 {name=RGTX w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 100 20 0 0 {name=l27 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 100 80 0 0 {name=l28 sig_type=std_logic lab=gtx}
+C {sg13g2_pr/rhigh.sym} 200 50 0 0 {name=RBTX w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 200 20 0 0 {name=l39 sig_type=std_logic lab=btx}
+C {lab_pin.sym} 200 80 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 160 380 0 0 {name=RNW_btx w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 160 350 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 410 0 0 {name=l57 sig_type=std_logic lab=nw_btx}
+C {sg13g2_pr/rhigh.sym} 400 50 0 0 {name=RG1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 400 20 0 0 {name=l29 sig_type=std_logic lab=grx}
+C {lab_pin.sym} 400 80 0 0 {name=l30 sig_type=std_logic lab=g1}
+C {sg13g2_pr/rhigh.sym} 500 50 0 0 {name=RB1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 500 20 0 0 {name=l41 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 500 80 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 460 380 0 0 {name=RNW_b1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 460 350 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 410 0 0 {name=l62 sig_type=std_logic lab=nw_b1}
+C {sg13g2_pr/rhigh.sym} 500 200 0 0 {name=RM w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 500 170 0 0 {name=l49 sig_type=std_logic lab=m}
+C {lab_pin.sym} 500 230 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 600 50 0 0 {name=RG2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 600 20 0 0 {name=l31 sig_type=std_logic lab=grx}
+C {lab_pin.sym} 600 80 0 0 {name=l32 sig_type=std_logic lab=g2}
+C {sg13g2_pr/rhigh.sym} 700 50 0 0 {name=RB2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 700 20 0 0 {name=l43 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 700 80 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 660 380 0 0 {name=RNW_b2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 660 350 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 410 0 0 {name=l67 sig_type=std_logic lab=nw_b2}
+C {sg13g2_pr/rhigh.sym} 800 50 0 0 {name=RGSH w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 800 20 0 0 {name=l33 sig_type=std_logic lab=gsh_n}
+C {lab_pin.sym} 800 80 0 0 {name=l34 sig_type=std_logic lab=gsh}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=MTX l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -180 0 0 {name=l1 sig_type=std_logic lab=tx}
 C {lab_pin.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=gtx}
@@ -40,6 +73,27 @@ C {lab_pin.sym} 780 -150 0 0 {name=l14 sig_type=std_logic lab=gsh}
 C {lab_pin.sym} 820 -120 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -150 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {bypass stack of two (isolated bodies) and series rppd} 1000 -260 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 1100 50 0 0 {name=RGB1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1100 20 0 0 {name=l35 sig_type=std_logic lab=bypen}
+C {lab_pin.sym} 1100 80 0 0 {name=l36 sig_type=std_logic lab=gb1}
+C {sg13g2_pr/rhigh.sym} 1200 50 0 0 {name=RBB1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1200 20 0 0 {name=l45 sig_type=std_logic lab=bb1}
+C {lab_pin.sym} 1200 80 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1160 380 0 0 {name=RNW_bb1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1160 350 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 410 0 0 {name=l72 sig_type=std_logic lab=nw_bb1}
+C {sg13g2_pr/rhigh.sym} 1200 200 0 0 {name=RMB w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1200 170 0 0 {name=l51 sig_type=std_logic lab=nb1}
+C {lab_pin.sym} 1200 230 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1300 50 0 0 {name=RGB2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1300 20 0 0 {name=l37 sig_type=std_logic lab=bypen}
+C {lab_pin.sym} 1300 80 0 0 {name=l38 sig_type=std_logic lab=gb2}
+C {sg13g2_pr/rhigh.sym} 1400 50 0 0 {name=RBB2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1400 20 0 0 {name=l47 sig_type=std_logic lab=bb2}
+C {lab_pin.sym} 1400 80 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1360 380 0 0 {name=RNW_bb2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
+C {lab_pin.sym} 1360 350 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 410 0 0 {name=l77 sig_type=std_logic lab=nw_bb2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -150 0 0 {name=MBY1 l=0.13u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -180 0 0 {name=l17 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 1080 -150 0 0 {name=l18 sig_type=std_logic lab=gb1}
@@ -74,80 +128,26 @@ C {lab_pin.sym} 1700 80 0 0 {name=l107 sig_type=std_logic lab=gso}
 C {sg13g2_pr/rhigh.sym} 1900 50 0 0 {name=RGBS w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
 C {lab_pin.sym} 1900 20 0 0 {name=l114 sig_type=std_logic lab=bypen}
 C {lab_pin.sym} 1900 80 0 0 {name=l115 sig_type=std_logic lab=gbs}
-C {sg13g2_pr/rhigh.sym} 100 50 0 0 {name=RGTX w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 100 20 0 0 {name=l27 sig_type=std_logic lab=gx}
-C {lab_pin.sym} 100 80 0 0 {name=l28 sig_type=std_logic lab=gtx}
-C {sg13g2_pr/rhigh.sym} 400 50 0 0 {name=RG1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 400 20 0 0 {name=l29 sig_type=std_logic lab=grx}
-C {lab_pin.sym} 400 80 0 0 {name=l30 sig_type=std_logic lab=g1}
-C {sg13g2_pr/rhigh.sym} 600 50 0 0 {name=RG2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 600 20 0 0 {name=l31 sig_type=std_logic lab=grx}
-C {lab_pin.sym} 600 80 0 0 {name=l32 sig_type=std_logic lab=g2}
-C {sg13g2_pr/rhigh.sym} 800 50 0 0 {name=RGSH w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 800 20 0 0 {name=l33 sig_type=std_logic lab=gsh_n}
-C {lab_pin.sym} 800 80 0 0 {name=l34 sig_type=std_logic lab=gsh}
-C {sg13g2_pr/rhigh.sym} 1100 50 0 0 {name=RGB1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 1100 20 0 0 {name=l35 sig_type=std_logic lab=bypen}
-C {lab_pin.sym} 1100 80 0 0 {name=l36 sig_type=std_logic lab=gb1}
-C {sg13g2_pr/rhigh.sym} 1300 50 0 0 {name=RGB2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 1300 20 0 0 {name=l37 sig_type=std_logic lab=bypen}
-C {lab_pin.sym} 1300 80 0 0 {name=l38 sig_type=std_logic lab=gb2}
-C {sg13g2_pr/rhigh.sym} 200 50 0 0 {name=RBTX w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 200 20 0 0 {name=l39 sig_type=std_logic lab=btx}
-C {lab_pin.sym} 200 80 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 500 50 0 0 {name=RB1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 500 20 0 0 {name=l41 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 500 80 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 700 50 0 0 {name=RB2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 700 20 0 0 {name=l43 sig_type=std_logic lab=b2}
-C {lab_pin.sym} 700 80 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1200 50 0 0 {name=RBB1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 1200 20 0 0 {name=l45 sig_type=std_logic lab=bb1}
-C {lab_pin.sym} 1200 80 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1400 50 0 0 {name=RBB2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 1400 20 0 0 {name=l47 sig_type=std_logic lab=bb2}
-C {lab_pin.sym} 1400 80 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 500 200 0 0 {name=RM w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 500 170 0 0 {name=l49 sig_type=std_logic lab=m}
-C {lab_pin.sym} 500 230 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1200 200 0 0 {name=RMB w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 1200 170 0 0 {name=l51 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 1200 230 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/isolbox.sym} 100 350 0 0 {name=DISOTX model=isolbox l=22e-6 w=12e-6 spiceprefix=X}
 C {lab_pin.sym} 100 290 0 0 {name=l53 sig_type=std_logic lab=btx}
 C {lab_pin.sym} 100 350 0 0 {name=l54 sig_type=std_logic lab=nw_btx}
 C {lab_pin.sym} 100 410 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 160 380 0 0 {name=RNW_btx w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 160 350 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 160 410 0 0 {name=l57 sig_type=std_logic lab=nw_btx}
 C {sg13g2_pr/isolbox.sym} 400 350 0 0 {name=DISO1 model=isolbox l=36e-6 w=12e-6 spiceprefix=X}
 C {lab_pin.sym} 400 290 0 0 {name=l58 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 400 350 0 0 {name=l59 sig_type=std_logic lab=nw_b1}
 C {lab_pin.sym} 400 410 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 460 380 0 0 {name=RNW_b1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 460 350 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 410 0 0 {name=l62 sig_type=std_logic lab=nw_b1}
 C {sg13g2_pr/isolbox.sym} 600 350 0 0 {name=DISO2 model=isolbox l=36e-6 w=12e-6 spiceprefix=X}
 C {lab_pin.sym} 600 290 0 0 {name=l63 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 600 350 0 0 {name=l64 sig_type=std_logic lab=nw_b2}
 C {lab_pin.sym} 600 410 0 0 {name=l65 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 660 380 0 0 {name=RNW_b2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 660 350 0 0 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 410 0 0 {name=l67 sig_type=std_logic lab=nw_b2}
 C {sg13g2_pr/isolbox.sym} 1100 350 0 0 {name=DISOB1 model=isolbox l=22e-6 w=12e-6 spiceprefix=X}
 C {lab_pin.sym} 1100 290 0 0 {name=l68 sig_type=std_logic lab=bb1}
 C {lab_pin.sym} 1100 350 0 0 {name=l69 sig_type=std_logic lab=nw_bb1}
 C {lab_pin.sym} 1100 410 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1160 380 0 0 {name=RNW_bb1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 1160 350 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1160 410 0 0 {name=l72 sig_type=std_logic lab=nw_bb1}
 C {sg13g2_pr/isolbox.sym} 1300 350 0 0 {name=DISOB2 model=isolbox l=22e-6 w=12e-6 spiceprefix=X}
 C {lab_pin.sym} 1300 290 0 0 {name=l73 sig_type=std_logic lab=bb2}
 C {lab_pin.sym} 1300 350 0 0 {name=l74 sig_type=std_logic lab=nw_bb2}
 C {lab_pin.sym} 1300 410 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 1360 380 0 0 {name=RNW_bb2 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=20424}
-C {lab_pin.sym} 1360 350 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 410 0 0 {name=l77 sig_type=std_logic lab=nw_bb2}
 T {control: grx = NOR(txen, bypen), gsh = NOT grx} 1600 100 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MPN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 230 0 0 {name=l78 sig_type=std_logic lab=pn}
