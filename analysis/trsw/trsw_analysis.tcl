@@ -187,5 +187,31 @@ foreach {f ilr ilt iso s11r s11t} [figures $WTX $WRX $WSH] {
 }
 puts $fh "\n## Bias resistors\n"
 puts $fh [format "Gate and body resistors %.0f kohm (rhigh): at 2.4 GHz the gate of one RX device (Cgg about %.2f pF) has %.0f ohm reactance, %.0fx below R, so the gate floats at RF; R*Cgg = %.1f ns, far below the 1 us switching row." [expr {$RG/1e3}] [expr {$cg*1e12}] $xg [expr {$RG/$xg}] [expr {$tau*1e9}]]
+# ---- bypass step (issue 16): the arm after the output switch opens the LNA's output network is
+# resistive (series stack + rppd into the 50 ohm receive-chain output). A series R alone between two
+# 50 ohm ports: S21 = 100/(100+R), S11 = R/(100+R); S11 <= -10 dB bounds R and so the loss. An L-pad
+# (series R1, then a shunt R2 to ground at the output, switched on in bypass only) sets the loss and
+# keeps the antenna matched: Rp = R2 || 50, S21 = 2 Rp/(50+R1+Rp), Zin = R1 + Rp.
+set g11 [expr {pow(10,-10/20.0)}]
+set rser_max [expr {100*$g11/(1-$g11)}]
+set s21_ser [expr {20*log10(100/(100+$rser_max))}]
+set WBY 100.0; set RBYd 12.6; set WBS 20.0; set RBSd 101.7
+set r1 [expr {2*$lv_ron/$WBY + $RBYd}]
+set a4 [expr {pow(10,-4/20.0)}]
+set rp4 [expr {$a4*(50+$r1)/(2-$a4)}]
+set r2_4 [expr {$rp4*50/(50-$rp4)}]
+set s11_4 [expr {20*log10(abs(($r1+$rp4-50)/($r1+$rp4+50)))}]
+set r2d [expr {$RBSd + $lv_ron/$WBS}]
+set rpd [expr {$r2d*50/($r2d+50)}]
+set s21d [expr {20*log10(2*$rpd/(50+$r1+$rpd))}]
+set s11d [expr {20*log10(abs(($r1+$rpd-50)/($r1+$rpd+50)))}]
+puts $fh "\n## Bypass step: series arm and shunt leg (issue 16)\n"
+puts $fh "With the output switch open in bypass, the bypass arm sees the 50 ohm receive-chain output, and the arm is resistive (2 x $WBY um stack + rppd). A series R alone between two 50 ohm ports gives S21 = 100/(100+R) and S11 = R/(100+R): S11 <= -10 dB needs R <= [format %.1f $rser_max] ohm, so the loss cannot exceed [format %.2f [expr {-$s21_ser}]] dB with the antenna matched -- a series R cannot centre the step at -4 dB (the -6..-2 dB window) and meet the S11 row."
+puts $fh "An L-pad does: series R1, then a shunt R2 to ground at rxout, switched on in bypass only (its own switch, off in RX and TX). Rp = R2 || 50 ohm, S21 = 2 Rp/(50 + R1 + Rp), Zin = R1 + Rp.\n"
+puts $fh "| case | R1 (ohm) | R2 (ohm) | S21 (dB) | S11 (dB) |\n|---|---|---|---|---|"
+puts $fh [format "| series R only, at the S11 limit | %.1f | open | %.2f | -10.0 |" $rser_max $s21_ser]
+puts $fh [format "| L-pad for -4 dB (R1 = stack %.1f + rppd %.1f) | %.1f | %.0f | -4.00 | %.1f |" [expr {2*$lv_ron/$WBY}] $RBYd $r1 $r2_4 $s11_4]
+puts $fh [format "| drawn: rppd %.1f ohm + %.0f um switch (%.0f ohm) | %.1f | %.0f | %.2f | %.1f |" $RBSd $WBS [expr {$lv_ron/$WBS}] $r1 $r2d $s21d $s11d]
+puts $fh "\nThe drawn shunt leg is a little higher than the -4 dB value: the device capacitances and the wiring after layout add loss (docs/trsw.md measures both)."
 close $fh
 puts "trsw_analysis: lv Ron*W [format %.0f $lv_ron] ohm um, Coff [format %.3f [expr {$lv_coff*1e15}]] fF/um, RonCoff lv [format %.0f $fom_lv] fs hv [format %.0f $fom_hv] fs; sizes TX $WTX RX 2x$WRX shunt $WSH um -> $out"

@@ -98,17 +98,23 @@ test-trsw: trsw-short
 
 # planted faults, each must be caught: RX stack gates on the supply (on in TX: isolation and TX loss
 # collapse); the TX arm's gate driven straight from txen, its 20 kohm bias resistor bypassed (the gate
-# no longer follows the channel: gate-drain reaches 2.2 V at +10 dBm, the device-voltage row must fail)
+# no longer follows the channel: gate-drain reaches 2.2 V at +10 dBm, the device-voltage row must fail);
+# the output switch MSO's gate resistor on the supply (on in bypass: the LNA's bias-off output network
+# shunts the bypass again, the bypass lower edge must fail)
 test-trsw-faults: trsw-netlist
-	@mkdir -p $(TRSWO)/faults/rx_on $(TRSWO)/faults/gate_hard
+	@mkdir -p $(TRSWO)/faults/rx_on $(TRSWO)/faults/gate_hard $(TRSWO)/faults/so_on
 	sed 's/^XRG1 grx /XRG1 vdd /; s/^XRG2 grx /XRG2 vdd /' $(TRSWO)/sch/trsw.spice > $(TRSWO)/faults/rx_on/trsw.spice
 	sed 's/^XMTX tx gtx /XMTX tx txen /' $(TRSWO)/sch/trsw.spice > $(TRSWO)/faults/gate_hard/trsw.spice
+	sed 's/^XRGSO grx /XRGSO vdd /' $(TRSWO)/sch/trsw.spice > $(TRSWO)/faults/so_on/trsw.spice
 	! cmp -s $(TRSWO)/sch/trsw.spice $(TRSWO)/faults/rx_on/trsw.spice
 	! cmp -s $(TRSWO)/sch/trsw.spice $(TRSWO)/faults/gate_hard/trsw.spice
+	! cmp -s $(TRSWO)/sch/trsw.spice $(TRSWO)/faults/so_on/trsw.spice
 	$(TRSW_RUN) -set typ -out $(TRSWO)/faults/run_rx_on -sub "build/trsw/sch/trsw.spice build/trsw/faults/rx_on/trsw.spice" $(TRSWB)/sp_bench.spice
 	$(TRSW_RUN) -set typ -out $(TRSWO)/faults/run_gate_hard -sub "build/trsw/sch/trsw.spice build/trsw/faults/gate_hard/trsw.spice" $(TRSWO)/short/p1db_short.spice
+	$(TRSW_CHAIN_RUN) -set typ -out $(TRSWO)/faults/run_so_on -sub "build/trsw/sch/trsw.spice build/trsw/faults/so_on/trsw.spice" $(TRSWB)/byp_sp_bench.spice
 	tclsh flow/expect.tcl fail '^trsw_iso_db .*FAIL' -- $(TRSW_CHECK) -rows "trsw_iso_db trsw_tx_il_db" -corners tt $(TRSWO)/faults/run_rx_on/results.txt
 	tclsh flow/expect.tcl fail '^trsw_vmax_ratio .*FAIL' -- $(TRSW_CHECK) -rows "trsw_vmax_ratio" -corners tt $(TRSWO)/faults/run_gate_hard/results.txt
+	tclsh flow/expect.tcl fail '^trsw_byp_gain_min_db .*FAIL' -- $(TRSW_CHECK) -rows "trsw_byp_gain_min_db" -corners tt $(TRSWO)/faults/run_so_on/results.txt
 
 # Layout trial (issue 16 item 5, not finished): one sg13_lv_nmos in an isolated p-well (Magic dnwell +
 # n-well ring), the isolbox markers added by blocks/trsw/layout/gds_markers.py, kit DRC and KLayout LVS.
@@ -223,9 +229,3 @@ test-trsw-vtest:
 	  tclsh $(abspath flow/run_pex.tcl) $(TRSW_VT)/$$c/vtest.mag $(TRSW_VT)/$$c/pex r || exit 1; done
 	tclsh flow/check_rwire.tcl $(TRSW_VT)/ok/pex/r/vtest_r.spice $(TRSW_VT)/ok/pex/r/vtest_r.res.ext $(TRSW_VT)/ok/vtest.geom -rs 0.088
 	tclsh flow/expect.tcl fail 'CHECK_RWIRE: FAIL' -- tclsh flow/check_rwire.tcl $(TRSW_VT)/bad/pex/r/vtest_r.spice $(TRSW_VT)/bad/pex/r/vtest_r.res.ext $(TRSW_VT)/bad/vtest.geom -rs 0.088
-
-# bypass plan study (issue 16 task 4; docs/trsw.md): series switch at the LNA output drawn in the bench
-.PHONY: trsw-byp-study
-trsw-byp-study: trsw-netlist lna-spirals
-	$(TRSW_CHAIN_RUN) -set typ -out $(TRSWO)/byp_study $(TRSWB)/byp_study_bench.spice
-	@grep x_bst $(TRSWO)/byp_study/results.txt

@@ -13,6 +13,11 @@ between 0 and 1.2 V through 20 kohm. At +10 dBm the antenna swings 1 V: the arm 
 (RX series) and the bypass arm are stacks of two (0.5 V per device, Vgs 0.25 V below Vt), and every
 arm that swings with the antenna sits in an isolated p-well (kit isolbox) with its body and its deep
 n-well on 20 kohm, so that junctions do not forward-bias and the body follows the channel.
+The bypass step (issue 16, session 4) has its own output stage in the block: an output switch MSO
+(100 um) between the LNA's output (pin `lout`) and the receive chain's output (new pin `rxout`), on in
+receive and off in TX and bypass, so that the LNA's bias-off output network no longer shunts the bypass;
+the bypass arm lands on `rxout` and, with a shunt leg there (20 um switch MBS + 101.7 ohm rppd, on in
+bypass only), forms an L-pad that puts the step mid-window with the antenna matched.
 
 ## From the hand analysis to the drawn sizes
 | arm | hand analysis | schematic | reason |
@@ -20,7 +25,9 @@ n-well on 20 kohm, so that junctions do not forward-bias and the body follows th
 | TX series | 150 um | 100 um | off in RX, its drain-source capacitance loads the antenna: post-layout RX S11 |
 | RX series | 2 x 300 um | 2 x 240 um | RX S11 at 5.9 GHz in the schematic (-10.4 dB with 2 x 300 and the first bypass arm); 2 x 200 um until the post-layout fix of this session: with the wiring resistance kept, rc.ss RX IL 1.56 dB (200) against 1.41 dB (240) |
 | RX shunt | 60 um | 40 um | isolation keeps > 13 dB of margin |
-| bypass | -- | 2 x 100 um + 16.5 ohm | first version 2 x 200 um: post-layout RX S11 -9.5 dB |
+| bypass | -- | 2 x 100 um + 12.6 ohm (rppd 20 x 0.7 um) | first version 2 x 200 um: post-layout RX S11 -9.5 dB; rppd 16.5 ohm until session 4 (the step then sat at -2.3 dB with the output switch) |
+| output switch MSO (lout -> rxout) | -- | 100 um (20 x 5 um), body on the substrate, gate from grx through 20 kohm (RGSO) | sized by the bench study (issue 16 session 3); the width sweep below: wider costs less in receive, more capacitance on the bypass node |
+| bypass shunt leg at rxout | L-pad: 112 ohm for -4 dB (`docs/trsw-analysis.md`) | MBS 20 um (gate from bypen through 20 kohm, RGBS) + rppd RBS 101.7 ohm (4 x 1.3 um) to vss | set on the schematic sweep below (-3.9 dB at tt); the device capacitances and, after layout, the wiring add loss |
 | TX gate drive | txen through 20 kohm | txen - 20 kohm (RGA) - gx - 20 kohm (RGTX) - gate; gx - 6 x 73.6 kohm rhigh - vss | the on TX gate sits at 0.956 x vdd: device-voltage row at the 1.32 V corners (below) |
 The lumped model has no drain-source metal coupling; the extraction finds about 0.18 fF per um of
 device width between drain and source metal (35 fF on a 200 um device), the same order as the device's
@@ -48,23 +55,30 @@ current at that bias is about -1e32 A in `show`). Every bench sets `.nodeset` of
 the deep n-wells to the supply; a corner where that was missing (ff, -40 C) aborted the transient at
 the first time point. The model's own header limits it to reverse bias and "initial model".
 
-## Measured, schematic (final sizes: RX 2 x 240 um, TX gate divider; 57-corner run of the short benches, `make trsw-corners`, 34.5 min on 2 jobs)
+## Measured, schematic (session 4: output switch and L-pad; 57-corner run of the short benches, `make trsw-corners`, 47 min on 2 jobs on a loaded machine)
 | row | limit | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V | worst of 57 (corner) | margin |
 |---|---|---|---|---|---|---|
-| RX IL (dB) | <= 1.5 | 0.599 | 0.815 | 0.515 | 0.855 (ss_rbcs_cwcs_125C_1.08V) | 0.65 |
-| TX IL (dB) | <= 1.5 | 0.641 | 0.923 | 0.529 | 0.946 (ss_rbcs_cwcs_125C_1.08V) | 0.55 |
+| RX IL (dB) | <= 1.5 | 0.598 | 0.814 | 0.515 | 0.854 (ss_rbcs_cbcs_125C_1.08V) | 0.65 |
+| TX IL (dB) | <= 1.5 | 0.641 | 0.922 | 0.529 | 0.946 (ss_rbcs_cbcs_125C_1.08V) | 0.55 |
 | isolation PA -> LNA in, TX (dB) | >= 25 | 39.15 | 36.53 | 40.32 | 36.53 (ss_rwcs_cbcs_125C_1.08V) | 11.5 |
-| antenna S11, RX (dB) | <= -10 | -16.98 | -16.54 | -17.54 | -16.54 (ss_rwcs_cwcs_125C_1.08V) | 6.5 |
-| antenna S11, TX (dB) | <= -10 | -18.73 | -17.43 | -19.52 | -17.43 (ss_rwcs_cwcs_125C_1.08V) | 7.4 |
+| antenna S11, RX (dB) | <= -10 | -16.98 | -16.54 | -17.54 | -16.54 (ss_rwcs_cbcs_125C_1.08V) | 6.5 |
+| antenna S11, TX (dB) | <= -10 | -18.73 | -17.43 | -19.52 | -17.43 (ss_rwcs_cbcs_125C_1.08V) | 7.4 |
 | TX P1dB (dBm) | >= 10 | > 16 | > 16 | > 16 | > 16 (lower bound: last swept power) | > 6 |
-| device voltage / 1.65 V at +10 dBm | <= 1 | 0.916 | 0.817 | 0.989 | 0.991 (ff_rtyp_ctyp_27C_1.32V) | 0.009 |
-| bypass gain, lower edge (dB) | >= -6 | -8.77 | -8.41 | -9.95 | **-10.98 (ss_rwcs_cbcs_125C_1.08V): recorded miss** | -4.98 |
-| bypass gain, upper edge (dB) | <= -2 | -2.98 | -3.48 | -2.76 | -2.74 (ff_rbcs_cwcs_m40C_1.32V) | 0.74 |
-| bypass S11 (dB) | <= -10 | -14.11 | -12.27 | -15.51 | -12.27 (ss_rwcs_cwcs_125C_1.08V) | 2.27 |
-| bypass IIP3 (dBm, short: 5.50/5.60 GHz) | >= 5 | 37.75 | 29.71 | 41.74 | 24.32 (ff_rtyp_ctyp_125C_1.2V) | 19.3 |
-| switching time (ns) | <= 1000 | 8.97 | 8.97 | 9.21 | 14.76 (ff_rwcs_cwcs_m40C_1.32V) | 985 |
+| device voltage / 1.65 V at +10 dBm (eight RF devices) | <= 1 | 0.916 | 0.817 | 0.989 | 0.991 (ff_rtyp_ctyp_27C_1.32V) | 0.009 |
+| bypass gain, lower edge (dB) | >= -6 | -3.92 | -4.22 | -3.85 | -4.29 (ss_rbcs_cbcs_125C_1.08V) | 1.71 |
+| bypass gain, upper edge (dB) | <= -2 | -3.80 | -4.08 | -3.74 | -3.64 (ff_rwcs_cbcs_m40C_1.32V) | 1.64 |
+| bypass S11 (dB) | <= -10 | -15.09 | -13.23 | -16.30 | -13.23 (ss_rwcs_cwcs_125C_1.08V) | 3.23 |
+| bypass IIP3 (dBm, short: 5.50/5.60 GHz, at rxout) | >= 5 | 34.18 | 28.87 | 37.43 | 24.88 (ff_rtyp_ctyp_125C_1.08V) | 19.9 |
+| switching time (ns) | <= 1000 | 9.21 | 9.46 | 9.45 | 15.0 (ff_rwcs_cbcs_m40C_1.32V) | 985 |
 
-Before this session (RX 2 x 200 um, gate at vdd): RX IL tt 0.680, worst 0.976; TX IL tt 0.602; isolation
+Every row passes at all 57 corners in the schematic; the bypass rows, recorded misses until session 4
+(lower edge worst -10.98 dB), now sit 1.6-1.7 dB inside both edges. The switch-only rows are those of
+session 3 to the third decimal (the output switch and the shunt leg sit behind the bypass arm, which is
+off in RX and TX); the output switch and the shunt switch see at most 7 mV per terminal pair at +10 dBm
+in TX (p1db bench). Session 3 (before the output switch), same rows: bypass lower edge -8.77 dB at tt,
+worst -10.98; upper edge -2.98 / -2.74; bypass S11 -14.11 / -12.27; bypass IIP3 37.75 / 24.32 dBm.
+
+Before session 3 (RX 2 x 200 um, gate at vdd): RX IL tt 0.680, worst 0.976; TX IL tt 0.602; isolation
 tt 41.1; device voltage worst 1.028 (16 recorded misses); switching 7.3 ns at tt.
 
 Monte Carlo, 10 runs (process and mismatch, tt, `make test-trsw`, this session's sizes): every row 10/10
@@ -124,43 +138,68 @@ LNA input during TX at +10 dBm (PA into the antenna, LNA biased, tt): peak 3.6 m
 9.8 mV at 5.9 GHz at the LNA input (antenna at 0.93 V peak): 40 dB below the antenna.
 
 ## Bypass step
-The bypass arm runs from the antenna straight to the LNA output (RX stack off, RX shunt on, LNA bias
+The bypass arm runs from the antenna to the receive chain's output (RX stack off, RX shunt on, LNA bias
 off). A first arm from the LNA input to its output gave -18.5 to -34 dB and S11 -3.2 dB: with its bias
-off the LNA's input network is near series resonance (4.5 ohm at 5.9 GHz) and its output network
-(L6 to the supply, Co in series) is a low inductive impedance (6.6 + j16 ohm at 2.4 GHz). From the
-antenna the arm avoids the input; the output still shunts the low band: -8.8 dB at 2.4 GHz against
--3.0 dB at 5.9 GHz (tt, 2 x 100 um arm). The lower edge is a recorded miss (`unmet-figures.txt`).
+off the LNA's input network is near series resonance (4.5 ohm at 5.9 GHz) and its output network (L6 to
+the supply, Co in series) is a low inductive impedance (6.6 + j16 ohm at 2.4 GHz). Until session 4 the
+arm landed on the LNA output itself, which shunted the low band: -8.8 dB at 2.4 GHz against -3.0 dB at
+5.9 GHz (tt), a recorded miss.
 
-### Plan: a series switch at the LNA output (issue 16 task 4; study only, the LNA schematic is not edited)
-`bench/byp_study_bench.spice` (`make trsw-byp-study`, tt, 2 s) draws a kit sg13_lv_nmos (5 um fingers,
-body on ground) in series between the LNA core's rfout and the output node where the bypass arm lands
-and the 50 ohm port sits: gate at 0 in bypass (LNA bias off), at vdd in receive. Baseline "no switch":
-an ideal short across it.
+### Output switch at the LNA output and the L-pad (issue 16 session 4, drawn)
+The session-3 bench study (commit 29d60f1, `byp_study_bench.spice`, since removed: the block now draws
+the switch) put a 100 um series switch after the LNA's rfout: bypass flat at -2.46..-2.31 dB, S11 -11.3 dB.
+The block now carries it (`MSO`, lout -> rxout, gate from grx = NOR(txen, bypen) through 20 kohm: on
+in receive, off in TX and bypass). No new control bit: grx and bypen exist (`blocks/ctrl` unchanged).
+In TX the output switch is off as well (grx = 0): it costs nothing there (its terminal pairs see 7 mV at
++10 dBm, p1db bench) and it keeps the receive-chain output disconnected from the LNA while the PA
+transmits; driving it on in TX would need a gate of its own (NOT bypen) for no row.
 
-| series switch | bypass S21 (dB, 2.4-5.9 GHz) | bypass S11 (dB) | receive: switch + LNA S21 (dB, min / max) | receive S11 (dB) |
+Centring the step: with the switch open, the arm sees the 50 ohm rxout port and is resistive, and a
+series R alone cannot centre it: S11 <= -10 dB allows at most 46 ohm, i.e. -3.3 dB
+(`docs/trsw-analysis.md`, "Bypass step"). Measured (schematic, tt, bypass arm rppd 20 um wide):
+
+| arm | bypass S21 (dB, 2.4-5.9 GHz) | bypass S11 (dB) |
+|---|---|---|
+| series only, rppd l = 1 um (16.5 ohm; DC ant -> rxout 29.3 ohm) | -2.45 to -2.31 | -11.45 |
+| series only, l = 2 um (DC 42.5 ohm) | -3.31 to -3.15 | -9.73 |
+| series only, l = 3 um (DC 55.7 ohm) | -4.08 to -3.91 | **-8.45** |
+| series only, l = 4 um (DC 68.9 ohm) | -4.80 to -4.62 | -7.47 |
+| L-pad: l = 1 um + shunt rppd 4 x 1.3 um (101.7 ohm) + 20 um switch | -4.21 to -4.10 | -14.30 |
+| L-pad: l = 1 um + shunt 4 x 0.8 um | -4.72 to -4.60 | -15.07 |
+| L-pad: l = 1 um + shunt 4 x 2 um | -3.80 to -3.67 | -13.63 |
+| **L-pad: l = 0.7 um (12.6 ohm) + shunt 4 x 1.3 um (drawn)** | **-3.92 to -3.80** | **-15.09** |
+
+The series-only rows confirm the arithmetic (-4 dB costs the S11 row). The drawn L-pad sits 2 dB
+inside each edge at tt; ci corners: lower edge -4.20 dB (ss_rwcs_cwcs_125C_1.08V), upper -3.73 dB
+(ff_rbcs_cbcs_m40C_1.32V), S11 worst -13.29 dB. The shunt leg is a switch then the rppd to vss
+(the switch's drain on rxout): off in receive it puts only its off capacitance (20 um) on rxout; the
+receive chain's gain moved by less than 0.001 dB when the leg was added.
+
+Output switch width (schematic, tt; the rest as drawn):
+
+| MSO width (um) | gain lost in receive (dB, worst frequency) | NF added (dB) | bypass S21 (dB) | bypass S11 (dB) |
 |---|---|---|---|---|
-| none (today) | -8.75 to -2.97 | -13.94 | 14.74 / 17.56 | -10.27 |
-| 100 um | **-2.46 to -2.31** | -11.31 | 14.22 / 17.63 | -10.28 |
-| 200 um | -2.56 to -2.33 | -10.91 | 13.73 / 17.33 | -10.28 |
-| 400 um | -2.89 to -2.38 | -10.28 | 10.71 / 16.62 | -10.00 |
+| 60 | 1.25 | 0.03 | -3.90 to -3.80 | -15.34 |
+| 80 | 0.96 | 0.03 | -3.91 to -3.80 | -15.21 |
+| **100 (drawn)** | **0.77** | **0.02** | **-3.92 to -3.80** | **-15.09** |
+| 140 | 0.56 | 0.02 | -3.96 to -3.80 | -14.85 |
+| 200 | 0.40 | 0.01 | -4.07 to -3.81 | -14.56 |
+| 280 | 0.29 | 0.01 | -4.31 to -3.82 | -14.45 |
 
-Opening the LNA's output network in bypass removes the low-band shunt: the bypass gain becomes flat
-(0.15 dB across the band with 100 um). The cost in receive grows with the switch's own capacitance at
-the LNA output: 0.52 dB on the minimum in-band gain with 100 um, 1.0 dB with 200 um, 4.0 dB with
-400 um (the output match detunes). Plan, for the LNA helper and the tile:
-1. a 100 um series switch inside the LNA after Co (its gate from `bias_en`, so the register's bypass
-   word opens it; the LNA's own layout carries it: +0.5 dB on the LNA's worst-frequency gain, its NF
-   barely moves since it sits after the gain -- not measured here);
-2. the bypass then lands at -2.3 dB, 0.3 dB inside the -2 dB upper edge: the arm's rppd (16.5 ohm) would
-   be raised to centre the step at -4 dB. A hand estimate from the series-R arithmetic (S21 of a series
-   R between two 50 ohm ports; the present arm is equivalent to about 32 ohm) puts it near 43 ohm; to be
-   measured with the LNA change, not here;
-3. re-run the bypass S11 (today -14 dB schematic, -9 dB post-layout) with the switch: -11.3 dB in the
-   schematic study.
+The bench study had found wider switches worse in receive; with the arm now landing behind the switch
+(on rxout, not on the LNA output) the trend reverses: a wider switch costs less in receive and adds
+capacitance on the bypass node (S11, and after layout a longer row). The drawn 100 um follows the
+study's size; 200 um would halve the receive cost for 0.5 dB of bypass S11 in the schematic (more after
+layout, where that row misses: below) -- an option for the system budget, not taken here.
 
 ## Control
 `blocks/ctrl` register word `{bias_en, tx, gain[1], gain[0]}`: `txen` = tx, `bypen` = gain[1] & ~tx.
 In bypass the firmware writes bias_en = 0 as well (the register does not force it).
+The output switch and the bypass shunt leg need no new bit: inside the block the output switch's gate
+takes grx = NOR(txen, bypen) (the RX stack's drive) and the shunt leg's gate takes bypen, each through
+its own 20 kohm rhigh. Register word -> block state: RX (tx = 0, gain[1] = 0): RX stack on, output switch
+on, shunt leg off; TX: TX arm on, RX shunt on, output switch off; bypass (gain[1] = 1, tx = 0): bypass
+arm and shunt leg on, RX stack and output switch off, RX shunt on.
 
 ## Layout (`make trsw-layout`, `blocks/trsw/layout/trsw.tcl`)
 Magic generator reading the xschem netlist (every size from it), the LNA generator's method: devices in
@@ -180,12 +219,33 @@ Routing (issue 16 post-layout fix, this session):
   (via3/via4 rows over the head, clear of the other head's riser).
 - RF drains and sources no longer go to the channel (a single via3, a 0.6 um metal4 riser and a 1 um
   metal3 track each); m and nb1 keep one riser for their 20 kohm DC returns.
-- Pins: tx on MTX's drain landing, ant on the MTX-MRX1 bridge, rx on the MRX2-MSH bridge, lout on the
-  rppd's lout head, vss on the shunt's source band (the RF ground of the isolation path; the substrate
+- Pins: tx on MTX's drain landing, ant on the MTX-MRX1 bridge, rx on the MRX2-MSH bridge, vss on the shunt's source band (the RF ground of the isolation path; the substrate
   ring, bias resistors and control reach it through the channel). txen, bypen, vdd stay at the
   channel's left end. n+ antenna diodes on txen and bypen (Ant.b, 3 gates, once the gate divider's
   tracks lengthened the channel).
-542 x 113 um (0.061 mm2; 453 x 88 um before).
+
+Session 4 (output switch and L-pad, `make trsw-layout`):
+- The row after the bypass arm: RBY, MSO, MBS, RBS. RBY's second head (rxout) runs on a metal4 bar
+  (via3 row along the head) to MSO's source strap (riser inside the device, below its gate bar); MSO's
+  source and MBS's drain (both rxout) are neighbours and bridged on metal5; MBS's source reaches RBS's
+  first head on a metal5 plate (the same code as MBY2 -> RBY); RBS's second head (vss) goes to the channel.
+- Pins: lout on a landing beside MSO's drain band (metal5), rxout on the MSO-MBS bridge (metal5).
+- Bias resistors beside their arm (netlist order = row order, `sch/trsw.sch`): the TX and RX arms'
+  gate, body, n-well and mid-point resistors (RGTX RBTX RNW_btx RG1 RB1 RNW_b1 RM RG2 RB2 RNW_b2 RGSH)
+  left of MTX, the bypass arm's (RGB1 RBB1 RNW_bb1 RMB RGB2 RBB2 RNW_bb2) between MSH and MBY1,
+  RGSO and RGBS after RBS. Before, every resistor sat right of the RF devices, so the high-impedance
+  nets (gates, isolated bodies, deep n-wells) and the DC-only RF nets m and nb1 each ran a track along
+  most of the channel; those tracks' capacitance loads the RF path through the devices.
+- The label that names an internal net now sits on the device's pad (body, n-well) rather than on the
+  first pad in the row (which became the bias resistor's): `pex_post.tcl` attaches the schematic's
+  isolbox at the labelled node, and the well's junctions belong under the device, not at the far end
+  of a bias track (RX IL at rc.tt 1.231 dB with the isolbox at the resistor, 1.177 dB at the device:
+  a modelling sensitivity of the post-layout view, worth knowing).
+- Generator options tried and left at their defaults (no gain measured): `-pb` pulls the metal4 plate,
+  metal5 band and their via rows back from the drain-source gap (0.6 um: ant-m coupling 53.8 -> 51.7 fF,
+  RX IL +0.024 dB from the lost via row: the coupling sits in the kit cell's finger metal, not on the
+  straps); `-hzl/-hzw` put the high-impedance bias tracks on metal5 at 0.3 um (bypass S11 unchanged).
+603 x 119 um (0.072 mm2; 542 x 113 um before session 4, 453 x 88 um before session 3).
 
 | check | result |
 |---|---|

@@ -1,40 +1,44 @@
 # blocks/trsw: series-shunt T/R switch and LNA bypass step (issue 16, Phase 2)
 
 Antenna switch for a microcontroller radio whose PA delivers up to +10 dBm at 2.4-5.9 GHz, plus a
-bypass arm from the antenna to the LNA output (LNA bias off) as a large-signal gain step.
+bypass arm from the antenna to the receive chain's output (LNA bias off) as a large-signal gain step,
+and the output switch that opens the LNA's output in bypass.
 Design notes and measured figures: `docs/trsw.md`. Hand analysis: `docs/trsw-analysis.md`
 (`tclsh analysis/trsw/trsw_analysis.tcl`). Rows: `spec.tcl` (ids `trsw_*`), reasons in
 `docs/spec-decision.md` (Phase 2 section). Recorded misses: the project list `../../unmet-figures.txt`.
 
 ## Circuit (`sch/trsw.sch`, xschem, netlisted by `make trsw-netlist` into `build/trsw/sch/`)
-Pins: `tx ant rx lout vdd vss txen bypen`. Signal flow left to right: PA (tx) -> TX arm -> antenna ->
-RX stack -> LNA input (rx); antenna -> bypass stack -> rppd -> LNA output (lout).
+Pins: `tx ant rx lout rxout vdd vss txen bypen`. Signal flow left to right: PA (tx) -> TX arm -> antenna ->
+RX stack -> LNA input (rx); LNA output (lout) -> output switch -> receive-chain output (rxout);
+antenna -> bypass stack -> rppd -> rxout, with a shunt leg at rxout in bypass (an L-pad).
 
 | part | devices | role |
 |---|---|---|
 | TX series | sg13_lv_nmos 100 um (20 x 5 um), isolated p-well | on in TX |
 | RX series | 2 x sg13_lv_nmos 240 um (48 x 5 um) stacked, isolated p-wells | on in RX; off in TX it holds the 1 V antenna swing (0.5 V per device); 200 um until issue 16's post-layout fix (post-layout RX IL margin) |
 | RX shunt | sg13_lv_nmos 40 um, body on the substrate | on in TX and bypass: isolation |
-| bypass | 2 x sg13_lv_nmos 100 um stacked (isolated) + rppd 20/1 um (16.5 ohm) | on in bypass |
+| bypass | 2 x sg13_lv_nmos 100 um stacked (isolated) + rppd 20/0.7 um (12.6 ohm) to rxout | on in bypass |
+| output switch MSO | sg13_lv_nmos 100 um (20 x 5 um), body on the substrate, gate from grx through 20 kohm | lout -> rxout: on in RX, off in TX and bypass (opens the LNA's bias-off output network, which shunted the bypass) |
+| bypass shunt leg | sg13_lv_nmos 20 um (MBS, gate from bypen through 20 kohm) + rppd 4/1.3 um (101.7 ohm) from rxout to vss | on in bypass only: with the arm's series R an L-pad, the step mid-window with the antenna matched |
 | bias | rhigh 20 kohm on every gate, body and deep n-well; 20 kohm DC returns on the stack mid-points | gates and bodies float at RF; n-wells float so the bodies follow the channel |
 | TX gate divider | rhigh: txen - RGA 20 kohm - gx - RGTX 20 kohm - gtx; gx - 6 x 73.6 kohm (RGD1..6) - vss | the on TX gate at 0.956 vdd: its gate-body pair stays within 1.65 V at the 1.32 V corners (worst 0.991 of the rating) |
 | control | NOR2 + inverter (kit lv CMOS): grx = NOR(txen, bypen), gsh = NOT grx | |
 
 Kit devices only; no DC blocks (the channels sit at 0 V: the antenna, PA and LNA input are DC-grounded).
 Modes: txen = 1 TX; bypen = 1 bypass (the register never sets both: `blocks/ctrl`); both 0 RX.
+No new control bit: the output switch takes grx = NOR(txen, bypen), the shunt leg bypen.
 
 ## Benches (`bench/`, through flow/corners.tcl)
 | bench | what |
 |---|---|
-| `sp_bench.spice` | 6-port sp, one copy of the switch per mode: RX IL, TX IL, isolation, antenna return loss |
-| `p1db_bench.spice` | TX transient power sweep at 2.4 and 5.9 GHz (DFT over exact periods), device-voltage monitor at +10 dBm (every terminal pair of the six RF devices) |
+| `sp_bench.spice` | 6-port sp, one copy of the switch per mode: RX IL, TX IL, isolation, antenna return loss (lout and rxout on 50 ohm) |
+| `p1db_bench.spice` | TX transient power sweep at 2.4 and 5.9 GHz (DFT over exact periods), device-voltage monitor at +10 dBm (every terminal pair of the eight RF devices) |
 | `tsw_bench.spice` | switching transient TX->RX and RX->TX, control edge to 90 % of the final envelope; method check on a known 1-exp envelope |
-| `byp_sp_bench.spice` | antenna -> LNA output with the LNA (bias off) via `blocks/lna/bench/lna_tb.inc` |
-| `byp_iip3_bench.spice` | bypass two-tone IIP3 at 5.50/5.51 GHz (short form 5.50/5.60 GHz) |
-| `chain_bench.spice` | switch (RX) + LNA against the LNA alone: NF at 290 K and gain (`.noise`, ac) |
+| `byp_sp_bench.spice` | antenna -> rxout with the LNA (bias off, its rfout on lout) via `blocks/lna/bench/lna_tb.inc` |
+| `byp_iip3_bench.spice` | bypass two-tone IIP3 at 5.50/5.51 GHz at rxout (short form 5.50/5.60 GHz) |
+| `chain_bench.spice` | switch (RX) + LNA + output switch against the LNA alone: NF at 290 K and gain (`.noise`, ac); and against the same chain with the output switch shorted (its cost in receive) |
 | `chain_tx_bench.spice` | LNA input voltage while the PA delivers +10 dBm |
-| `ron_bench.spice` | DC series resistance of each on path (1 mA in, output at 0 V): view minus schematic = wiring (post-layout diagnosis) |
-| `byp_study_bench.spice` | study: a series switch at the LNA output drawn in the bench (bypass plan, docs/trsw.md) |
+| `ron_bench.spice` | DC series resistance of each on path (1 mA in, output at 0 V): ant->rx, tx->ant, ant->rxout (bypass), lout->rxout (output switch); view minus schematic = wiring |
 
 ## Make
     make test-trsw      # CI: ci corners, 10-run MC, checker, planted faults, layout sign-off, post-layout sp rows
@@ -43,7 +47,6 @@ Modes: txen = 1 TX; bypen = 1 bypass (the register never sets both: `blocks/ctrl
     make trsw-pex       # RC and R-only extraction, post-layout benches at tt (+ DC series R per path)
     make trsw-pex-corners    # post-layout (RC) sp and bypass sp benches at the 57 corners (10 min, 2 jobs)
     make test-trsw-vtest     # extraction known case: 20 single via3 cuts = 20 x 9 ohm (+ planted wrong chain)
-    make trsw-byp-study      # bypass plan study: series switch at the LNA output (bench-only)
     make trsw-layout-trial   # isolated-NMOS layout trial: kit DRC clean, LVS (see docs/trsw.md, layout)
 
 ## Post-layout, before and after issue 16's fix (RC view, tt; all 57 corners in docs/trsw.md)
