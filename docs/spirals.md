@@ -145,7 +145,10 @@ lengthens the x1 and g3 landings as much), and Lsh-L1 sits on it.
   overall on L and worse on R and Q.
 - R: skin effect (Yue and Wong) times current crowding (Kuhn and Ibrahim) with our skin-limited sheet
   resistance in omega_crit (above); the crowding expression is first order and the spirals here sit at
-  1.5-3 times omega_crit in band. No measured or field-solved R to check it against on this machine.
+  1.5-3 times omega_crit in band. Checked since against a filament (PEEC) solution of every winding
+  (docs/spiral-peec.md, `make spiral-peec`): in band this model's winding R is 1.8-3.5 times the filament R
+  (Yue's one-sided skin term alone is about 2x high for these isolated traces), so the LNA's spiral losses are
+  pessimistic; not yet replaced (the design is being re-centred against this model).
 - The R||L ladder makes L frequency-dependent (above); L is exact at 4.15 GHz only.
 - Substrate: disc-on-half-space estimate (R = rho/4a, C = 4 a eps_si) with 2 S/m; the
   substrate value is not in the installed kit (cited from the kit's upstream openEMS example,
