@@ -17,7 +17,9 @@
 #   Rdc series DC resistance (TopMetal2 winding + TopMetal1 underpass + TopVia2 arrays)
 #   Rx1..3||Lx1..3  R(f) ladder: three R||L rungs (corners 1, 4, 16 GHz) fitted to Yue's skin effect
 #           R=Rdc*t/(delta*(1-exp(-t/delta))) times Kuhn-Ibrahim's current crowding on the winding
-#           (-rmodel kuhn, default; -rmodel yue: skin effect only); -rscale K multiplies every series R.
+#           (-rmodel kuhn, default; -rmodel yue: skin effect only; -rmodel yue2: the winding's skin effect with
+#           current on both faces, t/2 in Yue's expression, no crowding term: the bound docs/spiral-peec.md
+#           finds 0-18 % above the filament solution in band); -rscale K multiplies every series R.
 #           Ls is set so that the series branch has the current-sheet L at 4.15 GHz (band centre);
 #           the DC inductance Ls+sum(Lx) is higher (printed as L_dc_nH by -report)
 #   Cs  underpass-to-winding overlap capacitance la-lb
@@ -51,7 +53,7 @@ if {$opt(-nr) != int($opt(-nr))} { puts stderr "pi_model: -nr must be an integer
 if {$opt(-shape) ni {oct square}} { puts stderr "pi_model: -shape oct|square"; exit 2 }
 if {$opt(-d) eq "" && $opt(-L_nH) eq ""} { puts stderr "pi_model: give -d or -L_nH"; exit 2 }
 if {$opt(-wu) eq ""} { set opt(-wu) $opt(-w) }
-if {$opt(-rmodel) ni {yue kuhn}} { puts stderr "pi_model: -rmodel yue|kuhn"; exit 2 }
+if {$opt(-rmodel) ni {yue yue2 kuhn}} { puts stderr "pi_model: -rmodel yue|yue2|kuhn"; exit 2 }
 if {![string is double -strict $opt(-rscale)] || $opt(-rscale) <= 0} { puts stderr "pi_model: -rscale must be a positive number"; exit 2 }
 
 # ---------------------------------------------------------------- kit data
@@ -193,7 +195,10 @@ proc proxfac {f} {
 }
 proc Rtarget {f} {
     global R_tm2 R_u R_v rho_tm2 rho_tm1 t_tm2 t_tm1 opt
-    return [expr {$opt(-rscale)*($R_tm2*[skinfac $rho_tm2 $t_tm2 $f]*[proxfac $f] + $R_u*[skinfac $rho_tm1 $t_tm1 $f] + $R_v)}]
+    # yue2: an isolated winding trace carries its skin current on both faces (the filament check,
+    # docs/spiral-peec.md): Yue's expression with half the thickness
+    set tw [expr {$opt(-rmodel) eq "yue2" ? $t_tm2/2.0 : $t_tm2}]
+    return [expr {$opt(-rscale)*($R_tm2*[skinfac $rho_tm2 $tw $f]*[proxfac $f] + $R_u*[skinfac $rho_tm1 $t_tm1 $f] + $R_v)}]
 }
 set Rdc [expr {$opt(-rscale)*$Rdc}]
 # frequency dependence realised by three R||L rungs in series with Rdc, corners fixed at 1, 4 and 16 GHz
@@ -257,7 +262,7 @@ proc Zrungs {f} {
 set f0 4.15e9
 set Ls [expr {$L0 - [lindex [Zrungs $f0] 1]/(2*$pi*$f0)}]
 set fitnote [format "3 rungs (1/4/16 GHz) fitted to %s R(f)%s, worst error %.1f %% over 0.3-12 GHz" \
-    [expr {$opt(-rmodel) eq "kuhn" ? "Yue skin x Kuhn-Ibrahim proximity" : "Yue skin"}] \
+    [expr {$opt(-rmodel) eq "kuhn" ? "Yue skin x Kuhn-Ibrahim proximity" : ($opt(-rmodel) eq "yue2" ? "Yue skin, both faces (t/2)" : "Yue skin")}] \
     [expr {$opt(-rscale) != 1 ? " x $opt(-rscale)" : ""}] \
     [expr {100*[tcl::mathfunc::max {*}[lmap f $fgrid {expr {abs($Rdc+[lindex [Zrungs $f] 0]-[Rtarget $f])/[Rtarget $f]}}]]}]]
 
