@@ -41,6 +41,7 @@ layout:
 	$(MAKE) -C blocks/lna/layout lna
 layout-pex:
 	$(MAKE) -C blocks/lna/layout lna-pex
+	$(MAKE) -C blocks/lna/layout lna-pex-nl
 test-layout:
 	@echo "== layout: test cell and LNA DRC (with antenna)/LVS clean, guard ring (Magic + kit LVS net); planted short, spacing cut, guard, m4 gap, antenna, ring net caught; wire-R and IR/current-density structures; post-layout rows (rc/r) held, LNA IR drop held failing"
 	$(MAKE) -C blocks/lna/layout -j2 test
@@ -51,7 +52,8 @@ test-layout:
 	@echo "== post-layout figures ($(PEX_VIEWS_DS)) held against the spec and the unmet list"
 	grep -hE '^[a-z0-9_]+ (pre|r|rc)\.' $(BUILD)/lna/results/pex_tt.txt $(BUILD)/lna/results/pex_ci.txt > $(BUILD)/datasheet/pex.txt
 	tclsh flow/check_spec.tcl -rows "$(PEX_ROWS)" -corners "$(PEX_VIEWS_DS)" -known $(UNMET) $(BUILD)/datasheet/pex.txt
-	tclsh flow/check_spec.tcl -rows "$(PEX_NOT)" -corners rc.tt -known $(UNMET) $(BUILD)/datasheet/pex.txt
+	@echo "== post-layout supply transfer and clock spur (rc.tt and the ci extremes, lna-pex-nl-ci) held against the spec and the unmet list"
+	tclsh flow/check_spec.tcl -rows "$(PEX_NL_CI)" -corners "$(PEX_NL_VIEWS)" -known $(UNMET) $(BUILD)/lna/results/pexnl_ci.txt
 
 # 4. the LNA schematic's benches, corners and Monte Carlo (blocks/lna/bench/lna.mk)
 include blocks/lna/bench/lna.mk
@@ -67,10 +69,15 @@ LNA_ROWS := flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm powe
 # every check here holds its rows against the one list of unmet figures: a miss not in $(UNMET) (or a
 # recorded one that now passes, or a missing figure not recorded `unmeasured`) stops the datasheet
 PEX_VIEWS_DS := pre.tt r.tt rc.tt rc.ss_rwcs_cwcs_125C_1.08V rc.ff_rbcs_cbcs_m40C_1.32V
-# the rows the post-layout sp bench measures, and the rows no post-layout bench measures yet (held as
-# `unmeasured` in the unmet list, so they stand as misses, not as blanks)
+# the rows the post-layout sp bench measures (PEX_ROWS); the rows the schematic's IIP3, P1dB, supply and
+# spur decks measure on the substituted extracted core (PEX_NL: blocks/lna/bench/pex_nonlin.tcl, make
+# -C blocks/lna/layout lna-pex-nl; CI runs PEX_NL_CI of them, lna-pex-nl-ci) at PEX_NL_VIEWS; the rows no
+# post-layout bench measures (PEX_NOT, held as `unmeasured` in the unmet list; none since issue 14 d6)
 PEX_ROWS := flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min
-PEX_NOT  := iip3_dbm ip1db_dbm supply_transfer_db clock_spur_dbm
+PEX_NL    := iip3_dbm ip1db_dbm supply_transfer_db clock_spur_dbm
+PEX_NL_CI := supply_transfer_db clock_spur_dbm
+PEX_NL_VIEWS := rc.tt rc.ss_rwcs_cwcs_125C_1.08V rc.ff_rbcs_cbcs_m40C_1.32V
+PEX_NOT  :=
 datasheet:
 	@mkdir -p $(BUILD)/datasheet
 	/opt/eda/bin/python flow/gds_area.py $(BUILD)/layout/lna_core/lna_core.gds lna_core > $(BUILD)/datasheet/area.txt
@@ -78,8 +85,10 @@ datasheet:
 	grep -hE '^[a-z0-9_]+ (pre|r|rc)\.' $(BUILD)/lna/results/pex_tt.txt $(BUILD)/lna/results/pex_ci.txt > $(BUILD)/datasheet/pex.txt
 	tclsh flow/check_spec.tcl -rows "$(PEX_ROWS)" -corners "$(PEX_VIEWS_DS)" -known $(UNMET) \
 	  -md $(BUILD)/datasheet/pex.md $(BUILD)/datasheet/pex.txt
-	tclsh flow/check_spec.tcl -rows "$(PEX_NOT)" -corners rc.tt -known $(UNMET) \
-	  -md $(BUILD)/datasheet/pex_not.md $(BUILD)/datasheet/pex.txt
+	grep -hE '^[a-z0-9_]+ (pre\.tt|rc\.)' $(BUILD)/lna/results/pexnl.txt > $(BUILD)/datasheet/pexnl.txt
+	tclsh flow/check_spec.tcl -rows "$(PEX_NL)" -corners "pre.tt $(PEX_NL_VIEWS)" -known $(UNMET) \
+	  -md $(BUILD)/datasheet/pex_nl.md $(BUILD)/datasheet/pexnl.txt
+	$(if $(strip $(PEX_NOT)),tclsh flow/check_spec.tcl -rows "$(PEX_NOT)" -corners rc.tt -known $(UNMET) -md $(BUILD)/datasheet/pex_not.md $(BUILD)/datasheet/pex.txt,rm -f $(BUILD)/datasheet/pex_not.md)
 	tclsh flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm" -corners tt -known $(UNMET) -md $(BUILD)/datasheet/supply.md \
 	  $(BUILD)/supply/full/tt/supply_bench/results.txt $(BUILD)/supply/full/tt/spur_bench/results.txt
 	tclsh flow/check_spec.tcl -rows "$(LNA_ROWS)" -corners "$(LNA_CI)" -known $(UNMET) -md $(BUILD)/datasheet/ci.md $(LNAO)/ci/results.txt
@@ -93,7 +102,8 @@ datasheet:
 	  "{Supply rows at typical, full forms (make supply)} $(BUILD)/datasheet/supply.md" \
 	  "{Supply rows at tt and the two CI extremes (spur bench short form; make test-supply)} $(BUILD)/datasheet/supply_ci.md" \
 	  "{After layout: pre-layout, R-only and RC extraction with wire resistance (tt and the CI extremes)} $(BUILD)/datasheet/pex.md" \
-	  "{After layout: rows no post-layout bench measures yet (rc.tt)} $(BUILD)/datasheet/pex_not.md" \
+	  "{After layout: IIP3, IP1dB, supply transfer and clock spur on the substituted extracted core (schematic decks; make -C blocks/lna/layout lna-pex-nl)} $(BUILD)/datasheet/pex_nl.md" \
+	  $(if $(strip $(PEX_NOT)),"{After layout: rows no post-layout bench measures yet (rc.tt)} $(BUILD)/datasheet/pex_not.md") \
 	  "{Core area (laid-out bounding box)} $(BUILD)/datasheet/area.md" \
 	  "{Hand-over views: plots, pins, operating conditions, layout, model check, views (make views)} $(BUILD)/views/datasheet-views.md" \
 	  "{T/R switch and bypass step over the full corner set (blocks/trsw, docs/trsw-datasheet.md)} $(BUILD)/trsw/corners/verdict.md" \

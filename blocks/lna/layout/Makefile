@@ -7,6 +7,9 @@
 #                                       ring + its net in the kit LVS)
 #   make -C blocks/lna/layout lna-ci    LNA sign-off for CI: lna + planted LNA faults + lna-pex + lna-ir
 #   make -C blocks/lna/layout lna-pex   extraction (wire R kept), post-layout rows at rc.tt/ci extremes/r.tt
+#                                       (sp rows; supply transfer and clock spur: lna-pex-nl-ci)
+#   make -C blocks/lna/layout lna-pex-nl  (make, not CI) IIP3, IP1dB, supply transfer, clock spur on the
+#                                       extracted core at tt and the ci extremes, n-view known answer
 #   make -C blocks/lna/layout lna-ir    IR drop and current density at the worst-power corner
 #   make -C blocks/lna/layout pex       RC and R-only extraction of the test cell
 ROOT   := $(abspath ../../..)
@@ -16,7 +19,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-ci lna-pex lna-pex-speed lna-ir pex clean
+.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-ci lna-pex lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
 test: testcell fault-short fault-spacing fault-guard rwire irtest
 	@echo "layout tests: all passed"
 
@@ -96,6 +99,53 @@ lna-pex:
 	$(EXPECT) pass 'PEX_COMPARE: PASS' -- tclsh $(ROOT)/flow/pex_compare.tcl $(PEXR)/pex_tt.txt rc.tt $(PEXR)/pex_fast.txt rc.tt
 	grep -hE '^[a-z0-9_]+ (r|rc)\.' $(PEXR)/pex_tt.txt $(PEXR)/pex_ci.txt > $(PEXR)/pex_post.txt
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_ROWS)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI)) r.tt' -known $(KNOWN) $(PEXR)/pex_post.txt
+	$(MAKE) lna-pex-nl-ci
+
+# Deliver 6 (issue 14): the schematic's own IIP3, IP1dB, supply and spur decks on the extracted core
+# (blocks/lna/bench/pex_nonlin.tcl: pex_bench.tcl -cores writes the drop-in lna_core of each view, reduced
+# exactly by pex_kron.tcl; flow/corners.tcl -sub swaps it in for build/lna/sch/lna_core.spice; every deck's
+# include is checked). Transient decks on extracted views run with the options pex_nonlin.tcl -opts names
+# (two-tone: KLU + Gear, the trapezoidal rule stops at the first step on the extracted network; P1dB: KLU).
+#   known answer: the parasitic-free extraction (n) through the same path equals the schematic (pre) within
+#     0.2 dB (IIP3, IP1dB) and 0.5 dB (supply transfer, clock spur); planted: the RC core in its place fails
+#   include check: a substitution that names the schematic core (-plant nosub) must stop pex_nonlin
+#   exact reduction: the supply bench on the full RC network and on the Kron-reduced one within 0.01 dB
+#   rows held by flow/check_spec.tcl against $(KNOWN)
+# CI (in lna-pex, about 4 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
+# answer at tt. The two-tone and compression runs on the RC core take about 15 and 8 min a corner on one core
+# (docs/extraction-study.md): they are in `make` (lna-pex-nl, from the top Makefile's layout-pex), not in CI.
+PNL := tclsh $(ROOT)/blocks/lna/bench/pex_nonlin.tcl -layout $(LNADIR)
+NLC := tclsh $(ROOT)/blocks/lna/bench/pex_nl_compare.tcl
+PEX_NL_CI  := supply_transfer_db clock_spur_dbm
+PEX_NL_ALL := iip3_dbm ip1db_dbm supply_transfer_db clock_spur_dbm
+NL_SUPTOL  := supply_transfer_db 0.5 clock_spur_dbm 0.5
+lna-pex-nl-ci:
+	$(PNL) -views 'pre n' -benches 'supply spur' -corners tt -tag pexnl_kn -out $(PEXR)/pexnl_kn.txt
+	$(PNL) -views rc -benches 'supply spur' -corners 'tt $(PEX_CI)' -tag pexnl_ci -out $(PEXR)/pexnl_ci.txt
+	$(PNL) -views rc -benches supply -corners tt -kron 0 -tag pexnl_supfull -out $(PEXR)/pexnl_supfull.txt
+	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -tol '$(NL_SUPTOL)' $(PEXR)/pexnl_kn.txt pre $(PEXR)/pexnl_kn.txt n
+	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol '$(NL_SUPTOL)' $(PEXR)/pexnl_kn.txt pre $(PEXR)/pexnl_ci.txt rc
+	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -tol 'supply_transfer_db 0.01' $(PEXR)/pexnl_supfull.txt rc $(PEXR)/pexnl_ci.txt rc
+	$(EXPECT) fail 'pex_nonlin: FAIL n.tt supply: the deck.s lna_core include' -- $(PNL) -views n -benches supply -corners tt -plant nosub -tag pexnl_plant -out $(PEXR)/pexnl_plant.txt
+	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_CI)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
+
+# make (not CI): all four rows at tt and the ci extremes, with the schematic and the n view beside them
+# (about 60 min on 3 cores); the known answer at tt and at the slow extreme on all four rows, at the fast
+# extreme on the three rows the schematic measures there (its IIP3 bench's slope check fails at
+# ff_rbcs_cbcs_m40C_1.32V: unmeasured in unmet-figures.txt)
+lna-pex-nl:
+	$(PNL) -views 'pre n rc' -corners 'tt $(PEX_CI)' -j 3 -tag pexnl -out $(PEXR)/pexnl.txt; test $$? -le 1
+	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners 'tt $(word 1,$(PEX_CI))' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n
+	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners '$(word 2,$(PEX_CI))' -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n
+	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt rc
+	grep -hE '^[a-z0-9_]+ rc\.' $(PEXR)/pexnl.txt > $(PEXR)/pexnl_post.txt
+	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_post.txt
+
+# the reduction against the full network on every row at rc.tt (one-off record, docs/extraction-study.md;
+# the full network's two-tone run takes about 30 min on one core)
+lna-pex-nl-full:
+	$(PNL) -views rc -corners tt -kron 0 -j 3 -tag pexnl_full -out $(PEXR)/pexnl_full.txt
+	$(NLC) $(PEXR)/pexnl_full.txt rc $(PEXR)/pexnl.txt rc
 
 # speed record (issue 13, deliver 7; not in make test): the RC view at tt, one core each, one after the
 # other: each extracted finger its own device (the bench before issue 13, minus its .noise copy),
