@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 # (1 um filaments across the 8 um traces; the 3- and 5-turn spirals are cut coarser to keep the dense solve
 # in Tcl to minutes; the straight-bar selftest shows 8 x 3 within 4 % of a 24 x 9 cut at 5.9 GHz)
 SPIRALS := l1:8:3 l2:8:3 l6:8:2 l4:6:2 lsh:6:2
-.PHONY: study check
+.PHONY: study check bound
 study: $(foreach s,$(SPIRALS),$(OUT)/$(word 1,$(subst :, ,$(s))).txt)
 	tclsh $(ROOT)/analysis/spiral_peec/compare.tcl $(OUT) | tee $(OUT)/compare.md
 $(OUT)/%.txt:
@@ -20,3 +20,7 @@ $(OUT)/%.txt:
 check:
 	tclsh $(ROOT)/flow/expect.tcl pass 'peec selftest: PASS' -- $(P) -selftest
 	tclsh $(ROOT)/flow/expect.tcl fail 'peec selftest: FAIL' -- $(P) -selftest -plant
+# the LNA's sp rows with the spirals' R at the filament bound (pi_model.tcl -rmodel yue2), schematic and
+# extracted RC view at the CI corners, beside the default model (after make layout-pex)
+bound:
+	cd $(ROOT) && tclsh analysis/spiral_peec/bound.tcl build/peec/bound.md
