@@ -32,16 +32,17 @@ $(LNA_NET): $(LNA_SCH)/lna_core.sch $(LNA_SCH)/lna_core.sym $(LNA_SCH)/lna_tb.sc
 lna-sch: $(LNA_NET)
 
 # the schematic's checks: connectivity, simulation view == LVS view, and device-for-device equality with
-# the last hand-kept netlist (tests/cases/lna_core_ref_$(SCH_REF).spice, the netlist of git $(SCH_REF), the
-# commit before the drawing became the source; kept as a test case so a shallow clone runs it; a
-# deliberate design change replaces it with the new intended netlist);
+# the intended design's netlist (tests/cases/lna_core_ref_$(SCH_REF).spice, the drawn schematic's netlist at
+# git $(SCH_REF), the issue-14 re-centre for the layout; before it, lna_core_ref_b73c5b6.spice, the last
+# hand-kept netlist; kept as a test case so a shallow clone runs it; a deliberate design change replaces it
+# with the new intended netlist);
 # planted: M1 m=99 must differ, a deleted wire must fail connectivity
-SCH_REF := b73c5b6
+SCH_REF := 5bfbdcd
 test-sch: lna-sch
 	@echo "== schematic: netlisted views, connectivity, equality with tests/cases/lna_core_ref_$(SCH_REF).spice"
 	cp tests/cases/lna_core_ref_$(SCH_REF).spice $(LNAO)/sch/ref_$(SCH_REF).spice
 	tclsh flow/expect.tcl pass 'check_sch: PASS' -- tclsh $(LNA_SCH)/check_sch.tcl -ref $(LNAO)/sch/ref_$(SCH_REF).spice
-	tclsh flow/expect.tcl fail 'xm1: m 11 .reference. vs 99' -- tclsh $(LNA_SCH)/check_sch.tcl -ref $(LNAO)/sch/ref_$(SCH_REF).spice -plant m1
+	tclsh flow/expect.tcl fail 'xm1: m 10 .reference. vs 99' -- tclsh $(LNA_SCH)/check_sch.tcl -ref $(LNAO)/sch/ref_$(SCH_REF).spice -plant m1
 	tclsh flow/expect.tcl fail 'net .net1. named by xschem' -- tclsh $(LNA_SCH)/check_sch.tcl -plant wire
 
 # the drawing for the docs: xschem's own SVG (headless), and a PNG rendered from it
