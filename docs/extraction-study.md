@@ -1,6 +1,145 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
-## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions (current)
+## Issue 14, 2026-12-16: re-centre for the layout (current)
+
+All post-layout figures from `make layout layout-pex` / `make -C blocks/lna/layout lna-ci` on branch
+h_recentre; schematic figures from `make test-lna test-lna-worst` (sp bench and the short IIP3/P1dB benches,
+NF at 290 K). "Before" is d31f1b4 (the RF floorplan's second pass below), measured again on this branch.
+
+### How the gap was attributed
+
+Two measurements on the extracted netlists (build/, not committed), both ngspice:
+- **noise per element** (`.noise` at 4.15 GHz on the R-only deck, the output noise power of every
+  resistor summed per extracted net): at d31f1b4 M1's channel 40 %, wiring on g1 21 %, s1 12 %, rfin 5 %,
+  vcas 4.5 %, vss 2 %, the L2 spiral 3 %;
+- **resistance from each spiral stub (or pin) to each device terminal** of its net (the net's extracted
+  resistors alone, 1 A into one terminal, the stub grounded).
+
+Most of it was not run length but single cuts and 0.6/1 um wiring between a landed spiral and the devices
+that share its net through the channel:
+
+| path (R-only extraction, ohm) | d31f1b4 | now |
+|---|---|---|
+| L1 stub (g1) to M1's gate (one via2 cut, 0.2 um metal2 gate extension and bar) | 15.1 | 4.9 |
+| Cex: g1 side / s1 side (pad via3 cut, 0.6 um metal4 riser, 1 um track) | 25.7 / 36.8 | 9.7 / 6.2 |
+| L5 stub (vb2, L5's AC ground) to Cb2 | 33.8 | 20.9 |
+| L5 stub (g3) to M3's gate / to C3's bottom plate | 15.6 / 25.0 | 5.5 / 14.0 |
+| rfin pin to Cin's tiles (in series with the source) | 9.7 | 4.8 |
+| L1 stub (g1a) to Cin's tiles | 3.9 | 1.9 |
+| Co's tiles to the rfout pin (in series with the load) | 13.0 (at c64e99a) | 4.2 |
+
+Node gains on the RC view (ac, v(x1)/v(rfin), v(g3)/v(x1), ...) showed the other half: the stage-1 peak
+at x1 sat at about 4.0 GHz instead of 4.9 (the layout's ~94 fF on ~220 fF), the interstage peak at g3 at
+2.9 instead of 3.3 GHz with half its height, so S21 fell 11 dB from 3.9 to 5.9 GHz.
+
+### What changed
+
+Layout (blocks/lna/layout, each commit kit DRC with antenna clean and kit LVS matching):
+1. d52c0a4: RF-device gate pads 2 x 0.6 um with four via2 cuts (lib.tcl); g1, s1, vb2, rfin tracks
+   1.6 um wide and vb2/rfin moved to the lowest tracks; cap terminals of these nets rise on 2 um metal4
+   where clear.
+2. c64e99a: every landing drop (L2 onto M1's source, L1 onto M1's gate, L5 onto M3's gate) taps its own
+   net's channel track on the way down (a via stack 3-6, `landtap`), so Cex/Cf/Rb1 and C3's bottom plate no
+   longer reach the device through a pad's single via3 and 0.6 um riser; Cin's landed bottom-plate tab 8 um
+   with a row of TopVia1 cuts.
+3. 801ed93: a metal3 strap over the RF devices' gate bars (via2 every 1 um); rfout on a wide low track.
+
+Values (5bfbdcd), tuned in the extracted RC decks at tt and both CI extremes (cap tiles, rppd l, MOS m,
+spiral pi models from the geometry table), then drawn into blocks/lna/sch/lna_core.sch and re-extracted:
+
+| value | before | after | why |
+|---|---|---|---|
+| L4 (dout, 5 turns) | 232.28 um, 8.0 nH | 184.28 um, about 5.0 nH | stage-1 peak back up for the x1 layout C |
+| L5 (dout, 5 turns) | 232.28 um, 8.0 nH | 200.28 um, about 6.0 nH | interstage peak up for the g3 layout C |
+| C3 | 14 um | 17 um | interstage coupling with the smaller L5 |
+| M2 (cascode, cells of 20 um) | 5 | 3 | less drain C on x1 |
+| M3 / M4 (cells) | 3 / 3 | 4 / 4 | stage-2 gm (the mirror copies into m: stage-2 current +33 %) |
+| M1 (cells) | 11 | 10 | power at the fast corner with the larger stage 2 |
+| Cf / Rf l | 6.5 um / 2 um | 8.5 um / 2.25 um | feedback with the new stage-1 gain |
+| L2 / Lsh / L1 (dout) | 139.28 / 209.72 / 74.38 um | 123.28 / 189.72 / 92.38 um | input match with the lower input-path loss |
+
+and an antenna diode on g1 (M1 at 10 cells under the larger L1 read Ant.b_TopMetal2 ratio 160 without it).
+The inner loop predicted rc.tt 6.84 / 13.55 / 7.83 / -10.93 dB (flatness / S21 peak / NF / S11); the
+re-extracted layout reads 6.71 / 13.55 / 7.86 / -10.99 dB. Area 0.937 -> 0.915 mm2 (Magic bounding box).
+
+### Post-layout rows (sp bench, NF at 290 K), before and after
+
+| row (limit) | r.tt before | **r.tt** | rc.tt before | **rc.tt** | rc.ss before | **rc.ss** | rc.ff before | **rc.ff** |
+|---|---|---|---|---|---|---|---|---|
+| S21 flatness (<= 3 dB) | 5.95 | 7.47 | 10.87 | **6.71** | 10.34 | **5.93** | 11.44 | **7.76** |
+| S21 peak (>= 15 dB) | 12.33 | 13.74 | 11.77 | **13.55** | 7.89 | **9.08** | 14.27 | **16.27** |
+| NF max (<= 4 dB) | 8.16 | 6.97 | 9.74 | **7.86** | 12.14 | **10.32** | 8.16 | **6.31** |
+| S11 max (<= -10 dB) | -10.32 | -11.66 | -9.94 | **-10.99** | -10.09 | **-10.49** | -9.81 | **-11.34** |
+| min(K, mu) (> 1) | 1.107 | 1.100 | 1.107 | 1.107 | 1.097 | 1.097 | 1.118 | 1.082 |
+| power (<= 12 mW) | 8.95 | 9.06 | 8.95 | 9.06 | 7.35 | 7.30 | 10.78 | 11.07 |
+
+(rc.ss = rc.ss_rwcs_cwcs_125C_1.08V, rc.ff = rc.ff_rbcs_cbcs_m40C_1.32V.) Step by step at rc.tt:
+
+| commit | change | flatness | S21 peak | NF | S11 | min(K,mu) | power mW |
+|---|---|---|---|---|---|---|---|
+| d31f1b4 | start | 10.87 | 11.77 | 9.74 | -9.94 | 1.107 | 8.95 |
+| d52c0a4 | gate pads, wide low tracks g1/s1/vb2/rfin | 11.67 | 12.99 | 9.08 | -10.08 | 1.107 | 8.95 |
+| c64e99a | landing taps, Cin tab | 11.78 | 13.52 | 8.44 | -9.76 | 1.107 | 8.95 |
+| 801ed93 | gate-bar straps, rfout track | 12.10 | 13.75 | 8.38 | -9.91 | 1.107 | 8.95 |
+| 5bfbdcd | values re-centred on the RC view | 6.71 | 13.55 | 7.86 | -10.99 | 1.107 | 9.06 |
+
+(The layout steps raise the peak, so the flatness number grows until the tanks are re-tuned.)
+S11 and power now meet at every held post-layout view, and S21 peak at rc.ff (+1.27 dB); flatness, NF and
+S21 peak at rc.tt, rc.ss and r.tt still miss.
+
+### Schematic and layout side by side (the schematic is centred on the layout's C it does not have)
+
+| row (limit) | pre.tt | rc.tt | pre.ss | rc.ss | pre.ff | rc.ff |
+|---|---|---|---|---|---|---|
+| flatness (<= 3 dB) | 3.31 (was 2.19) | 6.71 | 3.22 (2.29) | 5.93 | 5.15 (3.00) | 7.76 |
+| S21 peak (>= 15 dB) | 16.82 (17.45) | 13.55 | 13.18 (14.05) | 9.08 | 19.12 (19.97) | 16.27 |
+| NF max (<= 4 dB) | 4.31 (3.82) | 7.86 | 6.04 (5.32) | 10.32 | 3.27 (2.87) | 6.31 |
+| S11 max (<= -10 dB) | -11.68 (-10.42) | -10.99 | -10.70 (-10.20) | -10.49 | -12.22 (-10.42) | -11.34 |
+| min(K, mu) (> 1) | 1.117 | 1.107 | 1.105 | 1.097 | 1.085 (1.130) | 1.082 |
+| power (<= 12 mW) | 9.65 (9.60) | 9.06 | 7.76 (7.86) | 7.30 | 11.82 (11.62) | 11.07 |
+| IIP3 short (>= -10 dBm) | -3.67 (-5.58) | not measured | -7.43 (-10.19) | not measured | unmeasured (slope check) | not measured |
+| IP1dB short (>= -20 dBm) | -15.41 (-16.35) | not measured | -17.47 (-19.71) | not measured | -14.00 (-15.32) | not measured |
+
+(ss = ss_rwcs_cwcs_125C_1.08V, ff = ff_rbcs_cbcs_m40C_1.32V; in brackets the schematic before the
+re-centre.) **Said plainly: the re-centred schematic misses pre-layout rows it met before** (flatness and
+NF at tt, flatness at ss; flatness at two more of the LNA_WORST corners (ff_rtyp_ctyp_125C_1.32V and its iref +10 %) and lower values where S21, NF, flatness and power already missed; NF in every run and flatness in 6
+of the 10 runs of the MC). The tanks are now tuned for capacitance that only the layout has. Linearity improved
+(IIP3 at ss now passes: -7.43 dBm; the smaller L4 puts less swing on x1 and stage 2 carries more current),
+and power rose at the fast corners with the reference at +10 % (12.78-13.92 mW at the LNA_WORST corners,
+recorded). unmet-figures.txt holds every miss with these values.
+
+### IR drop and current density (R-only op point, ff_rtyp_ctyp_125C_1.32V, `lna-ir`)
+
+IR drop passes: vss 6.66 mV at M3's source, vdd1 6.59 mV at L4's lead, vdd2 2.78 mV (limit 12 mV; were
+6.54 / 7.27 / 2.10 mV). Current density fails as before (`lna-ir` holds `IR_DROP PASS JMAX FAIL`) on 12
+elements, 11 of them the Rfd1/Rfd2 head lumping described below (worst 400 %), and **one new: a single via2
+cut on M3's source strap at 134 % (0.536 mA against 0.4 mA)**, with the re-centre's 33 % more stage-2
+current. The kit cell gives each source strip one via2 cut under the 0.6 um strap; two cuts per strip (a
+taller strap) or a fifth M3 cell at the same current (MB2 scaled with it) would clear it: not done here.
+
+### What is left
+
+- **M3's source via2 current density** (above).
+- **`make test-views` (not this helper's files) fails with the re-centred core:** the behavioural model
+  (blocks/lna/views) is fitted to the new IIP3 (-3.67 dBm at tt) and its own two-tone run then reads an IM3
+  slope of 2.50 dB/dB between -45 and -40 dBm a tone (IM3 near -108 dBm at -45 dBm: the model's numerical
+  floor), so its validity check refuses the figure. The transistor-level short bench passes its slope check.
+  Higher tone levels or a tighter tolerance in the model's run are the views owner's call.
+- **Gain-bandwidth after layout.** rc.tt peaks at 13.55 dB (4.65 GHz) with 6.84 dB at 2.4 GHz and 7.21 dB at 5.9 GHz; the
+  tanks' Q with the spiral R plus wiring R limits how wide the two staggered peaks can be spread at 15 dB.
+  The remaining wiring in the tank loops: vb2 (L5's AC ground through Cb2) 21 ohm (its landing on Cb2 is
+  blocked by the g3 and n3 TopMetal1 runs at the floorplan's levels), vcas (30 ohm to Ccas, 37/110 ohm to
+  the M2/M4 gates), the vss return. vcas was left as drawn: shorting its wiring cut S21 by 0.68 dB and moved
+  S11 to -9.15 dB (the lead's attribution); a cascode gate with impedance in series feeds back through Cgs
+  (a gain boost that can turn into instability), not studied here.
+- **NF after layout** (7.86 dB at rc.tt): M1's channel noise with lower stage-1 gain and the remaining g1
+  wiring (Cex and Cf still reach g1 through about 10 ohm of channel); NF is 6.3 dB at 2.4 GHz, 5.8 dB at 2.9 GHz and rises to 7.9 dB at 5.9 GHz with the falling gain.
+- **Slow-hot-low gain** (rc.ss 9.08 dB, schematic 13.18): gm-limited with a mirror bias; a constant-gm or
+  supply-independent bias (README, issue 14 deliver 2) is the lever, not the tanks.
+- **Power at +10 % reference, fast, 1.32 V** (schematic up to 13.92 mW): the stage-2 current went up 33 %.
+- The design was tuned at three corners only; the 57-corner and 30-run MC sets are for the lead's full run.
+
+## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions
 
 All figures from `make -C blocks/lna/layout lna-ci` (kit DRC with antenna, kit LVS, guard rings, planted
 faults, `lna-pex`, `lna-ir`) on branch fp2; schematic and device sizes unchanged. "Before" is the first pass

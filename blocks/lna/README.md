@@ -5,7 +5,30 @@ Two-stage cascode-cascode LNA for 2.4-5.9 GHz on IHP SG13G2 1.2 V, the architect
 L-section output match, large output shunt resistor) moved to a lower band. Figures below are from the
 benches in `bench/` as run here at typical (mos_tt, res_typ, cap_typ, 27 C, 1.2 V).
 
-## Status (2026-12-16, session 4: all merged; ci corners from `make test-lna`, post-layout from `lna-ci`)
+## Status (2026-12-16, issue 14 re-centre for the layout: ci corners from `make test-lna`, post-layout from `lna-ci`)
+
+The design is now centred on its extracted RC view (docs/extraction-study.md, "re-centre for the layout"):
+series R taken out of the signal path in the layout, then L4/L5/C3/M2/M3/M4/M1 and the input match re-tuned
+in the extracted decks and drawn into `sch/lna_core.sch`. Post-layout every row improved; **the schematic
+alone now misses flatness and NF at tt** (it lacks the layout C the tanks are tuned for). In brackets: before
+the re-centre (d31f1b4).
+
+| row (limit) | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V | RC tt | RC ss_rwcs_cwcs_125C_1.08V | RC ff_rbcs_cbcs_m40C_1.32V |
+|---|---|---|---|---|---|---|
+| flatness (<= 3 dB) | 3.31: miss (2.19) | 3.22: miss (2.29) | 5.15: miss (3.00) | 6.71: miss (10.87) | 5.93: miss (10.34) | 7.76: miss (11.44) |
+| peak S21 (>= 15 dB) | 16.82 (17.45) | 13.18: miss (14.05) | 19.12 (19.97) | 13.55: miss (11.77) | 9.08: miss (7.89) | 16.27 (14.27) |
+| NF max (<= 4 dB), 290 K source | 4.31: miss (3.82) | 6.04: miss (5.32) | 3.27 (2.87) | 7.86: miss (9.74) | 10.32: miss (12.14) | 6.31: miss (8.16) |
+| S11 max (<= -10 dB) | -11.68 (-10.42) | -10.70 (-10.20) | -12.22 (-10.42) | -10.99 (-9.94) | -10.49 (-10.09) | -11.34 (-9.81) |
+| min(K, mu) (> 1) | 1.117 | 1.105 | 1.085 (1.130) | 1.107 | 1.097 | 1.082 (1.118) |
+| power (<= 12 mW) | 9.65 (9.60) | 7.76 (7.86) | 11.82 (11.62) | 9.06 (8.95) | 7.30 (7.35) | 11.07 (10.78) |
+| IIP3 (>= -10 dBm), short bench | -3.67 (-5.58) | -7.43 (-10.19: miss) | unmeasured (slope check) | not measured | not measured | not measured |
+| IP1dB (>= -20 dBm), short bench | -15.41 (-16.35) | -17.47 (-19.71) | -14.00 (-15.32) | not measured | not measured | not measured |
+
+10-run MC of the schematic: flatness 2.91-4.28 dB (6 of 10 miss), NF 4.25-4.49 dB (all miss), S21 >= 16.02 dB,
+S11 <= -11.35 dB. At the LNA_WORST corners power reaches 12.94 mW (ff_rtyp_ctyp_125C_1.32V) and 13.92 mW with
+iref +10 % (stage-2 current +33 %). Every miss is in `../../unmet-figures.txt`.
+
+## Status (2026-12-16, session 4, before the re-centre)
 
 | row (limit) | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V | post-layout RC, tt |
 |---|---|---|---|---|
@@ -25,7 +48,7 @@ slow-corner gain margins: the re-centre of issue 14 is the next design step.
 ## Issue 14 changes
 - **The drawn schematic is the source.** `sch/lna_core.sch` (docs/lna_core_sch.png) is netlisted by xschem
   headless into `build/lna/sch/` (`make lna-sch`); the hand-kept `lna_core.spice` and `gen_sch.tcl` are gone.
-  `make test-sch` proves the drawing device-for-device equal to the last hand-kept netlist (git b73c5b6);
+  `make test-sch` proved the drawing device-for-device equal to the last hand-kept netlist (git b73c5b6);
   the sp bench at tt on both is bit-identical and the layout's kit LVS still matches.
 - **Reference current +-10 %** is a corner dimension (`_i0.9`, `_i1.1`, flow/README.md); at the worst corners:
   S21 peak 14.87 -> 14.23 dB (ss_rbcs, iref -10 %), power 12.73 -> 13.70 mW (ff 125 C 1.32 V, iref +10 %)
@@ -51,7 +74,7 @@ sections below are the design record of earlier sessions.
 |---|---|
 | `sch/lna_core.sch`, `sch/lna_core.sym` | **the design's source**: the drawn xschem schematic (stage 1, interstage, stage 2, output match, gain step, cascode bias, bias, supply filter as labelled groups; docs/lna_core_sch.png). Each spiral is the kit `inductor` symbol whose device switches on `lvs_netlist`: `X.. sp_<x>` (pi model) for simulation, `L.. inductor w s d nr_r` for LVS. The symbol fixes the pin order `rfin rfout vdd vss gain bias_en iref` |
 | `sch/netlist.tcl` | netlists the schematic with xschem headless into `build/lna/sch/lna_core.spice` (simulation: benches via `lna_tb.inc`, supply benches, faults, layout generator, ctrl co-simulation) and `build/lna/sch/lna_core_lvs.spice` (LVS view); `make lna-sch`. No hand-kept SPICE copy |
-| `sch/check_sch.tcl` | connectivity (no net xschem had to name, no one-terminal net), simulation view == LVS view, and with `-ref` device-for-device equality with a reference netlist; `make test-sch` compares with the last hand-kept netlist (git b73c5b6) and plants M1 m=99 and a deleted wire, both must fail |
+| `sch/check_sch.tcl` | connectivity (no net xschem had to name, no one-terminal net), simulation view == LVS view, and with `-ref` device-for-device equality with a reference netlist; `make test-sch` compares with the re-centred design's netlist (tests/cases/lna_core_ref_5bfbdcd.spice; before the re-centre the last hand-kept netlist, git b73c5b6) and plants M1 m=99 and a deleted wire, both must fail |
 | `sch/svg_png.py` | renders xschem's headless SVG to PNG (matplotlib) for `make sch-doc` |
 | `bench/gen_spirals.tcl` | spiral geometry table (turns, width, space, outer diameter) -> `build/lna/spirals/lna_spirals.spice` through `blocks/spiral/pi_model.tcl` |
 | `bench/lna_tb.inc` | shared bench circuit: model .libs, spirals, core, ideal supply / control levels / 200 uA reference (all named `*_ideal`) |
