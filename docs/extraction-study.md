@@ -114,8 +114,13 @@ IR drop passes: vss 6.66 mV at M3's source, vdd1 6.59 mV at L4's lead, vdd2 2.78
 6.54 / 7.27 / 2.10 mV). Current density fails as before (`lna-ir` holds `IR_DROP PASS JMAX FAIL`) on 12
 elements, 11 of them the Rfd1/Rfd2 head lumping described below (worst 400 %), and **one new: a single via2
 cut on M3's source strap at 134 % (0.536 mA against 0.4 mA)**, with the re-centre's 33 % more stage-2
-current. The kit cell gives each source strip one via2 cut under the 0.6 um strap; two cuts per strip (a
-taller strap) or a fifth M3 cell at the same current (MB2 scaled with it) would clear it: not done here.
+current. In the extraction (`build/lna/ir_r_ff_rtyp_ctyp_125C_1.32V/cur.txt`) that element joins M3's grouped
+source terminal (through 13.3 ohm) to a hub node at the strap's right end (x 1096.95 um) from which single
+resistors fan out to each source strip's node (0.22-0.34 mA each): Magic's lumping of the strap, like the
+Rfd heads. The drawn strap has one via2 cut per source strip (one per strip along M3's 4 cells), so the
+134 % is most likely the lumping and not a cut that carries 0.54 mA; that is an argument, not a proof
+(the check is left failing, as for the heads). A fifth M3 cell at the same current (MB2 scaled with it)
+would take the figure under the limit either way: not done here.
 
 ### What is left
 
