@@ -49,8 +49,8 @@ spiral pi models from the geometry table), then drawn into blocks/lna/sch/lna_co
 
 | value | before | after | why |
 |---|---|---|---|
-| L4 (dout, 5 turns) | 232.28 um, 8.0 nH | 184.28 um, about 5.0 nH | stage-1 peak back up for the x1 layout C |
-| L5 (dout, 5 turns) | 232.28 um, 8.0 nH | 200.28 um, about 6.0 nH | interstage peak up for the g3 layout C |
+| L4 (dout, 5 turns) | 232.28 um, 8.0 nH | 184.28 um, 5.3 nH | stage-1 peak back up for the x1 layout C |
+| L5 (dout, 5 turns) | 232.28 um, 8.0 nH | 200.28 um, 6.2 nH | interstage peak up for the g3 layout C |
 | C3 | 14 um | 17 um | interstage coupling with the smaller L5 |
 | M2 (cascode, cells of 20 um) | 5 | 3 | less drain C on x1 |
 | M3 / M4 (cells) | 3 / 3 | 4 / 4 | stage-2 gm (the mirror copies into m: stage-2 current +33 %) |
