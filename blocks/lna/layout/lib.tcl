@@ -257,7 +257,10 @@ proc lay::wire {layer x0 y0 x1 y1 wd} {
 # bar (metal2) extended to the left. Returns (cell coordinates) pads: D G S [B for pmos], each a
 # metal3 0.6 x 0.6 pad centre {x y} where the parent drops a via3 and a metal4 riser going up;
 # ring {x0 y0 x1 y1}: outer edge of the kit p+/n+ rings; top: highest shape.
-proc lay::mos_cell {name type w ng m l} {
+# decap {GL SL} (issue 14, long-gate supply decaps only: drain, source and body on one net): the gate and
+# the drain/source side strapped along the whole device for a low-ohm feed from the supply bands (see
+# lay::decap_straps); GL/SL the metal level of the gate and drain/source stripes (the levels of their bands)
+proc lay::mos_cell {name type w ng m l {decap {}}} {
     set wf [lay::s [expr {double($w)/$ng}]]
     # short fingers (<= 1.2 um, single finger): the kit's full-length strip vias come within
     # 0.15 um of the gate bar's metal2 (M2.b); draw them without and add side pads instead
@@ -346,6 +349,13 @@ proc lay::mos_cell {name type w ng m l} {
     set ring [list [expr {$xc0+$rx0}] $ry0 [expr {$xc0+($m-1)*$pitch+$rx1}] $ry1]
     set pads [dict create D [list [expr {$xl-0.9}] $yd] G [list [expr {$xl-2.1}] $ygt] S [list [expr {$xr+0.9}] $ys]]
     set top [expr {$ry1}]
+    set bot $ry0
+    set dcs {}
+    if {[llength $decap]} {
+        if {$small || $l <= 0.2 || $wf < 12.0} { error "mos_cell $name: decap straps need long gates and fingers >= 12 um" }
+        set dcs [lay::decap_straps $xl $xr $ygt $yd [concat $xsD $xsS] {*}$decap]
+        set top [expr {max($top, [dict get $dcs ytop])}]; set bot [expr {min($bot, [dict get $dcs ybot])}]
+    }
     if {[string match *pmos* $type]} {
         # bulk: metal1 pad on the top band of the n+ ring, stacked to metal3
         set bx [expr {($xl+$xr)/2.0}]
@@ -365,7 +375,67 @@ proc lay::mos_cell {name type w ng m l} {
     # sbox: the source strap (metal3) from the leftmost source strip to the right pad; h its height
     set sbox [list [expr {[tcl::mathfunc::min {*}$xsS]-0.15}] [expr {$ys-$hh}] [expr {$xr+1.2}] [expr {$ys+$hh}]]
     set dbox [list [expr {$xl-1.2}] [expr {$yd-$hh}] [expr {[tcl::mathfunc::max {*}$xsD]+0.15}] [expr {$yd+$hh}]]
-    return [dict create pads $pads ring $ring bbox [list $x0 [lindex $ring 1] $x1 $top] sbox $sbox dbox $dbox h $h]
+    return [dict create pads $pads ring $ring bbox [list $x0 $bot $x1 $top] sbox $sbox dbox $dbox h $h decap $dcs]
+}
+
+# supply decap straps (issue 14, deliver 5/6: supply rejection after layout). A long-gate MOS decap (gate on
+# the rail, drain/source/body on ground) fed from one end of the kit's gate bars (metal1 0.21 + metal2 0.29 um
+# over the whole row: about 55 ohm end to end on 68 fingers of 5 um) and through one 0.6 um metal3 strap per
+# side holds no rail in band: it must be fed along its whole length. Drawn here (cell coordinates):
+#   gate: a 3 um metal3 strap over each gate bar (top and bottom), joined to the bar's metal2 by a via2 cut
+#     every 0.5 um; at each gate stripe x a via stack 3..GL on both straps and a 6 um metal-GL stripe between
+#     them over the device;
+#   drain/source (one net): three 3 um metal3 straps across the fingers (at -yd, 0, +yd) with a column of five
+#     via2 cuts on every strip (drains and sources alike); at each ground stripe x a via stack 3..SL on every
+#     strap and a 6 um metal-SL stripe from the lowest to the highest strap;
+#   gate and ground stripes alternate along the row (about 24 um a pair: 4.5-6 um between stripes, kit
+#     TopMetal spacing 1.64/2.0 um); the parent extends each stripe straight down to its band on its own level.
+# Stripes (not plates): the decaps sit in the spirals' columns, and no shape here is wider than 6 um (Slt.c).
+# Returns dict: g / s (stripe centre x lists), wg ws (widths), gl sl (levels), gy0 sy0 (stripe bottoms),
+#   ytop ybot (extent of the straps).
+proc lay::decap_straps {xl xr ygt yd strips gl sl} {
+    set sw 6.0
+    # gate straps: 3 um tall, 1.4 um inside the bar's centre line, 1.6 um outside (over the kit ring)
+    set gys [list [list [expr {$ygt-1.4}] [expr {$ygt+1.6}]] [list [expr {-$ygt-1.6}] [expr {-$ygt+1.4}]]]
+    foreach gb $gys {
+        lassign $gb a b
+        lay::rect metal3 [expr {$xl-2.4}] $a $xr $b
+    }
+    foreach yc [list $ygt [expr {-$ygt}]] {
+        for {set vx [expr {$xl+0.3}]} {$vx+0.2 <= $xr-0.3} {set vx [expr {$vx+0.5}]} {
+            lay::rect via2 $vx [expr {$yc-0.1}] [expr {$vx+0.2}] [expr {$yc+0.1}]
+        }
+    }
+    # drain/source straps: 3 um tall at -yd, 0, +yd (the kit strips' metal2 spans 80 % of the finger)
+    set sys [list [expr {-$yd}] 0.0 $yd]
+    foreach yc $sys {
+        lay::rect metal3 [expr {$xl-1.2}] [expr {$yc-1.5}] [expr {$xr+1.2}] [expr {$yc+1.5}]
+        foreach xx $strips {
+            foreach dy {-1.0 -0.5 0.0 0.5 1.0} {
+                set yy [expr {$yc+$dy}]
+                lay::rect via2 [expr {$xx-0.1}] [expr {$yy-0.1}] [expr {$xx+0.1}] [expr {$yy+0.1}]
+            }
+        }
+    }
+    # stripes: np pairs (gate, ground) evenly over the row
+    set np [expr {max(1, int(round(($xr-$xl)/24.0)))}]
+    set p [expr {($xr-$xl)/double($np)}]
+    set gx {}; set sx {}
+    for {set k 0} {$k < $np} {incr k} {
+        lappend gx [lay::s [expr {$xl + $p*($k+0.25)}]]
+        lappend sx [lay::s [expr {$xl + $p*($k+0.75)}]]
+    }
+    set h [expr {$sw/2.0}]
+    foreach x $gx {
+        foreach gb $gys { lassign $gb a b; lay::via 3 $gl [expr {$x-$h}] $a [expr {$x+$h}] $b }
+        lay::rect metal$gl [expr {$x-$h}] [lindex $gys 1 0] [expr {$x+$h}] [lindex $gys 0 1]
+    }
+    foreach x $sx {
+        foreach yc $sys { lay::via 3 $sl [expr {$x-$h}] [expr {$yc-1.5}] [expr {$x+$h}] [expr {$yc+1.5}] }
+        lay::rect metal$sl [expr {$x-$h}] [expr {-$yd-1.5}] [expr {$x+$h}] [expr {$yd+1.5}]
+    }
+    return [dict create g $gx s $sx wg $sw ws $sw gl $gl sl $sl gy0 [lindex $gys 1 0] sy0 [expr {-$yd-1.5}] \
+                ytop [lindex $gys 0 1] ybot [lindex $gys 1 0]]
 }
 
 # antenna protection diode (issue 13; kit layout rules 7.1, Ant.b/e): an n+ Activ island in the

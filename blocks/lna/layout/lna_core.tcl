@@ -161,6 +161,12 @@ foreach {sp_ v} [array get rfland] { foreach tg [lindex $v 2] { if {[lindex $tg 
 # tab with a row of TopVia1 cuts instead of 2 um and one cut (issue 14 re-centre: 3.9 ohm from the L1 stub
 # to Cin's tiles)
 foreach {sp_ v} [array get rfland2] { foreach tg [lindex $v 2] { if {[lindex $tg 0] eq "capbot"} { set capbtgt([lindex $tg 1]) 1 } } }
+# supply decaps (issue 14, deliver 5/6): a long-gate MOS with drain, source and body on one supply net and
+# its gate on another is strapped along its whole length (lay::decap_straps) and joined to its two bands by
+# stripes on the bands' own levels (drawn after the spirals, below); no pads or risers. The levels follow the
+# band table under "supply bands" (vss TopMetal2, the others TopMetal1; checked when the stripes are drawn).
+proc bandlevel {n} { return [expr {$n eq "vss" ? 7 : 6}] }
+set dcdevs {}
 foreach d $order {
     lassign $d name model nodes pars
     switch -glob -- $model {
@@ -168,7 +174,13 @@ foreach d $order {
             set w [expr {[num [dict get $pars w]]*1e6}]; set l [expr {[num [dict get $pars l]]*1e6}]
             set ng [expr {[dict exists $pars ng] ? [dict get $pars ng] : 1}]
             set m [expr {[dict exists $pars m] ? [dict get $pars m] : 1}]
-            set info [lay::mos_cell ${top}_$name $model $w $ng $m $l]
+            lassign $nodes dnd dng dns dnb
+            set dcp {}
+            if {$l > 0.2 && $dnd eq $dns && $dnd eq $dnb && $dnd in $sup && $dng in $sup && $dng ne $dnd} {
+                set dcp [list [bandlevel $dng] [bandlevel $dnd]]
+                lappend dcdevs $name
+            }
+            set info [lay::mos_cell ${top}_$name $model $w $ng $m $l $dcp]
             set mos($name) $info
             for {set i 0} {$i < $m} {incr i} {
                 lappend cdl "M${name}_$i [join $nodes { }] $model w=[format %g $w]u l=[format %g $l]u ng=$ng m=1"
@@ -197,7 +209,10 @@ foreach d $order {
             lay::place ${top}_$name $cx $cy $name
             set mpos($name) [list $cx $cy]
             lassign $nodes nd ng_ ns nb
-            foreach {k net} [list D $nd G $ng_ S $ns] {
+            # supply decap: no pads (its stripes reach the bands, drawn after the spirals)
+            set dkeys [expr {$name in $dcdevs ? {} : {D G S}}]
+            foreach k $dkeys {
+                set net [dict get [list D $nd G $ng_ S $ns] $k]
                 lassign [dict get $info pads $k] px py
                 if {$k eq "S" && $net in $sup && [dict get $info h] >= 0.6} {
                     lassign [dict get $info sbox] s0 s1_ s2 s3
@@ -987,6 +1002,44 @@ foreach pr $plruns {
     lay::bx [expr {$xa-$hw}] [expr {$yj-$hw}] [expr {$xa+$hw}] [expr {$yj+$hw}]
     label $net c metal6
     puts "lna_core: run $net TopMetal1 $a D -> $b S at y [format %.1f $yj], x [format %.1f $xa] .. [format %.1f $xb] ([format %.1f [expr {abs($xb-$xa)}]] um)"
+}
+# ---------------- supply decap stripes (issue 14, deliver 5/6)
+# Each gate stripe (TopMetal1 for vdd1/vdd2) and each ground stripe (TopMetal2 for vss) of a decap cell
+# (lay::decap_straps) runs straight down to its own band, merging with it. Checked: the band is on the stripe's
+# level, and no band of another net on that level, no spiral supply drop (TopMetal2) of another net, lies in
+# the way (kit TopMetal1/TopMetal2 spacing 1.64/2.0 um, 2.5 um kept).
+set dcstripes {}
+foreach name $dcdevs {
+    lassign $mpos($name) cx cy
+    set dc [dict get $mos($name) decap]
+    lassign [lrange [lindex [lsearch -inline -index 0 $devs $name] 2] 0 2] dnd dng dns
+    foreach {net key w lv y0k} [list $dng g [dict get $dc wg] [dict get $dc gl] gy0 $dnd s [dict get $dc ws] [dict get $dc sl] sy0] {
+        lassign $band($net) b0 b1 blyr
+        if {$blyr ne "metal$lv"} { puts "lna_core: ERROR decap $name: $net band on $blyr, stripes on metal$lv"; continue }
+        set ytop [expr {$cy + [dict get $dc $y0k] + 0.5}]
+        foreach x [dict get $dc $key] {
+            set xa [expr {$cx+$x-$w/2.0}]; set xb [expr {$cx+$x+$w/2.0}]
+            lay::rect metal$lv $xa $b0 $xb $ytop
+            lappend dcstripes [list $xa $b0 $xb $ytop $net metal$lv "decap $name stripe $net x=[format %.2f [expr {$cx+$x}]]"]
+            set bx0($net) [expr {min($bx0($net), $xa)}]; set bx1($net) [expr {max($bx1($net), $xb)}]
+        }
+        puts [format "lna_core: decap %s: %d %s stripes (metal%d, %.1f um) from y %.1f down to its band (y %.1f)" $name [llength [dict get $dc $key]] $net $lv $w $ytop $b0]
+    }
+}
+foreach st $dcstripes {
+    lassign $st xa ya xb yb net lyr what
+    foreach n $sup {
+        if {$n eq $net} continue
+        lassign $band($n) c0 c1 clyr
+        if {$clyr ne $lyr || $c1 <= $ya || $c0 >= $yb} continue
+        if {$bx0($n)-1.0 < $xb+2.5 && $bx1($n)+1.0 > $xa-2.5} { puts "lna_core: ERROR $what crosses the $n band ($lyr)" }
+    }
+    if {$lyr eq "metal7"} {
+        foreach dr $sdrops {
+            lassign $dr dn d0 d1 dsp
+            if {$dn ne $net && $d0 < $xb+2.5 && $d1 > $xa-2.5} { puts "lna_core: ERROR $what meets the $dsp supply drop ($dn)" }
+        }
+    }
 }
 # riser clearance check (metal4 pads and risers of different nets)
 # planted fault for this check: a metal4 stub of another net 0.15 um right of the first riser
