@@ -19,7 +19,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-ci lna-pex lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
+.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
 test: testcell fault-short fault-spacing fault-guard rwire irtest
 	@echo "layout tests: all passed"
 
@@ -59,9 +59,14 @@ lna-fault-ant:
 lna-fault-m4gap:
 	$(EXPECT) fail 'generator FAILED: lna_core: ERROR metal4 gap 0.150' -- $(B) -cell lna_core -name lna_fault_m4gap -fault m4gap -drc 0 -lvs 0 $(OV)
 
+# a supply band widened under a decap's stripes of another net on its level (dcross) -> the generator's decap
+# stripe check must stop the build (the kit LVS would see the short later)
+lna-fault-dcross:
+	$(EXPECT) fail 'generator FAILED: lna_core: ERROR decap Cd1 stripe vdd1 x=\S+ crosses the vdd2 band' -- $(B) -cell lna_core -name lna_fault_dcross -fault dcross -drc 0 -lvs 0 $(OV)
+
 # CI sign-off of the LNA (about 2 min on 2 cores): kit DRC (with antenna) clean + kit LVS match + guard
 # ring, the planted LNA faults, the post-layout rows, IR drop and current density
-lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet
+lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross
 	$(MAKE) lna-pex
 	$(MAKE) lna-ir
 	@echo "LNA layout sign-off: all passed"

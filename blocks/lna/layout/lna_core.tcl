@@ -1026,6 +1026,22 @@ foreach name $dcdevs {
         puts [format "lna_core: decap %s: %d %s stripes (metal%d, %.1f um) from y %.1f down to its band (y %.1f)" $name [llength [dict get $dc $key]] $net $lv $w $ytop $b0]
     }
 }
+# planted fault for this check (dcross): another band on a gate stripe's level widened under the first decap
+# (as if that band's connections spanned it): the check must stop the build
+if {$P(-fault) eq "dcross"} {
+    set pl 0
+    foreach st $dcstripes {
+        lassign $st xa ya xb yb net lyr what
+        foreach n $sup {
+            lassign $band($n) c0 c1 clyr
+            if {$n eq $net || $clyr ne $lyr || $c1 <= $ya || $c0 >= $yb} continue
+            set bx0($n) [expr {min($bx0($n), $xa)}]; set bx1($n) [expr {max($bx1($n), $xb)}]
+            puts "lna_core: planted fault dcross: the $n band widened under $what"
+            set pl 1; break
+        }
+        if {$pl} break
+    }
+}
 foreach st $dcstripes {
     lassign $st xa ya xb yb net lyr what
     foreach n $sup {
