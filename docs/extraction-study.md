@@ -1,6 +1,98 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
-## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions (current)
+## Issue 14, 2026-12-16: supply decaps strapped along their length (supply rows after layout)
+
+All figures from `make -C blocks/lna/layout lna-pex` and `lna-pex-nl-ci` (schematic supply and spur decks with
+the extracted core swapped in) on branch h_decap, a merge of main with the re-centred LNA and the post-layout
+supply benches as of 18:10. "Before" is that merge **re-measured here** (its supply rows read -5.93 dB /
+-46.26 dBm at rc.tt, not the -8.73 / -49.60 recorded on the bench branch before the re-centre; its schematic
+reads -34.37 dB / -66.85 dBm at tt, the parasitic-free extraction -34.37 / -66.85).
+
+### What changed (blocks/lna/layout/lib.tcl `lay::decap_straps`, lna_core.tcl "supply decap stripes")
+
+Cd1 and Cd2 (sg13_lv_nmos, 68 fingers of 40 x 5 um, gate on vdd1/vdd2, drain, source and body on vss) were fed
+at one end of the kit cell's gate bars (metal1 0.21 um + metal2 0.29 um over 366 um) and through one 0.6 um
+metal3 strap per side. `lay::mos_cell` now takes a decap mode, chosen by the generator for a long-gate MOS whose
+drain, source and body are one supply net and whose gate is another (Cd1, Cd2; MP1/MP2 at l = 0.5 um are not
+decaps and are unchanged):
+
+- gate: a 3 um metal3 strap over each gate bar (top and bottom), a via2 cut every 0.5 um onto the bar's metal2;
+- drain/source: three 3 um metal3 straps across the fingers (at -10, 0, +10 um), five via2 cuts on every
+  strip (drains and sources alike: they are one net);
+- 15 gate stripes (TopMetal1, 6 um) and 15 ground stripes (TopMetal2, 6 um) alternating along the row (24.4 um
+  a pair), each with a via stack onto every strap it crosses, and each run straight down to its own band (vdd1 or
+  vdd2 on TopMetal1, vss on TopMetal2) on its own level: no pads, no metal4 risers, no via at the band.
+- The generator stops if a stripe would cross another net's band on its level or a spiral's supply drop
+  (TopMetal2); planted case `lna-fault-dcross` (the vdd2 band widened under Cd1's vdd1 stripes) must fail and
+  does (in `lna-ci`, 19 s). Kit DRC with antenna clean, kit LVS match, guard rings and the other planted faults
+  as before. Block area unchanged (Magic bounding box 1912.2 x 478.6 um): the straps sit within the device's own
+  ring height plus 1 um each side, the stripes in the existing gap to the bands. The decaps are in the spirals'
+  columns, 75 um below L4/L6: stripes only, no plate; nothing wider than 6 um (Slt.c).
+
+### Supply path resistance (blocks/lna/bench/pex_supply_r.tcl, rc view, full network, DC)
+
+| path | before | after | largest single element after |
+|---|---|---|---|
+| L4_la (vdd1) pin -> Cd1 gate | 33.26 ohm (one 31.88 ohm element: the gate bar, lumped) | 0.499 | 0.231 ohm, at the L4 stub (its supply drop) |
+| vss pin -> Cd1 source | 2.317 (one 2.456 ohm element) | 0.091 | |
+| L6_la (vdd2) pin -> Cd2 gate | 29.65 (one 28.32 ohm element) | 0.551 | 0.186 ohm, at the L6 stub (its supply drop) |
+| vss pin -> Cd2 source | 2.587 (one 2.456 ohm element) | 0.324 | |
+| vdd pin -> each of the 8 feed-resistor heads | 3.46-3.57 (one 1.68-1.71 ohm element) | unchanged | (not touched, see below) |
+
+What remains on the gate path is the wiring from the spiral's stub (where the bench attaches the spiral and
+names the net) to the decap: the spiral's supply drop (about 200 um of 10 um TopMetal2 from the lead down to the
+band, 0.3 ohm at 0.0145 ohm/sq) and the band along to the decap's stripes, not the decap. The bench groups each decap's 68 fingers into one device
+with their terminal nodes tied (flow/pex_group.tcl): resistance between fingers is not in the extracted
+figure. By hand, with a gate stripe every 24.4 um and a 3 um metal3 strap over each bar, a finger half-way
+between stripes sees about 0.4 ohm of strap; averaged over the uniformly loaded segments (R/3 per half-segment,
+60 half-segments on two bars) that is a few milliohm of effective series resistance, against the 0.12 ohm
+reactance of 230 pF at 5.9 GHz.
+
+### Rows (lna-pex-nl-ci: supply deck 10 MHz-10 GHz, max in 2.4-5.9 GHz; spur deck 20 ps short form)
+
+| row (limit) | pre.tt | n.tt | rc.tt before | **rc.tt after** | rc.ss before | **rc.ss after** | rc.ff before | **rc.ff after** |
+|---|---|---|---|---|---|---|---|---|
+| supply_transfer_db (<= -30 dB) | -34.37 | -34.37 | -5.93 | **-38.81** | -7.00 | **-40.10** | -5.28 | **-37.54** |
+| clock_spur_dbm (<= -60 dBm) | -66.85 | -66.85 | -46.26 | **-72.77** | -50.26 | **-78.10** | -41.28 | **-67.50** |
+
+(rc.ss = rc.ss_rwcs_cwcs_125C_1.08V, rc.ff = rc.ff_rbcs_cbcs_m40C_1.32V.) Both rows pass at the three CI views:
+worst margins 7.54 dB (supply, rc.ff) and 7.50 dB (spur, rc.ff). The full network and the Kron-reduced one agree
+within 0.01 dB (lna-pex-nl-ci), the parasitic-free extraction equals the schematic within 0.002 dB.
+
+The extracted view now rejects better than the schematic (by 4.4 dB at tt). How that could be wrong, tested
+at rc.tt on the full network:
+- the feed-resistor heads (the 1.68-1.71 ohm lumps on the vdd side and 1.24-1.27 ohm on the vdd1/vdd2 side, 16
+  elements; judged an extraction artefact in the current-density check) add series R to the 2 ohm feed and
+  would flatter the filter: with all 16 set to 0.1 mohm the row reads -38.73 dB (0.09 dB): not the cause;
+- R-only view (r.tt, same decks): -37.10 dB / -70.84 dBm. So about 2.7 dB comes from wire resistance the
+  schematic does not have (the bands and the spiral stubs between the decap nodes and the loads, in series
+  with the supply path to L4/L6) and about 1.7 dB from extracted capacitance on the supply nets (the bands, the
+  stripes over the decaps). Both are in the layout; neither is a single lumped element.
+
+### sp rows (lna-pex; held by flow/check_spec.tcl)
+
+| row | rc.tt before | rc.tt after | rc.ss before | rc.ss after | rc.ff before | rc.ff after | r.tt before | r.tt after |
+|---|---|---|---|---|---|---|---|---|
+| flatness_db | 6.712 | 6.670 | 5.928 | 6.126 | 7.756 | 7.274 | 7.469 | 7.010 |
+| s21_peak_db | 13.550 | 13.985 | 9.078 | 9.502 | 16.269 | 16.717 | 13.736 | 14.022 |
+| nf_max_db | 7.862 | 7.841 | 10.324 | 10.294 | 6.311 | 6.295 | 6.967 | 6.945 |
+| s11_max_db | -10.991 | -11.187 | -10.487 | -10.601 | -11.340 | -11.606 | -11.662 | -11.892 |
+| stability_min | 1.107 | 1.104 | 1.097 | 1.097 | 1.082 | **1.046** | 1.100 | **1.079** |
+| power_mw | 9.062 | 9.060 | 7.302 | 7.301 | 11.066 | 11.064 | 9.062 | 9.060 |
+
+The rails are now an AC ground at RF: S21 peak rises 0.3-0.45 dB, S11 and NF improve slightly, flatness
+improves except at rc.ss (+0.20 dB, a miss either way). The one row that loses margin is stability: min(K, mu)
+at rc.ff 1.082 -> 1.046 (mu at 4.73 GHz, where the gain is highest; K is 2.0) and at r.tt 1.100 -> 1.079. It
+still passes (margin +0.046). docs/corners.md records 1.055 as the schematic's worst over 57 corners: with the
+rails held, the extracted core is back near the schematic's stability margin, which was thin already.
+
+### Not done
+
+- The feed-resistor heads (Rfd1/Rfd2, 40 um rppd heads) are as they were: single lumps of 1.2-1.7 ohm each
+  (0.09 dB of the supply row, above) and still the current-density failure that `lna-ir` holds.
+- The spur and supply rows at the other 54 corners (only the CI views were run after layout).
+
+## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions
 
 All figures from `make -C blocks/lna/layout lna-ci` (kit DRC with antenna, kit LVS, guard rings, planted
 faults, `lna-pex`, `lna-ir`) on branch fp2; schematic and device sizes unchanged. "Before" is the first pass
