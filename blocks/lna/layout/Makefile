@@ -137,7 +137,7 @@ lna-pex-nl:
 	$(PNL) -views 'pre n rc' -corners 'tt $(PEX_CI)' -j 3 -tag pexnl -out $(PEXR)/pexnl.txt; test $$? -le 1
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners 'tt $(word 1,$(PEX_CI))' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners '$(word 2,$(PEX_CI))' -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n
-	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt rc
+	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt rc
 	grep -hE '^[a-z0-9_]+ rc\.' $(PEXR)/pexnl.txt > $(PEXR)/pexnl_post.txt
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_post.txt
 
