@@ -111,9 +111,10 @@ lna-pex:
 #   include check: a substitution that names the schematic core (-plant nosub) must stop pex_nonlin
 #   exact reduction: the supply bench on the full RC network and on the Kron-reduced one within 0.01 dB
 #   rows held by flow/check_spec.tcl against $(KNOWN)
-# CI (in lna-pex, about 4 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
-# answer at tt. The two-tone and compression runs on the RC core take about 15 and 8 min a corner on one core
-# (docs/extraction-study.md): they are in `make` (lna-pex-nl, from the top Makefile's layout-pex), not in CI.
+# CI (in lna-pex, about 3 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
+# answer at tt. The two-tone and compression runs on the RC core take 22 and 7 min a corner on one core
+# (loaded machine; docs/extraction-study.md): they are in `make` (lna-pex-nl, from the top Makefile's
+# layout-pex), not in CI.
 PNL := tclsh $(ROOT)/blocks/lna/bench/pex_nonlin.tcl -layout $(LNADIR)
 NLC := tclsh $(ROOT)/blocks/lna/bench/pex_nl_compare.tcl
 PEX_NL_CI  := supply_transfer_db clock_spur_dbm
@@ -130,7 +131,7 @@ lna-pex-nl-ci:
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_CI)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
 
 # make (not CI): all four rows at tt and the ci extremes, with the schematic and the n view beside them
-# (about 60 min on 3 cores); the known answer at tt and at the slow extreme on all four rows, at the fast
+# (61 min on 2 jobs, 3 would do it in about 45); the known answer at tt and at the slow extreme on all four rows, at the fast
 # extreme on the three rows the schematic measures there (its IIP3 bench's slope check fails at
 # ff_rbcs_cbcs_m40C_1.32V: unmeasured in unmet-figures.txt)
 lna-pex-nl:
@@ -142,7 +143,7 @@ lna-pex-nl:
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_post.txt
 
 # the reduction against the full network on every row at rc.tt (one-off record, docs/extraction-study.md;
-# the full network's two-tone run takes about 30 min on one core)
+# the full network's two-tone run took 38 min on one core)
 lna-pex-nl-full:
 	$(PNL) -views rc -corners tt -kron 0 -j 3 -tag pexnl_full -out $(PEXR)/pexnl_full.txt
 	$(NLC) $(PEXR)/pexnl_full.txt rc $(PEXR)/pexnl.txt rc

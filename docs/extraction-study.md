@@ -1,5 +1,91 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
+## Issue 14, deliver 6: Post-layout linearity and supply rows
+
+The schematic's own IIP3, P1dB, supply-transfer and clock-spur decks (`iip3_bench_short.spice`,
+`p1db_bench_short.spice`, `supply_bench.spice`, the 20 ps `spur_bench_short.spice`) run unchanged on the
+extracted core: `blocks/lna/bench/pex_nonlin.tcl` has `pex_bench.tcl -cores` write each view's drop-in
+`lna_core` (the same text the sp bench uses: fingers grouped into the schematic devices, spiral pi models at
+the lead stubs, `.option rshunt=1e12`) and `flow/corners.tcl -sub` swap it in for
+`build/lna/sch/lna_core.spice`. Layout as `make layout` gives it on this branch (1959 x 479 um, extraction
+with wire R, views n and rc). `make -C blocks/lna/layout lna-pex-nl` (in `make`, from `layout-pex`);
+CI: `lna-pex-nl-ci` (in `lna-pex`).
+
+| row (limit) | pre.tt | n.tt | **rc.tt** | pre.ss | n.ss | **rc.ss** | pre.ff | n.ff | **rc.ff** |
+|---|---|---|---|---|---|---|---|---|---|
+| IIP3, dBm (>= -10) | -5.58 | -5.66 | unmeasured (0.00) | -10.19 | -10.18 | unmeasured (-0.29) | unmeasured | unmeasured | unmeasured (+0.58) |
+| IP1dB, dBm (>= -20) | -16.35 | -16.35 | **-12.06** | -19.71 | -19.71 | **-14.24** | -15.32 | -15.32 | **-11.32** |
+| supply transfer, dB (<= -30) | -36.19 | -36.20 | **-8.73** | -37.31 | -37.31 | **-9.50** | -35.53 | -35.53 | **-8.01** |
+| clock spur, dBm (<= -60) | -68.79 | -68.79 | **-49.60** | -74.48 | -74.48 | **-53.34** | -63.94 | -63.94 | **-44.55** |
+
+(ss = ss_rwcs_cwcs_125C_1.08V, ff = ff_rbcs_cbcs_m40C_1.32V; one run of 2026-12-16, `build/lna/results/pexnl.txt`.)
+After layout IP1dB passes at the three corners (margin +5.76 dB at rc.ss) for the wrong reason: the RC core's
+gain is low (5.5 GHz: 3.05 / -0.33 / 5.00 dB against 16.6 dB in the schematic at tt; 2.4 GHz: 6.66 dB at
+rc.tt). Supply transfer (margin -22 dB at rc.ff) and clock spur (-15.5 dB at rc.ff) miss at every corner.
+IIP3 is unmeasured: the deck's own IM3 slope check fails (1.21 / 1.32 / 1.02 dB/dB) because with that low gain
+the IM3 at -45 dBm a tone is -123 to -126 dBm, the method's floor at reltol 1e-7; the figure at -40 dBm in
+brackets is information only. All in `unmet-figures.txt`.
+
+**How the substitution was proved.** (1) Every generated deck's `lna_core` include is checked to be the
+core meant for it and no other (`pex_nonlin.tcl`); planted: a substitution that names the schematic core
+(`-plant nosub`) stops the run (in CI). (2) Known answer: the parasitic-free extraction (n) through the same
+path, with the same simulator options, gives the schematic's figures (`pex_nl_compare.tcl`): IIP3
+-0.080 / +0.008 dB (tt / ss; limit 0.2), IP1dB +0.002 / -0.003 / -0.004 dB (0.2), supply transfer
+-0.001 / -0.002 / -0.000 dB (0.5), clock spur -0.002 / -0.002 / -0.001 dB (0.5). At ff the schematic's
+two-tone run fails its own slope check (recorded `unmeasured`), so the IIP3 row is compared at tt and ss only.
+Planted: the RC core in the n core's place fails (IP1dB +4.29, supply +27.5, spur +19.2 dB at tt). CI holds
+the supply and spur rows of this check at tt; `make` all four at the three corners.
+
+**Simulator options on the extracted views** (`pex_nonlin.tcl -opts`, in `cores/VIEW/lna_core_BENCH.spice`,
+not in the decks): on the extracted network the two-tone deck's trapezoidal run at reltol 1e-7 stops at its
+first step (`timestep too small`, 4e-14 s) on the r and rc views, full, shorted below 0.02 ohm and Kron-reduced,
+with KLU or Sparse, `itl4=100`, `xmu=0.45`, `rshunt=1e9`: RC modes of milliohm wires on fF nodes far below
+the step. Gear passes; the two-tone decks on extracted views run with `klu method=gear`, the P1dB deck with
+`klu` (trapezoidal: at its reltol 1e-4 Gear's damping lowered the 5.5 GHz gain by 0.17 dB on the RC core),
+the spur deck sets KLU itself, the supply deck (AC) runs as written. The n view gets the same options, so the
+known answer above covers them: Gear moves the n view's IIP3 at tt by -0.08 dB and its slope from 2.97 to
+2.85 dB/dB (the -45 dBm figure by -0.38 dB).
+
+**Reduction.** `blocks/lna/bench/pex_kron.tcl` eliminates every node that touches resistors only (no
+capacitor, no device, not a port) by the star-mesh transform (a Schur complement: exact at every frequency;
+only the 1e-12 S rshunt of those nodes is dropped): rc view 8801 resistors on 5142 nodes -> 3714 on 1231.
+Against the full network at rc.tt: supply -8.73127 both (in CI, limit 0.01 dB), spur -49.5994 both,
+IP1dB -12.0595 / -12.0603, two-tone at -40 dBm -0.0047 / -0.0017 (both fail the slope check at 1.205).
+`pex_reduce -rmin 0.02` (the sp bench's CI form) was not used here: it shorts 2984 resistors (5816 left) and removes no series node, and it is an approximation; the Kron form is exact and removes 3911 nodes.
+
+**Run times** (one core each, on the shared machine at a load of about 16 on 8 cores; s): two-tone 324 (pre) / 306 (n) /
+1322 (rc, Kron; 2257 on the full network); P1dB 47 / 37 / 401 (721 full); spur 46 / 45 / 56; supply
+1 / 1 / 3 (15 full). The whole `lna-pex-nl` (27 runs, 3 corners x pre, n, rc) took 61 min on 2 jobs. The
+two-tone and P1dB runs on the RC core do not fit the 8 min CI budget even at rc.tt alone (22 + 7 min on
+one core): CI (`lna-pex-nl-ci`) holds the supply transfer and clock spur at rc.tt and both CI extremes, the
+known answer at tt, the Kron check and the include plant: 112 + 239 + 15 + 3 s on one core, about 3 min on 2
+cores; IIP3 and IP1dB after layout are held by `make` (`lna-pex-nl`).
+
+**Is the extracted supply path honest?** It sees the wire R: the n view reads the schematic's -36.2 dB, the R
+view alone -8.78 dB (rc -8.73). `blocks/lna/bench/pex_supply_r.tcl` gives the DC resistance of the path in
+the R view: vdd pin to each feed-resistor (Rfd1/Rfd2 rppd) head 3.48-3.60 ohm (about 1.8 ohm of vdd band and
+risers, plus one 1.68 ohm element at the 40 um head), the L4/L6 stub (vdd1/vdd2) to the grouped gate of
+Cd1/Cd2 33.3 / 29.7 ohm, the vss pin to their source 2.3 / 2.6 ohm. The decap figures are single Magic
+elements: 31.9 / 28.3 ohm from the band riser to the far end of the gencell's gate bars (metal1 0.21 and
+0.16 um, metal2 0.29 um, 366 um long: about 55 ohm end to end at the kit's typical sheet R, so fed at one end
+and loaded along its length about 18 ohm, R/3), and 2.46 ohm at the decap's source. What-ifs on the rc.tt
+core (elements edited in a copy, supply / spur):
+
+| rc.tt core | supply transfer (dB) | clock spur (dBm) |
+|---|---|---|
+| as extracted | -8.73 | -49.60 |
+| decap gate-bar elements at 1/3 (distributed-load estimate) | -14.29 | - |
+| decap gate-bar elements shorted | -24.60 | -59.55 |
+| every lumped terminal element above shorted (gate bars, decap source, rppd heads) | -33.18 | -67.10 |
+| schematic (pre) / no parasitics (n) | -36.19 / -36.20 | -68.79 / -68.79 |
+
+So the miss is the decaps' connection: their 230 pF (0.29 ohm at 2.4 GHz) sit behind 18-32 ohm of gate bar
+and 2.5 ohm of source lump, and the rail is not held; even the distributed estimate misses by 16 dB.
+For the layout (not changed here: `lna_core.tcl` belongs to the re-centre): strap each decap's gate bar to its
+vdd1/vdd2 band along the device (risers every few fingers, or a metal3+ bar over it) and its source straps to
+the vss band the same way; then re-run `lna-pex-nl-ci`. How far Magic's lumping of wide device terminals
+(these and the current-density artefact at the feed-resistor heads) overstates the R is still open.
+
 ## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions (current)
 
 All figures from `make -C blocks/lna/layout lna-ci` (kit DRC with antenna, kit LVS, guard rings, planted
