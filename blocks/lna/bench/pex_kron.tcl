@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # pex_kron.tcl -- exact reduction of an extracted core's resistor network (issue 14, deliver 6).
-# usage: tclsh blocks/lna/bench/pex_kron.tcl ?-dmax N? IN.spice OUT.spice
+# usage: tclsh blocks/lna/bench/pex_kron.tcl ?-dmax N? ?-plant series? IN.spice OUT.spice
+#   -plant series: planted fault for the check that holds this reduction (a wrong star-mesh: each pair of
+#   neighbours joined by g_i g_j / (g_i + g_j), the two resistors in series, instead of g_i g_j / sum(g))
 # In every subcircuit of IN except `lna_core` (the wrapper), each node that touches resistors only (no
 # capacitor, no device, not a port) is eliminated by the star-mesh transform (Kron reduction, a Schur
 # complement of the nodal conductance matrix): its k resistors g_1..g_k become g_i g_j / sum(g) between each
@@ -12,10 +14,11 @@
 # Why: the transient benches on the full RC network (about 9000 resistors, 5100 nodes) run 6 to 7 times
 # slower than on the schematic; the nodes are the cost, not the devices.
 # Held by pex_nonlin.tcl's AC check (supply bench and sp rows, reduced against full) when it is used.
-set dmax 8
+set dmax 8; set plant ""
 while {[string match -* [lindex $argv 0]]} {
     switch -- [lindex $argv 0] {
         -dmax { set dmax [lindex $argv 1] }
+        -plant { set plant [lindex $argv 1] }
         default { puts stderr "pex_kron: unknown option [lindex $argv 0]"; exit 2 }
     }
     set argv [lrange $argv 2 end]
@@ -33,7 +36,7 @@ set fh [open $fin]; set txt [read $fh]; close $fh
 regsub -all {\n\+} $txt { } txt
 set out {}; set body {}; set in 0; set sub ""; set rep {}
 proc reduce {sub ports body} {
-    global dmax rep
+    global dmax rep plant
     set fixed [dict create]; foreach p $ports { dict set fixed $p 1 }
     set keep {}; set G [dict create]; set nr0 0
     foreach l $body {
@@ -75,7 +78,7 @@ proc reduce {sub ports body} {
                 set a [lindex $ms $i]; set ga [dict get $nb $a]
                 for {set j [expr {$i+1}]} {$j < [llength $ms]} {incr j} {
                     set b [lindex $ms $j]
-                    set g [expr {$ga*[dict get $nb $b]/$sum}]
+                    set g [expr {$plant eq "series" ? $ga*[dict get $nb $b]/($ga+[dict get $nb $b]) : $ga*[dict get $nb $b]/$sum}]
                     if {[dict exists $G $a $b]} { set g [expr {$g + [dict get $G $a $b]}] }
                     dict set G $a $b $g; dict set G $b $a $g
                 }
@@ -92,7 +95,7 @@ proc reduce {sub ports body} {
             if {[string compare $a $b] < 0} { lappend lines "Rk$k $a $b [format %.9g [expr {1.0/$g}]]"; incr k }
         }
     }
-    lappend rep "pex_kron $sub: $nr0 resistors on $n0 nodes -> $k resistors on [dict size $G] nodes ($nel R-only nodes eliminated, dmax $dmax)"
+    lappend rep "pex_kron $sub[expr {$plant ne "" ? " (PLANTED $plant)" : ""}]: $nr0 resistors on $n0 nodes -> $k resistors on [dict size $G] nodes ($nel R-only nodes eliminated, dmax $dmax)"
     return [concat $lines $keep]
 }
 foreach l [split $txt \n] {

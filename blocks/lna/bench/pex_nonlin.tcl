@@ -35,6 +35,8 @@
 #   -out     results file (default build/lna/results/pexnl.txt): lines ROW VIEW.CORNER VALUE (pre.tt, rc.tt...)
 #   -plant   nosub: planted fault for the include check (the substitution names the schematic core: the
 #            decks of an extracted view then run the schematic; the check must stop the run)
+#            kron: the Kron reduction with a planted error (pex_kron.tcl -plant series): the reduced-vs-full
+#            check must fail
 # Checks made here: every generated deck includes the core meant for it and no other lna_core (a
 # substitution that did not happen would make the n view equal the schematic trivially; exit 3); every
 # run produced its row (exit 1; a bench's own validity check, e.g. the IM3 slope, leaves its row missing). Figures are held by flow/check_spec.tcl and blocks/lna/bench/pex_nl_compare.tcl.
@@ -80,7 +82,8 @@ if {[llength $pexviews]} {
     foreach v $pexviews {
         file rename $coredir/$v/lna_core.spice $coredir/$v/lna_core_full.spice
         if {$o(-kron) > 0} {
-            puts [exec tclsh $here/pex_kron.tcl -dmax $o(-kron) $coredir/$v/lna_core_full.spice $coredir/$v/lna_core.spice]
+            set kp [expr {$o(-plant) eq "kron" ? {-plant series} : {}}]
+            puts [exec tclsh $here/pex_kron.tcl -dmax $o(-kron) {*}$kp $coredir/$v/lna_core_full.spice $coredir/$v/lna_core.spice]
         } else {
             file copy $coredir/$v/lna_core_full.spice $coredir/$v/lna_core.spice
         }

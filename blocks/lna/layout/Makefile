@@ -109,7 +109,8 @@ lna-pex:
 #   known answer: the parasitic-free extraction (n) through the same path equals the schematic (pre) within
 #     0.2 dB (IIP3, IP1dB) and 0.5 dB (supply transfer, clock spur); planted: the RC core in its place fails
 #   include check: a substitution that names the schematic core (-plant nosub) must stop pex_nonlin
-#   exact reduction: the supply bench on the full RC network and on the Kron-reduced one within 0.01 dB
+#   exact reduction: the supply bench on the full RC network and on the Kron-reduced one within 0.01 dB;
+#     planted: a wrong star-mesh (pex_kron.tcl -plant series) must fail it (+0.026 dB seen)
 #   rows held by flow/check_spec.tcl against $(KNOWN)
 # CI (in lna-pex, about 3 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
 # answer at tt. The two-tone and compression runs on the RC core take 22 and 7 min a corner on one core
@@ -127,6 +128,8 @@ lna-pex-nl-ci:
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -tol '$(NL_SUPTOL)' $(PEXR)/pexnl_kn.txt pre $(PEXR)/pexnl_kn.txt n
 	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol '$(NL_SUPTOL)' $(PEXR)/pexnl_kn.txt pre $(PEXR)/pexnl_ci.txt rc
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -tol 'supply_transfer_db 0.01' $(PEXR)/pexnl_supfull.txt rc $(PEXR)/pexnl_ci.txt rc
+	$(PNL) -views rc -benches supply -corners tt -plant kron -tag pexnl_kplant -out $(PEXR)/pexnl_kplant.txt
+	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol 'supply_transfer_db 0.01' $(PEXR)/pexnl_supfull.txt rc $(PEXR)/pexnl_kplant.txt rc
 	$(EXPECT) fail 'pex_nonlin: FAIL n.tt supply: the deck.s lna_core include' -- $(PNL) -views n -benches supply -corners tt -plant nosub -tag pexnl_plant -out $(PEXR)/pexnl_plant.txt
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_CI)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
 

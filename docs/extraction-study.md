@@ -58,7 +58,7 @@ IP1dB -12.0595 / -12.0603, two-tone at -40 dBm -0.0047 / -0.0017 (both fail the 
 1 / 1 / 3 (15 full). The whole `lna-pex-nl` (27 runs, 3 corners x pre, n, rc) took 61 min on 2 jobs. The
 two-tone and P1dB runs on the RC core do not fit the 8 min CI budget even at rc.tt alone (22 + 7 min on
 one core): CI (`lna-pex-nl-ci`) holds the supply transfer and clock spur at rc.tt and both CI extremes, the
-known answer at tt, the Kron check and the include plant: 112 + 239 + 15 + 3 s on one core, about 3 min on 2
+known answer at tt, the Kron check with its plant (a wrong star-mesh moves the supply figure by +0.026 dB: fails the 0.01 dB limit) and the include plant: 112 + 239 + 15 + 10 + 3 s on one core, about 3 min on 2
 cores; IIP3 and IP1dB after layout are held by `make` (`lna-pex-nl`).
 
 **Is the extracted supply path honest?** It sees the wire R: the n view reads the schematic's -36.2 dB, the R
