@@ -145,11 +145,12 @@ lna-pex-nl:
 	grep -hE '^[a-z0-9_]+ rc\.' $(PEXR)/pexnl.txt > $(PEXR)/pexnl_post.txt
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_post.txt
 
-# the reduction against the full network on every row at rc.tt (one-off record, docs/extraction-study.md;
-# the full network's two-tone run took 38 min on one core)
+# the reduction against the full network at rc.tt (one-off record, docs/extraction-study.md; the full
+# network's two-tone run took 38 min on one core; it fails its slope check as the reduced one does, so the
+# held rows are IP1dB, supply and spur; the two-tone figures are compared in its log)
 lna-pex-nl-full:
-	$(PNL) -views rc -corners tt -kron 0 -j 3 -tag pexnl_full -out $(PEXR)/pexnl_full.txt
-	$(NLC) $(PEXR)/pexnl_full.txt rc $(PEXR)/pexnl.txt rc
+	$(PNL) -views rc -corners tt -kron 0 -j 3 -tag pexnl_full -out $(PEXR)/pexnl_full.txt; test $$? -le 1
+	$(NLC) -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl_full.txt rc $(PEXR)/pexnl.txt rc
 
 # speed record (issue 13, deliver 7; not in make test): the RC view at tt, one core each, one after the
 # other: each extracted finger its own device (the bench before issue 13, minus its .noise copy),
