@@ -114,11 +114,13 @@ lna-pex:
 #   known answer: the parasitic-free extraction (n) through the same path equals the schematic (pre) within
 #     0.2 dB (IIP3, IP1dB) and 0.5 dB (supply transfer, clock spur); planted: the RC core in its place fails
 #   include check: a substitution that names the schematic core (-plant nosub) must stop pex_nonlin
-#   exact reduction: the supply bench on the full RC network and on the Kron-reduced one within 0.01 dB
+#   exact reduction: the supply bench on the full RC network and on the Kron-reduced one within 0.01 dB;
+#     planted: a wrong star-mesh (pex_kron.tcl -plant series) must fail it (+0.026 dB seen)
 #   rows held by flow/check_spec.tcl against $(KNOWN)
-# CI (in lna-pex, about 4 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
-# answer at tt. The two-tone and compression runs on the RC core take about 15 and 8 min a corner on one core
-# (docs/extraction-study.md): they are in `make` (lna-pex-nl, from the top Makefile's layout-pex), not in CI.
+# CI (in lna-pex, about 3 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
+# answer at tt. The two-tone and compression runs on the RC core take 22 and 7 min a corner on one core
+# (loaded machine; docs/extraction-study.md): they are in `make` (lna-pex-nl, from the top Makefile's
+# layout-pex), not in CI.
 PNL := tclsh $(ROOT)/blocks/lna/bench/pex_nonlin.tcl -layout $(LNADIR)
 NLC := tclsh $(ROOT)/blocks/lna/bench/pex_nl_compare.tcl
 PEX_NL_CI  := supply_transfer_db clock_spur_dbm
@@ -131,26 +133,29 @@ lna-pex-nl-ci:
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -tol '$(NL_SUPTOL)' $(PEXR)/pexnl_kn.txt pre $(PEXR)/pexnl_kn.txt n
 	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol '$(NL_SUPTOL)' $(PEXR)/pexnl_kn.txt pre $(PEXR)/pexnl_ci.txt rc
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -tol 'supply_transfer_db 0.01' $(PEXR)/pexnl_supfull.txt rc $(PEXR)/pexnl_ci.txt rc
+	$(PNL) -views rc -benches supply -corners tt -plant kron -tag pexnl_kplant -out $(PEXR)/pexnl_kplant.txt
+	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol 'supply_transfer_db 0.01' $(PEXR)/pexnl_supfull.txt rc $(PEXR)/pexnl_kplant.txt rc
 	$(EXPECT) fail 'pex_nonlin: FAIL n.tt supply: the deck.s lna_core include' -- $(PNL) -views n -benches supply -corners tt -plant nosub -tag pexnl_plant -out $(PEXR)/pexnl_plant.txt
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_CI)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
 
 # make (not CI): all four rows at tt and the ci extremes, with the schematic and the n view beside them
-# (about 60 min on 3 cores); the known answer at tt and at the slow extreme on all four rows, at the fast
+# (61 min on 2 jobs, 3 would do it in about 45); the known answer at tt and at the slow extreme on all four rows, at the fast
 # extreme on the three rows the schematic measures there (its IIP3 bench's slope check fails at
 # ff_rbcs_cbcs_m40C_1.32V: unmeasured in unmet-figures.txt)
 lna-pex-nl:
 	$(PNL) -views 'pre n rc' -corners 'tt $(PEX_CI)' -j 3 -tag pexnl -out $(PEXR)/pexnl.txt; test $$? -le 1
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners 'tt $(word 1,$(PEX_CI))' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners '$(word 2,$(PEX_CI))' -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n
-	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt rc
+	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt rc
 	grep -hE '^[a-z0-9_]+ rc\.' $(PEXR)/pexnl.txt > $(PEXR)/pexnl_post.txt
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_post.txt
 
-# the reduction against the full network on every row at rc.tt (one-off record, docs/extraction-study.md;
-# the full network's two-tone run takes about 30 min on one core)
+# the reduction against the full network at rc.tt (one-off record, docs/extraction-study.md; the full
+# network's two-tone run took 38 min on one core; it fails its slope check as the reduced one does, so the
+# held rows are IP1dB, supply and spur; the two-tone figures are compared in its log)
 lna-pex-nl-full:
-	$(PNL) -views rc -corners tt -kron 0 -j 3 -tag pexnl_full -out $(PEXR)/pexnl_full.txt
-	$(NLC) $(PEXR)/pexnl_full.txt rc $(PEXR)/pexnl.txt rc
+	$(PNL) -views rc -corners tt -kron 0 -j 3 -tag pexnl_full -out $(PEXR)/pexnl_full.txt; test $$? -le 1
+	$(NLC) -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl_full.txt rc $(PEXR)/pexnl.txt rc
 
 # speed record (issue 13, deliver 7; not in make test): the RC view at tt, one core each, one after the
 # other: each extracted finger its own device (the bench before issue 13, minus its .noise copy),
