@@ -117,25 +117,31 @@ Method checks: the device bench returns an ideal 6.2 ohm and 18.7 fF exactly; th
 returns 23.19 ns for a known 1 - exp(-t/10 ns) envelope (paper: 23.03 ns, the difference is the crest
 sampling of one RF period).
 
-## Receive chain with the LNA (`chain_bench.spice`, `chain_tx_bench.spice`; schematic, ci corners of `make test-trsw`, this session: RX 2 x 240 um and the LNA as it stands on this branch)
-| figure | tt | ss/125 C/1.08 V | ff/-40 C/1.32 V |
-|---|---|---|---|
-| LNA alone, max NF in band (290 K) | 3.82 dB | 5.32 dB | 2.87 dB |
-| switch (RX) + LNA, max NF (290 K) | 4.41 dB | 6.22 dB | 3.33 dB |
-| NF added by the switch, worst frequency | 0.65 dB | 1.01 dB | 0.49 dB |
-| chain gain, min in band | 14.78 dB | 11.06 dB | 16.49 dB |
-| gain lost to the switch, worst frequency | 0.69 dB | 0.94 dB | 0.60 dB |
+## Receive chain with the LNA (`chain_bench.spice`, `chain_tx_bench.spice`; schematic, session 4: the output switch in the chain, 57-corner run; the LNA as it stands on this branch)
+The chain is antenna -> switch (RX) -> LNA -> output switch (lout -> rxout) -> 50 ohm. The bench also
+runs the same chain with the output switch shorted by an ideal 1 mohm (bench only): the difference is
+the output switch's cost in receive (with it shorted the chain reads 14.79 dB minimum gain at tt,
+session 3's chain without an output switch read 14.78 dB: the method holds).
 
-(Previous session, 2 x 200 um and the LNA before its issue-14 spiral model: LNA alone 3.19 dB, chain 3.87 dB
-at tt, switch adding 0.77 dB.) After layout the switch adds about its post-layout RX loss instead
-(1.20 dB at rc.tt): not re-run here.
+| figure | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V | worst of 57 (corner) |
+|---|---|---|---|---|
+| LNA alone, max NF in band (290 K) | 3.82 dB | 5.32 dB | 2.87 dB | |
+| switch (RX) + LNA + output switch, max NF (290 K) | 4.42 dB | 6.23 dB | 3.33 dB | 6.29 dB (ss_rbcs_cwcs_125C_1.08V) |
+| NF added by the switch and the output switch, worst frequency | 0.66 dB | 1.03 dB | 0.49 dB | 1.07 dB (ss_rbcs_cwcs_125C_1.08V) |
+| of which the output switch | 0.02 dB | 0.06 dB | 0.01 dB | 0.07 dB (ss_rwcs_cbcs_125C_1.08V) |
+| chain gain, min in band | 14.02 dB | 10.35 dB | 15.85 dB | 9.88 dB (ss_rbcs_cbcs_125C_1.08V) |
+| gain lost to the switch and the output switch, worst frequency | 1.24 dB | 1.64 dB | 1.12 dB | 1.91 dB (ss_rbcs_cbcs_125C_1.08V) |
+| of which the output switch | 0.77 dB | 1.10 dB | 0.65 dB | 1.18 dB (ss_rbcs_cbcs_125C_1.08V) |
 
-The switch adds its loss to the NF, as expected for a passive network at the circuit temperature.
-With the LNA as it stands (3.82 dB alone at tt) the chain is above the LNA's 4 dB NF row already in the
-schematic (4.41 dB): the switch's 0.65 dB on top of an LNA with 0.18 dB of NF margin; an LNA figure to
-re-centre (another helper), noted here for the system budget.
-LNA input during TX at +10 dBm (PA into the antenna, LNA biased, tt): peak 3.6 mV at 2.4 GHz and
-9.8 mV at 5.9 GHz at the LNA input (antenna at 0.93 V peak): 40 dB below the antenna.
+The input switch adds its loss to the NF, as expected for a passive network at the circuit temperature;
+the output switch sits after the LNA's gain and moves the NF by 0.02 dB, but costs 0.77 dB of gain at
+tt (its 6.2 ohm in series with the 50 ohm load and its capacitance at the LNA's output match; the width
+sweep in "Bypass step" trades this against the bypass node). Session 3 (no output switch): chain gain
+14.78 dB at tt, 11.06 at ss. With the LNA as it stands (3.82 dB alone at tt) the chain is above the
+LNA's 4 dB NF row already in the schematic (4.42 dB), an LNA figure to re-centre (another helper),
+noted here for the system budget.
+LNA input during TX at +10 dBm (PA into the antenna, LNA biased, tt, `chain_tx_bench.spice`): see the
+typical section of `docs/trsw-datasheet.md` (x_lna_in_tx_vpk).
 
 ## Bypass step
 The bypass arm runs from the antenna to the receive chain's output (RX stack off, RX shunt on, LNA bias
@@ -318,7 +324,7 @@ coupling on the antenna (ant-tx 18 fF, ant-nb1 18 fF) 0.085 dB, the gate/body ne
 0.09 dB. Widening the metal5 bands further (3 or 4 um) gives 0.01-0.02 dB; a 0.3 um or metal5 track for
 the DC-only m/nb1 returns changes nothing measurable.
 
-Final post-layout rows (RC view; ci corners in `make test-trsw`, all 57 in `make trsw-pex-corners`, 10 min on 2 jobs):
+Post-layout rows at the end of session 3 (RC view; superseded by the session-4 table below):
 
 | row | limit | schematic tt | RC tt, before (this session's start) | RC tt | RC ss_rwcs_cwcs_125C_1.08V | RC ff_rbcs_cbcs_m40C_1.32V | RC worst of 57 (corner) | margin |
 |---|---|---|---|---|---|---|---|---|
@@ -339,3 +345,59 @@ The bypass rows stay recorded (rc.* rows in `unmet-figures.txt`, worst value).
 After layout at tt (`make trsw-pex`, 27.6 min on a loaded machine, the RC transient dominates): TX P1dB
 above +16 dBm (lower bound, as in the schematic), device voltage 0.901 of the rating (schematic 0.916),
 switching time 13.8 ns (schematic 9.0); R-only view: RX IL 0.877 dB, TX IL 0.881 dB, RX S11 -15.84 dB.
+
+### After layout, session 4: output switch, L-pad, bias resistors beside their arms
+Post-layout rows, final layout (RC view; ci corners in `make test-trsw`, all 57 in
+`make trsw-pex-corners`, 17 min on 1 job on a loaded machine):
+
+| row | limit | schematic tt | RC tt, session 3 | RC tt | RC ss_rwcs_cwcs_125C_1.08V | RC ff_rbcs_cbcs_m40C_1.32V | RC worst of 57 (corner) | margin |
+|---|---|---|---|---|---|---|---|---|
+| RX IL (dB) | <= 1.5 | 0.598 | 1.199 | 1.177 | 1.401 | 1.077 | 1.434 (rc.ss_rbcs_cwcs_125C_1.08V) | 0.066 |
+| TX IL (dB) | <= 1.5 | 0.641 | 1.079 | 1.071 | 1.365 | 0.946 | 1.385 (rc.ss_rbcs_cwcs_125C_1.08V) | 0.115 |
+| isolation (dB) | >= 25 | 39.15 | 30.53 | 30.60 | 28.84 | 31.44 | 28.84 (rc.ss_rwcs_cbcs_125C_1.08V) | 3.84 |
+| antenna S11, RX (dB) | <= -10 | -16.98 | -10.75 | -10.90 | -10.75 | -11.11 | -10.75 (rc.ss_rwcs_cwcs_125C_1.08V) | 0.75 |
+| antenna S11, TX (dB) | <= -10 | -18.73 | -12.33 | -12.39 | -11.88 | -12.69 | -11.88 (rc.ss_rwcs_cwcs_125C_1.08V) | 1.88 |
+| bypass gain, lower edge (dB) | >= -6 | -3.92 | -9.51 | -5.01 | -5.41 | -4.83 | -5.41 (rc.ss_rwcs_cwcs_125C_1.08V) | 0.59 |
+| bypass gain, upper edge (dB) | <= -2 | -3.80 | -3.97 | -4.21 | -4.56 | -4.08 | -4.07 (rc.tt_rtyp_ctyp_m40C_1.32V) | 2.07 |
+| bypass S11 (dB) | <= -10 | -15.09 | -8.99 | -8.56 | -8.02 | -8.93 | **-8.02 (rc.ss_rwcs_cwcs_125C_1.08V): recorded miss** | -1.98 |
+
+Every switch row is a little better than at the end of session 3 (RX IL at the worst corner 1.434
+against 1.459 dB, RX S11 -10.75 against -10.61 dB), from the bias resistors beside their arms: the
+high-impedance gate, body and well nets and the DC-only RF nets m and nb1 no longer run along the
+channel. With the output switch and the shunt leg added but the resistors still at the row's end, the
+layout read RX IL 1.235 dB and RX S11 -10.42 dB at rc.tt (worst corner RX IL 1.495 dB, 0.005 dB from
+the limit): the new cells had pushed every resistor 60 um further right.
+
+The bypass gain passes after layout at all 57 corners (the lower-edge row is removed from
+`unmet-figures.txt`); the step sits lower than in the schematic (-4.2 to -5.0 dB at rc.tt against
+-3.8 to -3.9): the arm's wiring adds 11 ohm (DC ant -> rxout 36.6 ohm post-layout against 25.3 in the
+schematic, `ron_bench.spice`, R view) and the antenna's capacitance adds slope.
+
+Bypass S11 after layout, understood (rc.tt; `byp_sp_bench.spice` with Zin printed, capacitances of the
+extracted netlist removed net by net):
+
+| view / extracted netlist | equivalent shunt C at the antenna, 5.7 GHz (Im Y / w) | Zin at 5.7 GHz (ohm) | bypass S11 (dB) |
+|---|---|---|---|
+| schematic | 151 fF | 54.3 - j17.7 | -15.09 |
+| R-only view (wire R, no wire C) | 167 fF | 61.0 - j26.7 | -11.84 |
+| RC view (final) | 329 fF | 41.8 - j35.0 | -8.56 |
+| RC, every C on ant removed | 258 fF | | -9.91 |
+| RC, the gate, body and well nets' C removed | 263 fF | | -9.85 |
+| RC, m's C removed (the off RX stack's middle) | 299 fF | | -9.13 |
+| RC, the bypass path's C removed (nb1 nb rxout lout nbs) | 300 fF | | -8.96 |
+| RC, tx's C removed (the off TX arm) | 311 fF | | -8.85 |
+| RC, every C removed | 167 fF | | -11.77 |
+
+The extraction doubles the antenna's shunt capacitance in bypass. The biggest single term is the
+drain-source coupling inside the off RX stack's first device (ant-m 54 fF, in the kit cell's 48
+interleaved finger strips: pulling the metal4/metal5 plates back from the gap changed it by 2 fF), then
+the gate, body and well nets (66 fF, seen through the devices' gate and junction capacitance), the off
+TX arm (ant-tx 18 fF) and the bypass path's own nodes. With a susceptance of 329 fF at 5.9 GHz
+(b = 0.61 on 50 ohm), an RC network cannot reach -10 dB with margin: even the best conductance
+(G = 23 mS) gives -11.0 dB; the drawn L-pad presents 14 mS (the arm's post-layout series R), hence
+-8.6 dB. Retuning the resistors on the extracted netlist (rppd l and w edited in the netlist of the
+layout before the resistors moved, which reads -8.33 dB as drawn): bypass arm rppd near 0 ohm (200 x
+0.5 um) and the shunt leg's rppd at 4 x 0.5 um give -9.43 dB at rc.tt with the step at -3.8 to -4.6 dB;
+arm rppd 20 x 0.5 um, shunt as drawn: -8.53 dB; arm 40 x 0.5 um, shunt 4 x 0.8 um: -9.09 dB. So the row needs less capacitance on the antenna in bypass
+(fewer or shorter-fingered off devices, which costs RX IL margin) or an inductive element in the
+match (a kit spiral: area and loss) -- recorded as a miss (`unmet-figures.txt`, rc.*), not fixed here.
