@@ -83,21 +83,25 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
 
 ## Phase 2: T/R switch and bypass step (`blocks/trsw/`, issue 16)
 
-Series-shunt switch of thin-oxide NMOS in isolated p-wells (RX arm and bypass arm stacked two high) and a
-bypass arm from the antenna to the LNA output; its own rows in `blocks/trsw/spec.tcl` (ids `trsw_*`),
-reasons in `docs/spec-decision.md` (Phase 2), design and numbers in `docs/trsw.md`, tables in
+Series-shunt switch of thin-oxide NMOS in isolated p-wells (RX arm and bypass arm stacked two high), a
+bypass arm from the antenna to the receive chain's output, and an output switch (100 um) between the
+LNA's output (pin `lout`) and the receive chain's output (pin `rxout`) that opens the LNA's bias-off
+output network in bypass; the bypass arm with a shunt leg at rxout (switch + rppd, on in bypass) is an
+L-pad that centres the step. Its own rows in `blocks/trsw/spec.tcl` (ids `trsw_*`), reasons in
+`docs/spec-decision.md` (Phase 2), design and numbers in `docs/trsw.md`, tables in
 `docs/trsw-datasheet.md`. `make trsw` runs its full benches, 57 corners and 30-run Monte Carlo;
-`make test-trsw` (in `make test`) the CI set. Schematic at tt (RX series 2 x 240 um, TX gate divider):
-RX IL 0.60 dB, TX IL 0.64 dB, isolation 39 dB, antenna return loss -17.0/-18.7 dB, TX P1dB above +16 dBm,
-device voltage 0.92 of the rating (worst of 57: 0.991), switching 9.0 ns. After layout (RC extraction with
-wire R, `make trsw-pex-corners`): RX IL 1.20 dB at rc.tt, worst of 57 corners 1.459 dB; TX IL 1.08 / 1.395;
-antenna S11 RX -10.75 / -10.61 dB; isolation 30.5 / 28.8 dB: all pass. Misses recorded in
-`unmet-figures.txt`: the bypass gain's lower edge (-8.8 dB at 2.4 GHz at tt: the LNA's own output network
-shunts the bypass with its bias off; plan: a series switch at the LNA output, docs/trsw.md) and, after
-layout, the bypass S11 (-9.0 dB at rc.tt). The post-layout collapse after the merge with the issue-13
-extraction (RX IL 6.43 dB at rc.tt) was real wire resistance that the merged-label extraction hid (82 ohm
-on the RX path), fixed in the layout (issue 16 session 3). Layout not signed off: the kit's LVS deck
-cannot name an isolbox's deep n-well (IHP-Open-PDK issue 875, still open; deck fix in pull request 1059).
+`make test-trsw` (in `make test`) the CI set. Schematic at tt: RX IL 0.60 dB, TX IL 0.64 dB, isolation
+39 dB, antenna return loss -17.0/-18.7 dB, TX P1dB above +16 dBm, device voltage 0.92 of the rating
+(worst of 57: 0.991), switching 9.2 ns, bypass step -3.8 to -3.9 dB (57 corners: -3.64 to -4.29 dB, window
+-2 to -6) with S11 -15.1 dB: every row passes at all 57 corners and 30/30 MC runs. The output switch
+costs the receive chain 0.77 dB of gain and 0.02 dB of NF at tt. After layout (RC extraction with wire R,
+`make trsw-pex-corners`): RX IL 1.18 dB at rc.tt, worst of 57 corners 1.434 dB; TX IL 1.07 / 1.385;
+antenna S11 RX -10.90 / -10.75 dB; isolation 30.6 / 28.8 dB; bypass step -4.2 to -5.0 dB at rc.tt, worst
+-5.41 dB: all pass. One miss recorded in `unmet-figures.txt`: the bypass S11 after layout (-8.6 dB at
+rc.tt, worst -8.0): the extraction doubles the antenna's capacitance in bypass (151 -> 329 fF, mostly
+drain-source coupling inside the off devices' finger cells), which a resistive network cannot match
+(docs/trsw.md). Layout not signed off: the kit's LVS deck cannot name an isolbox's deep n-well
+(IHP-Open-PDK issue 875, still open; deck fix in pull request 1059).
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 

@@ -49,16 +49,17 @@ No new control bit: the output switch takes grx = NOR(txen, bypen), the shunt le
     make test-trsw-vtest     # extraction known case: 20 single via3 cuts = 20 x 9 ohm (+ planted wrong chain)
     make trsw-layout-trial   # isolated-NMOS layout trial: kit DRC clean, LVS (see docs/trsw.md, layout)
 
-## Post-layout, before and after issue 16's fix (RC view, tt; all 57 corners in docs/trsw.md)
-| row | limit | before (channel routing, 2 x 200 um) | after | worst of 57 after |
-|---|---|---|---|---|
-| RX IL (dB) | <= 1.5 | 6.43 | 1.199 | 1.459 |
-| TX IL (dB) | <= 1.5 | 3.34 | 1.079 | 1.395 |
-| antenna S11 RX / TX (dB) | <= -10 | -6.29 / -9.70 | -10.75 / -12.33 | -10.61 / -11.82 |
-| isolation (dB) | >= 25 | 29.5 | 30.5 | 28.8 |
-| bypass gain lower edge / S11 (dB) | >= -6 / <= -10 | -17.36 / -4.11 | -9.51 / -8.99 | -11.71 / -8.23 (recorded) |
+## Post-layout (RC view, tt; all 57 corners in docs/trsw.md)
+| row | limit | session 3 start (channel routing, 2 x 200 um) | session 3 end | session 4 (output switch, L-pad) | worst of 57, session 4 |
+|---|---|---|---|---|---|
+| RX IL (dB) | <= 1.5 | 6.43 | 1.199 | 1.177 | 1.434 |
+| TX IL (dB) | <= 1.5 | 3.34 | 1.079 | 1.071 | 1.385 |
+| antenna S11 RX / TX (dB) | <= -10 | -6.29 / -9.70 | -10.75 / -12.33 | -10.90 / -12.39 | -10.75 / -11.88 |
+| isolation (dB) | >= 25 | 29.5 | 30.5 | 30.6 | 28.8 |
+| bypass gain lower / upper edge (dB) | >= -6 / <= -2 | -17.36 / | -9.51 / -3.97 | -5.01 / -4.21 | -5.41 / -4.07 |
+| bypass S11 (dB) | <= -10 | -4.11 | -8.99 | -8.56 | -8.02 (recorded: antenna capacitance after extraction, docs/trsw.md) |
 
-Cause of the collapse: wire resistance (82 ohm on the RX path: single-cut via3 pads, 0.6 um risers and
+Session 3, cause of the collapse: wire resistance (82 ohm on the RX path: single-cut via3 pads, 0.6 um risers and
 1 um tracks to left-end pins) that the merged-label extraction had hidden; fix: RF routing on
 metal4/metal5/TopMetal1 at the devices, three via2 per finger, RX series 2 x 240 um. Details:
 docs/trsw.md, "Post-layout collapse ... diagnosis" and "After layout".
