@@ -45,3 +45,16 @@ Target in the model: IL <= 0.5 dB (1 dB margin to the 1.5 dB rows for port wirin
 ## Bias resistors
 
 Gate and body resistors 20 kohm (rhigh): at 2.4 GHz the gate of one RX device (Cgg about 0.45 pF) has 147 ohm reactance, 136x below R, so the gate floats at RF; R*Cgg = 9.0 ns, far below the 1 us switching row.
+
+## Bypass step: series arm and shunt leg (issue 16)
+
+With the output switch open in bypass, the bypass arm sees the 50 ohm receive-chain output, and the arm is resistive (2 x 100.0 um stack + rppd). A series R alone between two 50 ohm ports gives S21 = 100/(100+R) and S11 = R/(100+R): S11 <= -10 dB needs R <= 46.2 ohm, so the loss cannot exceed 3.30 dB with the antenna matched -- a series R cannot centre the step at -4 dB (the -6..-2 dB window) and meet the S11 row.
+An L-pad does: series R1, then a shunt R2 to ground at rxout, switched on in bypass only (its own switch, off in RX and TX). Rp = R2 || 50 ohm, S21 = 2 Rp/(50 + R1 + Rp), Zin = R1 + Rp.
+
+| case | R1 (ohm) | R2 (ohm) | S21 (dB) | S11 (dB) |
+|---|---|---|---|---|
+| series R only, at the S11 limit | 46.2 | open | -3.30 | -10.0 |
+| L-pad for -4 dB (R1 = stack 12.4 + rppd 12.6) | 25.0 | 112 | -4.00 | -21.1 |
+| drawn: rppd 101.7 ohm + 20 um switch (31 ohm) | 25.0 | 133 | -3.71 | -19.8 |
+
+The drawn shunt leg is a little higher than the -4 dB value: the device capacitances and the wiring after layout add loss (docs/trsw.md measures both).
