@@ -54,7 +54,7 @@ trsw-datasheet:
 	  "{T/R switch at typical (tt, typ R/C, 27 C, 1.2 V), full benches} $(TRSWO)/typ/verdict.md" \
 	  "{T/R switch at tt and the two CI extremes, short benches (make test-trsw)} $(TRSWO)/ci/verdict.md" \
 	  "{T/R switch over the full corner set (57 corners, short benches)} $(TRSWO)/corners/verdict.md" \
-	  "{T/R switch Monte Carlo, 30 runs, process and mismatch (sizes before issue 16 session 3: RX 2 x 200 um, no gate divider)} docs/trsw-mc.md" \
+	  "{T/R switch Monte Carlo, 30 runs, process and mismatch (issue 16 session 4: output switch and L-pad)} docs/trsw-mc.md" \
 	  "{After layout: RC extraction at tt (Magic, isolbox devices added from the schematic)} $(TRSWO)/pex/verdict_rc.md" \
 	  "{After layout: R-only extraction at tt} $(TRSWO)/pex/verdict_r.md" \
 	  "{After layout: RC extraction at the ci corners (make test-trsw)} $(TRSWO)/pex/verdict_rc_ci.md" \

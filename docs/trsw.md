@@ -81,11 +81,10 @@ worst -10.98; upper edge -2.98 / -2.74; bypass S11 -14.11 / -12.27; bypass IIP3 
 Before session 3 (RX 2 x 200 um, gate at vdd): RX IL tt 0.680, worst 0.976; TX IL tt 0.602; isolation
 tt 41.1; device voltage worst 1.028 (16 recorded misses); switching 7.3 ns at tt.
 
-Monte Carlo, 10 runs (process and mismatch, tt, `make test-trsw`, this session's sizes): every row 10/10
-except the bypass lower edge (0/10, the recorded miss); RX IL 0.600 +- 0.020 dB (max 0.648), TX IL
-0.642 +- 0.028 dB, isolation 39.1 +- 0.3 dB, bypass S11 -14.1 +- 0.3 dB. The 30-run set
-(`make trsw-mc`, `docs/trsw-mc.md`) was not re-run with the 2 x 240 um RX arm and the gate divider: that
-file still holds the previous sizes (RX IL 0.71 +- 0.02 dB).
+Monte Carlo, 30 runs (process and mismatch, tt, `make trsw-mc`, `docs/trsw-mc.md`, session 4): every row
+30/30; RX IL 0.602 +- 0.020 dB (max 0.647), TX IL 0.645 +- 0.029 dB (max 0.703), isolation 39.1 +- 0.3 dB,
+bypass lower edge -3.93 +- 0.03 dB (worst -3.99), upper edge -3.81 +- 0.03 dB (worst -3.74), bypass S11
+-15.06 +- 0.23 dB (worst -14.57). The 10-run set of `make test-trsw` is the first third of it.
 
 Device voltage (issue 16 task 3): the worst pair is the on TX device's gate to its (floated) body: with
 the gate at the supply the body follows the channel only partly (its isolated well's capacitance to the
@@ -140,8 +139,12 @@ sweep in "Bypass step" trades this against the bypass node). Session 3 (no outpu
 14.78 dB at tt, 11.06 at ss. With the LNA as it stands (3.82 dB alone at tt) the chain is above the
 LNA's 4 dB NF row already in the schematic (4.42 dB), an LNA figure to re-centre (another helper),
 noted here for the system budget.
-LNA input during TX at +10 dBm (PA into the antenna, LNA biased, tt, `chain_tx_bench.spice`): see the
-typical section of `docs/trsw-datasheet.md` (x_lna_in_tx_vpk).
+LNA input during TX at +10 dBm (PA into the antenna, LNA biased, tt, `chain_tx_bench.spice`): peak
+4.8 mV at 2.4 GHz and 12.5 mV at 5.9 GHz (antenna at 0.93 V peak: 37 dB below it). Session 3 read 3.6
+and 9.8 mV with the LNA's output on a 50 ohm load; now the LNA's output sees the open output switch
+(off in TX), which changes the LNA's reverse-isolated input a little.
+Full benches at tt (`make trsw`, 8.6 min on 1 job): every row passes; bypass IIP3 with 5.50/5.51 GHz
+tones 34.4 dBm at rxout (session 3, at the LNA output: 35.3 dBm).
 
 ## Bypass step
 The bypass arm runs from the antenna to the receive chain's output (RX stack off, RX shunt on, LNA bias
