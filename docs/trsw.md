@@ -376,6 +376,14 @@ The bypass gain passes after layout at all 57 corners (the lower-edge row is rem
 -3.8 to -3.9): the arm's wiring adds 11 ohm (DC ant -> rxout 36.6 ohm post-layout against 25.3 in the
 schematic, `ron_bench.spice`, R view) and the antenna's capacitance adds slope.
 
+After layout at tt (`make trsw-pex`, 36.6 min on 2 jobs on a loaded machine, the RC transients
+dominate): TX P1dB above +16 dBm (lower bound), device voltage 0.901 of the rating, switching time
+13.8 ns (all as at the end of session 3); R-only view: RX IL 0.877 dB, TX IL 0.881 dB, RX S11 -15.84 dB.
+DC series resistance (R view against the schematic, `ron_bench.spice`): ant -> rx 7.64 / 5.20 ohm,
+tx -> ant 8.92 / 6.66, ant -> rxout (bypass) 37.0 / 25.3, lout -> rxout (output switch) 8.40 / 6.24.
+Receive chain with the post-layout switch (RC, tt; the LNA's schematic): NF 4.89 dB (LNA alone 3.82),
+minimum gain 13.51 dB; the output switch costs 1.03 dB of gain and 0.03 dB of NF (schematic 0.77 / 0.02).
+
 Bypass S11 after layout, understood (rc.tt; `byp_sp_bench.spice` with Zin printed, capacitances of the
 extracted netlist removed net by net):
 
