@@ -229,3 +229,9 @@ test-trsw-vtest:
 	  tclsh $(abspath flow/run_pex.tcl) $(TRSW_VT)/$$c/vtest.mag $(TRSW_VT)/$$c/pex r || exit 1; done
 	tclsh flow/check_rwire.tcl $(TRSW_VT)/ok/pex/r/vtest_r.spice $(TRSW_VT)/ok/pex/r/vtest_r.res.ext $(TRSW_VT)/ok/vtest.geom -rs 0.088
 	tclsh flow/expect.tcl fail 'CHECK_RWIRE: FAIL' -- tclsh flow/check_rwire.tcl $(TRSW_VT)/bad/pex/r/vtest_r.spice $(TRSW_VT)/bad/pex/r/vtest_r.res.ext $(TRSW_VT)/bad/vtest.geom -rs 0.088
+
+# bypass single-tone compression (informational, no row; docs/trsw.md, bypass step): 5.5 GHz, tt
+.PHONY: trsw-byp-p1
+trsw-byp-p1: trsw-netlist lna-spirals
+	$(TRSW_CHAIN_RUN) -set typ -out $(TRSWO)/byp_p1 $(TRSWB)/byp_p1_bench.spice
+	@grep x_byp_gain $(TRSWO)/byp_p1/results.txt

@@ -195,6 +195,12 @@ Output switch width (schematic, tt; the rest as drawn):
 | 200 | 0.40 | 0.01 | -4.07 to -3.81 | -14.56 |
 | 280 | 0.29 | 0.01 | -4.31 to -3.82 | -14.45 |
 
+Large signals in bypass (`bench/byp_p1_bench.spice`, `make trsw-byp-p1`, informational, no row;
+schematic, tt, 5.5 GHz single tone): gain -3.90 dB at -10 and 0 dBm, -3.91 at +4, -4.00 at +8, -4.17 at
++10 (0.27 dB compression), -4.50 at +12, -4.96 at +14 dBm: input P1dB about +14 dBm. The output switch
+and the shunt leg sit on the substrate (not in isolated wells) and see rxout's swing, which is 4 dB below
+the antenna's; at the PA's +10 dBm the step holds.
+
 The bench study had found wider switches worse in receive; with the arm now landing behind the switch
 (on rxout, not on the LNA output) the trend reverses: a wider switch costs less in receive and adds
 capacitance on the bypass node (S11, and after layout a longer row). The drawn 100 um follows the

@@ -38,15 +38,17 @@ No new control bit: the output switch takes grx = NOR(txen, bypen), the shunt le
 | `byp_iip3_bench.spice` | bypass two-tone IIP3 at 5.50/5.51 GHz at rxout (short form 5.50/5.60 GHz) |
 | `chain_bench.spice` | switch (RX) + LNA + output switch against the LNA alone: NF at 290 K and gain (`.noise`, ac); and against the same chain with the output switch shorted (its cost in receive) |
 | `chain_tx_bench.spice` | LNA input voltage while the PA delivers +10 dBm |
+| `byp_p1_bench.spice` | bypass single-tone compression at 5.5 GHz (informational, `make trsw-byp-p1`) |
 | `ron_bench.spice` | DC series resistance of each on path (1 mA in, output at 0 V): ant->rx, tx->ant, ant->rxout (bypass), lout->rxout (output switch); view minus schematic = wiring |
 
 ## Make
-    make test-trsw      # CI: ci corners, 10-run MC, checker, planted faults, layout sign-off, post-layout sp rows
+    make test-trsw      # CI: ci corners, 10-run MC, checker, planted faults, layout sign-off, post-layout sp rows (4.3 min on 2 jobs, session 4)
     make trsw           # full benches at tt, 57 corners, 30-run MC, layout trial, docs/trsw-datasheet.md
     make trsw-layout    # Magic layout, kit DRC + antenna, KLayout LVS (see docs/trsw.md, layout), planted LVS fault
     make trsw-pex       # RC and R-only extraction, post-layout benches at tt (+ DC series R per path)
     make trsw-pex-corners    # post-layout (RC) sp and bypass sp benches at the 57 corners (10 min, 2 jobs)
     make test-trsw-vtest     # extraction known case: 20 single via3 cuts = 20 x 9 ohm (+ planted wrong chain)
+    make trsw-byp-p1         # bypass single-tone compression, 5.5 GHz, tt (informational)
     make trsw-layout-trial   # isolated-NMOS layout trial: kit DRC clean, LVS (see docs/trsw.md, layout)
 
 ## Post-layout (RC view, tt; all 57 corners in docs/trsw.md)
