@@ -3,10 +3,11 @@
 # parameters through env(LAYOUT_ARGS): -outdir DIR -sch NETLIST ?-fault none|gate_vss?
 #   -fault gate_vss: planted fault, the RX shunt's gate pad routed to the vss track (LVS must fail).
 # Floorplan (the LNA generator's method, blocks/lna/layout/lna_core.tcl):
-#   bottom row : the devices in netlist order (RF devices first: signal flow left to right), each
-#                sg13_lv_nmos whose body is an isolbox's p-well inside its own isolated p-well
-#                (Magic dnwell + n-well ring with n+ tap, 1 um clear of the device's p+ ring);
-#                resistors (kit rhigh/rppd cells) and the control CMOS after them
+#   bottom row : the devices in netlist order (= the order of blocks/trsw/sch/trsw.sch): RF devices in
+#                signal order, each arm's bias resistors (kit rhigh) beside it (short high-impedance
+#                nets), the rppd cells between the RF devices they join, the control CMOS at the end;
+#                each sg13_lv_nmos whose body is an isolbox's p-well inside its own isolated p-well
+#                (Magic dnwell + n-well ring with n+ tap, 1 um clear of the device's p+ ring)
 #   channel    : one metal3 track per net above the row (1.0 um wide, 2.2 um pitch)
 #   every device terminal is a metal3 pad; a metal4 riser goes up to its net's track (via3 at both
 #   ends). External pins: the port tracks carry their labels at the channel's left end.
