@@ -54,7 +54,7 @@ trsw-datasheet:
 	  "{T/R switch at typical (tt, typ R/C, 27 C, 1.2 V), full benches} $(TRSWO)/typ/verdict.md" \
 	  "{T/R switch at tt and the two CI extremes, short benches (make test-trsw)} $(TRSWO)/ci/verdict.md" \
 	  "{T/R switch over the full corner set (57 corners, short benches)} $(TRSWO)/corners/verdict.md" \
-	  "{T/R switch Monte Carlo, 30 runs, process and mismatch (sizes before issue 16 session 3: RX 2 x 200 um, no gate divider)} docs/trsw-mc.md" \
+	  "{T/R switch Monte Carlo, 30 runs, process and mismatch (issue 16 session 4: output switch and L-pad)} docs/trsw-mc.md" \
 	  "{After layout: RC extraction at tt (Magic, isolbox devices added from the schematic)} $(TRSWO)/pex/verdict_rc.md" \
 	  "{After layout: R-only extraction at tt} $(TRSWO)/pex/verdict_r.md" \
 	  "{After layout: RC extraction at the ci corners (make test-trsw)} $(TRSWO)/pex/verdict_rc_ci.md" \
@@ -229,3 +229,9 @@ test-trsw-vtest:
 	  tclsh $(abspath flow/run_pex.tcl) $(TRSW_VT)/$$c/vtest.mag $(TRSW_VT)/$$c/pex r || exit 1; done
 	tclsh flow/check_rwire.tcl $(TRSW_VT)/ok/pex/r/vtest_r.spice $(TRSW_VT)/ok/pex/r/vtest_r.res.ext $(TRSW_VT)/ok/vtest.geom -rs 0.088
 	tclsh flow/expect.tcl fail 'CHECK_RWIRE: FAIL' -- tclsh flow/check_rwire.tcl $(TRSW_VT)/bad/pex/r/vtest_r.spice $(TRSW_VT)/bad/pex/r/vtest_r.res.ext $(TRSW_VT)/bad/vtest.geom -rs 0.088
+
+# bypass single-tone compression (informational, no row; docs/trsw.md, bypass step): 5.5 GHz, tt
+.PHONY: trsw-byp-p1
+trsw-byp-p1: trsw-netlist lna-spirals
+	$(TRSW_CHAIN_RUN) -set typ -out $(TRSWO)/byp_p1 $(TRSWB)/byp_p1_bench.spice
+	@grep x_byp_gain $(TRSWO)/byp_p1/results.txt
