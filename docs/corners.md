@@ -29,7 +29,12 @@ docs/iip3-convergence.md) and `p1db_bench_short` (5.5 and 2.4 GHz, a sweep that 
 then runs two studies that are not gates (every spiral's series R x 1.3; the spirals coupled).
 
 CI runs the `ci` set: tt, `ss_rwcs_cwcs_125C_1.08V` and `ff_rbcs_cbcs_m40C_1.32V`, the two ends of
-group 2, unless the full run names other worst corners per row (then CI is changed to them).
+group 2, with all three short benches (`make test-lna`), and the sp bench at each sp row's worst corners of the
+full run (`make test-lna-worst`, `LNA_WORST` in blocks/lna/bench/lna.mk: S21 and NF at ss_rbcs_cwcs_125C_1.08V
+and its `_i0.9`, power at ff_rtyp_ctyp_125C_1.32V and its `_i1.1`, flatness at ff_rwcs_cbcs_m40C_1.32V and its
+`_i1.1`, S11 and stability at ss_rwcs_cbcs_125C_1.08V since the 69-corner run, ff_rbcs_cbcs_m40C_1.32V_i1.1).
+The two-tone and P1dB benches run only at the ci corners in CI (4-16 min a run); their worst corners are in the
+results below and in `unmet-figures.txt`.
 
 ## Results of the full run (2026-12-16, session 4: issue-12 benches)
 
