@@ -92,7 +92,7 @@ rails held, the extracted core is back near the schematic's stability margin, wh
   (0.09 dB of the supply row, above) and still the current-density failure that `lna-ir` holds.
 - The spur and supply rows at the other 54 corners (only the CI views were run after layout).
 
-## Issue 14, 2026-12-16: re-centre for the layout (current)
+## Issue 14, 2026-12-16: re-centre for the layout
 
 All post-layout figures from `make layout layout-pex` / `make -C blocks/lna/layout lna-ci` on branch
 h_recentre; schematic figures from `make test-lna test-lna-worst` (sp bench and the short IIP3/P1dB benches,
@@ -236,8 +236,6 @@ would take the figure under the limit either way: not done here.
 - **Power at +10 % reference, fast, 1.32 V** (schematic up to 13.92 mW): the stage-2 current went up 33 %.
 - The design was tuned at three corners only; the 57-corner and 30-run MC sets are for the lead's full run.
 
-## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions
-
 ## Issue 14, deliver 6: Post-layout linearity and supply rows
 
 The schematic's own IIP3, P1dB, supply-transfer and clock-spur decks (`iip3_bench_short.spice`,
@@ -323,7 +321,7 @@ vdd1/vdd2 band along the device (risers every few fingers, or a metal3+ bar over
 the vss band the same way; then re-run `lna-pex-nl-ci`. How far Magic's lumping of wide device terminals
 (these and the current-density artefact at the feed-resistor heads) overstates the R is still open.
 
-## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions (current)
+## Issue 14, 2026-12-16: RF floorplan, second pass: leads arranged in two dimensions
 
 All figures from `make -C blocks/lna/layout lna-ci` (kit DRC with antenna, kit LVS, guard rings, planted
 faults, `lna-pex`, `lna-ir`) on branch fp2; schematic and device sizes unchanged. "Before" is the first pass
