@@ -86,6 +86,9 @@ at rc.ff 1.082 -> 1.046 (mu at 4.73 GHz, where the gain is highest; K is 2.0) an
 still passes (margin +0.046). docs/corners.md records 1.055 as the schematic's worst over 57 corners: with the
 rails held, the extracted core is back near the schematic's stability margin, which was thin already.
 
+`make test-layout` on this branch passes (17 min 38 s wall on the shared 8-core machine; the rows above
+reproduced to the last digit); the new CI step `lna-fault-dcross` takes 19 s.
+
 ### Not done
 
 - The feed-resistor heads (Rfd1/Rfd2, 40 um rppd heads) are as they were: single lumps of 1.2-1.7 ohm each
