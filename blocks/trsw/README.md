@@ -42,7 +42,7 @@ No new control bit: the output switch takes grx = NOR(txen, bypen), the shunt le
 | `ron_bench.spice` | DC series resistance of each on path (1 mA in, output at 0 V): ant->rx, tx->ant, ant->rxout (bypass), lout->rxout (output switch); view minus schematic = wiring |
 
 ## Make
-    make test-trsw      # CI: ci corners, 10-run MC, checker, planted faults, layout sign-off, post-layout sp rows (4.3 min on 2 jobs, session 4)
+    make test-trsw      # CI: ci corners, 10-run MC, checker, planted faults, layout sign-off, post-layout sp rows (4.4 min on 2 jobs, session 4; the session-3 tree: 4.2 min, same machine)
     make trsw           # full benches at tt, 57 corners, 30-run MC, layout trial, docs/trsw-datasheet.md
     make trsw-layout    # Magic layout, kit DRC + antenna, KLayout LVS (see docs/trsw.md, layout), planted LVS fault
     make trsw-pex       # RC and R-only extraction, post-layout benches at tt (+ DC series R per path)
