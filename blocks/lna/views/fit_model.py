@@ -17,8 +17,9 @@ The model (OpenVAF-compilable: ddt() only, no transition/slew/$bound_step):
   the three states (on/gain 0, on/gain 1, off) blended by smooth tanh weights of gain and bias_en;
   a smooth odd nonlinearity on the incident wave a1 (t = A tanh(a1/A), u = t + beta t^3) fitted so
   that its two-tone IIP3 and single-tone IP1dB equal the transistor bench figures;
-  input-referred noise wave added to a1 with PSD k (Te0 + Te2 (f/f0)^2 + Te4 (f/f0)^4), fitted
-  (non-negative least squares) to the transistor NF over 2.4-5.9 GHz;
+  input-referred noise wave added to a1 with PSD k (Te0 + Te2 (f/f0)^2 + Te4 (f/f0)^4 + Tem2 (f0/f)^2),
+  fitted (non-negative least squares) to the transistor NF over 2.4-5.9 GHz (the (f0/f)^2 term for a design
+  whose NF falls from the lower band edge, as the layout re-centred one of issue 14 does);
   supply current en*Idd_on*(I(iref)/Iref_nom) + (1-en)*Idd_off, iref pin a resistor V(iref)/I_ref.
 """
 import argparse
@@ -136,16 +137,16 @@ def fit_nonlinearity(iip3_dbm, ip1db_dbm):
 def fit_noise(f, nf_db, tref):
     te = (10 ** (nf_db / 10) - 1) * tref
     x = (f / F0) ** 2
-    basis = np.vstack([np.ones_like(x), x, x * x]).T
-    # non-negative least squares on relative error (three terms: plain active set by enumeration)
+    basis = np.vstack([np.ones_like(x), x, x * x, 1 / x]).T
+    # non-negative least squares on relative error (four terms: plain active set by enumeration)
     best = None
-    for mask in range(1, 8):
-        idx = [i for i in range(3) if mask >> i & 1]
+    for mask in range(1, 16):
+        idx = [i for i in range(4) if mask >> i & 1]
         B = basis[:, idx] / te[:, None]
         c, *_ = np.linalg.lstsq(B, np.ones_like(te), rcond=None)
         if np.any(c < 0):
             continue
-        full = np.zeros(3)
+        full = np.zeros(4)
         full[idx] = c
         r = np.max(np.abs(basis @ full / te - 1))
         if best is None or r < best[0]:
@@ -208,7 +209,7 @@ def main():
     hdr = open(f'{a.on0}/results.txt').read()
     tref = 290.0 if re.search(r'NF[^\n]*290 ?K', hdr) else 300.15
     cn, te = fit_noise(f, nf, tref)
-    te_fit = np.array([cn @ [1, (x / F0) ** 2, (x / F0) ** 4] for x in f])
+    te_fit = np.array([cn @ [1, (x / F0) ** 2, (x / F0) ** 4, (F0 / x) ** 2] for x in f])
     nf_fit = 10 * np.log10(1 + te_fit / tref)
 
     nl = rows(a.nl)
@@ -248,6 +249,7 @@ def main():
     L.append(f"parameter real te0 = {cn[0]:.6e};   // input noise temperature terms (K): te0 + te2 (f/5G)^2 + te4 (f/5G)^4")
     L.append(f"parameter real te2 = {cn[1]:.6e};")
     L.append(f"parameter real te4 = {cn[2]:.6e};")
+    L.append(f"parameter real tem2 = {cn[3]:.6e};   // (f0/f)^2 term (K)")
     L.append(f"parameter real idd_on = {idd_on:.6e};   // core supply current, bias on (A), at iref_nom")
     L.append(f"parameter real idd_off = {idd_off:.6e};  // core supply current, bias off (A)")
     L.append(f"parameter real iref_nom = {a.iref:.6e};")
@@ -270,6 +272,7 @@ def main():
     L.append("  I(nn0) <+ white_noise(`P_K*te0, \"te0\");")
     L.append(f"  I(nn0) <+ flicker_noise(`P_K*te2/{F0:.6e}/{F0:.6e}, -2, \"te2\");")
     L.append(f"  I(nn0) <+ flicker_noise(`P_K*te4/{F0:.6e}/{F0:.6e}/{F0:.6e}/{F0:.6e}, -4, \"te4\");")
+    L.append(f"  I(nn0) <+ flicker_noise(`P_K*tem2*{F0:.6e}*{F0:.6e}, 2, \"tem2\");")
     L.append("  u1 = t + beta*t*t*t + V(nn0);")
     for e in eqs:
         L.append("  " + e)
@@ -290,7 +293,7 @@ def main():
     open(a.out, 'w').write("\n".join(L) + "\n")
 
     print(f"fit_model: {a.out}: {len(nodes)} state nodes; IIP3 {nl['iip3_dbm']:.2f} / IP1dB {nl['ip1db_dbm']:.2f} dBm"
-          f" -> asat {A:.4g} beta {beta:.4g}; Te {cn[0]:.1f} + {cn[1]:.1f} (f/5G)^2 + {cn[2]:.1f} (f/5G)^4 K"
+          f" -> asat {A:.4g} beta {beta:.4g}; Te {cn[0]:.1f} + {cn[1]:.1f} (f/5G)^2 + {cn[2]:.1f} (f/5G)^4 + {cn[3]:.1f} (5G/f)^2 K"
           f" (NF fit max err {np.max(np.abs(nf_fit - nf)):.3f} dB, Tref {tref} K); Idd on {idd_on * 1e3:.3f} mA"
           f" off {idd_off * 1e3:.4f} mA; rref {rref:.0f} ohm" + (f"; PLANTED S21 {a.plant_gain:+.2f} dB" if a.plant_gain else ""))
     if a.report:
@@ -298,7 +301,7 @@ def main():
             fh.write("Vector fit (scikit-rf, started from 2 real + 8 complex poles per state, constant term, 0.1-20 GHz plus the band points);"
                      " error of the fitted rational function against the band Touchstone:\n\n" + "\n".join(rep) + "\n\n")
             fh.write(f"Nonlinearity: asat {A:.4g} sqrt(W), beta {beta:.4g} 1/W for IIP3 {nl['iip3_dbm']:.2f} dBm, "
-                     f"IP1dB {nl['ip1db_dbm']:.2f} dBm. Noise: Te = {cn[0]:.1f} + {cn[1]:.1f} (f/5 GHz)^2 + {cn[2]:.1f} (f/5 GHz)^4 K "
+                     f"IP1dB {nl['ip1db_dbm']:.2f} dBm. Noise: Te = {cn[0]:.1f} + {cn[1]:.1f} (f/5 GHz)^2 + {cn[2]:.1f} (f/5 GHz)^4 + {cn[3]:.1f} (5 GHz/f)^2 K "
                      f"(NF reference {tref} K), fit error {np.max(np.abs(nf_fit - nf)):.3f} dB over 2.4-5.9 GHz.\n")
 
 
