@@ -66,3 +66,34 @@ grows (3.28 dB at ff). The filament figures are lower still than the skin-only m
 the filament solution (plus the substrate's eddy loss, which neither carries), then the corner set re-run. Until
 then every figure of the project carries spiral losses that this check says are 2-3.5 times too high in band:
 NF and gain err on the pessimistic side, flatness on the optimistic side.
+
+## The merged design (re-centred for its layout, decaps strapped; `make -C analysis/spiral_peec bound`)
+
+The same comparison on the design as merged in session 5 (default model = the one every gate uses; bound =
+`pi_model.tcl -rmodel yue2`, 0-18 % above the filament R), schematic and extracted RC view at the CI corners:
+
+| row | corner | schematic: default / bound | extracted RC: default / bound |
+|---|---|---|---|
+| flatness_db | tt | 3.310 / 3.509 | 6.670 / 7.407 |
+| flatness_db | ss_rwcs_cwcs_125C_1.08V | 3.222 / 3.975 | 6.126 / 6.709 |
+| flatness_db | ff_rbcs_cbcs_m40C_1.32V | 5.151 / 5.332 | 7.274 / 8.291 |
+| s21_peak_db | tt | 16.819 / 18.596 | 13.985 / 16.105 |
+| s21_peak_db | ss_rwcs_cwcs_125C_1.08V | 13.181 / 14.975 | 9.502 / 11.549 |
+| s21_peak_db | ff_rbcs_cbcs_m40C_1.32V | 19.117 / 20.908 | 16.717 / 18.898 |
+| nf_max_db | tt | 4.307 / 3.582 | 7.841 / 6.993 |
+| nf_max_db | ss_rwcs_cwcs_125C_1.08V | 6.040 / 5.202 | 10.294 / 9.331 |
+| nf_max_db | ff_rbcs_cbcs_m40C_1.32V | 3.265 / 2.652 | 6.295 / 5.529 |
+| s11_max_db | tt | -11.676 / -11.096 | -11.187 / -11.259 |
+| s11_max_db | ss_rwcs_cwcs_125C_1.08V | -10.697 / -10.182 | -10.601 / -10.368 |
+| s11_max_db | ff_rbcs_cbcs_m40C_1.32V | -12.219 / -10.630 | -11.606 / -11.767 |
+| stability_min | tt | 1.117 / 1.045 | 1.104 / 1.006 |
+| stability_min | ss_rwcs_cwcs_125C_1.08V | 1.105 / 1.092 | 1.097 / 1.071 |
+| stability_min | ff_rbcs_cbcs_m40C_1.32V | 1.085 / 0.942 | 1.046 / -0.099 |
+
+**Stability is the row at risk.** With the spiral loss the filament check supports, the extracted view at the
+fast-cold corner has K = -0.10 and mu = 0.94 at 4.73 GHz (in band), where S22 is -0.002 dB: the output network
+(L6, Co, R2) is almost lossless there and the spirals' extra loss in the default model is what holds K above 1
+(1.046 with it). At rc.tt the bound gives 1.006. Gain and NF improve with the bound (S21 peak +2.1 dB, NF -0.8 to
+-1.0 dB after layout), flatness gets worse (+0.6 to +1.0 dB). A signed-off design must hold stability at the
+low-loss end too: damping the output network (R2 smaller, or a series R in the L6 branch) is the next design step
+(issue 14), before the spiral model is replaced.
