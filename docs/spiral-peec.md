@@ -97,3 +97,16 @@ fast-cold corner has K = -0.10 and mu = 0.94 at 4.73 GHz (in band), where S22 is
 -1.0 dB after layout), flatness gets worse (+0.6 to +1.0 dB). A signed-off design must hold stability at the
 low-loss end too: damping the output network (R2 smaller, or a series R in the L6 branch) is the next design step
 (issue 14), before the spiral model is replaced.
+
+What-if on the extracted RC decks (R2's rppd length edited in a copy; not drawn), min(K, mu) / S21 peak:
+
+| R2 (rppd 1 um wide) | rc.tt default | rc.tt bound | rc.ff default | rc.ff bound |
+|---|---|---|---|---|
+| l 3.25 um (drawn) | 1.104 / 13.99 dB | 1.006 / 16.11 dB | 1.046 / 16.72 dB | -0.099 / 18.90 dB |
+| l 2.5 um | 1.131 / 13.89 | 1.030 / 16.00 | 1.074 / 16.61 | 0.369 / 18.79 |
+| l 2.0 um | 1.158 / 13.79 | 1.055 / 15.90 | 1.101 / 16.51 | 0.828 / 18.68 |
+| l 1.5 um | 1.200 / 13.66 | 1.093 / 15.76 | 1.142 / 16.37 | 1.028 / 18.53 |
+
+R2 at about half its value (l 1.5 um) holds K and mu above 1 at the low-loss end for 0.33-0.37 dB of gain; NF,
+S11 and flatness move by less than 0.07 dB. Not adopted in this session (it moves every row a little and the
+full corner set was already running on the drawn value); it is the first step of the next re-centre.
