@@ -51,29 +51,33 @@ for every block, schematic and post-layout alike, is in the one list **`unmet-fi
 started to pass; `make test` ends by printing the whole list with its row count; `make release` (datasheet and a
 version tag name only) refuses while the list holds any row. Every NF is referenced to a 290 K source, and the
 IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/README.md`, `make test-measure`). In short:
-- Schematic (drawn in xschem, `blocks/lna/sch/lna_core.sch`, netlisted by the flow; `docs/lna_core_sch.png`),
-  with the honest spiral model (skin and current-crowding series R, `docs/spirals.md`) and NF at 290 K, at tt:
-  flatness 2.19 dB, peak S21 17.45 dB, NF 3.82 dB (margin 0.18), S11 -10.42 dB, min(K, mu) 1.117, 9.60 mW,
-  IIP3 -5.58 dBm, IP1dB -16.35 dBm. At the slow-hot-low CI extreme NF 5.32 dB, peak S21 14.05 dB and IIP3
-  -10.19 dBm miss; at fast-cold-high flatness 3.002 dB misses and the IIP3 bench's own slope check fails
-  (recorded `unmeasured`). The design was centred on the older, lower-loss spiral model: it needs the
-  re-centre of issue 14. The reference current is a bench input with +-10 % in the corner set (69 corners).
-- Supply: `lna_core` carries its own filter (2 ohm rppd feed and a 230 pF thin-oxide NMOS decap per stage);
-  supply-to-output transfer and the clock spur pass at the CI corners (`docs/supply-study.md`).
-- Layout (`docs/extraction-study.md`): 1959 x 479 um = 0.94 mm2, spirals arranged around their devices
-  (tank nets x1, g3, x3 landed by 97, 85, 54 um), rfin and rfout on opposite edges, supplies on top-metal
-  bands (IR drop worst 7.3 mV against 12 mV), guard rings per device on vss (proved through the kit LVS net),
-  kit DRC clean with the kit antenna rules, kit LVS match. The extraction keeps wire resistance (proved on a
-  test line to 0.00 % of sheet R x squares) and groups fingers back into the schematic's devices. RC view at
-  tt: peak S21 11.77 dB, flatness 10.87 dB, NF 9.74 dB, S11 -9.94 dB, 8.95 mW: the block is not signed off
-  post-layout (device-plate and via-stack capacitance on the tank nodes detunes both resonances). The
-  current-density check fails on the 12 feed-resistor head elements (441 %; judged an extraction artefact
-  of the 40 um rppd heads, not yet proved).
+- **Session 5: the LNA re-centred for its layout** (issue 14; `docs/extraction-study.md`). The layout lost its
+  single-cut and thin-track series R in the signal path (M1 gate 15.1 -> 4.9 ohm, rfin to Cin 9.7 -> 4.8, Co to
+  rfout 13 -> 4.2), and the tanks, input match and stage currents were tuned on the extracted RC view (L4 8.0 ->
+  5.3 nH, L5 8.0 -> 6.2 nH, C3 14 -> 17 um, M1 11 -> 10, M2 5 -> 3, M3/M4 3 -> 4 cells). After layout (RC view,
+  wire R kept), tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V: flatness 6.67 / 6.13 / 7.27 dB (was
+  10.87 / 10.34 / 11.44), peak S21 13.99 / 9.50 / 16.72 dB (was 11.77 / 7.89 / 14.27), NF 7.84 / 10.29 / 6.30 dB
+  (was 9.74 / 12.14 / 8.16), S11 -11.19 / -10.60 / -11.61 dB (passes), min(K, mu) 1.104 / 1.097 / 1.046,
+  9.06 / 7.30 / 11.06 mW. Flatness, S21 and NF still miss after layout: the block is not signed off.
+- The schematic is now centred on capacitance it does not have: at tt flatness 3.31 dB and NF 4.31 dB miss,
+  IIP3 -3.67 dBm and IP1dB -15.41 dBm pass with margin (linearity moved to a larger stage 2); over the 69
+  corners flatness misses almost everywhere, NF at every 125 C and most 27 C corners, S21 at the slow-hot ones,
+  power at 1.32 V and 125 C (up to 13.92 mW with iref +10 %). All listed in `unmet-figures.txt`.
+- **Supply rejection after layout** (new post-layout benches, `make -C blocks/lna/layout lna-pex-nl-ci`: the
+  schematic's supply and spur decks on the extracted core): the 230 pF decaps were fed through 366 um gate bars
+  (about 30 ohm, -8.7 dB transfer, -49.6 dBm spur after layout); with their gates and sources strapped along the
+  device to the bands the extracted view reads -38.81 / -40.10 / -37.54 dB and -72.77 / -78.10 / -67.50 dBm
+  (limits -30 dB, -60 dBm): both pass at the three CI views.
+- Layout: 1912 x 479 um = 0.915 mm2, kit DRC clean with antenna rules, kit LVS match, guard rings per device,
+  IR drop within 12 mV; the current-density check still fails on the feed-resistor heads (judged an extraction
+  artefact of the 40 um rppd heads, not proved) and on one via2 at M3's source (Magic's strap hub, argument only).
 - T/R switch (`blocks/trsw/`): below.
 - Model checks (studies, `make spiral-peec`, `make noise-budget`): a filament (PEEC) solution of every spiral
   winding finds the pi models' in-band series R 1.8-3.5 times too high (Yue's one-sided skin term times the
-  crowding term; `docs/spiral-peec.md`): the project's NF and gain err on the pessimistic side, its flatness on the
-  optimistic side. The NF budget by element (`docs/noise-budget.md`): at 5.9 GHz M1 48 %, the cascode M2 12-15 %,
+  crowding term; `docs/spiral-peec.md`): the project's NF and gain err on the pessimistic side, its flatness and
+  **stability** on the optimistic side: with the spirals at the PEEC bound the extracted view at ff/-40 C has
+  K = -0.10 at 4.73 GHz (S22 -0.002 dB); R2 at about half its value restores K, mu > 1 there for 0.35 dB of gain
+  (what-if, not adopted). The NF budget by element (`docs/noise-budget.md`): at 5.9 GHz M1 48 %, the cascode M2 12-15 %,
   Rf 8-10 %, the spirals together 20-25 % of the added noise.
 
 ## Hand-over views (`make views`, code and notes in `blocks/lna/views/`)
