@@ -132,7 +132,8 @@ test-lna: lna-spirals venv
 # the worst corners of the full run (docs/corners.md) per row, beyond the ci set: the sp bench is seconds a corner
 # and the same with the reference current at its +-10 % tolerance (iref low where gain is low, high where
 # power, flatness, S11 and stability are worst; flow/corners.tcl _iF suffix)
-LNA_WORST := ss_rbcs_cwcs_125C_1.08V ff_rtyp_ctyp_125C_1.32V ff_rwcs_cbcs_m40C_1.32V \
+# (the 69-corner run of 2026-12-16 adds ss_rwcs_cbcs_125C_1.08V: S11 and stability are worst there)
+LNA_WORST := ss_rbcs_cwcs_125C_1.08V ff_rtyp_ctyp_125C_1.32V ff_rwcs_cbcs_m40C_1.32V ss_rwcs_cbcs_125C_1.08V \
   ss_rbcs_cwcs_125C_1.08V_i0.9 ff_rtyp_ctyp_125C_1.32V_i1.1 ff_rwcs_cbcs_m40C_1.32V_i1.1 ff_rbcs_cbcs_m40C_1.32V_i1.1
 test-lna-worst: lna-spirals
 	@echo "== LNA sp bench at the full run's worst corners: $(LNA_WORST)"
