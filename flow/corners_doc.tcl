@@ -135,7 +135,7 @@ if {$nx} { p "- NF at 290 K: sp figure against the \`.noise\` figure (290 K sour
 set np 0; foreach c $corners { if {[info exists val(ip1db_dbm,$c)]} { incr np } }
 set npr [llength [lmap c $corners {expr {[info exists notrun($c/p1db_bench_short)] ? $c : [continue]}}]]
 p "- P1dB: a sweep reached 1 dB of compression at $np of [expr {$nc - $npr}] corners run (a sweep that does not fails its run)."
-if {$nunf} { p "- The sp bench's figures at corners whose sp run did not finish are missing too (listed above)." }
+if {[llength [lmap r $unf {expr {[string match */sp_bench $r] ? $r : [continue]}}]]} { p "- The sp bench's figures at corners whose sp run did not finish are missing too (listed above)." }
 p ""
 # splice into the doc
 set doc [rd $o(-doc)]
