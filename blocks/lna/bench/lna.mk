@@ -3,7 +3,7 @@
 #   corners     every bench's short form at the full corner set (69 corners; writes docs/corners.md's results)
 #   mc          30-run fixed-seed Monte Carlo of the sp bench, docs/mc.md
 #   test-lna    CI: short forms at tt and the two ci extremes, scikit-rf check, 10-run MC, checker
-#   test-lna-worst   CI: sp bench at the worst corners the 57-corner run found (S21, power, flatness)
+#   test-lna-worst   CI: sp bench at the worst corners the full run found (S21, NF, power, flatness, S11, stability)
 #   test-lna-faults  CI: planted schematic faults (M1 width halved, Rf opened) must be caught
 LNAB   := blocks/lna/bench
 LNAO   := $(BUILD)/lna
