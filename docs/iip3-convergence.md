@@ -36,8 +36,10 @@ Reading:
   passes its slope errs on the safe side of a >= limit. A corner whose slope passes at 1e-7 but sits near the
   edge (ff_rbcs_cbcs_m40C_1.32V_i0.9: 2.87) may read up to about 0.2 dB low; tightening the trigger to
   3 +- 0.1 would send such corners to the retry too (not done: it adds run time; left as an option).
-- Run time (shared machine, load 11-15 on 8 cores, 3 runs in parallel): 300-450 s for a corner at 1e-7, 950-1000 s
-  for a corner that retries (1e-7 then 1e-8).
+- Run time (shared machine, load 11-15 on 8 cores, 3 runs in parallel): 300-450 s for a corner at 1e-7, 950-1060 s
+  for a corner that retries (1e-7 then 1e-8). CI (`taskset -c 0,1 make test-lna`, 2 cores, load about 10):
+  777 s wall in all, exit 0; the two-tone run took 155 s at tt and at ss_rwcs_cwcs_125C_1.08V and 579 s at
+  ff_rbcs_cbcs_m40C_1.32V, which retries: the retry adds about 7 min to the CI's longest job.
 - Known answers (`make test-measure`): the cubic still reads 4.926 dBm against 5.000 on paper (slope 2.98, no
   retry); the N + 1 window still fails after its retry (slope 1.47 at 1e-7 and at 1e-8); a first pass planted
   with N + 1 samples (`tests/cases/iip3_cubic_retry.spice`) is replaced by the retry's figure, 4.927 dBm with
