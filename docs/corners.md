@@ -39,7 +39,7 @@ results below and in `unmet-figures.txt`.
 ## Reading of the run of 2026-12-16 (session 5; typed by hand, dated: re-read it against the section below after a re-run)
 
 - **The run is not complete: 205 of 207 runs.** The two-tone runs at ff_rwcs_cbcs_m40C_1.32V_i0.9 and _i1.1 were
-  stopped at 20:01 UTC for the session's deadline: at load 10-15 on the shared 8-core machine a two-tone run took
+  stopped at 20:00 UTC for the session's deadline: at load 10-15 on the shared 8-core machine a two-tone run took
   3-7 min at reltol 1e-7 and 10-18 min where it retried at 1e-8, about 3 h for the 69 corners on 3 jobs (the run
   was restarted once with `-resume -first` to run the slow corners, where the misses are, before the fast ones).
   The checker reports iip3_dbm MISSING at those two corners, so `make corners` fails until they have run:
