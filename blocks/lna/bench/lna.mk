@@ -3,7 +3,7 @@
 #   corners     every bench's short form at the full corner set (69 corners; writes docs/corners.md's results)
 #   mc          30-run fixed-seed Monte Carlo of the sp bench, docs/mc.md
 #   test-lna    CI: short forms at tt and the two ci extremes, scikit-rf check, 10-run MC, checker
-#   test-lna-worst   CI: sp bench at the worst corners the 57-corner run found (S21, power, flatness)
+#   test-lna-worst   CI: sp bench at the worst corners the full run found (S21, NF, power, flatness, S11, stability)
 #   test-lna-faults  CI: planted schematic faults (M1 width halved, Rf opened) must be caught
 LNAB   := blocks/lna/bench
 LNAO   := $(BUILD)/lna
@@ -133,7 +133,8 @@ test-lna: lna-spirals venv
 # the worst corners of the full run (docs/corners.md) per row, beyond the ci set: the sp bench is seconds a corner
 # and the same with the reference current at its +-10 % tolerance (iref low where gain is low, high where
 # power, flatness, S11 and stability are worst; flow/corners.tcl _iF suffix)
-LNA_WORST := ss_rbcs_cwcs_125C_1.08V ff_rtyp_ctyp_125C_1.32V ff_rwcs_cbcs_m40C_1.32V \
+# (the 69-corner run of 2026-12-16 adds ss_rwcs_cbcs_125C_1.08V: S11 and stability are worst there)
+LNA_WORST := ss_rbcs_cwcs_125C_1.08V ff_rtyp_ctyp_125C_1.32V ff_rwcs_cbcs_m40C_1.32V ss_rwcs_cbcs_125C_1.08V \
   ss_rbcs_cwcs_125C_1.08V_i0.9 ff_rtyp_ctyp_125C_1.32V_i1.1 ff_rwcs_cbcs_m40C_1.32V_i1.1 ff_rbcs_cbcs_m40C_1.32V_i1.1
 test-lna-worst: lna-spirals
 	@echo "== LNA sp bench at the full run's worst corners: $(LNA_WORST)"
