@@ -114,14 +114,16 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 
-- `make corners`: 57 corners x 3 short benches = 171 ngspice runs in 106 min wall on 3 jobs with the machine
-  at load 9-10 (the two-tone IIP3 at reltol 1e-7 took 4-7 min a run there, 2.5-3 min with 2 runs sharing a
-  quieter machine; the sp runs about 1 s).
+- `make corners` (session 5, merged re-centred design): 69 corners x 3 short benches = 207 runs; the sp bench at
+  69 corners in 11 s, P1dB in about 40 min on 3 jobs, the two-tone IIP3 about 75 min on 6-8 jobs while other jobs
+  shared the machine (3-7 min a run at reltol 1e-7, 10-18 min where the 1e-8 retry runs). Session 4: 57 corners in
+  106 min on 3 jobs.
 - `make mc`: 30 sp-bench runs in 9.2 s on 1 job.
 - `make lna-typ` (full sp, two-tone IIP3 and P1dB at tt): 10 min 14 s on 3 jobs.
-- `make test` (`bash .ci/run`, CI=true) on a fresh clone of session 4's final main, 8 otherwise idle cores:
-  19 min 17 s, exit 0, ending with the 111 rows of `unmet-figures.txt`. Session 3 measured 13 min 18 s on 2 cores
-  before the T/R switch, post-layout rows and views were added; not re-measured on 2 cores this session.
+- `make test` (`bash .ci/run`, CI=true) on a fresh clone of session 5's final main, 8 otherwise idle cores:
+  26 min 18 s (user 40 min 56 s), exit 0, ending with the 160 rows of `unmet-figures.txt`. `test-lna` alone took
+  777 s on 2 cores (`taskset -c 0,1`; the retry makes the ff_rbcs two-tone run 579 s against 155 s), `test-layout`
+  9-10 min on 2 jobs with the post-layout supply benches (3.0 min of it). Not re-measured whole on 2 cores.
 - Post-layout sp bench, RC view at tt, one core (`make -C blocks/lna/layout lna-pex-speed`, one run):
   each extracted finger its own device 107.5 s; fingers grouped (full network, CI form) 1.0 s; grouped and
   reduced 0.8 s (full/reduced 1.25; rows within 0.011 dB).
