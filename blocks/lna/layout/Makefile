@@ -139,7 +139,7 @@ lna-pex-nl-ci:
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_CI)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
 
 # make (not CI): all four rows at tt and the ci extremes, with the schematic and the n view beside them
-# (61 min on 2 jobs, 3 would do it in about 45); the known answer at tt and at the slow extreme on all four rows, at the fast
+# (36 min on 3 jobs, measured on a shared machine); the known answer at tt and at the slow extreme on all four rows, at the fast
 # extreme on the three rows the schematic measures there (its IIP3 bench's slope check fails at
 # ff_rbcs_cbcs_m40C_1.32V: unmeasured in unmet-figures.txt)
 lna-pex-nl:

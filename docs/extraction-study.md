@@ -294,7 +294,7 @@ IP1dB -12.0595 / -12.0603, two-tone at -40 dBm -0.0047 / -0.0017 (both fail the 
 
 **Run times** (one core each, on the shared machine at a load of about 16 on 8 cores; s): two-tone 324 (pre) / 306 (n) /
 1322 (rc, Kron; 2257 on the full network); P1dB 47 / 37 / 401 (721 full); spur 46 / 45 / 56; supply
-1 / 1 / 3 (15 full). The whole `lna-pex-nl` run (36 runs: 4 decks x 3 corners x pre, n, rc) took 61 min on 2 jobs. The
+1 / 1 / 3 (15 full). The whole `lna-pex-nl` run (36 runs: 4 decks x 3 corners x pre, n, rc) took 61 min on 2 jobs, and 36 min on 3 jobs through `make -C blocks/lna/layout lna-pex-nl` (a second run: every figure equal to 1e-4 dB, every check of the target passed). The
 two-tone and P1dB runs on the RC core do not fit the 8 min CI budget even at rc.tt alone (22 + 7 min on
 one core): CI (`lna-pex-nl-ci`) holds the supply transfer and clock spur at rc.tt and both CI extremes, the
 known answer at tt, the Kron check with its plant (a wrong star-mesh moves the supply figure by +0.026 dB: fails the 0.01 dB limit) and the include plant: 3.0 min on 2 jobs in a `make test-layout` run (48 s known answer, 112 s rc at three corners, 8 + 2 + 2 s checks and plants, plus writing the cores; the whole `test-layout` took 9 min 53 s); IIP3 and IP1dB after layout are held by `make` (`lna-pex-nl`).
