@@ -24,6 +24,15 @@ the re-centre (d31f1b4).
 | IIP3 (>= -10 dBm), short bench | -3.67 (-5.58) | -7.43 (-10.19: miss) | unmeasured (slope check) | not measured | not measured | not measured |
 | IP1dB (>= -20 dBm), short bench | -15.41 (-16.35) | -17.47 (-19.71) | -14.00 (-15.32) | not measured | not measured | not measured |
 
+After the merge with the decap straps (session 5, the post-layout supply rows; docs/extraction-study.md) the RC
+view reads, tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V: flatness 6.67 / 6.13 / 7.27 dB, peak S21
+13.99 / 9.50 / 16.72 dB, NF 7.84 / 10.29 / 6.30 dB, S11 -11.19 / -10.60 / -11.61 dB, min(K, mu) 1.104 / 1.097 /
+1.046 (the rails are a better AC ground now: +0.3 to 0.45 dB of gain, less stability margin), supply transfer
+-38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm. With the spirals' R at the filament bound
+(docs/spiral-peec.md) min(K, mu) at RC ff falls to -0.10 (4.73 GHz): R2 about halved is the fix studied there.
+The 69-corner schematic run of the merged design is in docs/corners.md (IIP3 valid at 62 corners, all pass;
+IP1dB passes at all 69).
+
 10-run MC of the schematic: flatness 2.91-4.28 dB (6 of 10 miss), NF 4.25-4.49 dB (all miss), S21 >= 16.02 dB,
 S11 <= -11.35 dB. At the LNA_WORST corners power reaches 12.94 mW (ff_rtyp_ctyp_125C_1.32V) and 13.92 mW with
 iref +10 % (stage-2 current +33 %). Every miss is in `../../unmet-figures.txt`.
