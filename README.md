@@ -124,7 +124,7 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
   26 min 18 s (user 40 min 56 s), exit 0, ending with the 160 rows of `unmet-figures.txt`. `test-lna` alone took
   777 s on 2 cores (`taskset -c 0,1`; the retry makes the ff_rbcs two-tone run 579 s against 155 s), `test-layout`
   9-10 min on 2 jobs with the post-layout supply benches (3.0 min of it). The whole `make test` pinned to 2 cores
-  (`taskset -c 0,1`, fresh clone of a9d3986): 28 min 1 s, exit 0.
+  (`taskset -c 0,1`, fresh clone of 162136e): 28 min 1 s, exit 0.
 - Post-layout sp bench, RC view at tt, one core (`make -C blocks/lna/layout lna-pex-speed`, one run):
   each extracted finger its own device 107.5 s; fingers grouped (full network, CI form) 1.0 s; grouped and
   reduced 0.8 s (full/reduced 1.25; rows within 0.011 dB).
