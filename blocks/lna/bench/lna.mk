@@ -33,11 +33,11 @@ lna-sch: $(LNA_NET)
 
 # the schematic's checks: connectivity, simulation view == LVS view, and device-for-device equality with
 # the intended design's netlist (tests/cases/lna_core_ref_$(SCH_REF).spice, the drawn schematic's netlist at
-# git $(SCH_REF), the issue-14 re-centre for the layout; before it, lna_core_ref_b73c5b6.spice, the last
+# the issue-20 change (Cin and Co as the MIM tiles the layout draws), after the issue-14 re-centre (git 5bfbdcd); before it, lna_core_ref_b73c5b6.spice, the last
 # hand-kept netlist; kept as a test case so a shallow clone runs it; a deliberate design change replaces it
 # with the new intended netlist);
 # planted: M1 m=99 must differ, a deleted wire must fail connectivity
-SCH_REF := 5bfbdcd
+SCH_REF := i20
 test-sch: lna-sch
 	@echo "== schematic: netlisted views, connectivity, equality with tests/cases/lna_core_ref_$(SCH_REF).spice"
 	cp tests/cases/lna_core_ref_$(SCH_REF).spice $(LNAO)/sch/ref_$(SCH_REF).spice

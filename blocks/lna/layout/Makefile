@@ -3,8 +3,8 @@
 #   make -C blocks/lna/layout test      test cell DRC (with antenna)/LVS/guard clean + planted faults, wire-R
 #                                       test structure (rwire), IR-drop/current-density structure (irtest)
 #   make -C blocks/lna/layout testcell  test cell only
-#   make -C blocks/lna/layout lna       the LNA top cell: generate, DRC with antenna, LVS, guard ring (Magic
-#                                       ring + its net in the kit LVS)
+#   make -C blocks/lna/layout lna       the LNA top cell: generate, DRC with antenna, LVS against the drawn
+#                                       schematic's xschem LVS netlist, guard ring (Magic ring + its net in the kit LVS)
 #   make -C blocks/lna/layout lna-ci    LNA sign-off for CI: lna + planted LNA faults + lna-pex + lna-ir
 #   make -C blocks/lna/layout lna-pex   extraction (wire R kept), post-layout rows at rc.tt/ci extremes/r.tt
 #                                       (sp rows; supply transfer and clock spur: lna-pex-nl-ci)
@@ -19,7 +19,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
+.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
 test: testcell fault-short fault-spacing fault-guard rwire irtest
 	@echo "layout tests: all passed"
 
@@ -55,6 +55,10 @@ lna-fault-ringnet:
 # runs them in every sign-off) must fail on Ant.b
 lna-fault-ant:
 	$(EXPECT) fail 'DRC lna_core: FAIL .*Ant\.b_TopMetal2' -- $(B) -cell lna_core -name lna_fault_noant -fault noant -lvs 0 $(OV)
+# Cin's 16 tiles drawn at 0.8 of their side (issue 20): the generator's own drawn CDL follows the error, so
+# only the kit LVS against the drawn schematic's netlist (build.tcl's LVS reference) can catch it
+lna-fault-capshrink:
+	$(EXPECT) fail 'LVS lna_core: FAIL' -- $(B) -cell lna_core -name lna_fault_capshrink -fault capshrink -drc 0 $(OV)
 # a metal4 stub of another net 0.15 um from a riser -> the generator's metal4 spacing check must stop the build
 lna-fault-m4gap:
 	$(EXPECT) fail 'generator FAILED: lna_core: ERROR metal4 gap 0.150' -- $(B) -cell lna_core -name lna_fault_m4gap -fault m4gap -drc 0 -lvs 0 $(OV)
@@ -66,7 +70,7 @@ lna-fault-dcross:
 
 # CI sign-off of the LNA (about 2 min on 2 cores): kit DRC (with antenna) clean + kit LVS match + guard
 # ring, the planted LNA faults, the post-layout rows, IR drop and current density
-lna-ci: lna lna-fault-short lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross
+lna-ci: lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross
 	$(MAKE) lna-pex
 	$(MAKE) lna-ir
 	@echo "LNA layout sign-off: all passed"

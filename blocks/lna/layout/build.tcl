@@ -3,8 +3,11 @@
 # usage: tclsh blocks/lna/layout/build.tcl -cell testcell|lna_core [-out build/layout]
 #          [-name NAME] [-fault none|short|spacing|noguard] [-drc 1] [-lvs 1] [-guard 0]
 # Steps: spirals (blocks/spiral/spiral.tcl, sizes from blocks/lna/bench/gen_spirals.tcl via
-# blocks/spiral/pi_model.tcl) -> Magic generator (CELL.tcl) -> flow/gds_patch.tcl -> CDL ->
+# blocks/spiral/pi_model.tcl) -> Magic generator (CELL.tcl) -> flow/gds_patch.tcl ->
 # flow/run_drc.tcl, flow/run_lvs.tcl (and check_guard.tcl with -guard 1).
+# LVS reference: for lna_core the xschem LVS netlist of the drawn schematic (build/lna/sch/lna_core_lvs.spice,
+# blocks/lna/sch/netlist.tcl), never a netlist the generator derives from what it draws (issue 20: such a
+# netlist cannot catch an error of the generator); for the test cell its own CDL (a test structure).
 # Everything is written to OUT/NAME/. Exit 0 only when every requested check passes.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../../..]
@@ -24,7 +27,7 @@ set t0 [clock seconds]
 set fh [open $root/blocks/lna/bench/gen_spirals.tcl]; set gs [read $fh]; close $fh
 regexp {set SPIRALS \{(.*?)\n\}} $gs -> SP
 # -spiral_override {{name nr w s L_nH} ...}: a spiral the generator cannot draw at the designer's
-# values is replaced (the CDL then follows the override: reported, never silent)
+# values is replaced (reported, never silent; the LVS against the schematic then fails: a debugging aid only)
 foreach ov $o(-spiral_override) {
     set i [lsearch -index 0 $SP [lindex $ov 0]]
     if {$i < 0} { puts "build: override for unknown spiral [lindex $ov 0]"; exit 2 }
@@ -57,6 +60,7 @@ proc spiral {name} {
     puts "build: no spiral $name in gen_spirals.tcl"; exit 1
 }
 set spirals {}
+set lvsref ""
 if {$o(-cell) eq "testcell"} {
     lassign [spiral sp_l2] n nr w sp d din
     lappend spirals $n
@@ -68,6 +72,7 @@ if {$o(-cell) eq "testcell"} {
     if {[catch {exec tclsh $root/blocks/lna/sch/netlist.tcl 2>@1} m]} { puts "build: $m"; exit 1 }
     set env(LAYOUT_ARGS) [list -outdir $od -spdir $od/spiral -fault $o(-fault) \
         -sch $root/build/lna/sch/lna_core.spice -spinfo [array get spinfo]]
+    set lvsref $root/build/lna/sch/lna_core_lvs.spice
 }
 # Magic generator
 catch {exec magic -dnull -noconsole -rcfile $rc $here/$o(-cell).tcl < /dev/null > $od/magic.log 2>@1}
@@ -93,7 +98,9 @@ if {$o(-drc)} {
     puts $m; if {$r} { set ok 0 }
 }
 if {$o(-lvs)} {
-    set r [catch {exec tclsh $root/flow/run_lvs.tcl $od/$top.gds $od/$top.cdl $top $od/lvs} m]
+    if {$lvsref eq ""} { set lvsref $od/$top.cdl }
+    puts "build $o(-name): LVS reference [file tail $lvsref]"
+    set r [catch {exec tclsh $root/flow/run_lvs.tcl $od/$top.gds $lvsref $top $od/lvs} m]
     puts $m; if {$r} { set ok 0 }
 }
 if {$o(-guard)} {

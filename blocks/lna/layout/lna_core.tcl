@@ -16,7 +16,9 @@
 # channel's left end and carry the port labels on metal3 (port order = subckt order).
 # Large MIM caps (side > 30 um, the generator's limit) are k x k tiles of side w/k, joined by
 # metal5 (bottom) and metal6 (top) bars; the CDL lists the tiles as parallel devices.
-# Writes DIR/lna_core.mag, DIR/lna_core_magic.gds, DIR/lna_core.cdl.
+# Writes DIR/lna_core.mag, DIR/lna_core_magic.gds, DIR/lna_core_drawn.cdl (what this generator drew, one line
+# a drawn device: a diagnostic only; the sign-off LVS holds the layout against the xschem schematic's own LVS
+# netlist, build.tcl, issue 20).
 set here [file dirname [file normalize [info script]]]
 source $here/lib.tcl
 array set P {-outdir . -spdir . -sch "" -spinfo {} -fault none}
@@ -312,6 +314,12 @@ foreach d $order {
             set k 1
             while {$w/$k > 30.0 || $l/$k > 30.0 || abs(round($w/$k/0.01)*0.01 - $w/$k) > 1e-9} { incr k; if {$k > 10} { error "cap $name: no tiling" } }
             set tw [expr {$w/$k}]; set tl [expr {$l/$k}]
+            # planted fault capshrink (issue 20): Cin's tiles drawn at 0.8 of their side (36 % less area); the
+            # drawn CDL follows, so only the LVS against the schematic can catch it
+            if {$P(-fault) eq "capshrink" && $name eq "Cin"} {
+                set tw [expr {round($tw*0.8/0.01)*0.01}]; set tl [expr {round($tl*0.8/0.01)*0.01}]
+                puts "lna_core: planted fault capshrink: Cin tiles $tw x $tl um"
+            }
             set m [expr {[dict exists $pars m] ? [dict get $pars m] : 1}]
             # many tiles (supply decaps): a 2-D array in the decap block under the device row
             if {$k*$k*$m > $decap_min} {
@@ -1193,8 +1201,8 @@ gds write ${top}_magic
 set fh [open $top.pexpins w]
 foreach p $pexpins { puts $fh [join $p { }] }
 close $fh
-set fh [open $top.cdl w]
-puts $fh "* lna_core: schematic view for the kit LVS, written by blocks/lna/layout/lna_core.tcl from $P(-sch)"
+set fh [open ${top}_drawn.cdl w]
+puts $fh "* lna_core: the devices as drawn, written by blocks/lna/layout/lna_core.tcl from $P(-sch) (diagnostic; not the LVS reference)"
 puts $fh "* (instance multipliers expanded, MIM caps over 30 um as parallel tiles, spirals as the kit inductor)"
 puts $fh ".SUBCKT $top [join $ports { }]"
 foreach c $cdl { puts $fh $c }

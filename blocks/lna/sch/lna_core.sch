@@ -200,7 +200,7 @@ C {iopin.sym} 0 0 0 1 {name=p8 lab=rfin}
 C {sg13g2_pr/inductor.sym} 60 60 0 0 {name=Lsh device="tcleval([lindex \\"sp_lsh inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=112.92e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
 C {gnd.sym} 60 90 0 0 {name=l9 lab=vss global=false}
 C {gnd.sym} 90 90 0 0 {name=l10 lab=vss global=false}
-C {sg13g2_pr/cap_cmim.sym} 120 0 3 0 {name=Cin model=cap_cmim w=96e-6 l=96e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 120 0 3 0 {name=Cin model=cap_cmim w=24e-6 l=24e-6 m=16 spiceprefix=X}
 C {sg13g2_pr/inductor.sym} 220 0 3 1 {name=L1 device="tcleval([lindex \\"sp_l1 inductor\\" $lvs_netlist])" w=8e-6 s=2.1e-6 d=56.18e-6 nr_r=2 m=1 spiceprefix=X value=spiral}
 C {lab_wire.sym} 170 0 0 0 {name=l11 sig_type=std_logic lab=g1a}
 C {gnd.sym} 250 30 0 0 {name=l12 lab=vss global=false}
@@ -249,7 +249,7 @@ C {sg13g2_pr/inductor.sym} 1240 -260 0 0 {name=L6 device="tcleval([lindex \\"sp_
 C {vdd.sym} 1240 -290 0 0 {name=l37 lab=vdd2 global=false}
 C {gnd.sym} 1270 -230 0 0 {name=l38 lab=vss global=false}
 C {lab_wire.sym} 1190 -190 0 0 {name=l39 sig_type=std_logic lab=x3}
-C {sg13g2_pr/cap_cmim.sym} 1320 -190 3 0 {name=Co model=cap_cmim w=31e-6 l=31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 -190 3 0 {name=Co model=cap_cmim w=15.5e-6 l=15.5e-6 m=4 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1420 -130 0 0 {name=R2 w=1e-6 l=3.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=910}
 C {gnd.sym} 1420 -100 0 0 {name=l40 lab=vss global=false}
 C {iopin.sym} 1480 -190 0 0 {name=p41 lab=rfout}

@@ -1,4 +1,6 @@
-* Reference for make test-sch: the netlist of the drawn schematic at git 5bfbdcd (issue 14 re-centre: the
+* Reference for make test-sch: the netlist of the drawn schematic after issue 20 (Cin drawn as the 16 parallel
+* 24 um MIM tiles and Co as the 4 of 15.5 um that the layout has, so the kit LVS holds the layout against this
+* schematic; same area, perimeter +0.3 %), before that at git 5bfbdcd (issue 14 re-centre: the
 * design centred on its extracted RC view; replaces lna_core_ref_b73c5b6.spice, the last hand-kept netlist,
 * which holds the values before the re-centre). A deliberate design change replaces this file again.
 * Values changed at 5bfbdcd: L4/L5/L2/Lsh/L1 outer diameters (d = inner diameter here), C3 17 um, Cf 8.5 um,
@@ -10,7 +12,7 @@ XCd1 vss vdd1 vss vss sg13_lv_nmos w=2720u l=5u ng=68 m=1
 XRfd2 vdd vdd2 vss rppd w=40e-6 l=1e-6 m=4 b=0
 XCd2 vss vdd2 vss vss sg13_lv_nmos w=2720u l=5u ng=68 m=1
 XLsh rfin vss vss sp_lsh w=6e-6 s=2.1e-6 d=112.92e-6 nr_r=5 m=1
-XCin rfin g1a cap_cmim w=96e-6 l=96e-6 m=1
+XCin rfin g1a cap_cmim w=24e-6 l=24e-6 m=16
 XL1 g1a g1 vss sp_l1 w=8e-6 s=2.1e-6 d=56.18e-6 nr_r=2 m=1
 XM1 n1 g1 s1 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=10 rfmode=1
 XRb1 vb1 g1 vss rppd w=1e-6 l=20e-6 m=1 b=0
@@ -30,7 +32,7 @@ XCb2 vb2 vss cap_cmim w=30e-6 l=30e-6 m=1
 XRb2 vb2x vb2 vss rppd w=1e-6 l=10e-6 m=1 b=0
 XM4 x3 vcas n3 vss sg13_lv_nmos w=20u l=0.13u ng=5 m=4 rfmode=1
 XL6 vdd2 x3 vss sp_l6 w=8e-6 s=2.1e-6 d=198.48e-6 nr_r=3 m=1
-XCo x3 rfout cap_cmim w=31e-6 l=31e-6 m=1
+XCo x3 rfout cap_cmim w=15.5e-6 l=15.5e-6 m=4
 XR2 rfout vss vss rppd w=1e-6 l=3.25e-6 m=1 b=0
 XRcas vdd1 vcas vss rppd w=1e-6 l=8e-6 m=1 b=0
 XCcas vcas vss cap_cmim w=30e-6 l=30e-6 m=1
