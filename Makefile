@@ -139,11 +139,33 @@ test-unmet:
 	@tclsh flow/expect.tcl pass 'release gate: unmet_empty.txt is empty' -- $(MAKE) -s --no-print-directory release-gate UNMET=tests/cases/unmet_empty.txt
 	@tclsh flow/expect.tcl fail 'is a row of no blocks' -- tclsh flow/unmet.tcl check tests/cases/unmet_bad_row.txt
 
+# the cases the independent checkers put under ../shared/cases/ (each README there says what to run and what
+# must come out); make test runs every one of them
+SHARED_CASES := ../shared/cases
+.PHONY: test-shared-cases test-case-lvs-schematic
+test-shared-cases: test-case-lvs-schematic test-views-committed
+	@for c in $(SHARED_CASES)/*/; do n=$$(basename $$c); case " c-lvs-schematic c-views-committed " in *" $$n "*) ;; \
+	  *) echo "test-shared-cases: $$c has no target here: add it"; exit 1;; esac; done
+	@echo "shared cases: c-lvs-schematic, c-views-committed passed"
+# c-lvs-schematic (issue 20): the kit LVS of the built LNA layout against the drawn schematic's own xschem LVS
+# netlist must match; planted: the layout with Cin's tiles at 0.8 side (lna-fault-capshrink) and the schematic
+# netlist with Cin as the one 96 um cap it had at ca542cf must both fail
+LVSCASE := build/cases/c-lvs-schematic
+test-case-lvs-schematic: lna-sch
+	@test -f $(SHARED_CASES)/c-lvs-schematic/README.md || { echo "test-case-lvs-schematic: no $(SHARED_CASES)/c-lvs-schematic"; exit 1; }
+	@[ -f $(BUILD)/layout/lna_core/lna_core.gds ] || $(MAKE) layout
+	@[ -f $(BUILD)/layout/lna_fault_capshrink/lna_core.gds ] || $(MAKE) -C blocks/lna/layout lna-fault-capshrink
+	@mkdir -p $(LVSCASE)
+	sed 's/^CCin rfin g1a cap_cmim .*$$/CCin rfin g1a cap_cmim w=96e-6 l=96e-6 m=1/' $(BUILD)/lna/sch/lna_core_lvs.spice > $(LVSCASE)/sch_cin96.spice
+	tclsh flow/expect.tcl pass 'LVS lna_core: MATCH' -- tclsh flow/run_lvs.tcl $(BUILD)/layout/lna_core/lna_core.gds $(BUILD)/lna/sch/lna_core_lvs.spice lna_core $(LVSCASE)/run
+	tclsh flow/expect.tcl fail 'LVS lna_core: FAIL' -- tclsh flow/run_lvs.tcl $(BUILD)/layout/lna_fault_capshrink/lna_core.gds $(BUILD)/lna/sch/lna_core_lvs.spice lna_core $(LVSCASE)/capshrink
+	tclsh flow/expect.tcl fail 'LVS lna_core: FAIL' -- tclsh flow/run_lvs.tcl $(BUILD)/layout/lna_core/lna_core.gds $(LVSCASE)/sch_cin96.spice lna_core $(LVSCASE)/cin96
+
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk
 include tests/measure.mk
 
-test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-faults test-supply test-views test-trsw
+test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-faults test-supply test-views test-trsw test-shared-cases
 	@echo "make test: all tests passed"
 	@tclsh flow/unmet.tcl print $(UNMET)

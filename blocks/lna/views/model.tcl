@@ -1,20 +1,21 @@
 #!/usr/bin/env tclsh
 # Behavioural model view of lna_core (issue 15): fit, compile, run through the transistor benches, check.
 # usage: tclsh blocks/lna/views/model.tcl -out DIR -ref-sp DIR -ref-nl RESULTS -nl-decks {DECK...} -time-ref LOG
-#                                          ?-plant DB -refs DIR? ?-title T?
+#                                          ?-plant DB -refs DIR? ?-title T? ?-va FILE?
 #   -ref-sp   run folder of the transistor sp bench at typical (gain 0, bias on) of this make
 #   -ref-nl   results with the transistor iip3_dbm and ip1db_dbm rows (corner tt) of this make
 #   -nl-decks the same two-tone and P1dB decks that produced them (the model runs these)
 #   -time-ref runner.log of the transistor two-tone run (simulation time ratio)
 #   -plant DB a deliberately mis-fitted model (on-state S21 +DB): only the sp comparison runs; reuses the
 #             transistor runs of -refs DIR; the check must then fail
+#   -va FILE  no fit: hold this model (the committed docs/views/lna_core_beh.va, issue 22) against the benches
 # Steps: transistor sp at gain=1 and bias off, op bench (seconds); fit_model.py -> DIR/lna_core_beh.va;
 # openvaf -> .osdi; the model through sp_bench (gain 0 and 1), op_bench and the nonlinear decks, all by
 # flow/corners.tcl -sub with blocks/lna/views/lna_core_beh.inc in place of the core netlist that
 # blocks/lna/bench/lna_tb.inc includes; check_model.py -> DIR/model-check.md. Exit 1 on a failed check.
 set repo [file normalize [file join [file dirname [info script]] .. .. ..]]
 cd $repo
-array set P {-out "" -ref-sp "" -ref-nl "" -nl-decks {} -time-ref "" -plant 0 -refs "" -title ""}
+array set P {-out "" -ref-sp "" -ref-nl "" -nl-decks {} -time-ref "" -plant 0 -refs "" -title "" -va ""}
 array set P $argv
 set out [file normalize $P(-out)]
 set env(PDK) ihp-sg13g2
@@ -61,7 +62,13 @@ set fh [open $P(-ref-nl)]; set o [open $nl w]
 while {[gets $fh l] >= 0} { if {[lindex $l 1] eq "tt"} { puts $o $l } }
 close $fh; close $o
 lset fit [lsearch $fit --nl]+1 $nl
-run {*}$fit
+if {$P(-va) eq ""} {
+    run {*}$fit
+} else {
+    if {![file readable $P(-va)]} { puts stderr "model.tcl: cannot read -va $P(-va)"; exit 2 }
+    file copy -force $P(-va) $va
+    puts "model.tcl: no fit: holding [file normalize $P(-va)] against the benches"
+}
 run sh -c "cd $out && openvaf lna_core_beh.va -o lna_core_beh.osdi > openvaf.log 2>&1"
 set msub [list $core $V/lna_core_beh.inc @OSDI@ $out/lna_core_beh.osdi]
 corners $out/mod_sp [concat $msub $drop] $B/sp_bench.spice

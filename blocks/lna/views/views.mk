@@ -75,3 +75,39 @@ views-fom: views-s2p
 views-ds: views-lef views-model views-s2p views-plots
 	tclsh $(VIEWS)/ds_section.tcl -lef $(VO)/lef/lna_core.lef -op $(VO)/model/ref_op/results.txt -area "$$(cat $(VO)/area.txt)" \
 	  -model $(VO)/model/model-check.md -touch $(VO)/touchstone/README.md -out $(VO)/datasheet-views.md
+
+# The hand-over files in docs/ against this commit (issue 22; the case ../shared/cases/c-views-committed): the
+# committed LEF read back against the built GDS; the committed Verilog-A model (no refit) held against test-lna's
+# tt benches at the README's tolerances; the committed Touchstone against the sp bench at tt (|Sij| 0.1 dB in band);
+# the committed datasheet: no stale banner, the design fingerprint of this commit (flow/design_hash.tcl), its unmet
+# section equal to the one list, every figure a CI bench reproduces equal to it (flow/check_datasheet.tcl).
+# Each must fail on the files of git ca542cf (tests/cases/views_ca542cf/, the issue's case) and on a planted change.
+# When this fails after a design change: `make` (the whole build) regenerates docs/ and the datasheet.
+VC    := $(VO)/committed
+STALE := tests/cases/views_ca542cf
+DSHOLD := \
+  -hold '{^Schematic at typical} {flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min} all {$(LNAO)/ci/results.txt}' \
+  -hold '{^Schematic at tt and the two CI extremes} all all {$(LNAO)/ci/results.txt}' \
+  -hold '{^Supply rows at typical} supply_transfer_db all {$(BUILD)/supply/ci/results.txt}' \
+  -hold '{^Supply rows at tt and the two CI extremes} all all {$(BUILD)/supply/ci/results.txt}' \
+  -hold '{^After layout: pre-layout} all all {$(BUILD)/lna/results/pex_tt.txt $(BUILD)/lna/results/pex_ci.txt}' \
+  -hold '{^After layout: IIP3} {supply_transfer_db clock_spur_dbm} all {$(BUILD)/lna/results/pexnl_ci.txt $(BUILD)/lna/results/pexnl_kn.txt}' \
+  -hold '{^Core area} all all {$(BUILD)/datasheet/area.txt}'
+DSCHK = tclsh flow/check_datasheet.tcl -unmet $(UNMET) -hash $$(tclsh flow/design_hash.tcl | cut -d' ' -f2) $(DSHOLD)
+.PHONY: test-views-committed
+test-views-committed: test-lna venv lna-sch lna-spirals trsw-netlist
+	@echo "== views: the committed hand-over files (docs/views/, docs/lna_core_tt.s2p, docs/datasheet.md) against this commit"
+	@[ -f $(LAYD)/lna_core.gds ] || $(MAKE) -C blocks/lna/layout lna
+	$(EXPECT) pass 'check_lef: PASS' -- $(KPY) $(VIEWS)/check_lef.py docs/views/lna_core.lef $(LAYD)/lna_core.gds lna_core
+	$(EXPECT) fail 'check_lef: FAIL' -- $(KPY) $(VIEWS)/check_lef.py $(STALE)/lna_core.lef $(LAYD)/lna_core.gds lna_core
+	$(EXPECT) pass 'check_s2p: PASS' -- tclsh $(VIEWS)/check_s2p.tcl docs/lna_core_tt.s2p $(LNAO)/ci/tt/sp_bench/lna_full.s2p
+	$(EXPECT) fail 'check_s2p: FAIL' -- tclsh $(VIEWS)/check_s2p.tcl $(STALE)/lna_core_tt.s2p $(LNAO)/ci/tt/sp_bench/lna_full.s2p
+	$(EXPECT) fail 'check_s2p: FAIL' -- tclsh $(VIEWS)/check_s2p.tcl docs/lna_core_tt.s2p $(LNAO)/ci/tt/sp_bench/lna_full.s2p -plant 0.15
+	tclsh $(VIEWS)/model.tcl -va docs/views/lna_core_beh.va -out $(VC)/model -ref-sp $(LNAO)/ci/tt/sp_bench -ref-nl $(LNAO)/ci/results.txt \
+	  -nl-decks "$(LNAB)/iip3_bench_short.spice $(LNAB)/p1db_bench_short.spice" -time-ref $(LNAO)/ci/tt/iip3_bench_short/runner.log \
+	  -title "The committed behavioural model (docs/views/lna_core_beh.va) against the transistor-level core at typical (short benches of make test-lna)"
+	$(EXPECT) fail 'model check FAIL' -- tclsh $(VIEWS)/model.tcl -va $(STALE)/lna_core_beh.va -out $(VC)/stale -refs $(VC)/model -ref-sp $(LNAO)/ci/tt/sp_bench \
+	  -ref-nl $(LNAO)/ci/results.txt -nl-decks "$(LNAB)/iip3_bench_short.spice $(LNAB)/p1db_bench_short.spice" -time-ref $(LNAO)/ci/tt/iip3_bench_short/runner.log
+	$(EXPECT) pass 'check_datasheet: PASS' -- $(DSCHK) -ds docs/datasheet.md
+	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds $(STALE)/datasheet.md
+	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds docs/datasheet.md -plant

@@ -1,0 +1,116 @@
+#!/usr/bin/env tclsh
+# check_datasheet.tcl -- hold the committed datasheet against this commit (issue 22).
+# usage: tclsh flow/check_datasheet.tcl -ds docs/datasheet.md -unmet unmet-figures.txt -hash MD5
+#            ?-hold {SECTION-REGEXP ROWS CORNERS {RESULTS ...}}? ...
+#   -hash    the design fingerprint of this commit (flow/design_hash.tcl); the datasheet must record the same
+#            (it stands for every figure no CI bench reproduces: full-form two-tone, corners, Monte Carlo)
+#   -unmet   the one list: the datasheet's "Unmet figures" section must hold exactly its rows (row, corner,
+#            value, reason)
+#   -hold    one section (its "## " title matched by SECTION-REGEXP, exactly one section): every figure of
+#            ROWS (a list, or all) in its corner columns CORNERS (a list, or all) must equal this commit's figure
+#            in RESULTS (ROW CORNER VALUE files of the CI benches), as flow/check_spec.tcl prints it (%.4g); a
+#            figure the datasheet gives and the bench did not produce fails, and so does the reverse
+# -plant: the first figure compared is taken 0.1 % off (the check's planted case: it must then fail).
+# Fails on a "stale" banner. Prints "check_datasheet: PASS|FAIL ..." and each difference; exit 0 only on PASS.
+proc die {m} { puts "check_datasheet: ERROR $m"; exit 2 }
+set ds ""; set unmet ""; set hash ""; set holds {}; set plant 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -ds    { set ds    [lindex $argv [incr i]] }
+        -unmet { set unmet [lindex $argv [incr i]] }
+        -hash  { set hash  [lindex $argv [incr i]] }
+        -hold  { lappend holds [lindex $argv [incr i]] }
+        -plant { set plant 1 }
+        default { die "unknown argument [lindex $argv $i]" }
+    }
+}
+if {$ds eq "" || $unmet eq "" || $hash eq ""} { die "usage: check_datasheet.tcl -ds DS -unmet LIST -hash MD5 ?-hold {...}?" }
+foreach f [list $ds $unmet] { if {![file readable $f]} { die "cannot read $f" } }
+set fh [open $ds]; set text [read $fh]; close $fh
+set fails {}
+proc fail {m} { lappend ::fails $m; puts "check_datasheet: FAIL $m" }
+
+# 1. no stale banner; the recorded fingerprint is this design's
+if {[regexp -nocase -line {^>.*\mstale\M.*$} $text line]} { fail "stale banner: [string range $line 0 100]" }
+if {![regexp -line {^Design fingerprint: `([0-9a-f]{32})`} $text -> dh]} {
+    fail "no 'Design fingerprint: `MD5`' line (flow/datasheet.tcl writes it)"
+} elseif {$dh ne $hash} {
+    fail "design fingerprint $dh is not this commit's $hash: the datasheet describes another design (make datasheet after the whole make)"
+}
+
+# sections: title -> body
+set secs {}
+set cur ""
+foreach l [split $text \n] {
+    if {[regexp {^## (.*)$} $l -> t]} { set cur $t; dict set secs $cur {}; continue }
+    if {$cur ne ""} { dict append secs $cur "$l\n" }
+}
+proc cells {l} { return [lmap c [lrange [split [string trim $l] |] 1 end-1] {string trim $c}] }
+
+# 2. the unmet section equals the one list
+set want {}
+set fh [open $unmet]
+while {[gets $fh l] >= 0} {
+    set l [string trim [regsub {#.*$} $l ""]]
+    if {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $l -> r c v why]} { lappend want [list $r $c $v [string trim [string map {| /} $why]]] }
+}
+close $fh
+set us [lsearch -all -inline -regexp [dict keys $secs] {^Unmet figures}]
+if {[llength $us] != 1} { fail "no single 'Unmet figures' section" } else {
+    set got {}
+    foreach l [split [dict get $secs [lindex $us 0]] \n] {
+        set c [cells $l]
+        if {[llength $c] == 4 && [lindex $c 0] ni {row ---}} { lappend got $c }
+    }
+    set nd 0
+    foreach w $want { if {$w ni $got} { incr nd; if {$nd <= 5} { fail "unmet list row not in the datasheet: [lrange $w 0 2]" } } }
+    foreach g $got { if {$g ni $want} { incr nd; if {$nd <= 10} { fail "datasheet unmet row not in [file tail $unmet]: [lrange $g 0 2]" } } }
+    if {$nd > 10} { fail "... $nd differences in the unmet section in all" }
+    puts "check_datasheet: unmet section [llength $got] rows, list [llength $want] rows"
+}
+
+# 3. each held section against the CI benches' figures
+set ncmp 0
+foreach h $holds {
+    lassign $h re rows corners files
+    set ss [lsearch -all -inline -regexp [dict keys $secs] $re]
+    if {[llength $ss] != 1} { fail "section /$re/: [llength $ss] sections match (want 1)"; continue }
+    set s [lindex $ss 0]
+    array unset val
+    foreach f $files {
+        if {![file readable $f]} { fail "section '$s': no results file $f (the CI bench did not run)"; continue }
+        set fh [open $f]
+        while {[gets $fh l] >= 0} {
+            set l [string trim [regsub {#.*$} $l ""]]
+            if {[llength $l] == 3} { lassign $l r c v; set val($r,$c) $v }
+        }
+        close $fh
+    }
+    set hdr {}; set n 0
+    foreach l [split [dict get $secs $s] \n] {
+        set c [cells $l]
+        if {![llength $c]} continue
+        if {[lindex $c 0] eq "row"} { set hdr $c; continue }
+        if {[string match ---* [lindex $c 0]] || ![llength $hdr]} continue
+        set id [lindex $c 0]
+        if {$rows ne "all" && $id ni $rows} continue
+        set i0 [expr {[lsearch $hdr limit] + 1}]; set i1 [expr {[lsearch $hdr {worst (corner)}] - 1}]
+        for {set k $i0} {$k <= $i1} {incr k} {
+            set cn [lindex $hdr $k]
+            if {$corners ne "all" && $cn ni $corners} continue
+            set cell [lindex $c $k]
+            set have [info exists val($id,$cn)]
+            if {!$have && [info exists val($id,any)]} { set val($id,$cn) $val($id,any); set have 1 }
+            set isnum [string is double -strict $cell]
+            if {$have && !$isnum} { fail "'$s': $id at $cn is '$cell' in the datasheet, [format %.4g $val($id,$cn)] from this commit's bench"; continue }
+            if {!$have && $isnum} { fail "'$s': $id at $cn is $cell in the datasheet; this commit's CI bench did not produce it"; continue }
+            if {!$have} continue
+            incr n; incr ncmp
+            if {$plant && $ncmp == 1} { set cell [format %.4g [expr {$cell*1.001}]]; puts "check_datasheet: planted: $id at $cn read as $cell" }
+            if {$cell ne [format %.4g $val($id,$cn)]} { fail "'$s': $id at $cn is $cell in the datasheet, [format %.4g $val($id,$cn)] from this commit's bench" }
+        }
+    }
+    if {!$n} { fail "section '$s': no figure compared (rows $rows, corners $corners)" } else { puts "check_datasheet: '$s': $n figures compared" }
+}
+if {[llength $fails]} { puts "check_datasheet: FAIL [llength $fails] difference(s) ($ds)"; exit 1 }
+puts "check_datasheet: PASS $ncmp figures equal this commit's CI benches; fingerprint $hash; unmet section equals [file tail $unmet] ($ds)"

@@ -6,6 +6,8 @@
 | `check_spec.tcl [-spec F] [-corners L] [-rows L] RESULTS...` | holds measured figures against `blocks/lna/spec.tcl`; prints brief figure, limit, value per corner, worst corner, margin, PASS/FAIL |
 | `expect.tcl pass|fail REGEX -- CMD...` | runs a command and holds its exit status and output; used for every planted-fault test |
 | `unmet.tcl check|print|gate|tag [FILE]` | the one list of unmet figures (`unmet-figures.txt`): validates it, prints it at the end of `make test`, refuses `make release` while it holds a row, names the release tag |
+| `design_hash.tcl [FILE...]` | the design fingerprint: md5 of the netlists the benches simulate (LNA core, bench circuit, spiral pi models, T/R switch), comments dropped; written into the datasheet |
+| `check_datasheet.tcl -ds DS -unmet LIST -hash MD5 -hold {SECTION ROWS CORNERS FILES}...` | holds the committed `docs/datasheet.md` against this commit (`make test-views-committed`): no stale banner, this design's fingerprint, the unmet section equal to the one list, every figure a CI bench reproduces equal to it as printed (`%.4g`); fails on the datasheet of ca542cf and on a planted 0.1 % change |
 | `ngspice/*.inc` | shared control lines of the benches (NF at 290 K, the `.noise` cross-check, the exact-window DFT, two-tone IIP3, P1dB sweep), inlined by `corners.tcl` (below) |
 
 ## Results file format (what every bench writes)
