@@ -1,6 +1,7 @@
 # AGATE T/R switch and bypass gain step: specification table (issue 16, Phase 2), same format as
 # blocks/lna/spec.tcl; used with `tclsh flow/check_spec.tcl -spec blocks/trsw/spec.tcl ...`.
-# The limits are the issue's; the reasons are in docs/spec-decision.md (Phase 2 section).
+# The limits are the issue's; the reasons are in docs/spec-decision.md (Phase 2 section), whose column "held"
+# tests/spec_pin.tcl (make test-checker) holds every row's limit in force, op and unit to.
 set SPEC {
     {id trsw_rx_il_db     name "RX insertion loss"        brief "<= 1.5 dB, antenna to LNA input"   op <= limit 1.5   unit dB  cond "max -|S21| ant->rx, 2.4-5.9 GHz, 50 Ohm, RX mode"         bench blocks/trsw/bench/sp_bench.spice   rev {}}
     {id trsw_tx_il_db     name "TX insertion loss"        brief "<= 1.5 dB, PA to antenna"          op <= limit 1.5   unit dB  cond "max -|S21| tx->ant, 2.4-5.9 GHz, TX mode"                 bench blocks/trsw/bench/sp_bench.spice   rev {}}
