@@ -1,4 +1,7 @@
 # The spec checker itself: passes a good results set, fails each planted fault with a named error.
+# Then the tables themselves (issue 23): tests/spec_pin.tcl holds blocks/lna/spec.tcl to the brief's figures
+# (../shared/reference/brief.md) and blocks/trsw/spec.tcl to docs/spec-decision.md; tests/spec_bounds.tcl runs every
+# row at, a hair inside and a hair past its limit through the checker; both are shown to fail on planted faults.
 CHK = tclsh flow/check_spec.tcl -corners "tt ss_hot ff_cold"
 EXP = tclsh flow/expect.tcl
 C = tests/cases
@@ -25,3 +28,12 @@ test-checker:
 	@$(EXP) fail "MISSING at ff"                              -- $(CHK) -rows iip3_dbm -corners "tt ss ff" -known $(C)/spec_partial_unmeas_wrong.txt $(C)/spec_partial_results.txt
 	@$(EXP) pass 'recorded unmeasured'                        -- $(CHK) -known $(C)/spec_known_unmeasured.txt $(C)/spec_bad_missing_row.txt
 	@$(EXP) fail 'core_area_mm2 .*MISSING at tt'              -- $(CHK) -known $(C)/spec_known_misses.txt $(C)/spec_bad_missing_row.txt
+	@echo "== spec pinned to its sources (issue 23): the brief's figures, the decision record, boundary verdicts"
+	@$(EXP) pass 'spec_pin: all .* pinned to their sources' -- tclsh tests/spec_pin.tcl
+	@tclsh tests/spec_pin_plants.tcl -out $(BUILD)/spec_pin
+	@$(EXP) pass 'spec_bounds: all [0-9]+ verdicts as asserted' -- tclsh tests/spec_bounds.tcl -out $(BUILD)/spec_bounds
+	@for k in tol05 tol001 gt_as_ge round2; do tclsh tests/spec_plant_checker.tcl $$k $(BUILD)/spec_plant/check_spec_$$k.tcl >/dev/null || exit 1; done
+	@$(EXP) fail 'wrong cases <=: out_1e-6 out_0.01 out_0.05 \| >=: out_1e-6 out_0.01 out_0.05$$' -- tclsh tests/spec_bounds.tcl -out $(BUILD)/spec_plant/tol05 -checker $(BUILD)/spec_plant/check_spec_tol05.tcl
+	@$(EXP) fail 'wrong cases <=: out_1e-6 out_0.01 \| >=: out_1e-6 out_0.01$$'                   -- tclsh tests/spec_bounds.tcl -out $(BUILD)/spec_plant/tol001 -checker $(BUILD)/spec_plant/check_spec_tol001.tcl
+	@$(EXP) fail 'wrong cases >: at$$'                                                            -- tclsh tests/spec_bounds.tcl -out $(BUILD)/spec_plant/gt_as_ge -checker $(BUILD)/spec_plant/check_spec_gt_as_ge.tcl
+	@$(EXP) fail 'wrong cases <=: out_1e-6 \| >=: out_1e-6 \| >: in_1e-6$$'                       -- tclsh tests/spec_bounds.tcl -out $(BUILD)/spec_plant/round2 -checker $(BUILD)/spec_plant/check_spec_round2.tcl
