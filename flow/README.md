@@ -3,7 +3,7 @@
 | file | what it does |
 |---|---|
 | `run_ngspice.tcl DECK RUNDIR` | runs one deck in batch with the kit's `.spiceinit` beside it; non-zero exit on a simulator error found in the log |
-| `check_spec.tcl [-spec F] [-corners L] [-rows L] RESULTS...` | holds measured figures against `blocks/lna/spec.tcl`; prints brief figure, limit, value per corner, worst corner, margin, PASS/FAIL |
+| `check_spec.tcl [-spec F] [-corners L] [-rows L] RESULTS...` | holds measured figures against `blocks/lna/spec.tcl`; prints brief figure, limit, value per corner, worst corner, margin, PASS/FAIL (its comparison and the tables are held by `make test-checker`, below) |
 | `expect.tcl pass|fail REGEX -- CMD...` | runs a command and holds its exit status and output; used for every planted-fault test |
 | `unmet.tcl check|print|gate|tag [FILE]` | the one list of unmet figures (`unmet-figures.txt`): validates it, prints it at the end of `make test`, refuses `make release` while it holds a row, names the release tag |
 | `ngspice/*.inc` | shared control lines of the benches (NF at 290 K, the `.noise` cross-check, the exact-window DFT, two-tone IIP3, P1dB sweep), inlined by `corners.tcl` (below) |
@@ -30,6 +30,30 @@ outside it are named as not held by that run, never as PASS; every row is held b
 or sits in the unmet list as `unmeasured`). `-known unmet-figures.txt` is the one list of unmet figures
 (`ROW CORNER VALUE reason`, format at the top of that file): a listed miss is a KNOWN MISS, an unlisted miss
 fails, a listed miss that passes fails, a missing figure fails unless listed with VALUE `unmeasured`.
+
+### What holds the checker and the tables (`make test-checker`, issue 23)
+
+- `tests/spec_pin.tcl` reads the brief at run time (`../shared/reference/brief.md` beside the repository, as CI has
+  it; a missing brief is an error, exit 2), takes its "Specification" bullets and parses each figure from the
+  sentence: `at least` is `>=`, `at most` and `within` are `<=`, `above` is `>` (Unicode minus, `mm²` read).
+  Each row of `blocks/lna/spec.tcl` names its bullet (field `bullet`, e.g. `"Peak S21"`); its `op`, `unit`,
+  `limit` and the number in its `brief` text must equal the bullet's figure, and every bullet must have exactly
+  one row. The limit in force differs only through `rev {new-limit "reason"}` in one form: one revision, a reason
+  of 20+ characters, a limit other than the brief's, and the row of `docs/spec-decision.md`'s milestone-1 table
+  beginning "revised" and naming the new limit beside a numeric hand estimate (a section still saying "No row is
+  revised" fails). `blocks/trsw/spec.tcl` has no figure in the brief: each row's limit in force, op and unit
+  must equal the "held" column of the decision record's Phase 2 table, and the two must hold the same rows.
+- `tests/spec_pin_plants.tcl` plants faults in copies made at run time under `build/spec_pin/` from the live
+  files, for every row and bullet (limit moved 0.01, op, unit, brief text, row deleted, unknown bullet, revision
+  unrecorded, twice, equal to the brief; every bullet's number changed or made unreadable; a missing brief; issue
+  23's own `s11_max_db` -10.0 -> -8.0 with `rev {}`): each must fail with its message; a revision recorded in a copy
+  of the decision record passes (fails for rows whose hand estimate has no figure).
+- `tests/spec_bounds.tcl` generates, from the tables themselves, each row at its limit in force, 1e-6 (relative,
+  at least 1e-6 absolute) inside, and 1e-6, 0.01 and 0.05 past, and runs each value alone through
+  `check_spec.tcl -spec T -rows ID -corners CASE` under `expect.tcl`: at the limit `<=` and `>=` pass and `>`
+  fails, inside passes, past fails. `tests/spec_plant_checker.tcl` writes checker copies with a wrong comparison
+  (0.05 and 0.01 tolerance, `>` held as `>=`, value rounded to 0.01), and each must make `spec_bounds` fail with
+  the named wrong cases. A tolerance below 1e-6 of the limit is not caught.
 
 ## Measurement methods (what the benches compute, and why it is right)
 
