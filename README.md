@@ -11,7 +11,7 @@ stability. The brief is `../shared/reference/brief.md`.
 
 ```
 make         # characterise the LNA and write the datasheet (runs every stage that exists)
-make test    # the CI set: checker tests, short benches at typical and extremes, planted faults
+make test    # the CI set: checker tests, short benches at typical and extremes, planted faults, ../shared/cases
 make release # refuses while unmet-figures.txt holds a row; else writes the datasheet and a tag name
 ```
 
@@ -27,7 +27,12 @@ Verilator, Yosys, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/
 ## Specification
 
 The single source is `blocks/lna/spec.tcl`; `flow/check_spec.tcl` holds every bench's figures against it
-(format in `flow/README.md`). The decision record is `docs/spec-decision.md`.
+(format in `flow/README.md`). The decision record is `docs/spec-decision.md`. `make test-checker` holds this table
+to its sources: `tests/spec_pin.tcl` reads the brief's figures from `../shared/reference/brief.md` and fails on any
+limit, op, unit or brief text that differs from them unless the row carries a revision recorded in
+`docs/spec-decision.md` (the `trsw_*` rows are held to that record's Phase 2 "held" column), and
+`tests/spec_bounds.tcl` runs every row at, just inside and just past its limit through `flow/check_spec.tcl`, so a
+loosened limit or a tolerance added to the comparison fails CI.
 
 | row | brief's figure | limit in force | condition |
 |---|---|---|---|
@@ -68,7 +73,9 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
   (about 30 ohm, -8.7 dB transfer, -49.6 dBm spur after layout); with their gates and sources strapped along the
   device to the bands the extracted view reads -38.81 / -40.10 / -37.54 dB and -72.77 / -78.10 / -67.50 dBm
   (limits -30 dB, -60 dBm): both pass at the three CI views.
-- Layout: 1912 x 479 um = 0.915 mm2, kit DRC clean with antenna rules, kit LVS match, guard rings per device,
+- Layout: 1912 x 479 um = 0.915 mm2, kit DRC clean with antenna rules, kit LVS match against the drawn schematic's own xschem LVS netlist
+  (issue 20: Cin and Co are drawn in the schematic as the 16 x 24 um and 4 x 15.5 um MIM tiles the layout has, same
+  area; a generator drawing Cin's tiles 0.8 of their side fails it, `lna-fault-capshrink`), guard rings per device,
   IR drop within 12 mV; the current-density check still fails on the feed-resistor heads (judged an extraction
   artefact of the 40 um rppd heads, not proved) and on one via2 at M3's source (Magic's strap hub, argument only).
 - T/R switch (`blocks/trsw/`): below.
@@ -81,6 +88,13 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
   Rf 8-10 %, the spirals together 20-25 % of the added noise.
 
 ## Hand-over views (`make views`, code and notes in `blocks/lna/views/`)
+
+`make views` (inside `make`) regenerates the files in `docs/`; `make test` (`test-views-committed`, issue 22) holds
+the committed files themselves against this commit: the LEF read back against the built GDS, the committed model
+(no refit) against test-lna's tt benches at the tolerances below, the Touchstone against the sp bench at tt (|Sij|
+within 0.1 dB in band), and `docs/datasheet.md` (no stale banner, this design's fingerprint `flow/design_hash.tcl`,
+its unmet section equal to `unmet-figures.txt`, every figure a CI bench reproduces equal to it). Each check fails on
+the files of ca542cf (`tests/cases/views_ca542cf/`). After a design change the whole `make` must run before landing.
 
 | view | file | check in `make test` (`test-views`) |
 |---|---|---|
