@@ -5,6 +5,7 @@
 #   test-lna    CI: short forms at tt and the two ci extremes, scikit-rf check, 10-run MC, checker
 #   test-lna-worst   CI: sp bench at the worst corners the full run found (S21, NF, power, flatness, S11, stability)
 #   test-lna-faults  CI: planted schematic faults (M1 width halved, Rf opened) must be caught
+#   test-lna-lowloss CI: the stability row with the spirals' series R at the low-loss end of the model uncertainty
 LNAB   := blocks/lna/bench
 LNAO   := $(BUILD)/lna
 LNA_J  := $(shell nproc)
@@ -17,7 +18,7 @@ LNA_KNOWN := $(UNMET)
 CHECK   := tclsh flow/check_spec.tcl
 VENV    := $(BUILD)/venv
 
-.PHONY: venv lna-sch test-sch sch-doc vcas-study spiral-variants test-spiral-model lna-spirals lna-typ corners mc test-lna test-lna-worst test-lna-faults
+.PHONY: venv lna-sch test-sch sch-doc vcas-study spiral-variants test-spiral-model lna-spirals lna-typ corners mc test-lna test-lna-worst test-lna-faults test-lna-lowloss
 $(VENV)/.ok:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q scikit-rf matplotlib
@@ -76,6 +77,10 @@ corners: lna-spirals spiral-variants
 	  -md $(LNAO)/corners/verdict.md -title "Schematic over the full corner set (short benches)" $(LNAO)/corners/results.txt; \
 	c=$$?; tclsh flow/corners_doc.tcl -run $(LNAO)/corners -doc docs/corners.md; \
 	test $$rc = 0 || echo "corners: a run FAILED: its rows are missing and held by the checker"; test $$c = 0
+	@echo "== stability over the spiral-loss uncertainty (issue 25): sp bench at the full corner set with every spiral's series R at $(LNA_LOWLOSS) (held: stability_min at CORNER.LEVEL)"
+	$(LNA_LL) -view sch -corners full -levels "$(LNA_LOWLOSS)" -tag lowloss_full -out $(LNAO)/lowloss_full/results.txt
+	$(CHECK) -rows stability_min -known $(LNA_KNOWN) -md $(LNAO)/lowloss_full/verdict.md \
+	  -title "Schematic over the full corner set, spirals at lower series R ($(LNA_LOWLOSS))" $(LNAO)/lowloss_full/results.txt
 	@echo "== study, not a gate (verdict tables only; the design is held at nominal spirals above): spiral-model variants over the full corner set: every spiral's series R x 1.3; the spirals coupled (drawn positions)"
 	$(LNA_RUN) -set full -out $(LNAO)/corners_r130 -sub "build/lna/spirals/lna_spirals.spice build/lna/spirals/lna_spirals_r130.spice" $(LNA_SHORT)
 	$(CHECK) -study -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
@@ -142,6 +147,30 @@ test-lna-worst: lna-spirals
 	$(LNA_RUN) -set "$(LNA_WORST)" -out $(LNAO)/worst $(LNAB)/sp_bench.spice
 	$(CHECK) -rows "flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min" \
 	  -corners "$(LNA_WORST)" -known $(LNA_KNOWN) $(LNAO)/worst/results.txt
+
+# Issue 25: stability held over the spiral-loss uncertainty, not at the pi models' nominal R alone. The filament
+# (PEEC) study (docs/spiral-peec.md) finds the models' in-band winding R 1.8-3.5 times too high; less loss is the
+# worst case for K and mu. blocks/lna/bench/stab_lowloss.tcl runs the sp bench with every spiral swapped for a
+# lower-loss pi model and writes stability_min under CORNER.LEVEL: rdiv1.2, rdiv1.5 (the default model's series R
+# divided by 1.2, 1.5: gen_spirals.tcl -rscale), rpeec (the filament bound, -rmodel yue2); rnom = the default
+# model through the same path. CI: the ci corners and the full run's worst corners (LNA_WORST); `make corners`
+# holds the three levels at all 69. Known answer: rnom equals the plain bench (to 1e-3); a lower R (rdiv1.2) must
+# differ. Planted: the unmet list without its low-loss rows must fail the checker.
+LNA_LOWLOSS := rdiv1.2 rdiv1.5 rpeec
+LNA_LL := OMP_NUM_THREADS=1 tclsh $(LNAB)/stab_lowloss.tcl -j $(LNA_J)
+LNA_LL_CORNERS := $(LNA_CI) $(LNA_WORST)
+LNA_LL_LABELS := $(foreach c,$(LNA_LL_CORNERS),$(foreach l,rnom $(LNA_LOWLOSS),$(c).$(l)))
+LLO := $(LNAO)/lowloss_ci
+test-lna-lowloss: lna-spirals
+	@echo "== LNA stability with the spirals at lower series R (rnom $(LNA_LOWLOSS)) at $(LNA_LL_CORNERS)"
+	$(LNA_LL) -view sch -corners "$(LNA_LL_CORNERS)" -levels "rnom $(LNA_LOWLOSS)" -tag lowloss_ci -out $(LLO)/results.txt -raw $(LLO)/raw.txt
+	@mkdir -p $(LLO)/nom/ff_rbcs_cbcs_m40C_1.32V/results
+	$(LNA_RUN) -set ff_rbcs_cbcs_m40C_1.32V -out $(LLO)/nom $(LNAB)/sp_bench.spice
+	tclsh flow/expect.tcl pass 'PEX_COMPARE: PASS' -- tclsh flow/pex_compare.tcl -tol 0.001 -rtol 0.001 $(LLO)/nom/results.txt ff_rbcs_cbcs_m40C_1.32V $(LLO)/raw.txt ff_rbcs_cbcs_m40C_1.32V.rnom
+	tclsh flow/expect.tcl fail 'PEX_COMPARE: FAIL' -- tclsh flow/pex_compare.tcl -tol 0.001 -rtol 0.001 $(LLO)/nom/results.txt ff_rbcs_cbcs_m40C_1.32V $(LLO)/raw.txt ff_rbcs_cbcs_m40C_1.32V.rdiv1.2
+	$(CHECK) -rows stability_min -corners "$(LNA_LL_LABELS)" -known $(LNA_KNOWN) $(LLO)/results.txt
+	grep -vE '^stability_min \S+\.(rnom|rdiv[0-9.]+|rpeec) ' $(LNA_KNOWN) > $(LLO)/unmet_without_lowloss.txt
+	tclsh flow/expect.tcl fail '^stability_min .* FAIL' -- $(CHECK) -rows stability_min -corners "$(LNA_LL_LABELS)" -known $(LLO)/unmet_without_lowloss.txt $(LLO)/results.txt
 
 test-lna-faults: lna-spirals
 	@echo "== planted schematic faults: M1 width halved (tt and the ci extremes), Rf opened (tt)"

@@ -29,6 +29,11 @@
 #            swap it in for build/lna/sch/lna_core.spice through flow/corners.tcl -sub
 #            (blocks/lna/bench/pex_nonlin.tcl: IIP3, IP1dB, supply transfer, clock spur)
 #   -sp      0: write the cores (-cores) and stop, no sp run (default 1)
+#   -spirals {SUFFIX FILE ...}: run every view and corner once per pair with FILE (a spiral pi-model file,
+#            e.g. from gen_spirals.tcl -rscale / -rmodel) included in place of build/lna/spirals/lna_spirals.spice,
+#            labelled VIEW.CORNER.SUFFIX (issue 25: stability over the spiral-loss uncertainty,
+#            blocks/lna/bench/stab_lowloss.tcl). Default {{} {}}: the designer's list, no suffix.
+#            The run stops when the deck's spiral include is not found to swap.
 # Extracted views: the MOS fingers are grouped back into the schematic's devices (flow/pex_group.tcl:
 # the same w, l, ng, m, rfmode as the schematic line, so the gate-resistance model equals the
 # schematic's); the spirals are their pi models (build/lna/spirals) at the lead-stub ports.
@@ -39,7 +44,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../../..]
 array set o [list -layout $root/build/layout/lna_core -views {pre r rc} -corners tt -fast 0 -rmin 0.05 -group 1 -opdump 0 -j 2 \
-    -out $root/build/lna/results/pex.txt -doc "" -tag pex -cores "" -sp 1]
+    -out $root/build/lna/results/pex.txt -doc "" -tag pex -cores "" -sp 1 -spirals {{} {}}]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "pex_bench: unknown option $k"; exit 2 }; set o($k) $v }
 set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
@@ -149,12 +154,14 @@ proc core_pex {v} {
     append txt ".ends lna_core\n"
     return [list $txt $rep $nbad]
 }
+# corner names as flow/corners.tcl, with its reference-current suffix _iF (iref_val scaled by F)
 proc corner_parse {name} {
-    if {$name eq "tt"} { return {mos tt res typ cap typ temp 27 vdd 1.2} }
-    if {![regexp {^(tt|ss|ff|sf|fs)_r(typ|bcs|wcs)_c(typ|bcs|wcs)_(m?[0-9]+)C_([0-9.]+)V$} $name -> m r c t v]} {
+    if {$name eq "tt"} { return {mos tt res typ cap typ temp 27 vdd 1.2 iref 1} }
+    if {![regexp {^(tt|ss|ff|sf|fs)_r(typ|bcs|wcs)_c(typ|bcs|wcs)_(m?[0-9]+)C_([0-9.]+)V(?:_i([0-9]+\.[0-9]+))?$} $name -> m r c t v i]} {
         error "bad corner name '$name'"
     }
-    return [list mos $m res $r cap $c temp [string map {m -} $t] vdd $v]
+    if {$i eq ""} { set i 1 } elseif {$i == 1.0} { error "bad corner name '$name': _i1.0 is the nominal reference" }
+    return [list mos $m res $r cap $c temp [string map {m -} $t] vdd $v iref $i]
 }
 
 # ---- decks
@@ -184,19 +191,30 @@ if {$o(-fast)} {
     set band "sp lin 71 2.4G 5.9G 1"; set stab "sp dec 40 10Meg 20G 0"
 }
 set prefix {pre pre split split n n r r rc rc}
+if {[llength $o(-spirals)] % 2} { puts stderr "pex_bench: -spirals wants SUFFIX FILE pairs"; exit 2 }
+foreach {sfx sfile} $o(-spirals) {
+    if {$sfile ne "" && ![file exists $sfile]} { puts stderr "pex_bench: no spiral file $sfile"; exit 2 }
+    if {$sfx ne "" && ![regexp {^[A-Za-z0-9_.+-]+$} $sfx]} { puts stderr "pex_bench: bad label suffix '$sfx'"; exit 2 }
+}
 foreach c $o(-corners) {
     set cp [corner_parse $c]
     set tk [expr {[dict get $cp temp] + 273.15}]
     foreach v $o(-views) {
-        set lab "[dict get $prefix $v].$c"
-        set rd $root/build/lna/$o(-tag)_${v}_$c
+    foreach {sfx sfile} $o(-spirals) {
+        set lab "[dict get $prefix $v].$c$sfx"
+        set rd $root/build/lna/$o(-tag)_${v}_$c$sfx
         file delete -force $rd; file mkdir $rd
         set tbv $tb
         regsub {\.lib cornerMOSlv\.lib mos_tt} $tbv ".lib cornerMOSlv.lib mos_[dict get $cp mos]" tbv
         regsub {\.lib cornerRES\.lib res_typ} $tbv ".lib cornerRES.lib res_[dict get $cp res]" tbv
         regsub {\.lib cornerCAP\.lib cap_typ} $tbv ".lib cornerCAP.lib cap_[dict get $cp cap]\n.temp [dict get $cp temp]" tbv
         regsub {vsup=1\.2} $tbv "vsup=[dict get $cp vdd]" tbv
-        regsub {\.\./spirals/} $tbv "../spirals/" tbv
+        if {[dict get $cp iref] != 1 && ![regsub {iref_val=200u} $tbv "iref_val=[format %g [expr {200*[dict get $cp iref]}]]u" tbv]} {
+            puts stderr "pex_bench: no iref_val=200u in lna_tb.inc for corner $c"; exit 2
+        }
+        if {$sfile ne "" && ![regsub {(?m)^\.include \.\./spirals/lna_spirals\.spice$} $tbv ".include [file normalize $sfile]" tbv]} {
+            puts stderr "pex_bench: no spiral include in lna_tb.inc to swap for $sfile"; exit 2
+        }
         if {$v ne "pre"} {
             spit $rd/core.spice [dict get $cores $v]
             regsub {\.include \.\./\.\./\.\./build/lna/sch/lna_core\.spice} $tbv ".include core.spice\n.option rshunt=1e12" tbv
@@ -234,6 +252,7 @@ let cs11 = real(s_1_1) - j(imag(s_1_1))
 let muf = (1 - mag(s_1_1)^2)/(mag(s_2_2 - dlt*cs11) + mag(s_1_2*s_2_1))
 let kmin = vecmin(kf)
 let mumin = vecmin(muf)
+print frequency kf muf > sp_stab.txt
 let stab = mumin
 if kmin < mumin
   let stab = kmin
@@ -250,6 +269,7 @@ echo \"# k_min $lab \$&kmin mu_min \$&mumin\" >> res.txt
 .end
 "
         lappend jobs $lab $rd
+    }
     }
 }
 # ---- run, at most -j at once
