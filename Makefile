@@ -103,6 +103,7 @@ datasheet:
 	tclsh flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm" -corners tt -known $(UNMET) -md $(BUILD)/datasheet/supply.md \
 	  $(BUILD)/supply/full/tt/supply_bench/results.txt $(BUILD)/supply/full/tt/spur_bench/results.txt
 	tclsh flow/check_spec.tcl -rows "$(LNA_ROWS)" -corners "$(LNA_CI)" -known $(UNMET) -md $(BUILD)/datasheet/ci.md $(LNAO)/ci/results.txt
+	tclsh flow/check_spec.tcl -rows stability_min -known $(UNMET) -md $(BUILD)/datasheet/lowloss_rc.md $(BUILD)/lna/results/stabll.txt
 	tclsh flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm" -corners "$(SUP_CI)" -known $(UNMET) -md $(BUILD)/datasheet/supply_ci.md \
 	  $(BUILD)/supply/ci/results.txt
 	tclsh flow/datasheet.tcl docs/datasheet.md $(UNMET) \
@@ -113,6 +114,8 @@ datasheet:
 	  "{Supply rows at typical, full forms (make supply)} $(BUILD)/datasheet/supply.md" \
 	  "{Supply rows at tt and the two CI extremes (spur bench short form; make test-supply)} $(BUILD)/datasheet/supply_ci.md" \
 	  "{After layout: pre-layout, R-only and RC extraction with wire resistance (tt and the CI extremes)} $(BUILD)/datasheet/pex.md" \
+	  "{Stability with the spirals at lower series R (issue 25: CORNER.rdiv1.2 / .rdiv1.5 = series R / 1.2, / 1.5; .rpeec = the filament bound; .rnom = the default model), schematic over the full corner set (make corners)} $(LNAO)/lowloss_full/verdict.md" \
+	  "{Stability with the spirals at lower series R, after layout (RC view at tt, the CI extremes and ff_rwcs_cbcs_m40C_1.32V_i1.1; make -C blocks/lna/layout lna-pex-lowloss)} $(BUILD)/datasheet/lowloss_rc.md" \
 	  "{After layout: IIP3, IP1dB, supply transfer and clock spur on the substituted extracted core (schematic decks; make -C blocks/lna/layout lna-pex-nl)} $(BUILD)/datasheet/pex_nl.md" \
 	  $(if $(strip $(PEX_NOT)),"{After layout: rows no post-layout bench measures yet (rc.tt)} $(BUILD)/datasheet/pex_not.md") \
 	  "{Core area (laid-out bounding box)} $(BUILD)/datasheet/area.md" \
@@ -144,6 +147,6 @@ include tests/checker.mk
 include tests/corners.mk
 include tests/measure.mk
 
-test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-faults test-supply test-views test-trsw
+test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-lowloss test-lna-faults test-supply test-views test-trsw
 	@echo "make test: all tests passed"
 	@tclsh flow/unmet.tcl print $(UNMET)

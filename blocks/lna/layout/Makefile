@@ -19,7 +19,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
+.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-lowloss lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
 test: testcell fault-short fault-spacing fault-guard rwire irtest
 	@echo "layout tests: all passed"
 
@@ -108,7 +108,32 @@ lna-pex:
 	$(EXPECT) pass 'PEX_COMPARE: PASS' -- tclsh $(ROOT)/flow/pex_compare.tcl $(PEXR)/pex_tt.txt rc.tt $(PEXR)/pex_fast.txt rc.tt
 	grep -hE '^[a-z0-9_]+ (r|rc)\.' $(PEXR)/pex_tt.txt $(PEXR)/pex_ci.txt > $(PEXR)/pex_post.txt
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_ROWS)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI)) r.tt' -known $(KNOWN) $(PEXR)/pex_post.txt
+	$(MAKE) lna-pex-lowloss
 	$(MAKE) lna-pex-nl-ci
+
+# Issue 25: the RC view's stability row over the spiral-loss uncertainty (blocks/lna/bench/stab_lowloss.tcl through
+# pex_bench.tcl -spirals): every spiral's series R at rdiv1.2, rdiv1.5 (the default model's R / 1.2, / 1.5) and rpeec
+# (the filament bound, pi_model.tcl -rmodel yue2; docs/spiral-peec.md) at rc.tt and the ci extremes, and with the
+# default model too (rnom) at the schematic's least stable corner of the full run (PEX_STAB_WORST), which the
+# nominal post-layout rows do not cover; stability_min held at rc.CORNER.LEVEL against $(KNOWN).
+#   known answer: rnom through the same path equals the nominal bench at rc.ff_rbcs_cbcs_m40C_1.32V (1e-3);
+#     a lower R (rdiv1.2) must differ
+#   planted: $(KNOWN) without its low-loss rows must fail the checker
+# About 90 s on 2 jobs (14 sp runs of about 12 s on the full extracted network).
+PEX_LOWLOSS := rdiv1.2 rdiv1.5 rpeec
+PEX_STAB_WORST := ff_rwcs_cbcs_m40C_1.32V_i1.1
+PEX_LL_LABELS := $(foreach c,tt $(PEX_CI),$(foreach l,$(PEX_LOWLOSS),rc.$(c).$(l))) $(foreach c,$(PEX_STAB_WORST),$(foreach l,rnom $(PEX_LOWLOSS),rc.$(c).$(l)))
+SLL := OMP_NUM_THREADS=1 tclsh $(ROOT)/blocks/lna/bench/stab_lowloss.tcl -view rc -j 2
+lna-pex-lowloss:
+	$(SLL) -corners 'tt $(PEX_CI)' -levels '$(PEX_LOWLOSS)' -tag stabll_ci -out $(PEXR)/stabll_ci.txt -raw $(PEXR)/stabll_ci_raw.txt
+	$(SLL) -corners '$(PEX_STAB_WORST)' -levels 'rnom $(PEX_LOWLOSS)' -tag stabll_worst -out $(PEXR)/stabll_worst.txt
+	$(SLL) -corners ff_rbcs_cbcs_m40C_1.32V -levels rnom -tag stabll_kn -out $(PEXR)/stabll_kn.txt -raw $(PEXR)/stabll_kn_raw.txt
+	$(EXPECT) pass 'PEX_COMPARE: PASS' -- tclsh $(ROOT)/flow/pex_compare.tcl -tol 0.001 -rtol 0.001 $(PEXR)/pex_ci.txt rc.ff_rbcs_cbcs_m40C_1.32V $(PEXR)/stabll_kn_raw.txt rc.ff_rbcs_cbcs_m40C_1.32V.rnom
+	$(EXPECT) fail 'PEX_COMPARE: FAIL' -- tclsh $(ROOT)/flow/pex_compare.tcl -tol 0.001 -rtol 0.001 $(PEXR)/pex_ci.txt rc.ff_rbcs_cbcs_m40C_1.32V $(PEXR)/stabll_ci_raw.txt rc.ff_rbcs_cbcs_m40C_1.32V.rdiv1.2
+	cat $(PEXR)/stabll_ci.txt $(PEXR)/stabll_worst.txt > $(PEXR)/stabll.txt
+	tclsh $(ROOT)/flow/check_spec.tcl -rows stability_min -corners '$(PEX_LL_LABELS)' -known $(KNOWN) $(PEXR)/stabll.txt
+	grep -vE '^stability_min \S+\.(rnom|rdiv[0-9.]+|rpeec) ' $(KNOWN) > $(PEXR)/unmet_without_lowloss.txt
+	$(EXPECT) fail '^stability_min .* FAIL' -- tclsh $(ROOT)/flow/check_spec.tcl -rows stability_min -corners '$(PEX_LL_LABELS)' -known $(PEXR)/unmet_without_lowloss.txt $(PEXR)/stabll.txt
 
 # Deliver 6 (issue 14): the schematic's own IIP3, IP1dB, supply and spur decks on the extracted core
 # (blocks/lna/bench/pex_nonlin.tcl: pex_bench.tcl -cores writes the drop-in lna_core of each view, reduced
