@@ -110,3 +110,76 @@ What-if on the extracted RC decks (R2's rppd length edited in a copy; not drawn)
 R2 at about half its value (l 1.5 um) holds K and mu above 1 at the low-loss end for 0.33-0.37 dB of gain; NF,
 S11 and flatness move by less than 0.07 dB. Not adopted in this session (it moves every row a little and the
 full corner set was already running on the drawn value); it is the first step of the next re-centre.
+
+## Stability over the spiral-loss uncertainty (issue 25: held, not a study)
+
+The stability row is now held over the loss range this study established, not at the default model alone:
+`blocks/lna/bench/stab_lowloss.tcl` runs the project's own sp benches (schematic: `sp_bench.spice` through
+`flow/corners.tcl`; extracted: `pex_bench.tcl -spirals`) with every spiral swapped for a lower-loss pi model and
+writes `stability_min` under the corner name with a level suffix, held by `flow/check_spec.tcl` against
+`unmet-figures.txt` like every other row:
+
+| level | spirals (`gen_spirals.tcl` -> `pi_model.tcl`) |
+|---|---|
+| `.rnom` | the default model through the same path (known answer: equals the nominal bench to 1e-3; held where no nominal bench runs) |
+| `.rdiv1.2`, `.rdiv1.5` | `-rscale 1/1.2`, `1/1.5`: every series R of the default model (DC and the R(f) ladder) divided; L at 4.15 GHz unchanged |
+| `.rpeec` | `-rmodel yue2`: the filament bound (winding R 0-18 % above the filament solution; underpass and vias as the default model) |
+
+Where: `make test-lna-lowloss` (CI; schematic at the ci corners and `LNA_WORST`, rnom and the three levels, 44 sp
+runs, about 6 s on 2 jobs); `make corners` (schematic, the three levels at all 69 corners, about 30 s);
+`make -C blocks/lna/layout lna-pex-lowloss` (in `lna-pex`, so in `test-layout`; the RC view at rc.tt and the ci
+extremes at the three levels, and rnom plus the three levels at `ff_rwcs_cbcs_m40C_1.32V_i1.1`, the schematic's
+least stable corner of the full run, which the nominal post-layout rows did not cover; 14 runs of about 12 s, 85-110 s
+on 2 jobs). Planted: the checker against `unmet-figures.txt` without its low-loss rows fails in both targets; a lower
+R (rdiv1.2) against the nominal bench fails the known-answer comparison.
+
+min over 10 MHz-20 GHz of min(K, mu) (40 points a decade; the limiting figure and its frequency; **bold**: miss):
+
+| view | corner | rnom (default model) | rdiv1.2 | rdiv1.5 | rpeec (filament bound) |
+|---|---|---|---|---|---|
+| schematic | tt | 1.117 (mu, 0.01 GHz) | 1.106 (mu, 6.31 GHz) | 1.083 (mu, 6.31 GHz) | 1.045 (mu, 6.31 GHz) |
+| schematic | ss_rwcs_cwcs_125C_1.08V | 1.105 (mu, 0.01 GHz) | 1.105 (mu, 0.01 GHz) | 1.105 (mu, 0.01 GHz) | 1.092 (mu, 6.31 GHz) |
+| schematic | ff_rbcs_cbcs_m40C_1.32V | 1.085 (mu, 6.68 GHz) | 1.061 (mu, 6.68 GHz) | 1.037 (mu, 6.68 GHz) | **0.942** (K, 6.31 GHz) |
+| schematic | ff_rwcs_cbcs_m40C_1.32V_i1.1 | 1.032 (mu, 6.68 GHz) | 1.007 (mu, 6.68 GHz) | **0.791** (K, 6.31 GHz) | **0.337** (K, 6.31 GHz) |
+| extracted RC | tt | 1.104 (mu, 4.73 GHz) | 1.074 (mu, 4.73 GHz) | 1.044 (mu, 4.73 GHz) | 1.006 (mu, 4.73 GHz) |
+| extracted RC | ss_rwcs_cwcs_125C_1.08V | 1.097 (mu, 0.01 GHz) | 1.097 (mu, 0.01 GHz) | 1.097 (mu, 0.01 GHz) | 1.071 (mu, 4.73 GHz) |
+| extracted RC | ff_rbcs_cbcs_m40C_1.32V | 1.046 (mu, 4.73 GHz) | 1.014 (mu, 4.73 GHz) | **0.632** (K, 4.73 GHz) | **-0.099** (K, 4.73 GHz) |
+| extracted RC | ff_rwcs_cbcs_m40C_1.32V_i1.1 | 1.003 (mu, 4.73 GHz) | **0.450** (K, 4.73 GHz) | **-0.100** (K, 4.73 GHz) | **-0.723** (K, 4.73 GHz) |
+
+Over the 69 schematic corners the filament bound misses at 7, every one ff at -40 C and 1.32 V (R and C corners and
+iref +-10 %; worst 0.337 at ff_rwcs_cbcs_m40C_1.32V_i1.1), rdiv1.5 at one (0.791, the same corner), rdiv1.2 at none
+(worst 1.007). 13 rows in all are in `unmet-figures.txt` (8 schematic, 5 extracted). The
+extracted view at `ff_rwcs_cbcs_m40C_1.32V_i1.1` holds only 1.003 even with the default model (1.0004 on a 3.75 MHz
+grid around 4.8 GHz): 1.2 times less spiral R there gives K = 0.45. Stability is met only on the pessimistic side of
+the spiral model.
+
+**The issue's own table reproduced.** The issue replaced each spiral's series branch by its flat value at 4.15 GHz
+(constant L and R, shunt parts unchanged) before dividing R; the same replacement (a scratch converter on
+`build/lna/spirals/lna_spirals.spice`) through `pex_bench.tcl -spirals` gives at rc.ff_rbcs_cbcs_m40C_1.32V 1.035 /
+1.005 / 0.485 / 0.104 / -0.381 for R / 1, 1.2, 1.5, 1.8, 2.5 (issue: 1.035 / 1.005 / 0.479 / 0.101 / -0.380; S21 peak
+16.61 / 17.37 / 18.16 / 18.71 / 19.49 dB, the same) and at rc.tt 1.064 / 1.036 / 1.017 for 1.2 / 1.5 / 1.8 (issue: the
+same). The held levels keep the ladder's R(f), whose R at 4.73 GHz is above its 4.15 GHz value: rdiv1.8 gives 0.229
+and rdiv2.5 -0.289 at rc.ff (not held: beyond rpeec in band).
+
+**Grid.** The benches sample 10 MHz-20 GHz at 40 points a decade (5.9 % steps). A 3.75 MHz grid over 4-5.5 GHz reads
+the rc.ff minimum 0.002 lower with the default model (1.044 at 4.81 GHz) and 0.015 lower at rdiv1.5 (0.617): no
+verdict above changes, but a margin under about 0.01 on the 40-point grid is not a margin.
+
+**What-if, not adopted (R2, the output shunt rppd w 1 um; scratch copies of the extracted decks under build/):**
+
+| R2 rppd l (ohm at res_typ 27 C) | rc.ff rpeec | rc.ff_rwcs_cbcs_m40C_1.32V_i1.1 rpeec | rc.tt default: S21 peak / NF max | schematic rpeec, worst of 69 |
+|---|---|---|---|---|
+| 3.25 um (905, drawn) | -0.099 | -0.723 | 13.985 / 7.841 dB | 0.337 |
+| 2.0 um (584) | 0.828 | -0.008 | 13.794 / 7.853 | - |
+| 1.75 um (520) | 1.007 | 0.229 | 13.732 / 7.856 | 1.014 |
+| 1.5 um (455) | 1.028 | 0.523 | 13.656 / 7.861 | - |
+| 1.25 um (391) | 1.054 | 0.899 | 13.559 / 7.867 | - |
+| 1.1 um (353) | - | 1.011 | 13.488 / 7.871 | - |
+| 1.0 um (327) | 1.090 | 1.025 | 13.434 / 7.875 | 1.124 |
+
+R2 at l 1.75 um (about 520 ohm) restores min(K, mu) > 1 at rc.ff with the spirals at the filament bound (margin 0.007:
+below the grid's resolution) for 0.25 dB of S21 peak and +0.015 dB of NF at rc.tt; l 1.5 um gives 1.028 for 0.33 dB.
+Holding the extracted view's least stable corner (ff_rwcs_cbcs_m40C_1.32V_i1.1) at the bound needs l 1.1 um (about
+350 ohm): 0.50 dB of S21 peak and +0.03 dB of NF at rc.tt; flatness and S11 move by less than 0.01 dB. S21 peak at
+rc.tt already misses (13.99 dB < 15): the cost falls on a failing row. Not adopted: a design change re-opens every
+measured figure; it is the mend of the stability rows for the next re-centre.

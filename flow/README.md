@@ -108,6 +108,12 @@ five MOS corners x three temperatures x three supplies at typical R and C (45), 
 in all four pairings at the typical, slow-hot-low and fast-cold-high points (12): 57 corners; plus the
 reference-current tolerance (below): 69 corners.
 
+**Spiral-loss level (issue 25).** Figures measured with the spirals at a lower-loss pi model than the default carry
+a level suffix after the corner (and after the view prefix): `ff_rbcs_cbcs_m40C_1.32V.rpeec`,
+`rc.tt.rdiv1.5`. The runner does not parse it (`blocks/lna/bench/stab_lowloss.tcl` runs the corner and appends the
+level); `check_spec.tcl` holds the names like any other (`^[A-Za-z0-9_.+-]+$`). Levels: `rdivF` (every spiral's
+series R / F), `rpeec` (the filament bound, `pi_model.tcl -rmodel yue2`), `rnom` (the default model, same path).
+
 **Reference-current dimension.** `iref` is an input of the block (an ideal bench source), held to +-10 %.
 A corner name may end in `_iF` (F = 0.9 or 1.1, any factor other than 1 is accepted):
 `ss_rbcs_cwcs_125C_1.08V_i0.9`. The runner multiplies the deck's `iref_val=NNNu` (`.param` line, in uA)

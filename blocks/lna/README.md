@@ -28,8 +28,20 @@ After the merge with the decap straps (session 5, the post-layout supply rows; d
 view reads, tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V: flatness 6.67 / 6.13 / 7.27 dB, peak S21
 13.99 / 9.50 / 16.72 dB, NF 7.84 / 10.29 / 6.30 dB, S11 -11.19 / -10.60 / -11.61 dB, min(K, mu) 1.104 / 1.097 /
 1.046 (the rails are a better AC ground now: +0.3 to 0.45 dB of gain, less stability margin), supply transfer
--38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm. With the spirals' R at the filament bound
-(docs/spiral-peec.md) min(K, mu) at RC ff falls to -0.10 (4.73 GHz): R2 about halved is the fix studied there.
+-38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm.
+
+**Stability is met only at the spiral models' nominal series R, which the filament study finds 1.8-3.5 times too
+high in band (issue 25).** With the default models min(K, mu) > 1 holds at every schematic corner (worst 1.032,
+ff_rwcs_cbcs_m40C_1.32V_i1.1) and at the RC views run (1.104 / 1.097 / 1.046, and 1.003 at
+ff_rwcs_cbcs_m40C_1.32V_i1.1). The row is now also held with every spiral's series R at R / 1.2, R / 1.5 and the
+filament bound (`bench/stab_lowloss.tcl`, corner names `CORNER.rdiv1.2`, `.rdiv1.5`, `.rpeec`): it **misses** at
+the fast-cold corners, after layout K = -0.10 at 4.73 GHz at rc.ff_rbcs_cbcs_m40C_1.32V.rpeec (0.63 at R / 1.5) and
+K = -0.72 at rc.ff_rwcs_cbcs_m40C_1.32V_i1.1.rpeec (0.45 already at R / 1.2); in the schematic at 7 of 69 corners
+with the bound (worst 0.34, K at 6.31 GHz). 13 rows in `../../unmet-figures.txt`; held by `make test-lna-lowloss`
+(schematic, ci and LNA_WORST corners), `make corners` (all 69) and `make -C layout lna-pex-lowloss` (RC view, in
+`test-layout`); table in docs/spiral-peec.md. Not mended in the design this session: R2 (now l 3.25 um, 905 ohm) at
+l 1.75 um holds rc.ff at the bound for 0.25 dB of S21 at rc.tt, at l 1.1 um the worst extracted corner too for
+0.50 dB (what-if, docs/spiral-peec.md).
 The 69-corner schematic run of the merged design is in docs/corners.md (IIP3 valid at 62 corners, all pass;
 IP1dB passes at all 69).
 
@@ -88,6 +100,7 @@ sections below are the design record of earlier sessions.
 | `bench/gen_spirals.tcl` | spiral geometry table (turns, width, space, outer diameter) -> `build/lna/spirals/lna_spirals.spice` through `blocks/spiral/pi_model.tcl` |
 | `bench/lna_tb.inc` | shared bench circuit: model .libs, spirals, core, ideal supply / control levels / 200 uA reference (all named `*_ideal`) |
 | `bench/sp_bench.spice` | sp 10 MHz-20 GHz (40/dec, stability) and 2.4-5.9 GHz (71 points, band rows) with noise, NF referenced to 290 K; `.noise` cross-check at 2.4/4.15/5.9 GHz (fails above 0.1 dB); Touchstone `lna_full.s2p`, `lna_band.s2p` |
+| `bench/stab_lowloss.tcl` | the stability row with the spirals at lower series R (rdiv1.2, rdiv1.5, the filament bound rpeec; rnom = the default model): sp bench (schematic) or pex_bench.tcl -spirals (RC view), stability_min at `CORNER.LEVEL` with K, mu and the frequency of the minimum as comments (issue 25) |
 | `bench/skrf_check.py` | scikit-rf recomputes K, mu (eqs (5), (6)), B1 and peak S21 from the Touchstone files; fails above 0.1 %; `--plant` must fail |
 | `bench/iip3_bench.spice` / `_short` | two-tone 5.50/5.51 GHz (+2.4, 4.0 GHz information in the full form) at -45/-40 dBm a tone, single-bin DFT over exactly N samples of one 100 ns period, IM3 slope 3 +- 0.2 held, reltol 1e-7 (flow/ngspice/two_tone.inc) |
 | `bench/p1db_bench.spice` / `_short` | single-tone transient power sweep at 5.5 and 2.4 GHz; no 1 dB compression in the sweep is an error (flow/ngspice/p1db_sweep.inc) |
