@@ -92,6 +92,7 @@ DSHOLD := \
   -hold '{^Supply rows at tt and the two CI extremes} all all {$(BUILD)/supply/ci/results.txt}' \
   -hold '{^After layout: pre-layout} all all {$(BUILD)/lna/results/pex_tt.txt $(BUILD)/lna/results/pex_ci.txt}' \
   -hold '{^After layout: IIP3} {supply_transfer_db clock_spur_dbm} all {$(BUILD)/lna/results/pexnl_ci.txt $(BUILD)/lna/results/pexnl_kn.txt}' \
+  -hold '{^Stability with the spirals at lower series R, after layout} stability_min all {$(BUILD)/lna/results/stabll.txt}' \
   -hold '{^Core area} all all {$(BUILD)/datasheet/area.txt}'
 DSCHK = tclsh flow/check_datasheet.tcl -unmet $(UNMET) -hash $$(tclsh flow/design_hash.tcl | cut -d' ' -f2) $(DSHOLD)
 .PHONY: test-views-committed
