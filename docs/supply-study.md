@@ -103,7 +103,8 @@ worst corner for 256 tiles (about 0.30 mm2 drawn with gaps).
 
 ### The aggressor on the shared rail
 
-The control register alone (16 cells, 0.235 uA/MHz, 9.4 uA at 40 MHz) puts -99.7 dBm on the output: it
+The control register alone (the 3-output version this study ran on, 16 cells, git 3da9026; 19 cells since issue 16,
+not re-run here: 0.235 uA/MHz, 9.4 uA at 40 MHz) puts -99.7 dBm on the output: it
 is far too weak to test a decap. The LNA sits beside a microcontroller's logic (the brief), so the spur
 bench adds that logic as a named ideal bench part, `Fmcu_logic_aggressor`: 42 more copies of the
 register's own supply current waveform, drawn from the same rail node; 43 registers draw 10 uA/MHz
@@ -209,7 +210,8 @@ the core designer's call.
 
 ### Clock spur on the shared rail
 
-The control register (`lna_ctrl`, 16 kit stdcells, transistor level from `make -C blocks/ctrl subckt`)
+The control register (`lna_ctrl`, 16 kit stdcells in the 3-output version this study ran on, git 3da9026; 19 since
+issue 16; transistor level from `make -C blocks/ctrl subckt`)
 and the LNA core share the rail after the bondwire; the register drives the LNA's gain and bias_en pins.
 Clock **40 MHz** (a common radio-MCU crystal and peripheral clock); its 61st-147th harmonics are in
 band (100th = 4.000 GHz, 61st = 2.440 GHz, 145th = 5.800 GHz). sdata toggles every clock (1010...,

@@ -23,17 +23,22 @@ firmware write; firmware that wants the LNA off writes `0xxx`. The cost is that 
 bias current from power-up until the first write (9.2 mA, below) -- acceptable for a receiver
 that is normally on, and it avoids a dead receiver if the control bus is never written.
 
-## Results (produced by `make -C blocks/ctrl test` / `spice-idd` on this machine)
-Synthesis (Yosys 0.69, `sg13g2_stdcell_typ_1p20V_25C.lib`, dfflibmap + abc -liberty + hilomap):
+## Results
+Every figure in this section is produced by `make test-ctrl` (part of `make test`) on the commit it sits in, and
+`make test-claims` holds it against that run's output (`tests/claims.tcl`), except the lines that name another run.
+
+Synthesis (`make -C blocks/ctrl synth`; Yosys 0.69, `sg13g2_stdcell_typ_1p20V_25C.lib`, dfflibmap + abc -liberty +
+hilomap; report `build/ctrl/lna_ctrl_stat.txt`, areas as Yosys prints them):
 
 | cell | count | area (um^2) |
 |---|---|---|
-| sg13g2_dfrbpq_1 | 7 | 342.922 |
-| sg13g2_mux2_1 | 6 | 108.864 |
+| sg13g2_dfrbpq_1 | 8 | 391.91 |
+| sg13g2_mux2_1 | 7 | 127.008 |
 | sg13g2_a21oi_1 | 1 | 9.072 |
+| sg13g2_nor2b_1 | 1 | 9.072 |
 | sg13g2_nor2_1 | 1 | 7.258 |
 | sg13g2_inv_1 | 1 | 5.443 |
-| **total** | **16** | **473.558** (72 % sequential) |
+| **total** | **19** | **549.763** (71.29 % sequential) |
 
 No tie cells were needed (hilomap inserts none). bias_en's reset-to-1 is a reset flop storing the
 inverted value plus an inverter.
@@ -42,40 +47,42 @@ Tests (each has a planted fault that must fail, and does):
 
 | test | result | planted fault(s), caught |
 |---|---|---|
-| RTL (Icarus, `tb/lna_ctrl_tb.v`) | PASS, 135 checks | `tests/cases/ctrl_mutant_{shift,nolatch,reset}.v`: wrong shift direction, no latch, bias_en resets to 0 -- all fail |
-| gate level (Icarus + kit cell models) | PASS, 135 checks | synthesised nolatch mutant fails |
-| transistor level (ngspice, kit stdcell subckts, 20 MHz, 12 clocks, 2 words) | PASS, 6 states x 3 outputs | netlist with gain0/gain1 swapped fails (check 3) |
-| d_cosim (Verilator `lna_ctrl.so`, adc/dac bridges) | PASS, 6 states x 3 outputs | nolatch mutant .so fails |
+| RTL (Icarus, `tb/lna_ctrl_tb.v`; all five outputs over all 16 words) | PASS, 153 checks | `tests/cases/ctrl_mutant_{shift,nolatch,reset,txen,bypdecode}.v`: wrong shift direction, no latch, bias_en resets to 0, txen not latched, bypen not gated by tx -- all fail |
+| gate level (Icarus + kit cell models) | PASS, 153 checks | synthesised nolatch, txen and bypdecode mutants fail |
+| transistor level (ngspice, kit stdcell subckts, 20 MHz, 12 clocks, 2 words) | PASS, 6 states x 5 outputs | netlist with gain0/gain1 swapped fails (check 3) |
+| d_cosim (Verilator `lna_ctrl.so`, adc/dac bridges) | PASS, 6 states x 5 outputs | nolatch, txen and bypdecode mutant .so fail |
 | d_cosim driving `blocks/lna/sch/lna_core.spice` | PASS | gain[1] wired to the LNA gain pin fails (`make cosim-lna-mutant`, not in CI) |
 
 Transistor-level supply current, 20 MHz clock, 100 ps input edges, 10 fF ideal load per output,
-tt, 1.2 V (`build/ctrl/idd_20e6/lna_ctrl_tr.txt`, 20 ps max step; CI's 100 ps step agrees within 1.5 %):
+tt, 1.2 V (`make -C blocks/ctrl spice-good`, CI's 100 ps max step; `build/ctrl/spice/lna_ctrl_tr.txt`):
 
 | figure | value |
 |---|---|
-| average Idd, clocked with data, edges 2-12 | 3.95 uA (4.7 uW) |
-| charge per clock cycle | 0.198 pC |
-| peak Idd (at a clock edge) | 1.74 mA |
-| quiescent Idd between edges (leakage) | 16 nA |
+| average Idd, clocked with data, edges 2-12 | 3.95 uA |
+| charge per clock cycle | 0.197 pC |
+| peak Idd (at a clock edge) | 1.88 mA |
+| quiescent Idd between edges (leakage) | 12.9 nA |
 
-With the LNA core (d_cosim, 4 GHz tone of 1 mV from 50 ohm, 50 ohm load; gain = 2|Vout|/Vs):
+With the LNA core (`make -C blocks/ctrl cosim-lna`: d_cosim, the netlisted `blocks/lna/sch/lna_core.sch` of the same
+commit, 4 GHz tone of 1 mV from 50 ohm, 50 ohm load; gain = 2|Vout|/Vs; `build/ctrl/cosim_lna/cosim_lna.log`):
 
 | state | 4 GHz gain | LNA core Idd |
 |---|---|---|
-| A: reset state, bias on, gain 00 | 18.19 dB | 9.17 mA (11.0 mW) |
-| B: bias on, gain_lo = 1 | 17.34 dB (step 0.84 dB) | 9.17 mA |
-| C: bias off | -- | 0.63 uA |
+| A: reset state, bias on, gain 00 | 14.07 dB | 7.81 mA (9.38 mW) |
+| B: bias on, gain_lo = 1 | 13.23 dB (step 0.84 dB) | 7.83 mA |
+| C: bias off | -- | 13.8 uA |
 
 The bench's ideal 200 uA reference current has its own supply and is not in these figures; it stays
 on in state C (a real reference must be gated too). The DC point is taken with the bridge outputs low,
-so the LNA starts up from t=0: 8.4 mA at 220 ns, settled by 480 ns (checked: Idd moves < 2 % between
-480-500 ns and 580-600 ns); bias off takes about 50 ns. The 0.84 dB step is the LNA core's
-(Msw + Cg + Rg), not set here: the bench only asserts a step above 0.3 dB.
+so the LNA starts up from t=0; the bench holds state A settled (Idd 7.75 mA at 480-500 ns, 7.81 mA at
+580-600 ns: within its 2 % limit). The 0.84 dB step is the LNA core's (Msw + Cg + Rg), not set here: the
+bench only asserts a step above 0.3 dB. These figures follow the LNA schematic: a change there changes them,
+and `make test-claims` then names the line to update.
 
 ## Subckt for the clock-spur bench
 `make -C blocks/ctrl subckt` writes `build/ctrl/lna_ctrl_subckt.spice`:
 
-    .subckt lna_ctrl clk sdata latch rst_n gain0 gain1 bias_en vdd vss
+    .subckt lna_ctrl clk sdata latch rst_n gain0 gain1 bias_en txen bypen vdd vss
 
 It `.include`s the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` where it lies; the
 calling deck provides `.lib cornerMOSlv.lib mos_tt`. gain0 is the LNA's `gain` pin.
@@ -108,5 +115,6 @@ all five outputs over all 16 words (153 checks); planted mutants per new bit, ea
 (synthesised) and in d_cosim: `tests/cases/ctrl_mutant_txen.v` (txen from the shift register, not latched)
 and `tests/cases/ctrl_mutant_bypdecode.v` (bypen not gated by tx). The transistor-level and d_cosim benches
 write a bypass word (0010: bypen = 1) and a transmit word with the bypass request set (1111: txen = 1,
-bypen = 0). Synthesis of the 5-output version (build/ctrl/lna_ctrl_stat.txt): 19 cells, 549.8 um2 (8 sg13g2_dfrbpq_1,
-7 mux2_1, a21oi_1, inv_1, nor2_1, nor2b_1); the table above is the 3-output version's.
+bypen = 0). Synthesis of the 5-output version: the table above (19 cells; the 8th flop holds tx). The 3-output
+version before issue 16 (git 3da9026) synthesised to 16 cells, 473.558 um2 (7 dfrbpq_1, 6 mux2_1, a21oi_1, nor2_1,
+inv_1); the supply study's register figures (docs/supply-study.md) are from that version.
