@@ -64,3 +64,21 @@ claim ctrl_cosim_lna_step -file blocks/ctrl/README.md -readme {The ([0-9.]+) dB 
 claim ctrl_cosim_lna_settle -file blocks/ctrl/README.md \
     -readme {Idd ([0-9.]+) mA at 480-500 ns, ([0-9.]+) mA at\s+580-600 ns} \
     -src build/ctrl/cosim_lna/cosim_lna.log -re {^state A settling: Idd (\S+) A at 480-500 ns, (\S+) A at 580-600 ns} -scale {1e3 1e3}
+
+# ---- flow/README.md: make test-layout (blocks/lna/layout rwire: check_rwire.tcl output kept by expect.tcl -log)
+proc rwire_row {key rowre} {
+    set rre [string map [list @ROW@ $rowre] {^\| @ROW@ \| (\d+) \| ([0-9.]+) \| ([-0-9.]+) \(([-+0-9.]+) %\) \|}]
+    set bre [string map [list @KEY@ $key] {^@KEY@ +wire R +(\S+) ohm = .*sheet R x squares +(\S+) ohm \((\d+) sq x \S+\); error +(\S+) %}]
+    claim rwire_${key}_r -file flow/README.md -readme $rre -src build/layout/rtest/check_rwire_r.txt -re $bre \
+        -order {3 2 1 4} -tol {0 p p p}
+    set rre [string map [list @ROW@ $rowre] {^\| @ROW@ \| \d+ \| [0-9.]+ \| ([-0-9.]+) \(([-+0-9.]+) %\) \|}]
+    set bre [string map [list @KEY@ $key] {^@KEY@ +wire R +(\S+) ohm = .*; error +(\S+) %}]
+    claim rwire_${key}_rc -file flow/README.md -readme $rre -src build/layout/rtest/check_rwire_rc.txt -re $bre
+    set rre [string map [list @ROW@ $rowre] {^\| @ROW@ \| \d+ \| [0-9.]+ \| [-0-9.]+ \([-+0-9.]+ %\) \| ([-0-9.]+) [^|]*FAIL \|$}]
+    set bre [string map [list @KEY@ $key] {^@KEY@ +wire R +(\S+) ohm = .*FAIL$}]
+    claim rwire_${key}_merged -file flow/README.md -readme $rre -src build/layout/rtest/check_rwire_merged.txt -re $bre
+}
+rwire_row line    {line MA-MB}
+rwire_row trunk_a {pin -> MC \(trunk \+ branch a\)}
+rwire_row trunk_b {pin -> MD \(trunk \+ branch b\)}
+rwire_row a_b     {MC -> MD \(a \+ b\)}

@@ -209,9 +209,9 @@ rwire:
 	cd $(RT) && LAYOUT_ARGS="-outdir $(RT)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(ROOT)/blocks/lna/layout/rtest.tcl </dev/null > $(RT)/magic.log 2>&1
 	tclsh $(ROOT)/flow/run_pex.tcl $(RT)/rtest.mag $(RT)/pex 'r rc'
 	tclsh $(ROOT)/flow/run_pex.tcl $(RT)/rtest.mag $(RT)/pex_merged 'r' -merged 1
-	$(EXPECT) pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/r/rtest_r.spice $(RT)/pex/r/rtest_r.res.ext $(RT)/rtest.geom
-	$(EXPECT) pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/rc/rtest_rc.spice $(RT)/pex/rc/rtest_rc.res.ext $(RT)/rtest.geom
-	$(EXPECT) fail 'CHECK_RWIRE: FAIL' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex_merged/r/rtest_r.spice $(RT)/pex_merged/r/rtest_r.res.ext $(RT)/rtest.geom
+	$(EXPECT) -log $(RT)/check_rwire_r.txt pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/r/rtest_r.spice $(RT)/pex/r/rtest_r.res.ext $(RT)/rtest.geom
+	$(EXPECT) -log $(RT)/check_rwire_rc.txt pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/rc/rtest_rc.spice $(RT)/pex/rc/rtest_rc.res.ext $(RT)/rtest.geom
+	$(EXPECT) -log $(RT)/check_rwire_merged.txt fail 'CHECK_RWIRE: FAIL' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex_merged/r/rtest_r.spice $(RT)/pex_merged/r/rtest_r.res.ext $(RT)/rtest.geom
 
 clean:
 	rm -rf $(OUT)

@@ -3,7 +3,7 @@
 #   views-lef         LEF from the layout (Magic lef write + GDS outline/OBS), read back against the GDS
 #   views-model       Verilog-A model fitted to this make's typical benches (lna-typ), OpenVAF, held against them
 #                     on the same full decks; a +1 dB S21 mis-fit must fail
-#   views-s2p         sp bench at the 57 corners (2 jobs, ~15 s): Touchstone of typical and of each row's worst corner
+#   views-s2p         sp bench at the full corner set (69 corners; 2 jobs): Touchstone of typical and of each row's worst corner
 #   views-plots       datasheet PNGs (docs/ds-*.png) and the layout picture
 #   views-fom         docs/fom.md (reported, never a gate)
 #   test-views        CI: LEF check + planted missing/moved pin; model fit and check against test-lna's short
@@ -55,7 +55,7 @@ test-views-model: test-lna venv
 test-views: test-views-lef test-views-model
 
 views-s2p: lna-spirals
-	@echo "== views: sp bench at the 57 corners, Touchstone of typical and of the worst corners"
+	@echo "== views: sp bench at the full corner set (69 corners), Touchstone of typical and of the worst corners"
 	OMP_NUM_THREADS=1 tclsh flow/corners.tcl -j 2 -root $(LNAO)/sp -set full -out $(VO)/s2p $(LNAB)/sp_bench.spice
 	rm -rf $(VO)/touchstone && tclsh $(VIEWS)/touchstone.tcl $(VO)/s2p $(VO)/touchstone
 	@s=$$(stat -c %s $(VO)/touchstone/lna_core_tt_full.s2p); if [ $$s -lt 51200 ]; then cp $(VO)/touchstone/lna_core_tt_full.s2p docs/lna_core_tt.s2p; \

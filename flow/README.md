@@ -50,13 +50,15 @@ at the same Yopt; the finger study applies it to NFmin). The LNA's sp bench read
 Independent cross-check, in every sp run (`ngspice/nf_xcheck.inc`): a second copy of the circuit driven through
 a NOISELESS 50 ohm source resistor (`noisy=0`) into a noiseless load; `.noise` then gives the network's added
 noise alone, referred to the source, and F290 = 1 + inoise^2/(4 k 290 50). The run fails when it differs from
-the corrected sp figure by more than 0.1 dB at 2.4, 4.15 or 5.9 GHz (seen: below 1e-5 dB at every corner).
+the corrected sp figure by more than 0.1 dB at 2.4, 4.15 or 5.9 GHz (each run's log prints the difference; seen below
+1e-5 dB at every corner of the runs of git 9605fca, issue 12).
 (`temp=16.85` on the source resistor is NOT a 290 K source in ngspice 45: its noise comes out at temp + TNOM,
-317 K, checked on a lone resistor.)
+317 K, checked once on a lone resistor, git 9605fca.)
 
 Known-answer test (`make test-measure`): `tests/cases/nf_pad.spice`, a matched resistive pi pad of ideal
 resistors (L = 6.00 dB), run through the same include at -40, 27 and 125 C; `tests/nf_pad_check.tcl` holds it to
-1 + (L - 1) T/290 within 0.05 dB (seen: 5.3106, 6.1124, 7.0696 dB, error below 1e-4 dB); the uncorrected sp figure
+1 + (L - 1) T/290 within 0.05 dB (`make test-measure` gives 5.3106, 6.1124, 7.0696 dB at -40, 27, 125 C, error below
+1e-4 dB; `make test-claims` holds these three against that run); the uncorrected sp figure
 (6.00 dB at every T) is shown to FAIL there, and a planted noisy source resistor in the `.noise` copy is shown
 to fail the cross-check.
 
@@ -66,7 +68,8 @@ to fail the cross-check.
 100 ns period ends the transient. `ngspice/dft_win.inc` takes exactly N = 100 ns / step samples of that period
 (`linearize` returns N + 1 points over it; the extra one leaks the fundamental into the IM3 bin) and
 `ngspice/dft_bin.inc` the single-bin DFT 2*mean(v cos), 2*mean(v sin) (no `fft`: it zero-pads and smears IM3).
-Levels -45 and -40 dBm a tone (3:1 region: at ff/-40 C the slope from -40 to -35 dBm is 3.43 already);
+Levels -45 and -40 dBm a tone (3:1 region: at ff/-40 C the slope from -40 to -35 dBm was 3.43 already in the run of
+git 1723b3d);
 IIP3 = Pin + (P(f1) - P(2f1 - f2))/2, reported at -40 dBm; the IM3 slope between the levels must be 3 +- 0.2 dB/dB.
 Time step: reltol 1e-7; where the slope misses there (the fast cold corners, whose -45 dBm IM3 near -105 dBm sits at
 reltol 1e-7's numerical floor) both levels run again at reltol 1e-8 (`tt_reltol_retry`) and that pass's figures
@@ -153,7 +156,8 @@ from a pin (trunk 60 um, branches 120 um and 200 um, 1 um wide) to two devices' 
 both with 5 um wires (same device ends). `check_rwire.tcl` solves the effective resistance between the
 device terminal groups from the netlist's resistors alone, takes R(structure) - R(twin) (the in-cell
 vias and straps cancel) and holds it against the kit's sheet resistance times squares (metal3 88
-mohm/sq typical, SG13G2_os_process_spec.pdf 2.13 RSMET3) within 5 %:
+mohm/sq typical, SG13G2_os_process_spec.pdf 2.13 RSMET3) within 5 % (the table is that run's output, kept in
+`build/layout/rtest/check_rwire_*.txt` and held against it by `make test-claims`):
 
 | wire | squares | kit Rs x sq (ohm) | R and RC views (ohm) | merged flow (`-merged 1`) |
 |---|---|---|---|---|
@@ -162,8 +166,8 @@ mohm/sq typical, SG13G2_os_process_spec.pdf 2.13 RSMET3) within 5 %:
 | pin -> MD (trunk + branch b) | 250 | 22.00 | 22.00 (+0.00 %) | 0.00 FAIL |
 | MC -> MD (a + b) | 310 | 27.28 | 27.28 (-0.00 %) | 0.00 FAIL |
 
-Limit seen on the way: a 1 um wire that meets a 0.6 um pad head-on (width step at a device terminal)
-came out 9.8 % high on 200 squares (Magic's network at the step); the structure meets every pad along
+Limit seen on the way (git 8a0fe56, not a make target): a 1 um wire that meets a 0.6 um pad head-on (width step at a
+device terminal) came out 9.8 % high on 200 squares (Magic's network at the step); the structure meets every pad along
 its strap. Views: `rc` (capacitance double count corrected, `pex_fix_c.tcl`), `r` (no C), `c` (lumped
 C, the reference of `check_pex_c.tcl`), `n` (connectivity only: the parasitic-free layout).
 
@@ -181,6 +185,7 @@ source node, to each RF device terminal on the extracted op point; 12 mV) and `c
 Maximum Current Densities). Proof structure `blocks/lna/layout/irtest.tcl` (`make -C blocks/lna/layout
 irtest`). `pex_reduce` (shorts resistors under `-rmin` ohm, default 0.05, removes series nodes) is the reduced
 form of the post-layout bench (`-fast 1`); the LNA Makefile passes `-rmin 0.02` since issue 14 (with the
-top-metal bands and plates 0.05 ohm moved S21 peak by 0.13 dB against the full form, 0.02 ohm by 0.04 dB).
+top-metal bands and plates 0.05 ohm moved S21 peak by 0.13 dB against the full form, 0.02 ohm by 0.04 dB: the
+issue-14 layout, git eb4450c; `make test-layout` holds the reduced form within 0.1 dB on every row).
 
 **DRC**: `run_drc.tcl` runs the kit deck with `--antenna` (layout rules 7.1) on every layout.

@@ -8,7 +8,7 @@ part of `make test`). Targets and timings: `views.mk`.
 |---|---|---|---|
 | LEF | `docs/views/lna_core.lef`, `build/views/lef/` | `lef.tcl`: Magic `lef write -hide` (pins, layer, DIRECTION/USE set from the table in `lef.tcl`), `lef_obs.py`: outline = bounding box of the signed-off GDS (the spiral IND markers reach 5 um beyond Magic's cell), OBS over the whole core on every routing layer the GDS draws (Metal1-TopMetal2), on the pin layer minus each pin's access strip from the left edge | `check_lef.py` (klayout.db): pin names, layer and shape against the GDS pin shapes, outline within 5 nm, all drawn metal covered by OBS or pins (LEF without iref; rfout moved 20 um) |
 | Verilog-A model | `docs/views/lna_core_beh.va`, `build/views/model/` (.osdi) | `fit_model.py` (scikit-rf vector fit), `openvaf` | `check_model.py` against the transistor benches run in the same make (on-state S21 +1 dB) |
-| Touchstone | `docs/lna_core_tt.s2p`, `build/views/touchstone/` | `touchstone.tcl` from the 57-corner sp run | (the sp bench's own scikit-rf cross-check, make test-lna) |
+| Touchstone | `docs/lna_core_tt.s2p`, `build/views/touchstone/` | `touchstone.tcl` from the sp run at the full corner set (`-set full`: 69 corners) | (the sp bench's own scikit-rf cross-check, make test-lna) |
 | datasheet plots, pins, conditions, layout picture | `docs/ds-*.png`, section of `docs/datasheet.md` | `plots.py`, `layout_png.py`, `ds_section.tcl` | looked at |
 | FOM | `docs/fom.md` | `fom.tcl` | reported only; the formula reproduces the original's stated FOM from its own table |
 
