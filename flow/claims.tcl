@@ -64,7 +64,8 @@ proc within {r b tol} {
 proc fail {msg} { global fails; incr fails; puts "claims: FAIL $msg" }
 
 # figures of results files (flow/README.md format: ROW CORNER VALUE) named by {row corner ...}; a figure
-# no file holds is 'missing' (a README may say 'unmeasured' there, and only there)
+# no file holds is 'missing' (a README may say 'unmeasured' there, and only there); CORNER may be an aggregate
+# over the corners matching a glob (min:mc*, max:mc*, n:mc*, nabove=3.0:mc*, nbelow=X:GLOB)
 proc rclookup {files rc} {
     set v [dict create]
     foreach f $files {
@@ -77,7 +78,23 @@ proc rclookup {files rc} {
         }
     }
     set out {}
-    foreach {r c} $rc { lappend out [expr {[dict exists $v "$r $c"] ? [dict get $v "$r $c"] : {missing}}] }
+    foreach {r c} $rc {
+        # an aggregate over the corners matching GLOB: min:GLOB max:GLOB n:GLOB (count), nabove=X:GLOB, nbelow=X:GLOB
+        if {[regexp {^(min|max|n|nabove|nbelow)(?:=([-0-9.eE+]+))?:(.+)$} $c -> fn x glob]} {
+            set vals {}
+            dict for {k x0} $v { lassign $k r0 c0; if {$r0 eq $r && [string match $glob $c0]} { lappend vals $x0 } }
+            if {$vals eq {}} { lappend out missing; continue }
+            switch $fn {
+                min    { lappend out [tcl::mathfunc::min {*}$vals] }
+                max    { lappend out [tcl::mathfunc::max {*}$vals] }
+                n      { lappend out [llength $vals] }
+                nabove { lappend out [llength [lmap a $vals { if {$a > $x} { set a } else continue }]] }
+                nbelow { lappend out [llength [lmap a $vals { if {$a < $x} { set a } else continue }]] }
+            }
+            continue
+        }
+        lappend out [expr {[dict exists $v "$r $c"] ? [dict get $v "$r $c"] : {missing}}]
+    }
     return $out
 }
 

@@ -10,7 +10,8 @@
 #   went: update the entry, never drop it silently).
 # -re: a regexp over the build output FILE that captures the same figures (it must match exactly once), or
 #   -rc: figures of results files (ROW CORNER VALUE, flow/README.md) by row and corner; a README figure
-#   `unmeasured` holds only where no file has the figure.
+#   `unmeasured` holds only where no file has the figure; a corner may be an aggregate over a glob:
+#   min:GLOB, max:GLOB, n:GLOB (count), nabove=X:GLOB, nbelow=X:GLOB (counts beyond X).
 # -order: the build captures' order (1-based) to line up with the README's; -scale: a factor per build figure
 #   (units: A -> mA is 1e3). -tol: per figure, 0 (counts), p (printed precision: half a unit of the README
 #   figure's last digit; the default) or an absolute number.
@@ -82,3 +83,45 @@ rwire_row line    {line MA-MB}
 rwire_row trunk_a {pin -> MC \(trunk \+ branch a\)}
 rwire_row trunk_b {pin -> MD \(trunk \+ branch b\)}
 rwire_row a_b     {MC -> MD \(a \+ b\)}
+
+# ---- blocks/lna/README.md, current status: make test-lna (build/lna/ci, mc10), make test-lna-worst (build/lna/worst),
+#      make test-layout (lna-ci: build/lna/results/pex_*.txt, pexnl_ci.txt; area: build/datasheet/area.txt; lna-ir)
+set CI {tt ss_rwcs_cwcs_125C_1.08V ff_rbcs_cbcs_m40C_1.32V}
+set PEXF {build/lna/ci/results.txt build/lna/results/pex_tt.txt build/lna/results/pex_ci.txt}
+proc statusrow {id label row ncol} {
+    global CI PEXF
+    set cell {([-0-9.]+|unmeasured)[^|]*\|}
+    set re "^\\| [string map {( \\( ) \\) + \\+} $label] \\|"
+    set rc {}
+    foreach c $CI { append re " $cell"; lappend rc $row $c }
+    if {$ncol == 6} { foreach c $CI { append re " $cell"; lappend rc $row rc.$c } } else { append re { not in CI \| not in CI \| not in CI \|$} }
+    claim $id -file blocks/lna/README.md -readme $re -src $PEXF -rc $rc
+}
+statusrow lna_st_flat  {flatness (<= 3 dB)} flatness_db 6
+statusrow lna_st_s21   {peak S21 (>= 15 dB)} s21_peak_db 6
+statusrow lna_st_nf    {NF max (<= 4 dB), 290 K source} nf_max_db 6
+statusrow lna_st_s11   {S11 max (<= -10 dB)} s11_max_db 6
+statusrow lna_st_k     {min(K, mu) (> 1)} stability_min 6
+statusrow lna_st_pwr   {power (<= 12 mW)} power_mw 6
+statusrow lna_st_iip3  {IIP3 (>= -10 dBm), short bench} iip3_dbm 3
+statusrow lna_st_ip1db {IP1dB (>= -20 dBm), short bench} ip1db_dbm 3
+claim lna_st_iip3_slope -file blocks/lna/README.md -readme {retry's IM3 slope is ([0-9.]+)\s} \
+    -src build/lna/ci/results.txt -rc {x_iip3_slope ff_rbcs_cbcs_m40C_1.32V}
+claim lna_st_supply -file blocks/lna/README.md \
+    -readme {supply transfer ([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dB, clock spur ([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dBm\.} \
+    -src build/lna/results/pexnl_ci.txt -rc [concat {*}[lmap r {supply_transfer_db clock_spur_dbm} {
+        concat {*}[lmap c $CI { list $r rc.$c }] }]]
+claim lna_layout -file blocks/lna/README.md -readme {^([0-9.]+) x ([0-9.]+) um = ([0-9.]+) mm2\.} \
+    -src build/datasheet/area.txt -re {^# lna_core: ([0-9.]+) x ([0-9.]+) um bounding box\ncore_area_mm2 any ([0-9.]+)$}
+claim lna_ir -file blocks/lna/README.md -readme {worst IR drop ([0-9.]+) mV on vss \(limit 12 mV\); current density over the kit limit on (\d+)\s+elements, worst ([0-9.]+) %} \
+    -src build/layout/lna_core/ir.txt \
+    -re {^check_ir: vss .*worst drop +([0-9.]+) mV at .*\n(?:.*\n)*check_jmax: \d+ wire and via resistors held, (\d+) over the kit limit.*\n(?:.*\n)*JMAX: FAIL worst ([0-9.]+) %} \
+    -tol {p 0 p}
+claim lna_mc10 -file blocks/lna/README.md \
+    -readme {10-run MC of the schematic \(`make test-lna`\): flatness ([0-9.]+)-([0-9.]+) dB \((\d+) of (\d+) miss\), NF ([0-9.]+)-([0-9.]+) dB \(all miss\),\s+S21 >= ([0-9.]+) dB, S11 <= ([-0-9.]+) dB} \
+    -src build/lna/mc10/results.txt \
+    -rc {flatness_db min:mc* flatness_db max:mc* flatness_db nabove=3.0:mc* flatness_db n:mc* nf_max_db min:mc* nf_max_db max:mc* s21_peak_db min:mc* s11_max_db max:mc*} \
+    -tol {p p 0 0 p p p p}
+claim lna_worst_pwr -file blocks/lna/README.md \
+    -readme {power reaches ([0-9.]+) mW\s+\(ff_rtyp_ctyp_125C_1.32V\) and ([0-9.]+) mW with iref \+10 %} \
+    -src build/lna/worst/results.txt -rc {power_mw ff_rtyp_ctyp_125C_1.32V power_mw ff_rtyp_ctyp_125C_1.32V_i1.1}

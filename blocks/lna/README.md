@@ -2,42 +2,53 @@
 
 Two-stage cascode-cascode LNA for 2.4-5.9 GHz on IHP SG13G2 1.2 V, the architecture of
 `../../../shared/reference/000_97c04516f8a885f6.txt` (dual-resonance first-stage load, Rf/Cf feedback, second-stage
-L-section output match, large output shunt resistor) moved to a lower band. Figures below are from the
-benches in `bench/` as run here at typical (mos_tt, res_typ, cap_typ, 27 C, 1.2 V).
+L-section output match, large output shunt resistor) moved to a lower band. Figures in the first status section are this commit's (`make test`; `make test-claims` holds them against the
+run); every later section is a record of the runs of the commit it names, kept as the design's history.
 
-## Status (2026-12-16, issue 14 re-centre for the layout: ci corners from `make test-lna`, post-layout from `lna-ci`)
+## Status (issue 14 re-centre for the layout; figures of this commit: schematic from `make test-lna` and `make test-lna-worst`, post-layout from `make test-layout` (`lna-ci`), each held against that run by `make test-claims`)
 
 The design is now centred on its extracted RC view (docs/extraction-study.md, "re-centre for the layout"):
 series R taken out of the signal path in the layout, then L4/L5/C3/M2/M3/M4/M1 and the input match re-tuned
 in the extracted decks and drawn into `sch/lna_core.sch`. Post-layout every row improved; **the schematic
-alone now misses flatness and NF at tt** (it lacks the layout C the tanks are tuned for). In brackets: before
-the re-centre (d31f1b4).
+alone misses flatness and NF at tt** (it lacks the layout C the tanks are tuned for). In brackets: before
+the re-centre (git d31f1b4, a record: not re-run).
 
 | row (limit) | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V | RC tt | RC ss_rwcs_cwcs_125C_1.08V | RC ff_rbcs_cbcs_m40C_1.32V |
 |---|---|---|---|---|---|---|
-| flatness (<= 3 dB) | 3.31: miss (2.19) | 3.22: miss (2.29) | 5.15: miss (3.00) | 6.71: miss (10.87) | 5.93: miss (10.34) | 7.76: miss (11.44) |
-| peak S21 (>= 15 dB) | 16.82 (17.45) | 13.18: miss (14.05) | 19.12 (19.97) | 13.55: miss (11.77) | 9.08: miss (7.89) | 16.27 (14.27) |
-| NF max (<= 4 dB), 290 K source | 4.31: miss (3.82) | 6.04: miss (5.32) | 3.27 (2.87) | 7.86: miss (9.74) | 10.32: miss (12.14) | 6.31: miss (8.16) |
-| S11 max (<= -10 dB) | -11.68 (-10.42) | -10.70 (-10.20) | -12.22 (-10.42) | -10.99 (-9.94) | -10.49 (-10.09) | -11.34 (-9.81) |
-| min(K, mu) (> 1) | 1.117 | 1.105 | 1.085 (1.130) | 1.107 | 1.097 | 1.082 (1.118) |
-| power (<= 12 mW) | 9.65 (9.60) | 7.76 (7.86) | 11.82 (11.62) | 9.06 (8.95) | 7.30 (7.35) | 11.07 (10.78) |
-| IIP3 (>= -10 dBm), short bench | -3.67 (-5.58) | -7.43 (-10.19: miss) | unmeasured (slope check) | not measured | not measured | not measured |
-| IP1dB (>= -20 dBm), short bench | -15.41 (-16.35) | -17.47 (-19.71) | -14.00 (-15.32) | not measured | not measured | not measured |
+| flatness (<= 3 dB) | 3.31: miss (2.19) | 3.22: miss (2.29) | 5.15: miss (3.00) | 6.67: miss (10.87) | 6.13: miss (10.34) | 7.27: miss (11.44) |
+| peak S21 (>= 15 dB) | 16.82 (17.45) | 13.19: miss (14.05) | 19.12 (19.97) | 13.99: miss (11.77) | 9.50: miss (7.89) | 16.72 (14.27) |
+| NF max (<= 4 dB), 290 K source | 4.30: miss (3.82) | 6.03: miss (5.32) | 3.26 (2.87) | 7.84: miss (9.74) | 10.29: miss (12.14) | 6.29: miss (8.16) |
+| S11 max (<= -10 dB) | -11.68 (-10.42) | -10.69 (-10.20) | -12.22 (-10.42) | -11.19 (-9.94) | -10.60 (-10.09) | -11.61 (-9.81) |
+| min(K, mu) (> 1) | 1.117 | 1.105 | 1.085 (1.130) | 1.104 | 1.097 | 1.046 (1.118) |
+| power (<= 12 mW) | 9.65 (9.60) | 7.76 (7.86) | 11.82 (11.62) | 9.06 (8.95) | 7.30 (7.35) | 11.06 (10.78) |
+| IIP3 (>= -10 dBm), short bench | -3.68 (-5.58) | -7.43 (-10.19: miss) | 0.15 (reltol 1e-8 retry, below) | not in CI | not in CI | not in CI |
+| IP1dB (>= -20 dBm), short bench | -15.42 (-16.35) | -17.47 (-19.71) | -14.00 (-15.32) | not in CI | not in CI | not in CI |
 
-After the merge with the decap straps (session 5, the post-layout supply rows; docs/extraction-study.md) the RC
-view reads, tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V: flatness 6.67 / 6.13 / 7.27 dB, peak S21
-13.99 / 9.50 / 16.72 dB, NF 7.84 / 10.29 / 6.30 dB, S11 -11.19 / -10.60 / -11.61 dB, min(K, mu) 1.104 / 1.097 /
-1.046 (the rails are a better AC ground now: +0.3 to 0.45 dB of gain, less stability margin), supply transfer
--38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm. With the spirals' R at the filament bound
-(docs/spiral-peec.md) min(K, mu) at RC ff falls to -0.10 (4.73 GHz): R2 about halved is the fix studied there.
-The 69-corner schematic run of the merged design is in docs/corners.md (IIP3 valid at 62 corners, all pass;
-IP1dB passes at all 69).
+IIP3 at ff_rbcs_cbcs_m40C_1.32V: on this commit (issue 20's MIM tiles) the reltol-1e-8 retry's IM3 slope is 3.199
+dB/dB, just inside the bench's 3 +- 0.2, so the bench gives a figure; on the merged design before issue 20 it was 3.203
+and the row is recorded `unmeasured` in `../../unmet-figures.txt` (that record now fails `make test-lna`: it is
+the lead's to update). The post-layout IIP3 and IP1dB come from `make -C blocks/lna/layout lna-pex-nl` (make, not
+CI; rows in `../../unmet-figures.txt`).
 
-10-run MC of the schematic: flatness 2.91-4.28 dB (6 of 10 miss), NF 4.25-4.49 dB (all miss), S21 >= 16.02 dB,
-S11 <= -11.35 dB. At the LNA_WORST corners power reaches 12.94 mW (ff_rtyp_ctyp_125C_1.32V) and 13.92 mW with
-iref +10 % (stage-2 current +33 %). Every miss is in `../../unmet-figures.txt`.
+Post-layout supply rows on the same RC view (`lna-pex-nl-ci`, in `make test-layout`), tt / ss_rwcs_cwcs_125C_1.08V /
+ff_rbcs_cbcs_m40C_1.32V: supply transfer -38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm.
+The decap straps of session 5 made the rails a better AC ground (+0.3 to 0.45 dB of gain, less stability margin;
+docs/extraction-study.md, git a9d3986). With the spirals' R at the filament bound (docs/spiral-peec.md, git
+8f7c989) min(K, mu) at RC ff falls to -0.10 (4.73 GHz): R2 about halved is the fix studied there (git e77cb89).
+The 69-corner schematic run of the merged design (git 178e8ad, before issue 20's MIM tiles) is in docs/corners.md
+(IIP3 valid at 62 corners, all pass; IP1dB passes at all 69).
 
-## Status (2026-12-16, session 4, before the re-centre)
+Layout (`make layout`; bounding box with the spirals' marker layers, `flow/gds_area.py`, as the kit DRC reports it):
+1912.19 x 483.58 um = 0.9247 mm2. IR drop and current density at ff_rtyp_ctyp_125C_1.32V (`lna-ir`,
+`build/layout/lna_core/ir.txt`): worst IR drop 6.63 mV on vss (limit 12 mV); current density over the kit limit on 13
+elements, worst 400.2 % (the Rfd1/Rfd2 head lumping and a via2 at M3's source, docs/extraction-study.md).
+
+10-run MC of the schematic (`make test-lna`): flatness 2.90-4.28 dB (6 of 10 miss), NF 4.25-4.48 dB (all miss),
+S21 >= 16.02 dB, S11 <= -11.35 dB. At the LNA_WORST corners (`make test-lna-worst`) power reaches 12.94 mW
+(ff_rtyp_ctyp_125C_1.32V) and 13.92 mW with iref +10 % (stage-2 current +33 % since the re-centre,
+docs/extraction-study.md). Every miss is in `../../unmet-figures.txt`.
+
+## Status (2026-12-16, session 4, before the re-centre: a record of the runs of git 0140569, not re-run)
 
 | row (limit) | tt | ss_rwcs_cwcs_125C_1.08V | ff_rbcs_cbcs_m40C_1.32V | post-layout RC, tt |
 |---|---|---|---|---|
@@ -61,14 +72,14 @@ slow-corner gain margins: the re-centre of issue 14 is the next design step.
   the sp bench at tt on both is bit-identical and the layout's kit LVS still matches.
 - **Reference current +-10 %** is a corner dimension (`_i0.9`, `_i1.1`, flow/README.md); at the worst corners:
   S21 peak 14.87 -> 14.23 dB (ss_rbcs, iref -10 %), power 12.73 -> 13.70 mW (ff 125 C 1.32 V, iref +10 %)
-  (old spiral model). A VDD-insensitive cascode bias is studied in `analysis/vcas_bias/` (not adopted).
+  (old spiral model, runs of git 62c8238). A VDD-insensitive cascode bias is studied in `analysis/vcas_bias/` (not adopted).
 - **Spiral model**: series R with skin effect and current crowding, coupling from the drawn positions
-  (docs/spirals.md). With it, at the ci corners: S21 peak 17.45 / 14.05 / 19.97 dB, NF 3.74 / 4.40 / 3.36 dB
+  (docs/spirals.md). With it, at the ci corners (runs of git 62c8238, before the re-centre): S21 peak 17.45 / 14.05 / 19.97 dB, NF 3.74 / 4.40 / 3.36 dB
   (circuit temperature), flatness 2.19 / 2.29 / 3.00 dB, IIP3 -6.66 / -10.00 / -7.08 dBm, IP1dB -16.35 /
   -19.70 / -15.32 dBm (tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V); new misses recorded in
   unmet-figures.txt. Variants in `make corners`: every spiral R x 1.3, and the spirals coupled.
 
-## Status (2026-12-16, session 3)
+## Status (2026-12-16, session 3: a record of git 39719e6 and before, not re-run)
 
 Every miss, with its value and reason, is in `../../unmet-figures.txt` (the one list). Before/after of the
 measurement fixes: `docs/measurement-fixes.md`.
@@ -121,7 +132,7 @@ Results: `build/lna/one/results.txt`, lines `ROW_ID CORNER VALUE`; per run the d
 `build/lna/one/CORNER/BENCH/results.txt` and the log beside it. `-set` takes `typ`, `ci`, `full` or a corner list.
 
 ## Topology and values (tt)
-Values as first designed; the corner redesign below changed M1 (11 cells), M2 (5), Cin (96 um), Cf (6.5 um), C3 (14 um),
+Values as first designed (git 88b28b8); the corner redesign below changed M1 (11 cells), M2 (5), Cin (96 um), Cf (6.5 um), C3 (14 um),
 R2 (l 3.25 um) and the whole bias mirror (see "Corner redesign").
 - Input: Cin 73x73 um MIM (DC block) -> L1 0.30 nH -> M1 gate; shunt Lsh 6.7 nH at rfin (second input
   resonance, DC path to vss); Cex 18x18 um MIM gate-source (lowers the input Q for the 2.46:1 band).
@@ -139,7 +150,7 @@ R2 (l 3.25 um) and the whole bias mirror (see "Corner redesign").
   dout 139.3; L4, L5 5 t w 6 dout 232.3; L6 3 t w 8 dout 254.9 um — about 0.2 mm2 of spiral footprint.
 
 
-## Corner redesign (bias that holds, stability at ff/cold)
+## Corner redesign (bias that holds, stability at ff/cold; design record of git 7901ca7, not re-run)
 Benches run here: `sp_bench.spice` through `flow/corners.tcl -set ci` (and `-set full` for information), `iip3_bench_short` /
 `p1db_bench_short` at the three ci corners. ci corners: tt; ss/rwcs/cwcs/125 C/1.08 V; ff/rbcs/cbcs/-40 C/1.32 V.
 "Before" is the previous commit's netlist with the corrected power line (the bench used to multiply by a fixed 1.2 V;
@@ -189,7 +200,7 @@ power at 1.32 V and 27-125 C (up to 12.64 mW: the mirror ratio of M1 rises with 
 peak S21 at ss/rbcs/cwcs/125 C by 0.02 dB; stability margin stays thin (0.05-0.11). The bias is a true current mirror,
 not constant-gm: gain at ss/hot is held by current and cascode headroom only (15.3 dB, 0.3 dB margin).
 
-## Results at tt before the corner redesign (previous netlist; kept for the record)
+## Results at tt before the corner redesign (previous netlist, git 88b28b8 / b4b7c3c; kept for the record)
 See the table in the session report / `build/lna/results/*_tt.txt`; summary:
 
 | row | limit | tt | margin |
@@ -216,7 +227,7 @@ Run times here, on a machine shared with other jobs (load average 12-24 on 8 cor
 p1db short 43 s (alone) to 341 s (4 of these in parallel); iip3 short 113 s (alone) to 841 s; p1db full 543 s;
 iip3 full 1268 s; skrf_check ~2 s; check_sch ~2 s.
 
-## Misses and why (numbers)
+## Misses and why (numbers; the design of git 88b28b8 / b4b7c3c, before the corner redesign)
 - **IIP3 at 5.5 GHz: -11.2 dBm (limit -10).** Two-tone at -40/-30 dBm per tone: Pout(f1) -20.41/-10.75 dBm,
   IM3 -77.97/-47.05 dBm, slope 3.09 dB/dB; OIP3 = -11.2 + 19.6 = +8.4 dBm.
 - **IP1dB: -21.3 dBm at 5.5 GHz (limit -20), -19.1 dBm at 2.4 GHz.** OP1dB about -2.7 dBm at 5.5 GHz.

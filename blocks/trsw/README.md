@@ -21,7 +21,7 @@ antenna -> bypass stack -> rppd -> rxout, with a shunt leg at rxout in bypass (a
 | output switch MSO | sg13_lv_nmos 100 um (20 x 5 um), body on the substrate, gate from grx through 20 kohm | lout -> rxout: on in RX, off in TX and bypass (opens the LNA's bias-off output network, which shunted the bypass) |
 | bypass shunt leg | sg13_lv_nmos 20 um (MBS, gate from bypen through 20 kohm) + rppd 4/1.3 um (101.7 ohm) from rxout to vss | on in bypass only: with the arm's series R an L-pad, the step mid-window with the antenna matched |
 | bias | rhigh 20 kohm on every gate, body and deep n-well; 20 kohm DC returns on the stack mid-points | gates and bodies float at RF; n-wells float so the bodies follow the channel |
-| TX gate divider | rhigh: txen - RGA 20 kohm - gx - RGTX 20 kohm - gtx; gx - 6 x 73.6 kohm (RGD1..6) - vss | the on TX gate at 0.956 vdd: its gate-body pair stays within 1.65 V at the 1.32 V corners (worst 0.991 of the rating) |
+| TX gate divider | rhigh: txen - RGA 20 kohm - gx - RGTX 20 kohm - gtx; gx - 6 x 73.6 kohm (RGD1..6) - vss | the on TX gate at 0.956 vdd: its gate-body pair stays within 1.65 V at the 1.32 V corners (worst 0.991 of the rating over the 57 corners, `make trsw` run of git 7263635) |
 | control | NOR2 + inverter (kit lv CMOS): grx = NOR(txen, bypen), gsh = NOT grx | |
 
 Kit devices only; no DC blocks (the channels sit at 0 V: the antenna, PA and LNA input are DC-grounded).
@@ -46,12 +46,16 @@ No new control bit: the output switch takes grx = NOR(txen, bypen), the shunt le
     make trsw           # full benches at tt, 57 corners, 30-run MC, layout trial, docs/trsw-datasheet.md
     make trsw-layout    # Magic layout, kit DRC + antenna, KLayout LVS (see docs/trsw.md, layout), planted LVS fault
     make trsw-pex       # RC and R-only extraction, post-layout benches at tt (+ DC series R per path)
-    make trsw-pex-corners    # post-layout (RC) sp and bypass sp benches at the 57 corners (10 min, 2 jobs)
+    make trsw-pex-corners    # post-layout (RC) sp and bypass sp benches at the 57 corners (10 min, 2 jobs, git 54a1901)
     make test-trsw-vtest     # extraction known case: 20 single via3 cuts = 20 x 9 ohm (+ planted wrong chain)
     make trsw-byp-p1         # bypass single-tone compression, 5.5 GHz, tt (informational)
     make trsw-layout-trial   # isolated-NMOS layout trial: kit DRC clean, LVS (see docs/trsw.md, layout)
 
 ## Post-layout (RC view, tt; all 57 corners in docs/trsw.md)
+A record of runs, not of this commit's `make test`: the session-3 columns from the runs of docs/trsw.md's "After
+layout" (git 54a1901), the session-4 columns from `make trsw-pex` and `make trsw-pex-corners` of git 1e4603b.
+`make test-trsw` runs the RC view at the ci corners on each commit (`build/trsw/pex/verdict_rc_ci.md`).
+
 | row | limit | session 3 start (channel routing, 2 x 200 um) | session 3 end | session 4 (output switch, L-pad) | worst of 57, session 4 |
 |---|---|---|---|---|---|
 | RX IL (dB) | <= 1.5 | 6.43 | 1.199 | 1.177 | 1.434 |
