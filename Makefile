@@ -6,7 +6,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 BUILD := build
 
-.PHONY: datasheet release release-gate test-unmet all analysis finger-study spirals test-spirals spiral-peec noise-budget test-studies ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
+.PHONY: datasheet release release-gate test-unmet test-claims all analysis finger-study spirals test-spirals spiral-peec noise-budget test-studies ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
 all: analysis finger-study spirals ctrl layout layout-pex lna-typ corners mc supply noise-budget trsw views datasheet
 	@echo "make: done (see docs/ for the reports)"
 
@@ -108,7 +108,7 @@ datasheet:
 	tclsh flow/datasheet.tcl docs/datasheet.md $(UNMET) \
 	  "{Schematic at typical (tt, typ R/C, 27 C, 1.2 V), full benches} $(LNAO)/typ/verdict.md" \
 	  "{Schematic at tt and the two CI extremes, short benches (make test-lna)} $(BUILD)/datasheet/ci.md" \
-	  "{Schematic over the full corner set (57 corners, short benches)} $(LNAO)/corners/verdict.md" \
+	  "{Schematic over the full corner set (69 corners: 57 plus iref +-10 % at six, short benches)} $(LNAO)/corners/verdict.md" \
 	  "{Monte Carlo, 30 runs, process and mismatch} docs/mc.md" \
 	  "{Supply rows at typical, full forms (make supply)} $(BUILD)/datasheet/supply.md" \
 	  "{Supply rows at tt and the two CI extremes (spur bench short form; make test-supply)} $(BUILD)/datasheet/supply_ci.md" \
@@ -143,7 +143,9 @@ test-unmet:
 include tests/checker.mk
 include tests/corners.mk
 include tests/measure.mk
+# README figures against this commit's build output (issue 24): last in `test`, after every target it reads
+include tests/claims.mk
 
-test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-faults test-supply test-views test-trsw
+test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-faults test-supply test-views test-trsw test-claims
 	@echo "make test: all tests passed"
 	@tclsh flow/unmet.tcl print $(UNMET)

@@ -125,3 +125,25 @@ claim lna_mc10 -file blocks/lna/README.md \
 claim lna_worst_pwr -file blocks/lna/README.md \
     -readme {power reaches ([0-9.]+) mW\s+\(ff_rtyp_ctyp_125C_1.32V\) and ([0-9.]+) mW with iref \+10 %} \
     -src build/lna/worst/results.txt -rc {power_mw ff_rtyp_ctyp_125C_1.32V power_mw ff_rtyp_ctyp_125C_1.32V_i1.1}
+
+# ---- flow/README.md: make test-measure (the NF known answer: a 6 dB pad at -40, 27, 125 C referred to 290 K)
+claim flow_nf_pad -file flow/README.md \
+    -readme {`make test-measure` gives ([0-9.]+), ([0-9.]+), ([0-9.]+) dB at -40, 27, 125 C} \
+    -src build/test/measure/nf_pad/results.txt \
+    -rc {x_pad_nf290 tt_rtyp_ctyp_m40C_1.2V x_pad_nf290 tt x_pad_nf290 tt_rtyp_ctyp_125C_1.2V}
+
+# ---- blocks/trsw/README.md: make test-trsw (test-trsw-post: the RC view at the ci corners), last column at rc.tt
+set TRPEX {build/trsw/pex/run_rc_ci/results_view.txt build/trsw/pex/run_rc_ci_lna/results_view.txt}
+proc trswrow {id label n rows} {
+    global TRPEX
+    set re [string map [list @L@ [string map {( \\( ) \\) + \\+} $label]] {^\| @L@ \|.* \| ([-0-9.]+)}]
+    if {$n == 2} { append re { / ([-0-9.]+)} }
+    append re { [^|]*\|$}
+    claim $id -file blocks/trsw/README.md -readme $re -src $TRPEX -rc [concat {*}[lmap r $rows { list $r rc.tt }]]
+}
+trswrow trsw_post_rxil  {RX IL (dB)} 1 trsw_rx_il_db
+trswrow trsw_post_txil  {TX IL (dB)} 1 trsw_tx_il_db
+trswrow trsw_post_s11   {antenna S11 RX / TX (dB)} 2 {trsw_s11_rx_db trsw_s11_tx_db}
+trswrow trsw_post_iso   {isolation (dB)} 1 trsw_iso_db
+trswrow trsw_post_byp   {bypass gain lower / upper edge (dB)} 2 {trsw_byp_gain_min_db trsw_byp_gain_max_db}
+trswrow trsw_post_bs11  {bypass S11 (dB)} 1 trsw_byp_s11_db

@@ -171,8 +171,9 @@ lna-pex-speed:
 	tclsh $(ROOT)/flow/pex_compare.tcl $(PEXR)/speed_full.txt rc.tt $(PEXR)/speed_fast.txt rc.tt
 
 # IR drop and current density of the LNA at the worst-power corner (lna_ir.tcl). Issue 14 (supply bands):
-# IR drop passes (worst 7.3 mV, vdd1 at the L4 lead, RF floorplan second pass); current density still fails on 12 elements between
-# the Rfd1/Rfd2 head terminals and their risers (up to 444 %; the extraction's lumping of the 40 um heads,
+# IR drop passes (issue-14 run: worst 7.3 mV, vdd1 at the L4 lead, RF floorplan second pass; this commit's figures:
+# build/layout/lna_core/ir.txt, quoted in blocks/lna/README.md); current density still fails (issue-14 run: 12 elements
+# between the Rfd1/Rfd2 head terminals and their risers, up to 444 %; the extraction's lumping of the 40 um heads,
 # docs/extraction-study.md "RF floorplan"): held as it stands, so that the day it passes this line is
 # updated with the new numbers
 lna-ir:

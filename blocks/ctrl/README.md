@@ -87,13 +87,13 @@ and `make test-claims` then names the line to update.
 It `.include`s the kit's `libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice` where it lies; the
 calling deck provides `.lib cornerMOSlv.lib mos_tt`. gain0 is the LNA's `gain` pin.
 The supply-current waveform (`time idd`, A, into vdd) is `build/ctrl/idd_<FCLK>/lna_ctrl_idd.txt`
-from `make -C blocks/ctrl spice-idd FCLK=20e6` (about 2 min). Clock frequency: 20 MHz by default
+from `make -C blocks/ctrl spice-idd FCLK=20e6` (about 2 min at git a0865fa). Clock frequency: 20 MHz by default
 (a typical MCU peripheral clock); its 120th-295th harmonics fall in 2.4-5.9 GHz, as do those of any
 clock, so the spur bench can pick another with `FCLK=...` (e.g. `FCLK=100e6`); the bench
 generator scales the word timing with the clock.
 
 ## Commands
-    make -C blocks/ctrl test          # rtl-test gl-test spice-test cosim cosim-lna (about 2.5 min with -j2)
+    make -C blocks/ctrl test          # rtl-test gl-test spice-test cosim cosim-lna (about 2.5 min with -j2 at git a0865fa)
     make -C blocks/ctrl rtl-test | synth | gl-test | spice-test | cosim | cosim-lna
     make -C blocks/ctrl subckt        # transistor-level subckt for the spur bench
     make -C blocks/ctrl spice-idd FCLK=20e6     # fine supply-current waveform (not CI)

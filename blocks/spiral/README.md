@@ -40,7 +40,7 @@ Example (3 nH, 3 turns, 8 um wide, 2.1 um space):
 - `tclsh blocks/spiral/check.tcl -name N -nr T -w W -s S -d DOUT [-layout_nr T2] [-nodrc 1]`:
   draw + patch + kit DRC (`--no_density`) + kit LVS against `LL1 LA LB sub inductor w s d=d_in nr_r`
   + project turn count. Exit 0 only when all pass.
-- `make -C blocks/spiral test` (about 2 min, 2 cores is enough): every spiral of `spirals.tcl`
+- `make -C blocks/spiral test` (about 2 min at git af91158, 2 cores is enough): every spiral of `spirals.tcl`
   generated, DRC clean, LVS clean, pi-model L(10 MHz) in ngspice within 2 % of the formula,
   and the planted one-turn-fewer spiral must fail LVS. `make -C blocks/spiral models` writes the subckts only.
 - Conventions and model limits: `docs/spirals.md`.

@@ -52,18 +52,19 @@ No new control bit: the output switch takes grx = NOR(txen, bypen), the shunt le
     make trsw-layout-trial   # isolated-NMOS layout trial: kit DRC clean, LVS (see docs/trsw.md, layout)
 
 ## Post-layout (RC view, tt; all 57 corners in docs/trsw.md)
-A record of runs, not of this commit's `make test`: the session-3 columns from the runs of docs/trsw.md's "After
+The session columns are a record of runs, not of this commit's `make test`: the session-3 columns from the runs of docs/trsw.md's "After
 layout" (git 54a1901), the session-4 columns from `make trsw-pex` and `make trsw-pex-corners` of git 1e4603b.
-`make test-trsw` runs the RC view at the ci corners on each commit (`build/trsw/pex/verdict_rc_ci.md`).
+`make test-trsw` runs the RC view at the ci corners on each commit (`build/trsw/pex/verdict_rc_ci.md`): its rc.tt
+figures are the last column, held against that run by `make test-claims`.
 
-| row | limit | session 3 start (channel routing, 2 x 200 um) | session 3 end | session 4 (output switch, L-pad) | worst of 57, session 4 |
-|---|---|---|---|---|---|
-| RX IL (dB) | <= 1.5 | 6.43 | 1.199 | 1.177 | 1.434 |
-| TX IL (dB) | <= 1.5 | 3.34 | 1.079 | 1.071 | 1.385 |
-| antenna S11 RX / TX (dB) | <= -10 | -6.29 / -9.70 | -10.75 / -12.33 | -10.90 / -12.39 | -10.75 / -11.88 |
-| isolation (dB) | >= 25 | 29.5 | 30.5 | 30.6 | 28.8 |
-| bypass gain lower / upper edge (dB) | >= -6 / <= -2 | -17.36 / | -9.51 / -3.97 | -5.01 / -4.21 | -5.41 / -4.07 |
-| bypass S11 (dB) | <= -10 | -4.11 | -8.99 | -8.56 | -8.02 (recorded: antenna capacitance after extraction, docs/trsw.md) |
+| row | limit | session 3 start (channel routing, 2 x 200 um) | session 3 end | session 4 (output switch, L-pad) | worst of 57, session 4 | this commit, rc.tt (`make test-trsw`) |
+|---|---|---|---|---|---|---|
+| RX IL (dB) | <= 1.5 | 6.43 | 1.199 | 1.177 | 1.434 | 1.177 |
+| TX IL (dB) | <= 1.5 | 3.34 | 1.079 | 1.071 | 1.385 | 1.070 |
+| antenna S11 RX / TX (dB) | <= -10 | -6.29 / -9.70 | -10.75 / -12.33 | -10.90 / -12.39 | -10.75 / -11.88 | -10.88 / -12.37 |
+| isolation (dB) | >= 25 | 29.5 | 30.5 | 30.6 | 28.8 | 30.6 |
+| bypass gain lower / upper edge (dB) | >= -6 / <= -2 | -17.36 / | -9.51 / -3.97 | -5.01 / -4.21 | -5.41 / -4.07 | -5.05 / -4.21 |
+| bypass S11 (dB) | <= -10 | -4.11 | -8.99 | -8.56 | -8.02 (recorded: antenna capacitance after extraction, docs/trsw.md) | -8.59 (recorded) |
 
 Session 3, cause of the collapse: wire resistance (82 ohm on the RX path: single-cut via3 pads, 0.6 um risers and
 1 um tracks to left-end pins) that the merged-label extraction had hidden; fix: RF routing on
