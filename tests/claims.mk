@@ -1,14 +1,19 @@
 # README figures held against this commit's build output: flow/claims.tcl over the table tests/claims.tcl.
 # Last in `make test`: it reads what test-ctrl, test-layout, test-measure, test-lna, test-lna-worst and test-trsw
 # wrote (alone on a fresh clone it fails, naming each missing output). Planted: a README figure changed, a README
-# sentence gone, a build output that no longer says what the README says, a build output missing.
+# sentence gone, a build output that no longer says what the README says, a build output missing, and the issue's
+# own case (tests/cases/claims_ctrl_readme_5b5d3d7.md: the ctrl README before the fix).
 CLP := $(BUILD)/test/claims
+# CLAIMS_ARGS: extra options for the main check (e.g. -sub "README.md COPY" to try a README edit before making it)
+CLAIMS_ARGS ?=
 EXP_CL := tclsh flow/expect.tcl
 .PHONY: test-claims
 test-claims:
 	@echo "== README figures against this commit's build output (tests/claims.tcl); planted: figure changed, sentence gone, output changed, output missing"
-	tclsh flow/claims.tcl
+	tclsh flow/claims.tcl $(CLAIMS_ARGS)
 	@mkdir -p $(CLP)
+	@# issue 24's own input: blocks/ctrl/README.md as it stood at 5b5d3d7 (16 cells, 135 checks) against today's output
+	$(EXP_CL) fail 'FAIL ctrl_total blocks/ctrl/README.md:[0-9]+: README 16 / 473.558 / 72,' -- tclsh flow/claims.tcl -sub "blocks/ctrl/README.md tests/cases/claims_ctrl_readme_5b5d3d7.md"
 	sed -E 's/^\| sg13g2_mux2_1 \| ([0-9]+) \|/| sg13g2_mux2_1 | 1\1 |/' blocks/ctrl/README.md > $(CLP)/ctrl_figure.md
 	$(EXP_CL) fail 'FAIL ctrl_cells blocks/ctrl/README.md:[0-9]+: row sg13g2_mux2_1: README 1[0-9]+ /' -- tclsh flow/claims.tcl -sub "blocks/ctrl/README.md $(CLP)/ctrl_figure.md"
 	sed -E 's/(Layout: [0-9.]+ x [0-9.]+ um = )0\.9/\10.8/' README.md > $(CLP)/README_area.md

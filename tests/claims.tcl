@@ -20,6 +20,10 @@
 #
 # The make target that writes each build output is named above its entries.
 
+# prose: a sentence may be re-wrapped: every space of RE matches any run of white space and [^)] a line end too
+# (so no space inside [...] in a prose RE)
+proc prose {re} { return [string map [list " " {\s+} {[^)]} {(?:[^)]|\n)}] $re] }
+
 # ---- blocks/ctrl/README.md: make test-ctrl (synthesis, RTL and gate-level tests, transistor level, d_cosim)
 claimtable ctrl_cells -file blocks/ctrl/README.md \
     -readme {^\| (sg13g2_\w+) \| (\d+) \| ([0-9.]+) \|$} \
@@ -147,3 +151,43 @@ trswrow trsw_post_s11   {antenna S11 RX / TX (dB)} 2 {trsw_s11_rx_db trsw_s11_tx
 trswrow trsw_post_iso   {isolation (dB)} 1 trsw_iso_db
 trswrow trsw_post_byp   {bypass gain lower / upper edge (dB)} 2 {trsw_byp_gain_min_db trsw_byp_gain_max_db}
 trswrow trsw_post_bs11  {bypass S11 (dB)} 1 trsw_byp_s11_db
+
+# ---- README.md ("Where the design stands", T/R switch): the same outputs as above
+claim layout_size -file README.md -readme [prose {Layout: ([0-9.]+) x ([0-9.]+) um = ([0-9.]+) mm2}] \
+    -src build/datasheet/area.txt -re {^# lna_core: ([0-9.]+) x ([0-9.]+) um bounding box\ncore_area_mm2 any ([0-9.]+)$}
+set PEXO {build/lna/results/pex_tt.txt build/lna/results/pex_ci.txt}
+foreach {id what row} {flat {flatness} flatness_db s21 {peak S21} s21_peak_db nf {NF} nf_max_db s11 {S11} s11_max_db} {
+    claim readme_post_$id -file README.md -src $PEXO -rc [concat {*}[lmap c $CI { list $row rc.$c }]] \
+        -readme "[string map {( \\( ) \\)} $what] (\[-0-9.\]+) / (\[-0-9.\]+) / (\[-0-9.\]+) dB\\s+\\((?:was|passes)"
+}
+claim readme_post_k -file README.md -src $PEXO -rc [concat {*}[lmap c $CI { list stability_min rc.$c }]] \
+    -readme {min\(K, mu\) ([0-9.]+) / ([0-9.]+) / ([0-9.]+),\s+[0-9.]+ / [0-9.]+ / [0-9.]+ mW\.}
+claim readme_post_pwr -file README.md -src $PEXO -rc [concat {*}[lmap c $CI { list power_mw rc.$c }]] \
+    -readme {min\(K, mu\) [0-9.]+ / [0-9.]+ / [0-9.]+,\s+([0-9.]+) / ([0-9.]+) / ([0-9.]+) mW\.}
+claim readme_sch -file README.md -src build/lna/ci/results.txt \
+    -readme [prose {at tt (?:\([^)]*\) )?flatness ([0-9.]+) dB and NF ([0-9.]+) dB miss, IIP3 ([-0-9.]+) dBm and IP1dB ([-0-9.]+) dBm}] \
+    -rc {flatness_db tt nf_max_db tt iip3_dbm tt ip1db_dbm tt}
+claim readme_worst -file README.md -readme [prose {up to ([0-9.]+) mW with iref \+10 %}] \
+    -src build/lna/worst/results.txt -rc {power_mw ff_rtyp_ctyp_125C_1.32V_i1.1}
+claim readme_supply -file README.md -src build/lna/results/pexnl_ci.txt \
+    -readme [prose {the extracted view reads (?:\([^)]*\) )?([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dB and ([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dBm}] \
+    -rc [concat {*}[lmap r {supply_transfer_db clock_spur_dbm} { concat {*}[lmap c $CI { list $r rc.$c }] }]]
+claim readme_ir -file README.md -src build/layout/lna_core/ir.txt \
+    -readme [prose {IR drop ([0-9.]+) mV \(limit 12 mV\); the current-density check still fails on (\d+) elements, worst ([0-9.]+) %}] \
+    -re {^check_ir: vss .*worst drop +([0-9.]+) mV at .*\n(?:.*\n)*check_jmax: \d+ wire and via resistors held, (\d+) over the kit limit.*\n(?:.*\n)*JMAX: FAIL worst ([0-9.]+) %} \
+    -tol {p 0 p}
+set TRS {build/trsw/ci/results.txt build/trsw/ci_lna/results.txt}
+claim readme_trsw_tt -file README.md -src $TRS \
+    -readme [prose {Schematic at tt(?: \([^)]*\))?: RX IL ([0-9.]+) dB, TX IL ([0-9.]+) dB, isolation ([0-9.]+) dB, antenna return loss ([-0-9.]+)/([-0-9.]+) dB, TX P1dB above \+([0-9.]+) dBm, device voltage ([0-9.]+) of the rating}] \
+    -rc {trsw_rx_il_db tt trsw_tx_il_db tt trsw_iso_db tt trsw_s11_rx_db tt trsw_s11_tx_db tt trsw_ip1db_dbm tt trsw_vmax_ratio tt}
+claim readme_trsw_byp -file README.md -src $TRS \
+    -readme [prose {switching ([0-9.]+) ns, bypass step ([-0-9.]+) to ([-0-9.]+) dB \(57 corners:[^)]*\) with S11 ([-0-9.]+) dB}] \
+    -rc {trsw_tsw_ns tt trsw_byp_gain_max_db tt trsw_byp_gain_min_db tt trsw_byp_s11_db tt}
+claim readme_trsw_so -file README.md -src $TRS \
+    -readme [prose {The output switch costs the receive chain ([0-9.]+) dB of gain and ([0-9.]+) dB of NF at tt}] \
+    -rc {x_chain_so_dgain_db tt x_chain_so_dnf_db tt}
+claim readme_trsw_post -file README.md -src $TRPEX \
+    -readme [prose {RX IL ([0-9.]+) dB at rc.tt, worst of 57 corners [0-9.]+ dB; TX IL ([0-9.]+) / [0-9.]+; antenna S11 RX ([-0-9.]+) / [-0-9.]+ dB; isolation ([0-9.]+) / [0-9.]+ dB; bypass step ([-0-9.]+) to ([-0-9.]+) dB at rc.tt}] \
+    -rc {trsw_rx_il_db rc.tt trsw_tx_il_db rc.tt trsw_s11_rx_db rc.tt trsw_iso_db rc.tt trsw_byp_gain_max_db rc.tt trsw_byp_gain_min_db rc.tt}
+claim readme_trsw_bs11 -file README.md -src $TRPEX -readme [prose {bypass S11 after layout \(([-0-9.]+) dB at rc.tt}] \
+    -rc {trsw_byp_s11_db rc.tt}

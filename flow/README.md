@@ -4,7 +4,8 @@
 |---|---|
 | `run_ngspice.tcl DECK RUNDIR` | runs one deck in batch with the kit's `.spiceinit` beside it; non-zero exit on a simulator error found in the log |
 | `check_spec.tcl [-spec F] [-corners L] [-rows L] RESULTS...` | holds measured figures against `blocks/lna/spec.tcl`; prints brief figure, limit, value per corner, worst corner, margin, PASS/FAIL |
-| `expect.tcl pass|fail REGEX -- CMD...` | runs a command and holds its exit status and output; used for every planted-fault test |
+| `expect.tcl ?-log F? pass|fail REGEX -- CMD...` | runs a command and holds its exit status and output; used for every planted-fault test; `-log` keeps the output (a checker's table a README quotes) |
+| `claims.tcl ?-table F? ?-sub {FILE COPY}? ?-only IDS?` | holds every figure a README types against the build output of the same commit's `make test` (table `tests/claims.tcl`, format at its top; `make test-claims`, last in `make test`): a figure that differs beyond its printed precision, a README sentence the table no longer finds, or a missing output fails |
 | `unmet.tcl check|print|gate|tag [FILE]` | the one list of unmet figures (`unmet-figures.txt`): validates it, prints it at the end of `make test`, refuses `make release` while it holds a row, names the release tag |
 | `ngspice/*.inc` | shared control lines of the benches (NF at 290 K, the `.noise` cross-check, the exact-window DFT, two-tone IIP3, P1dB sweep), inlined by `corners.tcl` (below) |
 
