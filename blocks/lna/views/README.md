@@ -16,7 +16,8 @@ part of `make test`). Targets and timings: `views.mk`.
 
 `lna_core_beh(rfin, rfout, vdd, vss, gain, bias_en, iref)`, the pins of `lna_core`. The RF ports are power waves
 referred to 50 ohm: `a = V/sqrt(50) - b`, `I = (V - 2 sqrt(50) b)/50`, `b = S(s) a`. S(s) is a rational function fitted
-by scikit-rf's vector fitting (started from 2 real + 8 complex poles, 12-13 poles after relocation; constant term; 0.1-20 GHz with the band points) to the
+by scikit-rf's vector fitting (started from 2 real + 8 complex poles, 12-13 poles after relocation in the fit of git 9a93d7a; each fit prints its
+count in `fit.md`; constant term; 0.1-20 GHz with the band points) to the
 transistor-level Touchstone files of three control states (bias on / gain 0, bias on / gain 1, bias off), written as
 `ddt()` state equations on internal nodes (time scaled by 2 pi 10 GHz) and blended by smooth `tanh` weights of
 `gain` and `bias_en` (threshold vdd/2). No `transition()`, `slew()` or `$bound_step` (OpenVAF has none).
