@@ -196,8 +196,9 @@ lna-pex-speed:
 	tclsh $(ROOT)/flow/pex_compare.tcl $(PEXR)/speed_full.txt rc.tt $(PEXR)/speed_fast.txt rc.tt
 
 # IR drop and current density of the LNA at the worst-power corner (lna_ir.tcl). Issue 14 (supply bands):
-# IR drop passes (worst 7.3 mV, vdd1 at the L4 lead, RF floorplan second pass); current density still fails on 12 elements between
-# the Rfd1/Rfd2 head terminals and their risers (up to 444 %; the extraction's lumping of the 40 um heads,
+# IR drop passes (issue-14 run: worst 7.3 mV, vdd1 at the L4 lead, RF floorplan second pass; this commit's figures:
+# build/layout/lna_core/ir.txt, quoted in blocks/lna/README.md); current density still fails (issue-14 run: 12 elements
+# between the Rfd1/Rfd2 head terminals and their risers, up to 444 %; the extraction's lumping of the 40 um heads,
 # docs/extraction-study.md "RF floorplan"): held as it stands, so that the day it passes this line is
 # updated with the new numbers
 lna-ir:
@@ -234,9 +235,9 @@ rwire:
 	cd $(RT) && LAYOUT_ARGS="-outdir $(RT)" magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(ROOT)/blocks/lna/layout/rtest.tcl </dev/null > $(RT)/magic.log 2>&1
 	tclsh $(ROOT)/flow/run_pex.tcl $(RT)/rtest.mag $(RT)/pex 'r rc'
 	tclsh $(ROOT)/flow/run_pex.tcl $(RT)/rtest.mag $(RT)/pex_merged 'r' -merged 1
-	$(EXPECT) pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/r/rtest_r.spice $(RT)/pex/r/rtest_r.res.ext $(RT)/rtest.geom
-	$(EXPECT) pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/rc/rtest_rc.spice $(RT)/pex/rc/rtest_rc.res.ext $(RT)/rtest.geom
-	$(EXPECT) fail 'CHECK_RWIRE: FAIL' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex_merged/r/rtest_r.spice $(RT)/pex_merged/r/rtest_r.res.ext $(RT)/rtest.geom
+	$(EXPECT) -log $(RT)/check_rwire_r.txt pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/r/rtest_r.spice $(RT)/pex/r/rtest_r.res.ext $(RT)/rtest.geom
+	$(EXPECT) -log $(RT)/check_rwire_rc.txt pass 'CHECK_RWIRE: PASS' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex/rc/rtest_rc.spice $(RT)/pex/rc/rtest_rc.res.ext $(RT)/rtest.geom
+	$(EXPECT) -log $(RT)/check_rwire_merged.txt fail 'CHECK_RWIRE: FAIL' -- tclsh $(ROOT)/flow/check_rwire.tcl $(RT)/pex_merged/r/rtest_r.spice $(RT)/pex_merged/r/rtest_r.res.ext $(RT)/rtest.geom
 
 clean:
 	rm -rf $(OUT)
