@@ -18,8 +18,9 @@ make release # refuses while unmet-figures.txt holds a row; else writes the data
 Both install what they need: a Python venv with scikit-rf and matplotlib under `build/venv`, made from
 PyPI on first use. `make` runs, in build order: `analysis` (hand analysis), `finger-study`, `spirals`,
 `ctrl` (register synthesis), `layout` and `layout-pex` (Magic layout, kit KLayout DRC and LVS, Magic
-extraction, post-layout benches), `lna-typ` (full benches at typical; the two-tone IIP3 takes about
-20 min), `corners` (57 corners, docs/corners.md), `mc` (30-run Monte Carlo, docs/mc.md), `supply`, `views`
+extraction, post-layout benches), `lna-typ` (full benches at typical; 10 min 14 s on 3 jobs
+at git ee9d7bd), `corners` (69 corners: the 57 of process, temperature, supply and R/C plus the reference current
+at +-10 % at six of them; docs/corners.md), `mc` (30-run Monte Carlo, docs/mc.md), `supply`, `views`
 (hand-over views, below) and `datasheet` (docs/datasheet.md). Any single stage runs alone by its name. Everything generated goes
 under `build/`. Needs the machine's tools: ngspice 45, tclsh 8.6, Magic, KLayout, xschem, Icarus, OpenVAF,
 Verilator, Yosys, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
@@ -43,7 +44,7 @@ loosened limit or a tolerance added to the comparison fails CI.
 | iip3_dbm | >= -10 dBm at 5.5 GHz | >= -10.0 dBm | two tones 5.50/5.51 GHz |
 | ip1db_dbm | >= -20 dBm | >= -20.0 dBm | min of 2.4 and 5.5 GHz |
 | power_mw | <= 12 mW | <= 12.0 mW | bias on |
-| stability_min | K and mu > 1, 10 MHz-20 GHz | > 1 | min over f of min(K, mu) |
+| stability_min | K and mu > 1, 10 MHz-20 GHz | > 1 | min over f of min(K, mu), with the spirals' nominal R and at R / 1.2, R / 1.5 and the filament bound (corner suffixes .rdiv1.2, .rdiv1.5, .rpeec) |
 | supply_transfer_db | <= -30 dB in band | <= -30.0 dB | supply through bondwire to 50 Ohm output |
 | clock_spur_dbm | <= -60 dBm | <= -60.0 dBm | control clock on a shared rail |
 | core_area_mm2 | <= 1.2 mm2 | <= 1.2 mm2 | core, no pads |
@@ -58,33 +59,48 @@ version tag name only) refuses while the list holds any row. Every NF is referen
 IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/README.md`, `make test-measure`). In short:
 - **Session 5: the LNA re-centred for its layout** (issue 14; `docs/extraction-study.md`). The layout lost its
   single-cut and thin-track series R in the signal path (M1 gate 15.1 -> 4.9 ohm, rfin to Cin 9.7 -> 4.8, Co to
-  rfout 13 -> 4.2), and the tanks, input match and stage currents were tuned on the extracted RC view (L4 8.0 ->
-  5.3 nH, L5 8.0 -> 6.2 nH, C3 14 -> 17 um, M1 11 -> 10, M2 5 -> 3, M3/M4 3 -> 4 cells). After layout (RC view,
-  wire R kept), tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V: flatness 6.67 / 6.13 / 7.27 dB (was
-  10.87 / 10.34 / 11.44), peak S21 13.99 / 9.50 / 16.72 dB (was 11.77 / 7.89 / 14.27), NF 7.84 / 10.29 / 6.30 dB
+  rfout 13 -> 4.2; extraction study of git a7e9535), and the tanks, input match and stage currents were tuned on the
+  extracted RC view (L4 8.0 -> 5.3 nH, L5 8.0 -> 6.2 nH, C3 14 -> 17 um, M1 11 -> 10, M2 5 -> 3, M3/M4 3 -> 4
+  cells). After layout (RC view, wire R kept; this commit's `make test-layout`), tt / ss_rwcs_cwcs_125C_1.08V /
+  ff_rbcs_cbcs_m40C_1.32V: flatness 6.67 / 6.13 / 7.27 dB (was 10.87 / 10.34 / 11.44 before the re-centre, git
+  d31f1b4), peak S21 13.99 / 9.50 / 16.72 dB (was 11.77 / 7.89 / 14.27), NF 7.84 / 10.29 / 6.29 dB
   (was 9.74 / 12.14 / 8.16), S11 -11.19 / -10.60 / -11.61 dB (passes), min(K, mu) 1.104 / 1.097 / 1.046,
-  9.06 / 7.30 / 11.06 mW. Flatness, S21 and NF still miss after layout: the block is not signed off.
-- The schematic is now centred on capacitance it does not have: at tt flatness 3.31 dB and NF 4.31 dB miss,
-  IIP3 -3.67 dBm and IP1dB -15.41 dBm pass with margin (linearity moved to a larger stage 2); over the 69
-  corners flatness misses almost everywhere, NF at every 125 C and most 27 C corners, S21 at the slow-hot ones,
-  power at 1.32 V and 125 C (up to 13.92 mW with iref +10 %). All listed in `unmet-figures.txt`.
+  9.06 / 7.30 / 11.06 mW. That min(K, mu) is at the spiral models' nominal series R only: with the spirals at the
+  filament bound it is 1.006 / 1.071 / -0.099 (K at 4.73 GHz, in band), and at ff_rwcs_cbcs_m40C_1.32V_i1.1 1.003
+  with the nominal model, 0.45 with R / 1.2 (issue 25). Flatness, S21, NF and stability (over the spiral-loss
+  uncertainty) miss after layout: the block is not signed off.
+- The schematic is now centred on capacitance it does not have: at tt (`make test-lna`) flatness 3.31 dB and NF 4.30 dB miss,
+  IIP3 -3.68 dBm and IP1dB -15.42 dBm pass with margin (linearity moved to a larger stage 2); over the 69
+  corners (run of git 178e8ad, before issue 20's MIM tiles) flatness misses almost everywhere, NF at every 125 C
+  and most 27 C corners, S21 at the slow-hot ones, power at 1.32 V and 125 C (up to 13.92 mW with iref +10 %,
+  also in this commit's `make test-lna-worst`); stability with the spirals at the filament bound at 7 fast-cold
+  corners (worst 0.34). All listed in `unmet-figures.txt`.
 - **Supply rejection after layout** (new post-layout benches, `make -C blocks/lna/layout lna-pex-nl-ci`: the
   schematic's supply and spur decks on the extracted core): the 230 pF decaps were fed through 366 um gate bars
-  (about 30 ohm, -8.7 dB transfer, -49.6 dBm spur after layout); with their gates and sources strapped along the
-  device to the bands the extracted view reads -38.81 / -40.10 / -37.54 dB and -72.77 / -78.10 / -67.50 dBm
+  (about 30 ohm, -8.7 dB transfer, -49.6 dBm spur after layout; git a7e9535); with their gates and sources strapped
+  along the device to the bands the extracted view reads (this commit's `make test-layout`) -38.81 / -40.10 /
+  -37.54 dB and -72.77 / -78.10 / -67.50 dBm
   (limits -30 dB, -60 dBm): both pass at the three CI views.
-- Layout: 1912 x 479 um = 0.915 mm2, kit DRC clean with antenna rules, kit LVS match against the drawn schematic's own xschem LVS netlist
-  (issue 20: Cin and Co are drawn in the schematic as the 16 x 24 um and 4 x 15.5 um MIM tiles the layout has, same
-  area; a generator drawing Cin's tiles 0.8 of their side fails it, `lna-fault-capshrink`), guard rings per device,
-  IR drop within 12 mV; the current-density check still fails on the feed-resistor heads (judged an extraction
-  artefact of the 40 um rppd heads, not proved) and on one via2 at M3's source (Magic's strap hub, argument only).
+- Layout: 1912.19 x 483.58 um = 0.925 mm2 (bounding box with the spirals' marker layers: `flow/gds_area.py`, and
+  the kit DRC's "design dimensions"; Magic's own box, without the markers, is 479 um high), kit DRC clean with
+  antenna rules, kit LVS match against the drawn schematic's own xschem LVS netlist (issue 20: Cin and Co are drawn
+  in the schematic as the 16 x 24 um and 4 x 15.5 um MIM tiles the layout has, same area; a generator drawing Cin's
+  tiles at 0.8 of their side fails it, `lna-fault-capshrink`), guard rings per device, IR drop 6.63 mV (limit 12 mV);
+  the current-density check still fails on 13 elements, worst 400.2 % (`make test-layout`,
+  `build/layout/lna_core/ir.txt`): the feed-resistor heads (judged an extraction artefact of the 40 um rppd heads,
+  not proved) and one via2 at M3's source (Magic's strap hub, argument only).
 - T/R switch (`blocks/trsw/`): below.
-- Model checks (studies, `make spiral-peec`, `make noise-budget`): a filament (PEEC) solution of every spiral
-  winding finds the pi models' in-band series R 1.8-3.5 times too high (Yue's one-sided skin term times the
+- Model checks (studies, not in `make test`: `make spiral-peec`, `make noise-budget`): a filament (PEEC) solution
+  of every spiral winding (git a93a9f9, the spirals before the re-centre) finds the pi models' in-band series R
+  1.8-3.5 times too high (Yue's one-sided skin term times the
   crowding term; `docs/spiral-peec.md`): the project's NF and gain err on the pessimistic side, its flatness and
-  **stability** on the optimistic side: with the spirals at the PEEC bound the extracted view at ff/-40 C has
-  K = -0.10 at 4.73 GHz (S22 -0.002 dB); R2 at about half its value restores K, mu > 1 there for 0.35 dB of gain
-  (what-if, not adopted). The NF budget by element (`docs/noise-budget.md`): at 5.9 GHz M1 48 %, the cascode M2 12-15 %,
+  **stability** on the optimistic side. Stability is therefore also held at the low-loss end (issue 25:
+  `make test-lna-lowloss`, `make -C blocks/lna/layout lna-pex-lowloss`, `make corners`) and **misses**: with the
+  spirals at the filament bound the extracted view at ff/-40 C has K = -0.10 at 4.73 GHz (S22 -0.002 dB), at
+  ff_rwcs_cbcs_m40C_1.32V_i1.1 K = -0.72; 13 rows in unmet-figures.txt. R2 at l 1.75 um (about 520 ohm, now 905)
+  restores K, mu > 1 at rc.ff for 0.25 dB of S21 at rc.tt, l 1.1 um (about 350 ohm) at the worst extracted corner
+  for 0.50 dB (what-if, docs/spiral-peec.md, not adopted). The NF budget by element (`docs/noise-budget.md`, git
+  a93a9f9: the design before the re-centre, not re-run): at 5.9 GHz M1 48 %, the cascode M2 12-15 %,
   Rf 8-10 %, the spirals together 20-25 % of the added noise.
 
 ## Hand-over views (`make views`, code and notes in `blocks/lna/views/`)
@@ -113,14 +129,15 @@ output network in bypass; the bypass arm with a shunt leg at rxout (switch + rpp
 L-pad that centres the step. Its own rows in `blocks/trsw/spec.tcl` (ids `trsw_*`), reasons in
 `docs/spec-decision.md` (Phase 2), design and numbers in `docs/trsw.md`, tables in
 `docs/trsw-datasheet.md`. `make trsw` runs its full benches, 57 corners and 30-run Monte Carlo;
-`make test-trsw` (in `make test`) the CI set. Schematic at tt: RX IL 0.60 dB, TX IL 0.64 dB, isolation
-39 dB, antenna return loss -17.0/-18.7 dB, TX P1dB above +16 dBm, device voltage 0.92 of the rating
-(worst of 57: 0.991), switching 9.2 ns, bypass step -3.8 to -3.9 dB (57 corners: -3.64 to -4.29 dB, window
--2 to -6) with S11 -15.1 dB: every row passes at all 57 corners and 30/30 MC runs. The output switch
-costs the receive chain 0.77 dB of gain and 0.02 dB of NF at tt. After layout (RC extraction with wire R,
-`make trsw-pex-corners`): RX IL 1.18 dB at rc.tt, worst of 57 corners 1.434 dB; TX IL 1.07 / 1.385;
-antenna S11 RX -10.90 / -10.75 dB; isolation 30.6 / 28.8 dB; bypass step -4.2 to -5.0 dB at rc.tt, worst
--5.41 dB: all pass. One miss recorded in `unmet-figures.txt`: the bypass S11 after layout (-8.6 dB at
+`make test-trsw` (in `make test`) the CI set. Schematic at tt (this commit's `make test-trsw`): RX IL 0.60 dB,
+TX IL 0.64 dB, isolation 39 dB, antenna return loss -17.0/-18.7 dB, TX P1dB above +16 dBm, device voltage 0.92
+of the rating (worst of 57: 0.991, `make trsw` of git 7263635), switching 9.2 ns, bypass step -3.8 to -3.9 dB
+(57 corners: -3.64 to -4.29 dB, window -2 to -6; git 1e4603b) with S11 -15.1 dB: every row passes at all 57
+corners and 30/30 MC runs (`make trsw` of git 1e4603b). The output switch costs the receive chain 0.76 dB of
+gain and 0.02 dB of NF at tt. After layout (RC extraction with wire R; rc.tt from this commit's `make
+test-trsw`, worst of 57 corners from `make trsw-pex-corners` of git 1e4603b): RX IL 1.18 dB at rc.tt, worst
+of 57 corners 1.434 dB; TX IL 1.07 / 1.385; antenna S11 RX -10.88 / -10.75 dB; isolation 30.6 / 28.8 dB;
+bypass step -4.2 to -5.1 dB at rc.tt, worst -5.41 dB: all pass. One miss recorded in `unmet-figures.txt`: the bypass S11 after layout (-8.6 dB at
 rc.tt, worst -8.0): the extraction doubles the antenna's capacitance in bypass (151 -> 329 fF, mostly
 drain-source coupling inside the off devices' finger cells), which a resistive network cannot match
 (docs/trsw.md). Layout not signed off: the kit's LVS deck cannot name an isolbox's deep n-well
@@ -132,19 +149,20 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
   69 corners in 11 s, P1dB in about 40 min on 3 jobs, the two-tone IIP3 about 75 min on 6-8 jobs while other jobs
   shared the machine (3-7 min a run at reltol 1e-7, 10-18 min where the 1e-8 retry runs). Session 4: 57 corners in
   106 min on 3 jobs.
-- `make mc`: 30 sp-bench runs in 9.2 s on 1 job.
-- `make lna-typ` (full sp, two-tone IIP3 and P1dB at tt): 10 min 14 s on 3 jobs.
-- `make test` (`bash .ci/run`, CI=true) on a fresh clone of session 5's final main, 8 otherwise idle cores:
+- `make mc`: 30 sp-bench runs in 9.2 s on 1 job (git 2b47511).
+- Stability at low spiral loss (issue 25): `make test-lna-lowloss` 9 s; `lna-pex-lowloss` 85-111 s on 2 jobs.
+- `make lna-typ` (full sp, two-tone IIP3 and P1dB at tt): 10 min 14 s on 3 jobs (git ee9d7bd).
+- `make test` (`bash .ci/run`, CI=true) on a fresh clone of session 5's final main (git 178e8ad), 8 otherwise idle cores:
   26 min 18 s (user 40 min 56 s), exit 0, ending with the 160 rows of `unmet-figures.txt`. `test-lna` alone took
   777 s on 2 cores (`taskset -c 0,1`; the retry makes the ff_rbcs two-tone run 579 s against 155 s), `test-layout`
   9-10 min on 2 jobs with the post-layout supply benches (3.0 min of it). The whole `make test` pinned to 2 cores
   (`taskset -c 0,1`, fresh clone of 162136e): 28 min 1 s, exit 0.
-- Post-layout sp bench, RC view at tt, one core (`make -C blocks/lna/layout lna-pex-speed`, one run):
+- Post-layout sp bench, RC view at tt, one core (`make -C blocks/lna/layout lna-pex-speed`, one run, git 79f3721):
   each extracted finger its own device 107.5 s; fingers grouped (full network, CI form) 1.0 s; grouped and
   reduced 0.8 s (full/reduced 1.25; rows within 0.011 dB).
 - With `test-views` (LEF and model
-  checks, about 30 s after `test-lna`): 18 min 9 s here on 2 jobs while other jobs shared the machine.
-- `make views` (with the `lna-typ` it needs, 2 jobs): 13 min; the views alone about 1.5 min.
+  checks, about 30 s after `test-lna`): 18 min 9 s here on 2 jobs while other jobs shared the machine (git 61dcaab).
+- `make views` (with the `lna-typ` it needs, 2 jobs): 13 min; the views alone about 1.5 min (git 61dcaab).
 
 ## Packages
 
