@@ -7,7 +7,9 @@ SHELL := /bin/bash
 BUILD := build
 
 .PHONY: datasheet release release-gate test-unmet test-claims all analysis finger-study spirals test-spirals spiral-peec noise-budget test-studies ctrl test-ctrl layout layout-pex test-layout test test-checker test-finger
-all: analysis finger-study spirals ctrl layout layout-pex lna-typ corners mc supply noise-budget trsw views datasheet
+# test-lna and test-supply: the datasheet's sections at tt and the two CI extremes are theirs (issue 21: without
+# them a fresh clone's `make` stopped at the datasheet)
+all: analysis finger-study spirals ctrl layout layout-pex lna-typ corners mc supply test-lna test-supply noise-budget trsw views datasheet
 	@echo "make: done (see docs/ for the reports)"
 
 # 1. hand analysis as code
