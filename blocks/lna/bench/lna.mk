@@ -82,9 +82,11 @@ corners: lna-spirals spiral-variants
 	$(CHECK) -rows stability_min -known $(LNA_KNOWN) -md $(LNAO)/lowloss_full/verdict.md \
 	  -title "Schematic over the full corner set, spirals at lower series R ($(LNA_LOWLOSS))" $(LNAO)/lowloss_full/results.txt
 	@echo "== study, not a gate (verdict tables only; the design is held at nominal spirals above): spiral-model variants over the full corner set: every spiral's series R x 1.3; the spirals coupled (drawn positions)"
-	$(LNA_RUN) -set full -out $(LNAO)/corners_r130 -sub "build/lna/spirals/lna_spirals.spice build/lna/spirals/lna_spirals_r130.spice" $(LNA_SHORT)
-	$(CHECK) -study -rows "flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm power_mw stability_min" \
-	  -md $(LNAO)/corners_r130/verdict.md -title "Spiral R x 1.3 over the full corner set (short benches)" $(LNAO)/corners_r130/results.txt
+	@# sp bench only (issue 21): with the two-tone and P1dB benches this study doubled the time of `make` (about
+	@# 1.5 h more on 4 jobs); its linearity figures at the ci corners are a record in docs/spirals.md
+	$(LNA_RUN) -set full -out $(LNAO)/corners_r130 -sub "build/lna/spirals/lna_spirals.spice build/lna/spirals/lna_spirals_r130.spice" $(LNAB)/sp_bench.spice
+	$(CHECK) -study -rows "flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min" \
+	  -md $(LNAO)/corners_r130/verdict.md -title "Spiral R x 1.3 over the full corner set (sp bench)" $(LNAO)/corners_r130/results.txt
 	$(LNA_RUN) -set full -out $(LNAO)/corners_coupled -sub "build/lna/sch/lna_core.spice build/lna/spirals/lna_core_coupled.spice" $(LNAB)/sp_bench.spice
 	$(CHECK) -study -rows "flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min" \
 	  -md $(LNAO)/corners_coupled/verdict.md -title "Spirals coupled (k from the drawn positions) over the full corner set (sp bench)" $(LNAO)/corners_coupled/results.txt

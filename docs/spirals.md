@@ -109,8 +109,9 @@ issue-14 model IIP3 -6.66 / -10.00 / -7.08 dBm, IP1dB -16.35 / -19.70 / -15.32 d
 
 R x 1.3 costs about 0.9 dB of S21 and 0.35 dB of NF at every corner and adds 0.5 dB to the worst flatness;
 the coupling is the larger effect on flatness (k of -0.03 between the two 8 nH tanks and the output L6).
-`make corners` reruns the two variants with all short benches (`build/lna/corners_r130/`,
-`build/lna/corners_coupled/`).
+`make corners` reruns the two variants with the sp bench (`build/lna/corners_r130/`,
+`build/lna/corners_coupled/`; the R x 1.3 variant's short linearity benches above are a record of the run that
+wrote them, not rerun: issue 21, they doubled the time of `make`).
 
 ## Coupling between spirals (issue 14)
 `blocks/spiral/coupling.tcl` sums the mutual inductance of every pair of spirals from their drawn positions
