@@ -19,16 +19,19 @@
 #            (resistor-only nodes eliminated by the star-mesh transform; 5142 -> 1231 nodes on the rc view,
 #            the supply bench's figures equal to 6 digits, the transient runs about twice as fast);
 #            0: the full network as pex_bench.tcl writes it (kept as cores/VIEW/lna_core_full.spice)
-#   -opts    per-bench simulator options on the extracted views (default {iip3 {klu method=gear} p1db klu}),
+#   -opts    per-bench simulator options on the extracted views (default {iip3 abstol=1e-9 p1db abstol=1e-9}),
 #            written into cores/VIEW/lna_core_BENCH.spice, which includes the view's core and is what that
-#            bench's deck gets. Why: the extracted network has RC modes far below the time step (milliohm
-#            wires on fF nodes); at the two-tone bench's reltol 1e-7 the trapezoidal rule stops at the
-#            first step (`timestep too small`, seen on the r and rc views, full, reduced at 0.02 ohm, Kron
-#            reduced, with KLU or Sparse, itl4 100, xmu 0.45, rshunt 1e9); Gear passes. KLU: the sparse LU of
-#            the network is several times faster than Sparse 1.3. The P1dB bench (reltol 1e-4) runs with the
-#            trapezoidal rule (Gear's damping at its coarser steps lowered the 5.5 GHz gain by 0.17 dB);
-#            the spur deck sets KLU itself. The n view gets the same options and is held to the schematic,
-#            which runs as its own benches do: the known answer covers the options.
+#            bench's deck gets. Why (issue 21; docs/extraction-study.md): the kit's RF transistor model (rfmode=1,
+#            PSP103 with NQS) starts every transient with its NQS charges off their DC values (one device at a
+#            fixed gate bias draws 0.47 mA of gate current at the first time point), and the step control answers
+#            with a second step near 7e-7 of the first (2.8e-20 s at reltol 1e-7). The schematic runs through
+#            it; on the extracted network, at such steps (C/h up to 1e10 S) ngspice's KLU reuses the first step's
+#            pivot order unchecked and its solves are unusable, and Sparse 1.3's round-off in branch currents
+#            exceeds the default abstol 1e-12 A: either way `timestep too small` at 4e-14 s. So the extracted
+#            views keep the schematic benches' own solver (Sparse) and method (trapezoidal) and converge branch
+#            currents to 1 nA (50 nV across 50 ohm, tighter than the node voltages' default vntol of 1 uV). The
+#            n view gets the same options and is held to the schematic, which runs with none: the known answer
+#            covers them.
 #   -j       parallel ngspice runs (default 2); the longest runs (iip3, then p1db; extracted views first) start first
 #   -tag     run folder under build/lna (default pexnl): build/lna/TAG/cores/VIEW/*.spice and
 #            build/lna/TAG/VIEW/BENCH/CORNER/ (one corner-runner folder per run)
@@ -44,7 +47,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../../..]
 array set o [list -layout $root/build/layout/lna_core -views {pre n rc} -corners tt -benches {iip3 p1db supply spur} \
-    -kron 8 -opts {iip3 {klu method=gear} p1db klu} -j 2 -tag pexnl -out $root/build/lna/results/pexnl.txt -plant ""]
+    -kron 8 -opts {iip3 abstol=1e-9 p1db abstol=1e-9} -j 2 -tag pexnl -out $root/build/lna/results/pexnl.txt -plant ""]
 foreach {k v} $argv { if {![info exists o($k)]} { puts stderr "pex_nonlin: unknown option $k"; exit 2 }; set o($k) $v }
 set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
@@ -153,6 +156,17 @@ foreach v $o(-views) {
 }
 file mkdir [file dirname $o(-out)]
 spit $o(-out) "# blocks/lna/bench/pex_nonlin.tcl: views $o(-views), corners $o(-corners), [expr {$o(-kron) > 0 ? "Kron-reduced cores (dmax $o(-kron))" : "full networks"}], options $o(-opts), layout $o(-layout)\n$res"
+# why a run left its row missing (for a true reason in the unmet list): ngspice stopping, else the bench's own ERROR
+proc cause {v b c} {
+    global tagdir deckof
+    set bn [file rootname [file tail $deckof($b)]]
+    set lf $tagdir/$v/$b/$c/$c/$bn/$bn.log
+    if {![file exists $lf]} { return "no ngspice log" }
+    set t [slurp $lf]
+    if {[regexp {Timestep too small[^\n]*} $t m]} { return "ngspice stopped: $m" }
+    if {[regexp -line {^ERROR:.*$} $t m]} { return $m }
+    return "see [rel $lf]"
+}
 # ---- times and table
 array set V {}
 foreach line [split $res \n] { if {[regexp {^(\w+) (\S+) (\S+)} $line -> r c x]} { set V($r,$c) $x } }
@@ -162,7 +176,7 @@ foreach v $o(-views) {
         set l {}; set sum 0
         foreach b $o(-benches) { lappend l "$b $T($v,$c,$b)"; if {$T($v,$c,$b) ne "-"} { incr sum $T($v,$c,$b) } }
         puts [format "  %-34s %s (sum %d)" $v.$c [join $l {, }] $sum]
-        foreach b $o(-benches) { if {![info exists V($rowof($b),$v.$c)]} { puts "pex_nonlin $v.$c: FAIL no $rowof($b)"; set ok 0 } }
+        foreach b $o(-benches) { if {![info exists V($rowof($b),$v.$c)]} { puts "pex_nonlin $v.$c: FAIL no $rowof($b) ([cause $v $b $c])"; set ok 0 } }
     }
 }
 set cols {}; foreach c $o(-corners) { foreach v $o(-views) { lappend cols $v.$c } }

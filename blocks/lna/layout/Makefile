@@ -114,7 +114,9 @@ lna-pex:
 # (blocks/lna/bench/pex_nonlin.tcl: pex_bench.tcl -cores writes the drop-in lna_core of each view, reduced
 # exactly by pex_kron.tcl; flow/corners.tcl -sub swaps it in for build/lna/sch/lna_core.spice; every deck's
 # include is checked). Transient decks on extracted views run with the options pex_nonlin.tcl -opts names
-# (two-tone: KLU + Gear, the trapezoidal rule stops at the first step on the extracted network; P1dB: KLU).
+# (two-tone and P1dB: the schematic benches' own Sparse solver and trapezoidal rule, abstol 1e-9; issue 21,
+# docs/extraction-study.md: the RF model's NQS start forces steps near 3e-20 s, which neither KLU nor the
+# default abstol 1e-12 A solves on the extracted network: `timestep too small` at 4e-14 s).
 #   known answer: the parasitic-free extraction (n) through the same path equals the schematic (pre) within
 #     0.2 dB (IIP3, IP1dB) and 0.5 dB (supply transfer, clock spur); planted: the RC core in its place fails
 #   include check: a substitution that names the schematic core (-plant nosub) must stop pex_nonlin
