@@ -48,8 +48,8 @@ Post-layout supply rows on the same RC view (`lna-pex-nl-ci`, in `make test-layo
 ff_rbcs_cbcs_m40C_1.32V: supply transfer -38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm.
 The decap straps of session 5 made the rails a better AC ground (+0.3 to 0.45 dB of gain, less stability margin;
 docs/extraction-study.md, git a9d3986).
-The 69-corner schematic run of the merged design (git 178e8ad, before issue 20's MIM tiles) is in docs/corners.md
-(IIP3 valid at 62 corners, all pass; IP1dB passes at all 69).
+The 69-corner schematic run (`make corners` of session 6, with issue 20's MIM tiles; the run of git 178e8ad before
+them differs by at most 0.006 dB) is in docs/corners.md (IIP3 valid at 62 corners, all pass; IP1dB passes at all 69).
 
 Layout (`make layout`; bounding box with the spirals' marker layers, `flow/gds_area.py`, as the kit DRC reports it):
 1912.19 x 483.58 um = 0.9247 mm2. IR drop and current density at ff_rtyp_ctyp_125C_1.32V (`lna-ir`,
@@ -99,7 +99,8 @@ measurement fixes: `docs/measurement-fixes.md`.
 Sources: `make test-lna`, `make test-supply`, `make -C blocks/lna/layout lna-ci` (docs/extraction-study.md).
 The supply filter is part of the core: per stage a 4 x rppd feed (about 2.1 ohm) and a thin-oxide NMOS
 decap (w 2720 um, l 5 um, 68 fingers, about 230 pF; docs/supply-study.md says why not MIM). Layout:
-0.94 mm2, kit DRC (with antenna) clean, kit LVS match (docs/extraction-study.md). Corners: docs/corners.md; Monte Carlo: docs/mc.md. The
+0.925 mm2, kit DRC (with antenna) clean, kit LVS match against the drawn schematic's xschem LVS netlist (issue 20;
+docs/extraction-study.md). Corners: docs/corners.md; Monte Carlo: docs/mc.md. The
 sections below are the design record of earlier sessions.
 
 ## Files
@@ -107,7 +108,7 @@ sections below are the design record of earlier sessions.
 |---|---|
 | `sch/lna_core.sch`, `sch/lna_core.sym` | **the design's source**: the drawn xschem schematic (stage 1, interstage, stage 2, output match, gain step, cascode bias, bias, supply filter as labelled groups; docs/lna_core_sch.png). Each spiral is the kit `inductor` symbol whose device switches on `lvs_netlist`: `X.. sp_<x>` (pi model) for simulation, `L.. inductor w s d nr_r` for LVS. The symbol fixes the pin order `rfin rfout vdd vss gain bias_en iref` |
 | `sch/netlist.tcl` | netlists the schematic with xschem headless into `build/lna/sch/lna_core.spice` (simulation: benches via `lna_tb.inc`, supply benches, faults, layout generator, ctrl co-simulation) and `build/lna/sch/lna_core_lvs.spice` (LVS view); `make lna-sch`. No hand-kept SPICE copy |
-| `sch/check_sch.tcl` | connectivity (no net xschem had to name, no one-terminal net), simulation view == LVS view, and with `-ref` device-for-device equality with a reference netlist; `make test-sch` compares with the re-centred design's netlist (tests/cases/lna_core_ref_5bfbdcd.spice; before the re-centre the last hand-kept netlist, git b73c5b6) and plants M1 m=99 and a deleted wire, both must fail |
+| `sch/check_sch.tcl` | connectivity (no net xschem had to name, no one-terminal net), simulation view == LVS view, and with `-ref` device-for-device equality with a reference netlist; `make test-sch` compares with the re-centred design's netlist (tests/cases/lna_core_ref_i20.spice, issue 20: Cin and Co as the MIM tiles the layout has; before that git 5bfbdcd, and before the re-centre the last hand-kept netlist, git b73c5b6) and plants M1 m=99 and a deleted wire, both must fail |
 | `sch/svg_png.py` | renders xschem's headless SVG to PNG (matplotlib) for `make sch-doc` |
 | `bench/gen_spirals.tcl` | spiral geometry table (turns, width, space, outer diameter) -> `build/lna/spirals/lna_spirals.spice` through `blocks/spiral/pi_model.tcl` |
 | `bench/lna_tb.inc` | shared bench circuit: model .libs, spirals, core, ideal supply / control levels / 200 uA reference (all named `*_ideal`) |
