@@ -9,7 +9,8 @@
 #   -hold    one section (its "## " title matched by SECTION-REGEXP, exactly one section): every figure of
 #            ROWS (a list, or all) in its corner columns CORNERS (a list, or all) must equal this commit's figure
 #            in RESULTS (ROW CORNER VALUE files of the CI benches), as flow/check_spec.tcl prints it (%.4g); a
-#            figure the datasheet gives and the bench did not produce fails, and so does the reverse
+#            figure the datasheet gives and the bench did not produce fails, and so does the reverse; a table of
+#            many corners (one "corners" cell) is held by its corner count and its worst figure at its corner
 # -plant: the first figure compared is taken 0.1 % off (the check's planted case: it must then fail).
 # Fails on a "stale" banner. Prints "check_datasheet: PASS|FAIL ..." and each difference; exit 0 only on PASS.
 proc die {m} { puts "check_datasheet: ERROR $m"; exit 2 }
@@ -95,6 +96,20 @@ foreach h $holds {
         set id [lindex $c 0]
         if {$rows ne "all" && $id ni $rows} continue
         set i0 [expr {[lsearch $hdr limit] + 1}]; set i1 [expr {[lsearch $hdr {worst (corner)}] - 1}]
+        # many corners (check_spec's one "corners" cell): hold the corner count and the worst figure at its corner
+        if {$i0 == $i1 && [lindex $hdr $i0] eq "corners"} {
+            set nres [llength [array names val $id,*]]
+            if {![regexp {^(\d+) corners} [lindex $c $i0] -> nds] || $nds != $nres} {
+                fail "'$s': $id: '[lindex $c $i0]' in the datasheet, $nres corners in this commit's bench"; continue
+            }
+            if {![regexp {^(\S+) \((\S+)\)} [lindex $c $i1+1] -> wv wc] || ![info exists val($id,$wc)]} {
+                fail "'$s': $id: worst '[lindex $c $i1+1]' names no corner of this commit's bench"; continue
+            }
+            incr n; incr ncmp
+            if {$plant && $ncmp == 1} { set wv [format %.4g [expr {$wv*1.001}]]; puts "check_datasheet: planted: $id at $wc read as $wv" }
+            if {$wv ne [format %.4g $val($id,$wc)]} { fail "'$s': $id worst at $wc is $wv in the datasheet, [format %.4g $val($id,$wc)] from this commit's bench" }
+            continue
+        }
         for {set k $i0} {$k <= $i1} {incr k} {
             set cn [lindex $hdr $k]
             if {$corners ne "all" && $cn ni $corners} continue

@@ -19,15 +19,15 @@ and the mean of the two in dB.
 
 ## AGATE at typical, the same formula
 
-Peak S21 18.5703 dB, S21 3-dB band 2.29-6.20 GHz (3.91 GHz, peak - 3 dB crossings
-of the 10 MHz-20 GHz sweep interpolated in log f), PDC 9.60134 mW (includes the 200 uA reference current drawn from vdd),
-NF over 2.4-5.9 GHz 2.36-3.19 dB referred to 290 K (the bench reports NF at the circuit temperature, 300.15 K: F290 = 1 + (F - 1) T/290 applied here).
+Peak S21 16.8224 dB, S21 3-dB band 2.45-7.52 GHz (5.07 GHz, peak - 3 dB crossings
+of the 10 MHz-20 GHz sweep interpolated in log f), PDC 9.64836 mW (includes the 200 uA reference current drawn from vdd),
+NF over 2.4-5.9 GHz 3.39-4.40 dB referred to 290 K (the bench reports NF at the circuit temperature, 300.15 K: F290 = 1 + (F - 1) T/290 applied here).
 
 | NF used | FOM |
 |---|---|
-| low end 2.36 dB | 13.61 |
-| high end 3.19 dB | 10.08 |
-| mean 2.77 dB (the choice that reproduces the original's stated FOM) | 11.75 |
+| low end 3.39 dB | 9.77 |
+| high end 4.40 dB | 6.36 |
+| mean 3.89 dB (the choice that reproduces the original's stated FOM) | 8.00 |
 
 ## Side by side (NF: mean of the range, as in the original's stated FOM)
 
@@ -35,4 +35,4 @@ NF over 2.4-5.9 GHz 2.36-3.19 dB referred to 290 K (the bench reports NF at the 
 |---|---|---|---|---|---|---|---|
 | original (EM) | 17.8-42.4 GHz | 24.6 | 18.3 | 2.9-4.9 | 15.8 | 18.9 | 18.89 |
 | original (RCC) | 16.9-41.8 GHz | 24.9 | 19.6 | 2.9-4.1 | 15.8 | 21.7 | 21.69 |
-| AGATE (schematic, tt) | 2.29-6.20 GHz | 3.91 | 18.57 | 2.36-3.19 | 9.60 | - | 11.75 |
+| AGATE (schematic, tt) | 2.45-7.52 GHz | 5.07 | 16.82 | 3.39-4.40 | 9.65 | - | 8.00 |
