@@ -21,8 +21,21 @@ PyPI on first use. `make` runs, in build order: `analysis` (hand analysis), `fin
 extraction, post-layout benches), `lna-typ` (full benches at typical; 10 min 14 s on 3 jobs
 at git ee9d7bd), `corners` (69 corners: the 57 of process, temperature, supply and R/C plus the reference current
 at +-10 % at six of them; docs/corners.md), `mc` (30-run Monte Carlo, docs/mc.md), `supply`, `views`
-(hand-over views, below) and `datasheet` (docs/datasheet.md). Any single stage runs alone by its name. Everything generated goes
-under `build/`. Needs the machine's tools: ngspice 45, tclsh 8.6, Magic, KLayout, xschem, Icarus, OpenVAF,
+(hand-over views, below), `test-lna` and `test-supply` (the datasheet's CI-corner sections) and `datasheet`
+(docs/datasheet.md). Any single stage runs alone by its name. Everything generated goes under `build/`.
+
+What a run here shows of `make` (issue 21; session 6, 8 cores shared with other jobs): **the whole chain was not run
+start to finish on one fresh clone**; its stages ran on fresh clones of this session's commits and each passed once
+the faults below were mended: analysis to `layout` about 5 min; `lna-typ` 10 min on 4 jobs; `corners` 109 min on 4
+jobs (207 runs); `mc`, `supply` a few min; `trsw` (57 corners, MC, post-layout corners) about 60 min; `views` 1 min
+45 s; `test-lna` 11 min; `make -C blocks/lna/layout lna-pex` about 8 min; `lna-pex-nl` more than 2.5 h on 3 jobs
+(the two-tone on the extracted RC core at tt needs the 1e-8 retry, about 2.5 h on one core; it had not finished when
+the session ended, so `iip3_dbm rc.tt` is listed `unmeasured`). Expect about 6 h for the whole `make` on 8 cores.
+Mended: the post-layout two-tone and P1dB runs stopped at their first step (now Sparse, trapezoidal, abstol 1e-9:
+`blocks/lna/bench/pex_nonlin.tcl`), the post-layout P1dB rows were listed `unmeasured` while measured, the 69-corner
+IIP3 record followed a slope at its window's edge (one corner exchanged), the datasheet needed `test-lna` and
+`test-supply`, which `make` did not run, and the R x 1.3 spiral study now runs the sp bench only (its 69-corner
+two-tone doubled the corner stage). Needs the machine's tools: ngspice 45, tclsh 8.6, Magic, KLayout, xschem, Icarus, OpenVAF,
 Verilator, Yosys, and the kit at `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`).
 
 ## Specification
