@@ -28,9 +28,9 @@ What a run here shows of `make` (issue 21; session 6, 8 cores shared with other 
 start to finish on one fresh clone**; its stages ran on fresh clones of this session's commits and each passed once
 the faults below were mended: analysis to `layout` about 5 min; `lna-typ` 10 min on 4 jobs; `corners` 109 min on 4
 jobs (207 runs); `mc`, `supply` a few min; `trsw` (57 corners, MC, post-layout corners) about 60 min; `views` 1 min
-45 s; `test-lna` 11 min; `make -C blocks/lna/layout lna-pex` about 8 min; `lna-pex-nl` more than 2.5 h on 3 jobs
-(the two-tone on the extracted RC core at tt needs the 1e-8 retry, about 2.5 h on one core; it had not finished when
-the session ended, so `iip3_dbm rc.tt` is listed `unmeasured`). Expect about 6 h for the whole `make` on 8 cores.
+45 s; `test-lna` 11 min; `make -C blocks/lna/layout lna-pex` about 8 min; `lna-pex-nl` 2 h 28 min on 3 jobs
+(the two-tone on the extracted RC core at tt needs the 1e-8 retry: IIP3 -3.72 dBm, slope 3.05; rc.ss -3.96, rc.ff
+-3.01 dBm; IP1dB -13.12 / -13.94 / -11.87 dBm: all pass). Expect about 6 h for the whole `make` on 8 cores.
 Mended: the post-layout two-tone and P1dB runs stopped at their first step (now Sparse, trapezoidal, abstol 1e-9:
 `blocks/lna/bench/pex_nonlin.tcl`), the post-layout P1dB rows were listed `unmeasured` while measured, the 69-corner
 IIP3 record followed a slope at its window's edge (one corner exchanged), the datasheet needed `test-lna` and
