@@ -29,9 +29,10 @@
 #            pivot order unchecked and its solves are unusable, and Sparse 1.3's round-off in branch currents
 #            exceeds the default abstol 1e-12 A: either way `timestep too small` at 4e-14 s. So the extracted
 #            views keep the schematic benches' own solver (Sparse) and method (trapezoidal) and converge branch
-#            currents to 1 nA (50 nV across 50 ohm, tighter than the node voltages' default vntol of 1 uV). The
-#            n view gets the same options and is held to the schematic, which runs with none: the known answer
-#            covers them.
+#            currents to 1 nA (50 nV across 50 ohm, tighter than the node voltages' default vntol of 1 uV; 1e-10
+#            failed one start of six). At the two-tone retry (reltol 1e-8) abstol, not reltol, then bounds the
+#            bias-carrying currents: that retry is weaker than the schematic's (docs). The n view gets the same
+#            options and is held to the schematic, which runs with none: the known answer covers them.
 #   -j       parallel ngspice runs (default 2); the longest runs (iip3, then p1db; extracted views first) start first
 #   -tag     run folder under build/lna (default pexnl): build/lna/TAG/cores/VIEW/*.spice and
 #            build/lna/TAG/VIEW/BENCH/CORNER/ (one corner-runner folder per run)

@@ -124,9 +124,9 @@ lna-pex:
 #     planted: a wrong star-mesh (pex_kron.tcl -plant series) must fail it (+0.026 dB seen)
 #   rows held by flow/check_spec.tcl against $(KNOWN)
 # CI (in lna-pex, about 3 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
-# answer at tt. The two-tone and compression runs on the RC core take 22 and 7 min a corner on one core
-# (loaded machine; docs/extraction-study.md): they are in `make` (lna-pex-nl, from the top Makefile's
-# layout-pex), not in CI.
+# answer at tt. The two-tone and compression runs on the RC core take about 57 (148 with the reltol retry) and
+# 16-22 min a corner on one core (loaded machine; docs/extraction-study.md, issue 21): they are in `make`
+# (lna-pex-nl, from the top Makefile's layout-pex), not in CI.
 PNL := tclsh $(ROOT)/blocks/lna/bench/pex_nonlin.tcl -layout $(LNADIR)
 NLC := tclsh $(ROOT)/blocks/lna/bench/pex_nl_compare.tcl
 PEX_NL_CI  := supply_transfer_db clock_spur_dbm
@@ -145,9 +145,11 @@ lna-pex-nl-ci:
 	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_CI)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
 
 # make (not CI): all four rows at tt and the ci extremes, with the schematic and the n view beside them
-# (36 min on 3 jobs, measured on a shared machine); the known answer at tt and at the slow extreme on all four rows, at the fast
-# extreme on the three rows the schematic measures there (its IIP3 bench's slope check fails at
-# ff_rbcs_cbcs_m40C_1.32V: unmeasured in unmet-figures.txt)
+# (148 min on 3 jobs on a shared machine, issue 21: the RC two-tone runs take about an hour a corner, the reltol
+# retry nearly trebles that); the known answer at tt and at the slow extreme on all four rows, at the fast extreme
+# on the other three (at ff_rbcs_cbcs_m40C_1.32V the -45 dBm IM3 sits at the two-tone method's floor: slope
+# 3.199 in the schematic at reltol 1e-8, at the edge of 3 +- 0.2; 3.99 in the n view with the extracted views'
+# abstol 1e-9; docs/extraction-study.md)
 lna-pex-nl:
 	$(PNL) -views 'pre n rc' -corners 'tt $(PEX_CI)' -j 3 -tag pexnl -out $(PEXR)/pexnl.txt; test $$? -le 1
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners 'tt $(word 1,$(PEX_CI))' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n

@@ -1,5 +1,82 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
+## Issue 21, 2026-12-17: why the two-tone deck stopped at its first step on the extracted core
+
+`make` stopped in `lna-pex-nl`: every two-tone run on an extracted core (rc.tt, rc.ss, rc.ff, and n.ff) ended at
+its first step, `doAnalyses: TRAN: Timestep too small; time = 4.00001e-14, timestep = 5e-24`, with the options
+deliver 6 had chosen (`klu method=gear`). The node ngspice names changes from run to run and corner to corner
+(`x1.xpex.rfin.n14`, `vss.t79`, `rfout`, a source's branch current, an rppd's internal flow): it is not a node of
+the network. Runs of 2026-12-17 on branch h21 (ngspice 45; scratch decks in build/dbg21, not committed).
+
+**Cause, part 1: the RF transistor model starts every transient off its operating point.** With `rfmode=1` the
+kit's `sg13_lv_nmos` is PSP103 with NQS (`swnqs = rfmode*5`, its channel charges integrated by `idt(..., Qp_0)`,
+`PSP103_ChargesNQS.include`). One such device (w 20u, l 0.13u, ng 5) with its gate held at 0.55 V: gate current
+-1.8 pA at the operating point, **0.47 mA at the first time point** and for the next ten. The step control answers
+with a second step of 3.0e-20 s after a first of 2e-14 s. On the LNA (schematic, n and rc views alike) the second
+step is 2.84e-20 s; it scales with reltol (2.84e-16 / 2.84e-18 / 2.84e-20 s at 1e-3 / 1e-5 / 1e-7) and with trtol
+(x10 at trtol 70), not with chgtol, abstol or vntol: the truncation-error test of a state that jumps by its own size.
+It is gone with `swnqs` 0 (second step 2e-14 s), not with the rfmode gate, bulk or junction resistances set to 0;
+each of the LNA's seven rfmode=1 devices alone causes it. The schematic's benches run through these steps.
+
+**Cause, part 2: at those steps the extracted network's linear solves fail.** At h = 3e-20 s the companion
+conductance C/h of the 230 pF decaps is near 1e10 S, of the MIM caps 1e7-1e8 S.
+- KLU: ngspice refactors with the pivot order of the first time point and tests no pivot (`src/maths/KLU/klusmp.c`,
+  `SMPluFac`: only an exact singularity is reported). The solves come back unusable: the smallest failing case
+  found, the n view plus one 0.46 fF coupling cap of the C-only view (L5_lb to rf1), fails at any value from
+  0.01 to 100 fF and still fails with vntol 0.1 V and abstol 1e-3 A (1070 Newton iterations on 9 time points, 505
+  on the last), while Sparse runs it; it passes with rfmode off on M1 or on MB2 alone. Which circuit fails
+  depends on the pivot order (pivrel 0.1 passes that case and fails the rc view; the C-only view, with no
+  resistor at all, fails too): the deliver-6 options ran on the layout before the decap straps by chance.
+- Sparse 1.3 (which re-pivots when a reused pivot gets small) solves soundly, but its round-off in branch currents
+  at these conductances exceeds the default abstol 1e-12 A: rc at ss (0.3 ns) fails with abstol 1e-12 and passes
+  with 1e-9 or 1e-6; vntol 1e-4 does not help. Trapezoidal against Gear is not the cause: they fail and pass
+  together.
+
+**Mend** (`pex_nonlin.tcl -opts`, default `{iip3 abstol=1e-9 p1db abstol=1e-9}`): the two-tone and P1dB decks on
+extracted views run with the schematic benches' own solver (Sparse 1.3) and method (trapezoidal), and converge
+branch currents to 1 nA (50 nV across 50 ohm, tighter than the 1 uV vntol every node voltage converges to). The
+step control is not moved by it (n.tt, 1 ns: 2009 time points with abstol 1e-12, 2007 with 1e-9, v(rfout) equal
+to 7 digits). Started at tt, ss and ff with first steps of 3e-14 and 4e-14 s, on the Kron-reduced and the full
+RC network and on the n view: all run; the deliver-6 options fail at the start on rc.tt, rc.ss and rc.ff
+(`pex_nonlin` now names the cause of a missing row: `ngspice stopped: Timestep too small ...` or the bench's own
+ERROR line). KLU with abstol 1e-9 still fails 5 of the 6 rc starts (tt, ss, ff x first step 3e-14 and 4e-14 s):
+KLU is out. With Sparse, abstol 1e-10 fails one of the six (ss, 3e-14 s) and 1e-11 two: 1e-9 is the smallest decade
+that starts all six, a margin of one decade, no more.
+
+**Figures after the mend** (`make -C blocks/lna/layout lna-pex-nl`, one run of 2026-12-17, `build/lna/results/pexnl.txt`;
+ss = ss_rwcs_cwcs_125C_1.08V, ff = ff_rbcs_cbcs_m40C_1.32V; IIP3 at -40 dBm a tone, its IM3 slope and reltol):
+
+| row (limit) | pre.tt | n.tt | **rc.tt** | pre.ss | n.ss | **rc.ss** | pre.ff | n.ff | **rc.ff** |
+|---|---|---|---|---|---|---|---|---|---|
+| IIP3, dBm (>= -10) | -3.678 | -3.685 | **-3.717** | -7.431 | -7.433 | **-3.965** | 0.146 | unmeasured | **-3.007** |
+| IM3 slope, dB/dB (reltol) | 3.039 (1e-7) | 3.027 (1e-7) | 3.055 (1e-8; 2.79 at 1e-7) | 3.003 (1e-7) | 2.998 (1e-7) | 2.914 (1e-7) | 3.199 (1e-8) | 3.989 (1e-8: fails) | 2.834 (1e-7) |
+| IP1dB, dBm (>= -20) | -15.416 | -15.417 | **-13.122** | -17.475 | -17.479 | **-13.942** | -14.000 | -14.002 | **-11.874** |
+| supply transfer, dB (<= -30) | -34.37 | -34.37 | **-38.81** | -35.04 | -35.04 | **-40.10** | -34.65 | -34.65 | **-37.54** |
+| clock spur, dBm (<= -60) | -66.85 | -66.85 | **-72.77** | -72.18 | -72.18 | **-78.10** | -62.92 | -62.92 | **-67.50** |
+
+Every post-layout row passes at the three RC views; unmet-figures.txt holds no post-layout IIP3 or IP1dB row. The
+known answer (n against pre, the same decks, n with the extracted views' options): IIP3 -0.007 / -0.001 dB (tt / ss;
+limit 0.2; at -45 dBm -0.04 / -0.01 dB), IP1dB within 0.004 dB, supply and spur within 0.0001 dB.
+
+**What abstol 1e-9 costs: the reltol-1e-8 retry is weaker on extracted views.** At reltol 1e-8 the branch currents
+that carry bias (supply, spiral and rppd currents of mA) converge to reltol x I, about 1e-11 A, with the default
+abstol; with 1e-9 abstol sets their limit. At ff, where the -45 dBm IM3 sits at the method's numerical floor, the
+n view shows it: with abstol 1e-12 (it starts there) n.ff reproduces the schematic to 0.01 dB (-45 dBm IM3
+-117.66 against -117.65 dBm at reltol 1e-8, slope 3.201 against 3.199, both at the edge of 3 +- 0.2); with abstol
+1e-9 its retry reads the -45 dBm IM3 at -121.9 dBm and the slope at 3.99 (no figure), the -40 dBm figure 0.17 dB
+higher. At reltol 1e-7 the two abstols differ by 0.07 dB in the -40 dBm IM3 (0.03 dB in IIP3) on n.ff. So on
+extracted views a figure from the retry (`x_iip3_reltol` 1e-8) is not a tenfold-tighter figure; the slope check
+still decides whether there is one.
+At ff IIP3 is not part of the known answer (the schematic's slope sits at the edge, above).
+The RC view's IM3 sits 5-10 dB lower than the schematic's (its gain at 5.5 GHz is 9.9 / 5.8 / 12.1 dB against
+16.2 / 12.5 / 18.6), which is why its IIP3 reads higher and its slope passes at reltol 1e-7 at ss and ff.
+
+**Run time** (`make -C blocks/lna/layout lna-pex-nl`, 3 jobs, shared machine at a load of about 9 on 8 cores):
+148 min wall, exit 0 (36 runs; one core each, s): two-tone 166-572 (pre) / 160 (n; n.ff fails its slope check) /
+8886, 3436, 3373 (rc.tt with its reltol retry, rc.ss, rc.ff); P1dB 36-60 / 45-68 / 975-1317; spur 33-92; supply
+1-7. The RC two-tone runs set the wall time: about 57 min a corner at reltol 1e-7, and the retry at 1e-8 nearly
+trebles it (rc.tt). Before issue 21 (KLU + Gear, layout before the decap straps) the same target took 36 min.
+
 ## Issue 14, 2026-12-16: supply decaps strapped along their length (supply rows after layout)
 
 All figures from `make -C blocks/lna/layout lna-pex` and `lna-pex-nl-ci` (schematic supply and spur decks with
@@ -276,14 +353,13 @@ Planted: the RC core in the n core's place fails (IP1dB +4.29, supply +27.5, spu
 the supply and spur rows of this check at tt; `make` all four at the three corners.
 
 **Simulator options on the extracted views** (`pex_nonlin.tcl -opts`, in `cores/VIEW/lna_core_BENCH.spice`,
-not in the decks): on the extracted network the two-tone deck's trapezoidal run at reltol 1e-7 stops at its
-first step (`timestep too small`, 4e-14 s) on the r and rc views, full, shorted below 0.02 ohm and Kron-reduced,
-with KLU or Sparse, `itl4=100`, `xmu=0.45`, `rshunt=1e9`: RC modes of milliohm wires on fF nodes far below
-the step. Gear passes; the two-tone decks on extracted views run with `klu method=gear`, the P1dB deck with
-`klu` (trapezoidal: at its reltol 1e-4 Gear's damping lowered the 5.5 GHz gain by 0.17 dB on the RC core),
-the spur deck sets KLU itself, the supply deck (AC) runs as written. The n view gets the same options, so the
-known answer above covers them: Gear moves the n view's IIP3 at tt by -0.08 dB and its slope from 2.97 to
-2.85 dB/dB (the -45 dBm figure by -0.38 dB).
+not in the decks). *Superseded by issue 21 (section at the top).* Session 4 saw the
+two-tone deck's trapezoidal run at reltol 1e-7 stop at its first step (`timestep too small`, 4e-14 s) on the r and
+rc views and put it down to RC modes of milliohm wires on fF nodes (a wrong reading); it ran the two-tone decks with
+`klu method=gear` and the P1dB deck with `klu`. On the layout with the strapped decaps those options stopped at the
+first step too, at every RC view and at n.ff (issue 21). The cause is the RF transistor model's start-up and the
+linear solves at the steps it forces, not the wires (the C-only view, with no resistor, stops the same way); the
+decks on extracted views now run with the schematic benches' own solver and method and `abstol=1e-9`.
 
 **Reduction.** `blocks/lna/bench/pex_kron.tcl` eliminates every node that touches resistors only (no
 capacitor, no device, not a port) by the star-mesh transform (a Schur complement: exact at every frequency;
