@@ -19,18 +19,20 @@ It is gone with `swnqs` 0 (second step 2e-14 s), not with the rfmode gate, bulk 
 each of the LNA's seven rfmode=1 devices alone causes it. The schematic's benches run through these steps.
 
 **Cause, part 2: at those steps the extracted network's linear solves fail.** At h = 3e-20 s the companion
-conductance C/h of the 230 pF decaps is near 1e10 S, of the MIM caps 1e7-1e8 S.
+conductance C/h of the 230 pF decaps is near 1e10 S, of the MIM caps up to 5e8 S.
 - KLU: ngspice refactors with the pivot order of the first time point and tests no pivot (`src/maths/KLU/klusmp.c`,
   `SMPluFac`: only an exact singularity is reported). The solves come back unusable: the smallest failing case
   found, the n view plus one 0.46 fF coupling cap of the C-only view (L5_lb to rf1), fails at any value from
-  0.01 to 100 fF and still fails with vntol 0.1 V and abstol 1e-3 A (1070 Newton iterations on 9 time points, 505
-  on the last), while Sparse runs it; it passes with rfmode off on M1 or on MB2 alone. Which circuit fails
+  0.01 to 100 fF and still fails with vntol 0.1 V and abstol 1e-3 A (1034 Newton iterations, 6 rejected steps, 510
+  iterations on the last), while Sparse runs it; it passes with rfmode off on M1 or on MB2 alone. Which circuit fails
   depends on the pivot order (pivrel 0.1 passes that case and fails the rc view; the C-only view, with no
-  resistor at all, fails too): the deliver-6 options ran on the layout before the decap straps by chance.
-- Sparse 1.3 (which re-pivots when a reused pivot gets small) solves soundly, but its round-off in branch currents
+  resistor at all, fails too): that the deliver-6 options ran on the layout before the decap straps proved nothing
+  about the next layout.
+- Sparse 1.3 solves soundly (the same minimal case runs), but its round-off in branch currents
   at these conductances exceeds the default abstol 1e-12 A: rc at ss (0.3 ns) fails with abstol 1e-12 and passes
-  with 1e-9 or 1e-6; vntol 1e-4 does not help. Trapezoidal against Gear is not the cause: they fail and pass
-  together.
+  with 1e-9 or 1e-6; vntol 1e-4 does not help. Trapezoidal against Gear is not the cause: with abstol 1e-12
+  each fails some of the starts (Gear ran rc.tt from a 4e-14 s first step, where the trapezoidal rule stopped, and
+  stopped at rc.ss and rc.ff from 3e-14 s), with 1e-9 both run all six.
 
 **Mend** (`pex_nonlin.tcl -opts`, default `{iip3 abstol=1e-9 p1db abstol=1e-9}`): the two-tone and P1dB decks on
 extracted views run with the schematic benches' own solver (Sparse 1.3) and method (trapezoidal), and converge
@@ -68,8 +70,8 @@ higher. At reltol 1e-7 the two abstols differ by 0.07 dB in the -40 dBm IM3 (0.0
 extracted views a figure from the retry (`x_iip3_reltol` 1e-8) is not a tenfold-tighter figure; the slope check
 still decides whether there is one.
 At ff IIP3 is not part of the known answer (the schematic's slope sits at the edge, above).
-The RC view's IM3 sits 5-10 dB lower than the schematic's (its gain at 5.5 GHz is 9.9 / 5.8 / 12.1 dB against
-16.2 / 12.5 / 18.6), which is why its IIP3 reads higher and its slope passes at reltol 1e-7 at ss and ff.
+The RC view's gain at 5.5 GHz is 9.9 / 5.8 / 12.1 dB against the schematic's 16.2 / 12.5 / 18.6 dB (tt / ss / ff);
+its IIP3 reads about the schematic's at tt, 3.5 dB higher at ss and 3.2 dB lower at ff.
 
 **Run time** (`make -C blocks/lna/layout lna-pex-nl`, 3 jobs, shared machine at a load of about 9 on 8 cores):
 148 min wall, exit 0 (36 runs; one core each, s): two-tone 166-572 (pre) / 160 (n; n.ff fails its slope check) /
