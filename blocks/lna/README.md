@@ -29,7 +29,9 @@ dB/dB, just inside the bench's 3 +- 0.2, so the bench gives a figure (+0.15 dBm)
 20 it was 3.203 and the row was recorded `unmeasured`. The figure is valid by the method's own test by 0.001 dB/dB:
 IM3 at -45 dBm sits at the transient's floor at this cold high-gain corner, so a tone-level change (-40/-35 dBm) is
 the sound mend (not done). The post-layout IIP3 and IP1dB come from `make -C blocks/lna/layout lna-pex-nl` (make,
-not CI; rows in `../../unmet-figures.txt`).
+not CI; run of session 6, 148 min on 3 jobs): IIP3 -3.72 / -3.96 / -3.01 dBm and IP1dB -13.12 / -13.94 / -11.87 dBm
+at rc.tt / rc.ss_rwcs_cwcs_125C_1.08V / rc.ff_rbcs_cbcs_m40C_1.32V, all pass (issue 21: the runs had stopped at
+their first step; docs/extraction-study.md).
 
 **Stability is met only at the spiral models' nominal series R, which the filament study finds 1.8-3.5 times too
 high in band (issue 25).** With the default models min(K, mu) > 1 holds at every schematic corner (worst 1.032,
