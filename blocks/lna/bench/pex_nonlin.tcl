@@ -32,7 +32,8 @@
 #            currents to 1 nA (50 nV across 50 ohm, tighter than the node voltages' default vntol of 1 uV; 1e-10
 #            failed one start of six). At the two-tone retry (reltol 1e-8) abstol, not reltol, then bounds the
 #            bias-carrying currents: that retry is weaker than the schematic's (docs). The n view gets the same
-#            options and is held to the schematic, which runs with none: the known answer covers them.
+#            options and is held to the schematic, which runs with none: the known answer covers them. The r view
+#            does not start with these options (it needs abstol 1e-8; docs/extraction-study.md, issue 21).
 #   -j       parallel ngspice runs (default 2); the longest runs (iip3, then p1db; extracted views first) start first
 #   -tag     run folder under build/lna (default pexnl): build/lna/TAG/cores/VIEW/*.spice and
 #            build/lna/TAG/VIEW/BENCH/CORNER/ (one corner-runner folder per run)

@@ -68,7 +68,20 @@ n view shows it: with abstol 1e-12 (it starts there) n.ff reproduces the schemat
 1e-9 its retry reads the -45 dBm IM3 at -121.9 dBm and the slope at 3.99 (no figure), the -40 dBm figure 0.17 dB
 higher. At reltol 1e-7 the two abstols differ by 0.07 dB in the -40 dBm IM3 (0.03 dB in IIP3) on n.ff. So on
 extracted views a figure from the retry (`x_iip3_reltol` 1e-8) is not a tenfold-tighter figure; the slope check
-still decides whether there is one.
+still decides whether there is one. On the RC view itself (rc.tt, reltol 1e-7, a scratch copy of the deck without the
+retry): abstol 1e-10, which starts there, against 1e-9 reads IIP3 -3.611 against -3.608 dBm at -40 dBm (0.004 dB),
+-3.948 against -4.122 dBm at -45 dBm (0.17 dB: the floor again), slope 2.865 (valid) against 2.794 (sent to the
+retry, whose figure, -3.717 dBm, is 0.11 dB from the abstol-1e-10 one).
+
+**Where the mend holds, and where not** (starts of 0.3 ns and 1 ns with the options above, Kron-reduced cores):
+the benches' own first step is 4e-14 s (`tran 4p 110n 10n`); from it the RC view starts at tt, ss and ff at reltol
+1e-7 and at 1e-8 (the retry), the n view at ff. From a first step of 3e-14 s (a 0.3 ns run, which no bench uses) the
+RC view starts at reltol 1e-7 but not at 1e-8 at any of the three corners; Gear with abstol 1e-9 starts all six
+(not adopted: the figures above were measured with the trapezoidal rule, and Gear moved the n view's IIP3 by 0.08 dB
+in deliver 6). The R-only view does not start with abstol 1e-9 at any corner tried (it needs 1e-8 at reltol 1e-7,
+and more at 1e-8): `pex_nonlin.tcl -views r` stops there and says so; `lna-pex-nl` does not run it. The margin is a
+simulator one, not a circuit one: the fix that would remove it is a consistent NQS start in the kit's model as
+ngspice 45 runs it, outside this project.
 At ff IIP3 is not part of the known answer (the schematic's slope sits at the edge, above).
 The RC view's gain at 5.5 GHz is 9.9 / 5.8 / 12.1 dB against the schematic's 16.2 / 12.5 / 18.6 dB (tt / ss / ff);
 its IIP3 reads about the schematic's at tt, 3.5 dB higher at ss and 3.2 dB lower at ff.
