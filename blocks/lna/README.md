@@ -28,7 +28,9 @@ After the merge with the decap straps (session 5, the post-layout supply rows; d
 view reads, tt / ss_rwcs_cwcs_125C_1.08V / ff_rbcs_cbcs_m40C_1.32V: flatness 6.67 / 6.13 / 7.27 dB, peak S21
 13.99 / 9.50 / 16.72 dB, NF 7.84 / 10.29 / 6.30 dB, S11 -11.19 / -10.60 / -11.61 dB, min(K, mu) 1.104 / 1.097 /
 1.046 (the rails are a better AC ground now: +0.3 to 0.45 dB of gain, less stability margin), supply transfer
--38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm. With the spirals' R at the filament bound
+-38.81 / -40.10 / -37.54 dB, clock spur -72.77 / -78.10 / -67.50 dBm, IIP3 -3.72 / -3.96 / -3.01 dBm and IP1dB
+-13.12 / -13.94 / -11.87 dBm (the schematic's decks on the extracted core, `make -C blocks/lna/layout lna-pex-nl`; they
+ran only after issue 21: docs/extraction-study.md; the table's "not measured" predates that). With the spirals' R at the filament bound
 (docs/spiral-peec.md) min(K, mu) at RC ff falls to -0.10 (4.73 GHz): R2 about halved is the fix studied there.
 The 69-corner schematic run of the merged design is in docs/corners.md (IIP3 valid at 62 corners, all pass;
 IP1dB passes at all 69).
