@@ -16,7 +16,8 @@
 #              spur   build/supply/gen/spur_bench_short.spice  (row clock_spur_dbm; the 20 ps CI form that
 #                     blocks/lna/bench/supply_variants.tcl writes from spur_bench.spice)
 #   -kron    N > 0 (default 8): the extracted cores reduced exactly by blocks/lna/bench/pex_kron.tcl -dmax N
-#            (resistor-only nodes eliminated by the star-mesh transform; 5142 -> 1231 nodes on the rc view,
+#            (resistor-only nodes eliminated by the star-mesh transform; 5142 -> 1231 nodes on the rc view, 17548
+#            -> 3513 since the decap straps;
 #            the supply bench's figures equal to 6 digits, the transient runs about twice as fast);
 #            0: the full network as pex_bench.tcl writes it (kept as cores/VIEW/lna_core_full.spice)
 #   -opts    per-bench simulator options on the extracted views (default {iip3 abstol=1e-9 p1db abstol=1e-9}),
