@@ -16,7 +16,8 @@
 #              spur   build/supply/gen/spur_bench_short.spice  (row clock_spur_dbm; the 20 ps CI form that
 #                     blocks/lna/bench/supply_variants.tcl writes from spur_bench.spice)
 #   -kron    N > 0 (default 8): the extracted cores reduced exactly by blocks/lna/bench/pex_kron.tcl -dmax N
-#            (resistor-only nodes eliminated by the star-mesh transform; 5142 -> 1231 nodes on the rc view,
+#            (resistor-only nodes eliminated by the star-mesh transform; 5142 -> 1231 nodes on the rc view, 17548
+#            -> 3513 since the decap straps;
 #            the supply bench's figures equal to 6 digits, the transient runs about twice as fast);
 #            0: the full network as pex_bench.tcl writes it (kept as cores/VIEW/lna_core_full.spice)
 #   -opts    per-bench simulator options on the extracted views (default {iip3 abstol=1e-9 p1db abstol=1e-9}),
@@ -32,7 +33,8 @@
 #            currents to 1 nA (50 nV across 50 ohm, tighter than the node voltages' default vntol of 1 uV; 1e-10
 #            failed one start of six). At the two-tone retry (reltol 1e-8) abstol, not reltol, then bounds the
 #            bias-carrying currents: that retry is weaker than the schematic's (docs). The n view gets the same
-#            options and is held to the schematic, which runs with none: the known answer covers them.
+#            options and is held to the schematic, which runs with none: the known answer covers them. The r view
+#            does not start with these options (it needs abstol 1e-8; docs/extraction-study.md, issue 21).
 #   -j       parallel ngspice runs (default 2); the longest runs (iip3, then p1db; extracted views first) start first
 #   -tag     run folder under build/lna (default pexnl): build/lna/TAG/cores/VIEW/*.spice and
 #            build/lna/TAG/VIEW/BENCH/CORNER/ (one corner-runner folder per run)
