@@ -158,6 +158,13 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 
+- `make test` (`CI=true bash .ci/run`) on a fresh clone of session 6's tree (git 6fae76f; the commits after it
+  touch docs, README text and the unmet list's post-layout IIP3 row, re-checked by `test-unmet`, `test-checker`,
+  `test-claims` and `test-views-committed` on 4657b4f, 59 s): 35 min 39 s on 8 cores shared with other jobs (user
+  52 min), exit 0, ending with the unmet list. New in CI this session: the kit LVS against the schematic and its
+  capshrink plant (~1 min), `test-shared-cases`, `test-views-committed` (~45 s), `test-claims`, the spec pin and
+  bounds (~10 s), `test-lna-lowloss` (9 s), `lna-pex-lowloss` (85-111 s on 2 jobs). Not re-measured on 2 cores.
+
 - `make corners` (session 5, merged re-centred design): 69 corners x 3 short benches = 207 runs; the sp bench at
   69 corners in 11 s, P1dB in about 40 min on 3 jobs, the two-tone IIP3 about 75 min on 6-8 jobs while other jobs
   shared the machine (3-7 min a run at reltol 1e-7, 10-18 min where the 1e-8 retry runs). Session 4: 57 corners in
