@@ -163,7 +163,8 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
   `test-claims` and `test-views-committed` on 4657b4f, 59 s): 35 min 39 s on 8 cores shared with other jobs (user
   52 min), exit 0, ending with the unmet list. New in CI this session: the kit LVS against the schematic and its
   capshrink plant (~1 min), `test-shared-cases`, `test-views-committed` (~45 s), `test-claims`, the spec pin and
-  bounds (~10 s), `test-lna-lowloss` (9 s), `lna-pex-lowloss` (85-111 s on 2 jobs). Not re-measured on 2 cores.
+  bounds (~10 s), `test-lna-lowloss` (9 s), `lna-pex-lowloss` (85-111 s on 2 jobs). Pinned to 2 cores (`taskset -c 0,1`, fresh clone of 39d3c28, idle machine): 45 min 12 s,
+  exit 0, 167 unmet rows printed.
 
 - `make corners` (session 5, merged re-centred design): 69 corners x 3 short benches = 207 runs; the sp bench at
   69 corners in 11 s, P1dB in about 40 min on 3 jobs, the two-tone IIP3 about 75 min on 6-8 jobs while other jobs
