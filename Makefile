@@ -147,11 +147,10 @@ test-unmet:
 # the cases the independent checkers put under ../shared/cases/ (each README there says what to run and what
 # must come out); make test runs every one of them
 SHARED_CASES := ../shared/cases
+# each case adds its name to CASE_NAMES and its target to CASE_TARGETS (one line per case, beside its target)
+CASE_NAMES := c-lvs-schematic c-views-committed
+CASE_TARGETS := test-case-lvs-schematic test-views-committed
 .PHONY: test-shared-cases test-case-lvs-schematic
-test-shared-cases: test-case-lvs-schematic test-views-committed
-	@for c in $(SHARED_CASES)/*/; do n=$$(basename $$c); case " c-lvs-schematic c-views-committed " in *" $$n "*) ;; \
-	  *) echo "test-shared-cases: $$c has no target here: add it"; exit 1;; esac; done
-	@echo "shared cases: c-lvs-schematic, c-views-committed passed"
 # c-lvs-schematic (issue 20): the kit LVS of the built LNA layout against the drawn schematic's own xschem LVS
 # netlist must match; planted: the layout with Cin's tiles at 0.8 side (lna-fault-capshrink) and the schematic
 # netlist with Cin as the one 96 um cap it had at ca542cf must both fail
@@ -176,3 +175,9 @@ include tests/claims.mk
 test: test-checker test-unmet test-corners test-mc-runner test-measure test-sch test-spiral-model test-studies analysis test-finger test-spirals test-ctrl test-layout test-lna test-lna-worst test-lna-lowloss test-lna-faults test-supply test-views test-trsw test-claims test-shared-cases
 	@echo "make test: all tests passed"
 	@tclsh flow/unmet.tcl print $(UNMET)
+
+# after every include, so that the CASE_NAMES/CASE_TARGETS lines of each included .mk are in
+test-shared-cases: $(CASE_TARGETS)
+	@for c in $(SHARED_CASES)/*/; do n=$$(basename $$c); case " $(CASE_NAMES) " in *" $$n "*) ;; \
+	  *) echo "test-shared-cases: $$c has no target here: add it"; exit 1;; esac; done
+	@echo "shared cases passed: $(CASE_NAMES)"
