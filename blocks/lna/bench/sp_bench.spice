@@ -50,7 +50,9 @@ let nfm = vecmax(nfdb)
 let nfmin_band = vecmin(nfdb)
 let s12m = vecmax(db(s_1_2))
 echo "band: S21 $&mn to $&pk dB, flatness $&fl dB, S11max $&s11m, S22max $&s22m, NF $&nfmin_band to $&nfm dB, S12max $&s12m"
-print frequency s21db s11db s22db nfdb > sp_band.txt
+* the listing names each NF column by its source temperature (nf290: 290 K; nft: the circuit's), so a reader
+* never has to guess which one it holds
+print frequency s21db s11db s22db nf290 nft > sp_band.txt
 let Rbase = 50
 wrs2p lna_band.s2p
 let nfa = nfdb[0]

@@ -56,9 +56,9 @@ def sparam(label, ref, mod, i, j, tol):
 sparam('S21 (dB), 2.4-5.9 GHz', a.ref, a.mod, 1, 0, 0.5)
 sparam('S11 (dB), 2.4-5.9 GHz', a.ref, a.mod, 0, 0, 2.0)
 cr, cm = ngprint(f'{a.ref}/sp_band.txt'), ngprint(f'{a.mod}/sp_band.txt')
-nr, nm = nf_column(cr), nf_column(cm)
+nr, nm = nf_column(cr, a.ref), nf_column(cm, a.mod)
 k = np.argmax(np.abs(nm - nr))
-res.append(('NF (dB), 2.4-5.9 GHz (as the sp bench reports it)', 0.3, f"{nr.min():.2f} to {nr.max():.2f}",
+res.append(('NF (dB, 290 K source), 2.4-5.9 GHz', 0.3, f"{nr.min():.2f} to {nr.max():.2f}",
             f"{nm.min():.2f} to {nm.max():.2f}", abs(nm[k] - nr[k]), f"{cr['frequency'][k] / 1e9:.2f} GHz"))
 if a.ref_on1:
     sparam('S21 (dB) at gain=1 (low-gain step)', a.ref_on1, a.mod_on1, 1, 0, 0.5)

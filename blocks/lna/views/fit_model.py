@@ -62,11 +62,19 @@ def ngprint(fn):
     return {n: np.array([d[i] for i in sorted(d)]) for n, d in cols.items()}
 
 
-def nf_column(cols):
-    for n in cols:
-        if n.lower().startswith('nf'):
-            return cols[n]
-    sys.exit("fit_model: no NF column in the sp band listing")
+def nf_column(cols, d):
+    """NF in dB referred to a 290 K source, from a listing of sp bench run folder d. The listing names its NF
+    columns by their source temperature (issue 31): nf290 is used as it stands; nft (at the circuit temperature)
+    is referred to 290 K with the temperature the bench states in d/results.txt. Nothing else is accepted."""
+    if 'nf290' in cols:
+        return cols['nf290']
+    if 'nft' in cols:
+        m = re.search(r'circuit at ([0-9.]+) K', open(f'{d}/results.txt').read())
+        if not m:
+            sys.exit(f"fit_model: {d}/results.txt states no circuit temperature for its nft column")
+        return 10 * np.log10(1 + (10 ** (cols['nft'] / 10) - 1) * float(m.group(1)) / 290)
+    sys.exit(f"fit_model: {d}/sp_band.txt has no NF column named by its source temperature (nf290 or nft): "
+             f"{[n for n in cols if n.lower().startswith('nf')]}")
 
 
 def merged(d):
@@ -202,12 +210,11 @@ def main():
         nw, band = merged(d)
         fits[tag] = vfit(nw, band, tag, rep)
 
-    # noise: NF as the sp bench lists it; its reference temperature from the bench's own header
+    # noise: NF referred to a 290 K source (nf_column: the listing's column says its temperature)
     band_cols = ngprint(f'{a.on0}/sp_band.txt')
     f = band_cols['frequency']
-    nf = nf_column(band_cols)
-    hdr = open(f'{a.on0}/results.txt').read()
-    tref = 290.0 if re.search(r'NF[^\n]*290 ?K', hdr) else 300.15
+    nf = nf_column(band_cols, a.on0)
+    tref = 290.0
     cn, te = fit_noise(f, nf, tref)
     te_fit = np.array([cn @ [1, (x / F0) ** 2, (x / F0) ** 4, (F0 / x) ** 2] for x in f])
     nf_fit = 10 * np.log10(1 + te_fit / tref)

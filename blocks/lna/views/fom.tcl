@@ -13,6 +13,23 @@ proc fom {g_db bw pdc nf_db} {
     return [expr {20*log10(10**($g_db/20.0)*$bw/($pdc*($F-1)))}]
 }
 proc num {s} { return [string map [list \u2212 - \u2013 - " " ""] $s] }
+# the sp bench's band listing (ngspice print, in pages that each start with an Index line): returns
+# {values column}, column the one NF column that names its reference temperature (nf290 first, else nft)
+proc nf_listing {dir} {
+    set fh [open $dir/sp_band.txt]; set names {}
+    while {[gets $fh l] >= 0} {
+        if {[string match Index* $l]} { set names [lrange $l 1 end]; continue }
+        if {$names eq "" || ![regexp {^\d+\s} $l] || [llength $l] != [llength $names]+1} continue
+        foreach n $names v [lrange $l 1 end] { dict set C $n [lindex $l 0] $v }
+    }
+    close $fh
+    foreach c {nf290 nft} {
+        if {[info exists C] && [dict exists $C $c]} { return [list [dict values [dict get $C $c]] $c] }
+    }
+    set nfc [expr {[info exists C] ? [lsearch -all -inline [dict keys $C] nf*] : {}}]
+    puts stderr "fom: $dir/sp_band.txt has no NF column named by its source temperature (nf290 or nft)[expr {$nfc ne "" ? "; it has $nfc" : ""}]"
+    exit 1
+}
 # ---- the original's table: the first cells after each row label (its two own columns, EM and RCC)
 set fh [open $P(-ref)]; fconfigure $fh -encoding utf-8; set lines [split [read $fh] \n]; close $fh
 set t [lsearch -regexp $lines {^Table 2\.}]
@@ -70,8 +87,6 @@ foreach row {s21_peak_db power_mw} {
     if {![regexp -line "^$row tt (\\S+)" $txt -> v]} { puts stderr "fom: no $row tt in $P(-res)"; exit 1 }
     set R($row) $v
 }
-# NF reference temperature: the bench says it in its header; convert to 290 K if it reports the circuit temperature
-set tref290 [regexp {NF[^\n]*290 ?K} $txt]
 # S21 3 dB bandwidth from the full sweep (log grid): crossings of peak-3 dB interpolated in log f
 set fh [open $P(-sp)/lna_full.s2p]; set f {}; set s21 {}
 while {[gets $fh l] >= 0} {
@@ -93,25 +108,27 @@ if {$lo == 0 || $hi == [llength $s21]-1} { puts stderr "fom: the 3 dB band reach
 set fl [expr {[cross $f $s21 [expr {$lo-1}] $lo $lim]/1e9}]
 set fh_ [expr {[cross $f $s21 $hi [expr {$hi+1}] $lim]/1e9}]
 set bw [expr {$fh_-$fl}]
-# NF over the 2.4-5.9 GHz band (the sp bench's listing, NF column)
-set fh [open $P(-sp)/sp_band.txt]; set nfs {}; set col -1
-while {[gets $fh l] >= 0} {
-    if {[string match Index* $l]} { set col [lsearch -regexp $l {^nf}]; continue }
-    if {$col > 0 && [regexp {^\d+\s} $l] && [llength $l] > $col} { dict set NFd [lindex $l 0] [lindex $l $col] }
-}
-close $fh
-set nfs [dict values $NFd]
-set T 300.15
-set nf290 {}
-foreach n $nfs {
-    lappend nf290 [expr {$tref290 ? $n : 10*log10(1 + (10**($n/10.0)-1)*$T/290.0)}]
+# NF over the 2.4-5.9 GHz band from the sp bench's listing. Its NF columns are named by their source temperature
+# (issue 31): nf290 is already referred to 290 K and is used as it stands; nft is at the circuit temperature and is
+# referred to 290 K here with the temperature the bench states in its own results header. A listing whose NF
+# column says neither is refused: the reference temperature is never guessed from another file.
+set NF [nf_listing $P(-sp)]
+lassign $NF nfs nfcol
+if {$nfcol eq "nf290"} {
+    set nf290 $nfs
+    set nfnote "(the bench's nf290 column, referred to a 290 K source by flow/ngspice/nf290.inc)"
+} else {
+    set fh [open $P(-sp)/results.txt]; set hdr [read $fh]; close $fh
+    if {![regexp {circuit at ([0-9.]+) K} $hdr -> T]} { puts stderr "fom: $P(-sp)/results.txt states no circuit temperature for its nft column"; exit 1 }
+    set nf290 [lmap n $nfs {expr {10*log10(1 + (10**($n/10.0)-1)*$T/290.0)}}]
+    set nfnote "(the bench's nft column is at the circuit temperature, $T K: F290 = 1 + (F - 1) T/290 applied here)"
 }
 set n1 [tcl::mathfunc::min {*}$nf290]; set n2 [tcl::mathfunc::max {*}$nf290]
 set nm [expr {($n1+$n2)/2.0}]
 lappend o "\n## AGATE at typical, the same formula\n"
 lappend o "Peak S21 $R(s21_peak_db) dB, S21 3-dB band [format %.2f $fl]-[format %.2f $fh_] GHz ([format %.2f $bw] GHz, peak - 3 dB crossings"
 lappend o "of the 10 MHz-20 GHz sweep interpolated in log f), PDC $R(power_mw) mW (includes the 200 uA reference current drawn from vdd),"
-lappend o "NF over 2.4-5.9 GHz [format %.2f $n1]-[format %.2f $n2] dB referred to 290 K[expr {$tref290 ? " (as the bench reports it)" : " (the bench reports NF at the circuit temperature, 300.15 K: F290 = 1 + (F - 1) T/290 applied here)"}].\n"
+lappend o "NF over 2.4-5.9 GHz [format %.2f $n1]-[format %.2f $n2] dB referred to 290 K $nfnote.\n"
 set a_low [fom $R(s21_peak_db) $bw $R(power_mw) $n1]
 set a_high [fom $R(s21_peak_db) $bw $R(power_mw) $n2]
 set a_mean [fom $R(s21_peak_db) $bw $R(power_mw) $nm]

@@ -62,24 +62,18 @@ ax.legend(fontsize=7, ncol=2, loc='lower center')
 fig.tight_layout()
 fig.savefig(f'{a.outdir}/ds-sparam.png')
 
-# ---- NF, referred to a 290 K source: the bench's header says whether it already is; if it reports NF at the
-# circuit temperature T (the corner's), F290 = 1 + (F_T - 1) T/290
-def nf290(d, nf):
-    hdr = open(f'{d}/results.txt').read() if os.path.exists(f'{d}/results.txt') else ''
-    if re.search(r'NF[^\n]*290 ?K', hdr):
-        return nf
-    m = re.search(r'_(m?)(\d+)C_', os.path.basename(os.path.dirname(d)))
-    t = 273.15 + ((-1 if m.group(1) else 1) * float(m.group(2)) if m else 27.0)
-    return 10 * np.log10(1 + (10 ** (nf / 10) - 1) * t / 290)
+# ---- NF, referred to a 290 K source (nf_column: the listing's NF column says its source temperature)
+def nf290(d, cols):
+    return nf_column(cols, d)
 
 
 fig, ax = plt.subplots(figsize=(6, 3.2), dpi=DPI)
 fb = band[tt]['frequency'] / 1e9
-allnf = np.array([nf290(d, nf_column(band[d])) for d in dirs])
+allnf = np.array([nf290(d, band[d]) for d in dirs])
 ax.fill_between(fb, allnf.min(0), allnf.max(0), color='tab:purple', alpha=0.25, lw=0, label=f'{n_c} corners')
-ax.plot(fb, nf290(tt, nf_column(band[tt])), color='tab:purple', lw=1.5, label='tt')
+ax.plot(fb, nf290(tt, band[tt]), color='tab:purple', lw=1.5, label='tt')
 if a.model:
-    ax.plot(fb, nf290(tt, nf_column(ngprint(f'{a.model}/sp_band.txt'))), 'k:', lw=1, label='model')
+    ax.plot(fb, nf290(a.model, ngprint(f'{a.model}/sp_band.txt')), 'k:', lw=1, label='model')
 ax.axhline(4.0, color='r', ls='--', lw=1, label='limit 4 dB')
 ax.set_xlabel('frequency (GHz)')
 ax.set_ylabel('NF (dB)')

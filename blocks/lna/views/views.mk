@@ -5,7 +5,7 @@
 #                     on the same full decks; a +1 dB S21 mis-fit must fail
 #   views-s2p         sp bench at the full corner set (69 corners; 2 jobs): Touchstone of typical and of each row's worst corner
 #   views-plots       datasheet PNGs (docs/ds-*.png) and the layout picture
-#   views-fom         docs/fom.md (reported, never a gate)
+#   views-fom         docs/fom.md (reported, never a gate on the design; its NF and FOM arithmetic held by test-case-fom-nf290)
 #   test-views        CI: LEF check + planted missing/moved pin; model fit and check against test-lna's short
 #                     benches at tt + planted mis-fit (about 1 min on 2 cores after test-lna)
 VIEWS := blocks/lna/views
@@ -112,3 +112,32 @@ test-views-committed: test-lna venv lna-sch lna-spirals trsw-netlist
 	$(EXPECT) pass 'check_datasheet: PASS' -- $(DSCHK) -ds docs/datasheet.md
 	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds $(STALE)/datasheet.md
 	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds docs/datasheet.md -plant
+
+# c-fom-nf290 (issue 31): docs/fom.md's NF range and FOM against the sp bench listing at tt (test-lna's run, the
+# same deck and corner as views-s2p's tt): the fresh report and the committed one must hold; a listing whose
+# circuit-temperature NF is labelled nf290 (left uncorrected) and one whose 290 K NF is labelled nft (corrected
+# twice) must fail; a listing with nft only must pass (fom.tcl corrects it once)
+CASE_NAMES += c-fom-nf290
+CASE_TARGETS += test-case-fom-nf290
+FOMC := $(BUILD)/cases/c-fom-nf290
+FOMCHK := tclsh tests/fom_nf_check.tcl
+FOMRUN = tclsh $(VIEWS)/fom.tcl -ref $(VREF) -res $(LNAO)/ci/results.txt -sp $(1) -out $(2)
+.PHONY: test-case-fom-nf290
+test-case-fom-nf290: test-lna
+	@echo "== c-fom-nf290: the FOM report's NF against the bench listing (290 K), fresh and committed; plants"
+	@test -f $(VREF) || { echo "test-case-fom-nf290: $(VREF) is not here"; exit 1; }
+	@rm -rf $(FOMC) && mkdir -p $(FOMC)
+	$(call FOMRUN,$(LNAO)/ci/tt/sp_bench,$(FOMC)/fom.md)
+	$(EXPECT) pass 'fom_nf_check: PASS' -- $(FOMCHK) check $(LNAO)/ci/tt/sp_bench $(FOMC)/fom.md
+	$(EXPECT) pass 'fom_nf_check: PASS' -- $(FOMCHK) check $(LNAO)/ci/tt/sp_bench docs/fom.md
+	$(FOMCHK) derive $(LNAO)/ci/tt/sp_bench $(FOMC)/nft_only nft nft
+	$(call FOMRUN,$(FOMC)/nft_only,$(FOMC)/fom_nft_only.md)
+	$(EXPECT) pass 'fom_nf_check: PASS' -- $(FOMCHK) check $(LNAO)/ci/tt/sp_bench $(FOMC)/fom_nft_only.md
+	$(FOMCHK) derive $(LNAO)/ci/tt/sp_bench $(FOMC)/uncorrected nft nf290
+	$(call FOMRUN,$(FOMC)/uncorrected,$(FOMC)/fom_uncorrected.md)
+	$(EXPECT) fail 'fom_nf_check: FAIL' -- $(FOMCHK) check $(LNAO)/ci/tt/sp_bench $(FOMC)/fom_uncorrected.md
+	$(FOMCHK) derive $(LNAO)/ci/tt/sp_bench $(FOMC)/twice nf290 nft
+	$(call FOMRUN,$(FOMC)/twice,$(FOMC)/fom_twice.md)
+	$(EXPECT) fail 'fom_nf_check: FAIL' -- $(FOMCHK) check $(LNAO)/ci/tt/sp_bench $(FOMC)/fom_twice.md
+	$(FOMCHK) derive $(LNAO)/ci/tt/sp_bench $(FOMC)/unnamed nf290 nfdb
+	$(EXPECT) fail 'no NF column named by its source temperature' -- $(call FOMRUN,$(FOMC)/unnamed,$(FOMC)/fom_unnamed.md)

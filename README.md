@@ -131,7 +131,7 @@ the files of ca542cf (`tests/cases/views_ca542cf/`). After a design change the w
 | Verilog-A behavioural model (same pins; fitted S-parameters of three control states, noise, odd nonlinearity, supply current), OpenVAF | `docs/views/lna_core_beh.va`, check table `docs/views/model-check.md` | run through the transistor benches' own decks: S21 0.5 dB, S11 2 dB, NF 0.3 dB, IIP3 and IP1dB 1 dB; a +1 dB S21 mis-fit fails |
 | Touchstone, typical, 10 MHz-20 GHz | `docs/lna_core_tt.s2p`; band and full range at tt and each row's worst corner in `build/views/touchstone/` | - |
 | datasheet plots, pin table, operating conditions, layout picture | `docs/ds-*.png`, section of `docs/datasheet.md` | - |
-| FOM against the original (reported, never a gate) | `docs/fom.md` | - |
+| FOM against the original (reported, never a gate on the design) | `docs/fom.md` | `test-case-fom-nf290` (issue 31): its NF range, fresh and as committed, equals the tt sp bench's band NF referred to 290 K from ngspice's own figure (0.006 dB), each FOM follows from the printed gain, band and power (0.03 dB); a listing left uncorrected, one corrected twice and one whose NF column names no temperature fail |
 
 ## Phase 2: T/R switch and bypass step (`blocks/trsw/`, issue 16)
 

@@ -21,13 +21,13 @@ and the mean of the two in dB.
 
 Peak S21 16.8224 dB, S21 3-dB band 2.45-7.52 GHz (5.07 GHz, peak - 3 dB crossings
 of the 10 MHz-20 GHz sweep interpolated in log f), PDC 9.64836 mW (includes the 200 uA reference current drawn from vdd),
-NF over 2.4-5.9 GHz 3.39-4.40 dB referred to 290 K (the bench reports NF at the circuit temperature, 300.15 K: F290 = 1 + (F - 1) T/290 applied here).
+NF over 2.4-5.9 GHz 3.31-4.30 dB referred to 290 K (the bench's nf290 column, referred to a 290 K source by flow/ngspice/nf290.inc).
 
 | NF used | FOM |
 |---|---|
-| low end 3.39 dB | 9.77 |
-| high end 4.40 dB | 6.36 |
-| mean 3.89 dB (the choice that reproduces the original's stated FOM) | 8.00 |
+| low end 3.31 dB | 10.07 |
+| high end 4.30 dB | 6.66 |
+| mean 3.81 dB (the choice that reproduces the original's stated FOM) | 8.29 |
 
 ## Side by side (NF: mean of the range, as in the original's stated FOM)
 
@@ -35,4 +35,4 @@ NF over 2.4-5.9 GHz 3.39-4.40 dB referred to 290 K (the bench reports NF at the 
 |---|---|---|---|---|---|---|---|
 | original (EM) | 17.8-42.4 GHz | 24.6 | 18.3 | 2.9-4.9 | 15.8 | 18.9 | 18.89 |
 | original (RCC) | 16.9-41.8 GHz | 24.9 | 19.6 | 2.9-4.1 | 15.8 | 21.7 | 21.69 |
-| AGATE (schematic, tt) | 2.45-7.52 GHz | 5.07 | 16.82 | 3.39-4.40 | 9.65 | - | 8.00 |
+| AGATE (schematic, tt) | 2.45-7.52 GHz | 5.07 | 16.82 | 3.31-4.30 | 9.65 | - | 8.29 |

@@ -4,7 +4,7 @@
 |---|---|---|---|---|---|---|---|
 | S21 (dB), 2.4-5.9 GHz | 0.5 | 13.51 to 16.82 | 13.51 to 16.82 | 0.000 | 4.20 GHz | 0.500 | PASS |
 | S11 (dB), 2.4-5.9 GHz | 2 | -22.55 to -11.68 | -22.55 to -11.68 | 0.000 | 2.40 GHz | 2.000 | PASS |
-| NF (dB), 2.4-5.9 GHz (as the sp bench reports it) | 0.3 | 3.31 to 4.30 | 3.37 to 4.31 | 0.235 | 2.40 GHz | 0.065 | PASS |
+| NF (dB, 290 K source), 2.4-5.9 GHz | 0.3 | 3.31 to 4.30 | 3.37 to 4.31 | 0.235 | 2.40 GHz | 0.065 | PASS |
 | S21 (dB) at gain=1 (low-gain step) | 0.5 | 11.26 to 14.25 | 11.26 to 14.25 | 0.000 | 2.40 GHz | 0.500 | PASS |
 | IIP3 (dBm), two-tone bench | 1 | -3.67 | -3.78 | 0.108 | tt | 0.892 | PASS |
 | IP1dB (dBm), single-tone bench | 1 | -15.29 | -15.37 | 0.080 | tt | 0.920 | PASS |
