@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Hold the cubic test circuit's two-tone IIP3 (tests/cases/iip3_cubic*.spice through flow/corners.tcl) to
-# its paper value from a1, a3 in tests/cases/iip3_cubic.inc: A_IIP3^2 = (4/3)|a1/a3|, IIP3 = A^2/100 W
+# its paper value from a1, a3 in tests/cases/cubic_ideal.inc: A_IIP3^2 = (4/3)|a1/a3|, IIP3 = A^2/100 W
 # (matched 50 ohm input, power available per tone). Limit 0.5 dB.
 # usage: tclsh tests/iip3_cubic_check.tcl RESULTS INC
 lassign $argv res inc

@@ -3,7 +3,7 @@
 * last 20 ns after 10 ns of settling (a whole number of periods of either tone; flow/ngspice/dft_win.inc).
 * Small-signal gain G0 = the -40 dBm point; IP1dB by linear interpolation of gain between the two points
 * that straddle G0 - 1 dB. A sweep that never reaches 1 dB of compression is an ERROR (the run fails).
-* Row ip1db_dbm = min(IP1dB at 5.5 GHz, IP1dB at 2.4 GHz). The control block inlines flow/ngspice/*.inc:
+* Row ip1db_dbm = min(IP1dB at 5.5 GHz, IP1dB at 2.4 GHz) (p1db_worst.inc). The control block inlines flow/ngspice/*.inc:
 * run it through flow/corners.tcl.
 .include ../../../blocks/lna/bench/p1db_core.inc
 .control
@@ -21,10 +21,6 @@ echo "# f 5.5e9 ip1db $ip1_s g0 $p1_g0" >> $res
 set p1_f = 2.4e9
 .include ../../../flow/ngspice/p1db_sweep.inc
 echo "# f 2.4e9 ip1db $ip1_s g0 $p1_g0" >> $res
-set worst = "$ip1a"
-if $ip1_s lt $ip1a
-  set worst = "$ip1_s"
-end
-echo "ip1db_dbm $corner $worst" >> $res
+.include ../../../blocks/lna/bench/p1db_worst.inc
 .endc
 .end

@@ -53,6 +53,9 @@ set lay [file normalize $o(-layout)]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 set t0 [clock seconds]
+# the rows' reductions, the same control lines as sp_bench.spice's (held by make test-measure, issue 30)
+set band_rows [string trimright [slurp $root/blocks/lna/bench/sp_band_rows.inc]]
+set stab_rows [string trimright [slurp $root/blocks/lna/bench/sp_stab_rows.inc]]
 
 # ---- schematic: ports, MOS devices, spiral instance lines
 set sch [slurp $root/build/lna/sch/lna_core.spice]   ;# netlisted from blocks/lna/sch/lna_core.sch
@@ -236,27 +239,15 @@ let s21db = db(s_2_1)
 let s11db = db(s_1_1)
 let ft = 10^(real(NF)/10)
 let nfdb = 10*log10(1 + (ft - 1)*$tk/290)
-let pk = vecmax(s21db)
-let fl = pk - vecmin(s21db)
-let s11m = vecmax(s11db)
-let nfm = vecmax(nfdb)
-set fl_s = \"\$&fl\"
-set pk_s = \"\$&pk\"
-set nfm_s = \"\$&nfm\"
-set s11_s = \"\$&s11m\"
+$band_rows
 echo \"band: S21 peak \$&pk flatness \$&fl S11max \$&s11m NF290max \$&nfm\"
 $stab
 let dlt = s_1_1*s_2_2 - s_1_2*s_2_1
 let kf = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(dlt)^2)/(2*mag(s_1_2*s_2_1))
 let cs11 = real(s_1_1) - j(imag(s_1_1))
 let muf = (1 - mag(s_1_1)^2)/(mag(s_2_2 - dlt*cs11) + mag(s_1_2*s_2_1))
-let kmin = vecmin(kf)
-let mumin = vecmin(muf)
+$stab_rows
 print frequency kf muf > sp_stab.txt
-let stab = mumin
-if kmin < mumin
-  let stab = kmin
-end
 echo \"# pex_sp $lab [expr {$o(-fast) ? {fast} : {full}}], NF referred to 290 K (T = $tk K)\" > res.txt
 echo \"flatness_db $lab \$fl_s\" >> res.txt
 echo \"s21_peak_db $lab \$pk_s\" >> res.txt

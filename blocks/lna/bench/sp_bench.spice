@@ -41,12 +41,9 @@ let s22db = db(s_2_2)
 let nfdb = nf290
 let nftm = vecmax(nft)
 set nftm_s = "$&nftm"
-let pk = vecmax(s21db)
-let mn = vecmin(s21db)
-let fl = pk - mn
-let s11m = vecmax(s11db)
+* the rows' band reductions: pk mn fl s11m nfm, pk_s fl_s s11_s nfm_s
+.include ../../../blocks/lna/bench/sp_band_rows.inc
 let s22m = vecmax(s22db)
-let nfm = vecmax(nfdb)
 let nfmin_band = vecmin(nfdb)
 let s12m = vecmax(db(s_1_2))
 echo "band: S21 $&mn to $&pk dB, flatness $&fl dB, S11max $&s11m, S22max $&s22m, NF $&nfmin_band to $&nfm dB, S12max $&s12m"
@@ -56,10 +53,6 @@ wrs2p lna_band.s2p
 let nfa = nfdb[0]
 let nfb = nfdb[35]
 let nfc = nfdb[70]
-set fl_s = "$&fl"
-set pk_s = "$&pk"
-set nfm_s = "$&nfm"
-set s11_s = "$&s11m"
 set nfa_s = "$&nfa"
 set nfb_s = "$&nfb"
 set nfc_s = "$&nfc"
@@ -74,13 +67,9 @@ let kf = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(dlt)^2)/(2*mag(s_1_2*s_2_1))
 let cs11 = real(s_1_1) - j(imag(s_1_1))
 let muf = (1 - mag(s_1_1)^2)/(mag(s_2_2 - dlt*cs11) + mag(s_1_2*s_2_1))
 let b1f = 1 + mag(s_1_1)^2 - mag(s_2_2)^2 - mag(dlt)^2
-let kmin = vecmin(kf)
-let mumin = vecmin(muf)
+* the row's reduction: kmin mumin stab
+.include ../../../blocks/lna/bench/sp_stab_rows.inc
 let b1min = vecmin(b1f)
-let stab = mumin
-if kmin < mumin
-  let stab = kmin
-end
 echo "stability 10MHz-20GHz: Kmin $&kmin mumin $&mumin B1min $&b1min"
 print frequency kf muf b1f > sp_stab.txt
 let Rbase = 50
