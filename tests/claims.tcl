@@ -136,6 +136,19 @@ claim flow_nf_pad -file flow/README.md \
     -src build/test/measure/nf_pad/results.txt \
     -rc {x_pad_nf290 tt_rtyp_ctyp_m40C_1.2V x_pad_nf290 tt x_pad_nf290 tt_rtyp_ctyp_125C_1.2V}
 
+# ---- flow/README.md and README.md: make test-measure (test-case-p1db-known: the P1dB of an ideal cubic, issue 30)
+set P1LOG build/test/measure/p1db_known/p1db_check.log
+claim flow_p1db_bound -file flow/README.md \
+    -readme [prose {by at most ([0-9.]+) dB for levels 4 dB apart, ([0-9.]+) dB for 2 dB and ([0-9.]+) dB for 0.5 dB}] \
+    -src $P1LOG -re {^p1db_cubic_check p1db_bench_short: .*bracket 4 dB about P1: linear interpolation reads -([0-9.]+) to .*\n(?:.*\n)*p1db_cubic_check p1db_bench: .*bracket 2 dB about P1: linear interpolation reads -([0-9.]+) to (?:.*\n)*p1db_cubic_check p1db_cubic_fine: .*bracket 0.5 dB about P1: linear interpolation reads -([0-9.]+) to }
+claim flow_p1db_figures -file flow/README.md \
+    -readme [prose {gives at 5.5 GHz ([-0-9.]+) dBm \(4 dB\), ([-0-9.]+) dBm \(2 dB\) and ([-0-9.]+) dBm \(0.5 dB\), against ([-0-9.]+) on paper}] \
+    -src $P1LOG -re {^PASS p1db_bench_short f 5.5e9: IP1dB (\S+) dBm.*\n(?:.*\n)*PASS p1db_bench f 5.5e9: IP1dB (\S+) dBm.*\n(?:.*\n)*PASS p1db_cubic_fine f 5.5e9: IP1dB (\S+) dBm; .* true P1 (\S+), }
+claim readme_p1db -file README.md \
+    -readme [prose {the P1dB of an ideal cubic, ([-0-9.]+) dBm on paper, reads ([-0-9.]+) dBm on the short bench's 4 dB steps, inside the ([0-9.]+) dB that interpolating over 4 dB may read low on that curve, and ([-0-9.]+) dBm on 0.5 dB steps}] \
+    -src $P1LOG -re {^p1db_cubic_check p1db_bench_short: .*, P1 (\S+) dBm .*bracket 4 dB about P1: linear interpolation reads -([0-9.]+) to .*\nPASS p1db_bench_short f 5.5e9: IP1dB (\S+) dBm(?:.*\n)*PASS p1db_cubic_fine f 5.5e9: IP1dB (\S+) dBm} \
+    -order {1 3 2 4}
+
 # ---- blocks/trsw/README.md: make test-trsw (test-trsw-post: the RC view at the ci corners), last column at rc.tt
 set TRPEX {build/trsw/pex/run_rc_ci/results_view.txt build/trsw/pex/run_rc_ci_lna/results_view.txt}
 proc trswrow {id label n rows} {

@@ -28,16 +28,18 @@ test-measure: test-case-p1db-known
 	tclsh tests/iip3_cubic_check.tcl $(MEAS)/iip3_cubic_retry/results.txt tests/cases/cubic_ideal.inc
 	@tclsh flow/expect.tcl pass '^x_iip3_cubic_reltol tt 1E-08' -- cat $(MEAS)/iip3_cubic_retry/results.txt
 
-# P1dB on a known answer and the benches' worst-value reductions on unequal inputs (issue 30; the case
+# P1dB on a known answer and the worst-value reductions on unequal inputs (issue 30; the case
 # $(SHARED_CASES)/c-p1db-known). P1dB: the LNA's own P1dB decks (p1db_bench_short.spice, 4 dB steps;
 # p1db_bench.spice, 2 dB) with the ideal cubic of tests/cases/cubic_ideal.inc swapped in for their circuit (same
 # source and load, blocks/lna/bench/p1db_ports.inc), and a 0.5 dB set (p1db_cubic_fine.spice): each tone's IP1dB
 # must be the method's own answer on paper within 0.02 dB and lie in the method's error band about the true
 # compression point IIP3 - 9.64 dB = -4.64 dBm (tests/p1db_cubic_check.tcl derives the band from the bracket
 # width: 4 dB reads up to 0.51 dB low). Planted: the pair one level late, and the interpolation measured from
-# the wrong end, must fail. Reductions: the benches' own reduction code (blocks/lna/bench/sp_band_rows.inc,
-# sp_stab_rows.inc, p1db_worst.inc) on figures rising and falling across the band (tests/cases/reduce_rows.spice,
-# tests/reduce_check.tcl); each reduction swapped (tests/cases/reduce_rows.plants) must fail.
+# the wrong end, must fail. Reductions: the benches' own reduction code (blocks/lna/bench/*_rows.inc,
+# p1db_worst.inc, spur_lines.inc; blocks/trsw/bench/*_rows.inc, tsw_worst.inc, p1_worst.inc, vmax_*.inc) on figures
+# rising and falling across the band (tests/cases/reduce_rows.spice, tests/reduce_check.tcl); each reduction
+# swapped (tests/cases/reduce_rows.plants) must fail. The checker's worst corner first and last, and the Monte
+# Carlo summary's min/max on runs rising and falling; a copy of each with the comparison turned round must fail.
 CASE_NAMES += c-p1db-known
 CASE_TARGETS += test-case-p1db-known
 P1K   := $(MEAS)/p1db_known
@@ -50,9 +52,11 @@ test-case-p1db-known:
 	@mkdir -p $(P1K)
 	@tclsh flow/corners.tcl -j 2 -set tt -root $(BUILD)/lna/sp -out $(P1K)/benches -sub "$(P1SUB)" blocks/lna/bench/p1db_bench_short.spice blocks/lna/bench/p1db_bench.spice > $(P1K)/benches.log 2>&1 || { cat $(P1K)/benches.log; exit 1; }
 	@tclsh flow/corners.tcl -j 2 -set tt -out $(P1K)/fine tests/cases/p1db_cubic_fine.spice > $(P1K)/fine.log 2>&1 || { cat $(P1K)/fine.log; exit 1; }
-	$(P1CHK) $(P1K)/benches/tt/p1db_bench_short tests/cases/cubic_ideal.inc
-	$(P1CHK) $(P1K)/benches/tt/p1db_bench tests/cases/cubic_ideal.inc
-	$(P1CHK) $(P1K)/fine/tt/p1db_cubic_fine tests/cases/cubic_ideal.inc
+	@# the checks' output is kept (p1db_check.log: the figures flow/README.md and README.md quote, tests/claims.tcl)
+	@rm -f $(P1K)/p1db_check.log
+	@for r in benches/tt/p1db_bench_short benches/tt/p1db_bench fine/tt/p1db_cubic_fine; do \
+	  $(P1CHK) $(P1K)/$$r tests/cases/cubic_ideal.inc >> $(P1K)/p1db_check.log || { cat $(P1K)/p1db_check.log; exit 1; }; done
+	@cat $(P1K)/p1db_check.log
 	@# planted: the straddle test one level late (the pair -4/0 dBm instead of -8/-4), and the fraction measured from the upper level
 	@tclsh flow/corners.tcl -j 2 -set tt -root $(BUILD)/lna/sp -out $(P1K)/plant_pair -sub '$(P1SUB) {if $$p1_g lt ($$p1_g0 - 1)} {if $$p1_gp lt ($$p1_g0 - 1)}' blocks/lna/bench/p1db_bench_short.spice > $(P1K)/plant_pair.log 2>&1 || { cat $(P1K)/plant_pair.log; exit 1; }
 	@tclsh flow/expect.tcl fail '^FAIL p1db_bench_short f 5.5e9: .*method on paper .*margin -' -- $(P1CHK) $(P1K)/plant_pair/tt/p1db_bench_short tests/cases/cubic_ideal.inc
@@ -61,3 +65,16 @@ test-case-p1db-known:
 	@tclsh flow/corners.tcl -j 2 -set tt -out $(P1K)/reduce tests/cases/reduce_rows.spice > $(P1K)/reduce.log 2>&1 || { cat $(P1K)/reduce.log; exit 1; }
 	tclsh tests/reduce_check.tcl $(P1K)/reduce/tt/reduce_rows/results.txt
 	tclsh tests/reduce_plants.tcl $(P1K)/reduce_plant tests/cases/reduce_rows.spice tests/cases/reduce_rows.plants
+	@# the checker's worst corner (every verdict table's "worst (corner)" and margin): a >= and a <= row whose worst
+	@# corner is first, then last; planted: the comparison turned round must report the best corner
+	@for o in "ss_hot tt ff_cold" "ff_cold tt ss_hot"; do \
+	  tclsh flow/expect.tcl fail '^s21_peak_db .*\| worst 14.2 \(ss_hot\) margin -0.8 FAIL' -- tclsh flow/check_spec.tcl -rows s21_peak_db -corners "$$o" tests/cases/spec_bad_fail.txt || exit 1; \
+	  tclsh flow/expect.tcl pass '^nf_max_db .*\| worst 3.7 \(ss_hot\) margin \+0.3 PASS' -- tclsh flow/check_spec.tcl -rows nf_max_db -corners "$$o" tests/cases/spec_bad_fail.txt || exit 1; done
+	@tclsh tests/plant_copy.tcl flow/check_spec.tcl '[margin $$op $$v $$lim] < [margin $$op $$worst $$lim]' '[margin $$op $$v $$lim] > [margin $$op $$worst $$lim]' $(P1K)/check_spec_best.tcl > /dev/null
+	@tclsh flow/expect.tcl fail 'expect fail' -- tclsh flow/expect.tcl fail '^s21_peak_db .*\| worst 14.2 \(ss_hot\) margin -0.8 FAIL' -- tclsh $(P1K)/check_spec_best.tcl -spec blocks/lna/spec.tcl -rows s21_peak_db -corners "ss_hot tt ff_cold" tests/cases/spec_bad_fail.txt
+	@# the Monte Carlo summary's min and max (docs/mc.md, docs/trsw-mc.md): runs rising, then falling; planted: min and max swapped
+	@for f in rise fall; do \
+	  tclsh flow/expect.tcl pass '^\| nf_max_db \| 4 \| 2.88 \| \S+ \| 2.05 \| 3.74 \|' -- tclsh flow/mc_stats.tcl tests/cases/mc_minmax_$$f.txt || exit 1; \
+	  tclsh flow/expect.tcl pass '^\| s21_peak_db \| 4 \| 15.92 \| \S+ \| 14.1 \| 17.4 \|' -- tclsh flow/mc_stats.tcl tests/cases/mc_minmax_$$f.txt || exit 1; done
+	@tclsh tests/plant_copy.tcl flow/mc_stats.tcl '$$mu $$sg $$lo $$hi $$lims' '$$mu $$sg $$hi $$lo $$lims' $(P1K)/mc_stats_swapped.tcl > /dev/null
+	@tclsh flow/expect.tcl fail 'expect pass' -- tclsh flow/expect.tcl pass '^\| nf_max_db \| 4 \| 2.88 \| \S+ \| 2.05 \| 3.74 \|' -- tclsh $(P1K)/mc_stats_swapped.tcl -spec blocks/lna/spec.tcl tests/cases/mc_minmax_rise.txt

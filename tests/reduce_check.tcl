@@ -5,7 +5,8 @@
 #   # case NAME                     a case begins (its rows carry NAME in the corner field)
 #   # in INPUT V1 V2 ...            an input as the simulator held it
 #   ROW NAME VALUE                  a row as the reduction code wrote it
-# Each ROW must have a rule here (its reduction over named inputs: max, min, or span = max - min) and each
+# Each ROW must have a rule here (its reduction over named inputs: max, min, span = max - min, or maxabs = the
+# largest |value|, a peak over a waveform's samples) and each
 # value must equal the rule recomputed from the echoed inputs (within 1e-4). The cases must be what they claim:
 # every input of 3 or more values strictly rising in one case and strictly falling in another; every input of
 # 2 values unequal; and across the cases the extreme each row picks must sit at different places (different
@@ -31,6 +32,10 @@ set rules {
     trsw_byp_s11_db         {max  s11}
     trsw_ip1db_dbm          {min  p1}
     trsw_tsw_ns             {max  tsw}
+    clock_spur_dbm          {max  pc}
+    x_vmax_dev_a            {maxabs wa1 wa2 wa3}
+    x_vmax_dev_b            {maxabs wb1 wb2 wb3}
+    x_vmax_all              {maxabs wa1 wa2 wa3 wb1 wb2 wb3}
 }
 lassign $argv res
 if {$res eq ""} { puts stderr "usage: reduce_check.tcl RESULTS"; exit 2 }
@@ -84,6 +89,7 @@ foreach row [dict keys $rules] {
             set k 0; foreach v $in($c,$n) { lappend all $v; lappend where [list $n $k]; incr k }
         }
         if {![llength $all]} continue
+        if {$op eq "maxabs"} { set all [lmap v $all {expr {abs($v)}}] }
         set imax 0; set imin 0
         for {set i 1} {$i < [llength $all]} {incr i} {
             if {[lindex $all $i] > [lindex $all $imax]} { set imax $i }
@@ -91,7 +97,7 @@ foreach row [dict keys $rules] {
         }
         set hi [lindex $all $imax]; set lo [lindex $all $imin]
         switch -- $op {
-            max  { set want $hi; set pos [list [lindex $where $imax]] }
+            max - maxabs { set want $hi; set pos [list [lindex $where $imax]] }
             min  { set want $lo; set pos [list [lindex $where $imin]] }
             span { set want [expr {$hi - $lo}]; set pos [list [lindex $where $imax] [lindex $where $imin]] }
         }

@@ -13,12 +13,25 @@ foreach l [split [read $fh] \n] { if {[string trim $l] ne "" && ![string match #
 close $fh
 if {![llength $plants]} { puts stderr "reduce_plants: no plant in $pf"; exit 2 }
 set b [file rootname [file tail $deck]]; set bad 0
+# the planted decks run two at a time (one ngspice each); then each is checked
+proc finish {} {
+    global running runout
+    lassign [lindex $running 0] name fh
+    set running [lrange $running 1 end]
+    set o [read $fh]
+    set runout($name) [expr {[catch {close $fh} e] ? "FAILED\n$o$e" : ""}]
+}
+set running {}
+foreach p $plants {
+    lassign $p name from to re
+    if {[llength $running] >= 2} { finish }
+    lappend running [list $name [open |[list tclsh flow/corners.tcl -j 1 -set tt -out $out/$name -sub [list $from $to] $deck 2>@1] r]]
+}
+while {[llength $running]} { finish }
 foreach p $plants {
     lassign $p name from to re
     set dir $out/$name
-    if {[catch {exec tclsh flow/corners.tcl -j 1 -set tt -out $dir -sub [list $from $to] $deck 2>@1} o]} {
-        puts "FAIL plant $name: the planted deck did not run\n$o"; set bad 1; continue
-    }
+    if {$runout($name) ne ""} { puts "FAIL plant $name: the planted deck did not run\n$runout($name)"; set bad 1; continue }
     set rc [catch {exec tclsh tests/reduce_check.tcl $dir/tt/$b/results.txt 2>@1} o]
     set hit [regexp -line -- $re $o m]
     if {$rc && $hit} { puts "ok   plant $name ($from -> $to) fails as it should: $m" } else {

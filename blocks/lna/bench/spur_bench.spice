@@ -81,36 +81,8 @@ let ben = mean(v(bias_en))
 let gn = mean(v(gain))
 echo "window $tset s + $&tw s ($&np points): ctrl Idd $&icavg uA avg, rail ripple $&vrpp mVpp, rfout $&vopp uVpp, bias_en $&ben V, gain $&gn V"
 * ---- single-bin DFT on the fclk/2 grid, in-band lines
-let kh = 2*ceil(2.4e9/$fclk)
-let kend = 2*floor(5.9e9/$fclk)
-let pclk = -1000
-let fclkmax = 0
-let phalf = -1000
-let fhalfmax = 0
-let nl = 0
-let par = 0
-echo "# line_Hz  spur_dBm" > spur_lines.txt
-while kh <= kend
-  let f = kh*$fclk/2
-  let a = 2*mean(vo*cos(2*pi*f*tt0))
-  let b = 2*mean(vo*sin(2*pi*f*tt0))
-  let p = 10*log10((a^2 + b^2)/(2*50)/1e-3 + 1e-30)
-  echo "$&f $&p" >> spur_lines.txt
-  if par < 0.5
-    if p > pclk
-      let pclk = p
-      let fclkmax = f
-    end
-  else
-    if p > phalf
-      let phalf = p
-      let fhalfmax = f
-    end
-  end
-  let nl = nl + 1
-  let par = 1 - par
-  let kh = kh + 1
-end
+* the lines and the row's reduction: pclk fclkmax phalf fhalfmax nl
+.include ../../../blocks/lna/bench/spur_lines.inc
 echo "clock harmonics in band: max $&pclk dBm at $&fclkmax Hz; half-order lines: max $&phalf dBm at $&fhalfmax Hz ($&nl lines)"
 * ---- results
 echo "# spur_bench.spice corner $corner: fclk $fclk Hz, window $tset s + $&tw s, bondwire 1.2 nH 0.1 ohm" > $res

@@ -40,8 +40,8 @@ set pw_s = "$&pw"
 * ---- in band: 2.4-5.9 GHz, 25 MHz step
 ac lin 141 2.4G 5.9G
 let hdb = db(v(rfout))
-let hmax = vecmax(hdb)
-let hmin = vecmin(hdb)
+* the row's reduction: hmax hmin, hmax_s hmin_s
+.include ../../../blocks/lna/bench/supply_inband_rows.inc
 let k = 0
 let kmax = 0
 while k < length(hdb)
@@ -51,9 +51,7 @@ while k < length(hdb)
   let k = k + 1
 end
 let fmax = frequency[kmax]
-set hmax_s = "$&hmax"
 set fmax_s = "$&fmax"
-set hmin_s = "$&hmin"
 echo "in band: |H| $&hmin to $&hmax dB, max at $&fmax Hz"
 * ---- full sweep: 10 MHz-10 GHz, 100 points/decade (Meg, not M)
 ac dec 100 10Meg 10G

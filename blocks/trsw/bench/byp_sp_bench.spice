@@ -24,9 +24,8 @@ echo "op: supply current in bypass $idd_s mA"
 sp lin 36 2.4G 5.9G 0
 let g = db(s_2_1)
 let s11 = db(s_1_1)
-let gmin = vecmin(g)
-let gmax = vecmax(g)
-let s11m = vecmax(s11)
+* the rows' reductions: gmin gmax s11m
+.include ../../../blocks/trsw/bench/byp_rows.inc
 echo "bypass: S21 $&gmin to $&gmax dB, S11 <= $&s11m dB"
 print frequency g s11 > byp_sp.txt
 echo "# byp_sp_bench.spice corner $corner (LNA bias off)" > $res

@@ -66,206 +66,134 @@ foreach f 2.4e9 5.9e9
     if $p = 10
       * every terminal pair (dg gs ds db sb gb) of the eight RF devices (six, and the output switch MSO and
       * the bypass shunt MBS at the receive-chain output)
-      let pk_mtx = vecmax(abs(v(tx)-v(x1.gtx)))
-      let q = vecmax(abs(v(x1.gtx)-(v(ant))))
-      if q > pk_mtx
-        let pk_mtx = q
-      end
-      let q = vecmax(abs(v(tx)-(v(ant))))
-      if q > pk_mtx
-        let pk_mtx = q
-      end
-      let q = vecmax(abs(v(tx)-(v(x1.btx))))
-      if q > pk_mtx
-        let pk_mtx = q
-      end
-      let q = vecmax(abs(v(ant)-(v(x1.btx))))
-      if q > pk_mtx
-        let pk_mtx = q
-      end
-      let q = vecmax(abs(v(x1.gtx)-(v(x1.btx))))
-      if q > pk_mtx
-        let pk_mtx = q
-      end
+      let pk = 0
+      let w = v(tx)-v(x1.gtx)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gtx)-(v(ant))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(tx)-(v(ant))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(tx)-(v(x1.btx))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(ant)-(v(x1.btx))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gtx)-(v(x1.btx))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_mtx = pk
       echo "f $f pin 10 dBm: mtx worst terminal-pair peak $&pk_mtx V"
-      if pk_mtx > vworst
-        let vworst = pk_mtx
-      end
-      let pk_mrx1 = vecmax(abs(v(ant)-v(x1.g1)))
-      let q = vecmax(abs(v(x1.g1)-(v(x1.m))))
-      if q > pk_mrx1
-        let pk_mrx1 = q
-      end
-      let q = vecmax(abs(v(ant)-(v(x1.m))))
-      if q > pk_mrx1
-        let pk_mrx1 = q
-      end
-      let q = vecmax(abs(v(ant)-(v(x1.b1))))
-      if q > pk_mrx1
-        let pk_mrx1 = q
-      end
-      let q = vecmax(abs(v(x1.m)-(v(x1.b1))))
-      if q > pk_mrx1
-        let pk_mrx1 = q
-      end
-      let q = vecmax(abs(v(x1.g1)-(v(x1.b1))))
-      if q > pk_mrx1
-        let pk_mrx1 = q
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
+      let pk = 0
+      let w = v(ant)-v(x1.g1)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.g1)-(v(x1.m))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(ant)-(v(x1.m))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(ant)-(v(x1.b1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.m)-(v(x1.b1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.g1)-(v(x1.b1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_mrx1 = pk
       echo "f $f pin 10 dBm: mrx1 worst terminal-pair peak $&pk_mrx1 V"
-      if pk_mrx1 > vworst
-        let vworst = pk_mrx1
-      end
-      let pk_mrx2 = vecmax(abs(v(x1.m)-v(x1.g2)))
-      let q = vecmax(abs(v(x1.g2)-(v(rx))))
-      if q > pk_mrx2
-        let pk_mrx2 = q
-      end
-      let q = vecmax(abs(v(x1.m)-(v(rx))))
-      if q > pk_mrx2
-        let pk_mrx2 = q
-      end
-      let q = vecmax(abs(v(x1.m)-(v(x1.b2))))
-      if q > pk_mrx2
-        let pk_mrx2 = q
-      end
-      let q = vecmax(abs(v(rx)-(v(x1.b2))))
-      if q > pk_mrx2
-        let pk_mrx2 = q
-      end
-      let q = vecmax(abs(v(x1.g2)-(v(x1.b2))))
-      if q > pk_mrx2
-        let pk_mrx2 = q
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
+      let pk = 0
+      let w = v(x1.m)-v(x1.g2)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.g2)-(v(rx))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.m)-(v(rx))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.m)-(v(x1.b2))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(rx)-(v(x1.b2))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.g2)-(v(x1.b2))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_mrx2 = pk
       echo "f $f pin 10 dBm: mrx2 worst terminal-pair peak $&pk_mrx2 V"
-      if pk_mrx2 > vworst
-        let vworst = pk_mrx2
-      end
-      let pk_msh = vecmax(abs(v(rx)-v(x1.gsh)))
-      let q = vecmax(abs(v(x1.gsh)-(0)))
-      if q > pk_msh
-        let pk_msh = q
-      end
-      let q = vecmax(abs(v(rx)-(0)))
-      if q > pk_msh
-        let pk_msh = q
-      end
-      let q = vecmax(abs(v(rx)-(0)))
-      if q > pk_msh
-        let pk_msh = q
-      end
-      let q = 0
-      if q > pk_msh
-        let pk_msh = q
-      end
-      let q = vecmax(abs(v(x1.gsh)-(0)))
-      if q > pk_msh
-        let pk_msh = q
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
+      let pk = 0
+      let w = v(rx)-v(x1.gsh)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gsh)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(rx)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(rx)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = 0
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gsh)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_msh = pk
       echo "f $f pin 10 dBm: msh worst terminal-pair peak $&pk_msh V"
-      if pk_msh > vworst
-        let vworst = pk_msh
-      end
-      let pk_mby1 = vecmax(abs(v(ant)-v(x1.gb1)))
-      let q = vecmax(abs(v(x1.gb1)-(v(x1.nb1))))
-      if q > pk_mby1
-        let pk_mby1 = q
-      end
-      let q = vecmax(abs(v(ant)-(v(x1.nb1))))
-      if q > pk_mby1
-        let pk_mby1 = q
-      end
-      let q = vecmax(abs(v(ant)-(v(x1.bb1))))
-      if q > pk_mby1
-        let pk_mby1 = q
-      end
-      let q = vecmax(abs(v(x1.nb1)-(v(x1.bb1))))
-      if q > pk_mby1
-        let pk_mby1 = q
-      end
-      let q = vecmax(abs(v(x1.gb1)-(v(x1.bb1))))
-      if q > pk_mby1
-        let pk_mby1 = q
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
+      let pk = 0
+      let w = v(ant)-v(x1.gb1)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gb1)-(v(x1.nb1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(ant)-(v(x1.nb1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(ant)-(v(x1.bb1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.nb1)-(v(x1.bb1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gb1)-(v(x1.bb1))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_mby1 = pk
       echo "f $f pin 10 dBm: mby1 worst terminal-pair peak $&pk_mby1 V"
-      if pk_mby1 > vworst
-        let vworst = pk_mby1
-      end
-      let pk_mby2 = vecmax(abs(v(x1.nb1)-v(x1.gb2)))
-      let q = vecmax(abs(v(x1.gb2)-(v(x1.nb))))
-      if q > pk_mby2
-        let pk_mby2 = q
-      end
-      let q = vecmax(abs(v(x1.nb1)-(v(x1.nb))))
-      if q > pk_mby2
-        let pk_mby2 = q
-      end
-      let q = vecmax(abs(v(x1.nb1)-(v(x1.bb2))))
-      if q > pk_mby2
-        let pk_mby2 = q
-      end
-      let q = vecmax(abs(v(x1.nb)-(v(x1.bb2))))
-      if q > pk_mby2
-        let pk_mby2 = q
-      end
-      let q = vecmax(abs(v(x1.gb2)-(v(x1.bb2))))
-      if q > pk_mby2
-        let pk_mby2 = q
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
+      let pk = 0
+      let w = v(x1.nb1)-v(x1.gb2)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gb2)-(v(x1.nb))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.nb1)-(v(x1.nb))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.nb1)-(v(x1.bb2))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.nb)-(v(x1.bb2))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gb2)-(v(x1.bb2))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_mby2 = pk
       echo "f $f pin 10 dBm: mby2 worst terminal-pair peak $&pk_mby2 V"
-      if pk_mby2 > vworst
-        let vworst = pk_mby2
-      end
-      let pk_mso = vecmax(abs(v(lout)-(v(x1.gso))))
-      let q = vecmax(abs(v(x1.gso)-(v(rxout))))
-      if q > pk_mso
-        let pk_mso = q
-      end
-      let q = vecmax(abs(v(lout)-(v(rxout))))
-      if q > pk_mso
-        let pk_mso = q
-      end
-      let q = vecmax(abs(v(lout)-(0)))
-      if q > pk_mso
-        let pk_mso = q
-      end
-      let q = vecmax(abs(v(rxout)-(0)))
-      if q > pk_mso
-        let pk_mso = q
-      end
-      let q = vecmax(abs(v(x1.gso)-(0)))
-      if q > pk_mso
-        let pk_mso = q
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
+      let pk = 0
+      let w = v(lout)-(v(x1.gso))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gso)-(v(rxout))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(lout)-(v(rxout))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(lout)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(rxout)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gso)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_mso = pk
       echo "f $f pin 10 dBm: mso worst terminal-pair peak $&pk_mso V"
-      if pk_mso > vworst
-        let vworst = pk_mso
-      end
-      let pk_mbs = vecmax(abs(v(rxout)-(v(x1.gbs))))
-      let q = vecmax(abs(v(x1.gbs)-(v(x1.nbs))))
-      if q > pk_mbs
-        let pk_mbs = q
-      end
-      let q = vecmax(abs(v(rxout)-(v(x1.nbs))))
-      if q > pk_mbs
-        let pk_mbs = q
-      end
-      let q = vecmax(abs(v(rxout)-(0)))
-      if q > pk_mbs
-        let pk_mbs = q
-      end
-      let q = vecmax(abs(v(x1.nbs)-(0)))
-      if q > pk_mbs
-        let pk_mbs = q
-      end
-      let q = vecmax(abs(v(x1.gbs)-(0)))
-      if q > pk_mbs
-        let pk_mbs = q
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
+      let pk = 0
+      let w = v(rxout)-(v(x1.gbs))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gbs)-(v(x1.nbs))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(rxout)-(v(x1.nbs))
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(rxout)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.nbs)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let w = v(x1.gbs)-(0)
+      .include ../../../blocks/trsw/bench/vmax_pair.inc
+      let pk_mbs = pk
       echo "f $f pin 10 dBm: mbs worst terminal-pair peak $&pk_mbs V"
-      if pk_mbs > vworst
-        let vworst = pk_mbs
-      end
+      .include ../../../blocks/trsw/bench/vmax_device.inc
     end
   end
   if p1 < 0
@@ -274,9 +202,7 @@ foreach f 2.4e9 5.9e9
   end
   echo "f $f: P1dB $&p1 dBm"
   echo "# p1db at $f Hz: $&p1 dBm" >> $res
-  if p1 < p1min
-    let p1min = p1
-  end
+  .include ../../../blocks/trsw/bench/p1_worst.inc
 end
 let ratio = vworst/1.65
 echo "trsw_ip1db_dbm $corner $&p1min" >> $res

@@ -39,13 +39,8 @@ let s11rx = db(s_1_1)
 let iltx = -db(s_4_3)
 let s11tx = db(s_4_4)
 let iso = -db(s_6_5)
-let ilrx_m = vecmax(ilrx)
-let s11rx_m = vecmax(s11rx)
-let iltx_m = vecmax(iltx)
-let s11tx_m = vecmax(s11tx)
-let iso_m = vecmin(iso)
-let ilrx_lo = vecmin(ilrx)
-let iltx_lo = vecmin(iltx)
+* the rows' reductions: ilrx_m s11rx_m iltx_m s11tx_m iso_m (ilrx_lo iltx_lo)
+.include ../../../blocks/trsw/bench/sp_rows.inc
 echo "RX: IL $&ilrx_lo to $&ilrx_m dB, S11 <= $&s11rx_m | TX: IL $&iltx_lo to $&iltx_m dB, S11(ant) <= $&s11tx_m | isolation >= $&iso_m dB"
 print frequency ilrx s11rx iltx s11tx iso > sp_modes.txt
 echo "# sp_bench.spice corner $corner" > $res

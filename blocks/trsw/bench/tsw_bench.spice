@@ -51,10 +51,8 @@ meas tran tr90 WHEN v(rxa)=$thr_s RISE=1 TD=20n
 meas tran tt90 WHEN v(antb)=$tht_s RISE=1 TD=20n
 let dr = (tr90 - 20n)*1e9
 let dt = (tt90 - 20n)*1e9
-let tsw = dr
-if dt > dr
-  let tsw = dt
-end
+* the row's reduction: tsw, the slower
+.include ../../../blocks/trsw/bench/tsw_worst.inc
 echo "TX->RX: $&dr ns (final rx amplitude $&ar V); RX->TX: $&dt ns (final antenna amplitude $&at V)"
 echo "# tsw_bench.spice corner $corner: TX->RX $&dr ns, RX->TX $&dt ns" > $res
 echo "trsw_tsw_ns $corner $&tsw" >> $res

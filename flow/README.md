@@ -114,6 +114,39 @@ retry's on-paper figure.
 the levels that straddle G0 - 1 dB. A sweep that never compresses by 1 dB is an ERROR (the run fails), never a
 figure.
 
+Known-answer test (`make test-case-p1db-known`, part of `make test-measure`; case `../shared/cases/c-p1db-known`):
+the LNA's own P1dB decks, `p1db_bench_short.spice` (4 dB steps) and `p1db_bench.spice` (2 dB), run unchanged with
+`corners.tcl -sub` putting the ideal cubic of `tests/cases/cubic_ideal.inc` (the IIP3 test's a1 = 4,
+a3 = -16.8655: IIP3 5.00 dBm on paper) in place of the LNA, behind the benches' own 50 ohm source and load
+(`blocks/lna/bench/p1db_ports.inc`); and a 0.5 dB level set (`tests/cases/p1db_cubic_fine.spice`). On paper one
+tone's gain is a1 (1 + (3/4)(a3/a1) A^2), 1 dB down at A^2 = (1 - 10^(-1/20)) (4/3)|a1/a3|: IP1dB = IIP3 - 9.64 dB
+= -4.64 dBm. The gain in dB is concave in the input power in dBm, so a chord between two levels always crosses
+G0 - 1 dB early: linear interpolation reads low, on this curve by at most 0.5103 dB for levels 4 dB apart,
+0.1288 dB for 2 dB and 0.0081 dB for 0.5 dB (`tests/p1db_cubic_check.tcl` derives the bound from a1, a3 and the
+levels of the deck as run, scanning every placement of the bracket about the compression point). Each tone's
+figure must be the method's own answer on paper for those levels within 0.02 dB (the transient and DFT add at most
+0.0007 dB here) and lie in [P1 - bound - 0.02, P1 + 0.02]. `make test-measure` gives at 5.5 GHz -4.9328 dBm
+(4 dB), -4.7488 dBm (2 dB) and -4.6409 dBm (0.5 dB), against -4.6357 on paper; the 2.4 GHz tone agrees within
+0.0006 dB. Planted: the straddle test one level late (the pair -4/0 dBm in place of -8/-4) and the fraction taken
+from the upper level must fail (they read -4.32 and -7.07 dBm). The bound is this cubic's; the LNA's own compression
+curve is another, so the short form's error on the LNA is not bounded by this test.
+
+### Worst-value reductions: tested on unequal inputs, both orders
+
+Every least or greatest value a spec row rests on is computed by control lines that the bench and the test share:
+`blocks/lna/bench/sp_band_rows.inc` (s21_peak_db, flatness_db, nf_max_db, s11_max_db; also pasted by
+`pex_bench.tcl`), `sp_stab_rows.inc` (stability_min), `p1db_worst.inc` (ip1db_dbm, the lesser tone),
+`supply_inband_rows.inc` (supply_transfer_db), `spur_lines.inc` (clock_spur_dbm: the DFT lines and the largest at a
+clock harmonic); `blocks/trsw/bench/sp_rows.inc`, `byp_rows.inc`, `tsw_worst.inc`, `p1_worst.inc`,
+`vmax_pair.inc` and `vmax_device.inc` (the T/R switch's rows). `tests/cases/reduce_rows.spice` runs them on figures
+rising across the band and again falling (K and mu trading the lower minimum, each pair of figures in both orders,
+terminal-pair peaks at negative excursions, spur lines of known level beside a larger half-order line);
+`tests/reduce_check.tcl` recomputes every row from the inputs the deck echoes and checks that the cases do put each
+extreme at different places. Each reduction swapped for the other extreme, or its comparison turned round
+(`tests/cases/reduce_rows.plants`: 25 plants), and a case given in one order only, must fail. The checker's worst corner (`check_spec.tcl`, every verdict table) is held with the worst corner
+first and last, and `mc_stats.tcl`'s min and max on runs rising and falling; a copy with the comparison turned
+round, and one with min and max swapped, must fail.
+
 ## Corner runner: `corners.tcl -set typ|ci|full|LIST -out DIR DECK...`
 
 A bench deck is written once, for typical, and carries these exact lines, which the runner rewrites per corner:
