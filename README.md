@@ -72,8 +72,8 @@ version tag name only) refuses while the list holds any row. Every NF is referen
 LNA benches' IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/README.md`, `make test-measure`;
 the P1dB of an ideal cubic, -4.64 dBm on paper, reads -4.93 dBm on the short bench's 4 dB steps, inside the 0.51 dB
 that interpolating over 4 dB may read low on that curve, and -4.64 dBm on 0.5 dB steps); every least or greatest
-value a spec row rests on is tested on unequal inputs in both orders (the T/R switch's own P1dB interpolation has no
-known-answer test). In short:
+value a spec row rests on is tested on unequal inputs in both orders (the T/R switch's own P1dB and IIP3 code,
+`blocks/trsw/bench`, has no known-answer test). In short:
 - **Session 5: the LNA re-centred for its layout** (issue 14; `docs/extraction-study.md`). The layout lost its
   single-cut and thin-track series R in the signal path (M1 gate 15.1 -> 4.9 ohm, rfin to Cin 9.7 -> 4.8, Co to
   rfout 13 -> 4.2; extraction study of git a7e9535), and the tanks, input match and stage currents were tuned on the
