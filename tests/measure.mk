@@ -39,7 +39,7 @@ test-measure: test-case-p1db-known
 # p1db_worst.inc, spur_lines.inc; blocks/trsw/bench/*_rows.inc, tsw_worst.inc, p1_worst.inc, vmax_*.inc) on figures
 # rising and falling across the band (tests/cases/reduce_rows.spice, tests/reduce_check.tcl); each reduction
 # swapped (tests/cases/reduce_rows.plants) must fail. The checker's worst corner first and last, and the Monte
-# Carlo summary's min/max on runs rising and falling; a copy of each with the comparison turned round must fail.
+# Carlo summary's min/max on runs rising and falling; a copy of each with min and max changing places must fail.
 CASE_NAMES += c-p1db-known
 CASE_TARGETS += test-case-p1db-known
 P1K   := $(MEAS)/p1db_known
