@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # check.tcl -- generate one spiral and sign it off: Magic drawing, marker patch, kit KLayout
 # DRC (full deck, --no_density) and kit KLayout LVS against a one-device CDL, plus the
-# project's turn-count comparison (the kit deck does not compare nr_r).
+# project's turn-count comparison (the kit deck does not compare nr_r); LVS through flow/run_lvs.tcl.
 # usage: tclsh blocks/spiral/check.tcl -name NAME -nr N -w W -s S -d DOUT [-shape oct|square]
 #            [-layout_nr N2]   (draw N2 turns but keep the schematic at N: a planted fault)
 #        [-outdir build/spiral] [-nodrc]
@@ -44,13 +44,15 @@ puts $fh ".SUBCKT $n LA LB"
 puts $fh "LL1 LA LB sub inductor w=$o(-w)e-6 s=$o(-s)e-6 d=${dl}e-6 nr_r=$o(-nr)"
 puts $fh ".ENDS"
 close $fh
-catch {exec $py $kit/klayout/tech/lvs/run_lvs.py --layout=$n.gds --netlist=$n.cdl --topcell=$n --run_mode=deep --run_dir=lvs_$n > lvs_$n.log 2>@1}
-set fh [open lvs_$n.log]; set t [read $fh]; close $fh
+# the project's LVS step (flow/run_lvs.tcl: the kit deck plus the .subckt port order against $n.mag's port index)
+set lrc [catch {exec tclsh [file join $here .. .. flow run_lvs.tcl] $n.gds $n.cdl $n lvs_$n} lm]
 set ext ""
 catch { set fh [open lvs_$n/${n}_extracted.cir]; set ext [read $fh]; close $fh }
 regexp -line {inductor .*$} $ext dev
-if {[regexp {Netlists don't match} $t] || ![regexp {Congratulations! Netlists match|netlists match|Netlists match} $t]} {
-    puts "check $n: kit LVS FAIL (lvs_$n.log) extracted: [expr {[info exists dev] ? $dev : {no inductor}}]"; set ok 0
+if {$lrc || ![regexp "(?n)^LVS $n: MATCH" $lm]} {
+    puts "check $n: kit LVS FAIL ([lindex [split $lm \n] 0]) extracted: [expr {[info exists dev] ? $dev : {no inductor}}]"
+    foreach l [split $lm \n] { if {[regexp {^\s+ports: } $l]} { puts "check $n:$l" } }
+    set ok 0
 } else { puts "check $n: kit LVS match: [expr {[info exists dev] ? $dev : {}}]" }
 # 4. project turn-count comparison
 set tc [exec $py $here/count_turns.py $n.gds]

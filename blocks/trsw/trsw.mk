@@ -133,9 +133,10 @@ trsw-layout-trial:
 	tclsh blocks/trsw/layout/isotest_cdl.tcl $(TRSW_LAY)/isobox.txt > $(TRSW_LAY)/isotest.cdl
 	tclsh flow/run_drc.tcl $(TRSW_LAY)/isotest.gds isotest $(TRSW_LAY)/drc
 	tclsh flow/expect.tcl fail 'LVS isotest: FAIL' -- tclsh flow/run_lvs.tcl $(TRSW_LAY)/isotest.gds $(TRSW_LAY)/isotest.cdl isotest $(TRSW_LAY)/lvs
-	@# control: the same layout matches a schematic whose deep n-well is an unnamed internal net
+	@# control: the same layout matches a schematic whose deep n-well is an unnamed internal net (so the layout's
+	@# port nw is no port of that view: -internal nw, printed in the verdict; the port order of the rest is held)
 	tclsh blocks/trsw/layout/isotest_cdl.tcl $(TRSW_LAY)/isobox.txt -tubint > $(TRSW_LAY)/isotest_tubint.cdl
-	tclsh flow/expect.tcl pass 'LVS isotest: MATCH' -- tclsh flow/run_lvs.tcl $(TRSW_LAY)/isotest.gds $(TRSW_LAY)/isotest_tubint.cdl isotest $(TRSW_LAY)/lvs_tubint
+	tclsh flow/expect.tcl pass 'LVS isotest: MATCH' -- tclsh flow/run_lvs.tcl $(TRSW_LAY)/isotest.gds $(TRSW_LAY)/isotest_tubint.cdl isotest $(TRSW_LAY)/lvs_tubint -internal nw
 	@grep -q 'isolbox a=' $(TRSW_LAY)/lvs/isotest_extracted.cir && grep -q 'sg13_lv_nmos' $(TRSW_LAY)/lvs/isotest_extracted.cir \
 	  && echo "trsw-layout-trial: DRC clean; LVS extracts the isolated MOS and the isolbox; the deep n-well net stays unnamed (kit issue 875)"
 
