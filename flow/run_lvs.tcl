@@ -165,9 +165,11 @@ if {![llength $sp]} {
         foreach p $internal { if {$p ni $lp} { lappend perr "-internal $p is no port of [file tail $opt(-ports)]" } }
         set lp [lmap p $lp {expr {$p in $internal ? [continue] : $p}}]
         # the Magic cell must be the GDS's source: each of its ports a top-level pin of the kit's extraction
+        # (a net carrying two labels, e.g. a drawn short, is one pin named "a|b")
         set xp [subckt_ports $ext $top]
         if {[llength $xp]} {
-            set miss [lmap p $lp {expr {$p in [lindex $xp 0] ? [continue] : $p}}]
+            set xp [split [join [lindex $xp 0] |] ",|"]
+            set miss [lmap p $lp {expr {$p in $xp ? [continue] : $p}}]
             if {[llength $miss]} { lappend perr "port(s) [join $miss {, }] of [file tail $opt(-ports)] are no top-level pin of the kit's extraction of the GDS (no such label in the GDS, or a net without devices that the deck purged)" }
         }
         set perr [concat $perr [port_diff layout "[file tail $opt(-ports)], Magic port index" $sp $lp]]

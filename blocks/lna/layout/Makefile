@@ -4,7 +4,8 @@
 #                                       test structure (rwire), IR-drop/current-density structure (irtest)
 #   make -C blocks/lna/layout testcell  test cell only
 #   make -C blocks/lna/layout lna       the LNA top cell: generate, DRC with antenna, LVS against the drawn
-#                                       schematic's xschem LVS netlist, guard ring (Magic ring + its net in the kit LVS)
+#                                       schematic's xschem LVS netlist (and its .subckt port order: flow/run_lvs.tcl),
+#                                       guard ring (Magic ring + its net in the kit LVS)
 #   make -C blocks/lna/layout lna-ci    LNA sign-off for CI: lna + planted LNA faults + lna-pex + lna-ir
 #   make -C blocks/lna/layout lna-pex   extraction (wire R kept), post-layout rows at rc.tt/ci extremes/r.tt
 #                                       (sp rows; supply transfer and clock spur: lna-pex-nl-ci)
@@ -19,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-lowloss lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
+.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-fault-open lna-ci lna-pex lna-pex-lowloss lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
 test: testcell fault-short fault-spacing fault-guard rwire irtest
 	@echo "layout tests: all passed"
 
@@ -59,6 +60,10 @@ lna-fault-ant:
 # only the kit LVS against the drawn schematic's netlist (build.tcl's LVS reference) can catch it
 lna-fault-capshrink:
 	$(EXPECT) fail 'LVS lna_core: FAIL' -- $(B) -cell lna_core -name lna_fault_capshrink -fault capshrink -drc 0 $(OV)
+# a net opened in the layout (issue 33): the n3 TopMetal1 run (M3 drain to M4 source) drawn with a 10 um gap
+# -> the kit LVS against the drawn schematic's netlist must fail (test-case-lvs-ports-sizes, g1)
+lna-fault-open:
+	$(EXPECT) fail 'LVS lna_core: FAIL netlists do not match' -- $(B) -cell lna_core -name lna_fault_open -fault open -drc 0 $(OV)
 # a metal4 stub of another net 0.15 um from a riser -> the generator's metal4 spacing check must stop the build
 lna-fault-m4gap:
 	$(EXPECT) fail 'generator FAILED: lna_core: ERROR metal4 gap 0.150' -- $(B) -cell lna_core -name lna_fault_m4gap -fault m4gap -drc 0 -lvs 0 $(OV)

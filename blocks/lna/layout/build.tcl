@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # build.tcl -- generate a layout and sign it off with the kit decks.
 # usage: tclsh blocks/lna/layout/build.tcl -cell testcell|lna_core [-out build/layout]
-#          [-name NAME] [-fault none|short|spacing|noguard] [-drc 1] [-lvs 1] [-guard 0]
+#          [-name NAME] [-fault none|short|spacing|noguard|...|open] [-drc 1] [-lvs 1] [-guard 0]
 # Steps: spirals (blocks/spiral/spiral.tcl, sizes from blocks/lna/bench/gen_spirals.tcl via
 # blocks/spiral/pi_model.tcl) -> Magic generator (CELL.tcl) -> flow/gds_patch.tcl ->
 # flow/run_drc.tcl, flow/run_lvs.tcl (and check_guard.tcl with -guard 1).
 # LVS reference: for lna_core the xschem LVS netlist of the drawn schematic (build/lna/sch/lna_core_lvs.spice,
 # blocks/lna/sch/netlist.tcl), never a netlist the generator derives from what it draws (issue 20: such a
-# netlist cannot catch an error of the generator); for the test cell its own CDL (a test structure).
+# netlist cannot catch an error of the generator); for the test cell its own CDL (a test structure). flow/run_lvs.tcl
+# also holds the reference's .subckt port order (issue 33).
 # Everything is written to OUT/NAME/. Exit 0 only when every requested check passes.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize $here/../../..]
@@ -60,7 +61,7 @@ proc spiral {name} {
     puts "build: no spiral $name in gen_spirals.tcl"; exit 1
 }
 set spirals {}
-set lvsref ""
+set lvsref ""; set lvssym {}
 if {$o(-cell) eq "testcell"} {
     lassign [spiral sp_l2] n nr w sp d din
     lappend spirals $n
@@ -73,6 +74,7 @@ if {$o(-cell) eq "testcell"} {
     set env(LAYOUT_ARGS) [list -outdir $od -spdir $od/spiral -fault $o(-fault) \
         -sch $root/build/lna/sch/lna_core.spice -spinfo [array get spinfo]]
     set lvsref $root/build/lna/sch/lna_core_lvs.spice
+    set lvssym [list -sym $root/blocks/lna/sch/lna_core.sym]
 }
 # Magic generator
 catch {exec magic -dnull -noconsole -rcfile $rc $here/$o(-cell).tcl < /dev/null > $od/magic.log 2>@1}
@@ -100,7 +102,9 @@ if {$o(-drc)} {
 if {$o(-lvs)} {
     if {$lvsref eq ""} { set lvsref $od/$top.cdl }
     puts "build $o(-name): LVS reference [file tail $lvsref]"
-    set r [catch {exec tclsh $root/flow/run_lvs.tcl $od/$top.gds $lvsref $top $od/lvs} m]
+    # the port order of the reference's .subckt line is held against the generator's own (Magic port index in
+    # $od/$top.mag) and, for lna_core, the xschem symbol's (issue 33: the kit deck matches pins by name only)
+    set r [catch {exec tclsh $root/flow/run_lvs.tcl $od/$top.gds $lvsref $top $od/lvs {*}$lvssym} m]
     puts $m; if {$r} { set ok 0 }
 }
 if {$o(-guard)} {

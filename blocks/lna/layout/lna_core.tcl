@@ -974,6 +974,9 @@ foreach sp $spl {
 # that no landing drop crosses it), a via stack 4-6 onto each plate (drain: right part, 2 um above the
 # device; source: left 5.5 um, extended 5 um below the device row, clear of a drain landing on the same
 # device)
+# planted fault open: the n3 run (M3 drain to M4 source), else the first run, is cut
+set opennet [expr {"n3" in $runnets ? "n3" : [lindex $runnets 0]}]
+if {$P(-fault) eq "open" && $opennet eq ""} { puts "lna_core: ERROR fault open: no TopMetal1 run to cut" }
 foreach pr $plruns {
     lassign $pr a b net
     set lw 5.0; set hw [expr {$lw/2.0}]
@@ -1005,7 +1008,15 @@ foreach pr $plruns {
     }
     set xb [expr {([lindex $sk 0]+[lindex $sk 2])/2.0}]
     lay::rect metal6 [expr {$xb-$hw}] [lindex $sk 1] [expr {$xb+$hw}] [expr {$yj+$hw}]
+    if {$P(-fault) eq "open" && $net eq $opennet} {
+        # planted fault open (issue 33): the run drawn with a 10 um gap at its middle (the net opened in the layout)
+        set xm [expr {($xa+$xb)/2.0}]
+        lay::rect metal6 [expr {min($xa,$xb)-$hw}] [expr {$yj-$hw}] [expr {$xm-5.0}] [expr {$yj+$hw}]
+        lay::rect metal6 [expr {$xm+5.0}] [expr {$yj-$hw}] [expr {max($xa,$xb)+$hw}] [expr {$yj+$hw}]
+        puts "lna_core: planted fault open: the $net TopMetal1 run cut at x [format %.1f [expr {$xm-5.0}]] .. [format %.1f [expr {$xm+5.0}]]"
+    } else {
     lay::rect metal6 [expr {$xa-$hw}] [expr {$yj-$hw}] [expr {$xb+$hw}] [expr {$yj+$hw}]
+    }
     # the net's name on the run (it has no channel track to carry it)
     lay::bx [expr {$xa-$hw}] [expr {$yj-$hw}] [expr {$xa+$hw}] [expr {$yj+$hw}]
     label $net c metal6
