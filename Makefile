@@ -165,6 +165,60 @@ test-case-lvs-schematic: lna-sch
 	tclsh flow/expect.tcl fail 'LVS lna_core: FAIL' -- tclsh flow/run_lvs.tcl $(BUILD)/layout/lna_fault_capshrink/lna_core.gds $(BUILD)/lna/sch/lna_core_lvs.spice lna_core $(LVSCASE)/capshrink
 	tclsh flow/expect.tcl fail 'LVS lna_core: FAIL' -- tclsh flow/run_lvs.tcl $(BUILD)/layout/lna_core/lna_core.gds $(LVSCASE)/sch_cin96.spice lna_core $(LVSCASE)/cin96
 
+# c-lvs-ports-sizes (issue 33): the LVS step (flow/run_lvs.tcl, as build.tcl runs it) must also hold the .subckt port
+# order (the kit deck matches top pins by name only) and every size: the unchanged GDS against copies of the schematic's
+# LVS netlist (tests/lvs_plant.tcl) s0 unchanged (match), s1 rfin/rfout and s2 gain/bias_en exchanged in the .subckt line
+# (fail, naming the ports), s3/s4 M1 w +0.1 %/-0.1 %, s5 M3 l one 5 nm grid step longer (fail: the deck compares MOS W
+# and L with no tolerance), s6 L4 d +4 % (match) / +6 % (fail: the deck's 5 % on inductor w, s, d); g1 the layout with
+# the n3 TopMetal1 run cut by 10 um, drawn by the generator (lna-fault-open), against the unchanged netlist (fail).
+# The step's own checks, each planted alone on the unchanged netlist: a symbol copy with rfin/rfout exchanged (its
+# symbol order check fails), a Magic cell copy with iref's label renamed (not the GDS's source: fails).
+# About 2 min on 2 jobs.
+CASE_NAMES += c-lvs-ports-sizes
+CASE_TARGETS += test-case-lvs-ports-sizes
+LVSPS := $(BUILD)/cases/c-lvs-ports-sizes
+LVSPS_SCH := $(BUILD)/lna/sch/lna_core_lvs.spice
+LVSPS_RUN = tclsh flow/expect.tcl $(1) '$(2)' -- tclsh flow/run_lvs.tcl $(BUILD)/layout/lna_core/lna_core.gds $(LVSPS)/$(3).spice lna_core \
+  $(LVSPS)/$(3) -sym blocks/lna/sch/lna_core.sym
+LVSPS_FAIL := LVS lna_core: FAIL netlists do not match
+.PHONY: test-case-lvs-ports-sizes lvsps-s0 lvsps-s1 lvsps-s2 lvsps-s3 lvsps-s4 lvsps-s5 lvsps-s6a lvsps-s6b lvsps-g1 lvsps-sym lvsps-mag
+test-case-lvs-ports-sizes: lna-sch
+	@test -f $(SHARED_CASES)/c-lvs-ports-sizes/README.md || { echo "test-case-lvs-ports-sizes: no $(SHARED_CASES)/c-lvs-ports-sizes"; exit 1; }
+	@[ -f $(BUILD)/layout/lna_core/lna_core.gds ] || $(MAKE) layout
+	@rm -rf $(LVSPS); mkdir -p $(LVSPS)
+	cp $(LVSPS_SCH) $(LVSPS)/s0.spice
+	tclsh tests/lvs_plant.tcl $(LVSPS_SCH) $(LVSPS)/s1.spice swap lna_core rfin rfout
+	tclsh tests/lvs_plant.tcl $(LVSPS_SCH) $(LVSPS)/s2.spice swap lna_core gain bias_en
+	tclsh tests/lvs_plant.tcl $(LVSPS_SCH) $(LVSPS)/s3.spice scale MM1 w 1.001
+	tclsh tests/lvs_plant.tcl $(LVSPS_SCH) $(LVSPS)/s4.spice scale MM1 w 0.999
+	tclsh tests/lvs_plant.tcl $(LVSPS_SCH) $(LVSPS)/s5.spice add MM3 l 5n
+	tclsh tests/lvs_plant.tcl $(LVSPS_SCH) $(LVSPS)/s6a.spice scale LL4 d 1.04
+	tclsh tests/lvs_plant.tcl $(LVSPS_SCH) $(LVSPS)/s6b.spice scale LL4 d 1.06
+	sed 's/{name=rfin /{name=TMP /; s/{name=rfout /{name=rfin /; s/{name=TMP /{name=rfout /' blocks/lna/sch/lna_core.sym > $(LVSPS)/lna_core_swap.sym
+	@mkdir -p $(LVSPS)/mag; sed 's/^\(rlabel .* 0 \)iref$$/\1iref_x/' $(BUILD)/layout/lna_core/lna_core.mag > $(LVSPS)/mag/lna_core.mag
+	! cmp -s blocks/lna/sch/lna_core.sym $(LVSPS)/lna_core_swap.sym
+	grep -q ' iref_x$$' $(LVSPS)/mag/lna_core.mag
+	$(MAKE) --no-print-directory -j2 lvsps-g1 lvsps-s0 lvsps-s1 lvsps-s2 lvsps-s3 lvsps-s4 lvsps-s5 lvsps-s6a lvsps-s6b lvsps-sym lvsps-mag
+	@echo "test-case-lvs-ports-sizes: s0 and s6 +4 % match; s1, s2 (port order), s3, s4, s5, s6 +6 %, g1 (opened net), the swapped symbol and the foreign Magic cell fail"
+lvsps-s0:
+	$(call LVSPS_RUN,pass,LVS lna_core: MATCH .* ports\(rfin rfout vdd vss gain bias_en iref\) = layout lna_core.mag = symbol,s0)
+lvsps-s1:
+	$(call LVSPS_RUN,fail,ports: .* layout ports in order .*: rfin and rfout exchanged,s1)
+lvsps-s2:
+	$(call LVSPS_RUN,fail,ports: .* layout ports in order .*: gain and bias_en exchanged,s2)
+lvsps-s3 lvsps-s4 lvsps-s5 lvsps-s6b:
+	$(call LVSPS_RUN,fail,$(LVSPS_FAIL),$(subst lvsps-,,$@))
+lvsps-s6a:
+	$(call LVSPS_RUN,pass,LVS lna_core: MATCH,s6a)
+lvsps-g1:
+	$(MAKE) --no-print-directory -C blocks/lna/layout lna-fault-open
+lvsps-sym:
+	tclsh flow/expect.tcl fail 'ports: .* symbol ports in order .*: rfout and rfin exchanged' -- tclsh flow/run_lvs.tcl \
+	  $(BUILD)/layout/lna_core/lna_core.gds $(LVSPS)/s0.spice lna_core $(LVSPS)/sym -sym $(LVSPS)/lna_core_swap.sym
+lvsps-mag:
+	tclsh flow/expect.tcl fail 'ports: port.s. iref_x of lna_core.mag are no top-level pin of the kit.s extraction' -- tclsh flow/run_lvs.tcl \
+	  $(BUILD)/layout/lna_core/lna_core.gds $(LVSPS)/s0.spice lna_core $(LVSPS)/magx -ports $(LVSPS)/mag/lna_core.mag
+
 # the spec checker's own tests
 include tests/checker.mk
 include tests/corners.mk
