@@ -98,7 +98,12 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
   the kit DRC's "design dimensions"; Magic's own box, without the markers, is 479 um high), kit DRC clean with
   antenna rules, kit LVS match against the drawn schematic's own xschem LVS netlist (issue 20: Cin and Co are drawn
   in the schematic as the 16 x 24 um and 4 x 15.5 um MIM tiles the layout has, same area; a generator drawing Cin's
-  tiles at 0.8 of their side fails it, `lna-fault-capshrink`), guard rings per device, IR drop 6.63 mV (limit 12 mV);
+  tiles at 0.8 of their side fails it, `lna-fault-capshrink`; issue 33: the LVS step, `flow/run_lvs.tcl`, also holds
+  the schematic's .subckt port order against the layout's own, Magic port index, and the xschem symbol's, since the kit
+  deck matches top pins by name only; the deck compares MOS W and L with no tolerance seen, W +0.01 % and L -5 nm
+  fail, and inductor w, s, d within 5 % of the two values' mean; CI plants rfin/rfout and gain/bias_en exchanged,
+  M1 W +-0.1 %, M3 L +5 nm, L4 d +4 % (matches) / +6 % and a net cut in the layout, each failing but the +4 %,
+  `test-case-lvs-ports-sizes`), guard rings per device, IR drop 6.63 mV (limit 12 mV);
   the current-density check still fails on 13 elements, worst 400.2 % (`make test-layout`,
   `build/layout/lna_core/ir.txt`): the feed-resistor heads (judged an extraction artefact of the 40 um rppd heads,
   not proved) and one via2 at M3's source (Magic's strap hub, argument only).
@@ -171,6 +176,8 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
   shared the machine (3-7 min a run at reltol 1e-7, 10-18 min where the 1e-8 retry runs). Session 4: 57 corners in
   106 min on 3 jobs.
 - `make mc`: 30 sp-bench runs in 9.2 s on 1 job (git 2b47511).
+- LVS port order and size plants (issue 33): `make test-case-lvs-ports-sizes` 59 s pinned to 2 cores (`taskset -c 0,1`,
+  shared machine; 1 min 2 s to 1 min 59 s unpinned): 11 kit LVS runs of 5-26 s and one generator run.
 - Stability at low spiral loss (issue 25): `make test-lna-lowloss` 9 s; `lna-pex-lowloss` 85-111 s on 2 jobs.
 - `make lna-typ` (full sp, two-tone IIP3 and P1dB at tt): 10 min 14 s on 3 jobs (git ee9d7bd).
 - `make test` (`bash .ci/run`, CI=true) on a fresh clone of session 5's final main (git 178e8ad), 8 otherwise idle cores:

@@ -102,7 +102,8 @@ Sources: `make test-lna`, `make test-supply`, `make -C blocks/lna/layout lna-ci`
 The supply filter is part of the core: per stage a 4 x rppd feed (about 2.1 ohm) and a thin-oxide NMOS
 decap (w 2720 um, l 5 um, 68 fingers, about 230 pF; docs/supply-study.md says why not MIM). Layout:
 0.925 mm2, kit DRC (with antenna) clean, kit LVS match against the drawn schematic's xschem LVS netlist (issue 20;
-docs/extraction-study.md). Corners: docs/corners.md; Monte Carlo: docs/mc.md. The
+docs/extraction-study.md), with the .subckt port order held against the layout's Magic port index and lna_core.sym
+(issue 33, `flow/run_lvs.tcl`; plants: top Makefile `test-case-lvs-ports-sizes`). Corners: docs/corners.md; Monte Carlo: docs/mc.md. The
 sections below are the design record of earlier sessions.
 
 ## Files
