@@ -177,7 +177,7 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
   106 min on 3 jobs.
 - `make mc`: 30 sp-bench runs in 9.2 s on 1 job (git 2b47511).
 - LVS port order and size plants (issue 33): `make test-case-lvs-ports-sizes` 59 s pinned to 2 cores (`taskset -c 0,1`,
-  shared machine; 1 min 2 s to 1 min 59 s unpinned): 11 kit LVS runs of 5-26 s and one generator run.
+  shared machine; 1 min 2 s unpinned): 11 kit LVS runs of 5-26 s and one generator run.
 - Stability at low spiral loss (issue 25): `make test-lna-lowloss` 9 s; `lna-pex-lowloss` 85-111 s on 2 jobs.
 - `make lna-typ` (full sp, two-tone IIP3 and P1dB at tt): 10 min 14 s on 3 jobs (git ee9d7bd).
 - `make test` (`bash .ci/run`, CI=true) on a fresh clone of session 5's final main (git 178e8ad), 8 otherwise idle cores:
