@@ -41,7 +41,8 @@ the project's pi model sp_<name>, the LVS netlist
 (lvs_netlist=1) the kit inductor device (w, s, d, nr_r).} 1040 330 0 0 0.3 0.3 {layer=8}
 T {AGATE LNA core: two-stage cascode LNA, 2.4-5.9 GHz, IHP SG13G2 } -60 -900 0 0 0.6 0.6 {layer=4}
 T {This drawing is the source: blocks/lna/sch/netlist.tcl writes the simulation and LVS netlists from it into build/lna/sch/} -60 -940 0 0 0.3 0.3 {layer=8}
-N 0 -720 100 -720 {}
+N 0 -720 40 -720 {}
+N 40 -720 100 -720 {}
 N 100 -720 170 -720 {}
 N 230 -720 300 -720 {}
 N 300 -720 420 -720 {}
@@ -186,6 +187,7 @@ N 180 670 180 690 {}
 N 180 690 180 710 {}
 N 180 690 240 690 {}
 C {iopin.sym} 0 -720 0 1 {name=p1 lab=vdd}
+C {vdd.sym} 40 -720 0 0 {name=l64 lab=vdd global=false}
 C {sg13g2_pr/rppd.sym} 200 -720 3 0 {name=Rfd1 w=40e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=4 value=2.062}
 C {lab_pin.sym} 420 -720 0 1 {name=l2 sig_type=std_logic lab=vdd1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -660 0 0 {name=Cd1 l=5u w=2720u ng=68 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -196,7 +198,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 320 -520 0 0 {name=Cd2 l=5u w=2720u ng=68 m=1 mod
 C {gnd.sym} 340 -490 0 0 {name=l5 lab=vss global=false}
 C {iopin.sym} 0 -480 0 1 {name=p6 lab=vss}
 C {gnd.sym} 40 -480 0 0 {name=l7 lab=vss global=false}
-C {iopin.sym} 0 0 0 1 {name=p8 lab=rfin}
+C {ipin.sym} 0 0 0 0 {name=p8 lab=rfin}
 C {sg13g2_pr/inductor.sym} 60 60 0 0 {name=Lsh device="tcleval([lindex \\"sp_lsh inductor\\" $lvs_netlist])" w=6e-6 s=2.1e-6 d=112.92e-6 nr_r=5 m=1 spiceprefix=X value=spiral}
 C {gnd.sym} 60 90 0 0 {name=l9 lab=vss global=false}
 C {gnd.sym} 90 90 0 0 {name=l10 lab=vss global=false}
@@ -229,7 +231,7 @@ C {sg13g2_pr/rppd.sym} 760 -50 0 0 {name=Rg w=1e-6 l=1.5e-6 model=rppd body=vss 
 C {lab_wire.sym} 760 -90 0 0 {name=l25 sig_type=std_logic lab=gs1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 40 0 0 {name=Msw l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 760 -10 0 0 {name=l26 sig_type=std_logic lab=gs2}
-C {iopin.sym} 700 100 0 1 {name=p27 lab=gain}
+C {ipin.sym} 700 100 0 0 {name=p27 lab=gain}
 C {gnd.sym} 760 70 0 0 {name=l28 lab=vss global=false}
 C {sg13g2_pr/cap_cmim.sym} 900 -190 3 0 {name=C3 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1120 0 0 0 {name=M3 l=0.13u w=20u ng=5 m=4 rfmode=1 model=sg13_lv_nmos lvs_model=sg13_lv_nmos spiceprefix=X}
@@ -252,13 +254,13 @@ C {lab_wire.sym} 1190 -190 0 0 {name=l39 sig_type=std_logic lab=x3}
 C {sg13g2_pr/cap_cmim.sym} 1320 -190 3 0 {name=Co model=cap_cmim w=15.5e-6 l=15.5e-6 m=4 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1420 -130 0 0 {name=R2 w=1e-6 l=3.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=910}
 C {gnd.sym} 1420 -100 0 0 {name=l40 lab=vss global=false}
-C {iopin.sym} 1480 -190 0 0 {name=p41 lab=rfout}
+C {opin.sym} 1480 -190 0 0 {name=p41 lab=rfout}
 C {sg13g2_pr/rppd.sym} 860 -560 0 0 {name=Rcas w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1 value=2138}
 C {vdd.sym} 860 -590 0 0 {name=l42 lab=vdd1 global=false}
 C {sg13g2_pr/cap_cmim.sym} 920 -470 0 0 {name=Ccas model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -500 0 0 {name=l43 sig_type=std_logic lab=vcas}
 C {gnd.sym} 920 -440 0 0 {name=l44 lab=vss global=false}
-C {iopin.sym} 0 370 0 1 {name=p45 lab=iref}
+C {ipin.sym} 0 370 0 0 {name=p45 lab=iref}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 2 1 {name=Men l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 400 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 210 400 0 1 {name=l47 sig_type=std_logic lab=vdd1}
@@ -281,7 +283,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=Moff2 l=0.13u w=2u ng=1 m=1 mod
 C {lab_pin.sym} 860 540 0 0 {name=l57 sig_type=std_logic lab=enb}
 C {gnd.sym} 920 570 0 0 {name=l58 lab=vss global=false}
 C {lab_wire.sym} 860 480 0 0 {name=l59 sig_type=std_logic lab=vb2x}
-C {iopin.sym} 0 690 0 1 {name=p60 lab=bias_en}
+C {ipin.sym} 0 690 0 0 {name=p60 lab=bias_en}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 640 0 0 {name=Mpi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 740 0 0 {name=Mni l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {vdd.sym} 180 610 0 0 {name=l61 lab=vdd1 global=false}

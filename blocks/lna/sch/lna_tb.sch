@@ -29,8 +29,8 @@ C {gnd.sym} 300 160 0 0 {name=l3 lab=0 global=false}
 C {isource.sym} 440 130 2 0 {name=Iref_ideal value=\{iref_val\}}
 C {lab_pin.sym} 440 160 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {gnd.sym} 600 100 0 0 {name=l5 lab=0 global=false}
-C {lab_pin.sym} 420 -40 0 0 {name=l6 sig_type=std_logic lab=rfin}
-C {lab_pin.sym} 780 -40 0 1 {name=l7 sig_type=std_logic lab=rfout}
+C {ipin.sym} 420 -40 0 0 {name=p1 lab=rfin}
+C {opin.sym} 780 -40 0 0 {name=p2 lab=rfout}
 C {lab_wire.sym} 400 -200 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_wire.sym} 300 20 0 0 {name=l9 sig_type=std_logic lab=gain}
 C {lab_wire.sym} 360 40 0 0 {name=l10 sig_type=std_logic lab=bias_en}
