@@ -13,7 +13,8 @@ set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set dir [file normalize $dir]; set out [file normalize $out]
 file mkdir [file dirname $out]
-# pin direction and use, by name; a port of the layout missing here stops the view
+# pin direction and use, by name; a port of the layout missing here stops the view. check_lef.py holds the written
+# DIRECTION and USE against the drawn schematic (blocks/lna/sch/pins.tcl), not against this table (issue 32)
 set pinclass {rfin {input signal} rfout {output signal} vdd {inout power} vss {inout ground}
               gain {input signal} bias_en {input signal} iref {input analog}}
 set raw [file rootname $out]_magic
