@@ -148,8 +148,8 @@ test-unmet:
 # must come out); make test runs every one of them
 SHARED_CASES := ../shared/cases
 # each case adds its name to CASE_NAMES and its target to CASE_TARGETS (one line per case, beside its target)
-CASE_NAMES := c-lvs-schematic c-views-committed
-CASE_TARGETS := test-case-lvs-schematic test-views-committed
+CASE_NAMES += c-lvs-schematic c-views-committed
+CASE_TARGETS += test-case-lvs-schematic test-views-committed
 .PHONY: test-shared-cases test-case-lvs-schematic
 # c-lvs-schematic (issue 20): the kit LVS of the built LNA layout against the drawn schematic's own xschem LVS
 # netlist must match; planted: the layout with Cin's tiles at 0.8 side (lna-fault-capshrink) and the schematic

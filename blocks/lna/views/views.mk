@@ -6,7 +6,7 @@
 #   views-s2p         sp bench at the full corner set (69 corners; 2 jobs): Touchstone of typical and of each row's worst corner
 #   views-plots       datasheet PNGs (docs/ds-*.png) and the layout picture
 #   views-fom         docs/fom.md (reported, never a gate)
-#   test-views        CI: LEF check + planted missing/moved pin; model fit and check against test-lna's short
+#   test-views        CI: LEF check (pins' DIRECTION/USE against the schematic, pins.tcl) + planted missing/moved pin; model fit and check against test-lna's short
 #                     benches at tt + planted mis-fit (about 1 min on 2 cores after test-lna)
 VIEWS := blocks/lna/views
 VO    := $(BUILD)/views
@@ -14,6 +14,12 @@ LAYD  := $(BUILD)/layout/lna_core
 KPY   := /opt/eda/bin/python
 VREF  := ../shared/reference/000_97c04516f8a885f6.txt
 EXPECT := tclsh flow/expect.tcl
+# what each pin of lna_core is (DIRECTION; supply, ground or signal), read from the drawn schematic, the one source
+# (blocks/lna/sch/pins.tcl; issue 32): every LEF check holds the LEF's DIRECTION and USE against it
+PINS  := $(VO)/pins.txt
+$(PINS): blocks/lna/sch/pins.tcl $(LNA_NET)
+	@mkdir -p $(@D)
+	tclsh blocks/lna/sch/pins.tcl -net $(LNA_NET) > $@.tmp && mv $@.tmp $@
 # the planted mis-fit reuses the good run's transistor references
 VPLANT = $(EXPECT) fail 'FAIL S21 \(dB\), 2.4-5.9 GHz' -- tclsh $(VIEWS)/model.tcl -out $(1)/plant -refs $(1) -plant 1 -ref-sp $(2) -ref-nl $(3)
 
@@ -21,22 +27,22 @@ VPLANT = $(EXPECT) fail 'FAIL S21 \(dB\), 2.4-5.9 GHz' -- tclsh $(VIEWS)/model.t
 views: views-lef views-model views-s2p views-plots views-fom views-ds
 	@echo "views: docs/views/ (LEF, Verilog-A), docs/lna_core_tt.s2p, docs/ds-*.png, docs/fom.md, build/views/"
 
-views-lef:
+views-lef: $(PINS)
 	@[ -f $(LAYD)/lna_core.gds ] || $(MAKE) layout
 	tclsh $(VIEWS)/lef.tcl $(LAYD) $(VO)/lef/lna_core.lef
-	$(EXPECT) pass 'check_lef: PASS' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/lef/lna_core.lef $(LAYD)/lna_core.gds lna_core
+	$(EXPECT) pass 'check_lef: PASS' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/lef/lna_core.lef $(LAYD)/lna_core.gds lna_core $(PINS)
 	LEF=$(VO)/lef/lna_core.lef $(EXPECT) pass 'lef_openroad: lna_core .* BLOCK' -- openroad -no_init -exit $(VIEWS)/lef_openroad.tcl
 	@mkdir -p docs/views && cp $(VO)/lef/lna_core.lef docs/views/lna_core.lef
 
-test-views-lef:
-	@echo "== views: LEF of lna_core read back against the GDS; planted missing pin and moved pin must fail"
+test-views-lef: $(PINS)
+	@echo "== views: LEF of lna_core read back against the GDS and the schematic's pins; planted missing pin and moved pin must fail"
 	@[ -f $(LAYD)/lna_core.gds ] || $(MAKE) -C blocks/lna/layout lna
 	tclsh $(VIEWS)/lef.tcl $(LAYD) $(VO)/test/lef/lna_core.lef
-	$(EXPECT) pass 'check_lef: PASS' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/test/lef/lna_core.lef $(LAYD)/lna_core.gds lna_core
+	$(EXPECT) pass 'check_lef: PASS' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/test/lef/lna_core.lef $(LAYD)/lna_core.gds lna_core $(PINS)
 	tclsh $(VIEWS)/plant_lef.tcl $(VO)/test/lef/lna_core.lef $(VO)/test/lef/plant_missing.lef missing iref
-	$(EXPECT) fail 'FAIL missing pin iref' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/test/lef/plant_missing.lef $(LAYD)/lna_core.gds lna_core
+	$(EXPECT) fail 'FAIL missing pin iref' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/test/lef/plant_missing.lef $(LAYD)/lna_core.gds lna_core $(PINS)
 	tclsh $(VIEWS)/plant_lef.tcl $(VO)/test/lef/lna_core.lef $(VO)/test/lef/plant_moved.lef moved rfout 20
-	$(EXPECT) fail 'FAIL pin rfout: .*moved pin' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/test/lef/plant_moved.lef $(LAYD)/lna_core.gds lna_core
+	$(EXPECT) fail 'FAIL pin rfout: .*moved pin' -- $(KPY) $(VIEWS)/check_lef.py $(VO)/test/lef/plant_moved.lef $(LAYD)/lna_core.gds lna_core $(PINS)
 
 views-model: lna-typ venv
 	tclsh $(VIEWS)/model.tcl -out $(VO)/model -ref-sp $(LNAO)/typ/tt/sp_bench -ref-nl $(LNAO)/typ/results.txt \
@@ -58,6 +64,7 @@ views-s2p: lna-spirals
 	@echo "== views: sp bench at the full corner set (69 corners), Touchstone of typical and of the worst corners"
 	OMP_NUM_THREADS=1 tclsh flow/corners.tcl -j 2 -root $(LNAO)/sp -set full -out $(VO)/s2p $(LNAB)/sp_bench.spice
 	rm -rf $(VO)/touchstone && tclsh $(VIEWS)/touchstone.tcl $(VO)/s2p $(VO)/touchstone
+	tclsh $(VIEWS)/check_s2p.tcl $(VO)/touchstone/lna_core_tt_full.s2p $(VO)/s2p/tt/sp_bench/lna_full.s2p
 	@s=$$(stat -c %s $(VO)/touchstone/lna_core_tt_full.s2p); if [ $$s -lt 51200 ]; then cp $(VO)/touchstone/lna_core_tt_full.s2p docs/lna_core_tt.s2p; \
 	  echo "views: docs/lna_core_tt.s2p ($$s bytes)"; else echo "views: lna_core_tt_full.s2p is $$s bytes (>= 50 KB): not copied to docs/"; fi
 
@@ -78,7 +85,8 @@ views-ds: views-lef views-model views-s2p views-plots
 
 # The hand-over files in docs/ against this commit (issue 22; the case ../shared/cases/c-views-committed): the
 # committed LEF read back against the built GDS; the committed Verilog-A model (no refit) held against test-lna's
-# tt benches at the README's tolerances; the committed Touchstone against the sp bench at tt (|Sij| 0.1 dB in band);
+# tt benches at the README's tolerances; the committed Touchstone against the sp bench at tt (complex Sij at every
+# point of 10 MHz-20 GHz, 0.001 dB and 0.01 deg; issue 32);
 # the committed datasheet: no stale banner, the design fingerprint of this commit (flow/design_hash.tcl), its unmet
 # section equal to the one list, every figure a CI bench reproduces equal to it (flow/check_datasheet.tcl).
 # Each must fail on the files of git ca542cf (tests/cases/views_ca542cf/, the issue's case) and on a planted change.
@@ -96,11 +104,11 @@ DSHOLD := \
   -hold '{^Core area} all all {$(BUILD)/datasheet/area.txt}'
 DSCHK = tclsh flow/check_datasheet.tcl -unmet $(UNMET) -hash $$(tclsh flow/design_hash.tcl | cut -d' ' -f2) $(DSHOLD)
 .PHONY: test-views-committed
-test-views-committed: test-lna venv lna-sch lna-spirals trsw-netlist
+test-views-committed: test-lna venv lna-sch lna-spirals trsw-netlist $(PINS)
 	@echo "== views: the committed hand-over files (docs/views/, docs/lna_core_tt.s2p, docs/datasheet.md) against this commit"
 	@[ -f $(LAYD)/lna_core.gds ] || $(MAKE) -C blocks/lna/layout lna
-	$(EXPECT) pass 'check_lef: PASS' -- $(KPY) $(VIEWS)/check_lef.py docs/views/lna_core.lef $(LAYD)/lna_core.gds lna_core
-	$(EXPECT) fail 'check_lef: FAIL' -- $(KPY) $(VIEWS)/check_lef.py $(STALE)/lna_core.lef $(LAYD)/lna_core.gds lna_core
+	$(EXPECT) pass 'check_lef: PASS' -- $(KPY) $(VIEWS)/check_lef.py docs/views/lna_core.lef $(LAYD)/lna_core.gds lna_core $(PINS)
+	$(EXPECT) fail 'check_lef: FAIL' -- $(KPY) $(VIEWS)/check_lef.py $(STALE)/lna_core.lef $(LAYD)/lna_core.gds lna_core $(PINS)
 	$(EXPECT) pass 'check_s2p: PASS' -- tclsh $(VIEWS)/check_s2p.tcl docs/lna_core_tt.s2p $(LNAO)/ci/tt/sp_bench/lna_full.s2p
 	$(EXPECT) fail 'check_s2p: FAIL' -- tclsh $(VIEWS)/check_s2p.tcl $(STALE)/lna_core_tt.s2p $(LNAO)/ci/tt/sp_bench/lna_full.s2p
 	$(EXPECT) fail 'check_s2p: FAIL' -- tclsh $(VIEWS)/check_s2p.tcl docs/lna_core_tt.s2p $(LNAO)/ci/tt/sp_bench/lna_full.s2p -plant 0.15
@@ -112,3 +120,44 @@ test-views-committed: test-lna venv lna-sch lna-spirals trsw-netlist
 	$(EXPECT) pass 'check_datasheet: PASS' -- $(DSCHK) -ds docs/datasheet.md
 	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds $(STALE)/datasheet.md
 	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds docs/datasheet.md -plant
+
+# c-views-sense (issue 32; the case ../shared/cases/c-views-sense): the sense of the hand-over views. The committed
+# LEF's DIRECTION and USE of every pin against the schematic (pins.tcl), the committed Touchstone's complex Sij
+# against the sp bench at tt at every point of 10 MHz-20 GHz (check_s2p.tcl). Copies of the committed files made
+# here (so they follow the committed views) must fail: 1 vdd/vss USE exchanged; 2 rfin/rfout DIRECTION exchanged;
+# 2b a control pin as supply and iref as an output; 3 the complex conjugate; 4 S11 rotated 90 deg at 3.98 GHz
+# only, 4b S12 at 10 MHz only (-195 dB); 5 |S21| +1 dB at 1 GHz and 15 GHz only (outside 2.4-5.9 GHz). The pin
+# reader itself must fail on a schematic copy whose rfin pin disagrees with the symbol, and on one with vdd
+# carrying the ground symbol too.
+SENSE := $(BUILD)/cases/c-views-sense
+SREF  := $(LNAO)/ci/tt/sp_bench/lna_full.s2p
+CASE_NAMES += c-views-sense
+CASE_TARGETS += test-case-views-sense
+.PHONY: test-case-views-sense
+test-case-views-sense: test-lna $(PINS)
+	@echo "== c-views-sense: LEF DIRECTION/USE against the schematic, Touchstone complex Sij over 10 MHz-20 GHz; planted copies must fail"
+	@test -f $(SHARED_CASES)/c-views-sense/README.md || { echo "test-case-views-sense: no $(SHARED_CASES)/c-views-sense"; exit 1; }
+	@[ -f $(LAYD)/lna_core.gds ] || $(MAKE) -C blocks/lna/layout lna
+	@mkdir -p $(SENSE)
+	@cat $(PINS)
+	$(KPY) $(VIEWS)/check_lef.py docs/views/lna_core.lef $(LAYD)/lna_core.gds lna_core $(PINS)
+	tclsh $(VIEWS)/check_s2p.tcl docs/lna_core_tt.s2p $(SREF)
+	sed 's/^C {ipin.sym} 0 0 0 0 {name=p8 lab=rfin}$$/C {iopin.sym} 0 0 0 1 {name=p8 lab=rfin}/' blocks/lna/sch/lna_core.sch > $(SENSE)/sch_rfin_iopin.sch
+	$(EXPECT) fail 'pins: ERROR pin rfin: symbol dir=in, schematic INOUT' -- tclsh blocks/lna/sch/pins.tcl -sch $(SENSE)/sch_rfin_iopin.sch
+	sed 's/^C {vdd.sym} \(.*\) {name=l64 lab=vdd global=false}$$/&\nC {gnd.sym} \1 {name=l99 lab=vdd global=false}/' blocks/lna/sch/lna_core.sch > $(SENSE)/sch_vdd_gnd.sch
+	$(EXPECT) fail 'pins: ERROR pin vdd carries both the ground and the supply symbol' -- tclsh blocks/lna/sch/pins.tcl -sch $(SENSE)/sch_vdd_gnd.sch
+	tclsh $(VIEWS)/plant_lef.tcl docs/views/lna_core.lef $(SENSE)/1_use_swapped.lef set vdd USE GROUND vss USE POWER
+	$(EXPECT) fail "FAIL pin vdd: USE GROUND, but the schematic's vdd is the supply" -- $(KPY) $(VIEWS)/check_lef.py $(SENSE)/1_use_swapped.lef $(LAYD)/lna_core.gds lna_core $(PINS)
+	tclsh $(VIEWS)/plant_lef.tcl docs/views/lna_core.lef $(SENSE)/2_dir_swapped.lef set rfin DIRECTION OUTPUT rfout DIRECTION INPUT
+	$(EXPECT) fail 'FAIL pin rfin: DIRECTION OUTPUT, but the schematic draws rfin as INPUT' -- $(KPY) $(VIEWS)/check_lef.py $(SENSE)/2_dir_swapped.lef $(LAYD)/lna_core.gds lna_core $(PINS)
+	tclsh $(VIEWS)/plant_lef.tcl docs/views/lna_core.lef $(SENSE)/2b_ctrl.lef set gain USE POWER iref DIRECTION OUTPUT
+	$(EXPECT) fail "FAIL pin gain: USE POWER, but the schematic's gain is a signal" -- $(KPY) $(VIEWS)/check_lef.py $(SENSE)/2b_ctrl.lef $(LAYD)/lna_core.gds lna_core $(PINS)
+	$(EXPECT) fail 'FAIL pin iref: DIRECTION OUTPUT' -- $(KPY) $(VIEWS)/check_lef.py $(SENSE)/2b_ctrl.lef $(LAYD)/lna_core.gds lna_core $(PINS)
+	tclsh $(VIEWS)/plant_s2p.tcl docs/lna_core_tt.s2p $(SENSE)/3_conj.s2p conj
+	$(EXPECT) fail 'FAIL S11: 133 of 133 points' -- tclsh $(VIEWS)/check_s2p.tcl $(SENSE)/3_conj.s2p $(SREF)
+	tclsh $(VIEWS)/plant_s2p.tcl docs/lna_core_tt.s2p $(SENSE)/4_phase.s2p phase S11 3.99e9 90
+	$(EXPECT) fail 'FAIL S11: 1 of 133 points .* 3.981 GHz: view/bench \+0.0000 dB, \+90.000 deg' -- tclsh $(VIEWS)/check_s2p.tcl $(SENSE)/4_phase.s2p $(SREF)
+	tclsh $(VIEWS)/plant_s2p.tcl docs/lna_core_tt.s2p $(SENSE)/4b_phase_s12.s2p phase S12 10e6 90
+	$(EXPECT) fail 'FAIL S12: 1 of 133 points .* 0.01 GHz' -- tclsh $(VIEWS)/check_s2p.tcl $(SENSE)/4b_phase_s12.s2p $(SREF)
+	tclsh $(VIEWS)/plant_s2p.tcl docs/lna_core_tt.s2p $(SENSE)/5_gain_out_of_band.s2p gain S21 1 1e9 15e9
+	$(EXPECT) fail 'FAIL S21: 2 of 133 points .* 1 GHz: view/bench \+1.0000 dB' -- tclsh $(VIEWS)/check_s2p.tcl $(SENSE)/5_gain_out_of_band.s2p $(SREF)

@@ -119,17 +119,18 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
 ## Hand-over views (`make views`, code and notes in `blocks/lna/views/`)
 
 `make views` (inside `make`) regenerates the files in `docs/`; `make test` (`test-views-committed`, issue 22) holds
-the committed files themselves against this commit: the LEF read back against the built GDS, the committed model
-(no refit) against test-lna's tt benches at the tolerances below, the Touchstone against the sp bench at tt (|Sij|
-within 0.1 dB in band), and `docs/datasheet.md` (no stale banner, this design's fingerprint `flow/design_hash.tcl`,
+the committed files themselves against this commit: the LEF read back against the built GDS and each pin's
+DIRECTION and USE against the drawn schematic (issue 32), the committed model (no refit) against test-lna's tt
+benches at the tolerances below, the Touchstone's complex Sij against the sp bench at tt at every point of
+10 MHz-20 GHz (0.001 dB, 0.01 deg; issue 32), and `docs/datasheet.md` (no stale banner, this design's fingerprint `flow/design_hash.tcl`,
 its unmet section equal to `unmet-figures.txt`, every figure a CI bench reproduces equal to it). Each check fails on
 the files of ca542cf (`tests/cases/views_ca542cf/`). After a design change the whole `make` must run before landing.
 
 | view | file | check in `make test` (`test-views`) |
 |---|---|---|
-| LEF of `lna_core` (pins with layer/direction/use, outline = GDS bounding box, OBS on Metal1-TopMetal2) | `docs/views/lna_core.lef` | read back against the GDS with klayout.db; a LEF with a pin missing or moved fails |
+| LEF of `lna_core` (pins with layer/direction/use, outline = GDS bounding box, OBS on Metal1-TopMetal2) | `docs/views/lna_core.lef` | read back against the GDS with klayout.db; DIRECTION of every pin = the schematic's ipin/opin/iopin, USE POWER/GROUND = the pin carrying the schematic's supply/ground symbol, SIGNAL or ANALOG otherwise (`blocks/lna/sch/pins.tcl`); a LEF with a pin missing or moved, vdd/vss USE or rfin/rfout DIRECTION exchanged fails (`test-case-views-sense`) |
 | Verilog-A behavioural model (same pins; fitted S-parameters of three control states, noise, odd nonlinearity, supply current), OpenVAF | `docs/views/lna_core_beh.va`, check table `docs/views/model-check.md` | run through the transistor benches' own decks: S21 0.5 dB, S11 2 dB, NF 0.3 dB, IIP3 and IP1dB 1 dB; a +1 dB S21 mis-fit fails |
-| Touchstone, typical, 10 MHz-20 GHz | `docs/lna_core_tt.s2p`; band and full range at tt and each row's worst corner in `build/views/touchstone/` | - |
+| Touchstone, typical, 10 MHz-20 GHz (40 points/decade, last point 19.95 GHz) | `docs/lna_core_tt.s2p`; band and full range at tt and each row's worst corner in `build/views/touchstone/` | complex Sij against the sp bench at tt, every point: the conjugate, one point 90 deg off, \|S21\| 1 dB off at 1 and 15 GHz fail (`test-case-views-sense`) |
 | datasheet plots, pin table, operating conditions, layout picture | `docs/ds-*.png`, section of `docs/datasheet.md` | - |
 | FOM against the original (reported, never a gate) | `docs/fom.md` | - |
 

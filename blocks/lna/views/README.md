@@ -6,9 +6,9 @@ part of `make test`). Targets and timings: `views.mk`.
 
 | view | where | made by | check (planted fault) |
 |---|---|---|---|
-| LEF | `docs/views/lna_core.lef`, `build/views/lef/` | `lef.tcl`: Magic `lef write -hide` (pins, layer, DIRECTION/USE set from the table in `lef.tcl`), `lef_obs.py`: outline = bounding box of the signed-off GDS (the spiral IND markers reach 5 um beyond Magic's cell), OBS over the whole core on every routing layer the GDS draws (Metal1-TopMetal2), on the pin layer minus each pin's access strip from the left edge | `check_lef.py` (klayout.db): pin names, layer and shape against the GDS pin shapes, outline within 5 nm, all drawn metal covered by OBS or pins (LEF without iref; rfout moved 20 um) |
+| LEF | `docs/views/lna_core.lef`, `build/views/lef/` | `lef.tcl`: Magic `lef write -hide` (pins, layer, DIRECTION/USE set from the table in `lef.tcl`), `lef_obs.py`: outline = bounding box of the signed-off GDS (the spiral IND markers reach 5 um beyond Magic's cell), OBS over the whole core on every routing layer the GDS draws (Metal1-TopMetal2), on the pin layer minus each pin's access strip from the left edge | `check_lef.py` (klayout.db): pin names, layer and shape against the GDS pin shapes, outline within 5 nm, all drawn metal covered by OBS or pins; DIRECTION and USE of every pin against the drawn schematic, read by `blocks/lna/sch/pins.tcl` (the one source, independent of `lef.tcl`'s table): ipin/opin/iopin = INPUT/OUTPUT/INOUT, the pin carrying the supply symbol (vdd.sym) USE POWER, the ground symbol (gnd.sym) USE GROUND, any other pin SIGNAL or ANALOG (the schematic does not tell analog from digital) (LEF without iref; rfout moved 20 um; vdd/vss USE exchanged; rfin/rfout DIRECTION exchanged; gain USE POWER, iref OUTPUT) |
 | Verilog-A model | `docs/views/lna_core_beh.va`, `build/views/model/` (.osdi) | `fit_model.py` (scikit-rf vector fit), `openvaf` | `check_model.py` against the transistor benches run in the same make (on-state S21 +1 dB) |
-| Touchstone | `docs/lna_core_tt.s2p`, `build/views/touchstone/` | `touchstone.tcl` from the sp run at the full corner set (`-set full`: 69 corners) | (the sp bench's own scikit-rf cross-check, make test-lna) |
+| Touchstone | `docs/lna_core_tt.s2p`, `build/views/touchstone/` | `touchstone.tcl` from the sp run at the full corner set (`-set full`: 69 corners) | `check_s2p.tcl`: the committed file's complex Sij against the sp bench's own `lna_full.s2p` at tt, every point of 10 MHz-20 GHz (same grid, no interpolation), \|d\|S\|\| <= 0.001 dB and \|d arg S\| <= 0.01 deg (100 x the rounding of two 7-digit prints) (the conjugate; S11 90 deg off at 3.98 GHz only; S12 90 deg off at 10 MHz only; \|S21\| +1 dB at 1 and 15 GHz only; \|S21\| +0.15 dB; the file of ca542cf); the sp bench's own scikit-rf cross-check, make test-lna |
 | datasheet plots, pins, conditions, layout picture | `docs/ds-*.png`, section of `docs/datasheet.md` | `plots.py`, `layout_png.py`, `ds_section.tcl` | looked at |
 | FOM | `docs/fom.md` | `fom.tcl` | reported only; the formula reproduces the original's stated FOM from its own table |
 
