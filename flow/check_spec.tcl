@@ -9,6 +9,11 @@
 #      are skipped here, flow/unmet.tcl checks them). A recorded miss is printed as KNOWN MISS and does
 #      not fail the run; a miss not recorded fails it, and so does a recorded miss that now passes (the
 #      record must be kept true). A required figure that is missing fails unless recorded `unmeasured`.
+#   -make: this run is make's, not CI's (a full form CI cannot afford, e.g. make -C blocks/lna/layout lna-pex-nl).
+#      A row recorded `unmeasured` whose reason begins "not measured in CI" (the figure comes from make only,
+#      issue 29) is then held against its limit where this run has the figure: a pass reads "PASS in make only"
+#      (the record stays: CI does not measure it), a miss FAILS (record the miss with its value). Without -make
+#      such a figure present is a recorded miss that now passes: FAIL (a CI run that measures it ends the record).
 #   Rows whose id starts with x_ are informational figures (bias current, S21 at one frequency): skipped.
 #   RESULTS: plain text, one figure per line "ROW_ID CORNER VALUE"; '#' starts a comment.
 #   CORNER "any" marks a corner-independent figure (core area): it stands for every corner.
@@ -23,6 +28,7 @@ set md ""
 set title ""
 set known_file ""
 set study 0
+set make 0
 proc die {msg} { puts stderr "check_spec: ERROR: $msg"; exit 2 }
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -34,6 +40,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -title   { set title       [lindex $argv [incr i]] }
         -known   { set known_file  [lindex $argv [incr i]] }
         -study   { set study 1 }
+        -make    { set make 1 }
         default  {
             if {[string match -* $a]} { die "unknown option '$a'" }
             lappend files $a
@@ -77,6 +84,7 @@ array set where {}
 set ninfo 0
 array set known {}
 array set unmeas {}
+array set ciun {}
 if {$known_file ne ""} {
     if {![file readable $known_file]} { die "cannot read known-miss file '$known_file'" }
     set fh [open $known_file]; set n 0
@@ -93,6 +101,7 @@ if {$known_file ne ""} {
         if {$kid ni $ids} continue   ;# another block's row (flow/unmet.tcl checks every row against every table)
         set known($kid,$kc) $why   ;# CORNER may be a glob, e.g. mc* for every Monte Carlo run
         if {$kv eq "unmeasured"} { set unmeas($kid,$kc) 1 }
+        if {$kv eq "unmeasured" && [regexp {^not measured in CI\M} [string trim $why]]} { set ciun($kid,$kc) 1 }
     }
     close $fh
 }
@@ -140,6 +149,7 @@ proc holds {op v lim} { expr "\$v $op \$lim" }
 proc margin {op v lim} { expr {$op eq "<=" ? $lim - $v : $v - $lim} }
 set fails 0
 set nknown 0
+set nmake 0
 set mdrows {}
 set notheld {}
 puts [format "%-19s %-36s %-12s %-4s %s" row "brief's figure" limit unit "corner values | worst (corner) margin verdict"]
@@ -176,11 +186,14 @@ foreach id $ids {
         continue
     }
     set here [lmap c $req_corners {expr {$c in $missing ? [continue] : $c}}]
-    set ok 1; set unknown {}; set stale {}
+    set ok 1; set unknown {}; set stale {}; set mkonly {}
     foreach c $here {
         set h [holds $op $val($id,$c) $lim]
-        if {!$h} { set ok 0; if {![is_known $id $c]} { lappend unknown $c } }
-        if {$h && [info exists known($id,$c)]} { lappend stale $c }
+        # -make: a figure CI does not measure (recorded `unmeasured`, "not measured in CI"), held here
+        set mk [expr {$make && [info exists ciun($id,$c)]}]
+        if {$mk} { lappend mkonly $c }
+        if {!$h} { set ok 0; if {$mk || ![is_known $id $c]} { lappend unknown $c } }
+        if {$h && [info exists known($id,$c)] && !$mk} { lappend stale $c }
     }
     set m [margin $op $worst $lim]
     set verdict [expr {$ok ? {PASS} : {FAIL}}]
@@ -191,11 +204,17 @@ foreach id $ids {
         set ok 0
     }
     if {[llength $stale]} { append verdict " (recorded miss now passes at [join $stale ,]: update the record)" }
+    set mkv ""
+    if {[llength $mkonly]} {
+        set mkv "make only at [join $mkonly {, }] (not measured in CI; listed in [file tail $known_file])"
+        append verdict " ($mkv)"
+        if {$ok && ![llength $stale]} { incr nmake }
+    }
     puts "$head [join $parts { }] | worst [format %.4g $worst] ($wc) margin [format %+.3g $m] $verdict"
     if {[llength $unknown] || [llength $stale]} { incr fails }
     set nmiss [llength [lmap c $here {expr {[holds $op $val($id,$c) $lim] ? [continue] : $c}}]]
     set cells [expr {[llength $req_corners] > 6 ? "[llength $req_corners] corners ([expr {$nmiss ? "$nmiss miss" : "all pass"}][expr {[llength $missing] ? ", unmeasured at [join $missing {, }]" : ""}]) |" : "[join [lmap c $req_corners {expr {[info exists val($id,$c)] ? [format %.4g $val($id,$c)] : {unmeasured}}}] { | }] |"}]
-    lappend mdrows "$mdh $cells [format %.4g $worst] ($wc) | [format %+.3g $m] | [expr {$ok ? {PASS} : "**$verdict**"}] |"
+    lappend mdrows "$mdh $cells [format %.4g $worst] ($wc) | [format %+.3g $m] | [expr {$ok ? ($mkv eq {} ? {PASS} : "PASS, $mkv") : "**$verdict**"}] |"
 }
 if {$md ne ""} {
     set o [open $md w]
@@ -206,11 +225,15 @@ if {$md ne ""} {
     puts $o "|---|---|---|[string repeat ---| [expr {$many ? 1 : [llength $req_corners]}]]---|---|---|"
     puts $o [join $mdrows \n]
     if {[llength $notheld]} { puts $o "\nRows this table does not hold (other tables do): [join $notheld {, }]." }
-    puts $o "\nGenerated by flow/check_spec.tcl from [join [lmap f $files {file tail $f}] {, }]: [expr {$fails ? "$fails row(s) FAIL" : ($nknown ? "no unrecorded miss; $nknown row(s) KNOWN MISS, each listed in [file tail $known_file]" : "all required rows PASS")}]."
+    set mktxt [expr {$nmake ? "$nmake row(s) PASS in make only, not measured in CI, listed in [file tail $known_file] as such" : ""}]
+    set sum [expr {$fails ? "$fails row(s) FAIL" : ($nknown ? "no unrecorded miss; $nknown row(s) KNOWN MISS, each listed in [file tail $known_file]" : ($nmake ? "no unrecorded miss" : "all required rows PASS"))}]
+    if {!$fails && $nmake} { append sum "; $mktxt" }
+    puts $o "\nGenerated by flow/check_spec.tcl from [join [lmap f $files {file tail $f}] {, }]: $sum."
     close $o
 }
 set kn [expr {$nknown ? ", $nknown known miss(es) recorded in [file tail $known_file]" : ""}]
+if {$nmake} { append kn ", $nmake row(s) PASS in make only (recorded not measured in CI)" }
 set inf [expr {$ninfo ? " ($ninfo informational x_ figures skipped)" : ""}]
-puts "check_spec: [llength $req_rows] rows required at corners [join $req_corners ,]: [expr {$fails ? "$fails FAIL" : ($nknown ? "no unrecorded miss" : "all PASS")}]$kn$inf"
+puts "check_spec: [llength $req_rows] rows required at corners [join $req_corners ,]: [expr {$fails ? "$fails FAIL" : (($nknown || $nmake) ? "no unrecorded miss" : "all PASS")}]$kn$inf"
 if {$study} { puts "check_spec: study, not held: $fails row(s) miss"; exit 0 }
 exit [expr {$fails ? 1 : 0}]

@@ -28,6 +28,12 @@ test-checker:
 	@$(EXP) fail "MISSING at ff"                              -- $(CHK) -rows iip3_dbm -corners "tt ss ff" -known $(C)/spec_partial_unmeas_wrong.txt $(C)/spec_partial_results.txt
 	@$(EXP) pass 'recorded unmeasured'                        -- $(CHK) -known $(C)/spec_known_unmeasured.txt $(C)/spec_bad_missing_row.txt
 	@$(EXP) fail 'core_area_mm2 .*MISSING at tt'              -- $(CHK) -known $(C)/spec_known_misses.txt $(C)/spec_bad_missing_row.txt
+	@# issue 29: a row recorded `unmeasured`, "not measured in CI": -make (make's full form) holds the figure (a pass reads
+	@# make only, a miss fails); without -make (CI) the figure present is a record that no longer holds; absent, a known miss
+	@$(EXP) pass 'PASS \(make only at ss \(not measured in CI'  -- tclsh flow/check_spec.tcl -make -rows iip3_dbm -corners "tt ss ff" -known $(C)/spec_make_known.txt $(C)/spec_make_results.txt
+	@$(EXP) fail 'iip3_dbm .*margin -2 FAIL \(make only at ss' -- tclsh flow/check_spec.tcl -make -rows iip3_dbm -corners "tt ss ff" -known $(C)/spec_make_known.txt $(C)/spec_make_results_miss.txt
+	@$(EXP) fail 'recorded miss now passes at ss'             -- tclsh flow/check_spec.tcl -rows iip3_dbm -corners "tt ss ff" -known $(C)/spec_make_known.txt $(C)/spec_make_results.txt
+	@$(EXP) pass 'recorded unmeasured at ss'                  -- tclsh flow/check_spec.tcl -rows iip3_dbm -corners "tt ss ff" -known $(C)/spec_make_known.txt $(C)/spec_make_results_ci.txt
 	@echo "== spec pinned to its sources (issue 23): the brief's figures, the decision record, boundary verdicts"
 	@$(EXP) pass 'spec_pin: all .* pinned to their sources' -- tclsh tests/spec_pin.tcl
 	@tclsh tests/spec_pin_plants.tcl -out $(BUILD)/spec_pin
