@@ -43,7 +43,14 @@
 #            decks of an extracted view then run the schematic; the check must stop the run)
 #            kron: the Kron reduction with a planted error (pex_kron.tcl -plant series): the reduced-vs-full
 #            check must fail
-# Checks made here: every generated deck includes the core meant for it and no other lna_core (a
+#            ncore: the rc view's decks get the n view's core (its path: -views must hold n and rc); the include
+#            check must stop the run (issue 29: an rc figure that is the n view's would pass as post-layout)
+#            ncopy: the n view's core copied over the rc view's core file (same path, n content); the core check
+#            must stop the run before any deck runs (by its header); nrelabel: the same with the header relabelled
+#            `view rc` (by its parasitics: no resistor, no capacitor)
+# Checks made here: every extracted core is its view's (header `view V` as pex_bench.tcl writes it, and its
+# parasitics: n none, r resistors and no capacitor, rc both; each per-bench wrapper includes its own view's core
+# and no other; exit 3 before any run); every generated deck includes the core meant for it and no other lna_core (a
 # substitution that did not happen would make the n view equal the schematic trivially; exit 3); every
 # run produced its row (exit 1; a bench's own validity check, e.g. the IM3 slope, leaves its row missing). Figures are held by flow/check_spec.tcl and blocks/lna/bench/pex_nl_compare.tcl.
 # Prints the per-run times (one core each), the wall time and a table.
@@ -98,6 +105,29 @@ if {[llength $pexviews]} {
         }
     }
 }
+if {$o(-plant) in {ncopy nrelabel}} {
+    if {!("n" in $pexviews && "rc" in $pexviews)} { die "-plant $o(-plant) needs -views with n and rc" }
+    set t [slurp $coredir/n/lna_core.spice]
+    if {$o(-plant) eq "nrelabel"} { regsub -line {^(\* drop-in lna_core, view) n } $t {\1 rc } t }
+    spit $coredir/rc/lna_core.spice $t
+    puts "pex_nonlin: planted: the n view's core written over $coredir/rc/lna_core.spice[expr {$o(-plant) eq "nrelabel" ? ", its header relabelled view rc" : ""}]"
+}
+# ---- each view's core is that view's: its header, its parasitics, and the wrappers that include it (issue 29)
+foreach v $pexviews {
+    set cf [file normalize $coredir/$v/lna_core.spice]
+    set t [slurp $cf]
+    if {![regexp -line {^\* drop-in lna_core, view (\S+) } $t -> hv] || $hv ne $v} {
+        die "$v: core [rel $cf] is not the $v view's (its header names view '[expr {[info exists hv] ? $hv : {none}}]')"
+    }
+    set nr [regexp -all -line -nocase {^r\S*\s} $t]; set nc [regexp -all -line -nocase {^c\S*\s} $t]
+    set ok [switch -- $v { n {expr {$nr == 0 && $nc == 0}} r {expr {$nr > 0 && $nc == 0}} rc {expr {$nr > 0 && $nc > 0}} default {expr 1} }]
+    if {!$ok} { die "$v: core [rel $cf] holds $nr resistors and $nc capacitors: not a $v extraction (n: none; r: R only; rc: R and C)" }
+    foreach b [dict keys $o(-opts)] {
+        set inc [regexp -all -inline -line {^\.include\s+(\S+)\s*$} [slurp $coredir/$v/lna_core_$b.spice]]
+        if {[llength $inc] != 2 || [lindex $inc 1] ne $cf} { die "$v: [rel $coredir/$v/lna_core_$b.spice] includes '[join [lmap {a p} $inc {set p}] {; }]', not $cf" }
+    }
+    puts "pex_nonlin $v: core [rel $cf]: view $v, $nr resistors, $nc capacitors; wrappers [join [lmap b [dict keys $o(-opts)] {string cat lna_core_$b.spice}] {, }] include it"
+}
 # the core file each (view, bench) gets
 proc corefor {v b} {
     global o coredir schcore
@@ -121,7 +151,9 @@ foreach r $runs {
     set cmd "OMP_NUM_THREADS=1 tclsh $root/flow/corners.tcl -j 1 -set $c -root $root/build/lna/sp -out $d"
     if {$v ne "pre"} {
         # -plant nosub: the substitution names the schematic core itself (it happens, and changes nothing)
+        # -plant ncore: the rc view's decks get the n view's core
         set to [expr {$o(-plant) eq "nosub" ? "build/lna/sch/lna_core.spice" : [rel [corefor $v $b]]}]
+        if {$o(-plant) eq "ncore" && $v eq "rc"} { set to [rel [corefor n $b]] }
         append cmd " -sub \"build/lna/sch/lna_core.spice $to\""
     }
     append cmd " $deckof($b)"
