@@ -65,8 +65,8 @@ test-layout:
 	@echo "== post-layout figures ($(PEX_VIEWS_DS)) held against the spec and the unmet list"
 	grep -hE '^[a-z0-9_]+ (pre|r|rc)\.' $(BUILD)/lna/results/pex_tt.txt $(BUILD)/lna/results/pex_ci.txt > $(BUILD)/datasheet/pex.txt
 	tclsh flow/check_spec.tcl -rows "$(PEX_ROWS)" -corners "$(PEX_VIEWS_DS)" -known $(UNMET) $(BUILD)/datasheet/pex.txt
-	@echo "== post-layout supply transfer and clock spur (rc.tt and the ci extremes, lna-pex-nl-ci) held against the spec and the unmet list"
-	tclsh flow/check_spec.tcl -rows "$(PEX_NL_CI)" -corners "$(PEX_NL_VIEWS)" -known $(UNMET) $(BUILD)/lna/results/pexnl_ci.txt
+	@echo "== post-layout IIP3, IP1dB (not measured in CI: recorded unmeasured), supply transfer and clock spur (rc.tt and the ci extremes, lna-pex-nl-ci) held against the spec and the unmet list"
+	tclsh flow/check_spec.tcl -rows "$(PEX_NL)" -corners "$(PEX_NL_VIEWS)" -known $(UNMET) $(BUILD)/lna/results/pexnl_ci.txt
 
 # 4. the LNA schematic's benches, corners and Monte Carlo (blocks/lna/bench/lna.mk)
 include blocks/lna/bench/lna.mk
@@ -84,7 +84,9 @@ LNA_ROWS := flatness_db s21_peak_db nf_max_db s11_max_db iip3_dbm ip1db_dbm powe
 PEX_VIEWS_DS := pre.tt r.tt rc.tt rc.ss_rwcs_cwcs_125C_1.08V rc.ff_rbcs_cbcs_m40C_1.32V
 # the rows the post-layout sp bench measures (PEX_ROWS); the rows the schematic's IIP3, P1dB, supply and
 # spur decks measure on the substituted extracted core (PEX_NL: blocks/lna/bench/pex_nonlin.tcl, make
-# -C blocks/lna/layout lna-pex-nl; CI runs PEX_NL_CI of them, lna-pex-nl-ci) at PEX_NL_VIEWS; the rows no
+# -C blocks/lna/layout lna-pex-nl; CI runs PEX_NL_CI of them, lna-pex-nl-ci, and holds all of PEX_NL: the two it does
+# not run, IIP3 and IP1dB, are recorded `unmeasured`, "not measured in CI", in the unmet list, issue 29; the
+# datasheet shows make's figures for them with check_spec -make) at PEX_NL_VIEWS; the rows no
 # post-layout bench measures (PEX_NOT, held as `unmeasured` in the unmet list; none since issue 14 d6)
 PEX_ROWS := flatness_db s21_peak_db nf_max_db s11_max_db power_mw stability_min
 PEX_NL    := iip3_dbm ip1db_dbm supply_transfer_db clock_spur_dbm
@@ -99,7 +101,7 @@ datasheet:
 	tclsh flow/check_spec.tcl -rows "$(PEX_ROWS)" -corners "$(PEX_VIEWS_DS)" -known $(UNMET) \
 	  -md $(BUILD)/datasheet/pex.md $(BUILD)/datasheet/pex.txt
 	grep -hE '^[a-z0-9_]+ (pre\.tt|rc\.)' $(BUILD)/lna/results/pexnl.txt > $(BUILD)/datasheet/pexnl.txt
-	tclsh flow/check_spec.tcl -rows "$(PEX_NL)" -corners "pre.tt $(PEX_NL_VIEWS)" -known $(UNMET) \
+	tclsh flow/check_spec.tcl -make -rows "$(PEX_NL)" -corners "pre.tt $(PEX_NL_VIEWS)" -known $(UNMET) \
 	  -md $(BUILD)/datasheet/pex_nl.md $(BUILD)/datasheet/pexnl.txt
 	$(if $(strip $(PEX_NOT)),tclsh flow/check_spec.tcl -rows "$(PEX_NOT)" -corners rc.tt -known $(UNMET) -md $(BUILD)/datasheet/pex_not.md $(BUILD)/datasheet/pex.txt,rm -f $(BUILD)/datasheet/pex_not.md)
 	tclsh flow/check_spec.tcl -rows "supply_transfer_db clock_spur_dbm" -corners tt -known $(UNMET) -md $(BUILD)/datasheet/supply.md \
@@ -118,7 +120,7 @@ datasheet:
 	  "{After layout: pre-layout, R-only and RC extraction with wire resistance (tt and the CI extremes)} $(BUILD)/datasheet/pex.md" \
 	  "{Stability with the spirals at lower series R (issue 25: CORNER.rdiv1.2 / .rdiv1.5 = series R / 1.2, / 1.5; .rpeec = the filament bound; .rnom = the default model), schematic over the full corner set (make corners)} $(LNAO)/lowloss_full/verdict.md" \
 	  "{Stability with the spirals at lower series R, after layout (RC view at tt, the CI extremes and ff_rwcs_cbcs_m40C_1.32V_i1.1; make -C blocks/lna/layout lna-pex-lowloss)} $(BUILD)/datasheet/lowloss_rc.md" \
-	  "{After layout: IIP3, IP1dB, supply transfer and clock spur on the substituted extracted core (schematic decks; make -C blocks/lna/layout lna-pex-nl)} $(BUILD)/datasheet/pex_nl.md" \
+	  "{After layout: IIP3, IP1dB, supply transfer and clock spur on the substituted extracted core (schematic decks; make -C blocks/lna/layout lna-pex-nl; IIP3 and IP1dB after layout in make only, not measured in CI: listed in unmet-figures.txt)} $(BUILD)/datasheet/pex_nl.md" \
 	  $(if $(strip $(PEX_NOT)),"{After layout: rows no post-layout bench measures yet (rc.tt)} $(BUILD)/datasheet/pex_not.md") \
 	  "{Core area (laid-out bounding box)} $(BUILD)/datasheet/area.md" \
 	  "{Hand-over views: plots, pins, operating conditions, layout, model check, views (make views)} $(BUILD)/views/datasheet-views.md" \
@@ -169,6 +171,8 @@ test-case-lvs-schematic: lna-sch
 include tests/checker.mk
 include tests/corners.mk
 include tests/measure.mk
+# c-pex-nonlin-ci (issue 29): the post-layout IIP3/IP1dB not measured in CI, held as such (adds itself to CASE_NAMES/CASE_TARGETS)
+include tests/pex_nonlin_ci.mk
 # README figures against this commit's build output (issue 24): last in `test`, after every target it reads
 include tests/claims.mk
 

@@ -191,3 +191,12 @@ claim readme_trsw_post -file README.md -src $TRPEX \
     -rc {trsw_rx_il_db rc.tt trsw_tx_il_db rc.tt trsw_s11_rx_db rc.tt trsw_iso_db rc.tt trsw_byp_gain_max_db rc.tt trsw_byp_gain_min_db rc.tt}
 claim readme_trsw_bs11 -file README.md -src $TRPEX -readme [prose {bypass S11 after layout \(([-0-9.]+) dB at rc.tt}] \
     -rc {trsw_byp_s11_db rc.tt}
+
+# ---- issue 29: the post-layout IIP3 and IP1dB are make-only (make -C blocks/lna/layout lna-pex-nl, not in CI). The
+#      READMEs quote make's figures; unmet-figures.txt lists the six rows `unmeasured` (not measured in CI) with make's
+#      figure in each reason. Held against that list, so the READMEs and the list cannot drift apart.
+set PNLRE {^iip3_dbm rc\.tt unmeasured not measured in CI: .*make-only figure ([-0-9.]+) dBm.*\niip3_dbm rc\.ss_rwcs_cwcs_125C_1\.08V unmeasured not measured in CI: .*make-only figure ([-0-9.]+) dBm.*\niip3_dbm rc\.ff_rbcs_cbcs_m40C_1\.32V unmeasured not measured in CI: .*make-only figure ([-0-9.]+) dBm.*\nip1db_dbm rc\.tt unmeasured not measured in CI: .*make-only figure ([-0-9.]+) dBm.*\nip1db_dbm rc\.ss_rwcs_cwcs_125C_1\.08V unmeasured not measured in CI: .*make-only figure ([-0-9.]+) dBm.*\nip1db_dbm rc\.ff_rbcs_cbcs_m40C_1\.32V unmeasured not measured in CI: .*make-only figure ([-0-9.]+) dBm}
+claim lna_pexnl_make -file blocks/lna/README.md -src unmet-figures.txt -re $PNLRE \
+    -readme [prose {which read IIP3 ([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dBm and IP1dB ([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dBm at rc.tt}]
+claim readme_pexnl_make -file README.md -src unmet-figures.txt -re $PNLRE -order {1 2 3 4 5 6} \
+    -readme [prose {IIP3 ([-0-9.]+) dBm, slope 3.05; rc.ss ([-0-9.]+), rc.ff ([-0-9.]+) dBm; IP1dB ([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dBm: within their limits in that run}]

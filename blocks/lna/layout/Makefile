@@ -9,7 +9,8 @@
 #   make -C blocks/lna/layout lna-pex   extraction (wire R kept), post-layout rows at rc.tt/ci extremes/r.tt
 #                                       (sp rows; supply transfer and clock spur: lna-pex-nl-ci)
 #   make -C blocks/lna/layout lna-pex-nl  (make, not CI) IIP3, IP1dB, supply transfer, clock spur on the
-#                                       extracted core at tt and the ci extremes, n-view known answer
+#                                       extracted core at tt and the ci extremes, n-view known answer; the
+#                                       IIP3 and IP1dB rows are listed in unmet-figures.txt as not measured in CI
 #   make -C blocks/lna/layout lna-ir    IR drop and current density at the worst-power corner
 #   make -C blocks/lna/layout pex       RC and R-only extraction of the test cell
 ROOT   := $(abspath ../../..)
@@ -19,7 +20,7 @@ export PDK_ROOT ?= /opt/pdk
 B      := tclsh $(ROOT)/blocks/lna/layout/build.tcl -out $(OUT)
 EXPECT := tclsh $(ROOT)/flow/expect.tcl
 
-.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-lowloss lna-pex-nl-ci lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
+.PHONY: rwire irtest test testcell fault-short fault-spacing fault-guard lna lna-fault-short lna-fault-capshrink lna-fault-guard lna-fault-m4gap lna-fault-ant lna-fault-ringnet lna-fault-dcross lna-ci lna-pex lna-pex-lowloss lna-pex-nl-ci lna-pex-nl-swap lna-pex-nl lna-pex-nl-full lna-pex-speed lna-ir pex clean
 test: testcell fault-short fault-spacing fault-guard rwire irtest
 	@echo "layout tests: all passed"
 
@@ -144,14 +145,19 @@ lna-pex-lowloss:
 # default abstol 1e-12 A solves on the extracted network: `timestep too small` at 4e-14 s).
 #   known answer: the parasitic-free extraction (n) through the same path equals the schematic (pre) within
 #     0.2 dB (IIP3, IP1dB) and 0.5 dB (supply transfer, clock spur); planted: the RC core in its place fails
-#   include check: a substitution that names the schematic core (-plant nosub) must stop pex_nonlin
+#   include check: a substitution that names the schematic core (-plant nosub) must stop pex_nonlin, and so must
+#     the rc decks given the n view's core (-plant ncore) and the n core's text in the rc core's file (-plant ncopy:
+#     the core check, by header and parasitics; issue 29; lna-pex-nl-swap)
 #   exact reduction: the supply bench on the full RC network and on the Kron-reduced one within 0.01 dB;
 #     planted: a wrong star-mesh (pex_kron.tcl -plant series) must fail it (+0.026 dB seen)
 #   rows held by flow/check_spec.tcl against $(KNOWN)
 # CI (in lna-pex, about 3 min on 2 cores): supply transfer and clock spur at rc.tt and the ci extremes, known
 # answer at tt. The two-tone and compression runs on the RC core take about 57 (148 with the reltol retry) and
 # 16-22 min a corner on one core (loaded machine; docs/extraction-study.md, issue 21): they are in `make`
-# (lna-pex-nl, from the top Makefile's layout-pex), not in CI.
+# (lna-pex-nl, from the top Makefile's layout-pex), not in CI, and no short form fits CI (issue 29,
+# docs/extraction-study.md: a 15 ns two-tone level alone takes minutes on the RC core). So CI holds all four rows
+# (PEX_NL_ALL) at the three RC views: IIP3 and IP1dB, which it does not produce, must be recorded `unmeasured`
+# ("not measured in CI") in $(KNOWN), else the hold fails (MISSING); lna-pex-nl holds the make figures with -make.
 PNL := tclsh $(ROOT)/blocks/lna/bench/pex_nonlin.tcl -layout $(LNADIR)
 NLC := tclsh $(ROOT)/blocks/lna/bench/pex_nl_compare.tcl
 PEX_NL_CI  := supply_transfer_db clock_spur_dbm
@@ -167,7 +173,15 @@ lna-pex-nl-ci:
 	$(PNL) -views rc -benches supply -corners tt -plant kron -tag pexnl_kplant -out $(PEXR)/pexnl_kplant.txt
 	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol 'supply_transfer_db 0.01' $(PEXR)/pexnl_supfull.txt rc $(PEXR)/pexnl_kplant.txt rc
 	$(EXPECT) fail 'pex_nonlin: FAIL n.tt supply: the deck.s lna_core include' -- $(PNL) -views n -benches supply -corners tt -plant nosub -tag pexnl_plant -out $(PEXR)/pexnl_plant.txt
-	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_CI)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
+	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_ci.txt
+
+# the rc core swapped for the n core (issue 29, the case ../shared/cases/c-pex-nonlin-ci; run by the top Makefile's
+# test-case-pex-nonlin-ci): the rc decks given the n view's core file must fail the include check, the n core's
+# text in the rc core's file the core check (by its header; relabelled, by its parasitics); about 5 s
+lna-pex-nl-swap:
+	$(EXPECT) fail 'pex_nonlin: FAIL rc.tt supply: the deck.s lna_core include is .*/cores/n/lna_core.spice' -- $(PNL) -views 'n rc' -benches supply -corners tt -plant ncore -tag pexnl_plant -out $(PEXR)/pexnl_plant.txt
+	$(EXPECT) fail 'pex_nonlin: FAIL rc: core .* is not the rc view.s .*header names view .n.' -- $(PNL) -views 'n rc' -benches supply -corners tt -plant ncopy -tag pexnl_plant -out $(PEXR)/pexnl_plant.txt
+	$(EXPECT) fail 'pex_nonlin: FAIL rc: core .* holds 0 resistors and 0 capacitors: not a rc extraction' -- $(PNL) -views 'n rc' -benches supply -corners tt -plant nrelabel -tag pexnl_plant -out $(PEXR)/pexnl_plant.txt
 
 # make (not CI): all four rows at tt and the ci extremes, with the schematic and the n view beside them
 # (148 min on 3 jobs on a shared machine, issue 21: the RC two-tone runs take about an hour a corner, the reltol
@@ -181,7 +195,7 @@ lna-pex-nl:
 	$(EXPECT) pass 'PEX_NL_COMPARE: PASS' -- $(NLC) -corners '$(word 2,$(PEX_CI))' -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt n
 	$(EXPECT) fail 'PEX_NL_COMPARE: FAIL' -- $(NLC) -tol 'ip1db_dbm 0.2 $(NL_SUPTOL)' $(PEXR)/pexnl.txt pre $(PEXR)/pexnl.txt rc
 	grep -hE '^[a-z0-9_]+ rc\.' $(PEXR)/pexnl.txt > $(PEXR)/pexnl_post.txt
-	tclsh $(ROOT)/flow/check_spec.tcl -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_post.txt
+	tclsh $(ROOT)/flow/check_spec.tcl -make -rows '$(PEX_NL_ALL)' -corners 'rc.tt $(addprefix rc.,$(PEX_CI))' -known $(KNOWN) $(PEXR)/pexnl_post.txt
 
 # the reduction against the full network at rc.tt (one-off record, docs/extraction-study.md; the full
 # network's two-tone run took 38 min on one core; it fails its slope check as the reduced one does, so the

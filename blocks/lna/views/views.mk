@@ -91,10 +91,20 @@ DSHOLD := \
   -hold '{^Supply rows at typical} supply_transfer_db all {$(BUILD)/supply/ci/results.txt}' \
   -hold '{^Supply rows at tt and the two CI extremes} all all {$(BUILD)/supply/ci/results.txt}' \
   -hold '{^After layout: pre-layout} all all {$(BUILD)/lna/results/pex_tt.txt $(BUILD)/lna/results/pex_ci.txt}' \
-  -hold '{^After layout: IIP3} {supply_transfer_db clock_spur_dbm} all {$(BUILD)/lna/results/pexnl_ci.txt $(BUILD)/lna/results/pexnl_kn.txt}' \
+  -hold '{^After layout: IIP3} all all {$(BUILD)/lna/results/pexnl_ci.txt $(BUILD)/lna/results/pexnl_kn.txt $(BUILD)/datasheet/pexnl_pre_ci.txt}' \
   -hold '{^Stability with the spirals at lower series R, after layout} stability_min all {$(BUILD)/lna/results/stabll.txt}' \
   -hold '{^Core area} all all {$(BUILD)/datasheet/area.txt}'
-DSCHK = tclsh flow/check_datasheet.tcl -unmet $(UNMET) -hash $$(tclsh flow/design_hash.tcl | cut -d' ' -f2) $(DSHOLD)
+# the post-layout IIP3 section's pre.tt column is the schematic's own decks at tt (pex_nonlin.tcl -views pre runs them
+# unchanged): test-lna's tt figures, under the view name
+PEXNL_PRE = @mkdir -p $(BUILD)/datasheet && awk '($$1 == "iip3_dbm" || $$1 == "ip1db_dbm") && $$2 == "tt" { print $$1, "pre.tt", $$3 }' \
+  $(LNAO)/ci/results.txt > $(BUILD)/datasheet/pexnl_pre_ci.txt
+# the sections whose figures rest on the design fingerprint alone (schematic full forms, corner sets, Monte Carlo:
+# what flow/design_hash.tcl hashes); a section about the layout cannot be one (check_datasheet refuses it, issue 29)
+DSHASH := \
+  -byhash '^Schematic at typical' -byhash '^Schematic over the full corner set' -byhash '^Monte Carlo' \
+  -byhash '^Supply rows at typical' -byhash '^Stability with the spirals at lower series R \(issue 25' \
+  -byhash '^T/R switch and bypass step over' -byhash '^T/R switch and bypass step, Monte Carlo'
+DSCHK = tclsh flow/check_datasheet.tcl -unmet $(UNMET) -hash $$(tclsh flow/design_hash.tcl | cut -d' ' -f2) $(DSHOLD) $(DSHASH)
 .PHONY: test-views-committed
 test-views-committed: test-lna venv lna-sch lna-spirals trsw-netlist
 	@echo "== views: the committed hand-over files (docs/views/, docs/lna_core_tt.s2p, docs/datasheet.md) against this commit"
@@ -109,6 +119,7 @@ test-views-committed: test-lna venv lna-sch lna-spirals trsw-netlist
 	  -title "The committed behavioural model (docs/views/lna_core_beh.va) against the transistor-level core at typical (short benches of make test-lna)"
 	$(EXPECT) fail 'model check FAIL' -- tclsh $(VIEWS)/model.tcl -va $(STALE)/lna_core_beh.va -out $(VC)/stale -refs $(VC)/model -ref-sp $(LNAO)/ci/tt/sp_bench \
 	  -ref-nl $(LNAO)/ci/results.txt -nl-decks "$(LNAB)/iip3_bench_short.spice $(LNAB)/p1db_bench_short.spice" -time-ref $(LNAO)/ci/tt/iip3_bench_short/runner.log
+	$(PEXNL_PRE)
 	$(EXPECT) pass 'check_datasheet: PASS' -- $(DSCHK) -ds docs/datasheet.md
 	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds $(STALE)/datasheet.md
 	$(EXPECT) fail 'check_datasheet: FAIL' -- $(DSCHK) -ds docs/datasheet.md -plant

@@ -30,7 +30,9 @@ the faults below were mended: analysis to `layout` about 5 min; `lna-typ` 10 min
 jobs (207 runs); `mc`, `supply` a few min; `trsw` (57 corners, MC, post-layout corners) about 60 min; `views` 1 min
 45 s; `test-lna` 11 min; `make -C blocks/lna/layout lna-pex` about 8 min; `lna-pex-nl` 2 h 28 min on 3 jobs
 (the two-tone on the extracted RC core at tt needs the 1e-8 retry: IIP3 -3.72 dBm, slope 3.05; rc.ss -3.96, rc.ff
--3.01 dBm; IP1dB -13.12 / -13.94 / -11.87 dBm: all pass). Expect about 6 h for the whole `make` on 8 cores.
+-3.01 dBm; IP1dB -13.12 / -13.94 / -11.87 dBm: within their limits in that run). **No CI run measures these six
+post-layout rows** (issue 29: no short form fits CI's time), so they are listed in `unmet-figures.txt` as not
+measured in CI and `make release` refuses on them. Expect about 6 h for the whole `make` on 8 cores.
 Mended: the post-layout two-tone and P1dB runs stopped at their first step (now Sparse, trapezoidal, abstol 1e-9:
 `blocks/lna/bench/pex_nonlin.tcl`), the post-layout P1dB rows were listed `unmeasured` while measured, the 69-corner
 IIP3 record followed a slope at its window's edge (one corner exchanged), the datasheet needed `test-lna` and
@@ -81,7 +83,8 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
   9.06 / 7.30 / 11.06 mW. That min(K, mu) is at the spiral models' nominal series R only: with the spirals at the
   filament bound it is 1.006 / 1.071 / -0.099 (K at 4.73 GHz, in band), and at ff_rwcs_cbcs_m40C_1.32V_i1.1 1.003
   with the nominal model, 0.45 with R / 1.2 (issue 25). Flatness, S21, NF and stability (over the spiral-loss
-  uncertainty) miss after layout: the block is not signed off.
+  uncertainty) miss after layout: the block is not signed off. IIP3 and IP1dB after layout are **not measured in
+  CI** (issue 29; make's figures in `blocks/lna/README.md`): their six rows are listed in `unmet-figures.txt`.
 - The schematic is now centred on capacitance it does not have: at tt (`make test-lna`) flatness 3.31 dB and NF 4.30 dB miss,
   IIP3 -3.68 dBm and IP1dB -15.42 dBm pass with margin (linearity moved to a larger stage 2); over the 69
   corners (run of git 178e8ad, before issue 20's MIM tiles) flatness misses almost everywhere, NF at every 125 C

@@ -8,7 +8,7 @@ to a 290 K source (flow/README.md). The one list of unmet figures and their reas
 Design fingerprint: `2927c6ed693cca3146b01d70ca85d228` (flow/design_hash.tcl: the netlists the benches simulate; `make test` fails when it
 is not this commit's, and holds every figure here that its own benches reproduce against them).
 
-## Unmet figures (167 rows; no release while any remain)
+## Unmet figures (173 rows; no release while any remain)
 
 | row | corner / view | value | reason |
 |---|---|---|---|
@@ -48,6 +48,12 @@ is not this commit's, and holds every figure here that its own benches reproduce
 | s21_peak_db | rc.tt | 13.98 | (merged with the decap straps, session 5: 13.55 before them) (extraction with wire R kept; issue 14 re-centre, git 5bfbdcd and the layout commits before it: series R out of the signal path, values re-centred on the RC view; docs/extraction-study.md): the tanks' Q with the spiral R and the remaining wiring R (vb2 21 ohm in L5's loop, vcas, vss) and L4/L5 reduced for the layout C |
 | s21_peak_db | rc.ss_rwcs_cwcs_125C_1.08V | 9.502 | (merged with the decap straps, session 5: 9.08 before them) (extraction with wire R kept; issue 14 re-centre, git 5bfbdcd and the layout commits before it: series R out of the signal path, values re-centred on the RC view; docs/extraction-study.md): as at rc.tt with the lowest gm (slow, 125 C, 1.08 V) |
 | s21_peak_db | r.tt | 14.02 | (merged with the decap straps, session 5: 13.74 before them) (extraction with wire R kept; issue 14 re-centre, git 5bfbdcd and the layout commits before it: series R out of the signal path, values re-centred on the RC view; docs/extraction-study.md): as at rc.tt |
+| iip3_dbm | rc.tt | unmeasured | not measured in CI: the two-tone and P1dB decks on the extracted RC core run only in make (make -C blocks/lna/layout lna-pex-nl, 148 min on 3 jobs; RC two-tone about 57 min a corner, P1dB 16-22 min), and no short form fits CI's time (issue 29: a two-tone of two 15 ns levels at 100 MHz spacing took 638 s at rc.tt alone on one core, the P1dB sweep about 2 min a level; budget 8 min on 2 cores for all six; docs/extraction-study.md); make-only figure -3.72 dBm (IM3 slope 3.055 at the reltol-1e-8 retry), limit -10 dBm |
+| iip3_dbm | rc.ss_rwcs_cwcs_125C_1.08V | unmeasured | not measured in CI: the two-tone and P1dB decks on the extracted RC core run only in make (make -C blocks/lna/layout lna-pex-nl, 148 min on 3 jobs; RC two-tone about 57 min a corner, P1dB 16-22 min), and no short form fits CI's time (issue 29: a two-tone of two 15 ns levels at 100 MHz spacing took 638 s at rc.tt alone on one core, the P1dB sweep about 2 min a level; budget 8 min on 2 cores for all six; docs/extraction-study.md); make-only figure -3.96 dBm (slope 2.914), limit -10 dBm |
+| iip3_dbm | rc.ff_rbcs_cbcs_m40C_1.32V | unmeasured | not measured in CI: the two-tone and P1dB decks on the extracted RC core run only in make (make -C blocks/lna/layout lna-pex-nl, 148 min on 3 jobs; RC two-tone about 57 min a corner, P1dB 16-22 min), and no short form fits CI's time (issue 29: a two-tone of two 15 ns levels at 100 MHz spacing took 638 s at rc.tt alone on one core, the P1dB sweep about 2 min a level; budget 8 min on 2 cores for all six; docs/extraction-study.md); make-only figure -3.01 dBm (slope 2.834), limit -10 dBm |
+| ip1db_dbm | rc.tt | unmeasured | not measured in CI: the two-tone and P1dB decks on the extracted RC core run only in make (make -C blocks/lna/layout lna-pex-nl, 148 min on 3 jobs; RC two-tone about 57 min a corner, P1dB 16-22 min), and no short form fits CI's time (issue 29: a two-tone of two 15 ns levels at 100 MHz spacing took 638 s at rc.tt alone on one core, the P1dB sweep about 2 min a level; budget 8 min on 2 cores for all six; docs/extraction-study.md); make-only figure -13.12 dBm, limit -20 dBm |
+| ip1db_dbm | rc.ss_rwcs_cwcs_125C_1.08V | unmeasured | not measured in CI: the two-tone and P1dB decks on the extracted RC core run only in make (make -C blocks/lna/layout lna-pex-nl, 148 min on 3 jobs; RC two-tone about 57 min a corner, P1dB 16-22 min), and no short form fits CI's time (issue 29: a two-tone of two 15 ns levels at 100 MHz spacing took 638 s at rc.tt alone on one core, the P1dB sweep about 2 min a level; budget 8 min on 2 cores for all six; docs/extraction-study.md); make-only figure -13.94 dBm, limit -20 dBm |
+| ip1db_dbm | rc.ff_rbcs_cbcs_m40C_1.32V | unmeasured | not measured in CI: the two-tone and P1dB decks on the extracted RC core run only in make (make -C blocks/lna/layout lna-pex-nl, 148 min on 3 jobs; RC two-tone about 57 min a corner, P1dB 16-22 min), and no short form fits CI's time (issue 29: a two-tone of two 15 ns levels at 100 MHz spacing took 638 s at rc.tt alone on one core, the P1dB sweep about 2 min a level; budget 8 min on 2 cores for all six; docs/extraction-study.md); make-only figure -11.87 dBm, limit -20 dBm |
 | trsw_byp_s11_db | rc.* | -8.016 | (post-layout RC, 57 corners, make trsw-pex-corners; -8.56 at rc.tt, worst rc.ss_rwcs_cwcs_125C_1.08V; schematic -15.09 at tt, worst -13.23, passes): the antenna's capacitance in bypass grows from 151 fF (schematic, equivalent shunt C at 5.7 GHz) to 329 fF after extraction (drain-source coupling inside the off RX stack's kit finger cells, ant-m 54 fF; gate and body nets 66 fF; the off TX arm); with that susceptance even the best conductance gives -11.0 dB at 5.9 GHz, and the arm's 11 ohm of wiring leaves the conductance at 14 mS instead of 23; retuning the L-pad's resistors reaches about -9.4 dB (extracted netlist edited); passing needs less antenna capacitance or an inductive match (docs/trsw.md, bypass S11 after layout) |
 | flatness_db | ff_rbcs_cbcs_m40C_1.32V_i0.9 | 5.087 | (69-corner sp run on the merged re-centred design, session 5): the tanks are centred on the extracted view's node capacitance (x1, g3, x3: about 50-94 fF of plates and stacks) that the schematic does not have, so the schematic's two peaks sit high and apart; the post-layout rows are the real ones (docs/extraction-study.md, re-centre) |
 | flatness_db | ff_rbcs_cwcs_m40C_1.32V | 3.057 | (69-corner sp run on the merged re-centred design, session 5): the tanks are centred on the extracted view's node capacitance (x1, g3, x3: about 50-94 fF of plates and stacks) that the schematic does not have, so the schematic's two peaks sit high and apart; the post-layout rows are the real ones (docs/extraction-study.md, re-centre) |
@@ -410,18 +416,18 @@ Rows this table does not hold (other tables do): flatness_db, s21_peak_db, nf_ma
 
 Generated by flow/check_spec.tcl from stabll.txt: no unrecorded miss; 1 row(s) KNOWN MISS, each listed in unmet-figures.txt.
 
-## After layout: IIP3, IP1dB, supply transfer and clock spur on the substituted extracted core (schematic decks; make -C blocks/lna/layout lna-pex-nl)
+## After layout: IIP3, IP1dB, supply transfer and clock spur on the substituted extracted core (schematic decks; make -C blocks/lna/layout lna-pex-nl; IIP3 and IP1dB after layout in make only, not measured in CI: listed in unmet-figures.txt)
 
 | row | brief's figure | limit | pre.tt | rc.tt | rc.ss_rwcs_cwcs_125C_1.08V | rc.ff_rbcs_cbcs_m40C_1.32V | worst (corner) | margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| iip3_dbm | >= -10 dBm | >=-10.0 dBm | -3.678 | -3.717 | -3.965 | -3.007 | -3.965 (rc.ss_rwcs_cwcs_125C_1.08V) | +6.04 | PASS |
-| ip1db_dbm | >= -20 dBm | >=-20.0 dBm | -15.42 | -13.12 | -13.94 | -11.87 | -15.42 (pre.tt) | +4.58 | PASS |
+| iip3_dbm | >= -10 dBm | >=-10.0 dBm | -3.678 | -3.717 | -3.965 | -3.007 | -3.965 (rc.ss_rwcs_cwcs_125C_1.08V) | +6.04 | PASS, make only at rc.tt, rc.ss_rwcs_cwcs_125C_1.08V, rc.ff_rbcs_cbcs_m40C_1.32V (not measured in CI; listed in unmet-figures.txt) |
+| ip1db_dbm | >= -20 dBm | >=-20.0 dBm | -15.42 | -13.12 | -13.94 | -11.87 | -15.42 (pre.tt) | +4.58 | PASS, make only at rc.tt, rc.ss_rwcs_cwcs_125C_1.08V, rc.ff_rbcs_cbcs_m40C_1.32V (not measured in CI; listed in unmet-figures.txt) |
 | supply_transfer_db | <= -30 dB in band | <=-30.0 dB | -34.37 | -38.81 | -40.1 | -37.54 | -34.37 (pre.tt) | +4.37 | PASS |
 | clock_spur_dbm | <= -60 dBm | <=-60.0 dBm | -66.85 | -72.77 | -78.1 | -67.5 | -66.85 (pre.tt) | +6.85 | PASS |
 
 Rows this table does not hold (other tables do): flatness_db, s21_peak_db, nf_max_db, s11_max_db, power_mw, stability_min, core_area_mm2.
 
-Generated by flow/check_spec.tcl from pexnl.txt: all required rows PASS.
+Generated by flow/check_spec.tcl from pexnl.txt: no unrecorded miss; 2 row(s) PASS in make only, not measured in CI, listed in unmet-figures.txt as such.
 
 ## Core area (laid-out bounding box)
 

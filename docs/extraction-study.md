@@ -1,5 +1,41 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
+## Issue 29, 2026-12-17: can a short form of the post-layout two-tone and P1dB run in CI? No
+
+The post-layout IIP3 and IP1dB (the schematic's two-tone and P1dB decks on the Kron-reduced extracted RC core,
+`pex_nonlin.tcl`) ran only in `make -C blocks/lna/layout lna-pex-nl` (148 min on 3 jobs), yet counted as met. CI's
+budget for them: about 8 min of added wall time on 2 cores for rc.tt and the two CI extremes together (`make test`
+is at 45 min of its 60), i.e. about 960 core-seconds for six runs, and a short form must agree with the full one on
+the n view and at rc.tt. Tried at tt with the extracted views' options (Sparse, trapezoidal, abstol 1e-9), one core
+per run, the shared 8-core machine at a load of about 7 (scratch decks, not committed):
+
+| short form | view | time (s, one core) | figure | full form | difference |
+|---|---|---|---|---|---|
+| two-tone, f2 = f1 + 100 MHz (10 ns common period), 5 ns settling, 4 ps step, -35/-30 dBm a tone, reltol 1e-6, no retry | n.tt | 36 | IIP3 -4.54 dBm at -30 (-4.05 at -35; slope 3.19) | -3.685 | -0.85 dB |
+| the same | rc.tt | 638 | IIP3 -3.53 dBm at -30 (-3.43 at -35; slope 3.04) | -3.717 | +0.19 dB |
+| the same at -45/-40 dBm, reltol 1e-7 | n.tt | 50 | IIP3 -3.96 dBm at -40 (slope 3.01) | -3.685 | -0.28 dB |
+| P1dB, 5 ns settling, 10 ns window, the short bench's levels, 5.5 GHz only (2.4 GHz not run: over budget already) | rc.tt | 552 (5 levels to -12 dBm) | IP1dB(5.5 GHz) -13.15 dBm | -13.12 (min of both) | -0.03 dB |
+
+On the RC core one 15 ns level of the two-tone costs 4.5-6 min and one P1dB level about 110 s, whatever the
+reltol (1e-6 here against 1e-7 in the full form: the cost is the network, about 15 s of one core per simulated ns).
+At rc.tt alone the short forms need about 640 s (two-tone) + about 1100 s (P1dB at both tones) = 29 core-minutes,
+1.8 times the 16 core-minutes CI has for all three corners; the three corners about 44 min on 2 cores, 5.4 times the
+budget. The two-tone short form does not agree either:
+on the n view the wider tone spacing and the higher levels move IIP3 by 0.85 dB (0.28 dB at the full form's levels),
+beyond the 0.2 dB the known answer holds. **Outcome: the six rows do not fit CI.** They are listed in
+`unmet-figures.txt` as `unmeasured`, "not measured in CI", with make's figures (above, issue 21) in their reasons;
+`make release` refuses on them. CI (`test-layout`, `lna-pex-nl-ci`) now holds all four post-layout nonlinear rows at
+the three RC views (a row it does not produce must be listed, else MISSING fails), `make`'s `lna-pex-nl` and the
+datasheet hold the full-form figures with `check_spec.tcl -make` ("PASS, make only ..."), and
+`flow/check_datasheet.tcl` holds the datasheet's post-layout section whole: a figure no CI bench produces passes only
+where the list records it and its verdict says "not measured in CI"; a layout section cannot rest on the design
+fingerprint (which hashes the schematic netlists, not the layout generator, the extraction or `pex_nonlin.tcl`),
+and a verdict row held by nothing fails. Planted in `make test` (`test-case-pex-nonlin-ci`): each of the six rows
+taken out of the list, a results file with five of the six, the list kept while a results file has them, the
+datasheet and list of 996db4f, a bare PASS, the post-layout section declared fingerprint-held, a section held by
+nothing, and the rc core swapped for the n core (by path: the include check; by content: the new core check, header
+and parasitics).
+
 ## Issue 21, 2026-12-17: why the two-tone deck stopped at its first step on the extracted core
 
 `make` stopped in `lna-pex-nl`: every two-tone run on an extracted core (rc.tt, rc.ss, rc.ff, and n.ff) ended at

@@ -8,7 +8,7 @@
 | `claims.tcl ?-table F? ?-sub {FILE COPY}? ?-only IDS?` | holds every figure a README types against the build output of the same commit's `make test` (table `tests/claims.tcl`, format at its top; `make test-claims`, last in `make test`): a figure that differs beyond its printed precision, a README sentence the table no longer finds, or a missing output fails |
 | `unmet.tcl check|print|gate|tag [FILE]` | the one list of unmet figures (`unmet-figures.txt`): validates it, prints it at the end of `make test`, refuses `make release` while it holds a row, names the release tag |
 | `design_hash.tcl [FILE...]` | the design fingerprint: md5 of the netlists the benches simulate (LNA core, bench circuit, spiral pi models, T/R switch), comments dropped; written into the datasheet |
-| `check_datasheet.tcl -ds DS -unmet LIST -hash MD5 -hold {SECTION ROWS CORNERS FILES}...` | holds the committed `docs/datasheet.md` against this commit (`make test-views-committed`): no stale banner, this design's fingerprint, the unmet section equal to the one list, every figure a CI bench reproduces equal to it as printed (`%.4g`); fails on the datasheet of ca542cf and on a planted 0.1 % change |
+| `check_datasheet.tcl -ds DS -unmet LIST -hash MD5 -hold {SECTION ROWS CORNERS FILES}...` | holds the committed `docs/datasheet.md` against this commit (`make test-views-committed`): no stale banner, this design's fingerprint, the unmet section equal to the one list, every figure a CI bench reproduces equal to it as printed (`%.4g`); fails on the datasheet of ca542cf and on a planted 0.1 % change. Issue 29: a figure no CI bench produces passes only where the list records it `unmeasured` and its verdict says "not measured in CI"; every verdict row must be held (`-hold`) or stand in a section declared `-byhash SECTION` (resting on the fingerprint), which a layout section cannot be |
 | `ngspice/*.inc` | shared control lines of the benches (NF at 290 K, the `.noise` cross-check, the exact-window DFT, two-tone IIP3, P1dB sweep), inlined by `corners.tcl` (below) |
 
 ## Results file format (what every bench writes)
@@ -33,6 +33,9 @@ outside it are named as not held by that run, never as PASS; every row is held b
 or sits in the unmet list as `unmeasured`). `-known unmet-figures.txt` is the one list of unmet figures
 (`ROW CORNER VALUE reason`, format at the top of that file): a listed miss is a KNOWN MISS, an unlisted miss
 fails, a listed miss that passes fails, a missing figure fails unless listed with VALUE `unmeasured`.
+A row listed `unmeasured` whose reason begins "not measured in CI" is a figure only `make` produces (issue 29: the
+post-layout IIP3 and IP1dB); `-make` marks a run as make's full form: there such a figure is held against its limit
+("PASS, make only ...", a miss fails), while in CI (no `-make`) the figure present fails as a record no longer true.
 
 ### What holds the checker and the tables (`make test-checker`, issue 23)
 

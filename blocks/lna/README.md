@@ -28,10 +28,14 @@ IIP3 at ff_rbcs_cbcs_m40C_1.32V: on this commit (issue 20's MIM tiles) the relto
 dB/dB, just inside the bench's 3 +- 0.2, so the bench gives a figure (+0.15 dBm); on the merged design before issue
 20 it was 3.203 and the row was recorded `unmeasured`. The figure is valid by the method's own test by 0.001 dB/dB:
 IM3 at -45 dBm sits at the transient's floor at this cold high-gain corner, so a tone-level change (-40/-35 dBm) is
-the sound mend (not done). The post-layout IIP3 and IP1dB come from `make -C blocks/lna/layout lna-pex-nl` (make,
-not CI; run of session 6, 148 min on 3 jobs): IIP3 -3.72 / -3.96 / -3.01 dBm and IP1dB -13.12 / -13.94 / -11.87 dBm
-at rc.tt / rc.ss_rwcs_cwcs_125C_1.08V / rc.ff_rbcs_cbcs_m40C_1.32V, all pass (issue 21: the runs had stopped at
-their first step; docs/extraction-study.md).
+the sound mend (not done). **The post-layout IIP3 and IP1dB are not measured in CI** (issue 29): they come only from
+`make -C blocks/lna/layout lna-pex-nl` (make; run of session 6, 148 min on 3 jobs), which read IIP3 -3.72 / -3.96 /
+-3.01 dBm and IP1dB -13.12 / -13.94 / -11.87 dBm at rc.tt / rc.ss_rwcs_cwcs_125C_1.08V / rc.ff_rbcs_cbcs_m40C_1.32V,
+within their limits in that run (issue 21: the runs had stopped at their first step; docs/extraction-study.md). No
+short form fits CI (a two-level two-tone of 15 ns a level took 638 s at rc.tt alone, the P1dB sweep about 110 s a
+level; docs/extraction-study.md, issue 29), so the six rows are listed in `../../unmet-figures.txt` as `unmeasured`,
+not measured in CI, with make's figure in each reason: `make release` refuses on them, and CI (`test-layout`) holds
+all four post-layout nonlinear rows at the three RC views and fails on any it neither produces nor finds listed.
 
 **Stability is met only at the spiral models' nominal series R, which the filament study finds 1.8-3.5 times too
 high in band (issue 25).** With the default models min(K, mu) > 1 holds at every schematic corner (worst 1.032,
