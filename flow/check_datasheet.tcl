@@ -174,6 +174,7 @@ dict for {s body} $secs {
     if {[regexp {^Unmet figures} $s] || $s in $hashsecs} continue
     set hdr {}
     foreach l [split $body \n] {
+        if {[string index [string trim $l] 0] ne "|"} { set hdr {}; continue }   ;# a table ends at its first other line
         set c [cells $l]
         if {![llength $c]} continue
         if {[lindex $c 0] eq "row" || [lrange $c 0 1] eq {figure runs}} { set hdr $c; continue }
