@@ -175,6 +175,9 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
   106 min on 3 jobs.
 - `make mc`: 30 sp-bench runs in 9.2 s on 1 job (git 2b47511).
 - Stability at low spiral loss (issue 25): `make test-lna-lowloss` 9 s; `lna-pex-lowloss` 85-111 s on 2 jobs.
+- Issue 29 (`test-case-pex-nonlin-ci`, in `make test`): 13 s wall pinned to 2 cores (`taskset -c 6,7`), after
+  test-layout; the short forms of the post-layout two-tone and P1dB it replaces would not fit (638 s for one two-tone
+  at rc.tt on one core, about 110 s a P1dB level; `docs/extraction-study.md`).
 - `make lna-typ` (full sp, two-tone IIP3 and P1dB at tt): 10 min 14 s on 3 jobs (git ee9d7bd).
 - `make test` (`bash .ci/run`, CI=true) on a fresh clone of session 5's final main (git 178e8ad), 8 otherwise idle cores:
   26 min 18 s (user 40 min 56 s), exit 0, ending with the 160 rows of `unmet-figures.txt`. `test-lna` alone took
