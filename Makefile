@@ -169,6 +169,8 @@ test-case-lvs-schematic: lna-sch
 include tests/checker.mk
 include tests/corners.mk
 include tests/measure.mk
+# c-ir-vdd-net (issue 28): its CASE_NAMES/CASE_TARGETS lines and target
+include tests/case_ir_vdd.mk
 # README figures against this commit's build output (issue 24): last in `test`, after every target it reads
 include tests/claims.mk
 

@@ -199,14 +199,26 @@ lna-pex-speed:
 	$(PB) -views rc -corners tt -fast 1 -rmin 0.02 -j 1 -tag speed_fast -out $(PEXR)/speed_fast.txt | grep 'one core'
 	tclsh $(ROOT)/flow/pex_compare.tcl $(PEXR)/speed_full.txt rc.tt $(PEXR)/speed_fast.txt rc.tt
 
-# IR drop and current density of the LNA at the worst-power corner (lna_ir.tcl). Issue 14 (supply bands):
-# IR drop passes (issue-14 run: worst 7.3 mV, vdd1 at the L4 lead, RF floorplan second pass; this commit's figures:
-# build/layout/lna_core/ir.txt, quoted in blocks/lna/README.md); current density still fails (issue-14 run: 12 elements
-# between the Rfd1/Rfd2 head terminals and their risers, up to 444 %; the extraction's lumping of the 40 um heads,
-# docs/extraction-study.md "RF floorplan"): held as it stands, so that the day it passes this line is
-# updated with the new numbers
+# IR drop and current density of the LNA at the worst-power corner (lna_ir.tcl). Issue 28: the IR check holds
+# every point where DC current leaves a supply net (every device pin on it but capacitors', every other port),
+# and a net with none fails; the worst drop per net (ir_res.txt: ir_drop_mv r.CORNER.NET) is held by
+# flow/check_spec.tcl against blocks/lna/layout/spec.tcl and $(KNOWN), so a miss is recorded there like any other
+# figure (vdd: 12.83 mV at Rfd1's heads against 12 mV), and a recorded miss that passes fails too. Planted: the
+# unmet list without its ir_drop_mv rows must fail the checker, and with a passing net (vss) listed as a miss too.
+# Current density still fails (issue-14 run: 12 elements between the Rfd1/Rfd2 head terminals and their risers,
+# up to 444 %; the extraction's lumping of the 40 um heads, docs/extraction-study.md "RF floorplan"): held as it
+# stands, so that the day it passes this line is updated with the new numbers.
+IR_CORNER := ff_rtyp_ctyp_125C_1.32V
+IR_NETS   := vdd vss vdd1 vdd2
+IRSPEC = tclsh $(ROOT)/flow/check_spec.tcl -spec $(ROOT)/blocks/lna/layout/spec.tcl -rows ir_drop_mv -corners '$(IR_NETS:%=r.$(IR_CORNER).%)' -known $(1) $(LNADIR)/ir_res.txt
 lna-ir:
-	$(EXPECT) fail 'lna_ir: IR_DROP PASS JMAX FAIL' -- tclsh $(ROOT)/blocks/lna/layout/lna_ir.tcl -layout $(LNADIR)
+	$(EXPECT) fail 'lna_ir: IR_DROP (PASS|FAIL) JMAX FAIL' -- tclsh $(ROOT)/blocks/lna/layout/lna_ir.tcl -layout $(LNADIR)
+	$(call IRSPEC,$(KNOWN))
+	@mkdir -p $(LNADIR)/ir_plants
+	grep -v '^ir_drop_mv ' $(KNOWN) > $(LNADIR)/ir_plants/unmet_noir.txt
+	$(EXPECT) fail '^ir_drop_mv .* FAIL$$' -- $(call IRSPEC,$(LNADIR)/ir_plants/unmet_noir.txt)
+	{ cat $(KNOWN); echo 'ir_drop_mv r.$(IR_CORNER).vss 6.63 planted: a net that passes, listed as a miss'; } > $(LNADIR)/ir_plants/unmet_stale.txt
+	$(EXPECT) fail 'recorded miss now passes at r.$(IR_CORNER).vss' -- $(call IRSPEC,$(LNADIR)/ir_plants/unmet_stale.txt)
 
 pex:
 	tclsh $(ROOT)/flow/run_pex.tcl $(OUT)/testcell/testcell.mag $(OUT)/testcell/pex
