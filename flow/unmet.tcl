@@ -2,7 +2,8 @@
 # The project's one list of unmet figures (unmet-figures.txt; format at the top of that file).
 # usage: tclsh flow/unmet.tcl check|print|gate|tag ?FILE?   (FILE default: unmet-figures.txt at the repo root)
 #   check  validate every line: ROW CORNER VALUE reason (VALUE a number or 'unmeasured', reason >= 20
-#          characters, ROW an id of some blocks/*/spec.tcl); exit 2 on a bad line
+#          characters, ROW an id of some blocks/*/spec.tcl or blocks/*/*/spec.tcl, e.g. the layout's own
+#          blocks/lna/layout/spec.tcl); exit 2 on a bad line
 #   print  check, then print the whole list under a heading with its row count (the end of `make test`)
 #   gate   check; exit 1 listing the rows while the list holds any (`make release` refuses), else exit 0
 #   tag    print the release tag name: agate-YYYYMMDD-<short commit>
@@ -18,7 +19,7 @@ if {$cmd eq "tag"} {
 }
 # every row id of every block's spec table
 set ids {}
-foreach sf [glob -nocomplain $root/blocks/*/spec.tcl] {
+foreach sf [glob -nocomplain $root/blocks/*/spec.tcl $root/blocks/*/*/spec.tcl] {
     set i [interp create -safe]
     set fh [open $sf]; set t [read $fh]; close $fh
     if {[catch {$i eval $t} e]} { die "$sf: $e" }

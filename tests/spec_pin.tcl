@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Pin the specification tables to their written sources (issue 23).
-# usage: tclsh tests/spec_pin.tcl ?-brief F? ?-lna F? ?-trsw F? ?-decision F?
+# usage: tclsh tests/spec_pin.tcl ?-brief F? ?-lna F? ?-trsw F? ?-layout F? ?-decision F?
 #   -brief    the brief (default ../shared/reference/brief.md beside the repository, as CI has it)
 #   -lna      blocks/lna/spec.tcl: every row names the brief's "Specification" bullet it holds (field `bullet`);
 #             the figure is parsed from the bullet's sentence ("at least 15 dB", "at most −10 dB", "within 3 dB",
@@ -9,11 +9,13 @@
 #             decision record's milestone-1 table beside a hand estimate; every bullet has exactly one row.
 #   -trsw     blocks/trsw/spec.tcl: no figure in the brief; each row's limit in force, op and unit must equal
 #             the "held" column of the decision record's Phase 2 table, and the two hold the same rows.
+#   -layout   blocks/lna/layout/spec.tcl (issue 28: the layout's own sign-off figures, e.g. the supply IR drop):
+#             no figure in the brief; held the same way to the decision record's "Layout sign-off" table.
 #   -decision docs/spec-decision.md
 # Prints every row with its source figure; exit 1 if anything differs, 2 if a source cannot be read.
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set opt [list -brief [file join $root .. shared reference brief.md] -lna [file join $root blocks lna spec.tcl] \
-    -trsw [file join $root blocks trsw spec.tcl] -decision [file join $root docs spec-decision.md]]
+    -trsw [file join $root blocks trsw spec.tcl] -layout [file join $root blocks lna layout spec.tcl] -decision [file join $root docs spec-decision.md]]
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "spec_pin: ERROR: unknown option '$k'"; exit 2 }
     set opt($k) $v
@@ -99,7 +101,9 @@ puts "spec_pin: brief [file tail $opt(-brief)]: [llength $blabels] specification
 set dtext [readfile $opt(-decision) "decision record"]
 set p2 [string first "\n# Phase 2" $dtext]
 if {$p2 < 0} { die "$opt(-decision): no '# Phase 2' section" }
-set m1text [string range $dtext 0 $p2]; set p2text [string range $dtext $p2 end]
+set ly [string first "\n# Layout sign-off" $dtext]
+if {$ly < $p2} { die "$opt(-decision): no '# Layout sign-off' section after '# Phase 2'" }
+set m1text [string range $dtext 0 $p2]; set p2text [string range $dtext $p2 $ly]; set lytext [string range $dtext $ly end]
 set m1rows [md_table $m1text "hand estimate"]
 set p2rows [md_table $p2text "held"]
 if {![llength $m1rows]} { die "$opt(-decision): no milestone-1 table (a column 'hand estimate')" }
@@ -166,37 +170,46 @@ foreach lab $blabels {
     if {$lab ni $named} { bad "brief bullet '$lab: $bsent($lab)' has no row in [file tail $opt(-lna)] (every row of the brief's table stays)" }
 }
 
-# --- the Phase 2 table against its decision ---
-array set held {}
-foreach d $p2rows {
-    set ids [lmap x [split [lindex [dict values $d] 0] ,] {string trim $x}]
-    set hs [lmap x [split [col $d held] \;] {string trim $x}]
-    if {[llength $hs] == 1} { set hs [lrepeat [llength $ids] [lindex $hs 0]] }
-    if {[llength $hs] != [llength $ids]} { bad "decision record: Phase 2 row '[join $ids {, }]' holds [llength $hs] limits for [llength $ids] rows"; continue }
-    foreach id $ids h $hs {
-        if {![regexp {^`(<=|>=|>)\s+([-+]?[0-9]+(?:\.[0-9]+)?)\s*([A-Za-z0-9]*)`} $h -> hop hn hu]} {
-            bad "decision record: Phase 2 row $id: held '$h' is not `OP VALUE UNIT`"; continue
+# --- the tables the brief gives no figure (Phase 2, layout sign-off) against their decision ---
+# SEC: the decision record's section name; TEXT: its text; F: the spec table. Returns the table's row ids.
+proc hold_decided {sec text f} {
+    global opt
+    set drows [md_table $text "held"]
+    if {![llength $drows]} { die "$opt(-decision): no $sec table with a column 'held'" }
+    array set held {}
+    foreach d $drows {
+        set ids [lmap x [split [lindex [dict values $d] 0] ,] {string trim $x}]
+        set hs [lmap x [split [col $d held] \;] {string trim $x}]
+        if {[llength $hs] == 1} { set hs [lrepeat [llength $ids] [lindex $hs 0]] }
+        if {[llength $hs] != [llength $ids]} { bad "decision record: $sec row '[join $ids {, }]' holds [llength $hs] limits for [llength $ids] rows"; continue }
+        foreach id $ids h $hs {
+            if {![regexp {^`(<=|>=|>)\s+([-+]?[0-9]+(?:\.[0-9]+)?)\s*([A-Za-z0-9]*)`} $h -> hop hn hu]} {
+                bad "decision record: $sec row $id: held '$h' is not `OP VALUE UNIT`"; continue
+            }
+            set held($id) [list $hop $hn $hu]
         }
-        set held($id) [list $hop $hn $hu]; set hrow($id) $d
     }
-}
-set tids {}
-foreach d [load_spec $opt(-trsw)] {
-    set id [dict get $d id]; lappend tids $id
-    foreach k {op limit unit rev} { if {![dict exists $d $k]} { bad "$id: lacks field '$k' ([file tail $opt(-trsw)])" } }
-    if {![info exists held($id)]} { bad "$id: no row in the decision record's Phase 2 table (a limit without its written decision)"; continue }
-    lassign $held($id) hop hn hu
-    set op [dict get $d op]; set rev [dict get $d rev]; set unit [dict get $d unit]
-    set ok [check_rev $id $rev [dict get $d limit] $p2rows $p2text "the limit field"]
-    set inforce [expr {[llength $rev] == 2 ? [lindex $rev 0] : [dict get $d limit]}]
-    if {$op ne $hop || ![num= $inforce $hn] || $unit ne $hu} {
-        bad "$id: limit in force [fmt $op $inforce $unit] but its decision holds [fmt $hop $hn $hu] ([file tail $opt(-decision)], Phase 2)"; set ok 0
+    set tids {}
+    foreach d [load_spec $f] {
+        set id [dict get $d id]; lappend tids $id
+        foreach k {op limit unit rev} { if {![dict exists $d $k]} { bad "$id: lacks field '$k' ([file tail $f])" } }
+        if {![info exists held($id)]} { bad "$id: no row in the decision record's $sec table (a limit without its written decision)"; continue }
+        lassign $held($id) hop hn hu
+        set op [dict get $d op]; set rev [dict get $d rev]; set unit [dict get $d unit]
+        set ok [check_rev $id $rev [dict get $d limit] $drows $text "the limit field"]
+        set inforce [expr {[llength $rev] == 2 ? [lindex $rev 0] : [dict get $d limit]}]
+        if {$op ne $hop || ![num= $inforce $hn] || $unit ne $hu} {
+            bad "$id: limit in force [fmt $op $inforce $unit] but its decision holds [fmt $hop $hn $hu] ([file tail $opt(-decision)], $sec)"; set ok 0
+        }
+        puts [format "  %-20s %-26s decision: %-11s limit in force: %-14s %s" $id "" [fmt $hop $hn $hu] \
+            "[fmt $op $inforce $unit][expr {[llength $rev] ? { (rev)} : {}}]" [expr {$ok ? "pinned" : "FAIL"}]]
     }
-    puts [format "  %-20s %-26s decision: %-11s limit in force: %-14s %s" $id "" [fmt $hop $hn $hu] \
-        "[fmt $op $inforce $unit][expr {[llength $rev] ? { (rev)} : {}}]" [expr {$ok ? "pinned" : "FAIL"}]]
+    foreach id [array names held] {
+        if {$id ni $tids} { bad "$id: held by the decision record's $sec table but no row of [file tail $f]" }
+    }
+    return $tids
 }
-foreach id [array names held] {
-    if {$id ni $tids} { bad "$id: held by the decision record's Phase 2 table but no row of [file tail $opt(-trsw)]" }
-}
+set tids [hold_decided "Phase 2" $p2text $opt(-trsw)]
+set lids [hold_decided "Layout sign-off" $lytext $opt(-layout)]
 if {$nerr} { puts "spec_pin: $nerr difference(s): a limit changes only with its written decision"; exit 1 }
-puts "spec_pin: all [llength $named] brief rows and [llength $tids] Phase 2 rows pinned to their sources"
+puts "spec_pin: all [llength $named] brief rows, [llength $tids] Phase 2 rows and [llength $lids] layout sign-off rows pinned to their sources"

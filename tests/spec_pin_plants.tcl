@@ -36,15 +36,16 @@ proc mutate {rows id script} {
 proc loose {op lim} { expr {$op eq "<=" ? $lim + 0.01 : $lim - 0.01} }
 set lna_f [file join $root blocks lna spec.tcl]
 set trsw_f [file join $root blocks trsw spec.tcl]
+set layout_f [file join $root blocks lna layout spec.tcl]
 set dec_f [file join $root docs spec-decision.md]
-set lna [rows $lna_f]; set trsw [rows $trsw_f]; set dec [rd $dec_f]; set btext [rd $brief]
+set lna [rows $lna_f]; set trsw [rows $trsw_f]; set layout [rows $layout_f]; set dec [rd $dec_f]; set btext [rd $brief]
 file mkdir $out
 set pin [file join $root tests spec_pin.tcl]
 set expect [file join $root flow expect.tcl]
 set n 0; set nbad 0
 proc plant {name want re args} {
-    global n nbad expect pin brief lna_f trsw_f dec_f verbose
-    array set o [list -brief $brief -lna $lna_f -trsw $trsw_f -decision $dec_f]
+    global n nbad expect pin brief lna_f trsw_f layout_f dec_f verbose
+    array set o [list -brief $brief -lna $lna_f -trsw $trsw_f -layout $layout_f -decision $dec_f]
     array set o $args
     incr n
     set rc [catch {exec tclsh $expect $want $re -- tclsh $pin {*}[array get o] 2>@1} r]
@@ -53,7 +54,7 @@ proc plant {name want re args} {
         foreach l [split $r \n] { if {[string match *FAIL* $l] || [string match *ERROR* $l]} { puts "  $l" } }
     } elseif {$verbose} { puts "  ok $name: [lindex [split $r \n] 0]" }
 }
-set ed(lna) [file join $out lna]; set ed(trsw) [file join $out trsw]; set ed(brief) [file join $out brief]
+set ed(lna) [file join $out lna]; set ed(trsw) [file join $out trsw]; set ed(layout) [file join $out layout]; set ed(brief) [file join $out brief]
 foreach k [array names ed] { file mkdir $ed($k) }
 
 # the issue's own input: s11_max_db limit -10.0 -> -8.0 by text, rev {} and the brief text kept
@@ -127,26 +128,31 @@ for {set i 0} {$i < [llength $bl]} {incr i} {
 }
 plant brief.missing fail "ERROR: cannot read the brief" -brief [file join $out no-such-brief.md]
 
-# every Phase 2 row against its decision
-foreach d $trsw {
-    set id [dict get $d id]; set op [dict get $d op]; set lim [dict get $d limit]
-    set lz [loose $op $lim]
-    plant $id.loose fail "FAIL $id: limit in force .* but its decision holds" \
-        -trsw [wr $ed(trsw)/$id.loose.tcl [table [mutate $trsw $id "dict set d limit $lz"]]]
-    plant $id.op fail "FAIL $id: limit in force .* but its decision holds" \
-        -trsw [wr $ed(trsw)/$id.op.tcl [table [mutate $trsw $id "dict set d op [expr {$op eq {<=} ? {>=} : {<=}}]"]]]
-    plant $id.unit fail "FAIL $id: limit in force .* but its decision holds" \
-        -trsw [wr $ed(trsw)/$id.unit.tcl [table [mutate $trsw $id "dict set d unit [expr {[dict get $d unit] eq {dB} ? {dBm} : {dB}}]"]]]
-    plant $id.deleted fail "FAIL $id: held by the decision record's Phase 2 table but no row" \
-        -trsw [wr $ed(trsw)/$id.deleted.tcl [table [mutate $trsw $id delete]]]
-    plant $id.rev_unrecorded fail "FAIL $id: rev \\{$lz \\.\\.\\.\\} is not recorded" \
-        -trsw [wr $ed(trsw)/$id.rev_unrecorded.tcl [table [mutate $trsw $id [list dict set d rev "$lz {revised after the Phase 2 hand analysis (test plant)}"]]]]
+# every Phase 2 row and every layout sign-off row (issue 28) against its decision
+foreach {tb sec} {trsw {Phase 2} layout {Layout sign-off}} {
+    foreach d [set $tb] {
+        set id [dict get $d id]; set op [dict get $d op]; set lim [dict get $d limit]; set rows [set $tb]
+        set lz [loose $op $lim]
+        plant $id.loose fail "FAIL $id: limit in force .* but its decision holds" \
+            -$tb [wr $ed($tb)/$id.loose.tcl [table [mutate $rows $id "dict set d limit $lz"]]]
+        plant $id.op fail "FAIL $id: limit in force .* but its decision holds" \
+            -$tb [wr $ed($tb)/$id.op.tcl [table [mutate $rows $id "dict set d op [expr {$op eq {<=} ? {>=} : {<=}}]"]]]
+        plant $id.unit fail "FAIL $id: limit in force .* but its decision holds" \
+            -$tb [wr $ed($tb)/$id.unit.tcl [table [mutate $rows $id "dict set d unit [expr {[dict get $d unit] eq {dB} ? {dBm} : {dB}}]"]]]
+        plant $id.deleted fail "FAIL $id: held by the decision record's $sec table but no row" \
+            -$tb [wr $ed($tb)/$id.deleted.tcl [table [mutate $rows $id delete]]]
+        plant $id.rev_unrecorded fail "FAIL $id: rev \\{$lz \\.\\.\\.\\} is not recorded" \
+            -$tb [wr $ed($tb)/$id.rev_unrecorded.tcl [table [mutate $rows $id [list dict set d rev "$lz {revised after the $sec hand analysis (test plant)}"]]]]
+    }
 }
 set extra [dict create {*}[lindex $trsw 0]]; dict set extra id trsw_planted_extra
 plant trsw.extra_row fail "FAIL trsw_planted_extra: no row in the decision record's Phase 2 table" \
     -trsw [wr $ed(trsw)/extra_row.tcl [table [concat $trsw [list $extra]]]]
+set extra [dict create {*}[lindex $layout 0]]; dict set extra id layout_planted_extra
+plant layout.extra_row fail "FAIL layout_planted_extra: no row in the decision record's Layout sign-off table" \
+    -layout [wr $ed(layout)/extra_row.tcl [table [concat $layout [list $extra]]]]
 # the committed bad case: a revision without a written reason
 plant spec_table_bad_rev fail {FAIL power_mw: rev must be} -lna [file join $root tests cases spec_table_bad_rev.tcl]
 
 if {$nbad} { puts "spec_pin_plants: $nbad of $n planted faults not caught as named"; exit 1 }
-puts "spec_pin_plants: all $n planted cases as named ([llength $lna] brief rows, [llength $trsw] Phase 2 rows, every bullet of [file tail $brief]; a revision recorded beside a hand estimate passes, one without fails)"
+puts "spec_pin_plants: all $n planted cases as named ([llength $lna] brief rows, [llength $trsw] Phase 2 rows, [llength $layout] layout sign-off rows, every bullet of [file tail $brief]; a revision recorded beside a hand estimate passes, one without fails)"

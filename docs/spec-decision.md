@@ -46,3 +46,13 @@ terms (in id order where a line names two rows), and `tests/spec_pin.tcl` (`make
 Device choice: sg13_lv_nmos (Ron*Coff 116 fs against 452 fs for sg13_hv_nmos at the 1.2 V gate drive the chip has).
 The series arms sit in isolated p-wells (kit isolbox) with body resistors so that the junctions do not forward-bias
 with the 1 V antenna swing; the RX series arm is a stack of two. No row is revised.
+
+# Layout sign-off (issue 28)
+
+The layout's own sign-off figures, which the brief's table does not have. The rows live in
+`blocks/lna/layout/spec.tcl`; `tests/spec_pin.tcl` (`make test-checker`) holds each row's limit in force, op and
+unit to the column "held" below, and a miss is recorded in `unmet-figures.txt` like any other.
+
+| row id | limit | held (op value unit, in force) | decision and reason |
+|---|---|---|---|
+| ir_drop_mv | supply drop on each supply net <= 1 % of the 1.2 V supply | `<= 12 mV` | confirmed as the project has held it since issue 13 (git a0ba04e: `flow/check_ir.tcl`, limit 12 mV = 1 % of 1.2 V); the brief gives no figure. Issue 28 writes down the path it is defined on: for each supply net, from its reference (the pin for vdd and vss; for vdd1 and vdd2, which Rfd1 and Rfd2 feed, the net's highest node, i.e. the feed resistors' output) to every point where DC current leaves that net (every pin on it of every device but capacitors, and every other port of the cell). The drops of successive nets do not add into one budget: the feed resistors between vdd and vdd1/vdd2 are designed elements, not wiring. Not changed to pass (issue 28: vdd misses it by 0.83 mV, recorded in `unmet-figures.txt`). |
