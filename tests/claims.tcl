@@ -117,10 +117,14 @@ claim lna_st_supply -file blocks/lna/README.md \
         concat {*}[lmap c $CI { list $r rc.$c }] }]]
 claim lna_layout -file blocks/lna/README.md -readme {^([0-9.]+) x ([0-9.]+) um = ([0-9.]+) mm2\.} \
     -src build/datasheet/area.txt -re {^# lna_core: ([0-9.]+) x ([0-9.]+) um bounding box\ncore_area_mm2 any ([0-9.]+)$}
-claim lna_ir -file blocks/lna/README.md -readme {worst IR drop ([0-9.]+) mV on vss \(limit 12 mV\); current density over the kit limit on (\d+)\s+elements, worst ([0-9.]+) %} \
+set IRC ff_rtyp_ctyp_125C_1.32V
+claim lna_ir -file blocks/lna/README.md \
+    -readme {worst IR drop ([0-9.]+) mV on vdd \(limit 12 mV: a miss,\s+recorded in `\.\./\.\./unmet-figures\.txt`\), vss ([0-9.]+) mV, vdd1 ([0-9.]+) mV, vdd2 ([0-9.]+) mV;} \
+    -src build/layout/lna_core/ir_res.txt -rc [concat {*}[lmap n {vdd vss vdd1 vdd2} { list ir_drop_mv r.$IRC.$n }]]
+claim lna_jmax -file blocks/lna/README.md -readme {current density over the kit limit on (\d+)\s+elements, worst ([0-9.]+) %} \
     -src build/layout/lna_core/ir.txt \
-    -re {^check_ir: vss .*worst drop +([0-9.]+) mV at .*\n(?:.*\n)*check_jmax: \d+ wire and via resistors held, (\d+) over the kit limit.*\n(?:.*\n)*JMAX: FAIL worst ([0-9.]+) %} \
-    -tol {p 0 p}
+    -re {^check_jmax: \d+ wire and via resistors held, (\d+) over the kit limit.*\n(?:.*\n)*JMAX: FAIL worst ([0-9.]+) %} \
+    -tol {0 p}
 claim lna_mc10 -file blocks/lna/README.md \
     -readme {10-run MC of the schematic \(`make test-lna`\): flatness ([0-9.]+)-([0-9.]+) dB \((\d+) of (\d+) miss\), NF ([0-9.]+)-([0-9.]+) dB \(all miss\),\s+S21 >= ([0-9.]+) dB, S11 <= ([-0-9.]+) dB} \
     -src build/lna/mc10/results.txt \
@@ -172,10 +176,13 @@ claim readme_worst -file README.md -readme [prose {up to ([0-9.]+) mW with iref 
 claim readme_supply -file README.md -src build/lna/results/pexnl_ci.txt \
     -readme [prose {the extracted view reads (?:\([^)]*\) )?([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dB and ([-0-9.]+) / ([-0-9.]+) / ([-0-9.]+) dBm}] \
     -rc [concat {*}[lmap r {supply_transfer_db clock_spur_dbm} { concat {*}[lmap c $CI { list $r rc.$c }] }]]
-claim readme_ir -file README.md -src build/layout/lna_core/ir.txt \
-    -readme [prose {IR drop ([0-9.]+) mV \(limit 12 mV\); the current-density check still fails on (\d+) elements, worst ([0-9.]+) %}] \
-    -re {^check_ir: vss .*worst drop +([0-9.]+) mV at .*\n(?:.*\n)*check_jmax: \d+ wire and via resistors held, (\d+) over the kit limit.*\n(?:.*\n)*JMAX: FAIL worst ([0-9.]+) %} \
-    -tol {p 0 p}
+claim readme_ir -file README.md -src build/layout/lna_core/ir_res.txt \
+    -readme [prose {IR drop at ff_rtyp_ctyp_125C_1.32V ([0-9.]+) mV on vdd, over its 12 mV limit \([^)]*\), vss ([0-9.]+), vdd1 ([0-9.]+), vdd2 ([0-9.]+) mV;}] \
+    -rc [concat {*}[lmap n {vdd vss vdd1 vdd2} { list ir_drop_mv r.$IRC.$n }]]
+claim readme_jmax -file README.md -src build/layout/lna_core/ir.txt \
+    -readme [prose {the current-density check still fails on (\d+) elements, worst ([0-9.]+) %}] \
+    -re {^check_jmax: \d+ wire and via resistors held, (\d+) over the kit limit.*\n(?:.*\n)*JMAX: FAIL worst ([0-9.]+) %} \
+    -tol {0 p}
 set TRS {build/trsw/ci/results.txt build/trsw/ci_lna/results.txt}
 claim readme_trsw_tt -file README.md -src $TRS \
     -readme [prose {Schematic at tt(?: \([^)]*\))?: RX IL ([0-9.]+) dB, TX IL ([0-9.]+) dB, isolation ([0-9.]+) dB, antenna return loss ([-0-9.]+)/([-0-9.]+) dB, TX P1dB above \+([0-9.]+) dBm, device voltage ([0-9.]+) of the rating}] \

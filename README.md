@@ -98,7 +98,10 @@ IIP3, NF and P1dB methods are tested on circuits with known answers (`flow/READM
   the kit DRC's "design dimensions"; Magic's own box, without the markers, is 479 um high), kit DRC clean with
   antenna rules, kit LVS match against the drawn schematic's own xschem LVS netlist (issue 20: Cin and Co are drawn
   in the schematic as the 16 x 24 um and 4 x 15.5 um MIM tiles the layout has, same area; a generator drawing Cin's
-  tiles at 0.8 of their side fails it, `lna-fault-capshrink`), guard rings per device, IR drop 6.63 mV (limit 12 mV);
+  tiles at 0.8 of their side fails it, `lna-fault-capshrink`), guard rings per device; IR drop at
+  ff_rtyp_ctyp_125C_1.32V 12.83 mV on vdd, over its 12 mV limit (recorded in `unmet-figures.txt`; the limit holds
+  on each supply net from its pin, or for vdd1/vdd2 from the feed resistor's output, to every point where DC current
+  leaves the net: on vdd the heads of Rfd1/Rfd2), vss 6.63, vdd1 6.59, vdd2 2.78 mV;
   the current-density check still fails on 13 elements, worst 400.2 % (`make test-layout`,
   `build/layout/lna_core/ir.txt`): the feed-resistor heads (judged an extraction artefact of the 40 um rppd heads,
   not proved) and one via2 at M3's source (Magic's strap hub, argument only).

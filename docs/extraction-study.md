@@ -1,5 +1,28 @@
 # LNA extraction study (build-order step 7): pre-layout vs R-only vs RC
 
+## Issue 28, 2026-12-17: the IR-drop check held no terminal on vdd; vdd misses the 12 mV limit
+
+**Path the limit is defined on** (`blocks/lna/layout/spec.tcl` row `ir_drop_mv`, docs/spec-decision.md "Layout
+sign-off"): 12 mV on each supply net separately, from its reference (the pin for vdd and vss; for vdd1 and vdd2,
+fed through Rfd1/Rfd2, the net's highest node, the feed resistors' output) to every point where DC current leaves
+that net: every pin on it of every device but capacitors (MOS, the rppd feed resistors' heads, the bias devices)
+and every other port of the cell (the spiral leads). Before, `flow/check_ir.tcl` held the RF MOS terminals and the
+L4/L6 leads only ("to any RF device terminal", below), so vdd, which feeds nothing but the eight heads of Rfd1
+and Rfd2, was held with 0 terminals and printed "ok". A supply net with no terminal held now fails the check.
+
+Figures (`make -C blocks/lna/layout lna-ir`, R-only op point at ff_rtyp_ctyp_125C_1.32V, 12.13 mW, layout of
+996db4f unchanged): vdd **12.83 mV** at Rfd1's heads (12.63-12.83 mV on the four; Rfd2's four 7.25-7.36 mV),
+vss 6.63 mV (M3's source), vdd1 6.59 mV (L4's lead), vdd2 2.78 mV (L6's lead). vdd misses by 0.83 mV and is
+recorded in `unmet-figures.txt` (`ir_drop_mv r.ff_rtyp_ctyp_125C_1.32V.vdd`); `lna-ir` holds the four nets with
+`flow/check_spec.tcl` against that list. An independent conjugate-gradient solve of the vdd net's 190 wire
+resistors (`flow/ir_solve.tcl`: pin held at 1.32 V, each head drawing its KCL current, 1.41-1.46 mA on Rfd1's,
+0.80-0.83 mA on Rfd2's, 8.99 mA in all) gives the same drops within 2 uV. Where the 12.83 mV fall: 3.36 mV in
+390 um of the 12 um TopMetal1 vdd band (0.59 ohm at 5.72 mA), 6.11 mV in the 8 um metal4 riser from the band up
+to Rfd1's heads (97 um, 1.07 ohm), 3.36 mV in the head cluster (2.4 mV of it in the extraction's 1.68-1.71 ohm
+head elements, the lumping the current-density section below describes). The drops of vdd and vdd1 are not added:
+between them sits Rfd1, a designed element. What would meet it (a what-if on the same solve, not drawn): the Rfd1
+riser at 9.3 um (12.0 mV) or 11.5 um (10.97 mV), or the vdd band at 16 um (12.0 mV); blocks/lna/README.md.
+
 ## Issue 21, 2026-12-17: why the two-tone deck stopped at its first step on the extracted core
 
 `make` stopped in `lna-pex-nl`: every two-tone run on an extracted core (rc.tt, rc.ss, rc.ff, and n.ff) ended at
@@ -297,7 +320,8 @@ recorded). unmet-figures.txt holds every miss with these values.
 
 ### IR drop and current density (R-only op point, ff_rtyp_ctyp_125C_1.32V, `lna-ir`)
 
-IR drop passes: vss 6.66 mV at M3's source, vdd1 6.59 mV at L4's lead, vdd2 2.78 mV (limit 12 mV; were
+IR drop passes on the nets then held (issue 28: vdd, held with no terminal, drops 12.83 mV: top section):
+vss 6.66 mV at M3's source, vdd1 6.59 mV at L4's lead, vdd2 2.78 mV (limit 12 mV; were
 6.54 / 7.27 / 2.10 mV). Current density fails as before (`lna-ir` holds `IR_DROP PASS JMAX FAIL`) on 12
 elements, 11 of them the Rfd1/Rfd2 head lumping described below (worst 400 %), and **one new: a single via2
 cut on M3's source strap at 134 % (0.536 mA against 0.4 mA)**, with the re-centre's 33 % more stage-2
@@ -695,7 +719,8 @@ supply current falls to a third. Flatness, S21 peak, NF and S11 miss at every he
 
 ### Why: IR drop and current density (R-only op point, ff_rtyp_ctyp_125C_1.32V, 4.54 mW)
 
-`blocks/lna/layout/lna_ir.tcl` (limit 12 mV = 1 % of 1.2 V to any RF device terminal; current against the
+`blocks/lna/layout/lna_ir.tcl` (limit 12 mV = 1 % of 1.2 V to any RF device terminal, as it was held then; since
+issue 28 to every point where DC current leaves each supply net, top section; current against the
 kit's maximum current density, SG13G2_os_process_spec.pdf 2.15, figures for 11 years at 105 C):
 
 | supply net | reference | worst drop | at |
@@ -752,6 +777,6 @@ full at rc.tt: flatness -0.005, S21 peak +0.007, NF -0.011, S11 -0.002 dB, min(K
 ### What it takes (for the redesign issue)
 
 Supply and ground must not run as 1 um metal3 channel tracks: the 12 mV budget at about 8 mA allows about
-1.5 ohm from the pin to any RF device, i.e. under 17 squares of metal3 or about 85 squares of TopMetal1
+1.5 ohm from the pin to any RF device (issue 28: to any point where DC current leaves the net, top section), i.e. under 17 squares of metal3 or about 85 squares of TopMetal1
 (18 mohm/sq), and the current needs at least 4 um of metal3 or 0.6 um of TopMetal1 per 8 mA (kit 2.15).
 The RF ground of M3's source and of the output shunt must be a local plane, not the channel.

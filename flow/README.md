@@ -213,7 +213,9 @@ parasitic-free layout (`n.tt`) against the schematic (`pre.tt`) within 0.1 dB on
 split used before (`split.tt`) must fail.
 
 **IR drop and current density**: `check_ir.tcl` (supply drop from each supply pin, or from the net's
-source node, to each RF device terminal on the extracted op point; 12 mV) and `check_jmax.py`
+source node, to every point where DC current leaves the net on the extracted op point: every device pin on it but
+capacitors', every other port; a net with none held fails; 12 mV; `ir_solve.tcl` solves one net's wire resistors
+independently, the known answer) and `check_jmax.py`
 (klayout.db: the metal under each wire resistor, current against SG13G2_os_process_spec.pdf 2.15
 Maximum Current Densities). Proof structure `blocks/lna/layout/irtest.tcl` (`make -C blocks/lna/layout
 irtest`). `pex_reduce` (shorts resistors under `-rmin` ohm, default 0.05, removes series nodes) is the reduced

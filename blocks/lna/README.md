@@ -55,8 +55,23 @@ them differs by at most 0.006 dB) is in docs/corners.md (IIP3 valid at 62 corner
 
 Layout (`make layout`; bounding box with the spirals' marker layers, `flow/gds_area.py`, as the kit DRC reports it):
 1912.19 x 483.58 um = 0.9247 mm2. IR drop and current density at ff_rtyp_ctyp_125C_1.32V (`lna-ir`,
-`build/layout/lna_core/ir.txt`): worst IR drop 6.63 mV on vss (limit 12 mV); current density over the kit limit on 13
+`build/layout/lna_core/ir.txt`, R-only extraction's op point): worst IR drop 12.83 mV on vdd (limit 12 mV: a miss,
+recorded in `../../unmet-figures.txt`), vss 6.63 mV, vdd1 6.59 mV, vdd2 2.78 mV; current density over the kit limit on 13
 elements, worst 400.2 % (the Rfd1/Rfd2 head lumping and a via2 at M3's source, docs/extraction-study.md).
+The IR limit (`blocks/lna/layout/spec.tcl`, docs/spec-decision.md "Layout sign-off") holds on each supply net
+separately, from its reference (the pin for vdd and vss; for vdd1 and vdd2 the feed resistor's output, the net's
+highest node) to every point where DC current leaves the net: every pin on it of every device but capacitors, and
+every other port (`flow/check_ir.tcl`; `build/layout/lna_core/ir_terms.txt` lists them all). The feed resistors
+Rfd1/Rfd2 between vdd and vdd1/vdd2 are designed drops, not wiring, so the nets' drops are not added. Until issue
+28 the check held only the RF devices' terminals and the spiral leads, so vdd, which feeds nothing but the eight
+heads of Rfd1/Rfd2, was held with no terminal and printed "ok". The vdd wiring drops 12.63-12.83 mV to Rfd1's four
+heads (5.72 mA) and 7.25-7.36 mV to Rfd2's four (3.26 mA); an independent solve of the net's 190 wire resistors
+(`flow/ir_solve.tcl`, case c-ir-vdd-net) agrees within 2 uV. Of the 12.83 mV, 3.36 mV fall in 390 um of the 12 um
+TopMetal1 vdd band, 6.11 mV in the 8 um metal4 riser (97 um, 1.07 ohm) from the band up to Rfd1's heads, and
+3.36 mV in the head cluster (mostly the extraction's 1.68-1.71 ohm head elements, 2.4 mV). What-if, not drawn
+(the layout is unchanged: every committed post-layout figure would move), the same solve with the head currents
+fixed: the Rfd1 riser (the generator caps a wide head's riser at 8 um, lna_core.tcl) 9.3 um wide (+16 %) just meets 12 mV and 11.5 um (+44 %) gives 10.97 mV (1 mV margin); or
+the vdd band 16 um (+33 %) meets it and 27 um (+125 %) gives 10.96 mV.
 
 10-run MC of the schematic (`make test-lna`): flatness 2.90-4.28 dB (6 of 10 miss), NF 4.25-4.48 dB (all miss),
 S21 >= 16.02 dB, S11 <= -11.35 dB. At the LNA_WORST corners (`make test-lna-worst`) power reaches 12.94 mW
