@@ -58,7 +58,7 @@ foreach l [split $t \n] {
         M { set nodes [lrange $pos 0 3]; set model [lindex $pos 4]; set roles {d g s b} }
         D { set nodes [lrange $pos 0 1]; set model [lindex $pos 2]; set roles {a k} }
         Q { set nodes [lrange $pos 0 end-1]; set model [lindex $pos end]; set roles {c b e s} }
-        L - V - I { set nodes [lrange $pos 0 1]; set model [lindex $pos end]; set roles {1 2} }
+        L - V - I { set nodes [lrange $pos 0 1]; set model [dict get {L inductor V vsource I isource} [string toupper [string index $nm 0]]]; set roles {1 2} }
         X {
             set nodes [lrange $pos 0 end-1]; set model [lindex $pos end]
             if {[regexp {mos$} $model] && [llength $nodes] == 4} { set roles {d g s b} } elseif {[regexp {^(rppd|rhigh|rsil|res_\w+)$} $model] && [llength $nodes] == 3} {

@@ -9,12 +9,18 @@
 #      terminal within 0.01 mV; planted: the same solve with every wire R +5 % must fail the comparison
 #   3. planted: the vdd heads left out (devices held narrowed to the RF MOS, the selection before issue 28)
 #      must FAIL by the no-terminal rule on vdd
+#   4. the same rules on a hand-made input of every device kind (tests/cases/ir_devkinds.spice, op point written
+#      by hand): a rhigh head, a diode, an inductor end, a subcircuit pin, MOS, bipolar and resistor-substrate pins
+#      held (13 terminals), the capacitor plate at 20 mV not held (vdd's worst is the diode's 15 mV), a net with
+#      only capacitors on it (vcap) FAILS by the no-terminal rule, a net fed through a resistor device (vfed) is
+#      referred to its highest node
 # The unmet-list side (the vdd miss recorded, a stale or missing record failing) is held in lna-ir.
 CASE_NAMES += c-ir-vdd-net
 CASE_TARGETS += test-case-ir-vdd-net
 .PHONY: test-case-ir-vdd-net
 IRCASE := $(BUILD)/cases/c-ir-vdd-net
 IRC_OP := $(BUILD)/lna/ir_r_ff_rtyp_ctyp_125C_1.32V
+IRK := tclsh flow/check_ir.tcl -op tests/cases/ir_devkinds_op.txt -net tests/cases/ir_devkinds.spice -sub irk -path x1
 IRC_SOLVE := tclsh flow/ir_solve.tcl -op $(IRC_OP)/op.txt -net $(IRC_OP)/core.spice -sub lna_core_r -path x1.xpex -supply vdd -pin vdd
 test-case-ir-vdd-net:
 	@test -f $(SHARED_CASES)/c-ir-vdd-net/README.md || { echo "test-case-ir-vdd-net: no $(SHARED_CASES)/c-ir-vdd-net"; exit 1; }
@@ -31,3 +37,6 @@ test-case-ir-vdd-net:
 	tclsh flow/expect.tcl fail 'IR_SOLVE: FAIL' -- $(IRC_SOLVE) -rscale 1.05 -against "$(IRCASE)/ir_res.txt r.ff_rtyp_ctyp_125C_1.32V.vdd"
 	tclsh flow/expect.tcl fail 'check_ir: vdd +ref pin vdd = [0-9.]+ V; no terminal held: FAIL' -- \
 	  tclsh blocks/lna/layout/lna_ir.tcl -bench 0 -jmax 0 -dev '^XG(M1|M2|M3|M4|Msw)$$' -out $(IRCASE)/plant_rfonly/ir.txt
+	tclsh flow/expect.tcl pass 'IR_DROP: PASS \(13 terminals on 3 supply nets' -- $(IRK) -supplies 'vdd vss vfed' -pins 'vdd vss' -limit 0.016
+	tclsh flow/expect.tcl fail 'check_ir: vdd +ref pin vdd = 1.2000 V; worst drop +15.00 mV at D1 \(dantenna\) pin a .* FAIL$$' -- $(IRK) -supplies 'vdd vss vfed' -pins 'vdd vss'
+	tclsh flow/expect.tcl fail 'check_ir: vcap +ref pin vcap = 1.2000 V; no terminal held: FAIL' -- $(IRK) -supplies 'vdd vss vcap vfed' -pins 'vdd vss vcap' -limit 0.016
