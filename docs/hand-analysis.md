@@ -207,4 +207,4 @@ Spiral footprints 0.215 mm2 + 0.05 mm2 allowance for devices, MIM, rppd, guard r
 | Power | 11.68 mW | <= 12 mW |
 | Core area | 0.265 mm2 (estimate) | <= 1.2 mm2 |
 
-Run time 3.5 s.
+Run time 5.1 s.

@@ -70,8 +70,9 @@ heads (5.72 mA) and 7.25-7.36 mV to Rfd2's four (3.26 mA); an independent solve 
 TopMetal1 vdd band, 6.11 mV in the 8 um metal4 riser (97 um, 1.07 ohm) from the band up to Rfd1's heads, and
 3.36 mV in the head cluster (mostly the extraction's 1.68-1.71 ohm head elements, 2.4 mV). What-if, not drawn
 (the layout is unchanged: every committed post-layout figure would move), the same solve with the head currents
-fixed: the Rfd1 riser (the generator caps a wide head's riser at 8 um, lna_core.tcl) 9.3 um wide (+16 %) just meets 12 mV and 11.5 um (+44 %) gives 10.97 mV (1 mV margin); or
-the vdd band 16 um (+33 %) meets it and 27 um (+125 %) gives 10.96 mV.
+fixed: the Rfd1 and Rfd2 risers (the generator caps a wide head's riser at 8 um, lna_core.tcl) 9.3 um wide (+16 %)
+just meet 12 mV (11.97 mV) and 11.5 um (+44 %) give 10.97 mV (1 mV margin); or the vdd band 16 um (+33 %) meets it
+(11.99 mV) and 27 um (+125 %) gives 10.96 mV.
 
 10-run MC of the schematic (`make test-lna`): flatness 2.90-4.28 dB (6 of 10 miss), NF 4.25-4.48 dB (all miss),
 S21 >= 16.02 dB, S11 <= -11.35 dB. At the LNA_WORST corners (`make test-lna-worst`) power reaches 12.94 mW
