@@ -227,6 +227,8 @@ include tests/corners.mk
 include tests/measure.mk
 # c-pex-nonlin-ci (issue 29): the post-layout IIP3/IP1dB not measured in CI, held as such (adds itself to CASE_NAMES/CASE_TARGETS)
 include tests/pex_nonlin_ci.mk
+# c-ir-vdd-net (issue 28): its CASE_NAMES/CASE_TARGETS lines and target
+include tests/case_ir_vdd.mk
 # README figures against this commit's build output (issue 24): last in `test`, after every target it reads
 include tests/claims.mk
 
