@@ -20,7 +20,8 @@ nodes and as the two L shapes.
 --nets limits the check to resistors whose node base names are in the list (default: all).
 Prints the worst resistors and JMAX: PASS|FAIL (exit 1 on FAIL).
 """
-import sys, math, re
+import sys, math, re, os
+import multiprocessing as mp
 import klayout.db as db
 
 LAYERS = [  # name, gds layer, datatype, Rs (ohm/sq), narrow width limit (um), narrow Imax (mA), Jmax (mA/um)
@@ -32,6 +33,112 @@ LAYERS = [  # name, gds layer, datatype, Rs (ohm/sq), narrow width limit (um), n
     ("TopMetal1", 126, 0, 0.018, 0.0, 0.0, 15.0),
     ("TopMetal2", 134, 0, 0.011, 0.0, 0.0, 16.0),
 ]
+
+
+class Bins:
+    """A merged layer's polygons binned on a 20 um grid: clipping a probe box against the few polygons whose
+    bounding boxes reach its bins gives the same pieces as against the whole layer (the AND is local), without
+    a pass over every polygon of the layer for each of the check's ~10^5 probes."""
+    G = 20000  # bin pitch in database units (dbu 1 nm: 20 um)
+
+    def __init__(self, region):
+        self.polys = list(region.each())
+        self.bins = {}
+        for i, p in enumerate(self.polys):
+            b = p.bbox()
+            for ix in range(b.left // self.G, b.right // self.G + 1):
+                for iy in range(b.bottom // self.G, b.top // self.G + 1):
+                    self.bins.setdefault((ix, iy), []).append(i)
+
+    def clip(self, box):
+        idx = set()
+        for ix in range(box.left // self.G, box.right // self.G + 1):
+            for iy in range(box.bottom // self.G, box.top // self.G + 1):
+                idx.update(self.bins.get((ix, iy), ()))
+        cand = [self.polys[i] for i in sorted(idx) if self.polys[i].bbox().touches(box)]
+        if not cand:
+            return []
+        return list((db.Region(cand) & db.Region(box)).each())
+
+
+G = {}
+
+
+def hold(line):
+    """one resistor line of the currents file: ("r", row) held, ("u", entry) unresolved, or None (not held)"""
+    regs, VIAS, dbu, nets = G["regs"], G["vias"], G["dbu"], G["nets"]
+    if line.startswith("#"):
+        return None
+    f = line.split()
+    if len(f) < 9 or "-" in f[5:9]:
+        return None
+    nm, na, nb = f[0], f[1], f[2]
+    R, I = float(f[3]), float(f[4])
+    base = re.sub(r"\.[tn]\d+$", "", na)
+    if nets is not None and base not in nets:
+        return None
+    xa, ya, xb, yb = map(float, f[5:9])
+    if abs(I) < 1e-7:
+        return None
+    if abs(xb - xa) + abs(yb - ya) < 0.3:
+        # a via stack (both nodes at one place): cuts of each via layer within 0.5 um of the point;
+        # the layer with the fewest cuts carries the current (conservative when layers mix)
+        cnt = {}
+        pb = db.DBox(xa - 0.5, ya - 0.5, xa + 0.5, ya + 0.5).to_itype(dbu)
+        for vname, vr, vimax in VIAS:
+            n = len(vr.clip(pb))
+            if n:
+                cnt[vname] = (n, vimax)
+        if not cnt:
+            return ("u", (nm, na, nb, R, I))
+        vname = min(cnt, key=lambda k: cnt[k][0] * cnt[k][1])
+        n, vimax = cnt[vname]
+        return ("r", ((abs(I) * 1e3 / (n * vimax), nm, na, nb, vname, float(n), 0.0, R, 0.0, I * 1e3, n * vimax)))
+    best = None
+    # candidate paths between the two node points: the straight line and the two L shapes
+    paths = [[(xa, ya, xb, yb)], [(xa, ya, xb, ya), (xb, ya, xb, yb)], [(xa, ya, xa, yb), (xa, yb, xb, yb)]]
+    for path in paths:
+        legs = [lg for lg in path if abs(lg[2] - lg[0]) + abs(lg[3] - lg[1]) > 1e-6]
+        Ltot = sum(abs(lg[2] - lg[0]) + abs(lg[3] - lg[1]) for lg in legs)
+        for name, l, d, rs, wn, imn, jm in LAYERS:
+            rest, wmin, hit, tot = 0.0, None, 0, 0
+            for (x0, y0, x1, y1) in legs:
+                horiz = abs(x1 - x0) >= abs(y1 - y0)
+                L = abs(x1 - x0) if horiz else abs(y1 - y0)
+                ns = max(3, int(round(21 * (abs(x1 - x0) + abs(y1 - y0)) / Ltot)))
+                ws = []
+                for k in range(ns):
+                    mx = x0 + (x1 - x0) * (k + 0.5) / ns
+                    my = y0 + (y1 - y0) * (k + 0.5) / ns
+                    # probe across the leg, 0.01 um thick, +-30 um; the piece of metal nearest the
+                    # line (within 1 um: Magic's node points sit on tile corners and edges)
+                    if horiz:
+                        pb = db.DBox(mx - 0.005, my - 30, mx + 0.005, my + 30)
+                    else:
+                        pb = db.DBox(mx - 30, my - 0.005, mx + 30, my + 0.005)
+                    w = None; dbest = 1.0
+                    for p in regs[name].clip(pb.to_itype(dbu)):
+                        bb = p.bbox().to_dtype(dbu)
+                        dd = max(bb.bottom - my, my - bb.top, 0.0) if horiz else max(bb.left - mx, mx - bb.right, 0.0)
+                        if dd <= dbest:
+                            dbest = dd
+                            w = bb.height() if horiz else bb.width()
+                    if w:
+                        ws.append(w)
+                tot += ns; hit += len(ws)
+                if ws:
+                    rest += rs * L * sum(1.0 / w for w in ws) / len(ws)
+                    wmin = min(ws) if wmin is None else min(wmin, min(ws))
+            if tot == 0 or hit < 0.7 * tot or rest <= 0:
+                continue
+            q = abs(math.log(rest / R)) if R > 0 else 99
+            if best is None or q < best[0]:
+                best = (q, name, wmin, rest, wn, imn, jm, Ltot)
+    if best is None or best[0] > math.log(3.0):
+        return ("u", (nm, na, nb, R, I))
+    q, lname, w, rest, wn, imn, jm, L = best
+    imax = imn if w <= wn + 1e-6 else jm * w
+    return ("r", ((abs(I) * 1e3 / imax, nm, na, nb, lname, w, L, R, rest, I * 1e3, imax)))
 
 
 def main():
@@ -51,93 +158,24 @@ def main():
         li = ly.find_layer(l, d)
         r = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
         r.merge()
-        regs[name] = r
+        regs[name] = Bins(r)
     VIAS = []
     for vname, l, d, vimax in (("Via1", 19, 0, 0.4), ("Via2", 29, 0, 0.4), ("Via3", 49, 0, 0.4),
                                ("Via4", 66, 0, 0.4), ("TopVia1", 125, 0, 1.4), ("TopVia2", 133, 0, 10.0)):
         li = ly.find_layer(l, d)
-        VIAS.append((vname, db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region(), vimax))
-    rows = []
-    unres = []
-    nchk = 0
-    for line in open(curf):
-        if line.startswith("#"):
-            continue
-        f = line.split()
-        if len(f) < 9 or "-" in f[5:9]:
-            continue
-        nm, na, nb = f[0], f[1], f[2]
-        R, I = float(f[3]), float(f[4])
-        base = re.sub(r"\.[tn]\d+$", "", na)
-        if nets is not None and base not in nets:
-            continue
-        xa, ya, xb, yb = map(float, f[5:9])
-        if abs(I) < 1e-7:
-            continue
-        if abs(xb - xa) + abs(yb - ya) < 0.3:
-            # a via stack (both nodes at one place): cuts of each via layer within 0.5 um of the point;
-            # the layer with the fewest cuts carries the current (conservative when layers mix)
-            cnt = {}
-            pb = db.DBox(xa - 0.5, ya - 0.5, xa + 0.5, ya + 0.5).to_itype(dbu)
-            for vname, vr, vimax in VIAS:
-                n = (vr & db.Region(pb)).count()
-                if n:
-                    cnt[vname] = (n, vimax)
-            if not cnt:
-                unres.append((nm, na, nb, R, I))
-                continue
-            vname = min(cnt, key=lambda k: cnt[k][0] * cnt[k][1])
-            n, vimax = cnt[vname]
-            nchk += 1
-            rows.append((abs(I) * 1e3 / (n * vimax), nm, na, nb, vname, float(n), 0.0, R, 0.0, I * 1e3, n * vimax))
-            continue
-        best = None
-        # candidate paths between the two node points: the straight line and the two L shapes
-        paths = [[(xa, ya, xb, yb)], [(xa, ya, xb, ya), (xb, ya, xb, yb)], [(xa, ya, xa, yb), (xa, yb, xb, yb)]]
-        for path in paths:
-            legs = [lg for lg in path if abs(lg[2] - lg[0]) + abs(lg[3] - lg[1]) > 1e-6]
-            Ltot = sum(abs(lg[2] - lg[0]) + abs(lg[3] - lg[1]) for lg in legs)
-            for name, l, d, rs, wn, imn, jm in LAYERS:
-                rest, wmin, hit, tot = 0.0, None, 0, 0
-                for (x0, y0, x1, y1) in legs:
-                    horiz = abs(x1 - x0) >= abs(y1 - y0)
-                    L = abs(x1 - x0) if horiz else abs(y1 - y0)
-                    ns = max(3, int(round(21 * (abs(x1 - x0) + abs(y1 - y0)) / Ltot)))
-                    ws = []
-                    for k in range(ns):
-                        mx = x0 + (x1 - x0) * (k + 0.5) / ns
-                        my = y0 + (y1 - y0) * (k + 0.5) / ns
-                        # probe across the leg, 0.01 um thick, +-30 um; the piece of metal nearest the
-                        # line (within 1 um: Magic's node points sit on tile corners and edges)
-                        if horiz:
-                            pb = db.DBox(mx - 0.005, my - 30, mx + 0.005, my + 30)
-                        else:
-                            pb = db.DBox(mx - 30, my - 0.005, mx + 30, my + 0.005)
-                        w = None; dbest = 1.0
-                        for p in (regs[name] & db.Region(pb.to_itype(dbu))).each():
-                            bb = p.bbox().to_dtype(dbu)
-                            dd = max(bb.bottom - my, my - bb.top, 0.0) if horiz else max(bb.left - mx, mx - bb.right, 0.0)
-                            if dd <= dbest:
-                                dbest = dd
-                                w = bb.height() if horiz else bb.width()
-                        if w:
-                            ws.append(w)
-                    tot += ns; hit += len(ws)
-                    if ws:
-                        rest += rs * L * sum(1.0 / w for w in ws) / len(ws)
-                        wmin = min(ws) if wmin is None else min(wmin, min(ws))
-                if tot == 0 or hit < 0.7 * tot or rest <= 0:
-                    continue
-                q = abs(math.log(rest / R)) if R > 0 else 99
-                if best is None or q < best[0]:
-                    best = (q, name, wmin, rest, wn, imn, jm, Ltot)
-        if best is None or best[0] > math.log(3.0):
-            unres.append((nm, na, nb, R, I))
-            continue
-        q, lname, w, rest, wn, imn, jm, L = best
-        imax = imn if w <= wn + 1e-6 else jm * w
-        nchk += 1
-        rows.append((abs(I) * 1e3 / imax, nm, na, nb, lname, w, L, R, rest, I * 1e3, imax))
+        VIAS.append((vname, Bins(db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()), vimax))
+    G.update(regs=regs, vias=VIAS, dbu=dbu, nets=nets)
+    lines = [ln for ln in open(curf) if not ln.startswith("#")]
+    # the resistors are independent: shared out over the cores this process may use (fork keeps the layers)
+    nj = max(1, min(len(os.sched_getaffinity(0)), 8))
+    if nj > 1 and len(lines) > 2000:
+        with mp.get_context("fork").Pool(nj) as pool:
+            res = pool.map(hold, lines, chunksize=200)
+    else:
+        res = [hold(ln) for ln in lines]
+    rows = [r[1] for r in res if r and r[0] == "r"]
+    unres = [r[1] for r in res if r and r[0] == "u"]
+    nchk = len(rows)
     rows.sort(reverse=True)
     bad = [r for r in rows if r[0] > 1.0]
     for r in rows[:12]:
