@@ -174,6 +174,15 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
 
 ## Benchmark (this machine kind, measured here while other jobs shared it)
 
+- `make test` (`CI=true bash .ci/run`) on a fresh clone of session 7's merged tree (git bd9bf01), pinned to 2 cores
+  (`taskset -c 0,1`; another CI run shared the other cores for its first 20 min): 70 min 41 s, exit 0, "shared cases
+  passed" for all eight cases, 174 unmet rows printed. The CI machine ran session 6's tree in 1954 s where this pinned
+  form took 45 min 12 s (0.72x). Of the 70 min: test-layout about 33 min (the LNA layout, its eight planted faults,
+  post-layout benches, IR/current density), test-lna about 17 min. `flow/check_jmax.py` then went from 6.7 to 2.0 min
+  (layers binned, resistors over both cores; output identical, git b822b02). New in CI this session: LVS port order,
+  size and open-net plants (~1 min), IR drop of every supply-net terminal (seconds), the post-layout nonlinear hold
+  and core check (~15 s + the swap plants), P1dB known answer and reduction tests (~11 s), views sense (~2 s), FOM
+  NF (seconds).
 - `make test` (`CI=true bash .ci/run`) on a fresh clone of session 6's tree (git 6fae76f; the commits after it
   touch docs, README text and the unmet list's post-layout IIP3 row, re-checked by `test-unmet`, `test-checker`,
   `test-claims` and `test-views-committed` on 4657b4f, 59 s): 35 min 39 s on 8 cores shared with other jobs (user
