@@ -179,7 +179,8 @@ drain-source coupling inside the off devices' finger cells), which a resistive n
   passed" for all eight cases, 174 unmet rows printed. The CI machine ran session 6's tree in 1954 s where this pinned
   form took 45 min 12 s (0.72x). Of the 70 min: test-layout about 33 min (the LNA layout, its eight planted faults,
   post-layout benches, IR/current density), test-lna about 17 min. `flow/check_jmax.py` then went from 6.7 to 2.0 min
-  (layers binned, resistors over both cores; output identical, git b822b02). New in CI this session: LVS port order,
+  (layers binned, resistors over both cores; output identical, git b822b02): a fresh clone of b822b02 pinned to two
+  other cores (`taskset -c 2,3`) ran `make test` in 54 min 18 s, exit 0, all eight shared cases passed. New in CI this session: LVS port order,
   size and open-net plants (~1 min), IR drop of every supply-net terminal (seconds), the post-layout nonlinear hold
   and core check (~15 s + the swap plants), P1dB known answer and reduction tests (~11 s), views sense (~2 s), FOM
   NF (seconds).
