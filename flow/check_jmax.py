@@ -148,6 +148,17 @@ def main():
         i = a.index("--nets")
         nets = set(a[i + 1].split(","))
         del a[i:i + 2]
+    resf = label = None
+    for opt in ("--res", "--label"):
+        if opt in a:
+            i = a.index(opt)
+            if opt == "--res":
+                resf = a[i + 1]
+            else:
+                label = a[i + 1]
+            del a[i:i + 2]
+    if (resf is None) != (label is None):
+        sys.exit("check_jmax: --res and --label go together")
     gds, top, curf = a
     ly = db.Layout()
     ly.read(gds)
@@ -193,6 +204,11 @@ def main():
     ok = nchk > 0 and not bad
     print("JMAX: %s worst %.1f %% of the kit limit%s" % ("PASS" if ok else "FAIL", worst,
           "" if nchk else " (nothing held)"))
+    if resf and nchk:
+        # the worst resistor's current as % of its kit limit, a row for flow/check_spec.tcl (jmax_pct CORNER VALUE)
+        with open(resf, "w") as fh:
+            fh.write("# check_jmax.py: %d held, %d over the kit limit, %d unresolved\njmax_pct %s %.1f\n"
+                     % (nchk, len(bad), len(unres), label, worst))
     sys.exit(0 if ok else 1)
 
 

@@ -226,9 +226,10 @@ lna-pex-speed:
 # unmet list without its ir_drop_mv rows must fail the checker, and with a passing net (vss) listed as a miss too.
 # Current density still fails (issue-14 run: 12 elements between the Rfd1/Rfd2 head terminals and their risers,
 # up to 444 %; the extraction's lumping of the 40 um heads, docs/extraction-study.md "RF floorplan"): held as it
-# stands, so that the day it passes this line is updated with the new numbers.
+# stands, so that the day it passes this line is updated with the new numbers; its worst figure is the row jmax_pct.
 IR_CORNER := ff_rtyp_ctyp_125C_1.32V
 IR_NETS   := vdd vss vdd1 vdd2
+JMSPEC = tclsh $(ROOT)/flow/check_spec.tcl -spec $(ROOT)/blocks/lna/layout/spec.tcl -rows jmax_pct -corners 'r.$(IR_CORNER)' -known $(1) $(LNADIR)/ir_jmax.txt
 IRSPEC = tclsh $(ROOT)/flow/check_spec.tcl -spec $(ROOT)/blocks/lna/layout/spec.tcl -rows ir_drop_mv -corners '$(IR_NETS:%=r.$(IR_CORNER).%)' -known $(1) $(LNADIR)/ir_res.txt
 lna-ir:
 	$(EXPECT) fail 'lna_ir: IR_DROP (PASS|FAIL) JMAX FAIL' -- tclsh $(ROOT)/blocks/lna/layout/lna_ir.tcl -layout $(LNADIR)
@@ -238,6 +239,11 @@ lna-ir:
 	$(EXPECT) fail '^ir_drop_mv .* FAIL$$' -- $(call IRSPEC,$(LNADIR)/ir_plants/unmet_noir.txt)
 	{ cat $(KNOWN); echo 'ir_drop_mv r.$(IR_CORNER).vss 6.63 planted: a net that passes, listed as a miss'; } > $(LNADIR)/ir_plants/unmet_stale.txt
 	$(EXPECT) fail 'recorded miss now passes at r.$(IR_CORNER).vss' -- $(call IRSPEC,$(LNADIR)/ir_plants/unmet_stale.txt)
+	@# current density (since session 7 a row, jmax_pct, held against the unmet list like ir_drop_mv; planted: the
+	@# list without its jmax_pct row must fail)
+	$(call JMSPEC,$(KNOWN))
+	grep -v '^jmax_pct ' $(KNOWN) > $(LNADIR)/ir_plants/unmet_nojmax.txt
+	$(EXPECT) fail '^jmax_pct .* FAIL$$' -- $(call JMSPEC,$(LNADIR)/ir_plants/unmet_nojmax.txt)
 
 pex:
 	tclsh $(ROOT)/flow/run_pex.tcl $(OUT)/testcell/testcell.mag $(OUT)/testcell/pex

@@ -12,7 +12,8 @@
 #      devices held (the planted case: the RF devices alone leave vdd with no terminal, which must fail).
 #      The worst drop per net goes to ir_res.txt (`ir_drop_mv r.CORNER.NET mV`, held by flow/check_spec.tcl
 #      against blocks/lna/layout/spec.tcl and the unmet list), every terminal to ir_terms.txt.
-#   3. flow/check_jmax.py on the supply nets' wire resistors against the kit's current density (-jmax 0: not run)
+#   3. flow/check_jmax.py on the supply nets' wire resistors against the kit's current density (-jmax 0: not run);
+#      the worst as % of the kit limit to ir_jmax.txt (`jmax_pct r.CORNER %`, held like ir_drop_mv)
 # -bench 0 reuses the op point already made (build/lna/ir_r_C/op.txt).
 # Writes the verdict lines to FILE (default build/layout/lna_core/ir.txt) and exits 0 only when both pass.
 set here [file dirname [file normalize [info script]]]
@@ -42,7 +43,7 @@ set ir [catch {exec tclsh $root/flow/check_ir.tcl -op $rd/op.txt -net $rd/core.s
     -supplies {vdd vss vdd1 vdd2} -pins {vdd vss} -portmap $pm -alias $al -dev $o(-dev) \
     -resext $o(-layout)/pex/r/lna_core_r.res.ext -cur $rd/cur.txt -res ${ob}_res.txt -label r.$c -terms ${ob}_terms.txt} mir]
 if {$o(-jmax)} {
-    set jm [catch {exec /opt/eda/bin/python $root/flow/check_jmax.py $o(-layout)/lna_core.gds lna_core $rd/cur.txt --nets vdd,vss,L4_la,L6_la} mj]
+    set jm [catch {exec /opt/eda/bin/python $root/flow/check_jmax.py $o(-layout)/lna_core.gds lna_core $rd/cur.txt --nets vdd,vss,L4_la,L6_la --res ${ob}_jmax.txt --label r.$c} mj]
 } else { set jm 0; set mj "check_jmax: not run (-jmax 0)" }
 set pw ""; catch { set fh [open $rd/res.txt]; regexp -line {^power_mw \S+ (\S+)} [read $fh] -> pw; close $fh }
 set rep "# lna_ir.tcl: R-only extraction, op point at $c (power $pw mW)\n$mir\n$mj\nlna_ir: IR_DROP [expr {$ir ? {FAIL} : {PASS}}] JMAX [expr {!$o(-jmax) ? {not run} : $jm ? {FAIL} : {PASS}}]"

@@ -114,7 +114,7 @@ value a spec row rests on is tested on unequal inputs in both orders (the T/R sw
   ff_rtyp_ctyp_125C_1.32V 12.83 mV on vdd, over its 12 mV limit (recorded in `unmet-figures.txt`; the limit holds
   on each supply net from its pin, or for vdd1/vdd2 from the feed resistor's output, to every point where DC current
   leaves the net: on vdd the heads of Rfd1/Rfd2), vss 6.63, vdd1 6.59, vdd2 2.78 mV;
-  the current-density check still fails on 13 elements, worst 400.2 % (`make test-layout`,
+  the current-density check still fails on 13 elements, worst 400.2 %, a row of `unmet-figures.txt` (`jmax_pct`; `make test-layout`,
   `build/layout/lna_core/ir.txt`): the feed-resistor heads (judged an extraction artefact of the 40 um rppd heads,
   not proved) and one via2 at M3's source (Magic's strap hub, argument only).
 - T/R switch (`blocks/trsw/`): below.

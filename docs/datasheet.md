@@ -8,7 +8,7 @@ to a 290 K source (flow/README.md). The one list of unmet figures and their reas
 Design fingerprint: `2927c6ed693cca3146b01d70ca85d228` (flow/design_hash.tcl: the netlists the benches simulate; `make test` fails when it
 is not this commit's, and holds every figure here that its own benches reproduce against them).
 
-## Unmet figures (174 rows; no release while any remain)
+## Unmet figures (175 rows; no release while any remain)
 
 | row | corner / view | value | reason |
 |---|---|---|---|
@@ -186,6 +186,7 @@ is not this commit's, and holds every figure here that its own benches reproduce
 | stability_min | rc.ff_rwcs_cbcs_m40C_1.32V_i1.1.rdiv1.5 | -0.09954 | (sp bench on the extracted RC view; make -C blocks/lna/layout lna-pex-lowloss): stability rests on the spiral model's pessimism: with every spiral's series R / 1.5 K = -0.100 at 4.732 GHz in band (mu 0.937); the default model gives 1.003 here. Design not changed this session (issue 25); the mend is damping the output network (R2: docs/spiral-peec.md) |
 | stability_min | rc.ff_rwcs_cbcs_m40C_1.32V_i1.1.rpeec | -0.7235 | (sp bench on the extracted RC view; make -C blocks/lna/layout lna-pex-lowloss): stability rests on the spiral model's pessimism: with the spirals at the filament bound (pi_model.tcl -rmodel yue2) K = -0.724 at 4.732 GHz in band (mu 0.897); the default model gives 1.003 here. Design not changed this session (issue 25); the mend is damping the output network (R2: docs/spiral-peec.md) |
 | ir_drop_mv | r.ff_rtyp_ctyp_125C_1.32V.vdd | 12.83 | (lna_ir.tcl: R-only extraction's op point, 12.13 mW; check_ir since issue 28 holds the feed resistors' heads, it held no terminal on vdd before): the vdd wiring from the pin to Rfd1's four heads drops 12.63-12.83 mV (Rfd2's four 7.25-7.36 mV): 3.36 mV in 390 um of the 12 um TopMetal1 vdd band, 6.11 mV in the 8 um metal4 riser (97 um) up to Rfd1, 3.36 mV in the head cluster (the extraction's 1.68-1.71 ohm head elements, 2.4 mV). Layout not changed in issue 28 (every committed post-layout figure would move); the mend is a wider riser (9.3 um meets 12 mV, 11.5 um leaves 1 mV) or band (16 um meets it): blocks/lna/README.md |
+| jmax_pct | r.ff_rtyp_ctyp_125C_1.32V | 400.2 | (lna_ir.tcl, flow/check_jmax.py: R-only extraction's op point at 125 C, 12.13 mW; 9295 supply wire and via resistors held, 13 over the kit limit): the worst are the elements between the Rfd1/Rfd2 rppd head terminals and their metal2 risers (L4_la/L6_la and vdd heads, 0.36 um Metal1 and 0.6 um Metal2 pieces at 1.4 mA) and one via2 on vss (134 %); judged an artefact of the extraction lumping the 40 um heads into one narrow element, not proved; the mend is a wider head connection or a finer extraction of the heads. Held as an expected JMAX FAIL until session 7, outside this list |
 
 ## Schematic at typical (tt, typ R/C, 27 C, 1.2 V), full benches
 

@@ -56,3 +56,4 @@ unit to the column "held" below, and a miss is recorded in `unmet-figures.txt` l
 | row id | limit | held (op value unit, in force) | decision and reason |
 |---|---|---|---|
 | ir_drop_mv | supply drop on each supply net <= 1 % of the 1.2 V supply | `<= 12 mV` | confirmed as the project has held it since issue 13 (git a0ba04e: `flow/check_ir.tcl`, limit 12 mV = 1 % of 1.2 V); the brief gives no figure. Issue 28 writes down the path it is defined on: for each supply net, from its reference (the pin for vdd and vss; for vdd1 and vdd2, which Rfd1 and Rfd2 feed, the net's highest node, i.e. the feed resistors' output) to every point where DC current leaves that net (every pin on it of every device but capacitors, and every other port of the cell). The drops of successive nets do not add into one budget: the feed resistors between vdd and vdd1/vdd2 are designed elements, not wiring. Not changed to pass (issue 28: vdd misses it by 0.83 mV, recorded in `unmet-figures.txt`). |
+| jmax_pct | current in each supply wire and via <= the kit's maximum current density (SG13G2 process specification 2.15) | `<= 100 pct` | confirmed as the project has held it since issue 13 (`flow/check_jmax.py`, the kit's figures); until now held in `make test` only as an expected JMAX FAIL, so it sat outside the unmet list: recorded there as a row from the end of session 7 (worst 400.2 % on the Rfd1/Rfd2 head elements, judged an extraction artefact of the 40 um rppd heads, not proved). |
